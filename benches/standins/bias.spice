@@ -1,0 +1,8 @@
+* bias stand-in: ideal sinks and a vdd-referenced vmid
+.subckt bias vdd vss en ibias_cp ibias_ring vmid
+gcp ibias_cp vss value={10u*min(max(v(en,vss)/0.6-0.5,0),1)}
+gring ibias_ring vss value={10u*min(max(v(en,vss)/0.6-0.5,0),1)}
+emid vmidi vss vdd vss 1
+vdrop vmidi vmidx 0.64
+rmid vmidx vmid 2k
+.ends bias

@@ -1,0 +1,34 @@
+#!/usr/bin/env python3
+"""Close the loop on behavioural stand-ins, then swap in transistor blocks one at a time."""
+
+import argparse
+import sys
+
+from kowlane import loop, spice
+
+ORDER = ["lpf", "cp", "pfd", "div16", "bias", "phbuf", "ring"]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--real", type=int, default=len(ORDER) + 1,
+                        help="how many blocks of the order are transistors (0 to 7)")
+    parser.add_argument("--band", type=int, default=4)
+    parser.add_argument("--vctrl", type=float, default=None, help="preset vctrl, default vmid")
+    parser.add_argument("--cycles", type=int, default=96)
+    args = parser.parse_args()
+
+    env = spice.environment(cells=ORDER[:args.real])
+    standins = ORDER[args.real:]
+    vctrl = args.vctrl if args.vctrl is not None else env["vdd"] - 0.64
+    folder = env["folder"] / f"stepwise{args.real}"
+    result = loop.run(env, folder, args.band, vctrl, max_cycles=args.cycles, standins=standins)
+    print(f"stand-ins: {' '.join(standins) or 'none'}")
+    for key in ("locked", "static_phase_error", "power", "settled_at", "cycles", "cpu"):
+        print(f"{key} = {result[key]}")
+    print("offsets_ps = " + " ".join(f"{x * 1e12:.1f}" for x in result["offsets"]))
+    return 0 if result["locked"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

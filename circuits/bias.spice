@@ -1,0 +1,48 @@
+* Beta-multiplier reference, 10 uA sinks for the pump and the ring, vmid = vdd - 0.64 V buffer
+.subckt bias vdd vss en ibias_cp ibias_ring vmid
+
+* enable complement
+xenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ minimum inverter
+xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum inverter
+
+* beta multiplier, 3.9 uA a branch
+xcn1 vgn vgn vss vss sg13_lv_nmos w=4u l=2u m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ two units, long against DIBL
+xcn2 vgp vgn cs vss sg13_lv_nmos w=4u l=2u m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ K = 4 against xcn1
+xcr cs vss vss rppd w=1u l=70u b=0  $ 18 kohm, 3.9 uA at tt and 4.4 uA at ss_hot
+xcp1 vgn vgp vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ long for output resistance
+xcp2 vgp vgp vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ diode, matches xcp1
+
+* start-up and shutdown
+xsu1 kick enb vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak pull-up, under 0.3 uA
+xsu2 kick vgn vss vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ overpowers xsu1 once the core runs
+xsu3 vgp kick vgn vss sg13_lv_nmos w=4u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ injects from the PMOS diode into vgn
+xsu4 kick enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ disables the kick
+xoffn vgn enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ shutdown
+xoffp vgp en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ shutdown
+
+* output sinks, four units against xcn1's two
+xocp ibias_cp vgn vss vss sg13_lv_nmos w=4u l=2u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 10 uA, DIBL at 0.78 V adds 28% to the 1:2
+xorg ibias_ring vgn vss vss sg13_lv_nmos w=4u l=2u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 10 uA, DIBL at 0.78 V adds 28% to the 1:2
+
+* vmid reference, 8/15 of vdd below vdd
+xdt vdd vref vss rppd w=0.5u l=150u b=0  $ 8 parts, 80 kohm
+xdb vref dsw vss rppd w=0.5u l=131u b=0  $ 7 parts less the switch
+xds dsw en vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ under 100 ohm, small against 70 kohm
+
+* vmid buffer, symmetrical OTA, 58 uA quiescent and 116 uA peak
+xot otail vgn vss vss sg13_lv_nmos w=4u l=2u m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 12 uA tail, three times the core
+xo1 da vref otail vss sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ input 0.5 to 0.65 V
+xo2 db vmid otail vss sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ matches xo1
+xo3 da da vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ diode
+xo4 db db vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ diode
+xo5 vmid da vdd vdd sg13_lv_pmos w=2u l=0.5u m=10 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ B = 10 source side
+xo6 dc db vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 1:1 to the sink mirror
+xo7 dc dc vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ diode
+xo8 vmid dc vss vss sg13_lv_nmos w=1u l=0.5u m=10 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ B = 10 sink side
+xoc vmid vdd cap_cmim w=52u l=52u  $ 4 pF, keeps the unloaded follower stable
+
+* wire loads
+xwcp ibias_cp vss cparasitic c=20f
+xwrg ibias_ring vss cparasitic c=20f
+xwvm vmid vss cparasitic c=30f
+.ends bias

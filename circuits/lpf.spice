@@ -1,0 +1,20 @@
+* Loop filter returned to vdd, R = 12.5 kohm, C1 = 70 pF, C2 = 2 pF, cal ties vctrl and C1 to vmid
+.subckt lpf vdd vss vctrl cal vmid
+
+* series zero and ripple pole
+xr vctrl zero vss rppd w=1u l=47.8u b=0  $ R = 12.5 kohm at tt
+xc1 zero vdd cap_cmim w=60u l=60u m=13  $ C1 = 13 x 5.41 pF = 70 pF
+xc2 vctrl vdd cap_cmim w=36.5u l=36.5u  $ C2 = 2.0 pF, pump and ring inputs add about 0.4 pF
+
+* calibration switches
+xcalp calb cal vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ minimum inverter
+xcaln calb cal vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum inverter
+xzn zero cal vmid vss sg13_lv_nmos w=4u l=0.2u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ about 1 kohm, C1 settles in 0.1 us
+xzp zero calb vmid vdd sg13_lv_pmos w=8u l=0.2u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ partner of xzn
+xvn vctrl cal vmid vss sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ C2 only, small for low leakage
+xvp vctrl calb vmid vdd sg13_lv_pmos w=2u l=0.2u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ partner of xvn
+
+* wire loads
+xwv vctrl vss cparasitic c=30f
+xwm vmid vss cparasitic c=20f
+.ends lpf

@@ -1,0 +1,1 @@
+"""Kowlane receive-clock PLL: bench and measurement code."""

@@ -1,0 +1,342 @@
+"""Measurements on ngspice waveforms for the Kowlane benches."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _array(values, what, minimum=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasurementError(f"{what}: not numbers ({error})") from None
+    if array.ndim != 1:
+        raise MeasurementError(f"{what}: expected one dimension, got shape {array.shape}")
+    if array.size < minimum:
+        raise MeasurementError(f"{what}: {array.size} values, need at least {minimum}")
+    if not np.all(np.isfinite(array)):
+        raise MeasurementError(f"{what}: contains NaN or infinity")
+    return array
+
+
+def _edges(edges, what, minimum=2):
+    edges = _array(edges, what, minimum)
+    if np.any(np.diff(edges) <= 0):
+        raise MeasurementError(f"{what}: edges are not strictly increasing")
+    return edges
+
+
+def _waveform(time, v, what):
+    time = _array(time, f"{what} time", 2)
+    v = _array(v, what, 2)
+    if time.size != v.size:
+        raise MeasurementError(f"{what}: {v.size} values against {time.size} time points")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError(f"{what}: time goes backwards")
+    return time, v
+
+
+# ngspice wrdata files
+
+def read_wrdata(path, names, scale="time"):
+    """Vectors of a wrdata file written with wr_singlescale and wr_vecnames.
+
+    names lists the vectors after the scale ("time", or "frequency" for an
+    AC sweep), spelled as in the deck; a leading scale name is allowed.
+    Returns a dict of arrays keyed by the scale and names.
+    """
+    path = Path(path)
+    names = list(names)
+    if names and names[0].lower() == scale:
+        names = names[1:]
+    if not names:
+        raise MeasurementError(f"{path}: no vector names given")
+
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path}: cannot read ({error.strerror or error})") from None
+    if not text.strip():
+        raise MeasurementError(f"{path}: empty file")
+
+    # ngspice ends every row with a newline, so a missing one means the
+    # file was cut off, possibly inside the last number.
+    if not text.endswith("\n"):
+        raise MeasurementError(f"{path}: last line is cut off (no newline at the end)")
+    lines = text.rstrip().split("\n")
+
+    # header
+    header = lines[0].split()
+    expected = [scale] + names
+    if [h.lower() for h in header] != [n.lower() for n in expected]:
+        raise MeasurementError(f"{path}: header {header} does not match {expected}")
+
+    # rows
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            raise MeasurementError(f"{path}:{number}: blank line inside the data "
+                                   "(more than one sweep in the file?)")
+        if len(fields) != len(header):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, "
+                                   f"header has {len(header)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: non-numeric field in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasurementError(f"{path}:{number}: NaN or infinity in {line.strip()!r}")
+        rows.append(row)
+    if not rows:
+        raise MeasurementError(f"{path}: header but no data rows")
+    data = np.array(rows)
+
+    # time order
+    time = data[:, 0]
+    step = np.diff(time)
+    if np.any(step < 0):
+        first = int(np.argmax(step < 0)) + 3
+        raise MeasurementError(f"{path}:{first}: time goes backwards")
+
+    # ngspice can write a time point twice at a breakpoint. Keep the later row
+    # of each repeat, which holds the solution after the breakpoint.
+    keep = np.append(step > 0, True)
+    data = data[keep]
+
+    result = {scale: data[:, 0]}
+    for column, name in enumerate(names, start=1):
+        result[name] = data[:, column]
+    return result
+
+
+# edges and frequency
+
+def crossings(time, v, level, direction="rise"):
+    """Times where v crosses level, by linear interpolation."""
+    time, v = _waveform(time, v, "waveform")
+    if direction not in ("rise", "fall", "both"):
+        raise MeasurementError(f"direction must be rise, fall or both, not {direction!r}")
+    if not math.isfinite(level):
+        raise MeasurementError(f"level {level} is not finite")
+
+    above = v >= level
+    rise = ~above[:-1] & above[1:]
+    fall = above[:-1] & ~above[1:]
+    picked = {"rise": rise, "fall": fall, "both": rise | fall}[direction]
+    index = np.nonzero(picked)[0]
+    if index.size == 0:
+        raise MeasurementError(f"no {direction} crossing of {level:g} "
+                               f"(signal spans {v.min():g} to {v.max():g})")
+
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def periods(edges):
+    """Successive differences of the edge times."""
+    return np.diff(_edges(edges, "edges"))
+
+
+def frequency(edges):
+    """Mean frequency over the edges given."""
+    edges = _edges(edges, "edges")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# ring phases
+
+def adjacent_spacing_error(edges, cycles=20):
+    """Worst mean deviation of the eight phase spacings from T/8.
+
+    edges holds the rising edges of phases 0 to 7. Each spacing is compared
+    with an eighth of the phase-0 period of its own cycle, so a ring that is
+    merely off frequency reads zero.
+    """
+    if len(edges) != 8:
+        raise MeasurementError(f"expected edges of 8 phases, got {len(edges)}")
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasurementError(f"cycles must be a positive integer, not {cycles}")
+    cycles = int(cycles)
+    phases = [_edges(e, f"phase {k}", 1) for k, e in enumerate(edges)]
+
+    reference = phases[0]
+    if reference.size < cycles + 1:
+        raise MeasurementError(f"phase 0 has {reference.size} edges, "
+                               f"{cycles} cycles need {cycles + 1}")
+    starts = reference[-cycles - 1:]
+
+    errors = np.empty((cycles, 8))
+    for c in range(cycles):
+        t0, t0n = starts[c], starts[c + 1]
+        times = [t0]
+        for k in range(1, 8):
+            inside = phases[k][(phases[k] > t0) & (phases[k] < t0n)]
+            if inside.size != 1:
+                raise MeasurementError(f"phase {k} has {inside.size} edges in the cycle "
+                                       f"from {t0:.6e} s to {t0n:.6e} s, expected 1")
+            times.append(inside[0])
+        times.append(t0n)
+        spacing = np.diff(times)
+        if np.any(spacing <= 0):
+            raise MeasurementError(f"phases are out of order in the cycle at {t0:.6e} s")
+        errors[c] = spacing - (t0n - t0) / 8
+
+    return float(np.max(np.abs(errors.mean(axis=0))))
+
+
+# oscillator tuning
+
+def tuning_cover(bands, low=450e6, high=550e6):
+    """Continuous cover around the centre of the range, and the least band overlap.
+
+    bands maps a band code to the frequencies measured over the control
+    window. band_overlap is negative where adjacent bands leave a gap.
+    """
+    if len(bands) < 2:
+        raise MeasurementError(f"{len(bands)} band(s) given, the overlap needs at least 2")
+    if not low < high:
+        raise MeasurementError(f"range {low:g} to {high:g} Hz is empty")
+    ranges = {}
+    for code, values in bands.items():
+        f = _array(values, f"band {code}")
+        if np.any(f <= 0):
+            raise MeasurementError(f"band {code}: frequencies must be positive")
+        ranges[code] = (float(f.min()), float(f.max()))
+    centre = (low + high) / 2
+
+    # overlap of neighbours
+    order = sorted(ranges, key=lambda code: sum(ranges[code]))
+    overlap, pair = math.inf, None
+    for a, b in zip(order, order[1:]):
+        amount = min(ranges[a][1], ranges[b][1]) - max(ranges[a][0], ranges[b][0])
+        if amount < overlap:
+            overlap, pair = amount, (a, b)
+
+    # merged intervals
+    merged = []
+    for start, stop in sorted(ranges.values()):
+        if merged and start <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], stop)
+        else:
+            merged.append([start, stop])
+
+    # The centre may fall in a gap, so take the interval nearest to it and
+    # leave the caller to compare its ends with the limits.
+    distance = [max(start - centre, centre - stop, 0.0) for start, stop in merged]
+    cover_low, cover_high = merged[int(np.argmin(distance))]
+    return dict(cover_low=cover_low, cover_high=cover_high,
+                band_overlap=overlap, overlap_bands=pair)
+
+
+# loop lock
+
+def _offsets(ref, fb, limit):
+    after = np.searchsorted(fb, ref)
+    before = np.clip(after - 1, 0, fb.size - 1)
+    after = np.clip(after, 0, fb.size - 1)
+    late = fb[after] - ref
+    early = fb[before] - ref
+    offsets = np.where(np.abs(late) < np.abs(early), late, early)
+    missing = np.abs(offsets) > limit
+    if np.any(missing):
+        first = ref[np.argmax(missing)]
+        raise MeasurementError(f"{int(missing.sum())} reference edge(s) have no feedback edge "
+                               f"within {limit:.3e} s, the first at {first:.6e} s")
+    return offsets
+
+
+def phase_offsets(ref_edges, fb_edges):
+    """Nearest feedback edge minus each reference edge (feedback late is positive)."""
+    ref = _edges(ref_edges, "reference edges")
+    fb = _edges(fb_edges, "feedback edges", 1)
+    return _offsets(ref, fb, np.median(np.diff(ref)) / 2)
+
+
+def settled(offsets, window=16, tolerance=2e-12):
+    """End of the first two successive windows whose mean offsets agree.
+
+    Returns the number of reference cycles up to the end of the second
+    window, so offsets[n - window:n] is the settled window, or None.
+    """
+    offsets = _array(offsets, "offsets")
+    if int(window) != window or window < 1:
+        raise MeasurementError(f"window must be a positive integer, not {window}")
+    window = int(window)
+    if offsets.size < 2 * window:
+        return None
+    means = np.convolve(offsets, np.ones(window) / window, mode="valid")
+    close = np.abs(means[window:] - means[:-window]) < tolerance
+    if not np.any(close):
+        return None
+    return int(np.argmax(close)) + 2 * window
+
+
+def lock_report(ref_edges, fb_edges, osc_edges, period=2e-9, window=16):
+    """Lock state and static phase error over the last window reference cycles.
+
+    A cycle runs from one reference edge to the next, and its offset is taken
+    at its first edge, so the run can end just after the last reference edge.
+    """
+    ref = _edges(ref_edges, "reference edges")
+    fb = _edges(fb_edges, "feedback edges", 1)
+    osc = _edges(osc_edges, "oscillator edges")
+    if int(window) != window or window < 1:
+        raise MeasurementError(f"window must be a positive integer, not {window}")
+    window = int(window)
+    if ref.size < window + 1:
+        raise MeasurementError(f"{ref.size - 1} reference cycles, need {window}")
+    span = ref[-window - 1:]
+
+    # oscillator period in each cycle
+    osc_period = np.empty(window)
+    for j in range(window):
+        inside = osc[(osc >= span[j]) & (osc < span[j + 1])]
+        if inside.size < 2:
+            raise MeasurementError(f"{inside.size} oscillator edge(s) in the reference cycle "
+                                   f"at {span[j]:.6e} s")
+        osc_period[j] = (inside[-1] - inside[0]) / (inside.size - 1)
+
+    offsets = _offsets(span[:-1], fb, np.median(np.diff(span)) / 2)
+    locked = bool(np.all(np.abs(osc_period / period - 1) <= 1e-3)
+                  and np.all(np.abs(offsets) <= 200e-12))
+    return dict(locked=int(locked), static_phase_error=float(abs(offsets.mean())),
+                offsets=offsets, periods=osc_period)
+
+
+# supply
+
+def mean_power(time, current, vdd, t0, t1):
+    """Mean supply current over t0 to t1 times vdd, as a positive power."""
+    time, current = _waveform(time, current, "supply current")
+    if not (math.isfinite(vdd) and vdd > 0):
+        raise MeasurementError(f"vdd {vdd} must be positive")
+    if not t0 < t1:
+        raise MeasurementError(f"interval {t0:g} to {t1:g} s is empty")
+    if t0 < time[0] or t1 > time[-1]:
+        raise MeasurementError(f"interval {t0:g} to {t1:g} s is outside the data "
+                               f"({time[0]:g} to {time[-1]:g} s)")
+
+    inside = (time > t0) & (time < t1)
+    t = np.concatenate(([t0], time[inside], [t1]))
+    i = np.concatenate(([np.interp(t0, time, current)], current[inside],
+                        [np.interp(t1, time, current)]))
+    charge = np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2
+    return abs(charge / (t1 - t0)) * vdd
+
+
+def worst(values):
+    """Name and value of the largest entry."""
+    if not values:
+        raise MeasurementError("no values to compare")
+    for name, value in values.items():
+        if not isinstance(value, (int, float, np.floating, np.integer)) or not math.isfinite(value):
+            raise MeasurementError(f"{name}: {value!r} is not a finite number")
+    name = max(values, key=lambda key: values[key])
+    return name, values[name]

@@ -1,0 +1,122 @@
+"""Writing and running ngspice decks for the Kowlane benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice"
+
+# Corners of the locked limits, for runs outside signoff
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.2, temp=27, res="typ", cap="typ", hbt="typ"),
+    "ss_hot": dict(process="ss", vdd=1.14, temp=125, res="wcs", cap="wcs", hbt="wcs"),
+    "ff_cold": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
+    "ss_cold": dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
+    "ff_hot_low": dict(process="ff", vdd=1.14, temp=125, res="bcs", cap="bcs", hbt="bcs"),
+}
+
+
+# Leaf blocks, as listed to signoff; the top level and the lane load are bench-side
+CELLS = ["bias", "pfd", "cp", "lpf", "ring", "div16", "phbuf"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner_header(name, seed=None):
+    """The model header that signoff writes, for a named corner."""
+    c = CORNERS[name]
+    models = os.path.expandvars(MODELS) + "/models"
+    mos = f"mos_{c['process']}" + ("_mismatch" if seed is not None else "")
+    lines = [
+        f"* {name}",
+        f".lib {models}/cornerMOSlv.lib {mos}",
+        f".lib {models}/cornerMOShv.lib mos_{c['process']}",
+        f".lib {models}/cornerRES.lib res_{c['res']}",
+        f".lib {models}/cornerCAP.lib cap_{c['cap']}",
+        f".lib {models}/cornerHBT.lib hbt_{c['hbt']}",
+        f".lib {models}/cornerDIO.lib dio_{c['process']}",
+        f".option seed={seed if seed is not None else 1}",
+        f".temp {c['temp']}",
+        f".param vdd={c['vdd']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def environment(cells=None):
+    """Header, netlist, folder, supply and temperature of this run.
+
+    Under signoff these come from SIGNOFF_*; by hand, KOWLANE_CORNER picks a
+    corner and the netlist is every leaf block in circuits/.
+    """
+    if os.environ.get("SIGNOFF_HEADER"):
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        return dict(
+            corner=os.environ["SIGNOFF_CORNER"],
+            header=header,
+            netlist=Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+            folder=Path(os.environ["SIGNOFF_DIR"]),
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            temp=float(os.environ["SIGNOFF_TEMP"]),
+        )
+    corner = os.environ.get("KOWLANE_CORNER", "tt")
+    folder = Path(os.environ.get("KOWLANE_DIR", ROOT / "build" / "dev" / corner))
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = "".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in (CELLS if cells is None else cells))
+    c = CORNERS[corner]
+    return dict(corner=corner, header=corner_header(corner), netlist=netlist,
+                folder=folder, vdd=c["vdd"], temp=c["temp"])
+
+
+SPICEINIT = """set num_threads=1
+set ngbehavior=hsa
+osdi '{osdi}/psp103.osdi'
+osdi '{osdi}/psp103_nqs.osdi'
+osdi '{osdi}/r3_cmc.osdi'
+osdi '{osdi}/mosvar.osdi'
+"""
+
+
+def run(deck, folder, name="deck", timeout_steps=None):
+    """Run one deck in batch mode in folder; return its stdout.
+
+    Fails on a non-zero exit, an ngspice error line, or a measure that failed.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = os.path.expandvars(MODELS) + "/osdi"
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                            capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise SimulationError(f"{path}: ngspice exited {result.returncode}")
+    bad = [line for line in log.splitlines()
+           if re.search(r"^\s*Error|out of interval|singular matrix|timestep too small|aborted", line, re.I)]
+    if bad:
+        raise SimulationError(f"{path}: " + "; ".join(bad[:5]))
+    return log
+
+
+def values(log):
+    """Every 'name = number' line that ngspice printed, last value wins."""
+    found = {}
+    for line in log.splitlines():
+        m = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if m:
+            try:
+                found[m.group(1).lower()] = float(m.group(2))
+            except ValueError:
+                pass
+    return found
+
+
+def cpu_seconds(log):
+    m = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
+    return sum(float(x) for x in m)
