@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: test loop blocks phases stepwise signoff
+.PHONY: test loop blocks phases stepwise signoff plots
 
 test:
 	$(PYTHON) -m pytest -q
@@ -25,3 +25,13 @@ stepwise:
 
 signoff:
 	signoff run signoff/kowlane.toml
+
+# datasheet plots, drawn from the saved output of the benches above
+plots:
+	mkdir -p build/logs
+	for corner in tt ss_hot ff_cold; do \
+	  KOWLANE_CORNER=$$corner $(PYTHON) benches/blocks.py > build/logs/blocks_$$corner.log || exit 1; \
+	done
+	KOWLANE_CORNER=tt $(PYTHON) benches/loop.py > build/logs/loop_tt.log
+	$(PYTHON) tools/plots.py --blocks tt=build/logs/blocks_tt.log ss_hot=build/logs/blocks_ss_hot.log \
+	  ff_cold=build/logs/blocks_ff_cold.log --loop tt=build/logs/loop_tt.log

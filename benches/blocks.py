@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from kowlane import detector, lpf, measure, oscillator, pump, spice, spur  # noqa: E402
+from kowlane import detector, loop, lpf, measure, oscillator, pump, spice, spur  # noqa: E402
 
 DIVIDE = 16
 
@@ -83,6 +83,14 @@ def main():
     settle = pump.cal_settle(env, folder / "cal")
     show("cal_vctrl_minus_vmid_from_low_mv", settle["from_low"] * 1e3, 2)
     show("cal_vctrl_minus_vmid_from_high_mv", settle["from_high"] * 1e3, 2)
+
+    # the chip enabled from rest in cal, divider running
+    enabled = loop.startup(env, folder / "startup", band)
+    show("startup_first_oscillation_ns", enabled["first_oscillation"] * 1e9, 1)
+    show("startup_vctrl_minus_vmid_mv", enabled["vctrl_minus_vmid"] * 1e3, 2)
+    show("startup_vdd_minus_vmid_v", enabled["vdd_minus_vmid"], 4)
+    show("startup_f_vmid_mhz", enabled["frequency"] / 1e6, 2)
+    show("startup_divide_ratio", enabled["divide_ratio"], 3)
 
     # detector and divider
     for name, value in detector.pfd_check(env, folder / "pfd").items():

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop bench: preset from a short tuning run, then the whole loop on transistors."""
 
+import resource
 import sys
 from pathlib import Path
 
@@ -45,13 +46,20 @@ def main():
     for name, f in seen.items():
         print(f"preset_f_{name}_mhz = {f / 1e6:.2f}")
 
-    result = loop.run(env, env["folder"] / "loop", band, vctrl)
+    result = loop.run(env, env["folder"] / "loop", band, vctrl, kvco)
+    for k, (preset_vctrl, frequency) in enumerate(result["trim"]):
+        print(f"trim{k}_vctrl_v = {preset_vctrl:.5f}")
+        print(f"trim{k}_f_mhz = {frequency / 1e6:.3f}")
     print("offsets_ps: " + " ".join(f"{x * 1e12:.1f}" for x in result["offsets"]))
+    print(f"settle_change_ps = {result['settle_change'] * 1e12:.2f}")
+    print(f"settled = {result['settled']}")
     print(f"settled_cycle = {result['settled_at'] if result['settled_at'] is not None else -1}")
     print(f"locked = {result['locked']}")
     print(f"static_phase_error_ps = {result['static_phase_error'] * 1e12:.2f}")
     print(f"power_mw = {result['power'] * 1e3:.3f}")
     print(f"loop_cpu_s = {result['cpu']:.0f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"loop_bench_cpu_s = {used.ru_utime + used.ru_stime:.0f}")
     return 0
 
 

@@ -16,15 +16,16 @@ def main():
     parser.add_argument("--band", type=int, default=4)
     parser.add_argument("--vctrl", type=float, default=None, help="preset vctrl, default vmid")
     parser.add_argument("--cycles", type=int, default=96)
+    parser.add_argument("--kvco", type=float, default=-490, help="oscillator gain for the preset trim, MHz/V")
     args = parser.parse_args()
 
     env = spice.environment(cells=ORDER[:args.real])
     standins = ORDER[args.real:]
     vctrl = args.vctrl if args.vctrl is not None else env["vdd"] - 0.64
     folder = env["folder"] / f"stepwise{args.real}"
-    result = loop.run(env, folder, args.band, vctrl, max_cycles=args.cycles, standins=standins)
+    result = loop.run(env, folder, args.band, vctrl, args.kvco * 1e6, max_cycles=args.cycles, standins=standins)
     print(f"stand-ins: {' '.join(standins) or 'none'}")
-    for key in ("locked", "static_phase_error", "power", "settled_at", "cycles", "cpu"):
+    for key in ("locked", "settled", "static_phase_error", "settle_change", "power", "settled_at", "cycles", "cpu"):
         print(f"{key} = {result[key]}")
     print("offsets_ps = " + " ".join(f"{x * 1e12:.1f}" for x in result["offsets"]))
     return 0 if result["locked"] else 1

@@ -58,7 +58,7 @@ The table records coverage, not results.
      - No block drove the pump's vmid input, and the ring had no port for its bias current. During cal vctrl would float, and no row would notice because the loop bench presets vctrl.
      - High
      - bias drives vmid through a buffer with 60 µA of drive and feeds the ring's ibias port.
-     - blocks prints the bias start-up time and vctrl - vmid after the cal switches settle from either rail. A transistor start-up run from enable that prints the fb count of each search window is not built yet.
+     - blocks prints the bias start-up time and vctrl - vmid after the cal switches settle from either rail, and enables the whole chip from rest in cal on transistors, printing vctrl - vmid, the oscillator frequency at vmid and the divide ratio. The fb count of each search window comes with the control logic (not built yet).
    * - R9
      - R·C1 is 0.85 µs and START only 0.51 µs. After a restart from a rail, vctrl is still about 0.15 V from vmid during the first count, which reads 1.4 to 3.7 counts off, so the first search decision can go the wrong way and the search can end far from the target.
      - High
@@ -68,7 +68,7 @@ The table records coverage, not results.
      - The ring follows vdd - vctrl, so with a ground-referenced filter it sees the supply with the full Kvco. 20 mV of ripple at 1 MHz gives 1.5 to 8 ns of peak time error, and a supply sag after calibration moves the lock point out of the window.
      - High
      - The filter, vmid and the window are all referenced to vdd.
-     - blocks prints df/dvdd at fixed vdd - vctrl, which must stay under a tenth of abs(Kvco). The ripple_dj row and a vdd ramp from 1.26 to 1.14 V while locked come with the loop model (not built yet).
+     - blocks prints df/dvdd at fixed vdd - vctrl, which must stay under a tenth of abs(Kvco). The ring misses this today (about 1.6 times abs(Kvco) at tt on the schematic), and the item is on the pending list. The ripple_dj row and a vdd ramp from 1.26 to 1.14 V while locked come with the loop model (not built yet).
    * - R11
      - The gain budget left out the pole of the ring's replica-bias amplifier. With that pole at 20 fc the margin at 1.7 times nominal gain is 54.4°, while a model without it reads 59°.
      - Medium
@@ -78,7 +78,7 @@ The table records coverage, not results.
      - About 510 MOSFETs at 12 ms a step need 21 to 26 minutes for a 4 to 5 µs settle, and with block measurements repeated inside it the run passes 30 minutes. At half gain with a 0.5% preset error the residual after 4 µs is still 19 ps.
      - Medium
      - loop measures only what its preset and the model need, and runs to a settling criterion with a bound in cycles. The step cost is taken from a 100 ns run first, and a corner past 30 minutes uses the specification's two runs.
-     - loop stops once the mean offsets of the last two 16-cycle windows agree within 2 ps at two successive checks, and prints its CPU time. CI prints every bench's CPU time at each corner, and static_phase_error at ss_hot comes from loop.
+     - loop stops once the mean offsets of the last two 16-cycle windows agree within 2 ps at two successive checks, or at its bound of 64 cycles, and prints the last change between windows, whether it settled and its CPU time. At tt the filter's slow pole (R·C1, 27 reference cycles) leaves the 2 ps criterion unmet at the bound, so the static phase error is read from a tail that is still shrinking. CI prints every bench's CPU time at each corner, and static_phase_error at ss_hot comes from loop.
    * - R13
      - The model starts exactly on f(vctrl), while the transistor ring starts slightly off it. At half gain a 0.17% preset error alone uses up the 20% agreement limit.
      - Medium
@@ -95,7 +95,7 @@ The table records coverage, not results.
      - Planned. The ring's bias is compensated over temperature so that one frozen band holds 500 MHz from -40 to 125 °C within the window and the gain budget, and a band chosen at either extreme is checked at the opposite one. A re-search in the logic on loss of lock is the alternative.
      - Not built yet, and listed as pending.
    * - C2
-     - phase_ok, sampled 1 ns after each reference edge, reads 1 for any error in which the feedback leads. With fb 10 ns ahead, dn rises at the fb edge and the reference edge resets the detector about 150 ps after it arrives, so 1 ns later up and dn are both low. With the oscillator clamped at 505 MHz the lead grows 0.32 ns a cycle and phase_ok drops for only 3 or 4 cycles in each slip of about 100. The logic sees 64 good cycles in a row, the 128-cycle count reads 129.3 (often 129), and locked is set with no lock. A model that implements the stated meaning (error under 1 ns) hides this.
+     - phase_ok, sampled 1 ns after each reference edge, reads 1 for any error in which the feedback leads. With fb 10 ns ahead, dn rises at the fb edge and the reference edge resets the detector about 150 ps after it arrives, so 1 ns later up and dn are both low. With the oscillator clamped at 505 MHz the feedback gains 0.32 ns a cycle and phase_ok drops for only 3 or 4 cycles in each slip of about 100. The logic sees 64 good cycles in a row, the 128-cycle count reads 129.3 (often 129), and locked is set with no lock. A model that implements the stated meaning (error under 1 ns) hides this.
      - High
      - A second flop samples (up or dn) 1 ns after each fb edge, and phase_ok is asserted only when both samples are low. The model derives its phase_ok from the same two samples.
      - The detector checks in blocks, with phase_ok read at a reference lead of 2 ns and feedback leads of 2 ns and 10 ns. The logic cases and the model's part come with the control logic bench (not built yet).

@@ -13,8 +13,9 @@ from kowlane import measure, spice
 REFERENCE_PERIOD = 32e-9
 DIVIDE = 16
 EDGE = 100e-12
-# divider reset released after the operating point, so every flop starts known
-RELEASE = 2e-9
+# divider reset released well after the operating point, so every flop
+# starts known and the ring has settled from its kick
+RELEASE = 40e-9
 
 
 def replace_block(netlist, name, text):
@@ -33,12 +34,19 @@ def netlist(env, standins=()):
     return text
 
 
-OPTIONS = "reltol=2e-3 abstol=1e-10 vntol=1e-5"
-MAX_STEP = 60e-12
+OPTIONS = "reltol=1e-3"
+MAX_STEP = 40e-12
 
 
-def deck(env, band, vctrl, ref_delay, stop, standins=(), probes=(), options=OPTIONS, max_step=MAX_STEP):
+def deck(env, band, vctrl, ref_delay, stop, standins=(), probes=(), options=OPTIONS, max_step=MAX_STEP,
+         start=None):
+    """The whole chip with lane loads, from a preset vctrl.
+
+    With start given, the chip is instead enabled at that time from rest,
+    with cal high and the pump off, as the sequencer starts it.
+    """
     vdd = env["vdd"]
+    enable = f"pwl(0 0 {start} 0 {start + EDGE} {vdd})" if start is not None else f"{vdd}"
     bits = [(band >> k) & 1 for k in range(3)]
     lines = [
         "* Kowlane closed loop",
@@ -54,11 +62,11 @@ def deck(env, band, vctrl, ref_delay, stop, standins=(), probes=(), options=OPTI
         "rref refsrc ref 200",
         "",
         "* static controls through 1 kohm",
-        f"venable enable_src 0 {vdd}",
+        f"venable enable_src 0 {enable}",
         "renable enable_src en 1k",
-        "vcal cal_src 0 0",
+        f"vcal cal_src 0 {vdd if start is not None else 0}",
         "rcal cal_src cal 1k",
-        f"vcpen cpen_src 0 {vdd}",
+        f"vcpen cpen_src 0 {0 if start is not None else vdd}",
         "rcpen cpen_src cp_en 1k",
         f"vdivrstb div_rstb_src 0 pwl(0 0 {RELEASE} 0 {RELEASE + EDGE} {vdd})",
         "rdivrstb div_rstb_src div_rstb 1k",
@@ -71,15 +79,18 @@ def deck(env, band, vctrl, ref_delay, stop, standins=(), probes=(), options=OPTI
         "+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb phase_ok vctrl vmid kowlane",
     ]
     lines += [f"xlane{k} ph{k} vdd vss lane_load" for k in range(8)]
+    if start is None:
+        lines += [
+            "",
+            "* preset control voltage and a kick for the ring",
+            f".ic v(vctrl)={vctrl} v(xdut.p0)={vdd} v(xdut.n0)={vdd - 0.4}",
+        ]
     lines += [
-        "",
-        "* preset control voltage",
-        f".ic v(vctrl)={vctrl}",
-        "* looser tolerances and 60 ps steps keep a 100-cycle run near 20 minutes;",
-        "* against 20 ps steps the ring runs 0.05% fast, which the loop takes up",
+        "* 40 ps steps are 50 a cycle; looser settings were tried and moved",
+        "* the lock point by tens of picoseconds",
         f".option {options}",
         f".tran 10p {stop} 0 {max_step}",
-        ".save time v(ref) v(fb) v(xdut.divclk) i(vsupply) v(vctrl) v(phase_ok) "
+        ".save time v(ref) v(fb) v(xdut.divclk) i(vsupply) v(vctrl) v(vmid) v(phase_ok) "
         + " ".join(probes),
         ".end",
     ]
@@ -123,19 +134,46 @@ class Pipe:
         self.log.close()
 
 
-def edges(folder, name="edges.txt"):
-    data = measure.read_wrdata(Path(folder) / name, ["time", "v(ref)", "v(fb)", "v(xdut.divclk)", "i(vsupply)"])
-    return data
+VECTORS = ("v(ref)", "v(fb)", "v(xdut.divclk)", "i(vsupply)")
 
 
-def run(env, folder, band, vctrl, step_error=2e-9, max_cycles=192, chunk=8,
+def edges(folder, name="edges.txt", vectors=VECTORS):
+    return measure.read_wrdata(Path(folder) / name, ["time", *vectors])
+
+
+def batch(folder, name, text, vectors=VECTORS):
+    """One whole transient of a loop deck through the pipe, then its waveforms."""
+    (folder / f"{name}.sp").write_text(text)
+    pipe = Pipe(folder)
+    try:
+        pipe.command(f"source {name}.sp")
+        pipe.command("run")
+        pipe.command("set wr_singlescale")
+        pipe.command("set wr_vecnames")
+        pipe.command(f"wrdata {name}.txt " + " ".join(vectors))
+    finally:
+        pipe.close()
+    return edges(folder, f"{name}.txt", vectors)
+
+
+def free_running(data, vdd, start, stop):
+    """Oscillator frequency from the divider clock between start and stop."""
+    osc = measure.crossings(data["time"], data["v(xdut.divclk)"], vdd / 2, "rise")
+    return measure.frequency(osc[(osc > start) & (osc < stop)])
+
+
+def run(env, folder, band, vctrl, kvco, step_error=2e-9, max_cycles=64, chunk=8,
         window=16, tolerance=2e-12, standins=(), options=OPTIONS, max_step=MAX_STEP):
     """Run the loop from a preset until the phase error has settled.
 
-    The reference is placed step_error ahead of the first feedback edge,
-    which a short run of the same deck finds first. The transient then goes
-    on in chunks of reference cycles until the last two windows agree
+    Two short runs of the same deck, with the divider still in reset, trim the
+    preset vctrl so the oscillator starts within a small fraction of 500 MHz
+    in this very simulation, and find the first feedback edge. The reference
+    is placed step_error ahead of it. The transient then goes on in chunks
+    of reference cycles until the mean offsets of the last two windows agree
     within tolerance at two successive checks, or max_cycles is reached.
+    Lock is judged on the last window either way, and the result says
+    whether the run settled.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -144,20 +182,22 @@ def run(env, folder, band, vctrl, step_error=2e-9, max_cycles=192, chunk=8,
     vdd = env["vdd"]
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_start = used.ru_utime + used.ru_stime
+    target = 1 / (REFERENCE_PERIOD / DIVIDE)
 
-    # first feedback edge, reference held off
-    (folder / "first.sp").write_text(deck(env, band, vctrl, 1.0, 40e-9, standins, options=options, max_step=max_step))
-    pipe = Pipe(folder)
-    try:
-        pipe.command("source first.sp")
-        pipe.command("run")
-        pipe.command("set wr_singlescale")
-        pipe.command("set wr_vecnames")
-        pipe.command("wrdata first.txt v(ref) v(fb) v(xdut.divclk) i(vsupply)")
-    finally:
-        pipe.close()
-    first = edges(folder, "first.txt")
-    fb_first = measure.crossings(first["time"], first["v(fb)"], vdd / 2, "rise")[0]
+    # trim vctrl in this deck, reference held off
+    preset = vctrl
+    trim = []
+    for attempt in range(2):
+        # the second run goes on past the release to the first feedback edge
+        stop = RELEASE + (40e-9 if attempt else 1e-9)
+        data = batch(folder, f"trim{attempt}",
+                     deck(env, band, vctrl, 1.0, stop, standins, options=options, max_step=max_step))
+        frequency = free_running(data, vdd, RELEASE / 2, RELEASE)
+        trim.append((vctrl, frequency))
+        if attempt == 0:
+            vctrl += (frequency - target) / abs(kvco)
+    fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+    fb_first = fb[fb > RELEASE][0]
     ref_delay = fb_first - step_error - EDGE / 2
 
     stop = ref_delay + (max_cycles + 1) * REFERENCE_PERIOD
@@ -177,23 +217,21 @@ def run(env, folder, band, vctrl, step_error=2e-9, max_cycles=192, chunk=8,
             pipe.command(f"stop when time > {ref_delay + cycles * REFERENCE_PERIOD + 10e-9:.6e}")
             pipe.command("resume" if started else "run")
             started = True
-            pipe.command("wrdata edges.txt v(ref) v(fb) v(xdut.divclk) i(vsupply)")
+            pipe.command("wrdata edges.txt " + " ".join(VECTORS))
             data = edges(folder)
             ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
             fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
-            if len(ref) < 2 * window + 1 or len(fb) < 2:
+            if len(ref) < 2 * window + 1:
                 continue
             offsets = measure.phase_offsets(ref, fb)
-            if len(offsets) < 2 * window:
-                continue
 
             # the last two windows must agree at two successive checks, so a
             # response turning round does not pass for a settled one
-            last = abs(offsets[-window:].mean() - offsets[-2 * window:-window].mean())
-            if last < tolerance and previous is not None and previous < tolerance:
+            change = measure.settle_change(offsets, window)
+            if change < tolerance and previous is not None and previous < tolerance:
                 settled_at = len(offsets)
                 break
-            previous = last
+            previous = change
     finally:
         pipe.close()
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -208,14 +246,47 @@ def run(env, folder, band, vctrl, step_error=2e-9, max_cycles=192, chunk=8,
     power = measure.mean_power(data["time"], data["i(vsupply)"], vdd, *span)
     offsets = measure.phase_offsets(ref, fb)
     return dict(
-        locked=report["locked"] if settled_at is not None else 0,
+        locked=report["locked"],
+        settled=int(settled_at is not None),
         static_phase_error=report["static_phase_error"],
+        settle_change=measure.settle_change(offsets, window),
         power=power,
         cycles=len(ref),
         settled_at=settled_at,
         offsets=offsets,
         ref_delay=ref_delay,
+        preset=preset,
+        trim=trim,
         cpu=cpu,
+    )
+
+
+def startup(env, folder, band, start=10e-9, stop=600e-9, span=256e-9):
+    """Enable from rest in cal, as the sequencer does.
+
+    Returns vctrl - vmid and vdd - vmid at the end, when the oscillator first
+    ran, its frequency at vmid over the last span, and the oscillator edges
+    counted between feedback edges there.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = os.path.expandvars(spice.MODELS) + "/osdi"
+    (folder / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=osdi))
+    vdd = env["vdd"]
+    text = deck(env, band, vdd - 0.64, 1.0, stop, start=start)
+    data = batch(folder, "startup", text, ("v(fb)", "v(vctrl)", "v(vmid)", "v(xdut.divclk)"))
+    fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+    osc = measure.crossings(data["time"], data["v(xdut.divclk)"], vdd / 2, "rise")
+    fb = fb[fb > stop - span]
+    osc = osc[osc > stop - span]
+    if len(fb) < 3:
+        raise measure.MeasurementError(f"startup: {len(fb)} feedback edges in the last {span * 1e9:.0f} ns")
+    return dict(
+        vctrl_minus_vmid=float(data["v(vctrl)"][-1] - data["v(vmid)"][-1]),
+        vdd_minus_vmid=float(vdd - data["v(vmid)"][-1]),
+        first_oscillation=float(measure.crossings(data["time"], data["v(xdut.divclk)"], vdd / 2, "rise")[0] - start),
+        frequency=measure.frequency(osc),
+        divide_ratio=np.sum((osc >= fb[0]) & (osc < fb[-1])) / (len(fb) - 1),
     )
 
 

@@ -259,23 +259,15 @@ def phase_offsets(ref_edges, fb_edges):
     return _offsets(ref, fb, np.median(np.diff(ref)) / 2)
 
 
-def settled(offsets, window=16, tolerance=2e-12):
-    """End of the first two successive windows whose mean offsets agree.
-
-    Returns the number of reference cycles up to the end of the second
-    window, so offsets[n - window:n] is the settled window, or None.
-    """
+def settle_change(offsets, window=16):
+    """How far the mean offset of the last window moved from the window before."""
     offsets = _array(offsets, "offsets")
     if int(window) != window or window < 1:
         raise MeasurementError(f"window must be a positive integer, not {window}")
     window = int(window)
     if offsets.size < 2 * window:
-        return None
-    means = np.convolve(offsets, np.ones(window) / window, mode="valid")
-    close = np.abs(means[window:] - means[:-window]) < tolerance
-    if not np.any(close):
-        return None
-    return int(np.argmax(close)) + 2 * window
+        raise MeasurementError(f"offsets: {offsets.size} cycles, two windows need {2 * window}")
+    return float(abs(offsets[-window:].mean() - offsets[-2 * window:-window].mean()))
 
 
 def lock_report(ref_edges, fb_edges, osc_edges, period=2e-9, window=16):

@@ -30,15 +30,16 @@ def corner_header(name, seed=None):
     """The model header that signoff writes, for a named corner."""
     c = CORNERS[name]
     models = os.path.expandvars(MODELS) + "/models"
-    mos = f"mos_{c['process']}" + ("_mismatch" if seed is not None else "")
+    tail = "_mismatch" if seed is not None else ""
     lines = [
         f"* {name}",
-        f".lib {models}/cornerMOSlv.lib {mos}",
-        f".lib {models}/cornerMOShv.lib mos_{c['process']}",
-        f".lib {models}/cornerRES.lib res_{c['res']}",
-        f".lib {models}/cornerCAP.lib cap_{c['cap']}",
-        f".lib {models}/cornerHBT.lib hbt_{c['hbt']}",
+        f".lib {models}/cornerMOSlv.lib mos_{c['process']}{tail}",
+        f".lib {models}/cornerMOShv.lib mos_{c['process']}{tail}",
+        f".lib {models}/cornerRES.lib res_{c['res']}{tail}",
+        f".lib {models}/cornerCAP.lib cap_{c['cap']}{tail}",
+        f".lib {models}/cornerHBT.lib hbt_{c['hbt']}{tail}",
         f".lib {models}/cornerDIO.lib dio_{c['process']}",
+        f".include {models}/sg13g2_bondpad.lib",
         f".option seed={seed if seed is not None else 1}",
         f".temp {c['temp']}",
         f".param vdd={c['vdd']}",
@@ -50,7 +51,8 @@ def environment(cells=None):
     """Header, netlist, folder, supply and temperature of this run.
 
     Under signoff these come from SIGNOFF_*; by hand, KOWLANE_CORNER picks a
-    corner and the netlist is every leaf block in circuits/.
+    corner, KOWLANE_SEED a mismatch sample, and the netlist is every leaf
+    block in circuits/.
     """
     if os.environ.get("SIGNOFF_HEADER"):
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -63,11 +65,12 @@ def environment(cells=None):
             temp=float(os.environ["SIGNOFF_TEMP"]),
         )
     corner = os.environ.get("KOWLANE_CORNER", "tt")
+    seed = int(os.environ["KOWLANE_SEED"]) if os.environ.get("KOWLANE_SEED") else None
     folder = Path(os.environ.get("KOWLANE_DIR", ROOT / "build" / "dev" / corner))
     folder.mkdir(parents=True, exist_ok=True)
     netlist = "".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in (CELLS if cells is None else cells))
     c = CORNERS[corner]
-    return dict(corner=corner, header=corner_header(corner), netlist=netlist,
+    return dict(corner=corner, header=corner_header(corner, seed), netlist=netlist,
                 folder=folder, vdd=c["vdd"], temp=c["temp"])
 
 

@@ -5,7 +5,7 @@ import pytest
 
 from kowlane.measure import (MeasurementError, adjacent_spacing_error, crossings,
                              frequency, lock_report, mean_power, periods, phase_offsets,
-                             read_wrdata, settled, tuning_cover, worst)
+                             read_wrdata, settle_change, tuning_cover, worst)
 
 PS = 1e-12
 NAMES = ["v(xdut.p0)", "v(xdut.p1)", "i(vdd)"]
@@ -444,33 +444,39 @@ def test_lock_report_without_oscillator_edges_raises():
         lock_report(ref, fb, osc[osc < ref[-10]])
 
 
-# settled
+# settle_change
 
-def test_settled_finds_end_of_second_window():
-    offsets = np.concatenate((np.linspace(2e-9, 0, 50), np.full(60, 10 * PS)))
-    n = settled(offsets)
-    assert n is not None
-    first = offsets[n - 32:n - 16].mean()
-    second = offsets[n - 16:n].mean()
-    assert abs(first - second) < 2 * PS
-    earlier = offsets[n - 33:n - 17].mean() - offsets[n - 17:n - 1].mean()
-    assert abs(earlier) >= 2 * PS
+def test_settle_change_of_a_step_between_windows():
+    offsets = np.concatenate([np.full(16, 40 * PS), np.full(16, 30 * PS)])
+    assert settle_change(offsets) == pytest.approx(10 * PS, abs=1e-15)
 
 
-def test_settled_on_a_flat_record_is_two_windows():
-    assert settled(np.full(40, 30 * PS)) == 32
+def test_settle_change_ignores_order_of_the_step():
+    up = np.concatenate([np.full(16, 30 * PS), np.full(16, 40 * PS)])
+    down = up[::-1].copy()
+    assert settle_change(up) == pytest.approx(settle_change(down), abs=1e-15)
 
 
-def test_settled_returns_none_while_still_moving():
-    assert settled(np.linspace(2e-9, 0, 100)) is None
-    assert settled(np.full(31, 30 * PS)) is None
+def test_settle_change_reads_only_the_last_two_windows():
+    offsets = np.concatenate([np.full(20, 2e-9), np.full(16, 31 * PS), np.full(16, 30 * PS)])
+    assert settle_change(offsets) == pytest.approx(1 * PS, abs=1e-15)
 
 
-def test_settled_with_nan_raises():
-    offsets = np.full(40, 30 * PS)
-    offsets[10] = np.nan
-    with pytest.raises(MeasurementError, match="NaN"):
-        settled(offsets)
+def test_settle_change_of_a_ramp_is_one_window_of_slope():
+    offsets = np.arange(32) * 0.5 * PS
+    assert settle_change(offsets) == pytest.approx(8 * PS, abs=1e-15)
+
+
+def test_settle_change_needs_two_windows():
+    with pytest.raises(MeasurementError):
+        settle_change(np.full(31, 30 * PS))
+
+
+def test_settle_change_with_nan_raises():
+    offsets = np.full(32, 30 * PS)
+    offsets[5] = np.nan
+    with pytest.raises(MeasurementError):
+        settle_change(offsets)
 
 
 # mean_power
