@@ -38,8 +38,7 @@ OPTIONS = "reltol=1e-3"
 MAX_STEP = 40e-12
 
 
-def deck(env, band, vctrl, ref_delay, stop, standins=(), probes=(), options=OPTIONS, max_step=MAX_STEP,
-         start=None):
+def deck(env, band, vctrl, ref_delay, stop, standins=(), options=OPTIONS, max_step=MAX_STEP, start=None):
     """The whole chip with lane loads, from a preset vctrl.
 
     With start given, the chip is instead enabled at that time from rest,
@@ -53,7 +52,7 @@ def deck(env, band, vctrl, ref_delay, stop, standins=(), probes=(), options=OPTI
         env["header"],
         netlist(env, standins),
         (spice.ROOT / "circuits" / "kowlane.spice").read_text(),
-        Path(env.get("lane_load", spice.ROOT / "circuits" / "lane_load.spice")).read_text(),
+        (spice.ROOT / "circuits" / "lane_load.spice").read_text(),
         f"vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         "",
@@ -90,8 +89,7 @@ def deck(env, band, vctrl, ref_delay, stop, standins=(), probes=(), options=OPTI
         "* the lock point by tens of picoseconds",
         f".option {options}",
         f".tran 10p {stop} 0 {max_step}",
-        ".save time v(ref) v(fb) v(xdut.divclk) i(vsupply) v(vctrl) v(vmid) v(phase_ok) "
-        + " ".join(probes),
+        ".save time v(ref) v(fb) v(xdut.divclk) i(vsupply) v(vctrl) v(vmid) v(phase_ok)",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -297,7 +295,7 @@ def open_loop_deck(env, stop):
         "* Kowlane oscillator, loop open",
         env["header"],
         env["netlist"],
-        Path(env.get("lane_load", spice.ROOT / "circuits" / "lane_load.spice")).read_text(),
+        (spice.ROOT / "circuits" / "lane_load.spice").read_text(),
         f"vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         f"venable en 0 {vdd}",

@@ -17,11 +17,58 @@ The ring slows as vctrl rises, because vctrl sits on part of each cell's PMOS lo
 
 ## Results
 
-Every figure below comes from the schematic netlist (no layout exists yet) and names the run that made it. Rows of the specification that are not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
+Every figure below comes from the schematic netlist (no layout exists yet), from one run of the named bench at that corner on this revision's circuits. Limits are the specification's, except the pump mismatch, df/dvdd and start-up, which are the design's own budgets. Rows of the specification that are not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
 
-RESULTS_TABLE
+| Figure | tt | ss_hot | ff_cold | Limit | Run |
+|---|---|---|---|---|---|
+| Locked on transistors | 1 | 1 | 1 | 1 | loop |
+| Static phase error, last 16 cycles of 64 (ps) | 24.7 | 56.0 | 9.5 | 60 | loop |
+| Change between the last two 16-cycle windows (ps) | 23.3 | 18.8 | 28.7 | 2 to count as settled | loop |
+| Power with lane loads (mW) | 13.3 | 9.4 | 18.1 | 25 at tt | loop |
+| CPU of the loop run itself (s) | 1110 | 971 | 1239 | | loop |
+| Reference spur (dBc) | -67.1 | -68.9 | -61.4 | -35 | blocks |
+| Range covered by the bands (MHz) | 352 to 817 | 313 to 681 | 394 to 918 | 450 to 550 | blocks |
+| Least overlap of adjacent bands (MHz) | 155 | 100 | 206 | 5 | blocks |
+| Band nearest 500 MHz at vmid, and its Kvco (MHz/V) | 4, -536 | 2, -440 | 6, -592 | | blocks |
+| Icp (uA), R (kohm), C1 (pF), C2 (pF) | 23.9, 12.4, 70.3, 2.04 | 22.8, 13.8, 77.4, 2.24 | 27.6, 11.0, 63.3, 1.84 | | blocks |
+| Crossover estimate Icp R abs(Kvco) / (2 pi 16) (MHz) | 1.58 | 1.38 | 1.79 | | blocks |
+| Pump source and sink mismatch, worst over bands and window (%) | 1.25 | 1.22 | 1.27 | 3 | blocks |
+| df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.40 | 0.21 | 0.31 | 0.1 | blocks |
+| Ring, and one phase buffer with its lane load (mA) | 3.87, 0.60 | 3.40, 0.40 | 4.46, 0.82 | | blocks |
+| Bias start-up from enable (ns) | 85 | 143 | 43 | 200 | blocks |
+| CPU of the whole blocks bench (s) | 629 | 529 | 712 | | blocks |
+
+The phases bench was run by hand on six of the thirty fixed-seed mismatch samples at tt, with the same model header that signoff uses. It read 7.6, 12.9, 6.4, 6.2, 3.5 and 7.5 ps against the specification's 8 ps, so that row stays open. With nominal models it reads 0.2 ps at ss_hot and 0.4 ps at ff_cold. The model rows (phase margin, lock time, jitter, ripple jitter, agreement) wait for the loop model, and the logic and flow rows wait for the control logic.
+
+![Tuning of the eight bands at tt, ss_hot and ff_cold (blocks bench, schematic)](doc/tuning.png)
+
+![Phase error of the loop on transistors at tt, reference started 2 ns ahead (loop bench, schematic)](doc/lock.png)
+
+The two plots are drawn by tools/plots.py (`make plots`) from the printed output of the benches.
 
 The loop bench presets the band and vctrl, trims vctrl in the loop deck itself so the oscillator starts at 500 MHz, starts the reference 2 ns ahead of the first feedback edge and runs in chunks of eight reference cycles. It stops once the phase error has settled: the mean offsets of the last two 16-cycle windows agree within 2 ps, or the slow tail of the type-II response over those 32 cycles is one clean exponential (rms residual under 3 ps) whose final value moved less than 2 ps since the previous chunk. The static phase error is that final value. locked is 1 when the loop has settled, every offset of the last 16 cycles is within 200 ps and every oscillator period, averaged over a reference cycle, is within 0.1% of 2 ns.
+
+## Bringing up the loop
+
+We first closed the loop at tt with behavioural stand-ins for every block (benches/standins/), then swapped transistor blocks in one at a time with `make stepwise`. Each row below is one run of 24 reference cycles after the 2 ns start, with the stand-in ring at -400 MHz/V, so only the last row has the real oscillator gain.
+
+| Blocks on transistors | Offsets of the first three cycles (ps) | Most negative offset (ps) | Offset at cycle 24 (ps) | CPU (s) |
+|---|---|---|---|---|
+| none | 1990, 1730, 1417 | -247 | -212 | 373 (96 cycles) |
+| lpf | 1990, 1714, 1377 | -253 | -224 | 122 |
+| lpf, cp | 1990, 1681, 1280 | -205 | -162 | 207 |
+| lpf, cp, pfd | 1995, 1685, 1298 | -183 | -145 | 367 |
+| lpf, cp, pfd, div16, bias | 2003, 1703, 1298 | -212 | -179 | 214 |
+| all but the ring | 1999, 1712, 1318 | -213 | -186 | 441 |
+| all (loop bench, 64 cycles) | 1996, 1625, 1121 | -115 | -77 | 1110 |
+
+The whole-loop deck first failed in its operating point, and swapping blocks back for stand-ins traced that to the divider (doc/failures/loop-operating-point.md). The first cycles show the correction has the right sign everywhere: the reference leads, up sinks charge from vctrl, and the ring speeds up.
+
+## The loop run and its CPU time
+
+A 100 ns run of the whole loop at tt (about 520 MOSFETs, 40 ps steps, reltol 1e-3) took 82 s of CPU, with 2547 time points and 4.3 Newton iterations a point. The loop bench therefore measures only what its preset needs (the two end bands and three points of the chosen band, on the ring with its buffers), trims vctrl in two short runs of the loop deck itself (41 and 80 ns), and then runs at most 64 reference cycles. At tt that took 1110 s of CPU for the trim and the loop, and about 1250 s for the whole bench, so under the 25 minutes we allow it on one core.
+
+The 64-cycle bound is set by that budget, and it is too short for the 2 ps settling criterion. After the fast part of the step response (about 10 cycles), the phase error decays with the filter's slow pole, R C1 = 0.87 us or 27 reference cycles, and at the bound the last two windows still differ by about 20 ps. So locked is met by its own definition at every corner, but the static phase error is read from a tail that is still shrinking, and the run reports settled = 0. This is on the pending list as loop_settling.
 
 ## Using it
 
