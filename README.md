@@ -92,4 +92,5 @@ The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 wi
 | kowlane/ | Deck writing, ngspice runs and measurement code shared by the benches |
 | tests/ | Tests of the measurement code |
 | signoff/ | The configuration, the locked limits (an unchanged copy) and the pending list |
-| doc/ | The design review table and one note per design failure met on the way |
+| doc/ | The datasheet, the design review table, one note per design failure met on the way (failures/), the recorded attempts at rows still missed (attempts/), and the plots |
+| tools/ | plots.py, which draws the plots from the benches' printed output |
