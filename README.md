@@ -38,7 +38,7 @@ Every figure below comes from the schematic netlist (no layout exists yet), from
 | Bias start-up from enable (ns) | 85 | 143 | 43 | 200 | blocks |
 | CPU of the whole blocks bench (s) | 629 | 529 | 712 | | blocks |
 
-The phases bench was run by hand on six of the thirty fixed-seed mismatch samples at tt, with the same model header that signoff uses. It read 7.6, 12.9, 6.4, 6.2, 3.5 and 7.5 ps against the specification's 8 ps, so that row stays open. With nominal models it reads 0.2 ps at ss_hot and 0.4 ps at ff_cold. The model rows (phase margin, lock time, jitter, ripple jitter, agreement) wait for the loop model, and the logic and flow rows wait for the control logic.
+Over the thirty fixed-seed mismatch samples at tt, the phases bench read 3.5 to 13.8 ps, and ten samples exceed the specification's 8 ps, so that row stays open (doc/attempts has what was tried). With nominal models it reads 0.2 ps at ss_hot and 0.4 ps at ff_cold. The model rows (phase margin, lock time, jitter, ripple jitter, agreement) wait for the loop model, and the logic and flow rows wait for the control logic.
 
 ![Tuning of the eight bands at tt, ss_hot and ff_cold (blocks bench, schematic)](doc/tuning.png)
 
@@ -66,7 +66,7 @@ The whole-loop deck first failed in its operating point, and swapping blocks bac
 
 ## The loop run and its CPU time
 
-A 100 ns run of the whole loop at tt (about 520 MOSFETs, 40 ps steps, reltol 1e-3) took 82 s of CPU, with 2547 time points and 4.3 Newton iterations a point. The loop bench therefore measures only what its preset needs (the two end bands and three points of the chosen band, on the ring with its buffers), trims vctrl in two short runs of the loop deck itself (41 and 80 ns), and then runs at most 64 reference cycles. At tt that took 1110 s of CPU for the trim and the loop, and about 1250 s for the whole bench, so under the 25 minutes we allow it on one core.
+A 100 ns run of the whole loop at tt (about 520 MOSFETs, 40 ps steps, reltol 1e-3) took 82 s of CPU, with 2547 time points and 4.3 Newton iterations a point. The loop bench therefore measures only what its preset needs (the two end bands and three points of the chosen band, on the ring with its buffers), trims vctrl in two short runs of the loop deck itself (41 and 80 ns), and then runs at most 64 reference cycles. At tt the trim and the loop took 1110 s of CPU on a quiet machine, and the whole bench took 1211 s (20 minutes) in the CI run, where every bench of the sign-off ran at once on eight cores. That is under the 25 minutes we allow it on one core. The whole CI run took 27 minutes.
 
 The 64-cycle bound is set by that budget, and it is too short for the 2 ps settling criterion. After the fast part of the step response (about 10 cycles), the phase error decays with the filter's slow pole, R C1 = 0.87 us or 27 reference cycles, and at the bound the last two windows still differ by about 20 ps. So locked is met by its own definition at every corner, but the static phase error is read from a tail that is still shrinking, and the run reports settled = 0. This is on the pending list as loop_settling.
 
