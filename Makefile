@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 
-.PHONY: test loop blocks phases stepwise signoff plots
+.PHONY: test loop blocks phases stepwise signoff plots crossings
 
 test:
 	$(PYTHON) -m pytest -q
@@ -35,3 +35,12 @@ plots:
 	KOWLANE_CORNER=tt $(PYTHON) benches/loop.py > build/logs/loop_tt.log
 	$(PYTHON) tools/plots.py --blocks tt=build/logs/blocks_tt.log ss_hot=build/logs/blocks_ss_hot.log \
 	  ff_cold=build/logs/blocks_ff_cold.log --loop tt=build/logs/loop_tt.log
+
+# each block's bench once at the crossings of the ranges, outside CI
+CROSSINGS = ss_cold ff_hot_low ss_rc_fast ff_rc_slow
+crossings:
+	mkdir -p build/logs
+	for corner in $(CROSSINGS); do \
+	  KOWLANE_CORNER=$$corner $(PYTHON) benches/blocks.py > build/logs/blocks_$$corner.log 2>&1 \
+	    || echo "blocks at $$corner failed, see build/logs/blocks_$$corner.log"; \
+	done

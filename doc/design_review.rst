@@ -98,4 +98,4 @@ The table records coverage, not results.
      - phase_ok, sampled 1 ns after each reference edge, reads 1 for any error in which the feedback leads. With fb 10 ns ahead, dn rises at the fb edge and the reference edge resets the detector about 150 ps after it arrives, so 1 ns later up and dn are both low. With the oscillator clamped at 505 MHz the feedback gains 0.32 ns a cycle and phase_ok drops for only 3 or 4 cycles in each slip of about 100. The logic sees 64 good cycles in a row, the 128-cycle count reads 129.3 (often 129), and locked is set with no lock. A model that implements the stated meaning (error under 1 ns) hides this.
      - High
      - A second flop samples (up or dn) 1 ns after each fb edge, and phase_ok is asserted only when both samples are low. The model derives its phase_ok from the same two samples.
-     - The detector checks in blocks, with phase_ok read at a reference lead of 2 ns and feedback leads of 2 ns and 10 ns. The logic cases and the model's part come with the control logic bench (not built yet).
+     - The detector checks in blocks, with phase_ok read at a reference lead of 2 ns and feedback leads of 2 ns and 10 ns, are rows of our own in the sign-off configuration (phase_ok_feedback_lead and its neighbours) at every corner. The logic cases and the model's part come with the control logic bench (not built yet).

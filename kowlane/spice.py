@@ -8,13 +8,15 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice"
 
-# Corners of the locked limits, for runs outside signoff
+# Corners of the locked limits and the crossings, for runs outside signoff
 CORNERS = {
     "tt": dict(process="tt", vdd=1.2, temp=27, res="typ", cap="typ", hbt="typ"),
     "ss_hot": dict(process="ss", vdd=1.14, temp=125, res="wcs", cap="wcs", hbt="wcs"),
     "ff_cold": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
     "ss_cold": dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
     "ff_hot_low": dict(process="ff", vdd=1.14, temp=125, res="bcs", cap="bcs", hbt="bcs"),
+    "ss_rc_fast": dict(process="ss", vdd=1.2, temp=27, res="bcs", cap="bcs", hbt="typ"),
+    "ff_rc_slow": dict(process="ff", vdd=1.2, temp=27, res="wcs", cap="wcs", hbt="typ"),
 }
 
 

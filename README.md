@@ -79,6 +79,7 @@ The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 wi
 | `make loop` | The main job: the whole loop on transistors at tt (CORNER=ss_hot or ff_cold for the others), printing locked, static_phase_error_ps, power_mw and its CPU time |
 | `make test` | The tests of the measurement code (pytest) |
 | `make blocks`, `make phases` | The other two benches at one corner |
+| `make crossings` | The blocks bench at ss_cold, ff_hot_low and the two crossings of passives against transistors, outside CI |
 | `make stepwise REAL=n` | The loop with behavioural stand-ins for all but the first n blocks of lpf, cp, pfd, div16, bias, phbuf, ring |
 | `make signoff` | `signoff run signoff/kowlane.toml`, every bench at tt, ss_hot and ff_cold |
 | `bash .ci/run` | What CI runs: installs the Python packages in a virtual environment, runs the tests and the sign-off, and prints signoff/pending |
@@ -92,5 +93,5 @@ The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 wi
 | kowlane/ | Deck writing, ngspice runs and measurement code shared by the benches |
 | tests/ | Tests of the measurement code |
 | signoff/ | The configuration, the locked limits (an unchanged copy) and the pending list |
-| doc/ | The datasheet, the design review table, one note per design failure met on the way (failures/), the recorded attempts at rows still missed (attempts/), and the plots |
+| doc/ | The datasheet, the blocks at the crossings of the ranges (crossings.md), the design review table, one note per design failure met on the way (failures/), the recorded attempts at rows still missed (attempts/), and the plots |
 | tools/ | plots.py, which draws the plots from the benches' printed output |

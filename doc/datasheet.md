@@ -25,7 +25,7 @@ The top level is circuits/kowlane.spice.
 | Block | What it does |
 |---|---|
 | bias | Beta multiplier on rppd with a start-up kick. It sinks 10 uA from the pump's and the ring's bias diodes and drives vmid through a follower with 60 uA of drive |
-| pfd | Matched input buffers, two TSPC flops, a NAND with a delay in the reset path (minimum up and dn pulse of 250 to 480 ps over corners) and the two lock samplers for phase_ok |
+| pfd | Matched input buffers, two TSPC flops, a NAND with a delay in the reset path (minimum up and dn pulse of 250 to 480 ps over the three corners, blocks bench) and the two lock samplers for phase_ok |
 | cp | Replica-matched charge pump. Current steering into vctrl or a dummy node held at vctrl by a follower, a replica branch whose error amplifier sets the source current equal to the sink at the present vctrl, and legs scaled by the band code as 1.25 uA × (14 + band). up sinks charge from vctrl |
 | lpf | R (rppd, 12.4 kohm at tt) in series with C1 (70 pF of cap_cmim), and C2 (2 pF), all returned to vdd, with transmission gates for cal |
 | ring | Four differential cells with symmetric PMOS loads, part of each load at vctrl and a fixed rppd part, NMOS tails from a replica-bias amplifier, and 30, 60 and 120 fF of switched cap_cmim on every node |
