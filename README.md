@@ -1,6 +1,6 @@
 # Kowlane
 
-Kowlane is the receive clock of a four-lane serial link on IHP SG13G2 at 1.2 V, built from sg13_lv devices. An integer-N charge-pump PLL multiplies a 31.25 MHz reference by 16 and hands eight phases of 500 MHz, 250 ps apart, to the samplers of four lanes. What sets it apart is its charge pump: a replica branch and an error amplifier keep the up and down currents equal at whatever voltage the loop settles to, and a unity-gain buffer holds the idle current sources at vctrl, so the loop locks with almost no static phase error and a small reference spur.
+Kowlane is the receive clock of a four-lane serial link on IHP SG13G2 at 1.2 V, built from sg13_lv devices. An integer-N charge-pump PLL multiplies a 31.25 MHz reference by 16 and hands eight phases of 500 MHz, 250 ps apart, to the samplers of four lanes. What sets it apart is its charge pump: a replica branch and an error amplifier keep the up and down currents equal at whatever voltage the loop settles to, and a unity-gain buffer holds the idle current sources at vctrl, so the pump itself adds little to the static phase error and the reference spur stays small.
 
 ```
  ref ──>┌──────┐ up/dn ┌────────────────────┐ vctrl ┌──────────────────────┐ p0..n3 ┌─────────┐ ph0..ph7
@@ -46,7 +46,7 @@ Over the thirty fixed-seed mismatch samples at tt, the phases bench read 3.5 to 
 
 The two plots are drawn by tools/plots.py (`make plots`) from the printed output of the benches.
 
-The loop bench presets the band and vctrl, trims vctrl in the loop deck itself so the oscillator starts at 500 MHz, starts the reference 2 ns ahead of the first feedback edge and runs in chunks of eight reference cycles. It stops once the phase error has settled: the mean offsets of the last two 16-cycle windows agree within 2 ps, or the slow tail of the type-II response over those 32 cycles is one clean exponential (rms residual under 3 ps) whose final value moved less than 2 ps since the previous chunk. The static phase error is that final value. locked is 1 when the loop has settled, every offset of the last 16 cycles is within 200 ps and every oscillator period, averaged over a reference cycle, is within 0.1% of 2 ns.
+The loop bench presets the band and vctrl, trims vctrl in the loop deck itself so the oscillator starts at 500 MHz, starts the reference 2 ns ahead of the first feedback edge and runs in chunks of eight reference cycles. It stops once the mean offsets of the last two 16-cycle windows agree within 2 ps at two successive chunks, or at its bound of 64 cycles. locked is 1 when every offset of the last 16 cycles is within 200 ps and every oscillator period, averaged over a reference cycle, is within 0.1% of 2 ns. The static phase error is the magnitude of the mean offset over those 16 cycles, and the bench prints whether the run settled.
 
 ## Bringing up the loop
 
@@ -58,7 +58,8 @@ We first closed the loop at tt with behavioural stand-ins for every block (bench
 | lpf | 1990, 1714, 1377 | -253 | -224 | 122 |
 | lpf, cp | 1990, 1681, 1280 | -205 | -162 | 207 |
 | lpf, cp, pfd | 1995, 1685, 1298 | -183 | -145 | 367 |
-| lpf, cp, pfd, div16, bias | 2003, 1703, 1298 | -212 | -179 | 214 |
+| lpf, cp, pfd, div16 | 2003, 1703, 1298 | -212 | -179 | 214 |
+| lpf, cp, pfd, div16, bias | 2003, 1704, 1302 | -213 | -182 | 240 |
 | all but the ring | 1999, 1712, 1318 | -213 | -186 | 441 |
 | all (loop bench, 64 cycles) | 1996, 1625, 1121 | -115 | -77 | 1110 |
 

@@ -17,7 +17,7 @@ The top level is circuits/kowlane.spice.
 | band0, band1, band2 | in | Band code of the ring, band 0 the fastest |
 | ph0 to ph7 | out | Eight phases, phase k lagging phase 0 by k × 250 ps, each driving one lane load |
 | fb | out | Divided clock, 31.25 MHz when locked |
-| phase_ok | out | High when both lock samplers saw up and dn low, 1 ns after the reference edge and 1 ns after the feedback edge |
+| phase_ok | out | High when both lock samplers saw up and dn low, one sampling after each reference edge and one after each feedback edge (1.5 ns later at tt, 1.2 to 2.0 ns over corners) |
 | vctrl, vmid | analog | Control voltage and the vdd - 0.64 V reference, brought out for test |
 
 ## Blocks
