@@ -139,11 +139,6 @@ def crossings(time, v, level, direction="rise"):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
-def periods(edges):
-    """Successive differences of the edge times."""
-    return np.diff(_edges(edges, "edges"))
-
-
 def frequency(edges):
     """Mean frequency over the edges given."""
     edges = _edges(edges, "edges")
@@ -321,14 +316,3 @@ def mean_power(time, current, vdd, t0, t1):
                         [np.interp(t1, time, current)]))
     charge = np.sum((i[1:] + i[:-1]) * np.diff(t)) / 2
     return abs(charge / (t1 - t0)) * vdd
-
-
-def worst(values):
-    """Name and value of the largest entry."""
-    if not values:
-        raise MeasurementError("no values to compare")
-    for name, value in values.items():
-        if not isinstance(value, (int, float, np.floating, np.integer)) or not math.isfinite(value):
-            raise MeasurementError(f"{name}: {value!r} is not a finite number")
-    name = max(values, key=lambda key: values[key])
-    return name, values[name]

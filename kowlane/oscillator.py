@@ -149,14 +149,6 @@ def nearest_band(table, target=500e6):
     return min(table, key=lambda band: abs(at_vmid(band) - target))
 
 
-def kvco(env, folder, band, step=0.04):
-    """Signed gain df/dvctrl at vmid in Hz/V; negative because the ring slows as vctrl rises."""
-    settings = [(band, VMID_DROP - step, 0.0), (band, VMID_DROP + step, 0.0)]
-    results, _ = _run(env, folder, "kvco", settings)
-    # a larger drop is a lower vctrl
-    return -(results[1][0] - results[0][0]) / (2 * step)
-
-
 def supply_sensitivity(env, folder, band, step=0.03):
     """df/dvdd in Hz/V with vdd - vctrl held at the vmid drop."""
     settings = [(band, VMID_DROP, -step), (band, VMID_DROP, step)]

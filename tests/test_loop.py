@@ -1,5 +1,3 @@
-import pytest
-
 from kowlane import loop
 
 NETLIST = """* two blocks

@@ -1,11 +1,9 @@
-import math
-
 import numpy as np
 import pytest
 
 from kowlane.measure import (MeasurementError, adjacent_spacing_error, crossings,
-                             frequency, lock_report, mean_power, periods, phase_offsets,
-                             read_wrdata, settle_change, tuning_cover, worst)
+                             frequency, lock_report, mean_power, phase_offsets,
+                             read_wrdata, settle_change, tuning_cover)
 
 PS = 1e-12
 NAMES = ["v(xdut.p0)", "v(xdut.p1)", "i(vdd)"]
@@ -191,7 +189,6 @@ def test_square_wave_frequency_at_500_mhz():
     v = np.where((time % 2e-9) < 1e-9, 1.2, 0.0)
     edges = crossings(time, v, 0.6, "rise")
     assert frequency(edges) == pytest.approx(500e6, rel=1e-6)
-    assert periods(edges) == pytest.approx(np.full(edges.size - 1, 2e-9), rel=1e-6)
 
 
 def test_frequency_uses_mean_over_all_edges():
@@ -203,8 +200,6 @@ def test_frequency_uses_mean_over_all_edges():
 def test_too_few_or_unordered_edges_raise(edges):
     with pytest.raises(MeasurementError):
         frequency(edges)
-    with pytest.raises(MeasurementError):
-        periods(edges)
 
 
 # adjacent_spacing_error
@@ -505,18 +500,3 @@ def test_power_interval_outside_data_or_empty_raises(t0, t1):
     time = np.linspace(0, 10e-9, 11)
     with pytest.raises(MeasurementError, match="interval"):
         mean_power(time, np.full(11, -1e-3), 1.2, t0, t1)
-
-
-# worst
-
-@pytest.mark.parametrize("values", [{"tt": 4.0, "ss_hot": 7.5, "ff_cold": -9.0},
-                                    {"ff_cold": -9.0, "ss_hot": 7.5, "tt": 4.0}])
-def test_worst_picks_largest_in_either_order(values):
-    assert worst(values) == ("ss_hot", 7.5)
-
-
-def test_worst_of_nothing_or_nan_raises():
-    with pytest.raises(MeasurementError):
-        worst({})
-    with pytest.raises(MeasurementError, match="ss_hot"):
-        worst({"tt": 1.0, "ss_hot": math.nan})
