@@ -112,7 +112,7 @@ def _run(env, folder, name, settings):
         ".end",
     ])
     folder = Path(folder)
-    log = spice.run(deck, folder, name)
+    spice.run(deck, folder, name)
     wave = measure.read_wrdata(folder / "ring.txt", ["v(p0)", "v(n0)", "i(vmr)", "i(vmp)"])
     (folder / "ring.txt").unlink()
 
@@ -130,13 +130,13 @@ def _run(env, folder, name, settings):
         ring_current = np.trapezoid(wave["i(vmr)"][window], time[window]) / span
         buffer_current = np.trapezoid(wave["i(vmp)"][window], time[window]) / span
         results.append((float(measure.frequency(inside)), float(abs(ring_current)), float(abs(buffer_current))))
-    return results[1:], spice.cpu_seconds(log)
+    return results[1:]
 
 
 def tuning(env, folder, drops=DROPS, bands=range(8)):
     """Frequency of each band at each drop vdd - vctrl: {band: [(drop, hz), ...]}."""
     settings = [(band, drop, 0.0) for band in bands for drop in drops]
-    results, _ = _run(env, folder, "tuning", settings)
+    results = _run(env, folder, "tuning", settings)
     table = {}
     for (band, drop, _), (hz, _, _) in zip(settings, results):
         table.setdefault(band, []).append((drop, hz))
@@ -152,12 +152,12 @@ def nearest_band(table, target=500e6):
 def supply_sensitivity(env, folder, band, step=0.03):
     """df/dvdd in Hz/V with vdd - vctrl held at the vmid drop."""
     settings = [(band, VMID_DROP, -step), (band, VMID_DROP, step)]
-    results, _ = _run(env, folder, "supply", settings)
+    results = _run(env, folder, "supply", settings)
     return (results[1][0] - results[0][0]) / (2 * step)
 
 
 def supply_current(env, folder, band, drop=VMID_DROP):
     """Mean supply current of the ring, and of phase 0's converter with its lane load, in A."""
-    results, _ = _run(env, folder, "current", [(band, drop, 0.0)])
+    results = _run(env, folder, "current", [(band, drop, 0.0)])
     _, ring_current, buffer_current = results[0]
     return ring_current, buffer_current

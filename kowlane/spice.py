@@ -107,21 +107,3 @@ def run(deck, folder, name="deck", timeout_steps=None):
     if bad:
         raise SimulationError(f"{path}: " + "; ".join(bad[:5]))
     return log
-
-
-def values(log):
-    """Every 'name = number' line that ngspice printed, last value wins."""
-    found = {}
-    for line in log.splitlines():
-        m = re.match(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if m:
-            try:
-                found[m.group(1).lower()] = float(m.group(2))
-            except ValueError:
-                pass
-    return found
-
-
-def cpu_seconds(log):
-    m = re.findall(r"Total analysis time \(seconds\) = ([0-9.]+)", log)
-    return sum(float(x) for x in m)
