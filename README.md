@@ -67,7 +67,7 @@ The whole-loop deck first failed in its operating point, and swapping blocks bac
 
 ## The loop run and its CPU time
 
-A 100 ns run of the whole loop at tt (about 520 MOSFETs, 40 ps steps, reltol 1e-3) took 82 s of CPU, with 2547 time points and 4.3 Newton iterations a point. The loop bench therefore measures only what its preset needs (the two end bands and three points of the chosen band, on the ring with its buffers), trims vctrl in two short runs of the loop deck itself (41 and 80 ns), and then runs at most 64 reference cycles. At tt the trim and the loop took 1110 s of CPU on a quiet machine, and the whole bench took 1259 s (21 minutes) in the last CI run, where every bench of the sign-off ran at once on eight cores. That is under the 25 minutes we allow it on one core. That CI run took 29 minutes.
+A 100 ns run of the whole loop at tt (about 520 MOSFETs, 40 ps steps, reltol 1e-3) took 82 s of CPU, with 2547 time points and 4.3 Newton iterations a point. The loop bench therefore measures only what its preset needs (the two end bands and three points of the chosen band, on the ring with its buffers), trims vctrl in two short runs of the loop deck itself (41 and 80 ns), and then runs at most 64 reference cycles. At tt the trim and the loop took 1110 s of CPU on a quiet machine, and the whole bench took 1259 s (21 minutes) in a CI run where every bench of the sign-off ran at once on eight cores. That is under the 25 minutes we allow it on one core. That CI run took 29 minutes, and a later one that shared the machine with a leftover simulation took 41 minutes, with 1370 s for this bench.
 
 The 64-cycle bound is set by that budget, and it is too short for the 2 ps settling criterion. After the fast part of the step response (about 10 cycles), the phase error decays with the filter's slow pole, R C1 = 0.87 us or 27 reference cycles, and at the bound the last two windows still differ by about 20 ps. So locked is met by its own definition at every corner, but the static phase error is read from a tail that is still shrinking, and the run reports settled = 0. This is on the pending list as loop_settling.
 
