@@ -1,33 +1,42 @@
 # Kowlane: benches, tests and sign-off
-PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
 CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: test loop blocks phases stepwise signoff plots crossings
+.PHONY: venv test loop blocks phases stepwise signoff plots crossings
 
-test:
+# the project's Python, made from requirements.txt on first use
+venv: $(VENV)/.installed
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+test: venv
 	$(PYTHON) -m pytest -q
 
 # the whole loop on transistors at one corner
-loop:
+loop: venv
 	KOWLANE_CORNER=$(CORNER) $(PYTHON) benches/loop.py
 
-blocks:
+blocks: venv
 	KOWLANE_CORNER=$(CORNER) $(PYTHON) benches/blocks.py
 
-phases:
+phases: venv
 	KOWLANE_CORNER=$(CORNER) $(PYTHON) benches/phases.py
 
 # behavioural loop, then REAL transistor blocks swapped in (0 to 7)
 REAL ?= 0
-stepwise:
+stepwise: venv
 	KOWLANE_CORNER=$(CORNER) $(PYTHON) benches/stepwise.py --real $(REAL)
 
-signoff:
+signoff: venv
 	signoff run signoff/kowlane.toml
 
 # datasheet plots, drawn from the saved output of the benches above
-plots:
+plots: venv
 	mkdir -p build/logs
 	for corner in tt ss_hot ff_cold; do \
 	  KOWLANE_CORNER=$$corner $(PYTHON) benches/blocks.py > build/logs/blocks_$$corner.log || exit 1; \
@@ -38,7 +47,7 @@ plots:
 
 # each block's bench once at the crossings of the ranges, outside CI
 CROSSINGS = ss_cold ff_hot_low ss_rc_fast ff_rc_slow
-crossings:
+crossings: venv
 	mkdir -p build/logs
 	for corner in $(CROSSINGS); do \
 	  KOWLANE_CORNER=$$corner $(PYTHON) benches/blocks.py > build/logs/blocks_$$corner.log 2>&1 \

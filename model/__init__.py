@@ -1,0 +1,1 @@
+"""Loop model of Kowlane: parameters, time-domain loop, margin and jitter."""
