@@ -14,7 +14,7 @@ BANDS = tuple(range(8))
 TOP_FIELDS = ("corner", "source", "run", "vdd", "temp", "reference_hz", "divide", "tuning", "pump",
               "r_ohm", "c1_f", "c2_f", "divider_delay_s", "reset_pulse_s", "sample_delay_s",
               "vmid_drop_v", "vmid_drive_a", "cal_switch_ohm", "replica_pole_hz", "df_dvdd_hz_per_v")
-OPTIONAL_FIELDS = ("noise", "note")
+OPTIONAL_FIELDS = ("noise", "note", "generated_by")
 NOISE_FIELDS = ("ring_l1m_dbc", "ring_flicker_corner_hz", "pump_a2_per_hz", "pump_flicker_corner_hz",
                 "pump_duty", "resistor_v2_per_hz", "bias_v2_per_hz", "bias_flicker_corner_hz")
 
@@ -129,6 +129,7 @@ class LoopParams:
     df_dvdd_hz_per_v: float
     noise: dict = None
     note: str = None
+    generated_by: str = None
 
     def __post_init__(self):
         self._check()
@@ -161,6 +162,7 @@ class LoopParams:
         values = {key: _field(data, key) for key in TOP_FIELDS}
         values["noise"] = data.get("noise")
         values["note"] = data.get("note")
+        values["generated_by"] = data.get("generated_by")
         return cls(**values)
 
     def to_json(self, path=None):
@@ -185,6 +187,8 @@ class LoopParams:
             data["noise"] = dict(self.noise)
         if self.note is not None:
             data["note"] = self.note
+        if self.generated_by is not None:
+            data["generated_by"] = self.generated_by
         text = json.dumps(data, indent=2) + "\n"
         if path is not None:
             Path(path).write_text(text)
@@ -258,6 +262,8 @@ class LoopParams:
                 raise ValueError(f"noise.pump_duty: {self.noise['pump_duty']} is above 1")
         if self.note is not None and not isinstance(self.note, str):
             raise ValueError("note: expected text")
+        if self.generated_by is not None and not isinstance(self.generated_by, str):
+            raise ValueError("generated_by: expected text")
 
     # ring
 

@@ -134,6 +134,11 @@ class Loop:
     def set_params(self, p):
         """Another corner's ring and pump, with the state kept."""
         self.p = p
+
+        # The ring is characterised only inside the control window, so past
+        # its edges the model holds the edge's frequency, and the filter
+        # nodes stop at the rails as the pump's outputs do.
+        self.reach = (min(p.pump["drops"]), max(p.pump["drops"]))
         self.nets = _networks(p)
         self.curve = p.curves[self.band]
 
@@ -166,7 +171,8 @@ class Loop:
             return 0.0
         if self.clamp_hz is not None:
             return self.clamp_hz
-        f = self.curve(self.p.vdd - v_ring)
+        low, high = self.reach
+        f = self.curve(min(max(self.p.vdd - v_ring, low), high))
         if self.frequency_offset is not None:
             f += self.frequency_offset(t)
         return f if f > 0 else 0.0
@@ -205,7 +211,7 @@ class Loop:
         # Simpson's rule on the ring control's own trajectory
         end, gain, f_end = self._simpson(net, current, h, f0)
         if h == h_max and (f0 <= 0 or gain < remaining):
-            self.t, self.x = t_next, end
+            self.t, self.x = t_next, self._rails(end)
             self.phase += gain
             if self.phase < 1.0:
                 return False
@@ -217,12 +223,18 @@ class Loop:
         edge = max(h + (remaining - gain) / f_end, 0.0) if f_end > 0 else h
         if edge >= h_max:
             end, gain, _ = self._simpson(net, current, h_max, f0)
-            self.t, self.x = t_next, end
+            self.t, self.x = t_next, self._rails(end)
             self.phase = min(self.phase + gain, math.nextafter(1.0, 0.0))
             return False
-        self.t, self.x = t + edge, net.propagate(x, current, edge)
+        self.t, self.x = t + edge, self._rails(net.propagate(x, current, edge))
         self.phase = 0.0
         return True
+
+    def _rails(self, x):
+        vdd = self.p.vdd
+        if all(0.0 <= node <= vdd for node in x):
+            return x
+        return tuple(min(max(node, 0.0), vdd) for node in x)
 
     def _simpson(self, net, current, h, f0):
         mid = net.propagate(self.x, current, h / 2)

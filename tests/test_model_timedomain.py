@@ -161,6 +161,7 @@ def test_ring_phase_follows_the_exact_trajectory(p):
     data["pump"]["sink"] = {b: [icp] * 5 for b in data["pump"]["sink"]}
     flat = LoopParams.from_json(data)
     loop = timedomain.Loop(flat, 4, 0.56)
+    loop.reach = (0.0, flat.vdd)
     loop.set_controls(div_rstb=0)
     loop.advance(310e-9, [10e-9])
 
@@ -177,3 +178,15 @@ def test_ring_phase_follows_the_exact_trajectory(p):
     assert loop.state()["vctrl"] == pytest.approx(x[0], abs=1e-9)
     assert loop.state()["osc_phase_cycles"] == pytest.approx(expected, abs=2e-5)
     assert expected > 160
+
+
+def test_ring_holds_the_window_edge_and_nodes_stop_at_the_rails(p):
+    loop = timedomain.Loop(p, 4, p.vdd - 0.64)
+    loop.set_controls(div_rstb=0)
+    loop.advance(4e-6, [10e-9])
+
+    # the reference's up pulse never ends, so the pump sinks vctrl to the rail
+    assert loop.state()["vctrl"] == 0.0
+    high = max(p.pump["drops"])
+    assert loop.state()["osc_hz"] == pytest.approx(p.f(4, high), rel=1e-9)
+    assert loop.state()["osc_hz"] < p.f(4, p.vdd)

@@ -1,0 +1,1 @@
+"""Co-simulation of the Kowlane control logic against the loop model."""
