@@ -220,7 +220,12 @@ async def unreachable_band(dut):
 
 # clamped oscillator and feedback lead
 
-async def no_lock(dut, name, clamp_hz, fb_lead_s=None, run_s=60e-6):
+# Both ACQUIRE attempts time out after 16 windows each, about 140 us from reset,
+# so the run covers the whole calibration and must end in cal_fail.
+NO_LOCK_RUN_S = 150e-6
+
+
+async def no_lock(dut, name, clamp_hz, fb_lead_s=None, run_s=NO_LOCK_RUN_S):
     figures = {"clamp_mhz": clamp_hz / 1e6}
     try:
         params = corner_params("tt")
@@ -234,6 +239,7 @@ async def no_lock(dut, name, clamp_hz, fb_lead_s=None, run_s=60e-6):
         figures["status"] = status
         figures["locked_rises"] = len(harness.rises("locked"))
         figures["cal_done"] = bool(status & CAL_DONE)
+        figures["cal_fail"] = bool(status & CAL_FAIL)
         if fb_lead_s is not None:
             settled_ps = harness.lead_ps + 64000
             leads = [lead for t, lead in harness.lead_samples if t > settled_ps]
@@ -243,21 +249,22 @@ async def no_lock(dut, name, clamp_hz, fb_lead_s=None, run_s=60e-6):
             assert figures["phase_ok_highs"] == 0, "phase_ok rose with the feedback ahead"
         assert not harness.rises("locked"), "locked rose"
         assert not status & LOCKED, "STATUS.locked set"
+        assert status & CAL_FAIL, f"calibration did not end in cal_fail (status {status:#x})"
     finally:
         record(name, figures)
 
 
-@cocotb.test(timeout_time=200, timeout_unit="us")
+@cocotb.test(timeout_time=400, timeout_unit="us")
 async def clamp_505(dut):
     await no_lock(dut, "clamp_505", 505e6)
 
 
-@cocotb.test(timeout_time=200, timeout_unit="us")
+@cocotb.test(timeout_time=400, timeout_unit="us")
 async def clamp_512(dut):
     await no_lock(dut, "clamp_512", 512e6)
 
 
-@cocotb.test(timeout_time=300, timeout_unit="us")
+@cocotb.test(timeout_time=500, timeout_unit="us")
 async def feedback_lead(dut):
     # The same clamp with the feedback 0.3 ns ahead must lock, or the case could not tell
     harness, apb, lock_time = await lock_from_reset(dut, corner_params("tt"), limit_s=LOCK_BUDGET_S,
