@@ -59,13 +59,13 @@ def transfers(p, f_hz, point=None):
     )
 
 
-def jitter(p, f_low=1e4, f_high=1.5e7, band=None, vctrl=None):
-    """rms jitter in ps, total and per source, with the total as a root-sum-square."""
+def spectra(p, f_hz, point=None):
+    """Output phase density of each source in rad^2/Hz, one-sided, the loop closed."""
     if p.noise is None:
         raise ValueError("the parameters carry no noise figures")
     n = p.noise
-    f = np.logspace(math.log10(f_low), math.log10(f_high), POINTS)
-    gains = transfers(p, f, frequency.operating_point(p, band, vctrl))
+    f = np.asarray(f_hz, dtype=float)
+    gains = transfers(p, f, point)
 
     # source densities, one-sided
     sources = dict(
@@ -75,10 +75,17 @@ def jitter(p, f_low=1e4, f_high=1.5e7, band=None, vctrl=None):
         resistor=np.full_like(f, n["resistor_v2_per_hz"]),
         bias=n["bias_v2_per_hz"] * (1 + n["bias_flicker_corner_hz"] / f),
     )
+    return {name: sources[name] * gains[name] for name in SOURCES}
 
-    f0 = p.target_hz
-    shares = {name: rms_jitter_ps(f, sources[name] * gains[name], f0)
-              for name in ("ring", "pump", "resistor", "bias", "reference")}
+
+SOURCES = ("ring", "pump", "resistor", "bias", "reference")
+
+
+def jitter(p, f_low=1e4, f_high=1.5e7, band=None, vctrl=None):
+    """rms jitter in ps, total and per source, with the total as a root-sum-square."""
+    f = np.logspace(math.log10(f_low), math.log10(f_high), POINTS)
+    output = spectra(p, f, frequency.operating_point(p, band, vctrl))
+    shares = {name: rms_jitter_ps(f, output[name], p.target_hz) for name in SOURCES}
     total = math.sqrt(sum(value ** 2 for value in shares.values()))
     return dict(total_ps=total, shares=shares)
 
