@@ -59,7 +59,7 @@ def build(workdir, sources=None, top=TOP):
     """Compiles the RTL with Icarus. Returns the runner, raises on a build error."""
     from cocotb_tools.runner import get_runner
 
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     runner = get_runner("icarus")
     log = workdir / "build.log"
     workdir.mkdir(parents=True, exist_ok=True)
@@ -129,7 +129,7 @@ def _run(runner, workdir, testcases, name, extra_env=None, module="cosim.cases",
 
     Returns the verdict, figures and failure message of each case, and how many have a verdict.
     """
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     out = workdir / name
     if out.exists():
         shutil.rmtree(out)
@@ -187,7 +187,7 @@ def run_cases(workdir, cases=None, params=None):
     unknown = set(cases) - set(CASES)
     if unknown:
         raise ValueError(f"unknown cases {sorted(unknown)}")
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     try:
         env = _environment(workdir, params)
         runner = build(workdir)
@@ -204,7 +204,7 @@ def run_cases(workdir, cases=None, params=None):
 
 def lock_time(params_json, workdir):
     """Lock time in seconds from reset release, band search included, with one parameter set."""
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     env = _environment(workdir, None, bringup=False)
     env["KOWLANE_COSIM_LOCK_PARAMS"] = str(Path(params_json).resolve())
     runner = build(workdir)
@@ -220,7 +220,7 @@ def reset_unknowns(workdir, sources=None, top=TOP):
 
     Each run starts a fresh simulation, so every flop begins unknown.
     """
-    workdir = Path(workdir)
+    workdir = Path(workdir).resolve()
     runner = build(workdir, sources, top)
     total = 0
     for name in RESET_RUNS:

@@ -1,8 +1,11 @@
 """Checks of the phase detector and the feedback divider at one corner."""
 
 import re
+from pathlib import Path
 
-from kowlane import spice
+import numpy as np
+
+from kowlane import measure, spice
 
 REF_PERIOD = 32e-9
 EDGE = 100e-12
@@ -101,55 +104,118 @@ cdnb dnb 0 3f
     return result
 
 
-def _divider_run(env, folder, frequency):
-    """Input cycles per output period after reset, averaged over four periods."""
+def ripple_delay(chain):
+    """Mean delay from a clock edge to each output edge of a ripple divider.
+
+    chain holds the rising edges of the clock, each stage and the output in
+    order. Each output edge is walked back hop by hop to the latest rising
+    edge of the node before that preceded it, so a delay longer than a clock
+    period still counts in full.
+    """
+    chain = [measure._edges(edges, f"stage {k} edges", 1) for k, edges in enumerate(chain)]
+    if len(chain) < 2:
+        raise measure.MeasurementError("a ripple chain needs a clock and an output")
+    delays = []
+    for t in chain[-1]:
+        current = t
+        for earlier in reversed(chain[:-1]):
+            before = earlier[earlier < current]
+            if before.size == 0:
+                raise measure.MeasurementError(f"output edge at {t:.6e} s has no cause in the chain")
+            current = before[-1]
+        delays.append(t - current)
+    return float(np.mean(delays)), float(np.ptp(delays))
+
+
+def _divider_run(env, folder, frequency, buffered=False, periods=4, release_cycles=20, skip=0):
+    """Input cycles per output period after reset, averaged over some output periods.
+
+    The count starts at the first rise of fb after the release, or skip rises
+    later. Buffered, the clock comes from a phase buffer driven with the
+    ring's swing and fb drives the detector, so the delay from divclk to fb
+    is the chip's.
+    """
     vdd = env["vdd"]
     period = 1 / frequency
-    release = 20 * period
-    stop = release + 16 * 6 * period
+    release = release_cycles * period
+    stop = release + 16 * (periods + skip + 2) * period
     rise = 70e-12
+    if buffered:
+        swing = 0.32
+        source = f"""vinp inp 0 sin({vdd - swing:.4f} {swing} {frequency:.6e} 0 0 0)
+vinn inn 0 sin({vdd - swing:.4f} {swing} {frequency:.6e} 0 0 180)
+vbuf vddb 0 {vdd}
+xphdiv vddb 0 inp inn clk phbuf
+xwclk clk 0 cparasitic c=10f
+xwfb fb 0 cparasitic c=10f
+xpfd vddb 0 0 fb up upb dn dnb phase_ok pfd"""
+    else:
+        source = f"""vclk clk 0 pulse(0 {vdd} {period / 2:.4e} {rise:.3e} {rise:.3e} {period / 2 - rise:.4e} {period:.4e})
+cfb fb 0 5f"""
     body = f"""
 vsup vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} {period / 2:.4e} {rise:.3e} {rise:.3e} {period / 2 - rise:.4e} {period:.4e})
 vrst rstb 0 pwl(0 0 {release:.4e} 0 {release + 50e-12:.4e} {vdd})
 xdiv vdd 0 clk rstb fb div16
-cfb fb 0 5f
+{source}
 """
     half = vdd / 2
-    control = "\n".join([
+    lines = [
         f"tran {period / 50:.4e} {stop:.4e}",
         f"meas tran reset_high max v(fb) from={2 * period:.4e} to={release:.4e}",
         f"meas tran first_rise when v(fb)={half} rise=1 td={release:.4e}",
-        f"meas tran fifth_rise when v(fb)={half} rise=5 td={release:.4e}",
+        f"meas tran count_start when v(fb)={half} rise={skip + 1} td={release:.4e}",
+        f"meas tran last_rise when v(fb)={half} rise={periods + skip + 1} td={release:.4e}",
         f"meas tran supply_current avg i(vsup) from={release:.4e} to={stop:.4e}",
-    ])
-    log = spice.run(_deck("* divider check", env, body, control), folder, f"divider_{frequency / 1e6:.0f}")
+    ]
+    nodes = ["v(clk)", "v(xdiv.q1)", "v(xdiv.q2)", "v(xdiv.q3)", "v(xdiv.q4)", "v(fb)"]
+    name = f"divider_{frequency / 1e6:.0f}" + ("_buffered" if buffered else "")
+    if buffered:
+        lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt " + " ".join(nodes)]
+    log = spice.run(_deck("* divider check", env, body, "\n".join(lines)), folder, name)
     found = _measures(log)
-    return dict(cycles=(found["fifth_rise"] - found["first_rise"]) / (4 * period),
-                first_rise=(found["first_rise"] - release) / period,
-                reset_ok=found["reset_high"] < 0.1 * vdd,
-                supply=-found["supply_current"])
+    result = dict(cycles=(found["last_rise"] - found["count_start"]) / (periods * period),
+                  first_rise=(found["first_rise"] - release) / period,
+                  reset_ok=found["reset_high"] < 0.1 * vdd,
+                  supply=-found["supply_current"])
+    if buffered:
+        data = measure.read_wrdata(Path(folder) / f"{name}.txt", ["time", *nodes])
+        chain = [measure.crossings(data["time"], data[node], half, "rise") for node in nodes]
+        chain = [edges[edges > release] for edges in chain]
+        result["delay"], result["delay_spread"] = ripple_delay(chain)
+    return result
 
 
 def divider_check(env, folder):
-    nominal = _divider_run(env, folder, 500e6)
+    nominal = _divider_run(env, folder, 500e6, buffered=True)
     result = {
         "cycles_per_period": nominal["cycles"],
         "reset_low": int(nominal["reset_ok"]),
         "cycles_to_first_rise": nominal["first_rise"],
         "supply_ua": nominal["supply"] * 1e6,
+        "delay_ps": nominal["delay"] * 1e12,
+        "delay_spread_ps": nominal["delay_spread"] * 1e12,
         "cycles_at_450mhz": _divider_run(env, folder, 450e6)["cycles"],
     }
 
-    # coarse sweep up to the first frequency that miscounts
-    highest = 500
-    for megahertz in (650, 800, 1000, 1250, 1600, 2000, 2500, 3200):
+    # highest input that still counts right, by bisection over a coarse grid
+    def counts(megahertz):
         try:
-            run = _divider_run(env, folder, megahertz * 1e6)
+            run = _divider_run(env, folder, megahertz * 1e6, periods=2, release_cycles=10, skip=1)
         except (spice.SimulationError, KeyError):
-            break
-        if abs(run["cycles"] - 16) > 0.01:
-            break
-        highest = megahertz
-    result["max_input_mhz"] = highest
+            return False
+        return abs(run["cycles"] - 16) <= 0.01
+
+    result["max_input_mhz"] = highest_passing((650, 800, 1000, 1250, 1600, 2000, 2500, 3200), counts, 500)
     return result
+
+
+def highest_passing(grid, passes, floor):
+    """Highest grid value below the first that fails, for a test that fails at and above some value."""
+    low, high = -1, len(grid)
+    while high - low > 1:
+        middle = (low + high) // 2
+        if passes(grid[middle]):
+            low = middle
+        else:
+            high = middle
+    return grid[low] if low >= 0 else floor

@@ -60,3 +60,115 @@ def filter_parts(env, folder):
     # the probe's current flows out of its positive node, into the filter
     admittance = -(data[names[0]] + 1j * data[names[1]])
     return parts(data["frequency"], admittance)
+
+
+def switch_resistance(v_ctrl, v_zero, v_mid, current, r):
+    """Cal switch resistances from a DC point with vctrl forced off vmid.
+
+    current flows into vctrl, R carries it on to the C1 node, and the rest
+    goes straight to vmid through the vctrl switch. Returns (C1 node switch,
+    vctrl switch) in ohms.
+    """
+    values = [v_ctrl, v_zero, v_mid, current, r]
+    if not all(math.isfinite(v) for v in values):
+        raise measure.MeasurementError(f"calibration point {values} is not finite")
+    if not r > 0:
+        raise measure.MeasurementError(f"R {r} must be positive")
+    through_r = (v_ctrl - v_zero) / r
+    direct = current - through_r
+    if through_r * (v_zero - v_mid) <= 0 or direct * (v_ctrl - v_mid) <= 0:
+        raise measure.MeasurementError("the cal switch currents run against their voltages")
+    return (v_zero - v_mid) / through_r, (v_ctrl - v_mid) / direct
+
+
+def calibration_path(env, folder, r, offset=0.05, pull=0.3):
+    """Drive of the vmid buffer and resistance of the cal switches at this corner.
+
+    The buffer's vmid is forced pull volts either side of its nominal level,
+    and the filter's vctrl offset volts either side of an ideal vmid, with cal
+    high, in two DC sweeps of one deck.
+    """
+    folder = Path(folder)
+    vdd = env["vdd"]
+    vmid = vdd - 0.64
+    deck = "\n".join([
+        "* vmid buffer drive and cal switches",
+        env["header"],
+        env["netlist"],
+        f"vsupply vdd 0 {vdd}",
+        f"venable en 0 {vdd}",
+        "xbias vdd 0 en ibias_cp ibias_ring vbuffer bias",
+        "xcpin ibias_cp ibias_cp vdd vdd sg13_lv_pmos w=8u l=1u m=5 ad=2.72p as=2.72p pd=16.68u ps=16.68u",
+        "xringin ibias_ring ibias_ring vdd vdd sg13_lv_pmos w=8u l=1u m=5 ad=2.72p as=2.72p pd=16.68u ps=16.68u",
+        f"vpull vbuffer 0 dc {vmid}",
+        f"vcal cal 0 {vdd}",
+        f"vmid vmid 0 {vmid}",
+        f"vprobe vctrl 0 dc {vmid}",
+        "xlpf vdd 0 vctrl cal vmid lpf",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"dc vpull {vmid - pull:.4f} {vmid + pull + 1e-4:.4f} {pull:.4f}",
+        "wrdata pull.txt i(vpull)",
+        "destroy all",
+        f"dc vprobe {vmid - offset:.4f} {vmid + offset + 1e-4:.4f} {offset:.4f}",
+        "wrdata switches.txt v(xlpf.zero) i(vprobe)",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    for name in ("pull.txt", "switches.txt"):
+        (folder / name).unlink(missing_ok=True)
+    spice.run(deck, folder, "calibration")
+
+    pull_data = measure.read_wrdata(folder / "pull.txt", ["i(vpull)"], scale="v-sweep")
+    switch_data = measure.read_wrdata(folder / "switches.txt", ["v(xlpf.zero)", "i(vprobe)"], scale="v-sweep")
+    if pull_data["i(vpull)"].size != 3 or switch_data["i(vprobe)"].size != 3:
+        raise measure.MeasurementError("calibration sweeps should hold three points each")
+
+    # the source's current runs into its positive node, so the buffer sources at the low end
+    source = pull_data["i(vpull)"][0]
+    sink = -pull_data["i(vpull)"][-1]
+    if not (source > 0 and sink > 0):
+        raise measure.MeasurementError(f"vmid buffer gives {source:.3g} A and takes {sink:.3g} A")
+    c1_switch, vctrl_switch = [], []
+    for k in (0, 2):
+        v_ctrl = switch_data["v-sweep"][k]
+        found = switch_resistance(v_ctrl, switch_data["v(xlpf.zero)"][k], vmid,
+                                  -switch_data["i(vprobe)"][k], r)
+        c1_switch.append(found[0])
+        vctrl_switch.append(found[1])
+    return dict(vmid_source=float(source), vmid_sink=float(sink), vmid_drive=float(min(source, sink)),
+                c1_switch=float(np.mean(c1_switch)), vctrl_switch=float(np.mean(vctrl_switch)))
+
+
+def resistor_noise(env, folder, start=100.0, stop=1e5):
+    """Noise at the C1 node with vctrl held and cal low, which is R's own series noise seen through R-C1."""
+    folder = Path(folder)
+    vdd = env["vdd"]
+    text = "\n".join([
+        "* loop filter resistor noise",
+        env["header"],
+        env["netlist"],
+        ".option sparse",
+        f"vsupply vdd 0 {vdd}",
+        "vcal cal 0 0",
+        f"vmid vmid 0 {vdd - 0.64}",
+        f"vprobe vctrl 0 dc {vdd - 0.64} ac 1",
+        "xlpf vdd 0 vctrl cal vmid lpf",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"noise v(xlpf.zero) vprobe dec 5 {start:g} {stop:g}",
+        "setplot noise1",
+        "wrdata resistor_noise.txt onoise_spectrum",
+        "quit",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    (folder / "resistor_noise.txt").unlink(missing_ok=True)
+    spice.run(text, folder, "resistor_noise")
+    data = measure.read_wrdata(folder / "resistor_noise.txt", ["onoise_spectrum"], scale="frequency")
+    return data["frequency"], data["onoise_spectrum"] ** 2

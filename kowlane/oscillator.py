@@ -4,14 +4,14 @@ from pathlib import Path
 
 import numpy as np
 
-from kowlane import measure, spice
+from kowlane import measure, noise, spice
 
 DROPS = (0.44, 0.54, 0.64, 0.74, 0.84)
 VMID_DROP = 0.64
 STEP = 40e-12
 START = 32e-9
-SETTLE = 6e-9
-SEGMENT = 20e-9
+SETTLE = 3e-9
+SEGMENT = 10e-9
 
 
 def testbench(vdd):
@@ -59,42 +59,53 @@ def netlist(env):
 
 
 def _pwl(points):
-    return "pwl(" + " ".join(f"{t:.4g} {v:.6g}" for t, v in points) + ")"
+    return "pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")"
 
 
-def _schedule(settings, vdd):
-    """PWL sources that step through (band, drop, vdd_offset) segments."""
-    edge = 50e-12
-    times = [START + k * SEGMENT for k in range(len(settings))]
-    sources = {}
+def segment(band, drop, length=SEGMENT, settle=SETTLE, supply=0.0, force=None):
+    """One stretch of a ring run: band, vdd - vctrl, supply offset, forced vbn (or None)."""
+    return dict(band=band, drop=drop, length=length, settle=settle, supply=supply, force=force)
+
+
+def _schedule(segments, vdd, edge=50e-12):
+    """PWL sources that step through the segments, and each segment's end."""
+    ends = list(np.cumsum([s["length"] for s in segments]))
+    forced = [s["force"] for s in segments if s["force"] is not None]
+    parked = forced[0] if forced else 0.0
     columns = {
-        "vb0": [vdd * (band & 1) for band, _, _ in settings],
-        "vb1": [vdd * ((band >> 1) & 1) for band, _, _ in settings],
-        "vb2": [vdd * ((band >> 2) & 1) for band, _, _ in settings],
-        "vsw": [drop for _, drop, _ in settings],
-        "vsupply": [offset for _, _, offset in settings],
+        "vb0": [vdd * (s["band"] & 1) for s in segments],
+        "vb1": [vdd * ((s["band"] >> 1) & 1) for s in segments],
+        "vb2": [vdd * ((s["band"] >> 2) & 1) for s in segments],
+        "vsw": [s["drop"] for s in segments],
+        "vsupply": [s["supply"] for s in segments],
+        "vforce": [parked if s["force"] is None else s["force"] for s in segments],
+        "vclose": [0.0 if s["force"] is None else vdd for s in segments],
     }
+    sources = {}
     for name, values in columns.items():
         points = [(0, values[0])]
         for k in range(1, len(values)):
-            points.append((times[k] - SEGMENT, values[k - 1]))
-            points.append((times[k] - SEGMENT + edge, values[k]))
-        sources[name] = _pwl(points)
-    return sources, times
+            if values[k] != values[k - 1]:
+                points.append((ends[k - 1], values[k - 1]))
+                points.append((ends[k - 1] + edge, values[k]))
+        sources[name] = _pwl(points) if len(points) > 1 else f"{values[0]:.6g}"
+    return sources, ends
 
 
-def _run(env, folder, name, settings):
-    # the ring starts at vmid in a segment of its own, because the replica
-    # amplifier is slow to settle from rest near the top of the window
-    settings = [(settings[0][0], VMID_DROP, 0.0)] + list(settings)
+def _run(env, folder, name, segments, extra=(), vectors=(), step=STEP):
+    """One transient through the segments; per segment its frequency, currents and mean vbn."""
     vdd = env["vdd"]
-    sources, times = _schedule(settings, vdd)
-    stop = times[-1] + 1e-12
+    sources, ends = _schedule(segments, vdd)
+    stop = ends[-1] + 1e-12
 
-    # vdd steps only in the supply test, and vctrl rides on it
+    # vdd steps only in the supply test, and vctrl rides on it. vctrl is
+    # driven through 100 ohm, about what C2 shows at the ring's frequency, so
+    # a step of the drop settles within a nanosecond. A closed switch forces
+    # the replica amplifier's output, vbn.
     bench = testbench(vdd).replace(f"vdd vdd 0 {vdd}\n", f"vdd vdd vbase {vdd}\nvstep vbase 0 {sources['vsupply']}\n")
-    deck = "\n".join([
-        f"ring tuning {name}",
+    bench = bench.replace("rvc vcs vctrl 1k", "rvc vcs vctrl 100")
+    lines = [
+        f"ring {name}",
         env["header"],
         netlist(env),
         bench,
@@ -102,45 +113,69 @@ def _run(env, folder, name, settings):
         f"vb0 band0 0 {sources['vb0']}",
         f"vb1 band1 0 {sources['vb1']}",
         f"vb2 band2 0 {sources['vb2']}",
+    ]
+    if any(s["force"] is not None for s in segments):
+        lines += [f"vforce forced 0 {sources['vforce']}",
+                  f"vclose close 0 {sources['vclose']}",
+                  "sforce xring.vbn forced close 0 forcing",
+                  f".model forcing sw vt={vdd / 2:.3f} vh=0.1 ron=1 roff=1e12"]
+    lines += list(extra)
+    wanted = ["v(p0)", "v(n0)", "i(vmr)", "i(vmp)", "v(xring.vbn)", "v(vctrl)"]
+    wanted += [v for v in vectors if v not in wanted]
+    lines += [
         ".control",
         "set num_threads=1",
-        f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
+        f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata ring.txt v(p0) v(n0) i(vmr) i(vmp)",
+        f"wrdata {name}.txt " + " ".join(wanted),
         ".endc",
         ".end",
-    ])
+    ]
     folder = Path(folder)
-    spice.run(deck, folder, name)
-    wave = measure.read_wrdata(folder / "ring.txt", ["v(p0)", "v(n0)", "i(vmr)", "i(vmp)"])
-    (folder / "ring.txt").unlink()
+    spice.run("\n".join(lines), folder, name)
+    wave = measure.read_wrdata(folder / f"{name}.txt", wanted)
+    (folder / f"{name}.txt").unlink()
 
-    # frequency and currents over the whole periods of each segment
+    # frequency, currents and vbn over the whole periods of each segment
     time = wave["time"]
     edges = measure.crossings(time, wave["v(p0)"] - wave["v(n0)"], 0.0, "rise")
     results = []
-    for end in times:
-        inside = edges[(edges > end - SEGMENT + SETTLE) & (edges < end)]
-        if inside.size < 4:
+    for s, end in zip(segments, ends):
+        inside = edges[(edges > end - s["length"] + s["settle"]) & (edges < end)]
+        if inside.size < 2:
             raise measure.MeasurementError(f"{name}: {inside.size} edges in the segment ending at "
                                            f"{end:.3e} s, the ring is not running")
         window = (time >= inside[0]) & (time <= inside[-1])
         span = inside[-1] - inside[0]
-        ring_current = np.trapezoid(wave["i(vmr)"][window], time[window]) / span
-        buffer_current = np.trapezoid(wave["i(vmp)"][window], time[window]) / span
-        results.append((float(measure.frequency(inside)), float(abs(ring_current)), float(abs(buffer_current))))
-    return results[1:]
+
+        def mean(vector):
+            return float(np.trapezoid(wave[vector][window], time[window]) / span)
+
+        results.append(dict(frequency=float(measure.frequency(inside)), ring_current=abs(mean("i(vmr)")),
+                            buffer_current=abs(mean("i(vmp)")), vbn=mean("v(xring.vbn)")))
+    return results, wave, edges, ends
 
 
 def tuning(env, folder, drops=DROPS, bands=range(8)):
-    """Frequency of each band at each drop vdd - vctrl: {band: [(drop, hz), ...]}."""
-    settings = [(band, drop, 0.0) for band in bands for drop in drops]
-    results = _run(env, folder, "tuning", settings)
-    table = {}
-    for (band, drop, _), (hz, _, _) in zip(settings, results):
-        table.setdefault(band, []).append((drop, hz))
-    return table
+    """Frequency, ring current and vbn of each band at each drop vdd - vctrl.
+
+    Returns {band: [(drop, hz), ...]} with drops increasing, and
+    {(band, drop): segment result}. Odd bands run their drops downwards, so
+    vctrl never jumps across the window between segments.
+    """
+    order = []
+    for k, band in enumerate(bands):
+        order += [(band, drop) for drop in (drops if k % 2 == 0 else drops[::-1])]
+
+    # the ring starts at vmid in a segment of its own, because the replica
+    # amplifier is slow to settle from rest near the top of the window
+    segments = [segment(order[0][0], VMID_DROP, length=START)]
+    segments += [segment(band, drop) for band, drop in order]
+    results, *_ = _run(env, folder, "tuning", segments)
+    details = dict(zip(order, results[1:]))
+    table = {band: [(drop, details[(band, drop)]["frequency"]) for drop in sorted(drops)] for band in bands}
+    return table, details
 
 
 def nearest_band(table, target=500e6):
@@ -149,15 +184,153 @@ def nearest_band(table, target=500e6):
     return min(table, key=lambda band: abs(at_vmid(band) - target))
 
 
-def supply_sensitivity(env, folder, band, step=0.03):
-    """df/dvdd in Hz/V with vdd - vctrl held at the vmid drop."""
-    settings = [(band, VMID_DROP, -step), (band, VMID_DROP, step)]
-    results = _run(env, folder, "supply", settings)
-    return (results[1][0] - results[0][0]) / (2 * step)
+def lock_drop(points, target=500e6):
+    """vdd - vctrl where a band's tuning reaches target, clamped to the window measured."""
+    drops = np.array([p[0] for p in points])
+    hz = np.array([p[1] for p in points])
+    if np.any(np.diff(drops) <= 0) or np.any(np.diff(hz) <= 0):
+        raise measure.MeasurementError("the band's frequency must rise with the drop")
+    return float(np.interp(target, hz, drops))
 
 
-def supply_current(env, folder, band, drop=VMID_DROP):
-    """Mean supply current of the ring, and of phase 0's converter with its lane load, in A."""
-    results = _run(env, folder, "current", [(band, drop, 0.0)])
-    _, ring_current, buffer_current = results[0]
-    return ring_current, buffer_current
+def interpolate_vbn(details, band, drop):
+    """Mean vbn of the tuning run at a drop between the measured ones."""
+    points = sorted((d, r["vbn"]) for (b, d), r in details.items() if b == band)
+    return float(np.interp(drop, [p[0] for p in points], [p[1] for p in points]))
+
+
+def kick_train(start, kicks, spacing, period, charge, flat=10e-12, ramp=5e-12):
+    """Centres of kicks spacing cycles apart, each a little later in the cycle, and their PWL current."""
+    centres = [start + k * spacing * period + (k / kicks) * period for k in range(kicks)]
+    current = charge / (flat + ramp)
+    points = [(0.0, 0.0)]
+    for t in centres:
+        points += [(t - flat / 2 - ramp, 0.0), (t - flat / 2, current), (t + flat / 2, current),
+                   (t + flat / 2 + ramp, 0.0)]
+    ends = [t + flat / 2 + ramp for t in centres]
+    return centres, ends, _pwl(points)
+
+
+def lock_band(env, folder, band, drop, vbn, supply_step=0.03, control_step=0.02, force_step=0.01,
+              kicks=20, spacing=5, charge=5e-15, bias_points=16):
+    """Supply sensitivity, Kvco, df/dvbn and impulse sensitivity of the lock band, in one run.
+
+    df/dvdd is taken at the vmid drop with vdd - vctrl held, and Kvco from
+    vctrl stepped control_step either side of the lock drop. df/dvbn comes
+    from vbn forced force_step either side of the level the tuning run
+    measured there. Last, kicks of equal charge into p0 land spacing cycles
+    apart, each a little later in the cycle, and each one's phase shift is
+    read from the straight edge train between kicks.
+    """
+    lead = 8e-9
+    period = 2e-9
+    settle_cycles = 2
+    kick_length = lead + (kicks * spacing + 8) * period
+    segments = [
+        segment(band, VMID_DROP, length=START),
+        segment(band, VMID_DROP, supply=-supply_step),
+        segment(band, VMID_DROP, supply=supply_step),
+        segment(band, drop - control_step),
+        segment(band, drop + control_step),
+        segment(band, drop, force=vbn - force_step),
+        segment(band, drop, force=vbn + force_step),
+        segment(band, drop, length=kick_length, settle=lead),
+    ]
+    kick_start = sum(s["length"] for s in segments[:-1]) + lead + 4 * period
+    centres, kick_ends, kick_source = kick_train(kick_start, kicks, spacing, period, charge)
+    vectors = [f"v({node})" for node in NODES]
+    results, wave, edges, ends = _run(env, folder, "lock_band", segments,
+                                      extra=[f"ikick 0 p0 {kick_source}"], vectors=vectors)
+    time = wave["time"]
+
+    # kicks
+    train = edges[edges > ends[-2] + lead]
+    found = noise.kick_response(train, centres, settle=settle_cycles * period)
+    period = found["period"]
+    jump = np.interp(kick_ends, time, wave["v(p0)"]) - np.interp(np.array(kick_ends) - period, time, wave["v(p0)"])
+    capacitance = float(np.median(charge / jump))
+    if not capacitance > 0:
+        raise measure.MeasurementError(f"kicks give a node capacitance of {capacitance:.3g} F")
+    before = train[train < centres[0]]
+    if before.size < 2:
+        raise measure.MeasurementError("no whole cycle before the first kick")
+    cycle = (time >= before[-2]) & (time <= before[-1])
+    swing = float(np.ptp(wave["v(p0)"][cycle]))
+    q_max = capacitance * swing
+
+    # bias points over that cycle for .noise
+    phases = np.arange(bias_points) / bias_points
+    at = before[-2] + phases * (before[-1] - before[-2])
+    bias = [{node: float(np.interp(t, time, wave[f"v({node})"])) for node in NODES} for t in at]
+    isf = dict(phase=found["phase"], shift=found["shift"], gamma=noise.isf(found["shift"], charge, q_max),
+               q_max=q_max, capacitance=capacitance, swing=swing, period=period, residual=found["residual"],
+               bias_phase=phases, bias=bias, vbn=float(np.mean(wave["v(xring.vbn)"][cycle])))
+
+    return dict(
+        df_dvdd=(results[2]["frequency"] - results[1]["frequency"]) / (2 * supply_step),
+        kvco=-(results[4]["frequency"] - results[3]["frequency"]) / (2 * control_step),
+        df_dvbn=(results[6]["frequency"] - results[5]["frequency"]) / (2 * force_step),
+        isf=isf,
+    )
+
+
+NODES = ("p0", "n0", "p1", "n1", "p2", "n2", "p3", "n3")
+
+
+def node_noise(env, folder, band, drop, bias, vbn, start=100.0, stop=1e8):
+    """Noise current at p0 with every ring node held at each bias point, and noise at vbn.
+
+    An AC run first gives vbn over vctrl through the replica loop, with the
+    ring held at the first bias point.
+    The ring's nodes and the tail gate vbn are held through 1 ohm noiseless
+    resistors, so the voltage across p0's resistor is its short-circuit noise
+    current. vctrl is held the same way. A first run with vbn free gives the
+    noise of the bias and the replica amplifier at vbn.
+    """
+    vdd = env["vdd"]
+    bench = testbench(vdd).replace("rvc vcs vctrl 1k", "rvc vcs vctrl 1 noisy=0")
+    lines = [
+        "ring node noise",
+        env["header"],
+        netlist(env),
+        bench,
+        ".option sparse",
+        f"vsw vdd vcs dc {drop:.6g} ac 1",
+        f"vb0 band0 0 {vdd * (band & 1)}",
+        f"vb1 band1 0 {vdd * ((band >> 1) & 1)}",
+        f"vb2 band2 0 {vdd * ((band >> 2) & 1)}",
+        "vinput input 0 dc 0 ac 1",
+        "rinput input 0 1k noisy=0",
+        f"vhvbn holdvbn 0 dc {vbn:.6g}",
+        "rhvbn xring.vbn holdvbn 1e12 noisy=0",
+    ]
+    for node in NODES:
+        lines += [f"vh{node} hold{node} 0 dc {bias[0][node]:.6g}", f"rh{node} {node} hold{node} 1 noisy=0"]
+    sweep = f"dec 5 {start:g} {stop:g}"
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+               "ac dec 10 1e5 1e10",
+               "wrdata replica.txt real(v(xring.vbn)) imag(v(xring.vbn)) real(v(vctrl)) imag(v(vctrl))",
+               "destroy all",
+               f"noise v(xring.vbn) vinput {sweep}", "setplot noise1", "wrdata vbn.txt onoise_spectrum",
+               "destroy all", "alter rhvbn = 1"]
+    for m, point in enumerate(bias):
+        control += [f"alter vh{node} dc = {point[node]:.6g}" for node in NODES]
+        control += [f"noise v(p0,holdp0) vinput {sweep}", "setplot noise1",
+                    f"wrdata node{m}.txt onoise_spectrum", "destroy all"]
+    control.append("quit")
+    lines += [".control", *control, ".endc", ".end"]
+    folder = Path(folder)
+    names = ["replica.txt", "vbn.txt"] + [f"node{m}.txt" for m in range(len(bias))]
+    for name in names:
+        (folder / name).unlink(missing_ok=True)
+    spice.run("\n".join(lines) + "\n", folder, "node_noise")
+
+    replica = ["real(v(xring.vbn))", "imag(v(xring.vbn))", "real(v(vctrl))", "imag(v(vctrl))"]
+    ac = measure.read_wrdata(folder / "replica.txt", replica, scale="frequency")
+    response = (ac[replica[0]] + 1j * ac[replica[1]]) / (ac[replica[2]] + 1j * ac[replica[3]])
+    vbn_data = measure.read_wrdata(folder / "vbn.txt", ["onoise_spectrum"], scale="frequency")
+    nodes = [measure.read_wrdata(folder / f"node{m}.txt", ["onoise_spectrum"], scale="frequency")
+             for m in range(len(bias))]
+    return dict(replica_frequency=ac["frequency"], replica=response,
+                frequency=vbn_data["frequency"], vbn=vbn_data["onoise_spectrum"] ** 2,
+                node=[data["onoise_spectrum"] ** 2 for data in nodes])

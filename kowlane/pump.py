@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from kowlane import spice
+from kowlane import measure, spice
 
 WINDOW = (0.44, 0.54, 0.64, 0.74, 0.84)  # vdd - vctrl, V
 CODES = tuple(range(8))
@@ -205,3 +205,34 @@ def cal_settle(env, folder, stop=0.5e-6):
         raise ValueError("calibration run stopped early")
     return dict(from_low=rows[-1][1], from_high=rows[-1][2],
                 worst=worst([rows[-1][1], rows[-1][2]]))
+
+
+def output_noise(env, folder, code, drop, start=100.0, stop=1e8):
+    """Output current noise of the pump with up and dn both on, as in its reset pulse.
+
+    vctrl is held through a 1 ohm noiseless resistor, so the voltage across
+    it is the pump's output noise current, bias block included.
+    """
+    folder = Path(folder)
+    vdd = env["vdd"]
+    body = [f"vsup vdd 0 dc {vdd}",
+            ".option sparse",
+            "xbias vdd 0 en ibcp ibring vmid bias",
+            "xcp vdd 0 up upb dn dnb cpen b0 b1 b2 ibcp vctrl cp",
+            "xringin ibring ibring vdd vdd sg13_lv_pmos w=8u l=1u m=5 "
+            "ad=2.72p as=2.72p pd=16.68u ps=16.68u",
+            f"vhold hold 0 dc {vdd - drop:.6g}",
+            "rhold vctrl hold 1 noisy=0",
+            "vinput input 0 dc 0 ac 1",
+            "rinput input 0 1k noisy=0"]
+    settings = dict(en=1, cpen=1, up=1, upb=0, dn=1, dnb=0)
+    settings.update({f"b{k}": bit for k, bit in enumerate(_bits(code))})
+    for name, level in settings.items():
+        body.append(_drive(name, name, level, vdd))
+    control = ["set wr_singlescale", "set wr_vecnames",
+               f"noise v(vctrl,hold) vinput dec 5 {start:g} {stop:g}", "setplot noise1",
+               "wrdata pump_noise.txt onoise_spectrum", "quit"]
+    (folder / "pump_noise.txt").unlink(missing_ok=True)
+    spice.run(_deck(env, "pump output noise", "\n".join(body), "\n".join(control)), folder, "pump_noise")
+    data = measure.read_wrdata(folder / "pump_noise.txt", ["onoise_spectrum"], scale="frequency")
+    return data["frequency"], data["onoise_spectrum"] ** 2

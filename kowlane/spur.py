@@ -38,7 +38,7 @@ def deck(env, band, cycles):
         "xlpf vdd vss vctrl cal vmid lpf",
         "xwvctrl vctrl vss cparasitic c=40f",
         f".ic v(vctrl)={vdd - 0.64}",
-        f".tran 5p {4e-9 + cycles * REFERENCE_PERIOD} 0 20p",
+        f".tran 5p {4e-9 + cycles * REFERENCE_PERIOD} 0 40p",
         ".control",
         "set num_threads=1",
         "run",
@@ -78,7 +78,7 @@ def spur_dbc(amplitude, kvco, period=REFERENCE_PERIOD):
     return 20 * math.log10(beta / 2)
 
 
-def measure_spur(env, folder, band, kvco, cycles=10, averaged=4):
+def measure_spur(env, folder, band, kvco, cycles=8, averaged=4):
     folder = Path(folder)
     spice.run(deck(env, band, cycles), folder, "spur")
     data = measure.read_wrdata(folder / "vctrl.txt", ["time", "v(vctrl)"])

@@ -1,0 +1,49 @@
+import importlib.util
+
+import pytest
+
+from kowlane import spice
+from kowlane.measure import MeasurementError
+
+spec = importlib.util.spec_from_file_location("blocks", spice.ROOT / "benches" / "blocks.py")
+blocks = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(blocks)
+
+DROPS = [0.44, 0.54, 0.64, 0.74, 0.84]
+
+
+def rows(codes=(0, 1)):
+    # pump.currents lists drops falling, as its sweep runs up in vctrl
+    return [(code, drop, 20e-6 + code * 1e-6 + drop * 1e-6, 19e-6 + drop * 1e-6, 0.0)
+            for code in codes for drop in DROPS[::-1]]
+
+
+def test_pump_table_orders_each_band_by_drop():
+    table = blocks.pump_table(rows(), DROPS)
+    assert table["drops"] == DROPS
+    assert table["source"]["1"] == pytest.approx([21e-6 + d * 1e-6 for d in DROPS])
+    assert table["sink"]["0"] == pytest.approx([19e-6 + d * 1e-6 for d in DROPS])
+
+
+def test_pump_table_with_a_missing_drop_fails():
+    partial = [row for row in rows() if not (row[0] == 1 and row[1] == 0.64)]
+    with pytest.raises(MeasurementError):
+        blocks.pump_table(partial, DROPS)
+
+
+def test_slope_at_vmid_is_negative_when_frequency_rises_with_the_drop():
+    points = [(0.54, 450e6), (0.64, 500e6), (0.74, 560e6)]
+    assert blocks.slope_at(points, 0.64) == pytest.approx(-550e6)
+
+
+def test_noise_fit_stops_at_the_loop_band():
+    frequency = [1e2, 1e3, 1e4, 1e5, 1e6, 1e7, 1e8]
+    density = [1e-22 * (1 + 1e4 / f) for f in frequency[:5]] + [1e-30, 1e-30]
+    white, _, corner = blocks.fitted(frequency, density, "test")
+    assert white == pytest.approx(1e-22, rel=1e-6)
+    assert corner == pytest.approx(1e4, rel=1e-6)
+
+
+def test_noise_fit_names_what_failed():
+    with pytest.raises(MeasurementError, match="pump"):
+        blocks.fitted([1e3, 1e4, 1e5], [1e-20, -1e-21, 1e-22], "pump")
