@@ -1,4 +1,4 @@
-* Beta-multiplier reference, 10 uA sinks for the pump and the ring, vmid = vdd - 0.64 V buffer
+* Beta multiplier and threshold reference, 7 uA sink for the pump, 10 uA for the ring, vmid = vdd - 0.64 V buffer
 .subckt bias vdd vss en ibias_cp ibias_ring vmid
 
 * enable complement
@@ -20,8 +20,27 @@ xsu4 kick enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=
 xoffn vgn enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ shutdown
 xoffp vgp en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ shutdown
 
-* output sinks, four units against xcn1's two
-xocp ibias_cp vgn vss vss sg13_lv_nmos w=4u l=2u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 10 uA, DIBL at 0.78 V adds 28% to the 1:2
+* threshold reference, 4.3 uA at tt
+* Its current is Vgs(xtn1) / R and falls slightly with temperature, while the
+* beta multiplier's rises 1.7 times from -40 to 125 C. The pump takes 2.5 uA
+* of the one and 4.3 uA of the other, so its current and the loop gain hold
+* within 15% over temperature.
+xtn1 tb ta vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ moderate inversion, Vgs 0.37 V at tt
+xtn2 tc tb ta vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ follower onto xtr, its drain matches xtp2's
+xtr ta vss vss rppd w=0.5u l=175u b=0  $ about 90 kohm, 4.3 uA at 0.37 V
+xtp1 tc tc vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ diode, same unit as xcp1
+xtp2 tb tc vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 1:1 into xtn1
+xtcc tb vss cap_cmim w=10u l=10u  $ 0.15 pF, dominant pole of the loop
+xts1 tkick enb vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak pull-up, under 0.3 uA
+xts2 tkick tb vss vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ tb sits 0.5 to 0.9 V once running, overpowers xts1
+xts3 tc tkick tb vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ injects from the PMOS diode into tb
+xts4 tkick enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ disables the kick
+xtoffn tb enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ shutdown
+xtoffp tc en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ shutdown
+
+* output sinks
+xocp ibias_cp vgn vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2.5 uA, one unit against xcn1's two with DIBL
+xoct ibias_cp ta vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 4.3 uA, copy of xtn1
 xorg ibias_ring vgn vss vss sg13_lv_nmos w=4u l=2u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 10 uA, DIBL at 0.78 V adds 28% to the 1:2
 
 * vmid reference, 8/15 of vdd below vdd
@@ -41,8 +60,15 @@ xo7 dc dc vss vss sg13_lv_nmos w=1u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u  
 xo8 vmid dc vss vss sg13_lv_nmos w=1u l=0.5u m=10 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ B = 10 sink side
 xoc vmid vdd cap_cmim w=52u l=52u  $ 4 pF, keeps the unloaded follower stable
 
+* buffer off state
+* vmid is not parked. Parking it at vdd left vctrl 24 mV further off vmid
+* 600 ns after en at ss_hot, because the filter then starts 0.14 V higher.
+xofa da en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ shutdown, minimum
+xofb db en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ shutdown, minimum
+xofc dc enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ shutdown, minimum
+
 * wire loads
-xwcp ibias_cp vss cparasitic c=20f
-xwrg ibias_ring vss cparasitic c=20f
-xwvm vmid vss cparasitic c=30f
+xwcp ibias_cp vss cparasitic c=20f  $ wire estimate
+xwrg ibias_ring vss cparasitic c=20f  $ wire estimate
+xwvm vmid vss cparasitic c=30f  $ wire estimate
 .ends bias

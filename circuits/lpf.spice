@@ -15,6 +15,6 @@ xvn vctrl cal vmid vss sg13_lv_nmos w=1u l=0.2u ad=0.34p as=0.34p pd=2.68u ps=2.
 xvp vctrl calb vmid vdd sg13_lv_pmos w=2u l=0.2u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ partner of xvn
 
 * wire loads
-xwv vctrl vss cparasitic c=30f
-xwm vmid vss cparasitic c=20f
+xwv vctrl vss cparasitic c=30f  $ wire estimate
+xwm vmid vss cparasitic c=20f  $ wire estimate
 .ends lpf

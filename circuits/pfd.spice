@@ -26,6 +26,8 @@ xnb2 m a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-0
 * true and complement outputs, the pass gate stands in for the extra inverter of the complement path
 .subckt pfd_drive qb out outb vdd vss
 xi1 qb c1 vdd vss pfd_inv wn=0.5u wp=1u $ first stage of the complement path
+xkp qb c1 vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98e-06 ps=0.98e-06 $ weak keeper, qb has no other path to a rail while clk is low
+xkn qb c1 vss vss sg13_lv_nmos w=0.15u l=1u ng=1 ad=5.1e-14 as=5.1e-14 pd=0.98e-06 ps=0.98e-06 $ partner of xkp
 xi2 c1 outb vdd vss pfd_inv wn=1u wp=2u $ drives a pump switch gate and wire
 xtn qb vdd t vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06 $ pass gate matched to xi1 delay
 xtp qb vss t vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06 $ pass gate matched to xi1 delay
