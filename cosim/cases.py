@@ -299,6 +299,37 @@ async def drift(dut):
         record("drift", figures)
 
 
+# supply sag while locked
+
+# The filter and vmid follow vdd, so a sag moves the ring only by df/dvdd at a
+# fixed vdd - vctrl, which the loop must absorb without losing lock.
+SUPPLY_STEP_V = -0.12
+SUPPLY_RAMP_S = 10e-6
+
+
+@cocotb.test(timeout_time=400, timeout_unit="us")
+async def supply_ramp(dut):
+    figures = {}
+    try:
+        params = corner_params("tt")
+        harness, apb, lock_time = await lock_from_reset(dut, params)
+        assert lock_time is not None, "no lock before the supply ramp"
+        await harness.wait(2e-6)
+
+        start = harness.now_s()
+        start_ps = harness.now_ps()
+        shift = params.df_dvdd_hz_per_v * SUPPLY_STEP_V
+        harness.loop.frequency_offset = lambda t: shift * min(max((t - start) / SUPPLY_RAMP_S, 0.0), 1.0)
+        await harness.wait(SUPPLY_RAMP_S + 10e-6)
+        status = await read_status(apb)
+        figures.update(shift_mhz=round(shift / 1e6, 2), ramp_us=SUPPLY_RAMP_S * 1e6, status=status,
+                       locked_falls=len(harness.falls("locked", start_ps)))
+        assert not harness.falls("locked", start_ps), "locked fell during the supply ramp"
+        assert not status & LOST_LOCK, f"lost_lock set (status {status:#x})"
+    finally:
+        record("supply_ramp", figures)
+
+
 # bring-up code in C
 
 READ8 = ctypes.CFUNCTYPE(ctypes.c_uint8, ctypes.c_void_p, ctypes.c_uint32)

@@ -20,6 +20,7 @@ CASES = (
     "clamp_512",
     "feedback_lead",
     "drift",
+    "supply_ramp",
     "reference_loss",
     "temperature_cold_to_hot",
     "temperature_hot_to_cold",

@@ -6,9 +6,12 @@ They worked concrete cases through the plan by reading and arithmetic, and nothi
 Each of the fourteen findings R1 to R14 came with a failing case, and the plan now carries a fix for every one of them without any requirement being eased.
 A second reading of the plan found two more cases, C1 and C2.
 
+Once the first loop locked on transistors, the changed parts of the plan were read again against what the blocks and loop benches measured, which gave R15 to R19.
+The first loop's own runs left three more faults, F1 to F3.
+
 We rate a finding high when the loop can't lock, hangs or reports a lock it doesn't have, medium when a binding row would fail or be misread while the loop still works, and low when only a measurement errs on the safe side.
-The last column names the bench or test that checks the fix, or the part that will bring that check where it is not built yet.
-The table records coverage, not results.
+The last column names the bench, case or test that checks the fix.
+The table records coverage, not results, which are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -28,22 +31,22 @@ The table records coverage, not results.
      - A plain beta multiplier makes Icp·R follow 1/(µR), 1.8 to 2.0 times its tt value at ss_hot and 0.56 times at ff_cold, while the band search keeps abs(Kvco) near its tt value. The loop gain spreads 3.5 to 1 and the margin drops to 49° to 54° at ss_hot.
      - Medium
      - The pump current follows the band code in proportion to the ring's node capacitance, so Icp·R·abs(Kvco) varies only with R.
-     - blocks prints Icp·R·abs(Kvco) at each corner. The phase_margin row at three corners comes with the loop model (not built yet).
+     - blocks prints Icp·R·abs(Kvco) and the crossover at each corner, and the phase_margin row (model) is judged at tt, ss_hot and ff_cold. doc/crossings.md has the crossover at the four crossings.
    * - R3
      - With the ring at -95 dBc/Hz at 1 MHz, the ring alone gives 11.9 ps rms at nominal loop gain and 15.9 ps at half gain, and the total of 16.7 ps is over the 15 ps row.
      - Medium
      - The ring must reach -101 dBc/Hz at 1 MHz with its 1/f³ corner at or below 300 kHz, which takes about 5 mA, and the loop gain must stay at or above 0.6 of nominal.
-     - The loop model (not built yet), with a known-answer test of its jitter integral (a free ring at -95 dBc/Hz on a 1/f² slope gives 7.73 ps from 1 to 15 MHz) and the jitter row at the gain extremes. blocks does not yet estimate the ring's phase noise.
+     - tests/test_model_noise.py checks the integrator on the known answer (7.73 ps). blocks estimates the ring's phase noise from an impulse-sensitivity run and .noise at each corner, and the jitter row (model) is judged at tt, ss_hot and ff_cold with the share of each source printed.
    * - R4
      - At ss_hot two neighbouring bands sit at 535 and 495 MHz at vmid. The 495 MHz band counts 31 or 32 against 32, the search keeps 535 MHz, and a check of ±3 counts passes it. Lock then needs vctrl beyond its window, and with no time-out ACQUIRE never exits.
      - High
      - The search keeps whichever of the two measured bands beside the boundary counted nearer 32. CHECK counts over 128 cycles against the worst-corner reach, and ACQUIRE times out to the other neighbour once before it sets cal_fail. Every band reaches half a step plus 4% either side of f(vmid).
-     - blocks prints each band's tuning over the window and band_overlap_mhz. The target at 16 places across one band step at ss_hot gains, and an unreachable band that must end in cal_fail in bounded time, come with the control logic bench (not built yet).
+     - Logic bench cases band_step (the target at 16 places across one band step with ss_hot gains, each locking within 40 µs) and unreachable_band (cal_fail in bounded time). The clamped cases also run through both ACQUIRE attempts to cal_fail.
    * - R5
      - A loop stuck at a rail anywhere from 484 to 516 MHz counts 31 to 33 in a 32-cycle window, so locked is set 3% off frequency, and LOCKED is left only beyond ±6%.
      - High
      - Lock needs 64 successive cycles of phase_ok and a 128-cycle count of 128 ± 1. Four cycles without phase_ok, or a running count error beyond ±2, set lost_lock. C2 below corrects phase_ok itself.
-     - The control logic bench (not built yet), with the oscillator clamped at 505 and 512 MHz while locked must stay low, and a drift after lock that must set lost_lock.
+     - Logic bench cases clamp_505 and clamp_512 (locked stays low through the whole calibration, which ends in cal_fail) and drift (lost_lock sets). The planted fault logic_phase_run_kept must fail clamp_505.
    * - R6
      - The 8 ps row over 30 samples needs a spread under 2.3 ps per spacing, hence a converter offset under 2.6 mV and W·L of at least 4.4 µm². Three such inputs put 135 to 270 fF on each ring node, which a 2.5 mA ring can't drive at 500 MHz.
      - High
@@ -58,44 +61,84 @@ The table records coverage, not results.
      - No block drove the pump's vmid input, and the ring had no port for its bias current. During cal vctrl would float, and no row would notice because the loop bench presets vctrl.
      - High
      - bias drives vmid through a buffer with 60 µA of drive and feeds the ring's ibias port.
-     - blocks prints the bias start-up time and vctrl - vmid after the cal switches settle from either rail, and enables the whole chip from rest in cal on transistors, printing vctrl - vmid, the oscillator frequency at vmid and the divide ratio. The fb count of each search window comes with the control logic (not built yet).
+     - blocks prints the bias start-up time, vctrl - vmid after the cal switches settle from either rail, and enables the whole chip from rest in cal on transistors (vctrl - vmid, the ring's frequency at vmid, the divide ratio). The logic bench's normal-lock cases run the search against the model, with vmid's measured drive and the cal switches in it.
    * - R9
      - R·C1 is 0.85 µs and START only 0.51 µs. After a restart from a rail, vctrl is still about 0.15 V from vmid during the first count, which reads 1.4 to 3.7 counts off, so the first search decision can go the wrong way and the search can end far from the target.
      - High
      - While cal is high, switches tie vctrl and the C1 node to vmid, which is driven with 60 µA.
-     - blocks prints vctrl - vmid after the cal switches settle from either rail at each corner. The switches and driver in the loop model come with the model (not built yet).
+     - blocks prints vctrl - vmid after the cal switches settle from either rail at each corner and measures vmid's drive and the switch resistances for the model. tests/test_model_timedomain.py checks the switches and the driver's current limit in the model.
    * - R10
      - The ring follows vdd - vctrl, so with a ground-referenced filter it sees the supply with the full Kvco. 20 mV of ripple at 1 MHz gives 1.5 to 8 ns of peak time error, and a supply sag after calibration moves the lock point out of the window.
      - High
      - The filter, vmid and the window are all referenced to vdd.
-     - blocks prints df/dvdd at fixed vdd - vctrl, which must stay under a tenth of abs(Kvco). The ring misses this today (about 1.6 times abs(Kvco) at tt on the schematic), and the item is on the pending list. The ripple_dj row and a vdd ramp from 1.26 to 1.14 V while locked come with the loop model (not built yet).
+     - blocks prints df/dvdd at fixed vdd - vctrl over abs(Kvco), and ripple_dj_ps (model, a stretch row) from it. The logic bench case supply_ramp moves the ring by df/dvdd for a 120 mV sag over 10 µs while locked, and locked must hold. The ring misses the tenth (0.2 to 0.4 of abs(Kvco) in the blocks runs), which stays listed as supply_sensitivity.
    * - R11
      - The gain budget left out the pole of the ring's replica-bias amplifier. With that pole at 20 fc the margin at 1.7 times nominal gain is 54.4°, while a model without it reads 59°.
      - Medium
      - The amplifier's bandwidth must be at least 30 fc. It is measured at each corner and included in the model.
-     - The loop model (not built yet), with a unit test on a known pole and the phase_margin row at ss_hot and ff_cold. blocks does not yet print the amplifier's bandwidth.
+     - blocks measures the replica-bias amplifier's pole at each corner and prints it over the crossover. tests/test_model_frequency.py checks the margin with a known pole, and the phase_margin row (model) includes it at tt, ss_hot and ff_cold.
    * - R12
      - About 510 MOSFETs at 12 ms a step need 21 to 26 minutes for a 4 to 5 µs settle, and with block measurements repeated inside it the run passes 30 minutes. At half gain with a 0.5% preset error the residual after 4 µs is still 19 ps.
      - Medium
      - loop measures only what its preset and the model need, and runs to a settling criterion with a bound in cycles. The step cost is taken from a 100 ns run first, and a corner past 30 minutes uses the specification's two runs.
-     - loop stops once the mean offsets of the last two 16-cycle windows agree within 2 ps at two successive checks, or at its bound of 64 cycles, and prints the last change between windows, whether it settled and its CPU time. At tt the filter's slow pole (R·C1, 27 reference cycles) leaves the 2 ps criterion unmet at the bound, so the static phase error is read from a tail that is still shrinking. CI prints every bench's CPU time at each corner, and static_phase_error at ss_hot comes from loop.
+     - loop gives the settled figures from the specification's two runs, (a) the settling run with a behavioural phase integrator and (b) 16 cycles on transistors, and measures the cost of a settling-run cycle with a 100 ns run first. CI prints every bench's CPU time at each corner. `make loop64` keeps the 64-cycle whole-transistor run.
    * - R13
      - The model starts exactly on f(vctrl), while the transistor ring starts slightly off it. At half gain a 0.17% preset error alone uses up the 20% agreement limit.
      - Medium
      - The model starts from the ring frequency seen in the first reference cycle of the transistor run.
-     - loop prints the offset of every cycle from the first. A deliberate 0.5% preset offset that must leave the agreement nearly unchanged, and a model with 1.5 times the true Kvco that must fail, come with the loop model (not built yet).
+     - loop prints agreement_pct with the model started from the trim segment's free-running frequency, and from the same transistor run agreement_offset_pct (a 0.5% preset error) and agreement_kvco_x2_pct and agreement_kvco_half_pct, which must read over 20% (rows of our own).
    * - R14
      - If the reference stops while LOCKED, the detector holds one output and vctrl runs to a rail. The logic, clocked by the reference, stops with locked still at 1.
      - High
      - A watchdog in the feedback domain (no reference toggle in three fb cycles) clears locked, sets lost_lock and ref_lost, and turns the pump off.
-     - The control logic bench (not built yet), with the reference stopped for 10 µs while LOCKED and relock expected within 40 µs of its return.
+     - Logic bench case reference_loss (the reference stopped for 10 µs while locked: locked clears, lost_lock and ref_lost set, relock within 40 µs of the return, with the C bring-up running).
    * - C1
      - The band is frozen after start-up. Locked at -40 °C and warmed to 125 °C without a restart, mobility falls to about (233/398)^1.5 = 0.45, so even if a lower threshold raises Vov by 40%, f(vmid) in the kept band drops by about 37% (185 MHz). One band reaches only about ±0.2 V × 400 MHz/V = ±80 MHz, so vctrl leaves its window. The logic returns to ACQUIRE in the same band, tries one neighbour, then sets cal_fail and never searches again. No corner row sees this, because each corner searches at its own temperature.
      - High
-     - Planned. The ring's bias is compensated over temperature so that one frozen band holds 500 MHz from -40 to 125 °C within the window and the gain budget, and a band chosen at either extreme is checked at the opposite one. A re-search in the logic on loss of lock is the alternative.
-     - Not built yet, and listed as pending.
+     - A band chosen at either end of the range must still reach 500 MHz inside the window at the other end, and it does at every process corner with the bands as drawn (temperature bench). On loss of lock the logic returns to ACQUIRE in the same band and after its time-out tries the other neighbour, and the bring-up code's re-search on cal_fail is the last fallback.
+     - benches/temperature.py picks the band at -40 °C and checks it at 125 °C, and the reverse, at each process corner, and its margin is a row of our own (temperature_hold). The logic bench cases temperature_cold_to_hot and temperature_hot_to_cold lock with one end's model and move the ring to the other end's.
    * - C2
      - phase_ok, sampled 1 ns after each reference edge, reads 1 for any error in which the feedback leads. With fb 10 ns ahead, dn rises at the fb edge and the reference edge resets the detector about 150 ps after it arrives, so 1 ns later up and dn are both low. With the oscillator clamped at 505 MHz the feedback gains 0.32 ns a cycle and phase_ok drops for only 3 or 4 cycles in each slip of about 100. The logic sees 64 good cycles in a row, the 128-cycle count reads 129.3 (often 129), and locked is set with no lock. A model that implements the stated meaning (error under 1 ns) hides this.
      - High
      - A second flop samples (up or dn) 1 ns after each fb edge, and phase_ok is asserted only when both samples are low. The model derives its phase_ok from the same two samples.
-     - The detector checks in blocks, with phase_ok read at a reference lead of 2 ns and feedback leads of 2 ns and 10 ns, are rows of our own in the sign-off configuration (phase_ok_feedback_lead and its neighbours) at every corner. The logic cases and the model's part come with the control logic bench (not built yet).
+     - The detector checks in blocks, with phase_ok read at a reference lead of 2 ns and feedback leads of 2 ns and 10 ns, are rows of our own (phase_ok_feedback_lead and its neighbours) at every corner. The model derives phase_ok from the same two samples, and the logic bench case feedback_lead (fb 10 ns ahead of a ring clamped at 500 MHz) must keep phase_ok and locked low.
+   * - R15
+     - The reference starts 2 ns ahead, so the first up pulse comes at the first reference edge. At tt the first cycle's offset goes from 1996 to 1625 ps, a ring 1.17% fast. A correct model started from that cycle adds its own correction and reads about 54% against 20%, and a model with 1.5 times the true Kvco reads about 21%, so that test barely discriminates.
+     - Medium
+     - The model starts from the free-running frequency that the same deck shows with the pump idle (the trim segment).
+     - loop prints agreement_pct from that start, and agreement_kvco_x2_pct and agreement_kvco_half_pct must read over 20% (rows of our own).
+   * - R16
+     - Ten cycles started from the behavioural run can't show locked or the sign. The fitted ring leaves the transistor ring up to 0.1% off at the settled vctrl, which turns the first correction the wrong way, and locked is defined over 16 cycles.
+     - Medium
+     - Run (b) trims vctrl in its own deck, applies a 60 to 80 ps phase step and runs 16 reference cycles.
+     - loop run (b) at tt, ss_hot and ff_cold prints locked, power_mw, the divide count and the sign of the correction (divide_count and correction_sign are rows of our own).
+   * - R17
+     - tt's crossover is 1.58 MHz against the plan's 1.0 MHz, so the margin is about 58° at tt and 55° at 1.2 times tt's gain. At ff_hot_low the crossover is 2.37 MHz and the margin about 49°.
+     - Medium
+     - The budget is an absolute crossover of 0.6 to 1.8 MHz at every corner and crossing. The pump is fed from a beta-multiplier unit and a threshold reference whose sum hardly moves with temperature, which recentres tt near 1.1 MHz and compresses the spread.
+     - blocks prints crossover_mhz and phase_margin_deg (model) at tt, ss_hot and ff_cold, and doc/crossings.md has the crossings run with the same bench.
+   * - R18
+     - With a behavioural ring at 500 MHz the settling run still takes 10 to 15 s a cycle, and 130 to 147 cycles are needed, so (a) alone takes 22 to 37 minutes.
+     - Medium
+     - The ring and divider become one phase integrator that outputs only fb, with the 40 ps step limit lifted, and the agreement run goes beside them as a second ngspice process in the same bench.
+     - loop prints settle_cycle_cpu_s from its 100 ns run and the CPU time of each part. CI prints every bench's CPU time.
+   * - R19
+     - After a 10 µs reference loss the logic relocks in the same band in 4 to 8 µs, but a restart on lost_lock keeps the lanes without a clock for 12 to 16 µs more.
+     - Medium
+     - sw/bringup.c restarts the search only on cal_fail, or when locked stays low past the ACQUIRE time-out, and otherwise clears and logs the sticky bits.
+     - Logic bench cases reference_loss and bringup run the C code against the model through the register port.
+   * - F1
+     - The first loop run stopped at its 64-cycle bound with the last two 16-cycle windows 19 to 29 ps apart, so the static phase error was read from a tail that was still shrinking (R·C1 is 27 reference cycles).
+     - Medium
+     - static_phase_error_ps comes from run (a), which runs until two successive windows agree within 2 ps, with a bound in cycles, and prints whether it settled.
+     - loop run (a) at tt, ss_hot and ff_cold.
+   * - F2
+     - The phases bench ran band 3 at vdd - vctrl = 0.64 V at every corner, which is far from 500 MHz at ss_hot and ff_cold, so its spacing figure was taken at the wrong frequency there.
+     - Low
+     - The phases bench picks the band and vctrl that give 500 MHz at its corner and mismatch sample, as the loop's preset does.
+     - phases prints the chosen band, vctrl and frequency with adjacent_error_ps at tt (30 samples), ss_hot and ff_cold.
+   * - F3
+     - At ss_cold the whole chip's start-up run stopped at its first time point, and the pump's mismatch reached -11.5% at the bottom of the window.
+     - High
+     - Each detector flop has a weak keeper on qb and the disabled pump and vmid buffer tie their inner nodes, so the operating point converges (doc/failures/loop-startup-ss-cold.md). The pump's error-amplifier pair was widened, which moves its headroom cliff from 0.86 V to about 0.90 V of vdd - vctrl, outside the window (doc/failures/cp-ss-cold-window-bottom.md).
+     - The blocks bench at ss_cold in `make crossings`, recorded in doc/crossings.md.
