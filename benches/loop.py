@@ -1,65 +1,259 @@
 #!/usr/bin/env python3
-"""Loop bench: preset from a short tuning run, then the whole loop on transistors."""
+"""Loop bench: preset, settling run, locked run and the model's step agreement at one corner."""
 
+import argparse
 import resource
 import sys
+import time
+import traceback
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from kowlane import loop, spice  # noqa: E402
+from kowlane import loop, lpf, pump, settle, spice  # noqa: E402
 
-TARGET = 500e6
-VMID_DROP = 0.64
+AGREEMENT_CYCLES = 24
+# the whole-chip decks run at 40 ps steps too, and the ring's frequency
+# depends a little on the step
+PRESET_STEP = 40e-12
+LOCKED_STEP = 70e-12
+START_STEP = 2e-9
+OFFSET_CASE = 0.005
+# a ring that answers within a period gets a pole far above the loop
+SHORTEST_LAG = 10e-12
+
+# what the phase step response never reads, held at the design values
+DEFAULTS = dict(sample_delay_s=1.5e-9, vmid_drop_v=0.64, vmid_drive_a=6e-5,
+                cal_switch_ohm={"c1": 1e3, "vctrl": 4e3}, df_dvdd_hz_per_v=0.0)
 
 
-def preset(env):
-    """Band nearest the target at vmid, and the vctrl that gives the target in it.
+def children_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
 
-    The period grows about linearly with the band code, because each code adds
-    one unit of node capacitance, so the two end bands locate the one to run.
-    """
+
+class Report:
+    """Figures in sections, printed in a fixed order whatever order they come in."""
+
+    ORDER = ("preset", "trim", "settle", "locked", "agreement", "cpu")
+
+    def __init__(self):
+        self.sections = {name: [] for name in self.ORDER}
+
+    def add(self, section, name, value, digits=3):
+        self.sections[section].append(f"{name} = {value:.{digits}f}")
+
+    def note(self, section, text):
+        self.sections[section].append(text)
+
+    def print(self):
+        for name in self.ORDER:
+            for line in self.sections[name]:
+                print(line)
+        sys.stdout.flush()
+
+
+def loop_params(env, band, points, currents, parts, divider_delay, reset_pulse, lag, scale=None):
+    """LoopParams of this corner, the preset band's measurements copied to every band."""
+    from model.params import LoopParams
+
+    tuning = [[float(d), float(f)] for d, f in sorted(points)]
+    if scale is not None:
+        tuning = [[d, float(scale(d, f))] for d, f in tuning]
+    rows = sorted((row for row in currents["rows"] if row[0] == band), key=lambda row: row[1])
+    drops = [row[1] for row in rows]
+    source = [row[2] for row in rows]
+    sink = [row[3] for row in rows]
+    data = dict(
+        corner=env["corner"], source="schematic", run="loop",
+        vdd=env["vdd"], temp=env["temp"], reference_hz=1 / loop.REFERENCE_PERIOD, divide=loop.DIVIDE,
+        tuning={str(b): tuning for b in range(8)},
+        pump={"drops": drops, "source": {str(b): source for b in range(8)},
+              "sink": {str(b): sink for b in range(8)}},
+        r_ohm=parts["r"], c1_f=parts["c1"], c2_f=parts["c2"],
+        divider_delay_s=divider_delay, reset_pulse_s=reset_pulse,
+        replica_pole_hz=1 / (2 * np.pi * max(lag, SHORTEST_LAG)),
+        note=f"loop bench, band {band} measured and copied to the other bands",
+        **DEFAULTS,
+    )
+    return LoopParams.from_json(data)
+
+
+def agreement(report, env, preset, measured, transistor):
+    from model import timedomain
+
+    band, vctrl = preset["band"], preset["vctrl"]
+    offsets = transistor["offsets"]
+    start = transistor["frequency"]
+    cycles = len(offsets)
+
+    def response(scale=None):
+        p = loop_params(env, band, preset["points"], *measured, scale=scale)
+        return timedomain.phase_step_response(p, band, vctrl, start, START_STEP, cycles)
+
+    model = response()
+    figure = timedomain.agreement_pct(model, offsets, START_STEP)
+
+    # Kvco moved about the start point, so both models start at the same frequency
+    nominal = loop_params(env, band, preset["points"], *measured)
+    drop = nominal.drop_for(band, start, near=env["vdd"] - vctrl)
+    f_start = nominal.f(band, drop)
+    double = response(lambda d, f: f_start + 2 * (f - f_start))
+    half = response(lambda d, f: f_start + 0.5 * (f - f_start))
+
+    # The model's own curve is moved 0.5%, as a preset error between the fitted
+    # ring and the transistor ring would move it, and the model still starts
+    # from the free-running frequency of the transistor deck. A model that
+    # also started 0.5% off would count that error against itself.
+    offset = response(lambda d, f: f * (1 + OFFSET_CASE))
+
+    report.add("agreement", "model_start_f_mhz", start / 1e6, 3)
+    report.add("agreement", "model_icp_ua", np.mean(nominal.icp(band, drop)) * 1e6, 2)
+    report.add("agreement", "model_kvco_mhz_per_v", nominal.kvco(band, drop) / 1e6, 1)
+    report.add("agreement", "model_cycles", cycles, 0)
+    report.note("agreement", "model_defaults: " + " ".join(sorted(DEFAULTS))
+                + " (not measured here, the phase step does not read them)")
+    report.note("agreement", "model_offsets_ps: " + " ".join(f"{x * 1e12:.1f}" for x in model))
+    report.note("agreement", "transistor_offsets_ps: " + " ".join(f"{x * 1e12:.1f}" for x in offsets))
+    report.add("agreement", "agreement_pct", figure, 2)
+    report.add("agreement", "agreement_kvco_x2_pct", timedomain.agreement_pct(double, offsets, START_STEP), 2)
+    report.add("agreement", "agreement_kvco_half_pct", timedomain.agreement_pct(half, offsets, START_STEP), 2)
+    report.add("agreement", "agreement_offset_pct", timedomain.agreement_pct(offset, offsets, START_STEP), 2)
+
+
+def bench(report):
+    env = spice.environment()
     folder = env["folder"]
-    ends = loop.ring_frequencies(env, folder / "ends", [(0, VMID_DROP), (7, VMID_DROP)])
-    periods = [1 / f for f in ends]
-    code = (1 / TARGET - periods[0]) / (periods[1] - periods[0]) * 7
-    band = int(min(max(round(code), 0), 7))
-    drops = [VMID_DROP - 0.1, VMID_DROP, VMID_DROP + 0.1]
-    points = loop.ring_frequencies(env, folder / "preset", [(band, d) for d in drops])
-    curve = np.polyfit(drops, points, 2)
-    candidates = [r.real for r in np.roots(curve - np.array([0, 0, TARGET]))
-                  if abs(r.imag) < 1e-9 and 0.3 < r.real < 1.0]
-    if not candidates:
-        raise SystemExit(f"band {band} does not reach {TARGET / 1e6:.0f} MHz between 0.3 and 1.0 V")
-    drop = min(candidates, key=lambda r: abs(r - VMID_DROP))
-    kvco = -np.polyval(np.polyder(curve), drop)
-    return band, env["vdd"] - drop, kvco, dict(band0=ends[0], band7=ends[1], vmid=points[1])
+    vdd = env["vdd"]
+    cpu = {}
+
+    # preset from the ring with its buffers
+    mark = children_cpu()
+    preset = loop.preset(env, folder / "preset", step=PRESET_STEP)
+    band, vctrl = preset["band"], preset["vctrl"]
+    lag = loop.replica_lag(env, folder / "lag", band, preset["drop"])
+    report.add("preset", "preset_band", band, 0)
+    report.add("preset", "preset_vctrl_v", vctrl, 4)
+    report.add("preset", "preset_kvco_mhz_per_v", preset["kvco"] / 1e6, 1)
+    report.add("preset", "preset_f_band0_mhz", preset["ends"][0] / 1e6, 2)
+    report.add("preset", "preset_f_band7_mhz", preset["ends"][1] / 1e6, 2)
+    for drop, frequency in preset["points"]:
+        report.add("preset", f"preset_f_drop{round(drop * 100):02d}_mhz", frequency / 1e6, 2)
+    report.add("preset", "replica_lag_ps", lag["lag"] * 1e12, 1)
+    cpu["preset"] = children_cpu() - mark
+
+    # run (c) goes beside the rest as its own process
+    mark = children_cpu()
+    step_run = loop.StepRun(env, folder / "agree", band, vctrl, AGREEMENT_CYCLES, START_STEP)
+    cpu["step_free_run"] = children_cpu() - mark
+    try:
+        report.add("trim", "free_f_mhz", step_run.free["frequency"] / 1e6, 3)
+        report.add("trim", "divider_delay_ps", step_run.free["divider_delay"] * 1e12, 1)
+
+        # pump and filter for the model
+        mark = children_cpu()
+        currents = pump.currents(env, folder / "pump", codes=(band,))
+        parts = lpf.filter_parts(env, folder / "filter")
+        cpu["pump_filter"] = children_cpu() - mark
+
+        # run (a)
+        mark = children_cpu()
+        report.note("settle", "run_a: detector, pump, filter and bias on transistors, "
+                    "ring and divider one fitted phase integrator")
+        report.add("trim", "fb_rise_ps", step_run.free["fb_rise"] * 1e12, 1)
+        settled = settle.run(env, folder / "settle", band, vctrl, preset["points"],
+                             step_run.free["divider_delay"], START_STEP, lag=max(lag["lag"], 0.0),
+                             fb_rise=step_run.free["fb_rise"],
+                             log=lambda cost: report.add("settle", "settle_cycle_cpu_s", cost, 2))
+        report.note("settle", "settle_offsets_ps: " + " ".join(f"{x * 1e12:.1f}" for x in settled["offsets"]))
+        report.add("settle", "settle_change_ps", settled["settle_change"] * 1e12, 2)
+        report.add("settle", "settled", settled["settled"], 0)
+        report.add("settle", "settled_cycle", settled["settled_at"] if settled["settled"] else -1, 0)
+        report.add("settle", "settle_cycles", settled["cycles"], 0)
+        report.add("settle", "static_phase_error_ps", settled["static_phase_error"] * 1e12, 2)
+        report.add("settle", "settle_vctrl_v", settled["vctrl"], 5)
+        report.add("settle", "reset_pulse_ps", settled["reset_pulse"] * 1e12, 1)
+        report.add("settle", "settle_fb_edge_ps", settled["edge"] * 1e12, 1)
+        cpu["settle"] = children_cpu() - mark
+
+        # run (b)
+        mark = children_cpu()
+        report.note("locked", "run_b: the whole chip on transistors from run a's state, "
+                    f"vctrl trimmed, {LOCKED_STEP * 1e12:.0f} ps step")
+        held = loop.trimmed_step(env, folder / "step", band, settled["vctrl"], settled["c1"],
+                                 preset["kvco"], LOCKED_STEP)
+        for k, (value, frequency) in enumerate(held["trim"]):
+            report.add("trim", f"trim{k}_vctrl_v", value, 5)
+            report.add("trim", f"trim{k}_f_mhz", frequency / 1e6, 3)
+        report.note("locked", "step_offsets_ps: " + " ".join(f"{x * 1e12:.1f}" for x in held["offsets"]))
+        report.add("locked", "step_ps", held["step"] * 1e12, 1)
+        report.add("locked", "correction_sign", held["correction_sign"], 0)
+        report.add("locked", "divide_count", held["divide_count"], 0)
+        report.add("locked", "locked", held["locked"], 0)
+        report.add("locked", "power_mw", held["power"] * 1e3, 3)
+        report.add("locked", "step_run_offset_ps", held["static_phase_error"] * 1e12, 2)
+        cpu["locked"] = children_cpu() - mark
+    except BaseException:
+        step_run.stop()
+        raise
+
+    # run (c) and the model
+    report.note("agreement", f"run_c: the whole chip on transistors from the preset, "
+                f"{START_STEP * 1e9:.0f} ns start, {AGREEMENT_CYCLES} cycles")
+    transistor = step_run.collect()
+    cpu["agreement"] = transistor["cpu"] + cpu.pop("step_free_run")
+    report.add("agreement", "model_divider_delay_ps", transistor["divider_delay"] * 1e12, 1)
+    measured = (currents, parts, transistor["divider_delay"], settled["reset_pulse"], lag["lag"])
+    agreement(report, env, preset, measured, transistor)
+
+    for name, value in cpu.items():
+        report.add("cpu", f"{name}_cpu_s", value, 0)
+    report.add("cpu", "loop_bench_cpu_s", children_cpu(), 0)
+
+
+def long_run(report):
+    """The whole chip on transistors for up to 64 cycles from the 2 ns start."""
+    env = spice.environment()
+    preset = loop.preset(env, env["folder"] / "preset")
+    band, vctrl, kvco = preset["band"], preset["vctrl"], preset["kvco"]
+    report.add("preset", "preset_band", band, 0)
+    report.add("preset", "preset_vctrl_v", vctrl, 4)
+    report.add("preset", "preset_kvco_mhz_per_v", kvco / 1e6, 1)
+    report.add("preset", "preset_f_band0_mhz", preset["ends"][0] / 1e6, 2)
+    report.add("preset", "preset_f_band7_mhz", preset["ends"][1] / 1e6, 2)
+    report.add("preset", "preset_f_vmid_mhz", preset["points"][1][1] / 1e6, 2)
+    result = loop.run(env, env["folder"] / "loop", band, vctrl, kvco)
+    for k, (value, frequency) in enumerate(result["trim"]):
+        report.add("trim", f"trim{k}_vctrl_v", value, 5)
+        report.add("trim", f"trim{k}_f_mhz", frequency / 1e6, 3)
+    report.note("settle", "offsets_ps: " + " ".join(f"{x * 1e12:.1f}" for x in result["offsets"]))
+    report.add("settle", "settle_change_ps", result["settle_change"] * 1e12, 2)
+    report.add("settle", "settled", result["settled"], 0)
+    report.add("settle", "settled_cycle", result["settled_at"] if result["settled_at"] is not None else -1, 0)
+    report.add("locked", "locked", result["locked"], 0)
+    report.add("locked", "static_phase_error_ps", result["static_phase_error"] * 1e12, 2)
+    report.add("locked", "power_mw", result["power"] * 1e3, 3)
+    report.add("cpu", "loop_cpu_s", result["cpu"], 0)
+    report.add("cpu", "loop_bench_cpu_s", children_cpu(), 0)
 
 
 def main():
-    env = spice.environment()
-    band, vctrl, kvco, seen = preset(env)
-    print(f"preset_band = {band}")
-    print(f"preset_vctrl_v = {vctrl:.4f}")
-    print(f"preset_kvco_mhz_per_v = {kvco / 1e6:.1f}")
-    for name, f in seen.items():
-        print(f"preset_f_{name}_mhz = {f / 1e6:.2f}")
-
-    result = loop.run(env, env["folder"] / "loop", band, vctrl, kvco)
-    for k, (preset_vctrl, frequency) in enumerate(result["trim"]):
-        print(f"trim{k}_vctrl_v = {preset_vctrl:.5f}")
-        print(f"trim{k}_f_mhz = {frequency / 1e6:.3f}")
-    print("offsets_ps: " + " ".join(f"{x * 1e12:.1f}" for x in result["offsets"]))
-    print(f"settle_change_ps = {result['settle_change'] * 1e12:.2f}")
-    print(f"settled = {result['settled']}")
-    print(f"settled_cycle = {result['settled_at'] if result['settled_at'] is not None else -1}")
-    print(f"locked = {result['locked']}")
-    print(f"static_phase_error_ps = {result['static_phase_error'] * 1e12:.2f}")
-    print(f"power_mw = {result['power'] * 1e3:.3f}")
-    print(f"loop_cpu_s = {result['cpu']:.0f}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"loop_bench_cpu_s = {used.ru_utime + used.ru_stime:.0f}")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--long", action="store_true",
+                        help="only the whole chip on transistors, up to 64 cycles")
+    args = parser.parse_args()
+    report = Report()
+    started = time.time()
+    try:
+        (long_run if args.long else bench)(report)
+    except Exception as error:
+        report.print()
+        traceback.print_exc()
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    report.add("cpu", "loop_bench_wall_s", time.time() - started, 0)
+    report.print()
     return 0
 
 

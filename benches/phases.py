@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Adjacent phase spacing at the far sampler of each lane load."""
+"""Adjacent phase spacing at the far sampler of each lane load, at the loop's preset."""
 
 import resource
 import sys
@@ -7,42 +7,50 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kowlane import measure, oscillator, spice
+from kowlane import loop, measure, oscillator, spice
 
-BAND = 3
-DROP = 0.64
 STEP = 20e-12
 SETTLE = 40e-9
 CYCLES = 20
+
+# shorter and coarser preset runs than the loop's, because 1% off 500 MHz
+# does not change the spacings and a sample must stay within two minutes
+PRESET_STOP = 18e-9
+PRESET_PERIODS = 3
+PRESET_STEP = 40e-12
 
 
 def main():
     env = spice.environment()
     vdd = env["vdd"]
     folder = Path(env["folder"]) / "phases"
+
+    # band and vctrl for 500 MHz in this corner and sample
+    preset = loop.preset(env, folder / "preset", stop=PRESET_STOP, periods=PRESET_PERIODS, step=PRESET_STEP)
+    band, drop = preset["band"], preset["drop"]
+
     far = [f"v(xlane{k}.tap3)" for k in range(8)]
     stop = SETTLE + (CYCLES + 3) * 2.2e-9
-
     deck = "\n".join([
         "ring phases",
         env["header"],
         oscillator.netlist(env),
         oscillator.testbench(vdd),
-        f"vsw vdd vcs {DROP}",
-        f"vb0 band0 0 {vdd * (BAND & 1)}",
-        f"vb1 band1 0 {vdd * ((BAND >> 1) & 1)}",
-        f"vb2 band2 0 {vdd * ((BAND >> 2) & 1)}",
+        f"vsw vdd vcs {drop:.5f}",
+        f"vb0 band0 0 {vdd * (band & 1)}",
+        f"vb1 band1 0 {vdd * ((band >> 1) & 1)}",
+        f"vb2 band2 0 {vdd * ((band >> 2) & 1)}",
         ".control",
         "set num_threads=1",
         f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata phases.txt " + " ".join(far),
+        "wrdata phases.txt v(ph0) " + " ".join(far),
         ".endc",
         ".end",
     ])
     spice.run(deck, folder, "phases")
-    wave = measure.read_wrdata(folder / "phases.txt", far)
+    wave = measure.read_wrdata(folder / "phases.txt", ["v(ph0)", *far])
 
     # rising edges after start-up
     edges = []
@@ -50,7 +58,12 @@ def main():
         rising = measure.crossings(wave["time"], wave[name], vdd / 2, "rise")
         edges.append(rising[rising > SETTLE])
     error = measure.adjacent_spacing_error(edges, cycles=CYCLES)
+    source = measure.crossings(wave["time"], wave["v(ph0)"], vdd / 2, "rise")
+    frequency = measure.frequency(source[source > SETTLE][-CYCLES - 1:])
 
+    print(f"phases_band = {band}")
+    print(f"phases_vctrl_v = {vdd - drop:.4f}")
+    print(f"phases_f_mhz = {frequency / 1e6:.2f}")
     print(f"adjacent_error_ps = {error * 1e12:.3f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"phases_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")

@@ -38,7 +38,8 @@ OPTIONS = "reltol=1e-3"
 MAX_STEP = 40e-12
 
 
-def deck(env, band, vctrl, ref_delay, stop, standins=(), options=OPTIONS, max_step=MAX_STEP, start=None):
+def deck(env, band, vctrl, ref_delay, stop, standins=(), options=OPTIONS, max_step=MAX_STEP, start=None,
+         c1=None, release=RELEASE, saves=()):
     """The whole chip with lane loads, from a preset vctrl.
 
     With start given, the chip is instead enabled at that time from rest,
@@ -67,7 +68,7 @@ def deck(env, band, vctrl, ref_delay, stop, standins=(), options=OPTIONS, max_st
         "rcal cal_src cal 1k",
         f"vcpen cpen_src 0 {0 if start is not None else vdd}",
         "rcpen cpen_src cp_en 1k",
-        f"vdivrstb div_rstb_src 0 pwl(0 0 {RELEASE} 0 {RELEASE + EDGE} {vdd})",
+        f"vdivrstb div_rstb_src 0 pwl(0 0 {release} 0 {release + EDGE} {vdd})",
         "rdivrstb div_rstb_src div_rstb 1k",
     ]
     for k, bit in enumerate(bits):
@@ -82,14 +83,15 @@ def deck(env, band, vctrl, ref_delay, stop, standins=(), options=OPTIONS, max_st
         lines += [
             "",
             "* preset control voltage and a kick for the ring",
-            f".ic v(vctrl)={vctrl} v(xdut.p0)={vdd} v(xdut.n0)={vdd - 0.4}",
+            f".ic v(vctrl)={vctrl} v(xdut.p0)={vdd} v(xdut.n0)={vdd - 0.4}"
+            + (f" v(xdut.xlpf.zero)={c1}" if c1 is not None else ""),
         ]
     lines += [
         "* 40 ps steps are 50 a cycle; looser settings were tried and moved",
         "* the lock point by tens of picoseconds",
         f".option {options}",
         f".tran 10p {stop} 0 {max_step}",
-        ".save time v(ref) v(fb) v(xdut.divclk) i(vsupply) v(vctrl) v(vmid) v(phase_ok)",
+        ".save time v(ref) v(fb) v(xdut.divclk) i(vsupply) v(vctrl) v(vmid) v(phase_ok) " + " ".join(saves),
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -98,10 +100,10 @@ def deck(env, band, vctrl, ref_delay, stop, standins=(), options=OPTIONS, max_st
 class Pipe:
     """ngspice in pipe mode, one command at a time."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, log="loop.log"):
         self.folder = Path(folder)
         self.count = 0
-        self.log = open(self.folder / "loop.log", "w")
+        self.log = open(self.folder / log, "w")
         self.process = subprocess.Popen(
             ["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE,
             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, bufsize=1)
@@ -288,7 +290,7 @@ def startup(env, folder, band, start=10e-9, stop=600e-9, span=256e-9):
     )
 
 
-def open_loop_deck(env, stop):
+def open_loop_deck(env, stop, step=20e-12):
     """Bias, ring and phase buffers with lane loads, vctrl held by a source."""
     vdd = env["vdd"]
     lines = [
@@ -320,13 +322,13 @@ def open_loop_deck(env, stop):
         "xdummy3 vdd vss p3 n3 dummy3 phbuf",
         "xwdivclk divclk vss cparasitic c=10f",
         f".ic v(p0)={vdd} v(n0)={vdd - 0.5}",
-        f".tran 10p {stop} 0 20p",
+        f".tran 10p {stop} 0 {step:.3g}",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def ring_frequencies(env, folder, points, stop=30e-9, periods=8):
+def ring_frequencies(env, folder, points, stop=30e-9, periods=8, step=20e-12):
     """Oscillator frequency at each (band, vdd - vctrl) point, loop open."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -337,7 +339,7 @@ def ring_frequencies(env, folder, points, stop=30e-9, periods=8):
         control += [f"alter vband{b} dc = {vdd * ((band >> b) & 1)}" for b in range(3)]
         control += ["run", f"wrdata point{k}.txt v(ph0)", "destroy all"]
     control.append("quit")
-    text = open_loop_deck(env, stop).replace(".end\n", ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    text = open_loop_deck(env, stop, step).replace(".end\n", ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
     spice.run(text, folder, "tuning")
     result = []
     for k in range(len(points)):
@@ -347,3 +349,259 @@ def ring_frequencies(env, folder, points, stop=30e-9, periods=8):
             raise measure.MeasurementError(f"point {points[k]}: only {len(edges)} edges")
         result.append(measure.frequency(edges[-periods - 1:]))
     return result
+
+
+# preset
+
+TARGET = DIVIDE / REFERENCE_PERIOD
+VMID_DROP = 0.64
+
+
+def preset(env, folder, target=TARGET, span=0.1, stop=30e-9, periods=8, step=20e-12):
+    """Band nearest the target at vmid, and the vctrl that gives the target in it.
+
+    The period grows about linearly with the band code, because each code adds
+    one unit of node capacitance, so the two end bands locate the one to run.
+    Three points of that band, span either side of vmid, give the parabola
+    whose root is the preset.
+    """
+    folder = Path(folder)
+    ends = ring_frequencies(env, folder / "ends", [(0, VMID_DROP), (7, VMID_DROP)], stop, periods, step)
+    periods_s = [1 / f for f in ends]
+    code = (1 / target - periods_s[0]) / (periods_s[1] - periods_s[0]) * 7
+    band = int(min(max(round(code), 0), 7))
+    drops = [VMID_DROP - span, VMID_DROP, VMID_DROP + span]
+    frequencies = ring_frequencies(env, folder / "points", [(band, d) for d in drops], stop, periods, step)
+    curve = np.polyfit(drops, frequencies, 2)
+    roots = [r.real for r in np.roots(curve - np.array([0, 0, target]))
+             if abs(r.imag) < 1e-9 and 0.3 < r.real < 1.0]
+    if not roots:
+        raise measure.MeasurementError(f"band {band} does not reach {target / 1e6:.0f} MHz "
+                                       "between drops of 0.3 and 1.0 V")
+    drop = min(roots, key=lambda r: abs(r - VMID_DROP))
+    kvco = -np.polyval(np.polyder(curve), drop)
+    return dict(band=band, vctrl=env["vdd"] - drop, drop=drop, kvco=kvco,
+                points=list(zip(drops, frequencies)), ends=ends)
+
+
+def replica_lag(env, folder, band, drop, step=0.03, at=20e-9, stop=44e-9, settled=6):
+    """Equivalent lag of the ring's frequency after a step of vdd - vctrl.
+
+    Part of the ring's response is immediate (the load gates) and part follows
+    the replica-bias amplifier. The lag is the phase the ring gains or loses
+    against an instant response, over the frequency step, so it keeps the
+    delay the loop sees at low frequencies. A negative lag (an overshoot) is
+    reported as it is.
+    """
+    folder = Path(folder)
+    vdd = env["vdd"]
+    text = open_loop_deck(env, stop)
+    source = (f"vcontrol control 0 pwl(0 {vdd - drop - step} {at} {vdd - drop - step} "
+              f"{at + 20e-12} {vdd - drop})")
+    text = re.sub(r"^vcontrol control 0 .*$", source, text, flags=re.M)
+    for b in range(3):
+        text = text.replace(f"vband{b} band{b}_src 0 0", f"vband{b} band{b}_src 0 {vdd * ((band >> b) & 1)}")
+    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+               "wrdata lag.txt v(ph0)", "quit"]
+    text = text.replace(".end\n", ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+    spice.run(text, folder, "lag")
+    data = measure.read_wrdata(folder / "lag.txt", ["time", "v(ph0)"])
+    edges = measure.crossings(data["time"], data["v(ph0)"], vdd / 2, "rise")
+    before = edges[edges < at]
+    after = edges[edges > at]
+    if before.size < settled + 1 or after.size < settled + 4:
+        raise measure.MeasurementError(f"replica lag: {before.size} edges before and "
+                                       f"{after.size} after the step")
+    f_before = measure.frequency(before[-settled - 1:])
+    f_after = measure.frequency(after[-settled - 1:])
+    if abs(f_after - f_before) < 1e-3 * f_before:
+        raise measure.MeasurementError(f"replica lag: the step moved the ring only "
+                                       f"{f_after - f_before:.3e} Hz")
+
+    # phase at the step from the steady periods before it, then count edges
+    start = (before.size - 1) + (at - before[-1]) * f_before
+    end = edges.size - 1
+    ideal = start + (edges[-1] - at) * f_after
+    lag = (end - ideal) / (f_before - f_after)
+    return dict(lag=float(lag), kvco=float((f_after - f_before) / step),
+                f_before=float(f_before), f_after=float(f_after))
+
+
+# whole chip on transistors, started from a preset
+
+def free_run(env, folder, name, band, vctrl, c1=None, margin=6e-9, release=RELEASE):
+    """The loop deck with the reference held off, run to its first feedback edge.
+
+    The divider leaves reset with every stage low, so fb rises on the first
+    oscillator edge after RELEASE. Past that edge the detector holds dn high,
+    which is why the run stops there. Returns the oscillator's frequency from
+    RELEASE / 2 to that edge, the edge itself, and the divider's delay from
+    the oscillator edge before it.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = os.path.expandvars(spice.MODELS) + "/osdi"
+    (folder / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=osdi))
+    vdd = env["vdd"]
+    stop = release + margin
+    data = batch(folder, name, deck(env, band, vctrl, 1.0, stop, c1=c1, release=release))
+    fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+    fb = fb[fb > release]
+    if fb.size == 0:
+        raise measure.MeasurementError(f"{name}: no feedback edge by {stop:.3e} s")
+    osc = measure.crossings(data["time"], data["v(xdut.divclk)"], vdd / 2, "rise")
+    before = osc[osc < fb[0]]
+    low = measure.crossings(data["time"], data["v(fb)"], 0.1 * vdd, "rise")
+    high = measure.crossings(data["time"], data["v(fb)"], 0.9 * vdd, "rise")
+    rise = high[high > fb[0]][0] - low[low < fb[0]][-1]
+    return dict(frequency=free_running(data, vdd, release / 2, fb[0]), first_fb=float(fb[0]),
+                divider_delay=float(fb[0] - before[-1]), fb_rise=float(rise))
+
+
+def divider_delays(fb_edges, osc_edges):
+    """Each fb edge less the oscillator edge before it."""
+    fb = measure._edges(fb_edges, "feedback edges", 1)
+    osc = measure._edges(osc_edges, "oscillator edges", 2)
+    fb = fb[fb > osc[0]]
+    if fb.size == 0:
+        raise measure.MeasurementError("no feedback edge after the first oscillator edge")
+    return np.array([t - osc[osc < t][-1] for t in fb])
+
+
+def divide_count(fb_edges, osc_edges):
+    """Oscillator edges in each feedback period, the one farthest from DIVIDE of them."""
+    fb = measure._edges(fb_edges, "feedback edges", 2)
+    osc = measure._edges(osc_edges, "oscillator edges", 2)
+    fb = fb[(fb >= osc[0]) & (fb <= osc[-1])]
+    if fb.size < 2:
+        raise measure.MeasurementError("fewer than two feedback edges inside the oscillator's edges")
+    counts = [int(np.sum((osc >= a) & (osc < b))) for a, b in zip(fb[:-1], fb[1:])]
+    return max(counts, key=lambda n: abs(n - DIVIDE))
+
+
+def correction_sign(offsets, least=20e-12, first=0, span=4):
+    """1 when the offsets move toward zero from the step's side, else -1.
+
+    The trend is the slope of a straight line through span offsets from
+    offsets[first], so the few picoseconds that single cycles scatter by at
+    40 ps steps do not decide it.
+    """
+    offsets = measure._array(offsets, "offsets", first + span)
+    if span < 2:
+        raise measure.MeasurementError(f"the trend needs two offsets or more, not {span}")
+    if abs(offsets[first]) < least:
+        raise measure.MeasurementError(f"offset {offsets[first]:.3e} s is no step")
+    slope = np.polyfit(np.arange(span), offsets[first:first + span], 1)[0]
+    return 1 if slope * np.sign(offsets[first]) < 0 else -1
+
+
+# Run (b) releases the divider late, because the ring and its bias drift by
+# up to 0.1% over their first 100 ns, which is more than a 70 ps step pulls
+# in a cycle, and a trim read in that time turns the first correction round.
+STEP_RELEASE = 200e-9
+EDGE_CLEARANCE = 400e-12
+
+
+def trimmed_step(env, folder, band, vctrl, c1, kvco, step=70e-12, cycles=16):
+    """Run (b): the whole chip from a settled state, vctrl trimmed, then a phase step.
+
+    The trim run finds how far the transistor ring is from 500 MHz at the
+    settled vctrl. vctrl and the C1 node move together by that error over
+    Kvco, and the first feedback edge is moved by the phase the ring no longer
+    gains or loses on the way there.
+    """
+    folder = Path(folder)
+    vdd = env["vdd"]
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_start = used.ru_utime + used.ru_stime
+    # the trim moves the ring's phase at the release by up to a few hundred
+    # picoseconds, so the oscillator edge that starts the divider must not lie
+    # that close to the release, or fb would move by a whole period
+    release = STEP_RELEASE
+    free = free_run(env, folder, "trim", band, vctrl, c1, release=release)
+    after = free["first_fb"] - free["divider_delay"] - release
+    if not EDGE_CLEARANCE < after < REFERENCE_PERIOD / DIVIDE - EDGE_CLEARANCE:
+        release += REFERENCE_PERIOD / DIVIDE / 2
+        free = free_run(env, folder, "trim", band, vctrl, c1, release=release)
+    error = (free["frequency"] - TARGET) / TARGET
+    shift = (free["frequency"] - TARGET) / abs(kvco)
+    first_fb = free["first_fb"] + (free["first_fb"] - free["divider_delay"]) * error
+    ref_delay = first_fb - step - EDGE / 2
+    stop = ref_delay + cycles * REFERENCE_PERIOD + EDGE + 1e-9
+    data = batch(folder, "step", deck(env, band, vctrl + shift, ref_delay, stop, c1=c1 + shift,
+                                      release=release))
+
+    ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+    osc = measure.crossings(data["time"], data["v(xdut.divclk)"], vdd / 2, "rise")
+    if ref.size != cycles + 1:
+        raise measure.MeasurementError(f"run (b): {ref.size} reference edges, expected {cycles + 1}")
+    report = measure.lock_report(ref, fb, osc, period=REFERENCE_PERIOD / DIVIDE, window=cycles)
+    inside = fb[(fb > ref[0] - REFERENCE_PERIOD / 2) & (fb < ref[-1])]
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # The first fb edge after the divider's reset comes about 8 ps early,
+    # because its stages start from their reset state, so the correction is
+    # read from the second edge on.
+    return dict(
+        trim=[(vctrl, free["frequency"]), (vctrl + shift, free_running(data, vdd, release / 2, ref[0]))],
+        locked=report["locked"],
+        offsets=report["offsets"],
+        step=float(report["offsets"][0]),
+        correction_sign=correction_sign(report["offsets"], first=1),
+        divide_count=divide_count(inside, osc),
+        power=measure.mean_power(data["time"], data["i(vsupply)"], vdd, ref[0], ref[-1]),
+        static_phase_error=report["static_phase_error"],
+        cpu=used.ru_utime + used.ru_stime - cpu_start,
+    )
+
+
+class StepRun:
+    """Run (c): the whole chip from the preset with a 2 ns start, as a second ngspice process.
+
+    The free run before it gives the first feedback edge. Its own deck then
+    repeats that stretch with the pump idle, which gives the free-running
+    frequency the model starts from.
+    """
+
+    def __init__(self, env, folder, band, vctrl, cycles, step=2e-9):
+        self.folder = Path(folder)
+        self.env = env
+        self.cycles = cycles
+        self.free = free_run(env, self.folder, "free", band, vctrl)
+        self.step = step
+        self.ref_delay = self.free["first_fb"] - step - EDGE / 2
+        stop = self.ref_delay + cycles * REFERENCE_PERIOD + 10e-9
+        control = ["set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
+                   "wrdata agree.txt " + " ".join(VECTORS), "quit"]
+        text = deck(self.env, band, vctrl, self.ref_delay, stop)
+        (self.folder / "agree.sp").write_text(text.replace(".end\n", ".control\n" + "\n".join(control)
+                                                           + "\n.endc\n.end\n"))
+        self.log = open(self.folder / "agree.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-b", "agree.sp"], cwd=self.folder,
+                                        stdout=self.log, stderr=subprocess.STDOUT)
+
+    def collect(self):
+        """Wait for the run; offsets at each reference edge, frequency before it, CPU."""
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.log.close()
+        text = (self.folder / "agree.log").read_text()
+        if self.process.returncode != 0 or re.search(r"^\s*Error|Timestep too small|singular", text, re.I | re.M):
+            raise spice.SimulationError(f"{self.folder / 'agree.sp'}: the step run failed")
+        vdd = self.env["vdd"]
+        data = edges(self.folder, "agree.txt")
+        ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+        fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+        osc = measure.crossings(data["time"], data["v(xdut.divclk)"], vdd / 2, "rise")
+        return dict(
+            offsets=measure.phase_offsets(ref, fb),
+            frequency=free_running(data, vdd, RELEASE / 2, ref[0]),
+            divider_delay=float(np.median(divider_delays(fb, osc)[1:])),
+            cpu=usage.ru_utime + usage.ru_stime,
+        )
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()

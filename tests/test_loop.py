@@ -26,3 +26,87 @@ def test_replace_block_does_not_match_a_longer_name():
     netlist = NETLIST + ".subckt ring_cell a\n.ends ring_cell\n"
     text = loop.replace_block(netlist, "ring", ".subckt ring vdd vss a\n.ends ring\n")
     assert ".subckt ring_cell a" in text
+
+
+# run (b) figures on synthetic edges
+
+import numpy as np  # noqa: E402
+import pytest  # noqa: E402
+
+from kowlane import measure  # noqa: E402
+
+T_REF = 32e-9
+T_OSC = 2e-9
+
+
+def locked_edges(offsets, osc_period=T_OSC, divide=16):
+    """Reference edges, and fb and oscillator edges that follow the given offsets."""
+    ref = 10e-9 + T_REF * np.arange(len(offsets) + 1)
+    fb = ref[:-1] + np.asarray(offsets)
+    osc = np.concatenate([f - 0.3e-9 - osc_period * np.arange(divide)[::-1] for f in fb])
+    osc = np.concatenate([osc, osc[-1] + osc_period * np.arange(1, divide + 1)])
+    return ref, fb, np.sort(osc)
+
+
+def test_divide_count_of_a_clean_divider():
+    _, fb, osc = locked_edges([70e-12] * 16)
+    assert loop.divide_count(fb, osc) == 16
+
+
+def test_divide_count_sees_a_factor_of_two():
+    _, fb, osc = locked_edges([70e-12] * 16)
+    assert loop.divide_count(fb[::2], osc) == 32
+    _, fb, osc = locked_edges([70e-12] * 16, osc_period=1e-9, divide=32)
+    assert loop.divide_count(fb, osc) == 32
+
+
+def test_divide_count_sees_a_missing_edge():
+    _, fb, osc = locked_edges([70e-12] * 16)
+    assert loop.divide_count(fb, np.delete(osc, 40)) == 15
+    assert loop.divide_count(np.delete(fb, 5), osc) == 32
+
+
+def test_divide_count_needs_edges():
+    with pytest.raises(measure.MeasurementError):
+        loop.divide_count([1e-9], np.arange(10) * 2e-9)
+
+
+def test_correction_sign_both_ways():
+    assert loop.correction_sign([70e-12, 62e-12, 55e-12, 49e-12]) == 1
+    assert loop.correction_sign([-70e-12, -62e-12, -55e-12, -49e-12]) == 1
+    # a swapped sign drives the offset away
+    assert loop.correction_sign([70e-12, 78e-12, 85e-12, 91e-12]) == -1
+    assert loop.correction_sign([-70e-12, -78e-12, -85e-12, -91e-12]) == -1
+
+
+def test_correction_sign_reads_the_trend_past_scatter():
+    # one cycle against the trend does not flip it
+    assert loop.correction_sign([70e-12, 73e-12, 60e-12, 56e-12]) == 1
+    assert loop.correction_sign([99e-12, 70e-12, 78e-12, 85e-12, 91e-12], first=1) == -1
+
+
+def test_correction_sign_needs_a_step():
+    with pytest.raises(measure.MeasurementError):
+        loop.correction_sign([2e-12, 1e-12, 0.5e-12, 0.2e-12])
+    with pytest.raises(measure.MeasurementError):
+        loop.correction_sign([70e-12, 60e-12])
+    with pytest.raises(measure.MeasurementError):
+        loop.correction_sign([70e-12, np.nan, 60e-12, 50e-12])
+
+
+def test_locked_on_a_clean_lock():
+    ref, fb, osc = locked_edges(70e-12 * np.exp(-np.arange(16) / 4))
+    report = measure.lock_report(ref, fb, osc, period=T_OSC, window=16)
+    assert report["locked"] == 1
+
+
+def test_not_locked_at_twice_the_period_or_far_off():
+    ref, fb, osc = locked_edges([70e-12] * 16)
+    assert measure.lock_report(ref, fb, osc[::2], period=T_OSC, window=16)["locked"] == 0
+    offsets = np.full(16, 70e-12)
+    offsets[9] = 250e-12
+    ref, fb, osc = locked_edges(offsets)
+    assert measure.lock_report(ref, fb, osc, period=T_OSC, window=16)["locked"] == 0
+    offsets[9] = -250e-12
+    ref, fb, osc = locked_edges(offsets)
+    assert measure.lock_report(ref, fb, osc, period=T_OSC, window=16)["locked"] == 0
