@@ -82,8 +82,10 @@ def deck(env, band, vctrl, ref_delay, stop, standins=(), options=OPTIONS, max_st
     if start is None:
         lines += [
             "",
-            "* preset control voltage and a kick for the ring",
+            "* preset control voltage, a kick for the ring and the detector idle,",
+            "* since with the reference held off nothing else resets its flops",
             f".ic v(vctrl)={vctrl} v(xdut.p0)={vdd} v(xdut.n0)={vdd - 0.4}"
+            + f" v(xdut.xpfd.upq)={vdd} v(xdut.xpfd.dnq)={vdd}"
             + (f" v(xdut.xlpf.zero)={c1}" if c1 is not None else ""),
         ]
     lines += [

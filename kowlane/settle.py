@@ -241,7 +241,7 @@ def deck(env, band, vctrl, points, divider_delay, ref_delay, stop, lag=0.0, edge
     ]
     for k in range(3):
         lines += [f"vband{k} band{k}_src 0 {vdd * ((band >> k) & 1)}", f"rband{k} band{k}_src band{k} 1k"]
-    ics = [f"v(vctrl)={vctrl:.6f}"]
+    ics = [f"v(vctrl)={vctrl:.6f}", f"v(xdut.xpfd.upq)={vdd}", f"v(xdut.xpfd.dnq)={vdd}"]
     if lag > 0:
         ics.append(f"v(xdut.xosc.lag)={vctrl:.6f}")
     lines += [
