@@ -53,7 +53,7 @@ plots: venv
 	done
 	KOWLANE_CORNER=tt $(PYTHON) benches/loop.py > build/logs/loop_tt.log
 	$(PYTHON) tools/plots.py --blocks tt=build/logs/blocks_tt.log ss_hot=build/logs/blocks_ss_hot.log \
-	  ff_cold=build/logs/blocks_ff_cold.log --loop tt=build/logs/loop_tt.log
+	  ff_cold=build/logs/blocks_ff_cold.log --loop tt=build/logs/loop_tt.log --noise tests/cases/model_tt.json
 
 # phase noise by source, from the parameters that make model-cases wrote at tt
 plot-noise: venv

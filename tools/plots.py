@@ -50,18 +50,30 @@ def tuning(logs, out):
     fig.savefig(out, dpi=90, metadata=STAMP)
 
 
-def lock(path, out, corner):
-    text = Path(path).read_text()
-    m = re.search(r"^offsets_ps: (.*)$", text, re.M)
+def offsets(text, name, path):
+    m = re.search(rf"^{name}: (.*)$", text, re.M)
     if not m:
-        raise SystemExit(f"{path}: no offsets")
-    offsets = [float(x) for x in m.group(1).split()]
-    fig, axis = plt.subplots(figsize=(6, 3.2))
-    axis.plot(range(len(offsets)), offsets, marker=".")
+        raise SystemExit(f"{path}: no {name}")
+    return [float(x) for x in m.group(1).split()]
+
+
+def lock(path, out, corner):
+    """The 2 ns start on transistors (run c) against the model, and the settling run (a)."""
+    text = Path(path).read_text()
+    transistor = offsets(text, "transistor_offsets_ps", path)
+    model = offsets(text, "model_offsets_ps", path)
+    settling = offsets(text, "settle_offsets_ps", path)
+    fig, axis = plt.subplots(figsize=(6, 3.4))
+    axis.plot(range(len(settling)), settling, color="0.6", linewidth=1,
+              label="run a, behavioural ring and divider")
+    axis.plot(range(len(transistor)), transistor, marker=".", label="run c, whole chip on transistors")
+    axis.plot(range(len(model)), model, marker="x", linestyle="none", label="model")
     axis.axhline(0, color="0.6", linewidth=0.8)
+    axis.set_xlim(0, max(48, len(transistor)))
     axis.set_xlabel("reference cycle")
     axis.set_ylabel("feedback minus reference (ps)")
-    axis.set_title(f"loop on transistors, {corner}, reference started 2 ns ahead")
+    axis.set_title(f"loop after a 2 ns start, {corner}")
+    axis.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(out, dpi=90, metadata=STAMP)
 
