@@ -542,14 +542,14 @@ def trimmed_step(env, folder, band, vctrl, c1, kvco, step=70e-12, cycles=16):
     inside = fb[(fb > ref[0] - REFERENCE_PERIOD / 2) & (fb < ref[-1])]
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # The first fb edge after the divider's reset comes about 8 ps early,
-    # because its stages start from their reset state, so the correction is
+    # The first fb edge after the divider's reset comes early, because its
+    # stages start from their reset state, so the step and the correction are
     # read from the second edge on.
     return dict(
         trim=[(vctrl, free["frequency"]), (vctrl + shift, free_running(data, vdd, release / 2, ref[0]))],
         locked=report["locked"],
         offsets=report["offsets"],
-        step=float(report["offsets"][0]),
+        step=float(report["offsets"][1]),
         correction_sign=correction_sign(report["offsets"], first=1),
         divide_count=divide_count(inside, osc),
         power=measure.mean_power(data["time"], data["i(vsupply)"], vdd, ref[0], ref[-1]),
