@@ -7,92 +7,119 @@ Kowlane is the receive clock of a four-lane serial link on IHP SG13G2 at 1.2 V, 
 31.25MHz│ pfd  │──────>│ cp  replica, error │──┬───>│ ring  4 differential │───────>│ phbuf x8│──> lane loads
  fb ───>│ TSPC │       │ amp, dummy buffer, │  │    │ cells, replica bias, │        └─────────┘
    │    └──────┘       │ band-scaled Icp    │  │    │ band[2:0] capacitors │──> phbuf (divider tap)
-   │                   └────────────────────┘  │    └──────────────────────┘        │    + 3 dummies
-   │                         lpf: R, C1, C2 to vdd, cal switches to vmid            │
+   │        │phase_ok  └────────────────────┘  │    └──────────────────────┘        │    + 3 dummies
+   │        v                lpf: R, C1, C2 to vdd, cal switches to vmid            │
+   │   ┌──────────────────────────────────┐                                          │
+   ├──>│ logic (ref_clk): sequencer, band │──> en, cal, cp_en, div_rstb, band[2:0]    │
+   │   │ search, lock detector, APB regs  │<─> APB, locked                            │
+   │   └──────────────────────────────────┘                                          │
    └──────────────────── div16 (four TSPC stages) <─────────────────────────────────┘
- bias: beta multiplier, 10 uA to the pump and the ring, vmid = vdd - 0.64 V buffer
+ bias: beta multiplier and threshold reference, vmid = vdd - 0.64 V buffer
 ```
 
-The ring slows as vctrl rises, because vctrl sits on part of each cell's PMOS load, so its gain is negative and the pump's up current sinks charge from vctrl. The filter, vmid and the control window (vdd - vctrl from 0.44 to 0.84 V) are all referenced to vdd. The pump's current follows the band code as 1.25 uA x (14 + band), in step with the ring's node capacitance, so the loop gain moves little when the band search picks a different band at another corner.
+The ring slows as vctrl rises, because vctrl sits on part of each cell's PMOS load, so its gain is negative and the pump's up current sinks charge from vctrl. The filter, vmid and the control window (vdd - vctrl from 0.44 to 0.84 V) are all referenced to vdd. The pump's current follows the band code as (14 + band) units, in step with the ring's node capacitance, so the loop gain moves little when the band search picks a different band at another corner. Its bias adds a beta-multiplier unit to a threshold reference, whose sum hardly moves with temperature, which holds the open-loop crossover between 0.67 and 1.45 MHz over the corners and crossings.
 
 ## Results
 
-Every figure below comes from the schematic netlist (no layout exists yet), from one run of the named bench at that corner on this revision's circuits. Limits are the specification's, except the pump mismatch, df/dvdd and start-up, which are the design's own budgets. Rows of the specification that are not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
+Every figure below comes from one CI run (`bash .ci/run` in a clean clone with an empty HOME, which ran `signoff run signoff/kowlane.toml` with every bench at tt, ss_hot and ff_cold and 30 mismatch samples of phases at tt) on the schematic netlist, because no block is drawn yet. Later commits changed only documents and plots. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured on the schematic at the same corner. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
 
-| Figure | tt | ss_hot | ff_cold | Limit | Run |
+| Figure | tt | ss_hot | ff_cold | Limit | Bench and source |
 |---|---|---|---|---|---|
-| Locked on transistors | 1 | 1 | 1 | 1 | loop |
-| Static phase error, last 16 cycles of 64 (ps) | 24.7 | 56.0 | 9.5 | 60 | loop |
-| Change between the last two 16-cycle windows (ps) | 23.3 | 18.8 | 28.7 | 2 to count as settled | loop |
-| Power with lane loads (mW) | 13.3 | 9.4 | 18.1 | 25 at tt | loop |
-| CPU of the loop run itself (s) | 1110 | 971 | 1239 | | loop |
-| Reference spur (dBc) | -67.1 | -68.9 | -61.4 | -35 | blocks |
-| Range covered by the bands (MHz) | 352 to 817 | 313 to 681 | 394 to 918 | 450 to 550 | blocks |
-| Least overlap of adjacent bands (MHz) | 155 | 100 | 206 | 5 | blocks |
-| Band nearest 500 MHz at vmid, and its Kvco (MHz/V) | 4, -536 | 2, -440 | 6, -592 | | blocks |
-| Icp (uA), R (kohm), C1 (pF), C2 (pF) | 23.9, 12.4, 70.3, 2.04 | 22.8, 13.8, 77.4, 2.24 | 27.6, 11.0, 63.3, 1.84 | | blocks |
-| Crossover estimate Icp R abs(Kvco) / (2 pi 16) (MHz) | 1.58 | 1.38 | 1.79 | | blocks |
-| Pump source and sink mismatch, worst over bands and window (%) | 1.25 | 1.22 | 1.27 | 3 | blocks |
-| df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.40 | 0.21 | 0.31 | 0.1 | blocks |
-| Ring, and one phase buffer with its lane load (mA) | 3.87, 0.60 | 3.40, 0.40 | 4.46, 0.82 | | blocks |
-| Bias start-up from enable (ns) | 85 | 143 | 43 | 200 | blocks |
-| CPU of the whole blocks bench (s) | 629 | 529 | 712 | | blocks |
+| Locked on transistors, run (b) | 1 | 1 | 1 | 1 | loop, schematic |
+| Static phase error, run (a) settled (ps) | 32.0 | 20.9 | 50.0 | 60 | loop, schematic |
+| Cycle at which run (a) settled | 144 | 160 | 128 | 400 (bound) | loop, schematic |
+| Power with lane loads, run (b) (mW) | 13.3 | 9.4 | 18.1 | 25 at tt | loop, schematic |
+| Divide count, and sign of the correction of a 64 / 83 / 73 ps step, run (b) | 16, right | 16, right | 16, right | 16, right (own) | loop, schematic |
+| Model against transistors after the 2 ns start, run (c) (%) | 5.4 | 6.6 | 7.6 | 20 | loop, model and schematic |
+| The same with twice and half the true Kvco (%) | 38.8, 27.0 | 36.7, 26.5 | 39.2, 25.5 | 20 or more (own) | loop, model and schematic |
+| The same with a 0.5% preset error (%) | 5.4 | 6.6 | 7.5 | | loop, model and schematic |
+| Reference spur (dBc) | -63.3 | -64.0 | -56.5 | -35 | blocks, schematic |
+| Range covered by the bands (MHz) | 353 to 817 | 311 to 681 | 394 to 918 | 450 to 550 | blocks, schematic |
+| Least overlap of adjacent bands (MHz) | 155 | 98 | 206 | 5 | blocks, schematic |
+| Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 4, -551 | 2, -464 | 6, -601 | | blocks, schematic |
+| Icp (µA), R (kΩ), C1 (pF), C2 (pF) | 16.9, 12.4, 70.3, 2.04 | 14.2, 13.8, 77.4, 2.24 | 20.9, 11.0, 63.3, 1.84 | | blocks, schematic |
+| Open-loop crossover (MHz) | 1.10 | 0.86 | 1.45 | 0.6 to 1.8 (own) | blocks, model |
+| Phase margin (°) | 64.5 | 65.8 | 62.5 | 55 | blocks, model |
+| Closed-loop bandwidth (MHz) | 1.76 | 1.32 | 2.46 | | blocks, model |
+| Lock from reset, band search included (µs) | 12.4 | 12.4 | 12.4 | 40 | blocks, model with the RTL |
+| Jitter, 10 kHz to 15 MHz (ps rms) | 7.45 | 7.81 | 5.99 | 15 | blocks, model |
+| Shares: ring, pump, resistor, bias, reference (ps rms) | 2.78, 3.49, 3.14, 5.05, 0.39 | 4.06, 3.85, 3.55, 4.11, 0.35 | 2.22, 3.00, 2.68, 3.83, 0.44 | | blocks, model |
+| Ring phase noise at 1 MHz, free running (dBc/Hz) | -107.0 | -104.7 | -107.9 | -101 (plan) | blocks, model from the schematic's sensitivity and noise |
+| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 2382 | 1227 | 1665 | printed only | blocks, model |
+| df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.40 | 0.22 | 0.31 | 0.1 (plan) | blocks, schematic |
+| Pump source and sink mismatch, worst over bands and window (%) | 1.28 | 1.28 | 1.28 | ±3 (own) | blocks, schematic |
+| Replica-bias pole over the crossover | 471 | 252 | 628 | 30 or more (plan) | blocks, schematic |
+| Ring, and one phase buffer with its lane load (mA) | 3.86, 0.60 | 3.38, 0.40 | 4.45, 0.82 | | blocks, schematic |
+| Bias start-up from enable (ns) | 67 | 126 | 42 | 200 (plan) | blocks, schematic |
+| Temperature hold, margin to the window's edge (mV) | 127 | 190 | 143 | 0 or more (own) | temperature, schematic |
+| phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | detector, schematic |
+| CPU of the blocks, loop, temperature and detector benches (s) | 881, 1782, 132, 38 | 796, 1711, 133, 44 | 1011, 1947, 138, 42 | | each bench |
 
-Over the thirty fixed-seed mismatch samples at tt, the phases bench read 3.5 to 13.8 ps, and ten samples exceed the specification's 8 ps, so that row stays open (doc/attempts has what was tried). With nominal models it reads 0.2 ps at ss_hot and 0.4 ps at ff_cold. The model rows (phase margin, lock time, jitter, ripple jitter, agreement) wait for the loop model, and the logic and flow rows wait for the control logic.
+Over the thirty fixed-seed mismatch samples at tt, the phases bench read 4.4 to 17.4 ps at the band and vctrl that give 500 MHz, and 13 samples exceed the specification's 8 ps, so that row stays open (doc/attempts). The logic bench ran 16 cases with no failures and no unknown outputs after reset.
 
 ![Tuning of the eight bands at tt, ss_hot and ff_cold (blocks bench, schematic)](doc/tuning.png)
 
-![Phase error of the loop on transistors at tt, reference started 2 ns ahead (loop bench, schematic)](doc/lock.png)
+![The loop after a 2 ns start at tt: the whole chip on transistors (run c), the model, and the settling run (a) (loop bench, schematic and model)](doc/lock.png)
 
-The two plots are drawn by tools/plots.py (`make plots`) from the printed output of the benches.
+![Phase noise of the locked loop by source at tt (model, with parameters from the blocks bench on the schematic)](doc/phase_noise.png)
 
-The loop bench presets the band and vctrl, trims vctrl in the loop deck itself so the oscillator starts at 500 MHz, starts the reference 2 ns ahead of the first feedback edge and runs in chunks of eight reference cycles. It stops once the mean offsets of the last two 16-cycle windows agree within 2 ps at two successive chunks, or at its bound of 64 cycles. locked is 1 when every offset of the last 16 cycles is within 200 ps and every oscillator period, averaged over a reference cycle, is within 0.1% of 2 ns. The static phase error is the magnitude of the mean offset over those 16 cycles, and the bench prints whether the run settled.
+tools/plots.py draws the plots from the printed output of the benches of that CI run and from tests/cases/model_tt.json (`make plots` makes its own runs first, and `make plot-noise` draws the last plot alone).
 
-## Bringing up the loop
+## The loop bench
 
-We first closed the loop at tt with behavioural stand-ins for every block (benches/standins/), then swapped transistor blocks in one at a time with `make stepwise`. Each row below is one run of 24 reference cycles after the 2 ns start, with the stand-in ring at -400 MHz/V, so only the last row has the real oscillator gain.
+A whole-chip reference cycle on transistors costs about 17 s of CPU, and the filter's slow pole (R C1, 27 reference cycles) needs well over 100 cycles to settle a 2 ns start to 2 ps, so the loop bench uses the specification's two runs for the settled figures, and each figure names its run.
 
-| Blocks on transistors | Offsets of the first three cycles (ps) | Most negative offset (ps) | Offset at cycle 24 (ps) | CPU (s) |
-|---|---|---|---|---|
-| none | 1990, 1730, 1417 | -247 | -212 | 373 (96 cycles) |
-| lpf | 1990, 1714, 1377 | -253 | -224 | 122 |
-| lpf, cp | 1990, 1681, 1280 | -205 | -162 | 207 |
-| lpf, cp, pfd | 1995, 1685, 1298 | -183 | -145 | 367 |
-| lpf, cp, pfd, div16 | 2003, 1703, 1298 | -212 | -179 | 214 |
-| lpf, cp, pfd, div16, bias | 2003, 1704, 1302 | -213 | -182 | 240 |
-| all but the ring | 1999, 1712, 1318 | -213 | -186 | 441 |
-| all (loop bench, 64 cycles) | 1996, 1625, 1121 | -115 | -77 | 1110 |
+| Run | What runs | Gives |
+|---|---|---|
+| preset | The ring with its buffers and lane loads, two end bands and three points of the band nearest 500 MHz | band, vctrl, Kvco, the replica-bias lag |
+| (a) settling | Detector, pump, filter and bias on transistors, and the ring and divider as one phase integrator fitted to the preset (XSPICE oscillator and divider, with the measured divider delay and replica lag). From the 2 ns start until the mean offsets of two successive 16-cycle windows agree within 2 ps, at most 400 cycles | static_phase_error_ps, settled |
+| (b) locked | The whole chip on transistors from (a)'s final vctrl and C1, with the divider released at 200 ns, vctrl trimmed in its own deck, then a 70 ps step and 16 reference cycles | locked, power_mw, divide_count, correction_sign |
+| (c) agreement | The whole chip on transistors from the preset with the 2 ns start for 24 cycles, as a second ngspice process beside (a) and (b), against the time-domain model started from the free-running frequency of the same deck with the pump idle | agreement_pct, and the same against models with twice and half the true Kvco |
 
-The whole-loop deck first failed in its operating point, and swapping blocks back for stand-ins traced that to the divider (doc/failures/loop-operating-point.md). The first cycles show the correction has the right sign everywhere: the reference leads, up sinks charge from vctrl, and the ring speeds up.
+A 100 ns run of run (a) is made first and its cost a cycle printed (2.3 to 2.7 s of CPU in the CI run). Run (b) aims its step at 70 ps from the trim run's projection of the first fb edge, and in the CI run it landed at 64, 83 and 73 ps at tt, ss_hot and ff_cold, so ss_hot's is 3 ps past the 60 to 80 ps that the plan asks for. locked is 1 when, over 16 reference cycles, every oscillator period is within 0.1% of 2 ns and every reference-to-feedback offset is within 200 ps. The static phase error is the magnitude of the mean offset over the last 16 cycles of run (a). `make loop64` keeps the first loop's run, the whole chip on transistors alone for up to 64 cycles.
 
-## The loop run and its CPU time
+## Bringing up the control logic
 
-A 100 ns run of the whole loop at tt (about 520 MOSFETs, 40 ps steps, reltol 1e-3) took 82 s of CPU, with 2547 time points and 4.3 Newton iterations a point. The loop bench therefore measures only what its preset needs (the two end bands and three points of the chosen band, on the ring with its buffers), trims vctrl in two short runs of the loop deck itself (41 and 80 ns), and then runs at most 64 reference cycles. At tt the trim and the loop took 1110 s of CPU on a quiet machine, and the whole bench took 1259 s (21 minutes) in a CI run where every bench of the sign-off ran at once on eight cores. That is under the 25 minutes we allow it on one core. That CI run took 29 minutes, and a later one that shared the machine with a leftover simulation took 41 minutes, with 1370 s for this bench.
+The logic in rtl/ runs on the reference clock. After enable it holds the bias and ring on with cal high for 16 cycles, so vctrl and the filter's C1 node sit at vmid, then runs a three-step binary search over the band code. Each step waits 4 cycles and counts fb over 32 reference cycles, and the band kept is whichever of the two measured bands beside the boundary counted nearer 32. CHECK counts the kept band over 128 cycles and must read 128 within CHECKWIN (12 counts after reset). ACQUIRE then closes the loop, and locked is set after 64 successive phase_ok cycles together with a 128-cycle count of 128 ± 1. In LOCKED, four successive cycles without phase_ok or a running count error beyond ±2 cycles set lost_lock and send the logic back to ACQUIRE in the same band. After 16 windows without lock the other neighbouring band is tried once, and then cal_fail is set.
 
-The 64-cycle bound is set by that budget, and it is too short for the 2 ps settling criterion. After the fast part of the step response (about 10 cycles), the phase error decays with the filter's slow pole, R C1 = 0.87 us or 27 reference cycles, and at the bound the last two windows still differ by about 20 ps. So locked is met by its own definition at every corner, but the static phase error is read from a tail that is still shrinking, and the run reports settled = 0. This is on the pending list as loop_settling.
+A small counter clocked by fb passes its value to the reference domain as Gray code through two flops. A watchdog in the fb domain watches a Gray count of reference cycles, and when it stops for three fb cycles it drops cp_en and locked at once, so the ring holds its frequency on C1 while the reference is away. The register map is described once in rdl/kowlane.rdl, and `make regs` generates the C header sw/kowlane_regs.h and the table doc/registers.md from it with PeakRDL. The register block itself, rtl/kowlane_regs.sv, is written by hand, because PeakRDL's own SystemVerilog does not compile in Icarus 13, and tests/test_registers.py checks it against the SystemRDL as systemrdl-compiler elaborates it (addresses, reset values, access types, write-1-to-clear).
+
+sw/bringup.c is the sequence a chip's firmware runs: enable, wait for cal_done or cal_fail, read band, status and count, then clear and log the sticky bits. It restarts the search only on cal_fail, or when locked stays low past the ACQUIRE time-out (16 windows of 128 cycles, 65.5 µs), because the logic relocks in the same band within a few microseconds and a restart would hold the lanes' clock off for another 12 to 16 µs. Register access goes through read and write callbacks, so the same code runs on a chip and in the logic bench, where cocotb's bridge and resume let the C call, made through ctypes, drive APB transactions on the RTL.
+
+## The loop model
+
+model/ is a Python package that reads like the loop's equations. model/params.py holds the parameters that the blocks bench measures (tuning of every band over the window, pump source and sink currents, R, C1, C2, the divider delay, the detector's reset pulse and sample delay, vmid's drive and the cal switches, the replica-bias pole, df/dvdd and the noise sources). model/timedomain.py steps from edge to edge, integrates the pump charge into R, C1 and C2 exactly between edges, and derives phase_ok from the same two samplers as the detector. model/frequency.py gives the phase margin, with the sampling delay ωc·Tref/2 and the replica pole, and model/noise.py the jitter from 10 kHz to 15 MHz, each source shaped by its own closed-loop transfer. Past the window's edges the model holds the edge's frequency and the filter nodes stop at the rails, because the ring is characterised only inside the window. The logic bench reads tests/cases/model_{tt,ss_hot,ff_cold}.json, which `make model-cases` writes from the blocks bench.
 
 ## Using it
 
-The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 with the packages in requirements.txt, and `signoff`, the sign-off command installed on this machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 (the Makefile makes build/venv from requirements.txt on first use), Icarus Verilog, Verilator, Yosys and gcc, and `signoff`, the sign-off command installed on this machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make loop` | The main job: the whole loop on transistors at tt (CORNER=ss_hot or ff_cold for the others), printing locked, static_phase_error_ps, power_mw and its CPU time |
-| `make test` | The tests of the measurement code (pytest) |
-| `make blocks`, `make phases` | The other two benches at one corner |
+| `make loop` | The main job: the loop bench at tt (CORNER=ss_hot or ff_cold for the others), printing the preset, run (a), run (b), the agreement and the CPU time of each part |
+| `make test` | The tests of the measurement code, the model, the registers and the logic's build (pytest) |
+| `make blocks`, `make phases`, `make detector`, `make temperature` | The other analog benches at one corner |
+| `make logic` | The logic bench: cocotb cases around the model, the C bring-up and the reset test |
+| `make regs` | Regenerates sw/kowlane_regs.h and doc/registers.md from rdl/kowlane.rdl |
+| `make model-cases` | Runs the blocks bench at tt, ss_hot and ff_cold and writes the model parameters to tests/cases |
+| `make loop64` | The whole chip on transistors alone for up to 64 cycles |
 | `make crossings` | The blocks bench at ss_cold, ff_hot_low and the two crossings of passives against transistors, outside CI |
 | `make stepwise REAL=n` | The loop with behavioural stand-ins for all but the first n blocks of lpf, cp, pfd, div16, bias, phbuf, ring |
-| `make signoff` | `signoff run signoff/kowlane.toml`, every bench at tt, ss_hot and ff_cold |
-| `bash .ci/run` | What CI runs: installs the Python packages in a virtual environment, runs the tests and the sign-off, and prints signoff/pending |
+| `make signoff` | `signoff run signoff/kowlane.toml`, every bench at tt, ss_hot and ff_cold and the three planted faults |
+| `bash .ci/run` | What CI runs: makes the virtual environment, runs `make test` and the sign-off, and prints signoff/pending |
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | circuits/ | One block a file (bias, pfd, cp, lpf, ring, div16, phbuf), the top level kowlane.spice and the bench-side lane_load.spice |
-| benches/ | The three command benches that signoff runs (blocks, loop, phases), the stepwise loop and the behavioural stand-ins it swaps in |
+| rtl/, rdl/ | The control logic in SystemVerilog and its registers in SystemRDL |
+| sw/ | The C bring-up code and the generated register header |
+| model/ | The loop model |
+| benches/ | The command benches that signoff runs (blocks, loop, phases, detector, temperature, logic), the stepwise loop and its behavioural stand-ins |
 | kowlane/ | Deck writing, ngspice runs and measurement code shared by the benches |
-| tests/ | Tests of the measurement code |
-| signoff/ | The configuration, the locked limits (an unchanged copy) and the pending list |
-| doc/ | The datasheet, the blocks at the crossings of the ranges (crossings.md), the design review table, one note per design failure met on the way (failures/), the recorded attempts at rows still missed (attempts/), and the plots |
-| tools/ | plots.py, which draws the plots from the benches' printed output |
+| cosim/ | The cocotb harness that closes the loop around the model with the RTL in Icarus, its cases and runner |
+| tests/ | pytest tests, test inputs in tests/cases/ and the planted faults in tests/faults/ |
+| signoff/ | The configuration, the locked limits (unchanged copies) and the pending list |
+| doc/ | The datasheet, the register table, the crossings, the design review table, one note per design failure met on the way (failures/), the recorded attempts at rows still missed (attempts/), and the plots |
+| tools/ | plots.py, which draws the plots |
