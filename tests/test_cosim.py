@@ -74,9 +74,9 @@ def test_reset_counts_each_unknown_bit(tmp_path):
 # bring-up code
 
 def test_bringup_flags_are_portable():
-    assert "-march=native" not in runner.BRINGUP_FLAGS
+    assert not any(flag.startswith("-march") for flag in runner.BRINGUP_FLAGS)
     makefile = (runner.ROOT / "Makefile").read_text()
-    assert "-march=native" not in makefile
+    assert "-march" not in makefile
 
 
 @pytest.fixture(scope="module")

@@ -63,6 +63,8 @@ Over the thirty fixed-seed mismatch samples at tt, the phases bench read 4.4 to 
 
 ![Phase noise of the locked loop by source at tt (model, with parameters from the blocks bench on the schematic)](doc/phase_noise.png)
 
+That CI run took 58 minutes on 8 cores, against the 45 we allow it. The benches took 27 minutes, most of it the loop bench (1387 to 1457 s of wall time a corner with its two ngspice processes), and the three planted faults 30 more, almost all of it the model fault, which reruns the blocks bench at three corners on two cores once the main run has ended. The whole-chip start-up run takes 373 s of the blocks bench's 800 to 1000 s, so moving it and the divider's speed sweep into benches of their own is the next step (ci_time in signoff/pending).
+
 tools/plots.py draws the plots from the printed output of the benches of that CI run and from tests/cases/model_tt.json (`make plots` makes its own runs first, and `make plot-noise` draws the last plot alone).
 
 ## The loop bench
