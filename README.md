@@ -21,7 +21,7 @@ The ring slows as vctrl rises, because vctrl sits on part of each cell's PMOS lo
 
 ## Results
 
-Every figure below comes from one CI run (`bash .ci/run` in a clean clone with an empty HOME, which ran `signoff run signoff/kowlane.toml` with every bench at tt, ss_hot and ff_cold and 30 mismatch samples of phases at tt) on the schematic netlist, because no block is drawn yet. Later commits changed only documents and plots. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured on the schematic at the same corner. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
+Every figure below comes from one CI run (`bash .ci/run` in a clean clone with an empty HOME, which ran `signoff run signoff/kowlane.toml` with every bench at tt, ss_hot and ff_cold and 30 mismatch samples of phases at tt) on the schematic netlist, because no block is drawn yet. Later commits changed only documents, plots, a project row of the pending list and the wording of one test. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured on the schematic at the same corner. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench and source |
 |---|---|---|---|---|---|
