@@ -5,7 +5,7 @@ CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: venv test loop loop64 blocks phases temperature detector stepwise signoff plots plot-noise crossings
+.PHONY: layout venv test loop loop64 blocks phases temperature detector stepwise signoff plots plot-noise crossings
 
 # the project's Python, made from requirements.txt on first use
 venv: $(VENV)/.installed
@@ -24,6 +24,14 @@ loop: venv
 # the whole chip on transistors alone for up to 64 cycles, about 20 minutes
 loop64: venv
 	KOWLANE_CORNER=$(CORNER) $(PYTHON) benches/loop.py --long
+
+# the ring drawn by its Magic script; the GDS is built, never committed
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/ring.mag
+build/layout/ring.mag: layout/ring.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ring.tcl < /dev/null > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
+	test -s $@ || { tail -n 30 build/layout/magic.log; exit 1; }
 
 blocks: venv
 	KOWLANE_CORNER=$(CORNER) $(PYTHON) benches/blocks.py

@@ -42,7 +42,6 @@ xcb0p1 p0 cb0p1 cap_cmim w=6.32u l=6.32u  ; band unit x2
 xsw0p1 cb0p1 band1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1  ; switch, R*C well under a stage delay
 xcb0p2 p0 cb0p2 cap_cmim w=8.94u l=8.94u  ; band unit x4
 xsw0p2 cb0p2 band2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.36p as=1.36p pd=9.36u ps=9.36u m=1  ; switch, R*C well under a stage delay
-xwire0p p0 vss cparasitic c=10f  ; wire estimate
 xcf0p p0 vss cap_cmim w=10u l=10u  ; fixed node capacitance, sets f at mid band
 xck0p p0 kick cap_cmim w=3.16u l=3.16u  ; kick from en starts the ring
 xdiode0n n0 n0 vdd vdd sg13_lv_pmos w=3u l=0.26u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1  ; symmetric-load diode
@@ -54,7 +53,6 @@ xcb0n1 n0 cb0n1 cap_cmim w=6.32u l=6.32u  ; band unit x2
 xsw0n1 cb0n1 band1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1  ; switch, R*C well under a stage delay
 xcb0n2 n0 cb0n2 cap_cmim w=8.94u l=8.94u  ; band unit x4
 xsw0n2 cb0n2 band2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.36p as=1.36p pd=9.36u ps=9.36u m=1  ; switch, R*C well under a stage delay
-xwire0n n0 vss cparasitic c=10f  ; wire estimate
 xcf0n n0 vss cap_cmim w=10u l=10u  ; fixed node capacitance, sets f at mid band
 xck0n n0 vss cap_cmim w=3.16u l=3.16u  ; matches the kick capacitor on p0
 
@@ -71,7 +69,6 @@ xcb1p1 p1 cb1p1 cap_cmim w=6.32u l=6.32u  ; band unit x2
 xsw1p1 cb1p1 band1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1  ; switch, R*C well under a stage delay
 xcb1p2 p1 cb1p2 cap_cmim w=8.94u l=8.94u  ; band unit x4
 xsw1p2 cb1p2 band2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.36p as=1.36p pd=9.36u ps=9.36u m=1  ; switch, R*C well under a stage delay
-xwire1p p1 vss cparasitic c=10f  ; wire estimate
 xcf1p p1 vss cap_cmim w=10u l=10u  ; fixed node capacitance, sets f at mid band
 xck1p p1 vss cap_cmim w=3.16u l=3.16u  ; matches the kick capacitor on p0
 xdiode1n n1 n1 vdd vdd sg13_lv_pmos w=3u l=0.26u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1  ; symmetric-load diode
@@ -83,7 +80,6 @@ xcb1n1 n1 cb1n1 cap_cmim w=6.32u l=6.32u  ; band unit x2
 xsw1n1 cb1n1 band1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1  ; switch, R*C well under a stage delay
 xcb1n2 n1 cb1n2 cap_cmim w=8.94u l=8.94u  ; band unit x4
 xsw1n2 cb1n2 band2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.36p as=1.36p pd=9.36u ps=9.36u m=1  ; switch, R*C well under a stage delay
-xwire1n n1 vss cparasitic c=10f  ; wire estimate
 xcf1n n1 vss cap_cmim w=10u l=10u  ; fixed node capacitance, sets f at mid band
 xck1n n1 vss cap_cmim w=3.16u l=3.16u  ; matches the kick capacitor on p0
 
@@ -100,7 +96,6 @@ xcb2p1 p2 cb2p1 cap_cmim w=6.32u l=6.32u  ; band unit x2
 xsw2p1 cb2p1 band1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1  ; switch, R*C well under a stage delay
 xcb2p2 p2 cb2p2 cap_cmim w=8.94u l=8.94u  ; band unit x4
 xsw2p2 cb2p2 band2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.36p as=1.36p pd=9.36u ps=9.36u m=1  ; switch, R*C well under a stage delay
-xwire2p p2 vss cparasitic c=10f  ; wire estimate
 xcf2p p2 vss cap_cmim w=10u l=10u  ; fixed node capacitance, sets f at mid band
 xck2p p2 vss cap_cmim w=3.16u l=3.16u  ; matches the kick capacitor on p0
 xdiode2n n2 n2 vdd vdd sg13_lv_pmos w=3u l=0.26u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1  ; symmetric-load diode
@@ -112,7 +107,6 @@ xcb2n1 n2 cb2n1 cap_cmim w=6.32u l=6.32u  ; band unit x2
 xsw2n1 cb2n1 band1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1  ; switch, R*C well under a stage delay
 xcb2n2 n2 cb2n2 cap_cmim w=8.94u l=8.94u  ; band unit x4
 xsw2n2 cb2n2 band2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.36p as=1.36p pd=9.36u ps=9.36u m=1  ; switch, R*C well under a stage delay
-xwire2n n2 vss cparasitic c=10f  ; wire estimate
 xcf2n n2 vss cap_cmim w=10u l=10u  ; fixed node capacitance, sets f at mid band
 xck2n n2 vss cap_cmim w=3.16u l=3.16u  ; matches the kick capacitor on p0
 
@@ -129,7 +123,6 @@ xcb3p1 p3 cb3p1 cap_cmim w=6.32u l=6.32u  ; band unit x2
 xsw3p1 cb3p1 band1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1  ; switch, R*C well under a stage delay
 xcb3p2 p3 cb3p2 cap_cmim w=8.94u l=8.94u  ; band unit x4
 xsw3p2 cb3p2 band2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.36p as=1.36p pd=9.36u ps=9.36u m=1  ; switch, R*C well under a stage delay
-xwire3p p3 vss cparasitic c=10f  ; wire estimate
 xcf3p p3 vss cap_cmim w=10u l=10u  ; fixed node capacitance, sets f at mid band
 xck3p p3 vss cap_cmim w=3.16u l=3.16u  ; matches the kick capacitor on p0
 xdiode3n n3 n3 vdd vdd sg13_lv_pmos w=3u l=0.26u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1  ; symmetric-load diode
@@ -141,7 +134,6 @@ xcb3n1 n3 cb3n1 cap_cmim w=6.32u l=6.32u  ; band unit x2
 xsw3n1 cb3n1 band1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1  ; switch, R*C well under a stage delay
 xcb3n2 n3 cb3n2 cap_cmim w=8.94u l=8.94u  ; band unit x4
 xsw3n2 cb3n2 band2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.36p as=1.36p pd=9.36u ps=9.36u m=1  ; switch, R*C well under a stage delay
-xwire3n n3 vss cparasitic c=10f  ; wire estimate
 xcf3n n3 vss cap_cmim w=10u l=10u  ; fixed node capacitance, sets f at mid band
 xck3n n3 vss cap_cmim w=3.16u l=3.16u  ; matches the kick capacitor on p0
 .ends ring
