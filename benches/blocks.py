@@ -3,15 +3,17 @@
 
 import json
 import math
+import multiprocessing
 import resource
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from kowlane import detector, loop, lpf, measure, noise, oscillator, pump, spice, spur  # noqa: E402
+from kowlane import detector, lpf, measure, noise, oscillator, pump, spice, spur  # noqa: E402
 
 DIVIDE = 16
 REFERENCE_HZ = 31.25e6
@@ -21,6 +23,9 @@ NOISE_FIT_HZ = 2e6
 
 # the replica loop's phase lag is read well below its pole
 REPLICA_READ_HZ = 1e6
+
+# ngspice runs at once, one thread each
+WORKERS = 3
 
 
 def show(name, value, digits=3):
@@ -36,11 +41,29 @@ def cpu_seconds():
     return sum(u.ru_utime + u.ru_stime for u in used)
 
 
-class Parts:
-    """CPU time spent in each part of the bench."""
+def timed(function, *args):
+    """function(*args) and the CPU it took, its ngspice runs included."""
+    start = cpu_seconds()
+    result = function(*args)
+    return result, cpu_seconds() - start
 
-    def __init__(self):
+
+class Parts:
+    """Parts of the bench run as jobs in worker processes, with the CPU spent in each."""
+
+    def __init__(self, workers=WORKERS):
         self.cpu = {}
+        # Every worker is forked at the first job, before anything is printed, because a
+        # worker flushes a copy of any output still buffered when it was forked.
+        self.pool = ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("fork"))
+
+    def start(self, function, *args):
+        return self.pool.submit(timed, function, *args)
+
+    def result(self, name, job):
+        value, seconds = job.result()
+        self.cpu[name] = self.cpu.get(name, 0.0) + seconds
+        return value
 
     @contextmanager
     def part(self, name):
@@ -50,7 +73,11 @@ class Parts:
         finally:
             self.cpu[name] = self.cpu.get(name, 0.0) + cpu_seconds() - start
 
+    def close(self):
+        self.pool.shutdown(wait=True, cancel_futures=True)
+
     def report(self):
+        self.close()
         for name, seconds in self.cpu.items():
             show(f"{name}_cpu_s", seconds, 0)
         show("blocks_cpu_s", cpu_seconds(), 0)
@@ -114,6 +141,11 @@ def loop_params(env, table, currents, parts, divider, pfd, vmid_drop, calibratio
     }
 
 
+def filter_and_calibration(env, folder):
+    parts = lpf.filter_parts(env, folder / "filter")
+    return parts, lpf.calibration_path(env, folder / "calibration", parts["r"])
+
+
 def model_rows(path, folder):
     """Model figures from the LoopParams file, or a reason they can't be had."""
     try:
@@ -148,10 +180,26 @@ def main():
     env = spice.environment()
     folder = Path(env["folder"])
     parts = Parts()
+    try:
+        return measure_blocks(env, folder, parts)
+    finally:
+        parts.close()
+
+
+def measure_blocks(env, folder, parts):
+    # The tuning run and the lock band's run after it set the bench's time,
+    # so tuning goes first and the blocks that need no band share the other workers.
+    tuning_job = parts.start(oscillator.tuning, env, folder / "tuning")
+    divider_job = parts.start(detector.divider_check, env, folder / "divider")
+    pfd_job = parts.start(detector.pfd_check, env, folder / "pfd")
+    currents_job = parts.start(pump.currents, env, folder / "pump")
+    filter_job = parts.start(filter_and_calibration, env, folder)
+    start_job = parts.start(pump.bias_startup, env, folder / "bias")
+    settle_job = parts.start(pump.cal_settle, env, folder / "cal")
+    resistor_job = parts.start(lpf.resistor_noise, env, folder / "resistor_noise")
 
     # oscillator tuning over the window
-    with parts.part("tuning"):
-        table, details = oscillator.tuning(env, folder / "tuning")
+    table, details = parts.result("tuning", tuning_job)
     for band, points in sorted(table.items()):
         for drop, hz in points:
             show(f"f_band{band}_drop{round(drop * 100):02d}_mhz", hz / 1e6, 1)
@@ -171,25 +219,30 @@ def main():
     show("ring_ma", at_vmid["ring_current"] * 1e3)
     show("phbuf_with_lane_ma", at_vmid["buffer_current"] * 1e3)
 
-    # the lock band: supply, gain, tail gate, impulse sensitivity
+    # runs in the lock band
     drop = oscillator.lock_drop(table[band])
-    with parts.part("ring"):
-        ring = oscillator.lock_band(env, folder / "ring", band, drop,
-                                    oscillator.interpolate_vbn(details, band, drop))
+    ring_job = parts.start(oscillator.lock_band, env, folder / "ring", band, drop,
+                           oscillator.interpolate_vbn(details, band, drop))
+    spur_job = parts.start(spur.measure_spur, env, folder / "spur", band, kvco)
+    pump_noise_job = parts.start(pump.output_noise, env, folder / "pump_noise", band, drop)
+
+    # the lock band: supply, gain, tail gate, impulse sensitivity
+    ring = parts.result("ring", ring_job)
+    isf = ring["isf"]
+    node_noise_job = parts.start(oscillator.node_noise, env, folder / "node_noise", band, drop,
+                                 isf["bias"], isf["vbn"])
     show("lock_drop_v", drop, 4)
     show("df_dvdd_mhz_per_v", ring["df_dvdd"] / 1e6, 1)
     show("df_dvdd_over_kvco", abs(ring["df_dvdd"] / kvco), 3)
     show("kvco_lock_mhz_per_v", ring["kvco"] / 1e6, 1)
     show("df_dvbn_mhz_per_v", ring["df_dvbn"] / 1e6, 1)
-    isf = ring["isf"]
     print(f"isf_kicks = {len(isf['gamma'])}")
     show("isf_fit_residual_ps", isf["residual"] * 1e12, 3)
     show("isf_node_ff", isf["capacitance"] * 1e15, 1)
     show("isf_swing_v", isf["swing"], 3)
 
     # pump currents and matching over the window
-    with parts.part("pump"):
-        currents = pump.currents(env, folder / "pump")
+    currents = parts.result("pump", currents_job)
     for code, pump_drop, source, sink, mismatch in currents["rows"]:
         tag = f"band{code}_drop{round(pump_drop * 100):02d}"
         show(f"cp_source_{tag}_ua", source * 1e6, 2)
@@ -203,9 +256,7 @@ def main():
         raise SystemExit(f"no pump current measured at band {band} and vmid")
 
     # filter at this corner, the loop gain it gives, and the cal path
-    with parts.part("filter"):
-        filter_parts = lpf.filter_parts(env, folder / "filter")
-        calibration = lpf.calibration_path(env, folder / "calibration", filter_parts["r"])
+    filter_parts, calibration = parts.result("filter", filter_job)
     show("r_kohm", filter_parts["r"] / 1e3)
     show("c1_pf", filter_parts["c1"] * 1e12, 2)
     show("c2_pf", filter_parts["c2"] * 1e12, 3)
@@ -219,45 +270,31 @@ def main():
     show("cal_switch_vctrl_ohm", calibration["vctrl_switch"], 0)
 
     # bias start-up and calibration settling
-    with parts.part("bias"):
-        start = pump.bias_startup(env, folder / "bias")
-        settle = pump.cal_settle(env, folder / "cal")
+    start = parts.result("bias", start_job)
+    settle = parts.result("bias", settle_job)
     show("bias_start_ns", start["start"] * 1e9, 1)
     show("vdd_minus_vmid_v", start["vdd_minus_vmid"], 4)
     show("cal_vctrl_minus_vmid_from_low_mv", settle["from_low"] * 1e3, 2)
     show("cal_vctrl_minus_vmid_from_high_mv", settle["from_high"] * 1e3, 2)
 
-    # the chip enabled from rest in cal, divider running. The run stops at
-    # 450 ns, before vmid has quite settled, to keep the bench in its CPU budget.
-    with parts.part("startup"):
-        enabled = loop.startup(env, folder / "startup", band, stop=450e-9, span=128e-9)
-    show("startup_first_oscillation_ns", enabled["first_oscillation"] * 1e9, 1)
-    show("startup_vctrl_minus_vmid_mv", enabled["vctrl_minus_vmid"] * 1e3, 2)
-    show("startup_vdd_minus_vmid_v", enabled["vdd_minus_vmid"], 4)
-    show("startup_f_vmid_mhz", enabled["frequency"] / 1e6, 2)
-    show("startup_divide_ratio", enabled["divide_ratio"], 3)
-
     # detector and divider
-    with parts.part("detector"):
-        pfd = detector.pfd_check(env, folder / "pfd")
+    pfd = parts.result("detector", pfd_job)
     for name, value in pfd.items():
         show(f"pfd_{name}", float(value), 2)
-    with parts.part("divider"):
-        divider = detector.divider_check(env, folder / "divider")
+    divider = parts.result("divider", divider_job)
     for name, value in divider.items():
         show(f"div_{name}", float(value), 3)
 
     # reference spur from the detector and pump ripple with this gain
-    with parts.part("spur"):
-        amplitude, spur_level = spur.measure_spur(env, folder / "spur", band, kvco)
+    amplitude, spur_level = parts.result("spur", spur_job)
     show("vctrl_ripple_uv", amplitude * 1e6, 2)
     show("spur_dbc", spur_level, 1)
 
     # device noise: ring nodes over the cycle, vbn, pump and filter
-    with parts.part("noise"):
-        held = oscillator.node_noise(env, folder / "node_noise", band, drop, isf["bias"], isf["vbn"])
-        pump_frequency, pump_density = pump.output_noise(env, folder / "pump_noise", band, drop)
-        resistor_frequency, resistor_density = lpf.resistor_noise(env, folder / "resistor_noise")
+    held = parts.result("noise", node_noise_job)
+    pump_frequency, pump_density = parts.result("noise", pump_noise_job)
+    resistor_frequency, resistor_density = parts.result("noise", resistor_job)
+
     # The replica pole comes from the AC run of the replica loop, its lag scaled
     # by vbn's share of Kvco, because the loads at vctrl act at once. A vctrl
     # step in the running ring showed less lag than this, within the edge noise,
@@ -314,6 +351,7 @@ def main():
     path.write_text(json.dumps(params, indent=2) + "\n")
     show("divider_delay_ps", divider["delay_ps"], 1)
 
+    parts.close()
     with parts.part("model"):
         try:
             rows, missing = model_rows(path, folder)

@@ -1,12 +1,17 @@
 import importlib.util
+import subprocess
+import sys
+import time
 
 import pytest
 
 from kowlane import spice
 from kowlane.measure import MeasurementError
 
+# registered by name, so jobs that name its functions can be pickled for the workers
 spec = importlib.util.spec_from_file_location("blocks", spice.ROOT / "benches" / "blocks.py")
 blocks = importlib.util.module_from_spec(spec)
+sys.modules["blocks"] = blocks
 spec.loader.exec_module(blocks)
 
 DROPS = [0.44, 0.54, 0.64, 0.74, 0.84]
@@ -47,3 +52,69 @@ def test_noise_fit_stops_at_the_loop_band():
 def test_noise_fit_names_what_failed():
     with pytest.raises(MeasurementError, match="pump"):
         blocks.fitted([1e3, 1e4, 1e5], [1e-20, -1e-21, 1e-22], "pump")
+
+
+# jobs for the worker pool
+
+def burn_in_child(seconds):
+    subprocess.run([sys.executable, "-c", "import time\n"
+                    f"while time.process_time() < {seconds}: pass"], check=True)
+    return "done"
+
+
+def wait_for(path, polls=2000):
+    for _ in range(polls):
+        if path.exists():
+            return True
+        time.sleep(0.005)
+    return False
+
+
+def touch(path):
+    path.write_text("")
+    return True
+
+
+def fail(text):
+    raise MeasurementError(text)
+
+
+def test_timed_counts_the_cpu_of_child_processes():
+    value, seconds = blocks.timed(burn_in_child, 0.4)
+    assert value == "done"
+    assert 0.4 <= seconds < 0.7
+
+
+def test_jobs_run_at_once_and_their_cpu_adds_up_by_part(tmp_path):
+    parts = blocks.Parts()
+    try:
+        waiting = parts.start(wait_for, tmp_path / "flag")
+        parts.start(touch, tmp_path / "flag")
+        first = parts.start(burn_in_child, 0.2)
+        second = parts.start(burn_in_child, 0.3)
+        assert parts.result("flag", waiting)
+        parts.result("noise", first)
+        parts.result("noise", second)
+    finally:
+        parts.close()
+    assert list(parts.cpu) == ["flag", "noise"]
+    assert 0.5 <= parts.cpu["noise"] < 0.9
+
+
+def test_a_failed_job_fails_the_bench():
+    parts = blocks.Parts()
+    try:
+        job = parts.start(fail, "no edges")
+        with pytest.raises(MeasurementError, match="no edges"):
+            parts.result("ring", job)
+    finally:
+        parts.close()
+
+
+def test_report_prints_each_part_then_the_total(capsys):
+    parts = blocks.Parts()
+    parts.cpu = {"tuning": 226.0, "ring": 150.0}
+    parts.report()
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:2] == ["tuning_cpu_s = 226", "ring_cpu_s = 150"]
+    assert lines[2].startswith("blocks_cpu_s = ")

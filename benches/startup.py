@@ -1,0 +1,45 @@
+#!/usr/bin/env python3
+"""Start-up bench: the whole chip enabled from rest in cal, in the band the search keeps."""
+
+import resource
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from kowlane import loop, oscillator, spice  # noqa: E402
+
+
+def cpu_seconds():
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(u.ru_utime + u.ru_stime for u in used)
+
+
+def search_band(env, folder):
+    """The band nearest 500 MHz at vmid, from the blocks bench's tuning run cut to the vmid drop."""
+    table, _ = oscillator.tuning(env, folder, drops=(oscillator.VMID_DROP,))
+    return oscillator.nearest_band(table)
+
+
+def main():
+    env = spice.environment()
+    folder = Path(env["folder"])
+
+    band = search_band(env, folder / "band")
+    band_cpu = cpu_seconds()
+    print(f"lock_band = {band}")
+
+    # The run stops at 450 ns, before vmid has quite settled, to keep the
+    # bench in its CPU budget.
+    enabled = loop.startup(env, folder / "startup", band, stop=450e-9, span=128e-9)
+    print(f"startup_first_oscillation_ns = {enabled['first_oscillation'] * 1e9:.1f}")
+    print(f"startup_vctrl_minus_vmid_mv = {enabled['vctrl_minus_vmid'] * 1e3:.2f}")
+    print(f"startup_vdd_minus_vmid_v = {enabled['vdd_minus_vmid']:.4f}")
+    print(f"startup_f_vmid_mhz = {enabled['frequency'] / 1e6:.2f}")
+    print(f"startup_divide_ratio = {enabled['divide_ratio']:.3f}")
+
+    print(f"band_cpu_s = {band_cpu:.0f}")
+    print(f"startup_cpu_s = {cpu_seconds() - band_cpu:.0f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,63 @@
+import importlib.util
+
+import pytest
+
+from kowlane import spice
+from kowlane.measure import MeasurementError
+
+spec = importlib.util.spec_from_file_location("startup", spice.ROOT / "benches" / "startup.py")
+startup = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(startup)
+
+
+def fake_tuning(vmid_hz):
+    asked = {}
+
+    def tuning(env, folder, drops):
+        asked["drops"] = drops
+        return {band: [(0.64, hz)] for band, hz in vmid_hz.items()}, {}
+    return tuning, asked
+
+
+@pytest.mark.parametrize("vmid_hz, band", [({3: 470e6, 4: 520e6}, 4), ({3: 520e6, 4: 470e6}, 3)])
+def test_band_is_the_nearest_to_500_mhz_at_vmid(monkeypatch, tmp_path, vmid_hz, band):
+    tuning, asked = fake_tuning(vmid_hz)
+    monkeypatch.setattr(startup.oscillator, "tuning", tuning)
+    assert startup.search_band({}, tmp_path) == band
+    assert asked["drops"] == (0.64,)
+
+
+def run_bench(monkeypatch, tmp_path, enabled):
+    env = dict(folder=tmp_path, vdd=1.2)
+    monkeypatch.setattr(startup.spice, "environment", lambda: env)
+    monkeypatch.setattr(startup, "search_band", lambda env, folder: 4)
+    runs = []
+
+    def fake_startup(env, folder, band, stop, span):
+        runs.append((band, stop, span))
+        if enabled is None:
+            raise MeasurementError("startup: 1 feedback edges in the last 128 ns")
+        return enabled
+    monkeypatch.setattr(startup.loop, "startup", fake_startup)
+    startup.main()
+    return runs
+
+
+def test_bench_prints_every_startup_figure(monkeypatch, tmp_path, capsys):
+    enabled = dict(first_oscillation=43.2e-9, vctrl_minus_vmid=-2.96e-3, vdd_minus_vmid=0.6509,
+                   frequency=506.65e6, divide_ratio=16.0)
+    runs = run_bench(monkeypatch, tmp_path, enabled)
+    assert runs == [(4, 450e-9, 128e-9)]
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert figures["lock_band"] == "4"
+    assert figures["startup_first_oscillation_ns"] == "43.2"
+    assert figures["startup_vctrl_minus_vmid_mv"] == "-2.96"
+    assert figures["startup_vdd_minus_vmid_v"] == "0.6509"
+    assert figures["startup_f_vmid_mhz"] == "506.65"
+    assert figures["startup_divide_ratio"] == "16.000"
+    assert {"band_cpu_s", "startup_cpu_s"} <= set(figures)
+
+
+def test_bench_fails_when_the_run_gives_no_figures(monkeypatch, tmp_path):
+    with pytest.raises(MeasurementError):
+        run_bench(monkeypatch, tmp_path, None)
