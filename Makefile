@@ -5,7 +5,7 @@ CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: layout venv test loop loop64 blocks phases temperature detector stepwise signoff plots plot-noise crossings
+.PHONY: layout venv test loop loop64 blocks startup phases temperature detector stepwise signoff plots plot-noise crossings
 
 # the project's Python, made from requirements.txt on first use
 venv: $(VENV)/.installed
@@ -33,8 +33,18 @@ build/layout/ring.mag: layout/ring.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ring.tcl < /dev/null > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
 	test -s $@ || { tail -n 30 build/layout/magic.log; exit 1; }
 
+# the ring's floorplan for the README, from the GDS that signoff extracts
+.PHONY: ring-plot
+ring-plot: venv build/layout/ring.mag
+	signoff extract signoff/ring.toml ring
+	$(PYTHON) tools/ring_layout.py build/extracted/ring.gds -o doc/ring_layout.png
+
 blocks: venv
 	KOWLANE_CORNER=$(CORNER) $(PYTHON) benches/blocks.py
+
+# the whole chip enabled from rest in cal, about 8 minutes
+startup: venv
+	KOWLANE_CORNER=$(CORNER) $(PYTHON) benches/startup.py
 
 phases: venv
 	KOWLANE_CORNER=$(CORNER) $(PYTHON) benches/phases.py
@@ -72,8 +82,10 @@ CROSSINGS = ss_cold ff_hot_low ss_rc_fast ff_rc_slow
 crossings: venv
 	mkdir -p build/logs
 	for corner in $(CROSSINGS); do \
-	  KOWLANE_CORNER=$$corner $(PYTHON) benches/blocks.py > build/logs/blocks_$$corner.log 2>&1 \
-	    || echo "blocks at $$corner failed, see build/logs/blocks_$$corner.log"; \
+	  for bench in blocks startup; do \
+	    KOWLANE_CORNER=$$corner $(PYTHON) benches/$$bench.py > build/logs/$${bench}_$$corner.log 2>&1 \
+	      || echo "$$bench at $$corner failed, see build/logs/$${bench}_$$corner.log"; \
+	  done; \
 	done
 
 # bring-up code as a shared library, loaded by the logic bench through ctypes
