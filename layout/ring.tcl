@@ -4,8 +4,8 @@
 array set size {
     in     {32 0.52 16}
     tail   {24 0.5 12}
-    diode  {3 0.26 1}
-    ctl    {8 0.26 4}
+    diode  {3.4 0.26 1}
+    ctl    {9 0.26 4}
     sw0    {1.5 0.13 1}
     sw1    {3 0.13 1}
     sw2    {6 0.13 3}
@@ -23,12 +23,12 @@ array set size {
     m2     {2 1 1}
     rin    {8 0.52 4}
     rtail  {6 0.5 3}
-    rdiode {0.75 0.26 1}
-    rctl   {2 0.26 1}
+    rdiode {0.85 0.26 1}
+    rctl   {2.25 0.26 1}
 }
 
 # rppd and cap_cmim: w l (cf {} drops the fixed capacitor)
-array set res {load {4 12} kick {0.5 40} rep {1 12}}
+array set res {load {4.5 12} kick {0.5 40} rep {1.125 12}}
 array set cap {
     cb0 {4.47 4.47} cb1 {6.32 6.32} cb2 {8.94 8.94} cf {3 3} ck {3.16 3.16}
     kick {14 14} comp {3.65 3.65}
