@@ -7,7 +7,7 @@ Each of the fourteen findings R1 to R14 came with a failing case, and the plan n
 A second reading of the plan found two more cases, C1 and C2.
 
 Once the first loop locked on transistors, the changed parts of the plan were read again against what the blocks and loop benches measured, which gave R15 to R19.
-The first loop's own runs left three more faults, F1 to F3.
+The first loop's own runs left three more faults, F1 to F3, and the drawn ring one more, F4.
 
 We rate a finding high when the loop can't lock, hangs or reports a lock it doesn't have, medium when a binding row would fail or be misread while the loop still works, and low when only a measurement errs on the safe side.
 The last column names the bench, case or test that checks the fix.
@@ -61,7 +61,7 @@ The table records coverage, not results, which are in the README.
      - No block drove the pump's vmid input, and the ring had no port for its bias current. During cal vctrl would float, and no row would notice because the loop bench presets vctrl.
      - High
      - bias drives vmid through a buffer with 60 µA of drive and feeds the ring's ibias port.
-     - blocks prints the bias start-up time, vctrl - vmid after the cal switches settle from either rail, and enables the whole chip from rest in cal on transistors (vctrl - vmid, the ring's frequency at vmid, the divide ratio). The logic bench's normal-lock cases run the search against the model, with vmid's measured drive and the cal switches in it.
+     - blocks prints the bias start-up time and vctrl - vmid after the cal switches settle from either rail, and the startup bench enables the whole chip from rest in cal on transistors (vctrl - vmid, the ring's frequency at vmid, the divide ratio). The logic bench's normal-lock cases run the search against the model, with vmid's measured drive and the cal switches in it.
    * - R9
      - R·C1 is 0.85 µs and START only 0.51 µs. After a restart from a rail, vctrl is still about 0.15 V from vmid during the first count, which reads 1.4 to 3.7 counts off, so the first search decision can go the wrong way and the search can end far from the target.
      - High
@@ -142,3 +142,8 @@ The table records coverage, not results, which are in the README.
      - High
      - Each detector flop has a weak keeper on qb and the disabled pump and vmid buffer tie their inner nodes, so the operating point converges (doc/failures/loop-startup-ss-cold.md). The pump's error-amplifier pair was widened, which moves its headroom cliff from 0.86 V to about 0.90 V of vdd - vctrl, outside the window (doc/failures/cp-ss-cold-window-bottom.md).
      - The blocks bench at ss_cold in `make crossings`, recorded in doc/crossings.md.
+   * - F4
+     - The drawn ring gives every node a shielded track across the four stages, which adds 64 fF to each node. The extracted ring ran at 0.80 of its schematic, so 500 MHz moved from band 4 to band 2 at tt and would have left ss_hot in band 0 near the fast edge of the window.
+     - Medium
+     - Every load of the ring and its replica was widened by 1.125, which brings the lock band at tt back to 4 (doc/failures/ring-extracted-slow.md).
+     - blocks prints the tuning of every band and the lock band on the extracted ring at tt, ss_hot and ff_cold, and the ring's own configuration holds the fastest band's reach to 550 MHz.

@@ -1,6 +1,6 @@
 # Blocks at the corners and the crossings of the ranges
 
-The blocks bench was run once at each corner of the sign-off and at each crossing that the specification's ranges allow, by hand and outside CI (`KOWLANE_CORNER=<corner> python3 benches/blocks.py`, one run a column, on this revision's schematic). Passives against transistors means slow transistors with the fast resistor and capacitor corners, and the reverse, at 1.2 V and 27 °C. The ss_cold run used a copy of the netlist in which the detector's flops carry a weak keeper on qb, because without it the whole-chip start-up run stops in its operating point there (doc/failures/loop-startup-ss-cold.md). That keeper is now part of circuits/pfd.spice, and the other columns were run just before it went in. The detector check alone, rerun with it at tt, ss_hot, ff_cold and ss_cold, gave the same phase_ok readings and 13 to 21 ps of skew between up and upb.
+The blocks bench was run once at each corner of the sign-off and at each crossing that the specification's ranges allow, by hand and outside CI (`KOWLANE_CORNER=<corner> python3 benches/blocks.py`, one run a column, on this revision's schematic). Passives against transistors means slow transistors with the fast resistor and capacitor corners, and the reverse, at 1.2 V and 27 °C. The ss_cold run used a copy of the netlist in which the detector's flops carry a weak keeper on qb, because without it the whole-chip start-up run stops in its operating point there (doc/failures/loop-startup-ss-cold.md). That keeper is now part of circuits/pfd.spice, and the other columns were run just before it went in. The detector check alone, rerun with it at tt, ss_hot, ff_cold and ss_cold, gave the same phase_ok readings and 13 to 21 ps of skew between up and upb. Every column predates the drawn ring and the resized converter, so they describe the ring's schematic with its estimated wire loads. The start-up run has since moved to a bench of its own, and `make crossings` now runs benches/startup.py beside benches/blocks.py.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold (1.14 V, -40 °C) | ff_hot_low (1.14 V, 125 °C) | ss_rc_fast | ff_rc_slow |
 |---|---|---|---|---|---|---|---|
