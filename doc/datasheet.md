@@ -1,6 +1,6 @@
 # Kowlane datasheet
 
-Kowlane multiplies a 31.25 MHz reference by 16 and delivers eight phases of 500 MHz, spaced 250 ps, to the samplers of four receive lanes. It runs from one 1.2 V supply (1.14 to 1.26 V) from -40 to 125 °C on IHP SG13G2 sg13_lv devices. The analog blocks are schematics with junction areas and estimated wire loads, and no block is drawn yet. The control logic calibrates the band at start-up and watches lock, and a small C routine brings the loop up through the register port.
+Kowlane multiplies a 31.25 MHz reference by 16 and delivers eight phases of 500 MHz, spaced 250 ps, to the samplers of four receive lanes. It runs from one 1.2 V supply (1.14 to 1.26 V) from -40 to 125 °C on IHP SG13G2 sg13_lv devices. The ring is drawn in Magic and simulated from its extracted netlist (capacitance only), and the other analog blocks are schematics with junction areas and estimated wire loads. The control logic calibrates the band at start-up and watches lock, and a small C routine brings the loop up through the register port.
 
 ## Top-level ports
 
@@ -65,9 +65,9 @@ sw/bringup.c (header sw/bringup.h) needs two register callbacks, a delay and an 
 | pfd | Matched input buffers, two TSPC flops with weak keepers, a NAND with a delay in the reset path (minimum up and dn pulse of 250 to 500 ps over the corners) and the two lock samplers for phase_ok |
 | cp | Replica-matched charge pump. Current steering into vctrl or a dummy node held at vctrl by a follower, a replica branch whose error amplifier sets the source equal to the sink at the present vctrl, and legs scaled by the band code as (14 + band) units. up sinks charge from vctrl |
 | lpf | R (rppd, 12.4 kΩ at tt) in series with C1 (70 pF of cap_cmim), and C2 (2 pF), all returned to vdd, with transmission gates for cal |
-| ring | Four differential cells with symmetric PMOS loads, part of each load at vctrl and a fixed rppd part, NMOS tails from a replica-bias amplifier, and 30, 60 and 120 fF of switched cap_cmim on every node |
+| ring | Four differential cells with symmetric PMOS loads, part of each load at vctrl and a fixed rppd part, 32 µm / 0.52 µm input pairs, NMOS tails from a replica-bias amplifier, and 30, 60 and 120 fF of switched cap_cmim on every node. Drawn in Magic (layout/ring.tcl), 241 µm by 98 µm |
 | div16 | Four TSPC divide-by-two stages with a static reset |
-| phbuf | Differential-to-CMOS converter with resistor loads and a 16 µm / 0.34 µm input pair, a second stage and two inverters. Twelve copies load the ring alike: eight phases, one divider tap and three dummies |
+| phbuf | Differential-to-CMOS converter with resistor loads and an 18 µm / 0.34 µm input pair, a second stage and two inverters, the output one above minimum length for matching. Twelve copies load the ring alike: eight phases, one divider tap and three dummies |
 | lane_load | Bench-side model of one phase's load, 400 µm of 0.5 µm Metal3 as four π sections with a sampler's clock gates at the end of each |
 
 ## Performance
