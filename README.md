@@ -17,55 +17,74 @@ Kowlane is the receive clock of a four-lane serial link on IHP SG13G2 at 1.2 V, 
  bias: beta multiplier and threshold reference, vmid = vdd - 0.64 V buffer
 ```
 
-The ring slows as vctrl rises, because vctrl sits on part of each cell's PMOS load, so its gain is negative and the pump's up current sinks charge from vctrl. The filter, vmid and the control window (vdd - vctrl from 0.44 to 0.84 V) are all referenced to vdd. The pump's current follows the band code as (14 + band) units, in step with the ring's node capacitance, so the loop gain moves little when the band search picks a different band at another corner. Its bias adds a beta-multiplier unit to a threshold reference, whose sum hardly moves with temperature, which holds the open-loop crossover between 0.67 and 1.45 MHz over the corners and crossings.
+The ring slows as vctrl rises, because vctrl sits on part of each cell's PMOS load, so its gain is negative and the pump's up current sinks charge from vctrl. The filter, vmid and the control window (vdd - vctrl from 0.44 to 0.84 V) are all referenced to vdd. The pump's current follows the band code as (14 + band) units, in step with the ring's node capacitance, so the loop gain moves little when the band search picks a different band at another corner. Its bias adds a beta-multiplier unit to a threshold reference, whose sum hardly moves with temperature, which holds the open-loop crossover between 0.79 and 1.32 MHz over the corners. The ring is drawn in Magic and every bench simulates its extracted netlist, while the other analog blocks are still schematics.
 
 ## Results
 
-Every figure below comes from one CI run (`bash .ci/run` in a clean clone with an empty HOME, which ran `signoff run signoff/kowlane.toml` with every bench at tt, ss_hot and ff_cold and 30 mismatch samples of phases at tt) on the schematic netlist, because no block is drawn yet. Later commits changed only documents, plots, a project row of the pending list and the wording of one test. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured on the schematic at the same corner. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
+Every figure below comes from one CI run (`bash .ci/run` in a clean clone with an empty HOME, at commit 1673cc9), which ran `signoff run signoff/kowlane.toml` with every bench at tt, ss_hot and ff_cold and 30 mismatch samples of phases at tt, and `signoff run signoff/ring.toml` on the drawn ring. The ring in those runs is the netlist that signoff extracted from layout/ring.tcl's layout (capacitance only), and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench and source |
 |---|---|---|---|---|---|
-| Locked on transistors, run (b) | 1 | 1 | 1 | 1 | loop, schematic |
-| Static phase error, run (a) settled (ps) | 32.0 | 20.9 | 50.0 | 60 | loop, schematic |
-| Cycle at which run (a) settled | 144 | 160 | 128 | 400 (bound) | loop, schematic |
-| Power with lane loads, run (b) (mW) | 13.3 | 9.4 | 18.1 | 25 at tt | loop, schematic |
-| Divide count, and sign of the correction of a 64 / 83 / 73 ps step, run (b) | 16, right | 16, right | 16, right | 16, right (own) | loop, schematic |
-| Model against transistors after the 2 ns start, run (c) (%) | 5.4 | 6.6 | 7.6 | 20 | loop, model and schematic |
-| The same with twice and half the true Kvco (%) | 38.8, 27.0 | 36.7, 26.5 | 39.2, 25.5 | 20 or more (own) | loop, model and schematic |
-| The same with a 0.5% preset error (%) | 5.4 | 6.6 | 7.5 | | loop, model and schematic |
-| Reference spur (dBc) | -63.3 | -64.0 | -56.5 | -35 | blocks, schematic |
-| Range covered by the bands (MHz) | 353 to 817 | 311 to 681 | 394 to 918 | 450 to 550 | blocks, schematic |
-| Least overlap of adjacent bands (MHz) | 155 | 98 | 206 | 5 | blocks, schematic |
-| Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 4, -551 | 2, -464 | 6, -601 | | blocks, schematic |
-| Icp (µA), R (kΩ), C1 (pF), C2 (pF) | 16.9, 12.4, 70.3, 2.04 | 14.2, 13.8, 77.4, 2.24 | 20.9, 11.0, 63.3, 1.84 | | blocks, schematic |
-| Open-loop crossover (MHz) | 1.10 | 0.86 | 1.45 | 0.6 to 1.8 (own) | blocks, model |
-| Phase margin (°) | 64.5 | 65.8 | 62.5 | 55 | blocks, model |
-| Closed-loop bandwidth (MHz) | 1.76 | 1.32 | 2.46 | | blocks, model |
+| Locked on transistors, run (b) | 1 | 1 | 1 | 1 | loop, extracted ring |
+| Static phase error, run (a) settled (ps) | 28.2 | 41.1 | 46.8 | 60 | loop, extracted ring |
+| Cycle at which run (a) settled | 152 | 200 | 128 | 400 (bound) | loop, extracted ring |
+| Power with lane loads, run (b) (mW) | 19.9 | 14.2 | 26.4 | 25 at tt | loop, extracted ring |
+| Divide count, and sign of the correction of a 71 / 75 / 53 ps step, run (b) | 16, right | 16, right | 16, right | 16, right (own) | loop, extracted ring |
+| Model against transistors after the 2 ns start, run (c) (%) | 6.1 | 5.7 | 7.5 | 20 | loop, model and extracted ring |
+| The same with twice and half the true Kvco (%) | 39.6, 25.4 | 39.1, 28.0 | 40.2, 24.4 | 20 or more (own) | loop, model and extracted ring |
+| The same with a 0.5% preset error (%) | 6.1 | 5.8 | 7.2 | | loop, model and extracted ring |
+| Reference spur (dBc) | -63.5 | -64.9 | -57.1 | -35 | blocks, extracted ring |
+| Range covered by the bands (MHz) | 360 to 757 | 317 to 632 | 402 to 832 | 450 to 550 | blocks, extracted ring |
+| Least overlap of adjacent bands (MHz) | 166 | 105 | 207 | 5 | blocks, extracted ring |
+| Fastest band at the fast edge of the window, ring alone with its buffers (MHz) | 759 | 634 | 833 | 550 | tuning (signoff/ring.toml), extracted ring |
+| Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 4, -547 | 1, -446 | 6, -552 | | blocks, extracted ring |
+| Icp (µA), R (kΩ), C1 (pF), C2 (pF) | 16.9, 12.4, 70.3, 2.04 | 13.3, 13.8, 77.4, 2.24 | 20.9, 11.0, 63.3, 1.84 | | blocks, schematic |
+| Open-loop crossover (MHz) | 1.10 | 0.79 | 1.32 | 0.6 to 1.8 (own) | blocks, model |
+| Phase margin (°) | 64.5 | 66.1 | 63.2 | 55 | blocks, model |
+| Closed-loop bandwidth (MHz) | 1.77 | 1.20 | 2.18 | | blocks, model |
 | Lock from reset, band search included (µs) | 12.4 | 12.4 | 12.4 | 40 | blocks, model with the RTL |
-| Jitter, 10 kHz to 15 MHz (ps rms) | 7.45 | 7.81 | 5.99 | 15 | blocks, model |
-| Shares: ring, pump, resistor, bias, reference (ps rms) | 2.78, 3.49, 3.14, 5.05, 0.39 | 4.06, 3.85, 3.55, 4.11, 0.35 | 2.22, 3.00, 2.68, 3.83, 0.44 | | blocks, model |
-| Ring phase noise at 1 MHz, free running (dBc/Hz) | -107.0 | -104.7 | -107.9 | -101 (plan) | blocks, model from the schematic's sensitivity and noise |
-| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 2382 | 1227 | 1665 | printed only | blocks, model |
-| df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.40 | 0.22 | 0.31 | 0.1 (plan) | blocks, schematic |
+| Jitter, 10 kHz to 15 MHz (ps rms) | 7.24 | 8.27 | 5.46 | 15 | blocks, model |
+| Shares: ring, pump, resistor, bias, reference (ps rms) | 2.29, 3.50, 3.16, 4.98, 0.39 | 4.06, 3.71, 3.58, 5.01, 0.34 | 2.00, 2.86, 2.52, 3.33, 0.43 | | blocks, model |
+| Ring phase noise at 1 MHz, free running (dBc/Hz) | -108.7 | -105.0 | -109.6 | -101 (plan) | blocks, model from the extracted ring's sensitivity and noise |
+| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 2250 | 1225 | 1429 | printed only | blocks, model |
+| df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.38 | 0.21 | 0.26 | 0.1 (plan) | blocks, extracted ring |
 | Pump source and sink mismatch, worst over bands and window (%) | 1.28 | 1.28 | 1.28 | ±3 (own) | blocks, schematic |
-| Replica-bias pole over the crossover | 471 | 252 | 628 | 30 or more (plan) | blocks, schematic |
-| Ring, and one phase buffer with its lane load (mA) | 3.86, 0.60 | 3.38, 0.40 | 4.45, 0.82 | | blocks, schematic |
+| Replica-bias pole over the crossover | 418 | 264 | 693 | 30 or more (plan) | blocks, extracted ring |
+| Ring, and one phase buffer with its lane load (mA) | 4.40, 0.99 | 3.93, 0.74 | 5.09, 1.31 | | blocks, extracted ring |
 | Bias start-up from enable (ns) | 67 | 126 | 42 | 200 (plan) | blocks, schematic |
-| Temperature hold, margin to the window's edge (mV) | 127 | 190 | 143 | 0 or more (own) | temperature, schematic |
+| Whole chip enabled from rest in cal: divide ratio | no operating point | not read | not read | 15.9 to 16.1 (own) | startup, extracted ring |
+| Temperature hold, margin to the window's edge (mV) | 170 | 112 | 167 | 0 or more (own) | temperature, extracted ring |
 | phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | detector, schematic |
-| CPU of the blocks, loop, temperature and detector benches (s) | 881, 1782, 132, 38 | 796, 1711, 133, 44 | 1011, 1947, 138, 42 | | each bench |
+| CPU of the blocks, startup, loop, temperature and detector benches (s) | 968, -, 3326, 335, 49 | 823, -, 2849, 326, 51 | 1155, -, 3631, 338, 50 | | each bench |
 
-Over the thirty fixed-seed mismatch samples at tt, the phases bench read 4.4 to 17.4 ps at the band and vctrl that give 500 MHz, and 13 samples exceed the specification's 8 ps, so that row stays open (doc/attempts). The logic bench ran 16 cases with no failures and no unknown outputs after reset.
+Over the thirty fixed-seed mismatch samples at tt, the phases bench read 3.6 to 10.6 ps on the extracted ring at the band and vctrl that give 500 MHz, and 6 samples exceed the specification's 8 ps (worst sample 13), so that row stays open after three recorded attempts (doc/attempts). The logic bench ran 16 cases with no failures and no unknown outputs after reset.
 
-![Tuning of the eight bands at tt, ss_hot and ff_cold (blocks bench, schematic)](doc/tuning.png)
+The power at ff_cold, 26.4 mW, is over the 25 mW that the specification holds at tt, where the chip takes 19.9 mW. Most of the rise since the ring was drawn comes from the resized converters (0.99 mA each with its lane load at tt, against 0.60 mA before), and the rest from the ring's wider loads.
 
-![The loop after a 2 ns start at tt: the whole chip on transistors (run c), the model, and the settling run (a) (loop bench, schematic and model)](doc/lock.png)
+## The drawn ring
 
-![Phase noise of the locked loop by source at tt (model, with parameters from the blocks bench on the schematic)](doc/phase_noise.png)
+layout/ring.tcl draws the ring in Magic from the kit's device generators, and `make layout` writes build/layout/ring.mag (the GDS is built, never committed). The bias section sits at the left with the replica half cell beside stage 0, and the four stages follow in a row. Each stage mirrors its p half onto its n half about the shared tail, so both halves see the same wiring. A node's band capacitors stack in a column over its loads with the load resistor on top, and its band switches sit in a row of their own under the vss rail. Every ring node runs on its own metal3 track over the full width of the four stages, between two vss shields, so the eight nodes carry the same wire and none couples straight to another.
 
-That CI run took 58 minutes on 8 cores, against the 45 we allow it. The benches took 27 minutes, most of it the loop bench (1387 to 1457 s of wall time a corner with its two ngspice processes), and the three planted faults 30 more, almost all of it the model fault, which reruns the blocks bench at three corners on two cores once the main run has ended. The whole-chip start-up run takes 373 s of the blocks bench's 800 to 1000 s, so moving it and the divider's speed sweep into benches of their own is the next step (ci_time in signoff/pending).
+| Figure | Value | Source |
+|---|---|---|
+| Size | 241 µm by 98 µm, 23,742 µm² | signoff/ring.toml, lvs (ring.area_um2) |
+| Wiring capacitance, all nets | 1,229 fF | signoff/ring.toml, pex (ring.wiring_fF) |
+| Wiring on each ring node | 64 fF, no two nodes sharing more than 3 fF | extraction read by hand (build/extracted/ring.spice) |
+| DRC in the kit's KLayout deck, LVS | no violation; 120 devices and 16 ports match | signoff/ring.toml |
 
-tools/plots.py draws the plots from the printed output of the benches of that CI run and from tests/cases/model_tt.json (`make plots` makes its own runs first, and `make plot-noise` draws the last plot alone).
+The wiring made the extracted ring run at 0.80 of its schematic, so every load of the ring and its replica was widened by 1.125 to bring 500 MHz back to band 4 at tt (doc/failures/ring-extracted-slow.md). The planted fault band_node_twice (tests/faults/band_node_twice.patch) gives the n half of every stage its x2 band node twice in the layout script, and LVS must fail on it.
+
+![The ring's floorplan from its GDS (tools/ring_layout.py)](doc/ring_layout.png)
+
+![Tuning of the eight bands at tt, ss_hot and ff_cold (blocks bench, extracted ring)](doc/tuning.png)
+
+![The loop after a 2 ns start at tt: the whole chip on transistors (run c), the model, and the settling run (a) (loop bench, extracted ring and model)](doc/lock.png)
+
+![Phase noise of the locked loop by source at tt (model, with parameters from the blocks bench on the extracted ring)](doc/phase_noise.png)
+
+The startup bench found no operating point for the whole chip at tt with the extracted ring (doc/failures/startup-extracted-op.md), so its row is on the pending list, and its ss_hot and ff_cold runs had not ended when this table was written. The loop bench took 2816 to 3044 s of wall time a corner on the extracted ring, against about 1400 s on the schematic, because the extracted ring's coupling capacitors about double the cost of every whole-chip run, and the phases bench's samples cost 200 to 270 s of CPU each. CI therefore runs well over the 45 minutes we allow it, even though the blocks bench now runs its parts three at a time and the start-up run has a bench of its own (ci_time in signoff/pending).
+
+tools/plots.py draws the tuning, lock and noise plots from the printed output of the benches of that CI run and the blocks bench's loop_params.json at tt, and tools/ring_layout.py the floorplan (`make ring-plot`). Note that `make blocks`, `make loop` and the other bench targets simulate the ring's schematic, and `PATH=build/venv/bin:$PATH signoff sim signoff/kowlane.toml BENCH --corner tt` runs a bench on the extracted ring as CI does.
 
 ## The loop bench
 
@@ -94,34 +113,37 @@ model/ is a Python package that reads like the loop's equations. model/params.py
 
 ## Using it
 
-The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 (the Makefile makes build/venv from requirements.txt on first use), Icarus Verilog, Verilator, Yosys and gcc, and `signoff`, the sign-off command installed on this machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 (the Makefile makes build/venv from requirements.txt on first use), Icarus Verilog, Verilator, Yosys, gcc, Magic, Netgen and KLayout, and `signoff`, the sign-off command installed on this machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make loop` | The main job: the loop bench at tt (CORNER=ss_hot or ff_cold for the others), printing the preset, run (a), run (b), the agreement and the CPU time of each part |
 | `make test` | The tests of the measurement code, the model, the registers and the logic's build (pytest) |
-| `make blocks`, `make phases`, `make detector`, `make temperature` | The other analog benches at one corner |
+| `make blocks`, `make startup`, `make phases`, `make detector`, `make temperature` | The other analog benches at one corner, on the schematics |
+| `make layout` | Draws the ring in Magic from layout/ring.tcl into build/layout/ring.mag |
+| `make ring-plot` | Extracts the drawn ring with signoff and redraws doc/ring_layout.png |
 | `make logic` | The logic bench: cocotb cases around the model, the C bring-up and the reset test |
 | `make regs` | Regenerates sw/kowlane_regs.h and doc/registers.md from rdl/kowlane.rdl |
 | `make model-cases` | Runs the blocks bench at tt, ss_hot and ff_cold and writes the model parameters to tests/cases |
 | `make loop64` | The whole chip on transistors alone for up to 64 cycles |
 | `make crossings` | The blocks bench at ss_cold, ff_hot_low and the two crossings of passives against transistors, outside CI |
 | `make stepwise REAL=n` | The loop with behavioural stand-ins for all but the first n blocks of lpf, cp, pfd, div16, bias, phbuf, ring |
-| `make signoff` | `signoff run signoff/kowlane.toml`, every bench at tt, ss_hot and ff_cold and the three planted faults |
-| `bash .ci/run` | What CI runs: makes the virtual environment, runs `make test` and the sign-off, and prints signoff/pending |
+| `make signoff` | `signoff run signoff/kowlane.toml`, every bench at tt, ss_hot and ff_cold and the three planted faults (after `make layout`) |
+| `bash .ci/run` | What CI runs: makes the virtual environment, runs `make test`, draws the ring, signs off signoff/kowlane.toml and signoff/ring.toml, and prints signoff/pending |
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | circuits/ | One block a file (bias, pfd, cp, lpf, ring, div16, phbuf), the top level kowlane.spice and the bench-side lane_load.spice |
+| layout/ | ring.tcl, the Magic script that draws the ring |
 | rtl/, rdl/ | The control logic in SystemVerilog and its registers in SystemRDL |
 | sw/ | The C bring-up code and the generated register header |
 | model/ | The loop model |
-| benches/ | The command benches that signoff runs (blocks, loop, phases, detector, temperature, logic), the stepwise loop and its behavioural stand-ins |
+| benches/ | The command benches that signoff runs (blocks, startup, loop, phases, detector, temperature, logic), the drawn ring's deck tuning.sp, the stepwise loop and its behavioural stand-ins |
 | kowlane/ | Deck writing, ngspice runs and measurement code shared by the benches |
 | cosim/ | The cocotb harness that closes the loop around the model with the RTL in Icarus, its cases and runner |
 | tests/ | pytest tests, test inputs in tests/cases/ and the planted faults in tests/faults/ |
-| signoff/ | The configuration, the locked limits (unchanged copies) and the pending list |
+| signoff/ | The configurations (kowlane.toml for the whole design, ring.toml for the drawn ring), the locked limits (unchanged copies) and the pending list |
 | doc/ | The datasheet, the register table, the crossings, the design review table, one note per design failure met on the way (failures/), the recorded attempts at rows still missed (attempts/), and the plots |
-| tools/ | plots.py, which draws the plots |
+| tools/ | plots.py, which draws the plots, and ring_layout.py, which draws the ring's floorplan |

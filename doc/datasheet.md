@@ -72,33 +72,33 @@ sw/bringup.c (header sw/bringup.h) needs two register callbacks, a delay and an 
 
 ## Performance
 
-Every figure below comes from the CI run of `signoff run signoff/kowlane.toml` named in the README, on the schematic netlist. Figures marked model are estimates of the loop model, whose parameters the blocks bench measured on the schematic at the same corner.
+Every figure below comes from the CI run named in the README (`signoff run signoff/kowlane.toml` and `signoff run signoff/ring.toml`). The ring in those runs is its extracted layout (capacitance only), and the other analog blocks are schematics. Figures marked model are estimates of the loop model, whose parameters the blocks bench measured with the extracted ring at the same corner.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and bench |
 |---|---|---|---|---|---|
 | Output frequency, eight phases 250 ps apart | 500 MHz | 500 MHz | 500 MHz | | |
-| Locked on transistors | 1 | 1 | 1 | 1 | schematic, loop run (b) |
-| Static phase error (ps) | 32.0 | 20.9 | 50.0 | 60 | schematic, loop run (a) |
-| Reference spur (dBc) | -63.3 | -64.0 | -56.5 | -35 | schematic, blocks |
-| Range covered by the bands (MHz) | 353 to 817 | 311 to 681 | 394 to 918 | 450 to 550 | schematic, blocks |
-| Least overlap of adjacent bands (MHz) | 155 | 98 | 206 | 5 | schematic, blocks |
-| Phase margin (°) | 64.5 | 65.8 | 62.5 | 55 | model, blocks |
-| Open-loop crossover, closed-loop bandwidth (MHz) | 1.10, 1.76 | 0.86, 1.32 | 1.45, 2.46 | | model, blocks |
+| Locked on transistors | 1 | 1 | 1 | 1 | extracted ring, loop run (b) |
+| Static phase error (ps) | 28.2 | 41.1 | 46.8 | 60 | extracted ring, loop run (a) |
+| Reference spur (dBc) | -63.5 | -64.9 | -57.1 | -35 | extracted ring, blocks |
+| Range covered by the bands (MHz) | 360 to 757 | 317 to 632 | 402 to 832 | 450 to 550 | extracted ring, blocks |
+| Least overlap of adjacent bands (MHz) | 166 | 105 | 207 | 5 | extracted ring, blocks |
+| Phase margin (°) | 64.5 | 66.1 | 63.2 | 55 | model, blocks |
+| Open-loop crossover, closed-loop bandwidth (MHz) | 1.10, 1.77 | 0.79, 1.20 | 1.32, 2.18 | | model, blocks |
 | Lock from reset (µs) | 12.4 | 12.4 | 12.4 | 40 | model with the RTL, blocks |
-| Jitter, 10 kHz to 15 MHz (ps rms) | 7.45 | 7.81 | 5.99 | 15 | model, blocks |
-| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 2382 | 1227 | 1665 | printed only | model, blocks |
-| Power with the lane loads (mW) | 13.3 | 9.4 | 18.1 | 25 at tt | schematic, loop run (b) |
-| Model against transistors after a 2 ns step (%) | 5.4 | 6.6 | 7.6 | 20 | model and schematic, loop run (c) |
-| Worst adjacent phase error, 30 mismatch samples (ps) | 17.4 | | | 8 | schematic, phases (tt only) |
+| Jitter, 10 kHz to 15 MHz (ps rms) | 7.24 | 8.27 | 5.46 | 15 | model, blocks |
+| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 2250 | 1225 | 1429 | printed only | model, blocks |
+| Power with the lane loads (mW) | 19.9 | 14.2 | 26.4 | 25 at tt | extracted ring, loop run (b) |
+| Model against transistors after a 2 ns step (%) | 6.1 | 5.7 | 7.5 | 20 | model and extracted ring, loop run (c) |
+| Worst adjacent phase error, 30 mismatch samples (ps) | 10.6 | | | 8 | extracted ring, phases (tt only) |
 
-ss_hot is ss at 1.14 V and 125 °C with the worst-case resistor and capacitor corners, and ff_cold is ff at 1.26 V and -40 °C with the best-case ones. The crossings of the ranges (slow and cold, fast and hot at low supply, and passives against transistors) are in doc/crossings.md. The analog blocks' area is not known until they are drawn, and the filter's capacitors alone take about 0.05 mm².
+ss_hot is ss at 1.14 V and 125 °C with the worst-case resistor and capacitor corners, and ff_cold is ff at 1.26 V and -40 °C with the best-case ones. The crossings of the ranges (slow and cold, fast and hot at low supply, and passives against transistors) are in doc/crossings.md, run on the ring's schematic before it was drawn. The drawn ring is 241 µm by 98 µm, and the filter's capacitors alone take about 0.05 mm². The other blocks are not drawn yet.
 
-Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. The ring's 1/f³ corner comes out at a few kHz from the impulse sensitivity's small DC part, and it moves by an order of magnitude with the kick settings, so the ring's close-in share is the least certain part of the jitter. Flicker noise from the bias path, which moves the ring through its tail current, is counted in the bias share with its own corner of 2 to 5 MHz.
+Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. The ring's 1/f³ corner comes out anywhere from 10 Hz to 110 kHz over the corners from the impulse sensitivity's small DC part, and it moves by an order of magnitude with the kick settings, so the ring's close-in share is the least certain part of the jitter. Flicker noise from the bias path, which moves the ring through its tail current, is counted in the bias share with its own corner of 2 to 5 MHz.
 
 ## Temperature
 
-The band is chosen once at start-up. The temperature bench keeps the band nearest 500 MHz at vmid at one end of the range and measures it at the other end, in both directions, at each process corner. The band held 500 MHz inside the control window with 127 to 190 mV to spare at the nearer window edge (tt, ss_hot and ff_cold, temperature bench), so no re-search is needed when the die warms or cools. If lock is lost anyway, the logic relocks in the same band, then tries the neighbouring band, and the bring-up code searches again only on cal_fail.
+The band is chosen once at start-up. The temperature bench keeps the band nearest 500 MHz at vmid at one end of the range and measures it at the other end, in both directions, at each process corner. The band held 500 MHz inside the control window with 112 to 170 mV to spare at the nearer window edge (tt, ss_hot and ff_cold, temperature bench, extracted ring), so no re-search is needed when the die warms or cools. If lock is lost anyway, the logic relocks in the same band, then tries the neighbouring band, and the bring-up code searches again only on cal_fail.
 
 ## Known limits
 
-The spacing between adjacent phases misses its 8 ps row in 13 of 30 fixed-seed mismatch samples at tt (worst 17.4 ps), and the ring's frequency still moves with vdd at fixed vdd - vctrl by 0.22 to 0.40 of abs(Kvco), well over the tenth that the loop budget assumes. Both belong to the ring, whose repair comes with its layout. The flow's rows wait for the logic's place and route. signoff/pending lists each of these.
+The spacing between adjacent phases misses its 8 ps row in 6 of 30 fixed-seed mismatch samples at tt on the extracted ring (worst 10.6 ps), after three recorded attempts that resized the ring's input pairs and the converters. The converters' offsets carry most of what is left. The ring's frequency moves with vdd at fixed vdd - vctrl by 0.21 to 0.38 of abs(Kvco), well over the tenth that the loop budget assumes, because the converters' input devices enter triode at the ring's high level and so their capacitance follows vdd. The power at ff_cold is 26.4 mW, over the 25 mW that the specification holds at tt. The flow's rows wait for the logic's place and route. signoff/pending lists each open row.

@@ -53,3 +53,7 @@ Every one of them reads lower, and samples 7 and 16 stay over 8 ps. The other 22
 ## Next
 
 Step b still needs its own 30-sample figure, on the extracted ring now that the configuration holds it. Beyond that, the converter's input pair remains the largest share by the threshold study, and attempt 2's notes on the ring's node capacitance still apply.
+
+## The 30 samples on the extracted ring
+
+The CI run at commit 1673cc9 ran the phases bench with step b's converter, the ring's loads widened for the drawn wiring and the ring's extracted netlist. It read 6 of 30 over 8 ps, worst 10.6 ps (sample 13), then 10.1 ps (sample 10) and 9.5 ps (sample 19), with the 30 values from 3.6 to 10.6 ps. Each sample took about 200 to 270 s of CPU, about twice the schematic's, because the extracted ring adds its coupling capacitors to every run.

@@ -35,3 +35,7 @@ The fix was not kept. The first stage's gain falls from about 3 to about 1.8, an
 ## Next
 
 The converter needs an input stage whose operating point follows vdd, or stays in saturation over the ring's whole swing without giving up gain. AC-coupled inputs with a bias of their own would do both, and would also lower the ring's load. A smaller first-stage tail (2 µm / 0.8 µm) instead of the smaller loads gave 0.24 at band 4 with the cells before adjacent_phase_error-2. Its effect on the phase spacing was not measured.
+
+## On the extracted ring
+
+The CI run at commit 1673cc9 (blocks bench, extracted ring, the converter of adjacent_phase_error-3 and the ring's loads widened for the drawn wiring) reads df/dvdd over abs(Kvco) of 0.38, 0.21 and 0.26 at tt, ss_hot and ff_cold, against 0.40, 0.22 and 0.31 on the schematic before this attempt. The model's deterministic jitter for 20 mV at 1 MHz on vdd (ripple_dj_ps) reads 2250, 1225 and 1429 ps peak to peak, against 2382, 1227 and 1665 ps. It scales with df/dvdd, so the kept circuit moved it little, and the fix tried here (0.28 in place of 0.42 at tt) would have cut it by about a third.
