@@ -4,4 +4,4 @@ The startup bench enables the whole chip from rest in cal (benches/startup.py, l
 
 The cause is not found yet. The next step is to run the deck by hand with the extracted ring and give the operating point a start (an .ic or .nodeset on the ring's nodes and on the detector's flops, as the detector keepers did for ss_cold in loop-startup-ss-cold.md), then see whether the ref source's own edge at t = 0 is what the solver cannot take.
 
-Run by hand from that CI run's deck with a 0.2 ns stop, the operating point fails the same way, and `.option rshunt=1e12` does not help, so the ten pieces of floating metal that the extraction ties to ground through 1e15 ohm (one over each node's load resistor, two in the bias section) are not the cause on their own. Those pieces are unused metal that layout/ring.tcl should not draw in any case.
+Run by hand from that CI run's deck with a 0.2 ns stop, the operating point fails the same way, and `.option rshunt=1e12` does not help, so the ten pieces of floating metal that the extraction ties to ground through 1e15 ohm (eight at one height across the stages, two in the bias section; what they belong to was not traced) are not the cause on their own. Those pieces are unused metal that layout/ring.tcl should not draw in any case.
