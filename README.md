@@ -52,10 +52,10 @@ Every figure below comes from the CI run at commit 1673cc9 (`bash .ci/run` in a 
 | Replica-bias pole over the crossover | 418 | 264 | 693 | 30 or more (plan) | blocks, extracted ring |
 | Ring, and one phase buffer with its lane load (mA) | 4.40, 0.99 | 3.93, 0.74 | 5.09, 1.31 | | blocks, extracted ring |
 | Bias start-up from enable (ns) | 67 | 126 | 42 | 200 (plan) | blocks, schematic |
-| Whole chip enabled from rest in cal: divide ratio | no operating point | 16.000 | not read | 15.9 to 16.1 (own) | startup, extracted ring |
+| Whole chip enabled from rest in cal: divide ratio | no operating point | 16.000 | 16.000 | 15.9 to 16.1 (own) | startup, extracted ring |
 | Temperature hold, margin to the window's edge (mV) | 170 | 112 | 167 | 0 or more (own) | temperature, extracted ring |
 | phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | detector, schematic |
-| CPU of the blocks, startup, loop, temperature and detector benches (s) | 968, -, 3326, 335, 49 | 823, 578, 2849, 326, 51 | 1155, -, 3631, 338, 50 | | each bench |
+| CPU of the blocks, startup, loop, temperature and detector benches (s) | 968, -, 3326, 335, 49 | 823, 578, 2849, 326, 51 | 1155, 855, 3631, 338, 50 | | each bench |
 
 Over the thirty fixed-seed mismatch samples at tt, the phases bench read 3.6 to 10.6 ps on the extracted ring at the band and vctrl that give 500 MHz, and 6 samples exceed the specification's 8 ps (worst sample 13), so that row stays open after three recorded attempts (doc/attempts). The logic bench ran 16 cases with no failures and no unknown outputs after reset.
 
@@ -82,7 +82,7 @@ The wiring made the extracted ring run at 0.80 of its schematic, so every load o
 
 ![Phase noise of the locked loop by source at tt (model, with parameters from the blocks bench on the extracted ring)](doc/phase_noise.png)
 
-The startup bench found no operating point for the whole chip at tt with the extracted ring (doc/failures/startup-extracted-op.md), so its row is on the pending list. Its ss_hot run read 16.000, and its ff_cold run had not ended when this table was written. The loop bench took 2816 to 3044 s of wall time a corner on the extracted ring, against about 1400 s on the schematic, because the extracted ring's coupling capacitors about double the cost of every whole-chip run, and the phases bench's samples cost 200 to 270 s of CPU each. CI therefore runs well over the 45 minutes we allow it, even though the blocks bench now runs its parts three at a time and the start-up run has a bench of its own (ci_time in signoff/pending).
+The startup bench found no operating point for the whole chip at tt with the extracted ring (doc/failures/startup-extracted-op.md), so its row is on the pending list. Its ss_hot and ff_cold runs read 16.000. The loop bench took 2816 to 3044 s of wall time a corner on the extracted ring, against about 1400 s on the schematic, because the extracted ring's coupling capacitors about double the cost of every whole-chip run, and the phases bench's samples cost 200 to 270 s of CPU each. CI therefore runs well over the 45 minutes we allow it, even though the blocks bench now runs its parts three at a time and the start-up run has a bench of its own (ci_time in signoff/pending).
 
 tools/plots.py draws the tuning, lock and noise plots from the printed output of the benches of that CI run and the blocks bench's loop_params.json at tt, and tools/ring_layout.py the floorplan (`make ring-plot`). Note that `make blocks`, `make loop` and the other bench targets simulate the ring's schematic, and `PATH=build/venv/bin:$PATH signoff sim signoff/kowlane.toml BENCH --corner tt` runs a bench on the extracted ring as CI does.
 
