@@ -21,7 +21,7 @@ The ring slows as vctrl rises, because vctrl sits on part of each cell's PMOS lo
 
 ## Results
 
-Every figure below comes from the CI run at commit 1673cc9 (`bash .ci/run` in a clean clone with an empty HOME), whose `signoff run signoff/kowlane.toml` ran every bench at tt, ss_hot and ff_cold and 30 mismatch samples of phases at tt. The ring's own figures come from `signoff run signoff/ring.toml`, run whole in another clean clone at the same commit, which ended SIGNOFF PASS with the planted layout fault caught. The ring in those runs is the netlist that signoff extracted from layout/ring.tcl's layout (capacitance only), and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
+Every figure below comes from the CI run at commit 1673cc9 (`bash .ci/run` in a clean clone with an empty HOME), whose `signoff run signoff/kowlane.toml` ran every bench at tt, ss_hot and ff_cold and 30 mismatch samples of phases at tt. That run was stopped during its planted-fault runs, after its spec part had ended, and it cannot end green because the startup row below was not yet on the pending list at that commit. The ring's own figures come from `signoff run signoff/ring.toml`, run whole in another clean clone at the same commit, which ended SIGNOFF PASS with the planted layout fault caught. The ring in those runs is the netlist that signoff extracted from layout/ring.tcl's layout (capacitance only), and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench and source |
 |---|---|---|---|---|---|
