@@ -587,8 +587,8 @@ async def band_override(dut):
         assert harness.level("band") == right, "band output differs from BAND"
         assert figures["band_read"] == right, "BAND reads another band"
 
-        # START alone is 16 cycles (512 ns), a search and CHECK would keep cal high for 8 us
-        assert cal_ns is not None and cal_ns <= 1000, f"cal high for {cal_ns} ns, so a search ran"
+        # START alone is 48 cycles (1536 ns), a search and CHECK would keep cal high for 9.2 us
+        assert cal_ns is not None and cal_ns <= 2000, f"cal high for {cal_ns} ns, so a search ran"
     finally:
         record("band_override", figures)
 

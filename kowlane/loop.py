@@ -16,6 +16,10 @@ EDGE = 100e-12
 # divider reset released well after the operating point, so every flop
 # starts known and the ring has settled from its kick
 RELEASE = 40e-9
+# from rest, the supply and the static controls rise from 0 V over this
+# time, before enable; the disabled chip has no DC operating point that
+# ngspice finds at tt (doc/failures/startup-rest-op.md)
+POWER_UP = 5e-9
 
 
 def replace_block(netlist, name, text):
@@ -42,11 +46,13 @@ def deck(env, band, vctrl, ref_delay, stop, standins=(), options=OPTIONS, max_st
          c1=None, release=RELEASE, saves=()):
     """The whole chip with lane loads, from a preset vctrl.
 
-    With start given, the chip is instead enabled at that time from rest,
-    with cal high and the pump off, as the sequencer starts it.
+    With start given, the chip instead powers up from 0 V with every node
+    at 0 V (no operating point), and is enabled at that time, with cal high
+    and the pump off, as the sequencer starts it.
     """
     vdd = env["vdd"]
     enable = f"pwl(0 0 {start} 0 {start + EDGE} {vdd})" if start is not None else f"{vdd}"
+    high = f"pwl(0 0 {POWER_UP} {vdd})" if start is not None else f"{vdd}"
     bits = [(band >> k) & 1 for k in range(3)]
     lines = [
         "* Kowlane closed loop",
@@ -54,7 +60,7 @@ def deck(env, band, vctrl, ref_delay, stop, standins=(), options=OPTIONS, max_st
         netlist(env, standins),
         (spice.ROOT / "circuits" / "kowlane.spice").read_text(),
         (spice.ROOT / "circuits" / "lane_load.spice").read_text(),
-        f"vsupply vdd 0 {vdd}",
+        f"vsupply vdd 0 {high}",
         "vground vss 0 0",
         "",
         "* reference through a driver impedance, real edges",
@@ -64,7 +70,7 @@ def deck(env, band, vctrl, ref_delay, stop, standins=(), options=OPTIONS, max_st
         "* static controls through 1 kohm",
         f"venable enable_src 0 {enable}",
         "renable enable_src en 1k",
-        f"vcal cal_src 0 {vdd if start is not None else 0}",
+        f"vcal cal_src 0 {high if start is not None else 0}",
         "rcal cal_src cal 1k",
         f"vcpen cpen_src 0 {0 if start is not None else vdd}",
         "rcpen cpen_src cp_en 1k",
@@ -72,7 +78,7 @@ def deck(env, band, vctrl, ref_delay, stop, standins=(), options=OPTIONS, max_st
         "rdivrstb div_rstb_src div_rstb 1k",
     ]
     for k, bit in enumerate(bits):
-        lines += [f"vband{k} band{k}_src 0 {vdd * bit}", f"rband{k} band{k}_src band{k} 1k"]
+        lines += [f"vband{k} band{k}_src 0 {high if bit else 0}", f"rband{k} band{k}_src band{k} 1k"]
     lines += [
         "",
         "xdut vdd vss ref en cal cp_en div_rstb band0 band1 band2",
@@ -92,7 +98,7 @@ def deck(env, band, vctrl, ref_delay, stop, standins=(), options=OPTIONS, max_st
         "* 40 ps steps are 50 a cycle; looser settings were tried and moved",
         "* the lock point by tens of picoseconds",
         f".option {options}",
-        f".tran 10p {stop} 0 {max_step}",
+        f".tran 10p {stop} 0 {max_step}" + (" uic" if start is not None else ""),
         ".save time v(ref) v(fb) v(xdut.divclk) i(vsupply) v(vctrl) v(vmid) v(phase_ok) " + " ".join(saves),
         ".end",
     ]

@@ -37,7 +37,11 @@ module kowlane_sequencer (
     LOCKED  = 3'd5
   } state_t;
 
-  localparam logic [7:0] START_LAST  = 8'd15;
+  // After enable, 48 cycles (1.5 us): at power-up the filter, returned to vdd, starts
+  // with vctrl near vdd, and the vmid buffer takes about 0.8 us at ss_hot to bring
+  // vmid and C1 down to 8/15 of vdd. A retry only recentres vctrl from inside the window.
+  localparam logic [7:0] START_LAST    = 8'd47;
+  localparam logic [7:0] RECENTRE_LAST = 8'd15;
   localparam logic [7:0] SETTLE_LAST = 8'd3;
   localparam logic [7:0] SEARCH_LAST = 8'd35;
   localparam logic [7:0] CHECK_LAST  = 8'd131;
@@ -148,7 +152,7 @@ module kowlane_sequencer (
         end
 
         START: begin
-          if (timer == START_LAST) begin
+          if (timer == (retry ? RECENTRE_LAST : START_LAST)) begin
             if (retry || band_override) begin
               acquire_entry = 1'b1;
             end else begin

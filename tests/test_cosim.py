@@ -65,8 +65,8 @@ def test_rtl_build_error_raises(tmp_path):
 
 # reset test, on a probe with two bits never driven
 
-@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 def test_reset_counts_each_unknown_bit(tmp_path):
+    assert shutil.which("iverilog"), "this test needs Icarus (iverilog) on PATH"
     probe = HERE / "cases" / "reset_probe.sv"
     assert runner.reset_unknowns(tmp_path, sources=[probe], top="reset_probe") == 4
 

@@ -110,3 +110,32 @@ def test_not_locked_at_twice_the_period_or_far_off():
     offsets[9] = -250e-12
     ref, fb, osc = locked_edges(offsets)
     assert measure.lock_report(ref, fb, osc, period=T_OSC, window=16)["locked"] == 0
+
+
+# the deck's two starts
+
+def deck_lines(start):
+    env = dict(vdd=1.2, header="* header", netlist=NETLIST)
+    text = loop.deck(env, 5, 0.56, 1.0, 100e-9, start=start)
+    return {line.split()[0]: line for line in text.splitlines() if line and not line.startswith(("*", "+"))}
+
+
+def test_preset_start_solves_an_operating_point_from_the_preset_voltages():
+    lines = deck_lines(None)
+    assert lines["vsupply"] == "vsupply vdd 0 1.2"
+    assert lines[".tran"].split()[-1] != "uic"
+    assert "v(vctrl)=0.56" in lines[".ic"]
+
+
+def test_start_from_rest_powers_up_from_zero_before_enable():
+    lines = deck_lines(40e-9)
+    assert lines["vsupply"] == f"vsupply vdd 0 pwl(0 0 {loop.POWER_UP} 1.2)"
+    assert lines[".tran"].split()[-1] == "uic"
+    assert ".ic" not in lines
+    assert lines["vcal"] == f"vcal cal_src 0 pwl(0 0 {loop.POWER_UP} 1.2)"
+    assert lines["vband0"] == f"vband0 band0_src 0 pwl(0 0 {loop.POWER_UP} 1.2)"
+    assert lines["vband1"] == "vband1 band1_src 0 0"
+    assert lines["vcpen"] == "vcpen cpen_src 0 0"
+    # enabled only once the supply is up
+    assert lines["venable"] == "venable enable_src 0 pwl(0 0 4e-08 0 4.01e-08 1.2)"
+    assert loop.POWER_UP < 40e-9

@@ -121,9 +121,9 @@ def test_ring_bias_load_is_the_ring_diode():
         settle.ring_bias_load(".subckt ring vdd vss\n.ends ring\n")
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 @pytest.mark.parametrize("drop, hz", [(0.64, 500e6), (0.60, 480e6), (0.70, 530e6)])
 def test_integrator_edges_follow_the_curve(tmp_path, drop, hz):
+    assert shutil.which("ngspice"), "this test needs ngspice on PATH"
     edges = settle.first_edge(POINTS, 300e-12, 1.2, 1.2 - drop, tmp_path, stop=150e-9)
     assert np.diff(edges) == pytest.approx(16 / hz, abs=0.5e-12)
     # eight oscillator periods from the first half cycle, the divider delay

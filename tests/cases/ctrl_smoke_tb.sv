@@ -108,7 +108,8 @@ module ctrl_smoke_tb;
       $display("cal_fail at %0.1f us, band %0d", $realtime / 1000.0, band);
       expect_true(states == 6 && state_seen[3] == 3'd4 && state_seen[4] == 3'd1
                   && state_seen[5] == 3'd4, "walk ACQUIRE START ACQUIRE");
-      expect_true($realtime > 139000.0 && $realtime < 141000.0, "cal_fail after two time-outs");
+      // START 1.5 us, SEARCH and CHECK 7.7 us, two time-outs of 65.5 us and a 0.5 us recentre
+      expect_true($realtime > 140000.0 && $realtime < 142000.0, "cal_fail after two time-outs");
       expect_true(band == 3'd3 && cp_en && !cal, "parked in band 3 with the loop closed");
       apb_read(4'h2, value);
       expect_true(value == 8'h06, "STATUS cal_done and cal_fail");
@@ -131,8 +132,11 @@ module ctrl_smoke_tb;
     expect_true(band == expect_band[2:0], "expected band kept");
     apb_read(4'h2, value);
     expect_true(value == 8'h03, "STATUS locked and cal_done");
+    // COUNT holds the last whole window; the window that set locked may still span
+    // the calibration's last cycles, so read it after one window in lock
+    repeat (130) @(posedge ref_clk);
     apb_read(4'h3, value);
-    expect_true(value == 8'd128, "COUNT 128");
+    expect_true(value == 8'd128, "COUNT 128 after a window in lock");
 
     // Reference stopped for 10 us while locked
     @(posedge ref_clk) #2;

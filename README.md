@@ -101,7 +101,7 @@ A 100 ns run of run (a) is made first and its cost a cycle printed (2.3 to 2.7 s
 
 ## Bringing up the control logic
 
-The logic in rtl/ runs on the reference clock. After enable it holds the bias and ring on with cal high for 16 cycles, so vctrl and the filter's C1 node sit at vmid, then runs a three-step binary search over the band code. Each step waits 4 cycles and counts fb over 32 reference cycles, and the band kept is whichever of the two measured bands beside the boundary counted nearer 32. CHECK counts the kept band over 128 cycles and must read 128 within CHECKWIN (12 counts after reset). ACQUIRE then closes the loop, and locked is set after 64 successive phase_ok cycles together with a 128-cycle count of 128 ± 1. In LOCKED, four successive cycles without phase_ok or a running count error beyond ±2 cycles set lost_lock and send the logic back to ACQUIRE in the same band. After 16 windows without lock the other neighbouring band is tried once, and then cal_fail is set.
+The logic in rtl/ runs on the reference clock. After enable it holds the bias and ring on with cal high for 48 cycles (1.5 µs), so vctrl and the filter's C1 node come down to vmid from where power-up left them, then runs a three-step binary search over the band code. Each step waits 4 cycles and counts fb over 32 reference cycles, and the band kept is whichever of the two measured bands beside the boundary counted nearer 32. CHECK counts the kept band over 128 cycles and must read 128 within CHECKWIN (12 counts after reset). ACQUIRE then closes the loop, and locked is set after 64 successive phase_ok cycles together with a 128-cycle count of 128 ± 1. In LOCKED, four successive cycles without phase_ok or a running count error beyond ±2 cycles set lost_lock and send the logic back to ACQUIRE in the same band. After 16 windows without lock the other neighbouring band is tried once, and then cal_fail is set.
 
 A small counter clocked by fb passes its value to the reference domain as Gray code through two flops. A watchdog in the fb domain watches a Gray count of reference cycles, and when it stops for three fb cycles it drops cp_en and locked at once, so the ring holds its frequency on C1 while the reference is away. The register map is described once in rdl/kowlane.rdl, and `make regs` generates the C header sw/kowlane_regs.h and the table doc/registers.md from it with PeakRDL. The register block itself, rtl/kowlane_regs.sv, is written by hand, because PeakRDL's own SystemVerilog does not compile in Icarus 13, and tests/test_registers.py checks it against the SystemRDL as systemrdl-compiler elaborates it (addresses, reset values, access types, write-1-to-clear).
 

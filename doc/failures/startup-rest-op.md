@@ -1,0 +1,34 @@
+# Start-up run: no operating point for the disabled chip at tt
+
+The startup bench enables the whole chip from rest in cal (benches/startup.py, loop.startup). In the CI run at commit 1673cc9, with the ring's extracted netlist, its deck at tt found no operating point: dynamic and true gmin stepping and source stepping all failed, and the transient's first point stopped with "timestep too small" at node ref, with every node voltage NaN. ss_hot and ff_cold read a divide ratio of 16.000.
+
+## What the hand runs showed
+
+Each run below is the operating point (.op) of that CI run's tt deck, by hand, one ngspice thread each.
+
+| Change to the deck | Operating point |
+|---|---|
+| none (extracted ring) | fails |
+| ring schematic (circuits/ring.spice) in place of the extracted ring | fails |
+| ring and bias alone, en low | found |
+| en high from t = 0 | found |
+| schematic ring, phase buffers and lane loads removed | found |
+| schematic ring, divider removed | found |
+| schematic ring, detector removed | found |
+| schematic ring, pump removed | found after gmin stepping failed |
+| schematic ring, lane loads removed | fails |
+| `.option rshunt=1e12` (extracted ring) | fails |
+| `.option rshunt=1e9`, schematic ring | found |
+| `.option rshunt=1e9`, extracted ring | fails |
+| `.option gmin=1e-10` or `.temp 26` (extracted ring) | fails |
+| `.nodeset` on all 404 nodes from the runs without divider and without detector | fails |
+| a 100 kohm pull-down on vmid | fails |
+| `.option klu` | fails |
+
+So the extraction is not the cause: the schematic ring fails the same way with the sizes of the current cells. The disabled chip's operating point needs the phase buffers, the divider and the detector together, and it fails even from a near solution, which points at a badly conditioned matrix rather than at a missing solution: many nodes of the disabled chip (the divider's and detector's dynamic nodes, vmid and vctrl, the floating ends of disabled devices) are held only by subthreshold leakage. Which node or device first goes to NaN was not found.
+
+## Fix
+
+The start from rest no longer asks ngspice for an operating point. The supply and the static inputs that sit high (cal and the band bits) rise from 0 V over 5 ns, every node starts at 0 V (`.tran ... uic`), and en rises at 10 ns as before (loop.deck with start given, loop.POWER_UP). That is the chip's first power-up, which every part goes through. Run by hand at tt with the extracted ring (`signoff sim signoff/kowlane.toml startup --corner tt`), the chip started and divided by 16.000.
+
+The power-up changes the state the chip is enabled from. The supply step carries vmid and, through the cal switch, vctrl to about 1.1 V (vmid's 4 pF decoupling capacitor goes to vdd, and nothing defines vmid while the buffer is off). After enable the vmid buffer slews C1 back down, so the ring first oscillates 226 ns after enable at tt, against 27 to 105 ns from the leakage-held state that the operating point gave at ff_cold and ss_hot in the earlier run; 440 ns after enable vctrl is 12 mV from vmid and vdd - vmid is 0.619 V against 0.64 V. At ss_hot, run the same way, the ring first oscillated 303 ns after enable and the divide ratio read 16.000, but 440 ns after enable vdd - vmid read 0.568 V, about 40 mV short of where it settles, and vctrl was 29 mV above vmid. START, then 16 cycles (0.5 µs), would have let the band search count its first band on a control voltage still moving, so START after enable is now 48 cycles (1.5 µs) in rtl/kowlane_sequencer.sv; the recentring START of a retry stays 16 cycles. The logic bench's lock time at tt went from 12.4 to 13.4 µs.
