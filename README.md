@@ -82,7 +82,7 @@ The wiring made the extracted ring run at 0.80 of its schematic, so every load o
 
 ![Phase noise of the locked loop by source at tt (model, with parameters from the blocks bench on the extracted ring)](doc/phase_noise.png)
 
-The startup bench found no operating point for the whole chip at tt with the extracted ring (doc/failures/startup-extracted-op.md), so its row is on the pending list. Its ss_hot and ff_cold runs read 16.000. The loop bench took 2816 to 3044 s of wall time a corner on the extracted ring, against about 1400 s on the schematic, because the extracted ring's coupling capacitors about double the cost of every whole-chip run, and the phases bench's samples cost 200 to 270 s of CPU each. CI therefore runs well over the 45 minutes we allow it, even though the blocks bench now runs its parts three at a time and the start-up run has a bench of its own (ci_time in signoff/pending).
+The startup bench found no operating point for the whole chip at tt with the extracted ring (doc/failures/startup-rest-op.md), so its row is on the pending list. Its ss_hot and ff_cold runs read 16.000. The loop bench took 2816 to 3044 s of wall time a corner on the extracted ring, against about 1400 s on the schematic, because the extracted ring's coupling capacitors about double the cost of every whole-chip run, and the phases bench's samples cost 200 to 270 s of CPU each. CI therefore runs well over the 45 minutes we allow it, even though the blocks bench now runs its parts three at a time and the start-up run has a bench of its own (ci_time in signoff/pending).
 
 tools/plots.py draws the tuning, lock and noise plots from the printed output of the benches of that CI run and the blocks bench's loop_params.json at tt, and tools/ring_layout.py the floorplan (`make ring-plot`). Note that `make blocks`, `make loop` and the other bench targets simulate the ring's schematic, and `PATH=build/venv/bin:$PATH signoff sim signoff/kowlane.toml BENCH --corner tt` runs a bench on the extracted ring as CI does.
 
