@@ -269,6 +269,17 @@ def run(env, folder, band, vctrl, kvco, step_error=2e-9, max_cycles=64, chunk=8,
     )
 
 
+def first_rise_after(time, wave, level, start):
+    """The first rising crossing after start. A phase output can rise with the
+    supply while the chip is still disabled, so edges before enable are not the
+    oscillator's."""
+    rises = measure.crossings(time, wave, level, "rise")
+    rises = rises[rises > start]
+    if len(rises) == 0:
+        raise measure.MeasurementError("startup: the oscillator never ran after enable")
+    return float(rises[0])
+
+
 def startup(env, folder, band, start=10e-9, stop=600e-9, span=256e-9):
     """Enable from rest in cal, as the sequencer does.
 
@@ -292,7 +303,7 @@ def startup(env, folder, band, start=10e-9, stop=600e-9, span=256e-9):
     return dict(
         vctrl_minus_vmid=float(data["v(vctrl)"][-1] - data["v(vmid)"][-1]),
         vdd_minus_vmid=float(vdd - data["v(vmid)"][-1]),
-        first_oscillation=float(measure.crossings(data["time"], data["v(xdut.divclk)"], vdd / 2, "rise")[0] - start),
+        first_oscillation=first_rise_after(data["time"], data["v(xdut.divclk)"], vdd / 2, start) - start,
         frequency=measure.frequency(osc),
         divide_ratio=np.sum((osc >= fb[0]) & (osc < fb[-1])) / (len(fb) - 1),
     )

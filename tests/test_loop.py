@@ -139,3 +139,18 @@ def test_start_from_rest_powers_up_from_zero_before_enable():
     # enabled only once the supply is up
     assert lines["venable"] == "venable enable_src 0 pwl(0 0 4e-08 0 4.01e-08 1.2)"
     assert loop.POWER_UP < 40e-9
+
+
+def test_first_rise_after_enable_ignores_a_rise_with_the_supply():
+    time = np.arange(0, 100e-9, 0.1e-9)
+    # up with the supply at 5 ns and held there, then oscillating from 60 ns
+    wave = np.where(time < 5e-9, 0.0, 1.2)
+    running = time >= 60e-9
+    wave[running] = np.where(np.sin(2 * np.pi * 500e6 * (time[running] - 60e-9)) > 0, 1.2, 0.0)
+    assert loop.first_rise_after(time, wave, 0.6, 10e-9) == pytest.approx(62e-9, abs=0.2e-9)
+
+
+def test_first_rise_after_enable_fails_with_no_rise():
+    time = np.arange(0, 100e-9, 0.1e-9)
+    with pytest.raises(measure.MeasurementError):
+        loop.first_rise_after(time, np.where(time < 5e-9, 0.0, 1.2), 0.6, 10e-9)

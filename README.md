@@ -74,6 +74,8 @@ layout/ring.tcl draws the ring in Magic from the kit's device generators, and `m
 
 The wiring made the extracted ring run at 0.80 of its schematic, so every load of the ring and its replica was widened by 1.125 to bring 500 MHz back to band 4 at tt (doc/failures/ring-extracted-slow.md). The planted fault band_node_twice (tests/faults/band_node_twice.patch) gives the n half of every stage its x2 band node twice in the layout script, and LVS must fail on it.
 
+The extracted netlist also holds ten nodes that connect to nothing, which the extraction ties to ground through 1e15 ohm. Asked at their coordinates, Magic reports rppd poly (ppolyres) at each: one beside each of the eight ring load resistors and two in the bias section. Each has 2.8 to 6.5 fF to vss and less than 0.5 fF to any other net (extraction of commit 1673cc9, read by hand); why the extraction splits them off the resistors was not traced.
+
 ![The ring's floorplan from its GDS (tools/ring_layout.py)](doc/ring_layout.png)
 
 ![Tuning of the eight bands at tt, ss_hot and ff_cold (blocks bench, extracted ring)](doc/tuning.png)

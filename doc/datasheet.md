@@ -15,7 +15,7 @@ The analog top level is circuits/kowlane.spice, and the control logic is rtl/kow
 | cp_en | analog | in | Enables the charge pump |
 | div_rstb | analog | in | Holds the divider in reset while low (fb low) |
 | band0, band1, band2 | analog | in | Band code of the ring, band 0 the fastest |
-| ph0 to ph7 | analog | out | Eight phases, phase k lagging phase 0 by k × 250 ps, each driving one lane load |
+| ph0 to ph7 | analog | out | Eight phases, phase k lagging phase 0 by k × 250 ps, each driving one lane load. While en is low both inputs of every phase buffer sit at vdd, so the outputs rest at a level the buffers' own imbalance picks: after power-up in the startup bench the divider's copy of the phase buffer rested low at tt and ss_hot and high at ff_cold. Lanes should gate their samplers on locked |
 | fb | analog | out | Divided clock, 31.25 MHz when locked |
 | phase_ok | analog | out | High when both lock samplers saw up and dn low, one after each reference edge and one after each feedback edge (1.2 to 2.0 ns later over the corners) |
 | vctrl, vmid | analog | analog | Control voltage and the vdd - 0.64 V reference, brought out for test |
