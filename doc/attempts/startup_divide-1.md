@@ -14,4 +14,4 @@ Gave, by hand with `signoff sim signoff/kowlane.toml startup` and the extracted 
 | ss_hot | 1 | 303.2 | 16.000 | 0.5684 | 29.1 | 73 + 278 |
 | ff_cold | 6 | 176.4 | 16.000 | 0.6688 | 2.5 | 168 + 595 |
 
-At ff_cold the divider's phase buffer rose with the supply and stayed high while the chip was disabled, and the first run counted that rise as the first oscillation (-4.7 ns); the figure now takes the first rise after enable, and the ff_cold row above is the rerun with that change. The row is met at all three corners; what power-up leaves on the filter led to the longer START (doc/failures/startup-rest-op.md).
+At ff_cold the divider's phase buffer rose with the supply and stayed high while the chip was disabled, and the CI run at commit 2513dae counted that rise as the first oscillation (-4.7 ns); the figure now takes the first rise after enable, and the ff_cold row above is the rerun with that change. The row is met at all three corners; what power-up leaves on the filter led to the longer START (doc/failures/startup-rest-op.md).
