@@ -21,7 +21,7 @@ The ring slows as vctrl rises, because vctrl sits on part of each cell's PMOS lo
 
 ## Results
 
-Every figure below comes from the CI run at commit 1673cc9 (`bash .ci/run` in a clean clone with an empty HOME), whose `signoff run signoff/kowlane.toml` ran every bench at tt, ss_hot and ff_cold and 30 mismatch samples of phases at tt. That run was stopped during its planted-fault runs, after its spec part had ended, and it cannot end green because the startup row below was not yet on the pending list at that commit. The ring's own figures come from `signoff run signoff/ring.toml`, run whole in another clean clone at the same commit, which ended SIGNOFF PASS with the planted layout fault caught. The ring in those runs is the netlist that signoff extracted from layout/ring.tcl's layout (capacitance only), and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
+Every figure below comes from the CI run at commit 72ef78c (`bash .ci/run` in a clean clone with an empty HOME, exit status 0), whose `signoff run signoff/kowlane.toml` ran every bench at tt, ss_hot and ff_cold and 30 mismatch samples of phases at tt, and whose `signoff run signoff/ring.toml` gave the ring's own figures and ended SIGNOFF PASS with the planted layout fault caught. The ring in those runs is the netlist that signoff extracted from layout/ring.tcl's layout (capacitance only), and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench and source |
 |---|---|---|---|---|---|
@@ -42,7 +42,7 @@ Every figure below comes from the CI run at commit 1673cc9 (`bash .ci/run` in a 
 | Open-loop crossover (MHz) | 1.10 | 0.79 | 1.32 | 0.6 to 1.8 (own) | blocks, model |
 | Phase margin (°) | 64.5 | 66.1 | 63.2 | 55 | blocks, model |
 | Closed-loop bandwidth (MHz) | 1.77 | 1.20 | 2.18 | | blocks, model |
-| Lock from reset, band search included (µs) | 12.4 | 12.4 | 12.4 | 40 | blocks, model with the RTL |
+| Lock from reset, band search included (µs) | 13.4 | 14.6 | 13.4 | 40 | blocks, model with the RTL |
 | Jitter, 10 kHz to 15 MHz (ps rms) | 7.24 | 8.27 | 5.46 | 15 | blocks, model |
 | Shares: ring, pump, resistor, bias, reference (ps rms) | 2.29, 3.50, 3.16, 4.98, 0.39 | 4.06, 3.71, 3.58, 5.01, 0.34 | 2.00, 2.86, 2.52, 3.33, 0.43 | | blocks, model |
 | Ring phase noise at 1 MHz, free running (dBc/Hz) | -108.7 | -105.0 | -109.6 | -101 (plan) | blocks, model from the extracted ring's sensitivity and noise |
@@ -52,10 +52,11 @@ Every figure below comes from the CI run at commit 1673cc9 (`bash .ci/run` in a 
 | Replica-bias pole over the crossover | 418 | 264 | 693 | 30 or more (plan) | blocks, extracted ring |
 | Ring, and one phase buffer with its lane load (mA) | 4.40, 0.99 | 3.93, 0.74 | 5.09, 1.31 | | blocks, extracted ring |
 | Bias start-up from enable (ns) | 67 | 126 | 42 | 200 (plan) | blocks, schematic |
-| Whole chip enabled from rest in cal: divide ratio | no operating point | 16.000 | 16.000 | 15.9 to 16.1 (own) | startup, extracted ring |
+| Whole chip powered up from 0 V, then enabled in cal: divide ratio | 16.000 | 16.000 | 16.000 | 15.9 to 16.1 (own) | startup, extracted ring |
+| The same: first oscillation after enable (ns), and vdd - vmid 440 ns after enable (V) | 225.9, 0.619 | 303.2, 0.568 | 176.4, 0.669 | | startup, extracted ring |
 | Temperature hold, margin to the window's edge (mV) | 170 | 112 | 167 | 0 or more (own) | temperature, extracted ring |
 | phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | detector, schematic |
-| CPU of the blocks, startup, loop, temperature and detector benches (s) | 968, -, 3326, 335, 49 | 823, 578, 2849, 326, 51 | 1155, 855, 3631, 338, 50 | | each bench |
+| CPU of the blocks, startup, loop, temperature and detector benches (s) | 968, 347, 3364, 275, 51 | 837, 303, 2911, 282, 39 | 1220, 452, 3638, 267, 43 | | each bench |
 
 Over the thirty fixed-seed mismatch samples at tt, the phases bench read 3.6 to 10.6 ps on the extracted ring at the band and vctrl that give 500 MHz, and 6 samples exceed the specification's 8 ps (worst sample 13), so that row stays open after three recorded attempts (doc/attempts). The logic bench ran 16 cases with no failures and no unknown outputs after reset.
 
@@ -84,7 +85,7 @@ The extracted netlist also holds ten nodes that connect to nothing, which the ex
 
 ![Phase noise of the locked loop by source at tt (model, with parameters from the blocks bench on the extracted ring)](doc/phase_noise.png)
 
-The startup bench found no operating point for the whole chip at tt with the extracted ring (doc/failures/startup-rest-op.md), so its row is on the pending list. Its ss_hot and ff_cold runs read 16.000. The loop bench took 2816 to 3044 s of wall time a corner on the extracted ring, against about 1400 s on the schematic, because the extracted ring's coupling capacitors about double the cost of every whole-chip run, and the phases bench's samples cost 200 to 270 s of CPU each. CI therefore runs well over the 45 minutes we allow it, even though the blocks bench now runs its parts three at a time and the start-up run has a bench of its own (ci_time in signoff/pending).
+The startup bench powers the whole chip up from 0 V and then enables it, because ngspice finds no operating point for the disabled chip at tt (doc/failures/startup-rest-op.md). Power-up leaves vctrl near vdd, since the filter is returned to vdd, so the ring first runs 176 to 303 ns after enable, and START after enable is 48 cycles. The loop bench took 2498 to 2764 s of wall time a corner on the extracted ring, against about 1400 s on the schematic, because the extracted ring's coupling capacitors about double the cost of every whole-chip run, and the phases bench's samples cost 232 to 288 s of CPU each. CI therefore took 86 minutes, well over the 45 that we allow it, even though the blocks bench runs its parts three at a time and the start-up run has a bench of its own (ci_time in signoff/pending).
 
 tools/plots.py draws the tuning, lock and noise plots from the printed output of the benches of that CI run and the blocks bench's loop_params.json at tt, and tools/ring_layout.py the floorplan (`make ring-plot`). Note that `make blocks`, `make loop` and the other bench targets simulate the ring's schematic, and `PATH=build/venv/bin:$PATH signoff sim signoff/kowlane.toml BENCH --corner tt` runs a bench on the extracted ring as CI does.
 
@@ -99,7 +100,7 @@ A whole-chip reference cycle on transistors costs about 17 s of CPU, and the fil
 | (b) locked | The whole chip on transistors from (a)'s final vctrl and C1, with the divider released at 200 ns, vctrl trimmed in its own deck, then a 70 ps step and 16 reference cycles | locked, power_mw, divide_count, correction_sign |
 | (c) agreement | The whole chip on transistors from the preset with the 2 ns start for 24 cycles, as a second ngspice process beside (a) and (b), against the time-domain model started from the free-running frequency of the same deck with the pump idle | agreement_pct, and the same against models with twice and half the true Kvco |
 
-A 100 ns run of run (a) is made first and its cost a cycle printed (2.3 to 2.7 s of CPU in the CI run). Run (b) aims its step at 70 ps from the trim run's projection of the first fb edge, and in the CI run it landed at 64, 83 and 73 ps at tt, ss_hot and ff_cold, so ss_hot's is 3 ps past the 60 to 80 ps that the plan asks for. locked is 1 when, over 16 reference cycles, every oscillator period is within 0.1% of 2 ns and every reference-to-feedback offset is within 200 ps. The static phase error is the magnitude of the mean offset over the last 16 cycles of run (a). `make loop64` keeps the first loop's run, the whole chip on transistors alone for up to 64 cycles.
+A 100 ns run of run (a) is made first and its cost a cycle printed (2.0 to 3.0 s of CPU in the CI run). Run (b) aims its step at 70 ps from the trim run's projection of the first fb edge, and in the CI run it landed at 71, 75 and 53 ps at tt, ss_hot and ff_cold, so ff_cold's is 7 ps short of the 60 to 80 ps that the plan asks for. locked is 1 when, over 16 reference cycles, every oscillator period is within 0.1% of 2 ns and every reference-to-feedback offset is within 200 ps. The static phase error is the magnitude of the mean offset over the last 16 cycles of run (a). `make loop64` keeps the first loop's run, the whole chip on transistors alone for up to 64 cycles.
 
 ## Bringing up the control logic
 

@@ -51,7 +51,7 @@ Note that BAND follows the search result while band_override is clear, so firmwa
 | ACQUIRE | cal low, cp_en high. 64 successive phase_ok cycles and a 128-cycle count of 128 ± 1 set locked | 4.1 µs at least |
 | LOCKED | Four missed phase_ok cycles, or a running count error beyond ±2, set lost_lock and return to ACQUIRE in the same band | |
 
-In the logic bench the loop locks 12.4 µs after enable at tt, ss_hot and ff_cold (model parameters from the blocks bench). The lock time is set by the logic's own counts, because the loop settles within the first 128-cycle window of ACQUIRE. ACQUIRE gives up after 16 windows (65.5 µs), tries the other band beside the boundary once, and then sets cal_fail with the loop still closed. If the reference stops, the fb-domain watchdog drops cp_en and locked within about 0.2 µs, the ring holds its frequency on C1, and the loop relocks in the same band about 4.4 µs after the reference returns.
+In the logic bench the loop locks 13.4 µs after enable at tt, ss_hot and ff_cold (model parameters from the blocks bench). The lock time is set by the logic's own counts, because the loop settles within the first 128-cycle window of ACQUIRE. ACQUIRE gives up after 16 windows (65.5 µs), tries the other band beside the boundary once, and then sets cal_fail with the loop still closed. If the reference stops, the fb-domain watchdog drops cp_en and locked within about 0.2 µs, the ring holds its frequency on C1, and the loop relocks in the same band about 4.4 µs after the reference returns.
 
 ## Bring-up code
 
@@ -84,12 +84,13 @@ Every figure below comes from the CI run named in the README (`signoff run signo
 | Least overlap of adjacent bands (MHz) | 166 | 105 | 207 | 5 | extracted ring, blocks |
 | Phase margin (°) | 64.5 | 66.1 | 63.2 | 55 | model, blocks |
 | Open-loop crossover, closed-loop bandwidth (MHz) | 1.10, 1.77 | 0.79, 1.20 | 1.32, 2.18 | | model, blocks |
-| Lock from reset (µs) | 12.4 | 12.4 | 12.4 | 40 | model with the RTL, blocks |
+| Lock from reset (µs) | 13.4 | 14.6 | 13.4 | 40 | model with the RTL, blocks |
 | Jitter, 10 kHz to 15 MHz (ps rms) | 7.24 | 8.27 | 5.46 | 15 | model, blocks |
 | Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 2250 | 1225 | 1429 | printed only | model, blocks |
 | Power with the lane loads (mW) | 19.9 | 14.2 | 26.4 | 25 at tt | extracted ring, loop run (b) |
 | Model against transistors after a 2 ns step (%) | 6.1 | 5.7 | 7.5 | 20 | model and extracted ring, loop run (c) |
 | Worst adjacent phase error, 30 mismatch samples (ps) | 10.6 | | | 8 | extracted ring, phases (tt only) |
+| Divide ratio after power-up and enable in cal, and first oscillation after enable (ns) | 16.000, 226 | 16.000, 303 | 16.000, 176 | 15.9 to 16.1 (own) | extracted ring, startup |
 
 ss_hot is ss at 1.14 V and 125 °C with the worst-case resistor and capacitor corners, and ff_cold is ff at 1.26 V and -40 °C with the best-case ones. The crossings of the ranges (slow and cold, fast and hot at low supply, and passives against transistors) are in doc/crossings.md, run on the ring's schematic before it was drawn. The drawn ring is 241 µm by 98 µm, and the filter's capacitors alone take about 0.05 mm². The other blocks are not drawn yet.
 
