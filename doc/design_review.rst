@@ -148,7 +148,7 @@ The table records coverage, not results, which are in the README.
      - Every load of the ring and its replica was widened by 1.125, which brings the lock band at tt back to 4 (doc/failures/ring-extracted-slow.md).
      - blocks prints the tuning of every band and the lock band on the extracted ring at tt, ss_hot and ff_cold, and the ring's own configuration holds the fastest band's reach to 550 MHz.
    * - F5
-     - The whole chip disabled at tt has no operating point that ngspice finds, with the ring's schematic or its extracted netlist, so the start-up run gave no figure. Started instead from a power-up, the filter, returned to vdd, begins with vctrl near vdd, and 440 ns after enable vdd - vmid was still 40 mV short at ss_hot, inside the 16-cycle START.
+     - The whole chip disabled at tt has no operating point that ngspice finds, with the ring's schematic or its extracted netlist, so the start-up run gave no figure. Started instead from a power-up, the filter, returned to vdd, begins with vctrl near vdd, and 440 ns after enable vdd - vmid was still 40 mV short at ss_hot, inside the 16-cycle START (startup bench run by hand, extracted ring).
      - Medium
      - The start-up run powers the chip up from 0 V with no operating point and then enables it (doc/failures/startup-rest-op.md). START after enable is 48 cycles (1.5 µs); a retry's recentring START stays 16 cycles.
      - startup prints the divide ratio, the first oscillation and vdd - vmid at tt, ss_hot and ff_cold; tests/cases/ctrl_smoke_tb.sv and the logic bench's band_override case time START.

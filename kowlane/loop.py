@@ -281,7 +281,7 @@ def first_rise_after(time, wave, level, start):
 
 
 def startup(env, folder, band, start=10e-9, stop=600e-9, span=256e-9):
-    """Enable from rest in cal, as the sequencer does.
+    """Power up from 0 V, then enable in cal, as the sequencer does.
 
     Returns vctrl - vmid and vdd - vmid at the end, when the oscillator first
     ran, its frequency at vmid over the last span, and the oscillator edges

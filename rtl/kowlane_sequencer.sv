@@ -38,8 +38,8 @@ module kowlane_sequencer (
   } state_t;
 
   // After enable, 48 cycles (1.5 us): at power-up the filter, returned to vdd, starts
-  // with vctrl near vdd, and the vmid buffer takes about 0.8 us at ss_hot to bring
-  // vmid and C1 down to 8/15 of vdd. A retry only recentres vctrl from inside the window.
+  // with vctrl near vdd, and in the startup bench at ss_hot vmid was still 40 mV short
+  // of its level 440 ns after enable. A retry only recentres vctrl from inside the window.
   localparam logic [7:0] START_LAST    = 8'd47;
   localparam logic [7:0] RECENTRE_LAST = 8'd15;
   localparam logic [7:0] SETTLE_LAST = 8'd3;

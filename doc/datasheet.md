@@ -45,7 +45,7 @@ Note that BAND follows the search result while band_override is clear, so firmwa
 
 | Step | What happens | Time at 31.25 MHz |
 |---|---|---|
-| START | Bias and ring enabled, cal high, so vctrl and C1 come to vmid. At power-up the filter, returned to vdd, starts with vctrl near vdd, and the vmid buffer slews it down: in the startup bench vdd - vmid read 0.619 V at tt and 0.568 V at ss_hot 440 ns after enable, against about 0.64 and 0.61 V settled, so START was lengthened from 16 cycles. A retry after a time-out recentres vctrl in 16 cycles | 48 cycles, 1.5 µs |
+| START | Bias and ring enabled, cal high, so vctrl and C1 come to vmid. At power-up the filter, returned to vdd, starts with vctrl near vdd, and the vmid buffer slews it down: in the startup bench (CI run named in the README, extracted ring) vdd - vmid read 0.619 V at tt and 0.568 V at ss_hot 440 ns after enable, against about 0.64 and 0.61 V settled, so START was lengthened from 16 cycles. A retry after a time-out recentres vctrl in 16 cycles | 48 cycles, 1.5 µs |
 | SEARCH | Three binary steps over band[2:0], each 4 cycles settling and a 32-cycle fb count against 32. The nearer of the two bands beside the boundary is kept | 108 cycles, 3.5 µs |
 | CHECK | The kept band counts over 128 cycles at vmid and must read 128 ± CHECKWIN. cal_done is set, or cal_fail | 132 cycles, 4.1 µs |
 | ACQUIRE | cal low, cp_en high. 64 successive phase_ok cycles and a 128-cycle count of 128 ± 1 set locked | 4.1 µs at least |
