@@ -246,13 +246,25 @@ def test_faulty_description_is_caught(tmp_path, old, new):
 def test_generated_files_are_fresh(tmp_path):
     header = tmp_path / "kowlane_regs.h"
     table = tmp_path / "registers.md"
+    datasheet = tmp_path / "datasheet.md"
+    shutil.copy(ROOT / "doc" / "datasheet.md", datasheet)
     make = shutil.which("make")
     assert make, "make is needed to regenerate the register files"
     run = subprocess.run([make, "-s", "regs-files", f"PYTHON={sys.executable}",
-                          f"REGS_HEADER={header}", f"REGS_TABLE={table}"],
+                          f"REGS_HEADER={header}", f"REGS_TABLE={table}", f"REGS_DATASHEET={datasheet}"],
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     for fresh, committed in ((header, ROOT / "sw" / "kowlane_regs.h"),
-                             (table, ROOT / "doc" / "registers.md")):
+                             (table, ROOT / "doc" / "registers.md"),
+                             (datasheet, ROOT / "doc" / "datasheet.md")):
         assert committed.exists(), committed
         assert filecmp.cmp(fresh, committed, shallow=False), f"{committed} is stale, run make regs"
+
+
+def test_register_summary_needs_its_markers(tmp_path):
+    datasheet = tmp_path / "datasheet.md"
+    datasheet.write_text("# Datasheet\n\nNo register table here.\n")
+    run = subprocess.run([sys.executable, str(ROOT / "tools" / "register_summary.py"), str(RDL), str(datasheet)],
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "markers" in run.stderr
