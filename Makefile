@@ -73,6 +73,14 @@ plots: venv
 	$(PYTHON) tools/plots.py --blocks tt=build/logs/blocks_tt.log ss_hot=build/logs/blocks_ss_hot.log \
 	  ff_cold=build/logs/blocks_ff_cold.log --loop tt=build/logs/loop_tt.log --noise tests/cases/model_tt.json
 
+# the same plots from the logs of the last `signoff run signoff/kowlane.toml` (extracted ring)
+SIGNOFF_SPEC = build/signoff/kowlane/spec
+.PHONY: plots-signoff
+plots-signoff: venv
+	$(PYTHON) tools/plots.py --blocks tt=$(SIGNOFF_SPEC)/blocks/tt/command.log \
+	  ss_hot=$(SIGNOFF_SPEC)/blocks/ss_hot/command.log ff_cold=$(SIGNOFF_SPEC)/blocks/ff_cold/command.log \
+	  --loop tt=$(SIGNOFF_SPEC)/loop/tt/command.log --noise $(SIGNOFF_SPEC)/blocks/tt/loop_params.json
+
 # phase noise by source, from the parameters that make model-cases wrote at tt
 plot-noise: venv
 	$(PYTHON) tools/plots.py --noise tests/cases/model_tt.json
