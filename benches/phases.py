@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kowlane import loop, measure, oscillator, spice
+from kowlane import decks, loop, measure, oscillator, spice
 
 STEP = 20e-12
 SETTLE = 40e-9
@@ -31,24 +31,8 @@ def main():
 
     far = [f"v(xlane{k}.tap3)" for k in range(8)]
     stop = SETTLE + (CYCLES + 3) * 2.2e-9
-    deck = "\n".join([
-        "ring phases",
-        env["header"],
-        oscillator.netlist(env),
-        oscillator.testbench(vdd),
-        f"vsw vdd vcs {drop:.5f}",
-        f"vb0 band0 0 {vdd * (band & 1)}",
-        f"vb1 band1 0 {vdd * ((band >> 1) & 1)}",
-        f"vb2 band2 0 {vdd * ((band >> 2) & 1)}",
-        ".control",
-        "set num_threads=1",
-        f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata phases.txt v(ph0) " + " ".join(far),
-        ".endc",
-        ".end",
-    ])
+    deck = decks.fill("phases", header=env["header"], netlist=oscillator.netlist(env), vdd=vdd, kick_low=vdd - 0.4,
+                      drop=drop, step=STEP, stop=stop, **{f"band{k}": vdd * ((band >> k) & 1) for k in range(3)})
     spice.run(deck, folder, "phases")
     wave = measure.read_wrdata(folder / "phases.txt", ["v(ph0)", *far])
 

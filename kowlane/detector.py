@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kowlane import measure, spice
+from kowlane import decks, measure, spice
 
 REF_PERIOD = 32e-9
 EDGE = 100e-12
@@ -41,11 +41,6 @@ def _measures(log):
     return found
 
 
-def _deck(title, env, body, control):
-    return "\n".join([title, env["header"], env["netlist"], body,
-                      ".control", "set num_threads=1", control, ".endc", ".end", ""])
-
-
 def pfd_check(env, folder):
     vdd = env["vdd"]
     ref_edges, fb_edges = [], []
@@ -54,37 +49,17 @@ def pfd_check(env, folder):
             t = START + (2 * index + repeat) * REF_PERIOD
             ref_edges.append(t)
             fb_edges.append(t + lag * 1e-9)
-    stop = ref_edges[-1] + REF_PERIOD
 
-    # both inputs driven alike, through 1 kohm with 100 ps edges
-    body = f"""
-vsup vdd 0 {vdd}
-vref refsrc 0 pwl({_clock_pwl(ref_edges, vdd, REF_PERIOD)})
-vfb fbsrc 0 pwl({_clock_pwl(fb_edges, vdd, REF_PERIOD)})
-rref refsrc ref 1k
-rfb fbsrc fb 1k
-xpfd vdd 0 ref fb up upb dn dnb phase_ok pfd
-cup up 0 3f
-cupb upb 0 3f
-cdn dn 0 3f
-cdnb dnb 0 3f
-"""
-    half = vdd / 2
-    t0 = ref_edges[1] - 1e-9
-    lines = [f"tran 5p {stop:.4e} 0 20p",
-             f"meas tran up_width trig v(up) val={half} rise=1 td={t0:.4e} targ v(up) val={half} fall=1 td={t0:.4e}",
-             f"meas tran dn_width trig v(dn) val={half} rise=1 td={t0:.4e} targ v(dn) val={half} fall=1 td={t0:.4e}",
-             f"meas tran ref_delay trig v(ref) val={half} rise=1 td={t0:.4e} targ v(xpfd.rclk) val={half} rise=1 td={t0:.4e}",
-             f"meas tran fb_delay trig v(fb) val={half} rise=1 td={t0:.4e} targ v(xpfd.fclk) val={half} rise=1 td={t0:.4e}",
-             f"meas tran sample_delay trig v(xpfd.rclk) val={half} rise=1 td={t0:.4e} targ v(xpfd.rsam) val={half} rise=1 td={t0:.4e}",
-             f"meas tran up_skew trig v(up) val={half} rise=1 td={t0:.4e} targ v(upb) val={half} fall=1 td={t0:.4e}",
-             f"meas tran dn_skew trig v(dn) val={half} rise=1 td={t0:.4e} targ v(dnb) val={half} fall=1 td={t0:.4e}",
-             f"meas tran supply_current avg i(vsup) from={ref_edges[0]:.4e} to={ref_edges[2]:.4e}"]
+    phase_ok = []
     for index, (name, _) in enumerate(PHASE_CASES):
         # read 4 ns before the next reference edge, after both samplers of the second cycle
         when = ref_edges[2 * index + 1] + REF_PERIOD - 4e-9
-        lines.append(f"meas tran ok_{name} find v(phase_ok) at={when:.4e}")
-    log = spice.run(_deck("* detector check", env, body, "\n".join(lines)), folder, "pfd_check")
+        phase_ok.append(f"meas tran ok_{name} find v(phase_ok) at={when:.4e}")
+    deck = decks.fill("pfd_check", header=env["header"], netlist=env["netlist"], vdd=vdd,
+                      reference=_clock_pwl(ref_edges, vdd, REF_PERIOD), feedback=_clock_pwl(fb_edges, vdd, REF_PERIOD),
+                      stop=ref_edges[-1] + REF_PERIOD, half=vdd / 2, after=ref_edges[1] - 1e-9,
+                      supply_from=ref_edges[0], supply_to=ref_edges[2], phase_ok=phase_ok)
+    log = spice.run(deck, folder, "pfd_check")
     found = _measures(log)
 
     result = {
@@ -139,47 +114,27 @@ def _divider_run(env, folder, frequency, buffered=False, periods=4, release_cycl
     period = 1 / frequency
     release = release_cycles * period
     stop = release + 16 * (periods + skip + 2) * period
-    rise = 70e-12
+    name = f"divider_{frequency / 1e6:.0f}" + ("_buffered" if buffered else "")
+    values = dict(header=env["header"], netlist=env["netlist"], vdd=vdd, release=release,
+                  release_end=release + 50e-12, step=period / 50, stop=stop, reset_from=2 * period,
+                  half=vdd / 2, count_start=skip + 1, count_end=periods + skip + 1)
     if buffered:
         swing = 0.32
-        source = f"""vinp inp 0 sin({vdd - swing:.4f} {swing} {frequency:.6e} 0 0 0)
-vinn inn 0 sin({vdd - swing:.4f} {swing} {frequency:.6e} 0 0 180)
-vbuf vddb 0 {vdd}
-xphdiv vddb 0 inp inn clk phbuf
-xwclk clk 0 cparasitic c=10f
-xwfb fb 0 cparasitic c=10f
-xpfd vddb 0 0 fb up upb dn dnb phase_ok pfd"""
+        deck = decks.fill("divider_buffered", offset=vdd - swing, swing=swing, frequency=frequency, name=name,
+                          **values)
     else:
-        source = f"""vclk clk 0 pulse(0 {vdd} {period / 2:.4e} {rise:.3e} {rise:.3e} {period / 2 - rise:.4e} {period:.4e})
-cfb fb 0 5f"""
-    body = f"""
-vsup vdd 0 {vdd}
-vrst rstb 0 pwl(0 0 {release:.4e} 0 {release + 50e-12:.4e} {vdd})
-xdiv vdd 0 clk rstb fb div16
-{source}
-"""
-    half = vdd / 2
-    lines = [
-        f"tran {period / 50:.4e} {stop:.4e}",
-        f"meas tran reset_high max v(fb) from={2 * period:.4e} to={release:.4e}",
-        f"meas tran first_rise when v(fb)={half} rise=1 td={release:.4e}",
-        f"meas tran count_start when v(fb)={half} rise={skip + 1} td={release:.4e}",
-        f"meas tran last_rise when v(fb)={half} rise={periods + skip + 1} td={release:.4e}",
-        f"meas tran supply_current avg i(vsup) from={release:.4e} to={stop:.4e}",
-    ]
-    nodes = ["v(clk)", "v(xdiv.q1)", "v(xdiv.q2)", "v(xdiv.q3)", "v(xdiv.q4)", "v(fb)"]
-    name = f"divider_{frequency / 1e6:.0f}" + ("_buffered" if buffered else "")
-    if buffered:
-        lines += ["set wr_singlescale", "set wr_vecnames", f"wrdata {name}.txt " + " ".join(nodes)]
-    log = spice.run(_deck("* divider check", env, body, "\n".join(lines)), folder, name)
+        rise = 70e-12
+        deck = decks.fill("divider", delay=period / 2, edge=rise, high=period / 2 - rise, period=period, **values)
+    log = spice.run(deck, folder, name)
     found = _measures(log)
     result = dict(cycles=(found["last_rise"] - found["count_start"]) / (periods * period),
                   first_rise=(found["first_rise"] - release) / period,
                   reset_ok=found["reset_high"] < 0.1 * vdd,
                   supply=-found["supply_current"])
     if buffered:
+        nodes = ["v(clk)", "v(xdiv.q1)", "v(xdiv.q2)", "v(xdiv.q3)", "v(xdiv.q4)", "v(fb)"]
         data = measure.read_wrdata(Path(folder) / f"{name}.txt", ["time", *nodes])
-        chain = [measure.crossings(data["time"], data[node], half, "rise") for node in nodes]
+        chain = [measure.crossings(data["time"], data[node], vdd / 2, "rise") for node in nodes]
         chain = [edges[edges > release] for edges in chain]
         result["delay"], result["delay_spread"] = ripple_delay(chain)
     return result

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kowlane import measure, spice
+from kowlane import decks, measure, spice
 
 REFERENCE_PERIOD = 32e-9
 DIVIDE = 16
@@ -50,59 +50,31 @@ def deck(env, band, vctrl, ref_delay, stop, standins=(), options=OPTIONS, max_st
     at 0 V (no operating point), and is enabled at that time, with cal high
     and the pump off, as the sequencer starts it.
     """
+    return _deck(env, band, vctrl, ref_delay, stop, standins, options, max_step, start, c1, release, saves)
+
+
+def _deck(env, band, vctrl, ref_delay, stop, standins=(), options=OPTIONS, max_step=MAX_STEP, start=None,
+          c1=None, release=RELEASE, saves=(), control=""):
     vdd = env["vdd"]
-    enable = f"pwl(0 0 {start} 0 {start + EDGE} {vdd})" if start is not None else f"{vdd}"
     high = f"pwl(0 0 {POWER_UP} {vdd})" if start is not None else f"{vdd}"
-    bits = [(band >> k) & 1 for k in range(3)]
-    lines = [
-        "* Kowlane closed loop",
-        env["header"],
-        netlist(env, standins),
-        (spice.ROOT / "circuits" / "kowlane.spice").read_text(),
-        (spice.ROOT / "circuits" / "lane_load.spice").read_text(),
-        f"vsupply vdd 0 {high}",
-        "vground vss 0 0",
-        "",
-        "* reference through a driver impedance, real edges",
-        f"vrefsrc refsrc 0 pulse(0 {vdd} {ref_delay} {EDGE} {EDGE} {REFERENCE_PERIOD / 2 - EDGE} {REFERENCE_PERIOD})",
-        "rref refsrc ref 200",
-        "",
-        "* static controls through 1 kohm",
-        f"venable enable_src 0 {enable}",
-        "renable enable_src en 1k",
-        f"vcal cal_src 0 {high if start is not None else 0}",
-        "rcal cal_src cal 1k",
-        f"vcpen cpen_src 0 {0 if start is not None else vdd}",
-        "rcpen cpen_src cp_en 1k",
-        f"vdivrstb div_rstb_src 0 pwl(0 0 {release} 0 {release + EDGE} {vdd})",
-        "rdivrstb div_rstb_src div_rstb 1k",
-    ]
-    for k, bit in enumerate(bits):
-        lines += [f"vband{k} band{k}_src 0 {high if bit else 0}", f"rband{k} band{k}_src band{k} 1k"]
-    lines += [
-        "",
-        "xdut vdd vss ref en cal cp_en div_rstb band0 band1 band2",
-        "+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb phase_ok vctrl vmid kowlane",
-    ]
-    lines += [f"xlane{k} ph{k} vdd vss lane_load" for k in range(8)]
     if start is None:
-        lines += [
-            "",
-            "* preset control voltage, a kick for the ring and the detector idle,",
-            "* since with the reference held off nothing else resets its flops",
-            f".ic v(vctrl)={vctrl} v(xdut.p0)={vdd} v(xdut.n0)={vdd - 0.4}"
-            + f" v(xdut.xpfd.upq)={vdd} v(xdut.xpfd.dnq)={vdd}"
-            + (f" v(xdut.xlpf.zero)={c1}" if c1 is not None else ""),
-        ]
-    lines += [
-        "* 40 ps steps are 50 a cycle; looser settings were tried and moved",
-        "* the lock point by tens of picoseconds",
-        f".option {options}",
-        f".tran 10p {stop} 0 {max_step}" + (" uic" if start is not None else ""),
-        ".save time v(ref) v(fb) v(xdut.divclk) i(vsupply) v(vctrl) v(vmid) v(phase_ok) " + " ".join(saves),
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+        initial = (f".ic v(vctrl)={vctrl} v(xdut.p0)={vdd} v(xdut.n0)={vdd - 0.4}"
+                   f" v(xdut.xpfd.upq)={vdd} v(xdut.xpfd.dnq)={vdd}"
+                   + (f" v(xdut.xlpf.zero)={c1}" if c1 is not None else ""))
+    else:
+        initial = ""
+    return decks.fill(
+        "loop", header=env["header"], netlist=netlist(env, standins),
+        top=(spice.ROOT / "circuits" / "kowlane.spice").read_text(),
+        lane_load=(spice.ROOT / "circuits" / "lane_load.spice").read_text(),
+        vdd=vdd, supply=high, ref_delay=ref_delay, edge=EDGE, high=REFERENCE_PERIOD / 2 - EDGE,
+        period=REFERENCE_PERIOD,
+        enable=f"pwl(0 0 {start} 0 {start + EDGE} {vdd})" if start is not None else f"{vdd}",
+        cal=high if start is not None else 0, cp_en=0 if start is not None else vdd,
+        release=release, release_end=release + EDGE,
+        **{f"band{k}": high if (band >> k) & 1 else 0 for k in range(3)},
+        initial=initial, options=options, stop=stop, max_step=max_step, uic=" uic" if start is not None else "",
+        saves=" ".join(saves), control=control)
 
 
 class Pipe:
@@ -311,40 +283,15 @@ def startup(env, folder, band, start=10e-9, stop=600e-9, span=256e-9):
 
 def open_loop_deck(env, stop, step=20e-12):
     """Bias, ring and phase buffers with lane loads, vctrl held by a source."""
+    return _open_loop(env, stop, step, env["vdd"] - 0.64, (0, 0, 0), "")
+
+
+def _open_loop(env, stop, step, control_voltage, bands, control):
     vdd = env["vdd"]
-    lines = [
-        "* Kowlane oscillator, loop open",
-        env["header"],
-        env["netlist"],
-        (spice.ROOT / "circuits" / "lane_load.spice").read_text(),
-        f"vsupply vdd 0 {vdd}",
-        "vground vss 0 0",
-        f"venable en 0 {vdd}",
-        f"vcontrol control 0 {vdd - 0.64}",
-        "rcontrol control vctrl 10",
-        "vband0 band0_src 0 0", "rband0 band0_src band0 1k",
-        "vband1 band1_src 0 0", "rband1 band1_src band1 1k",
-        "vband2 band2_src 0 0", "rband2 band2_src band2 1k",
-        "xbias vdd vss en ibias_cp ibias_ring vmid bias",
-        "rcpsink vdd ibias_cp 60k",  # stands for the pump diode
-        "xring vdd vss en ibias_ring vctrl band0 band1 band2 p0 n0 p1 n1 p2 n2 p3 n3 ring",
-    ]
-    taps = [("p0", "n0"), ("p1", "n1"), ("p2", "n2"), ("p3", "n3"),
-            ("n0", "p0"), ("n1", "p1"), ("n2", "p2"), ("n3", "p3")]
-    for k, (inp, inn) in enumerate(taps):
-        lines.append(f"xph{k} vdd vss {inp} {inn} ph{k} phbuf")
-        lines.append(f"xlane{k} ph{k} vdd vss lane_load")
-    lines += [
-        "xphdiv vdd vss p0 n0 divclk phbuf",
-        "xdummy1 vdd vss p1 n1 dummy1 phbuf",
-        "xdummy2 vdd vss p2 n2 dummy2 phbuf",
-        "xdummy3 vdd vss p3 n3 dummy3 phbuf",
-        "xwdivclk divclk vss cparasitic c=10f",
-        f".ic v(p0)={vdd} v(n0)={vdd - 0.5}",
-        f".tran 10p {stop} 0 {step:.3g}",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return decks.fill("open_loop", header=env["header"], netlist=env["netlist"],
+                      lane_load=(spice.ROOT / "circuits" / "lane_load.spice").read_text(), vdd=vdd,
+                      control_voltage=control_voltage, band0=bands[0], band1=bands[1], band2=bands[2],
+                      kick_low=vdd - 0.5, stop=stop, step=step, control=control)
 
 
 def ring_frequencies(env, folder, points, stop=30e-9, periods=8, step=20e-12):
@@ -352,13 +299,12 @@ def ring_frequencies(env, folder, points, stop=30e-9, periods=8, step=20e-12):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = env["vdd"]
-    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    runs = []
     for k, (band, drop) in enumerate(points):
-        control += [f"alter vcontrol dc = {vdd - drop}"]
-        control += [f"alter vband{b} dc = {vdd * ((band >> b) & 1)}" for b in range(3)]
-        control += ["run", f"wrdata point{k}.txt v(ph0)", "destroy all"]
-    control.append("quit")
-    text = open_loop_deck(env, stop, step).replace(".end\n", ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
+        runs += [f"alter vcontrol dc = {vdd - drop}"]
+        runs += [f"alter vband{b} dc = {vdd * ((band >> b) & 1)}" for b in range(3)]
+        runs += ["run", f"wrdata point{k}.txt v(ph0)", "destroy all"]
+    text = _open_loop(env, stop, step, vdd - 0.64, (0, 0, 0), decks.fill("open_loop_points", points=runs))
     spice.run(text, folder, "tuning")
     result = []
     for k in range(len(points)):
@@ -414,16 +360,10 @@ def replica_lag(env, folder, band, drop, step=0.03, at=20e-9, stop=44e-9, settle
     """
     folder = Path(folder)
     vdd = env["vdd"]
-    text = open_loop_deck(env, stop)
-    source = (f"vcontrol control 0 pwl(0 {vdd - drop - step} {at} {vdd - drop - step} "
+    source = (f"pwl(0 {vdd - drop - step} {at} {vdd - drop - step} "
               f"{at + 20e-12} {vdd - drop})")
-    text = re.sub(r"^vcontrol control 0 .*$", source, text, flags=re.M)
-    for b in range(3):
-        text = text.replace(f"vband{b} band{b}_src 0 0", f"vband{b} band{b}_src 0 {vdd * ((band >> b) & 1)}")
-    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
-               "wrdata lag.txt v(ph0)", "quit"]
-    text = text.replace(".end\n", ".control\n" + "\n".join(control) + "\n.endc\n.end\n")
-    spice.run(text, folder, "lag")
+    bands = [vdd * ((band >> b) & 1) for b in range(3)]
+    spice.run(_open_loop(env, stop, 20e-12, source, bands, decks.fill("open_loop_lag")), folder, "lag")
     data = measure.read_wrdata(folder / "lag.txt", ["time", "v(ph0)"])
     edges = measure.crossings(data["time"], data["v(ph0)"], vdd / 2, "rise")
     before = edges[edges < at]
@@ -591,11 +531,8 @@ class StepRun:
         self.step = step
         self.ref_delay = self.free["first_fb"] - step - EDGE / 2
         stop = self.ref_delay + cycles * REFERENCE_PERIOD + 10e-9
-        control = ["set num_threads=1", "run", "set wr_singlescale", "set wr_vecnames",
-                   "wrdata agree.txt " + " ".join(VECTORS), "quit"]
-        text = deck(self.env, band, vctrl, self.ref_delay, stop)
-        (self.folder / "agree.sp").write_text(text.replace(".end\n", ".control\n" + "\n".join(control)
-                                                           + "\n.endc\n.end\n"))
+        text = _deck(self.env, band, vctrl, self.ref_delay, stop, control=decks.fill("loop_agree"))
+        (self.folder / "agree.sp").write_text(text)
         self.log = open(self.folder / "agree.log", "w")
         self.process = subprocess.Popen(["ngspice", "-b", "agree.sp"], cwd=self.folder,
                                         stdout=self.log, stderr=subprocess.STDOUT)

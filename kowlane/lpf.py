@@ -5,30 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
-from kowlane import measure, spice
+from kowlane import decks, measure, spice
 
 
 def deck(env):
     vdd = env["vdd"]
-    return "\n".join([
-        "* Kowlane loop filter admittance",
-        env["header"],
-        env["netlist"],
-        f"vsupply vdd 0 {vdd}",
-        "vcal cal 0 0",
-        f"vmid vmid 0 {vdd - 0.64}",
-        f"vprobe vctrl 0 dc {vdd - 0.64} ac 1",
-        "xlpf vdd 0 vctrl cal vmid lpf",
-        ".control",
-        "set num_threads=1",
-        "ac dec 20 1k 1g",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata admittance.txt real(i(vprobe)) imag(i(vprobe))",
-        "quit",
-        ".endc",
-        ".end",
-    ]) + "\n"
+    return decks.fill("lpf_admittance", header=env["header"], netlist=env["netlist"], vdd=vdd, vmid=vdd - 0.64)
 
 
 def parts(frequency, admittance):
@@ -91,33 +73,9 @@ def calibration_path(env, folder, r, offset=0.05, pull=0.3):
     folder = Path(folder)
     vdd = env["vdd"]
     vmid = vdd - 0.64
-    deck = "\n".join([
-        "* vmid buffer drive and cal switches",
-        env["header"],
-        env["netlist"],
-        f"vsupply vdd 0 {vdd}",
-        f"venable en 0 {vdd}",
-        "xbias vdd 0 en ibias_cp ibias_ring vbuffer bias",
-        "xcpin ibias_cp ibias_cp vdd vdd sg13_lv_pmos w=8u l=1u m=5 ad=2.72p as=2.72p pd=16.68u ps=16.68u",
-        "xringin ibias_ring ibias_ring vdd vdd sg13_lv_pmos w=8u l=1u m=5 ad=2.72p as=2.72p pd=16.68u ps=16.68u",
-        f"vpull vbuffer 0 dc {vmid}",
-        f"vcal cal 0 {vdd}",
-        f"vmid vmid 0 {vmid}",
-        f"vprobe vctrl 0 dc {vmid}",
-        "xlpf vdd 0 vctrl cal vmid lpf",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"dc vpull {vmid - pull:.4f} {vmid + pull + 1e-4:.4f} {pull:.4f}",
-        "wrdata pull.txt i(vpull)",
-        "destroy all",
-        f"dc vprobe {vmid - offset:.4f} {vmid + offset + 1e-4:.4f} {offset:.4f}",
-        "wrdata switches.txt v(xlpf.zero) i(vprobe)",
-        "quit",
-        ".endc",
-        ".end",
-    ]) + "\n"
+    deck = decks.fill("lpf_calibration", header=env["header"], netlist=env["netlist"], vdd=vdd, vmid=vmid,
+                      pull_from=vmid - pull, pull_to=vmid + pull + 1e-4, pull=pull,
+                      offset_from=vmid - offset, offset_to=vmid + offset + 1e-4, offset=offset)
     for name in ("pull.txt", "switches.txt"):
         (folder / name).unlink(missing_ok=True)
     spice.run(deck, folder, "calibration")
@@ -147,27 +105,8 @@ def resistor_noise(env, folder, start=100.0, stop=1e5):
     """Noise at the C1 node with vctrl held and cal low, which is R's own series noise seen through R-C1."""
     folder = Path(folder)
     vdd = env["vdd"]
-    text = "\n".join([
-        "* loop filter resistor noise",
-        env["header"],
-        env["netlist"],
-        ".option sparse",
-        f"vsupply vdd 0 {vdd}",
-        "vcal cal 0 0",
-        f"vmid vmid 0 {vdd - 0.64}",
-        f"vprobe vctrl 0 dc {vdd - 0.64} ac 1",
-        "xlpf vdd 0 vctrl cal vmid lpf",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"noise v(xlpf.zero) vprobe dec 5 {start:g} {stop:g}",
-        "setplot noise1",
-        "wrdata resistor_noise.txt onoise_spectrum",
-        "quit",
-        ".endc",
-        ".end",
-    ]) + "\n"
+    text = decks.fill("lpf_noise", header=env["header"], netlist=env["netlist"], vdd=vdd, vmid=vdd - 0.64,
+                      start=start, stop=stop)
     (folder / "resistor_noise.txt").unlink(missing_ok=True)
     spice.run(text, folder, "resistor_noise")
     data = measure.read_wrdata(folder / "resistor_noise.txt", ["onoise_spectrum"], scale="frequency")

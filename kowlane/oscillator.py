@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kowlane import measure, noise, spice
+from kowlane import decks, measure, noise, spice
 
 DROPS = (0.44, 0.54, 0.64, 0.74, 0.84)
 VMID_DROP = 0.64
@@ -92,48 +92,23 @@ def _schedule(segments, vdd, edge=50e-12):
     return sources, ends
 
 
-def _run(env, folder, name, segments, extra=(), vectors=(), step=STEP):
-    """One transient through the segments; per segment its frequency, currents and mean vbn."""
+def _run(env, folder, name, segments, vectors=(), step=STEP, **values):
+    """One transient through the segments; per segment its frequency, currents and mean vbn.
+
+    The deck is benches/decks/ring_NAME.sp, and values fill its own fields.
+    """
     vdd = env["vdd"]
     sources, ends = _schedule(segments, vdd)
     stop = ends[-1] + 1e-12
-
-    # vdd steps only in the supply test, and vctrl rides on it. vctrl is
-    # driven through 100 ohm, about what C2 shows at the ring's frequency, so
-    # a step of the drop settles within a nanosecond. A closed switch forces
-    # the replica amplifier's output, vbn.
-    bench = testbench(vdd).replace(f"vdd vdd 0 {vdd}\n", f"vdd vdd vbase {vdd}\nvstep vbase 0 {sources['vsupply']}\n")
-    bench = bench.replace("rvc vcs vctrl 1k", "rvc vcs vctrl 100")
-    lines = [
-        f"ring {name}",
-        env["header"],
-        netlist(env),
-        bench,
-        f"vsw vdd vcs {sources['vsw']}",
-        f"vb0 band0 0 {sources['vb0']}",
-        f"vb1 band1 0 {sources['vb1']}",
-        f"vb2 band2 0 {sources['vb2']}",
-    ]
     if any(s["force"] is not None for s in segments):
-        lines += [f"vforce forced 0 {sources['vforce']}",
-                  f"vclose close 0 {sources['vclose']}",
-                  "sforce xring.vbn forced close 0 forcing",
-                  f".model forcing sw vt={vdd / 2:.3f} vh=0.1 ron=1 roff=1e12"]
-    lines += list(extra)
+        values.update(force=sources["vforce"], close=sources["vclose"], threshold=vdd / 2)
     wanted = ["v(p0)", "v(n0)", "i(vmr)", "i(vmp)", "v(xring.vbn)", "v(vctrl)"]
     wanted += [v for v in vectors if v not in wanted]
-    lines += [
-        ".control",
-        "set num_threads=1",
-        f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {name}.txt " + " ".join(wanted),
-        ".endc",
-        ".end",
-    ]
+    deck = decks.fill(f"ring_{name}", header=env["header"], netlist=netlist(env), vdd=vdd, kick_low=vdd - 0.4,
+                      supply=sources["vsupply"], drop=sources["vsw"], band0=sources["vb0"], band1=sources["vb1"],
+                      band2=sources["vb2"], step=step, stop=stop, **values)
     folder = Path(folder)
-    spice.run("\n".join(lines), folder, name)
+    spice.run(deck, folder, name)
     wave = measure.read_wrdata(folder / f"{name}.txt", wanted)
     (folder / f"{name}.txt").unlink()
 
@@ -239,8 +214,7 @@ def lock_band(env, folder, band, drop, vbn, supply_step=0.03, control_step=0.02,
     kick_start = sum(s["length"] for s in segments[:-1]) + lead + 4 * period
     centres, kick_ends, kick_source = kick_train(kick_start, kicks, spacing, period, charge)
     vectors = [f"v({node})" for node in NODES]
-    results, wave, edges, ends = _run(env, folder, "lock_band", segments,
-                                      extra=[f"ikick 0 p0 {kick_source}"], vectors=vectors)
+    results, wave, edges, ends = _run(env, folder, "lock_band", segments, vectors=vectors, kicks=kick_source)
     time = wave["time"]
 
     # kicks
@@ -288,42 +262,20 @@ def node_noise(env, folder, band, drop, bias, vbn, start=100.0, stop=1e8):
     noise of the bias and the replica amplifier at vbn.
     """
     vdd = env["vdd"]
-    bench = testbench(vdd).replace("rvc vcs vctrl 1k", "rvc vcs vctrl 1 noisy=0")
-    lines = [
-        "ring node noise",
-        env["header"],
-        netlist(env),
-        bench,
-        ".option sparse",
-        f"vsw vdd vcs dc {drop:.6g} ac 1",
-        f"vb0 band0 0 {vdd * (band & 1)}",
-        f"vb1 band1 0 {vdd * ((band >> 1) & 1)}",
-        f"vb2 band2 0 {vdd * ((band >> 2) & 1)}",
-        "vinput input 0 dc 0 ac 1",
-        "rinput input 0 1k noisy=0",
-        f"vhvbn holdvbn 0 dc {vbn:.6g}",
-        "rhvbn xring.vbn holdvbn 1e12 noisy=0",
-    ]
-    for node in NODES:
-        lines += [f"vh{node} hold{node} 0 dc {bias[0][node]:.6g}", f"rh{node} {node} hold{node} 1 noisy=0"]
     sweep = f"dec 5 {start:g} {stop:g}"
-    control = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-               "ac dec 10 1e5 1e10",
-               "wrdata replica.txt real(v(xring.vbn)) imag(v(xring.vbn)) real(v(vctrl)) imag(v(vctrl))",
-               "destroy all",
-               f"noise v(xring.vbn) vinput {sweep}", "setplot noise1", "wrdata vbn.txt onoise_spectrum",
-               "destroy all", "alter rhvbn = 1"]
+    points = []
     for m, point in enumerate(bias):
-        control += [f"alter vh{node} dc = {point[node]:.6g}" for node in NODES]
-        control += [f"noise v(p0,holdp0) vinput {sweep}", "setplot noise1",
-                    f"wrdata node{m}.txt onoise_spectrum", "destroy all"]
-    control.append("quit")
-    lines += [".control", *control, ".endc", ".end"]
+        points += [f"alter vh{node} dc = {point[node]:.6g}" for node in NODES]
+        points += [f"noise v(p0,holdp0) vinput {sweep}", "setplot noise1", f"wrdata node{m}.txt onoise_spectrum",
+                   "destroy all"]
+    deck = decks.fill("ring_noise", header=env["header"], netlist=netlist(env), vdd=vdd, kick_low=vdd - 0.4,
+                      drop=drop, vbn=vbn, start=start, stop=stop, bias_points=points,
+                      **{f"band{k}": vdd * ((band >> k) & 1) for k in range(3)}, **bias[0])
     folder = Path(folder)
     names = ["replica.txt", "vbn.txt"] + [f"node{m}.txt" for m in range(len(bias))]
     for name in names:
         (folder / name).unlink(missing_ok=True)
-    spice.run("\n".join(lines) + "\n", folder, "node_noise")
+    spice.run(deck, folder, "node_noise")
 
     replica = ["real(v(xring.vbn))", "imag(v(xring.vbn))", "real(v(vctrl))", "imag(v(vctrl))"]
     ac = measure.read_wrdata(folder / "replica.txt", replica, scale="frequency")

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kowlane import measure, spice
+from kowlane import decks, measure, spice
 
 REFERENCE_PERIOD = 32e-9
 DIVIDE = 16
@@ -114,41 +114,16 @@ def integrator(points, divider_delay, vdd, edge=FB_EDGE, source_ohm=FB_SOURCE_OH
     table = frequency_table(points)
     if not (divider_delay >= 0 and edge > 0 and source_ohm > 0 and lag >= 0 and vdd > 0):
         raise measure.MeasurementError("delay, edge, source resistance, lag and vdd must be positive")
-    control = "v(lag)" if lag > 0 else "v(vctrl)"
-    cntl = " ".join(f"{d:.3f}" for d, _ in table)
-    freq = " ".join(f"{f:.6e}" for _, f in table)
-    lines = [
-        ".subckt phase_integrator vdd vss ibias vctrl fb",
-    ]
-    if bias_load:
-        lines.append(bias_load)
     if lag > 0:
-        lines += [
-            "",
-            "* replica-bias lag of the ring, one pole, scaled to 1 pF to keep the matrix sane",
-            f"blag vss lag i={{(v(vctrl)-v(lag))*{1e-12 / lag:.6e}}}",
-            "clag lag vss 1p",
-        ]
-    lines += [
-        "",
-        "* oscillator and divider",
-        f"bdrop drop vss v={{v(vdd,vss)-{control}}}",
-        "aring drop osc ring_phase",
-        f".model ring_phase d_osc(cntl_array=[{cntl}] freq_array=[{freq}] duty_cycle=0.5 init_phase=0",
-        "+ rise_delay=1e-12 fall_delay=1e-12)",
-        "adivide osc divided divide_by_16",
-        f".model divide_by_16 d_fdiv(div_factor={DIVIDE} high_cycles={DIVIDE // 2} i_count={DIVIDE // 2 + 1}",
-        f"+ rise_delay={max(divider_delay - edge / 2, 1e-12):.4e} fall_delay={max(divider_delay - edge / 2, 1e-12):.4e})",
-        "",
-        "* fb through the divider's output resistance",
-        "abridge [divided] [fbsrc] fb_driver",
-        f".model fb_driver dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise={edge:.3e} t_fall={edge:.3e}",
-        "+ input_load=0)",
-        f"rfb fbsrc fb {source_ohm:.6g}",
-        "xwfb fb vss cparasitic c=10f",
-        ".ends phase_integrator",
-    ]
-    return "\n".join(lines) + "\n"
+        lag_pole = [f"blag vss lag i={{(v(vctrl)-v(lag))*{1e-12 / lag:.6e}}}", "clag lag vss 1p"]
+    else:
+        lag_pole = []
+    return decks.fill("phase_integrator", bias_load=bias_load or "", lag_pole=lag_pole,
+                      control="v(lag)" if lag > 0 else "v(vctrl)",
+                      drops=" ".join(f"{d:.3f}" for d, _ in table), frequencies=" ".join(f"{f:.6e}" for _, f in table),
+                      divide=DIVIDE, high_cycles=DIVIDE // 2, initial_count=DIVIDE // 2 + 1,
+                      delay=max(divider_delay - edge / 2, 1e-12), vdd=vdd, half=vdd / 2, edge=edge,
+                      source_ohm=source_ohm)
 
 
 def first_edge(points, divider_delay, vdd, vctrl, folder, lag=0.0, edge=FB_EDGE, load=FB_LOAD, stop=60e-9):
@@ -158,25 +133,11 @@ def first_edge(points, divider_delay, vdd, vctrl, folder, lag=0.0, edge=FB_EDGE,
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    # no PDK is loaded here, so the fb wire is a plain capacitor
     text = integrator(points, divider_delay, vdd, edge=edge, lag=lag).replace(
         "xwfb fb vss cparasitic c=10f", f"cwfb fb vss {load:.4g}")
-    deck = "\n".join([
-        "* phase integrator alone",
-        text,
-        f"vdd vdd 0 {vdd}",
-        f"vctrl vctrl 0 {vctrl}",
-        "xosc vdd 0 0 vctrl fb phase_integrator",
-        f".ic v(xosc.lag)={vctrl}" if lag > 0 else "",
-        ".tran 1n {:.4e} 0 0.5n".format(stop),
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata fb.txt v(fb)",
-        ".endc",
-        ".end",
-    ]) + "\n"
+    deck = decks.fill("integrator_alone", integrator=text, vdd=vdd, vctrl=vctrl,
+                      initial=f".ic v(xosc.lag)={vctrl}" if lag > 0 else "", stop=stop)
     (folder / "first.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "first.sp"], cwd=folder, capture_output=True, text=True)
     if result.returncode != 0:
@@ -218,44 +179,14 @@ def top(kowlane_text):
 def deck(env, band, vctrl, points, divider_delay, ref_delay, stop, lag=0.0, edge=FB_EDGE,
          options=OPTIONS, max_step=MAX_STEP):
     vdd = env["vdd"]
-    lines = [
-        "* Kowlane settling run, behavioural ring and divider",
-        env["header"],
-        env["netlist"],
-        top((spice.ROOT / "circuits" / "kowlane.spice").read_text()),
-        integrator(points, divider_delay, vdd, edge=edge, lag=lag, bias_load=ring_bias_load(env["netlist"])),
-        f"vsupply vdd 0 {vdd}",
-        "vground vss 0 0",
-        "",
-        "* reference through a driver impedance, real edges",
-        f"vrefsrc refsrc 0 pulse(0 {vdd} {ref_delay:.6e} {EDGE} {EDGE} {REFERENCE_PERIOD / 2 - EDGE} {REFERENCE_PERIOD})",
-        "rref refsrc ref 200",
-        "",
-        "* static controls through 1 kohm",
-        f"venable enable_src 0 {vdd}",
-        "renable enable_src en 1k",
-        "vcal cal_src 0 0",
-        "rcal cal_src cal 1k",
-        f"vcpen cpen_src 0 {vdd}",
-        "rcpen cpen_src cp_en 1k",
-    ]
-    for k in range(3):
-        lines += [f"vband{k} band{k}_src 0 {vdd * ((band >> k) & 1)}", f"rband{k} band{k}_src band{k} 1k"]
-    ics = [f"v(vctrl)={vctrl:.6f}", f"v(xdut.xpfd.upq)={vdd}", f"v(xdut.xpfd.dnq)={vdd}"]
-    if lag > 0:
-        ics.append(f"v(xdut.xosc.lag)={vctrl:.6f}")
-    lines += [
-        "",
-        "xdut vdd vss ref en cal cp_en band0 band1 band2 fb phase_ok vctrl vmid kowlane_settling",
-        ".ic " + " ".join(ics),
-        "",
-        "* no 500 MHz node is left, so the step may grow between detector events",
-        f".option {options}",
-        f".tran 1n {stop:.6e} 0 {max_step:.3e}",
-        ".save time v(ref) v(fb) v(vctrl) v(xdut.xlpf.zero) v(xdut.up) v(xdut.dn)",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return decks.fill(
+        "settle", header=env["header"], netlist=env["netlist"],
+        top=top((spice.ROOT / "circuits" / "kowlane.spice").read_text()),
+        integrator=integrator(points, divider_delay, vdd, edge=edge, lag=lag, bias_load=ring_bias_load(env["netlist"])),
+        vdd=vdd, ref_delay=ref_delay, edge=EDGE, high=REFERENCE_PERIOD / 2 - EDGE, period=REFERENCE_PERIOD,
+        **{f"band{k}": vdd * ((band >> k) & 1) for k in range(3)},
+        vctrl=vctrl, lag_start=f" v(xdut.xosc.lag)={vctrl:.6f}" if lag > 0 else "",
+        options=options, stop=stop, max_step=max_step)
 
 
 def _child_cpu(pid):

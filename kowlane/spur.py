@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kowlane import measure, spice
+from kowlane import decks, measure, spice
 
 REFERENCE_PERIOD = 32e-9
 EDGE = 100e-12
@@ -13,43 +13,10 @@ EDGE = 100e-12
 
 def deck(env, band, cycles):
     vdd = env["vdd"]
-    bits = [(band >> k) & 1 for k in range(3)]
-    clock = f"pulse(0 {vdd} {{delay}} {EDGE} {EDGE} {REFERENCE_PERIOD / 2 - EDGE} {REFERENCE_PERIOD})"
-    lines = [
-        "* Kowlane detector and pump in lock",
-        env["header"],
-        env["netlist"],
-        f"vsupply vdd 0 {vdd}",
-        "vground vss 0 0",
-        "* reference and feedback from matched drivers, edges aligned",
-        "vrefsrc refsrc 0 " + clock.format(delay=4e-9),
-        "rref refsrc ref 200",
-        "vfbsrc fbsrc 0 " + clock.format(delay=4e-9),
-        "rfb fbsrc fb 200",
-        f"venable en 0 {vdd}",
-        "vcal cal 0 0",
-    ]
-    lines += [f"vband{k} band{k} 0 {vdd * bit}" for k, bit in enumerate(bits)]
-    lines += [
-        "xbias vdd vss en ibias_cp ibias_ring vmid bias",
-        "rring vdd ibias_ring 60k",
-        "xpfd vdd vss ref fb up upb dn dnb phase_ok pfd",
-        "xcp vdd vss up upb dn dnb en band0 band1 band2 ibias_cp vctrl cp",
-        "xlpf vdd vss vctrl cal vmid lpf",
-        "xwvctrl vctrl vss cparasitic c=40f",
-        f".ic v(vctrl)={vdd - 0.64}",
-        f".tran 5p {4e-9 + cycles * REFERENCE_PERIOD} 0 40p",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata vctrl.txt v(vctrl)",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    bands = {f"band{k}": vdd * ((band >> k) & 1) for k in range(3)}
+    return decks.fill("spur", header=env["header"], netlist=env["netlist"], vdd=vdd, delay=4e-9, edge=EDGE,
+                      high=REFERENCE_PERIOD / 2 - EDGE, period=REFERENCE_PERIOD, vmid=vdd - 0.64,
+                      stop=4e-9 + cycles * REFERENCE_PERIOD, **bands)
 
 
 def fundamental(time, v, start, period, cycles):

@@ -95,13 +95,22 @@ def test_integrator_needs_three_distinct_points():
 
 def test_integrator_text():
     text = settle.integrator(POINTS, 300e-12, 1.2, lag=2e-9, bias_load="xringbias ibias ibias vdd vdd p")
-    assert text.startswith(".subckt phase_integrator vdd vss ibias vctrl fb\nxringbias")
+    lines = text.splitlines()
+    assert lines[0].startswith("*")
+    assert lines[1:3] == [".subckt phase_integrator vdd vss ibias vctrl fb", "xringbias ibias ibias vdd vdd p"]
     assert text.rstrip().endswith(".ends phase_integrator")
     assert "div_factor=16" in text
     assert "v(vdd,vss)-v(lag)" in text
     assert "rfb fbsrc fb 1000" in text
     # the bridge edge is centred on the divider delay
     assert "rise_delay=2.7000e-10" in text
+
+
+def test_integrator_without_lag_follows_vctrl():
+    text = settle.integrator(POINTS, 300e-12, 1.2)
+    assert "v(vdd,vss)-v(vctrl)" in text
+    devices = [line for line in text.splitlines() if not line.startswith("*")]
+    assert not any("lag" in line for line in devices)
 
 
 def test_top_drops_ring_buffers_and_divider():

@@ -1,0 +1,59 @@
+Kowlane ring phases at the far sampler of each lane load
+<<header>>
+<<netlist>>
+
+vdd vdd 0 <<vdd>>
+vss vss 0 0
+* the ring and phase 0 through ammeters
+vmr vdd vddr 0
+vmp vdd vddp 0
+ven enx 0 <<vdd>>
+ren enx en 100
+.ic v(p0)=<<vdd>> v(n0)=<<kick_low>>
+
+* bias, and vctrl from vsw below vdd through 1 kohm
+xbias vdd vss en vdd ibias vmid bias
+rvc vcs vctrl 1k
+xcv vctrl vss cap_cmim w=20u l=20u
+
+* ring
+xring vddr vss en ibias vctrl band0 band1 band2 p0 n0 p1 n1 p2 n2 p3 n3 ring
+
+* phase outputs, phase 0 on its own supply for its current
+xph0 vddp vss p0 n0 ph0 phbuf
+xph4 vdd vss n0 p0 ph4 phbuf
+xlane0 ph0 vddp vss lane_load
+xlane4 ph4 vdd vss lane_load
+xph1 vdd vss p1 n1 ph1 phbuf
+xph5 vdd vss n1 p1 ph5 phbuf
+xlane1 ph1 vdd vss lane_load
+xlane5 ph5 vdd vss lane_load
+xph2 vdd vss p2 n2 ph2 phbuf
+xph6 vdd vss n2 p2 ph6 phbuf
+xlane2 ph2 vdd vss lane_load
+xlane6 ph6 vdd vss lane_load
+xph3 vdd vss p3 n3 ph3 phbuf
+xph7 vdd vss n3 p3 ph7 phbuf
+xlane3 ph3 vdd vss lane_load
+xlane7 ph7 vdd vss lane_load
+
+* divider tap and dummies
+xphdiv vdd vss p0 n0 divclk phbuf
+xwdiv divclk vss cparasitic c=20f
+xdummy1 vdd vss p1 n1 dummy1 phbuf
+xdummy2 vdd vss p2 n2 dummy2 phbuf
+xdummy3 vdd vss p3 n3 dummy3 phbuf
+
+vsw vdd vcs <<drop:.5f>>
+vb0 band0 0 <<band0>>
+vb1 band1 0 <<band1>>
+vb2 band2 0 <<band2>>
+
+.control
+set num_threads=1
+tran <<step:.3g>> <<stop:.6g>> 0 <<step:.3g>>
+set wr_singlescale
+set wr_vecnames
+wrdata phases.txt v(ph0) v(xlane0.tap3) v(xlane1.tap3) v(xlane2.tap3) v(xlane3.tap3) v(xlane4.tap3) v(xlane5.tap3) v(xlane6.tap3) v(xlane7.tap3)
+.endc
+.end
