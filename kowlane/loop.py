@@ -281,12 +281,8 @@ def startup(env, folder, band, start=10e-9, stop=600e-9, span=256e-9):
     )
 
 
-def open_loop_deck(env, stop, step=20e-12):
-    """Bias, ring and phase buffers with lane loads, vctrl held by a source."""
-    return _open_loop(env, stop, step, env["vdd"] - 0.64, (0, 0, 0), "")
-
-
-def _open_loop(env, stop, step, control_voltage, bands, control):
+def open_loop(env, stop, step, control_voltage, bands, control):
+    """Bias, ring and phase buffers with lane loads, vctrl held by a source, and the control lines given."""
     vdd = env["vdd"]
     return decks.fill("open_loop", header=env["header"], netlist=env["netlist"],
                       lane_load=(spice.ROOT / "circuits" / "lane_load.spice").read_text(), vdd=vdd,
@@ -304,7 +300,7 @@ def ring_frequencies(env, folder, points, stop=30e-9, periods=8, step=20e-12):
         runs += [f"alter vcontrol dc = {vdd - drop}"]
         runs += [f"alter vband{b} dc = {vdd * ((band >> b) & 1)}" for b in range(3)]
         runs += ["run", f"wrdata point{k}.txt v(ph0)", "destroy all"]
-    text = _open_loop(env, stop, step, vdd - 0.64, (0, 0, 0), decks.fill("open_loop_points", points=runs))
+    text = open_loop(env, stop, step, vdd - 0.64, (0, 0, 0), decks.fill("open_loop_points", points=runs))
     spice.run(text, folder, "tuning")
     result = []
     for k in range(len(points)):
@@ -363,7 +359,7 @@ def replica_lag(env, folder, band, drop, step=0.03, at=20e-9, stop=44e-9, settle
     source = (f"pwl(0 {vdd - drop - step} {at} {vdd - drop - step} "
               f"{at + 20e-12} {vdd - drop})")
     bands = [vdd * ((band >> b) & 1) for b in range(3)]
-    spice.run(_open_loop(env, stop, 20e-12, source, bands, decks.fill("open_loop_lag")), folder, "lag")
+    spice.run(open_loop(env, stop, 20e-12, source, bands, decks.fill("open_loop_lag")), folder, "lag")
     data = measure.read_wrdata(folder / "lag.txt", ["time", "v(ph0)"])
     edges = measure.crossings(data["time"], data["v(ph0)"], vdd / 2, "rise")
     before = edges[edges < at]

@@ -14,42 +14,6 @@ SETTLE = 3e-9
 SEGMENT = 10e-9
 
 
-def testbench(vdd):
-    """Ring with its twelve converters, a lane load on every phase and driven controls.
-
-    vctrl follows the source vsw below vdd through 1 kohm, and the band bits
-    and the drop come from PWL sources named vb0, vb1, vb2 and vsw.
-    """
-    lines = [
-        f"vdd vdd 0 {vdd}",
-        "vss vss 0 0",
-        "vmr vdd vddr 0",
-        "vmp vdd vddp 0",
-        f"ven enx 0 {vdd}",
-        "ren enx en 100",
-        f".ic v(p0)={vdd} v(n0)={vdd - 0.4}",
-        "xbias vdd vss en vdd ibias vmid bias",
-        "rvc vcs vctrl 1k",
-        "xcv vctrl vss cap_cmim w=20u l=20u",
-        "xring vddr vss en ibias vctrl band0 band1 band2 p0 n0 p1 n1 p2 n2 p3 n3 ring",
-    ]
-
-    # phase outputs, phase 0 on its own supply for its current
-    for k in range(4):
-        supply = "vddp" if k == 0 else "vdd"
-        lines.append(f"xph{k} {supply} vss p{k} n{k} ph{k} phbuf")
-        lines.append(f"xph{k + 4} vdd vss n{k} p{k} ph{k + 4} phbuf")
-        lines.append(f"xlane{k} ph{k} {supply} vss lane_load")
-        lines.append(f"xlane{k + 4} ph{k + 4} vdd vss lane_load")
-
-    # divider tap and dummies
-    lines.append("xphdiv vdd vss p0 n0 divclk phbuf")
-    lines.append("xwdiv divclk vss cparasitic c=20f")
-    for k in (1, 2, 3):
-        lines.append(f"xdummy{k} vdd vss p{k} n{k} dummy{k} phbuf")
-    return "\n".join(lines) + "\n"
-
-
 def netlist(env):
     """The corner's netlist, with the bench-side lane load added."""
     text = env["netlist"]

@@ -59,7 +59,7 @@ def test_every_deck_file_reads():
     lambda: spur.deck(ENV, 5, 8),
     lambda: loop.deck(ENV, 5, 0.56, 1e-9, 100e-9),
     lambda: loop.deck(ENV, 5, 0.56, 1e-9, 100e-9, start=10e-9),
-    lambda: loop.open_loop_deck(ENV, 30e-9),
+    lambda: loop.open_loop(ENV, 30e-9, 20e-12, ENV["vdd"] - 0.64, (0, 0, 0), ""),
     lambda: settle.deck(ENV, 5, 0.56, [(0.54, 450e6), (0.64, 500e6), (0.74, 550e6)], 300e-12, 40e-9, 2e-6,
                         lag=2e-9),
 ])
