@@ -85,16 +85,22 @@ plots-signoff: venv
 plot-noise: venv
 	$(PYTHON) tools/plots.py --noise tests/cases/model_tt.json
 
-# each block's bench once at the crossings of the ranges, outside CI
+# each block's bench once at the crossings of the ranges, on the extracted ring, outside CI
 CROSSINGS = ss_cold ff_hot_low ss_rc_fast ff_rc_slow
-crossings: venv
-	mkdir -p build/logs
+CROSSING_BENCHES = blocks startup temperature
+crossings: venv build/layout/ring.mag
+	signoff extract signoff/ring.toml ring
+	mkdir -p build/crossings
+	failed=0; \
 	for corner in $(CROSSINGS); do \
-	  for bench in blocks startup; do \
-	    KOWLANE_CORNER=$$corner $(PYTHON) benches/$$bench.py > build/logs/$${bench}_$$corner.log 2>&1 \
-	      || echo "$$bench at $$corner failed, see build/logs/$${bench}_$$corner.log"; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    log=build/crossings/$${bench}_$$corner.log; \
+	    KOWLANE_CORNER=$$corner KOWLANE_RING=$(CURDIR)/build/extracted/ring.spice KOWLANE_DIR=build/crossings/$$corner \
+	      $(PYTHON) benches/$$bench.py > $$log 2>&1 \
+	      || { echo "$$bench at $$corner failed, see $$log"; failed=1; }; \
 	  done; \
-	done
+	done; \
+	exit $$failed
 
 # bring-up code as a shared library, loaded by the logic bench through ctypes
 BRINGUP_CFLAGS = -O2 -fPIC -shared -Wall -Wextra

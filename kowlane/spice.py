@@ -54,7 +54,8 @@ def environment(cells=None):
 
     Under signoff these come from SIGNOFF_*; by hand, KOWLANE_CORNER picks a
     corner, KOWLANE_SEED a mismatch sample, and the netlist is every leaf
-    block in circuits/.
+    block in circuits/, except that KOWLANE_RING can name a netlist (the
+    extracted ring) that stands in for circuits/ring.spice.
     """
     if os.environ.get("SIGNOFF_HEADER"):
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -70,7 +71,10 @@ def environment(cells=None):
     seed = int(os.environ["KOWLANE_SEED"]) if os.environ.get("KOWLANE_SEED") else None
     folder = Path(os.environ.get("KOWLANE_DIR", ROOT / "build" / "dev" / corner))
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = "".join((ROOT / "circuits" / f"{cell}.spice").read_text() for cell in (CELLS if cells is None else cells))
+    sources = {cell: ROOT / "circuits" / f"{cell}.spice" for cell in (CELLS if cells is None else cells)}
+    if os.environ.get("KOWLANE_RING") and "ring" in sources:
+        sources["ring"] = Path(os.environ["KOWLANE_RING"])
+    netlist = "".join(path.read_text() for path in sources.values())
     c = CORNERS[corner]
     return dict(corner=corner, header=corner_header(corner, seed), netlist=netlist,
                 folder=folder, vdd=c["vdd"], temp=c["temp"])
