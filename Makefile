@@ -158,3 +158,8 @@ rtl-lint:
 rtl-synth:
 	mkdir -p build/rtl
 	yosys -q -l build/rtl/synth.log -p "read_slang $(RTL_FILES); synth -top kowlane_ctrl; tee -o build/rtl/stat.txt stat"
+
+# the control logic through the kit's stock OpenROAD flow, in build/flow
+.PHONY: flow
+flow:
+	bash flow/run.sh
