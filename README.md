@@ -110,6 +110,23 @@ A small counter clocked by fb passes its value to the reference domain as Gray c
 
 sw/bringup.c is the sequence a chip's firmware runs: enable, wait for cal_done or cal_fail, read band, status and count, then clear and log the sticky bits. It restarts the search only on cal_fail, or when locked stays low past the ACQUIRE time-out (16 windows of 128 cycles, 65.5 µs), because the logic relocks in the same band within a few microseconds and a restart would hold the lanes' clock off for another 12 to 16 µs. Register access goes through read and write callbacks, so the same code runs on a chip and in the logic bench, where cocotb's bridge and resume let the C call, made through ctypes, drive APB transactions on the RTL.
 
+## The logic's place and route
+
+flow/run.sh (`make flow`) takes the control logic through the kit's stock OpenROAD flow in $FLOW_HOME, in build/flow, with our own flow/config.mk and flow/kowlane_ctrl.sdc. The SystemVerilog is read through slang, and the flow repairs and times the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) libraries of the platform together. ref_clk is timed at 32 ns and fb at 18 ns, which covers the fastest band at ff_cold (about 52 MHz), with a derate of 0.95 early and 1.05 late on every cell and net. The two Gray-code crossings, ref_lost and the asynchronous inputs (rst_n, phase_ok) each land on a two-flop synchroniser, so they are bounded at 5 ns with set_max_delay -ignore_clock_latency and their hold checks dropped. The stock repair after the clock tree is skipped and flow/post_cts.tcl repairs timing instead, once the SDC is read again with the tree built, because the port budgets count from the mean clock arrival at the registers. The seed and the flow's thread count (2) are fixed, so every run routes the same.
+
+With two corners in one session, the flow's final report and metrics give only the worst slack over both corners, so flow/corners.tcl, run by the flow's final stage, writes the worst setup and hold slack of each corner from the same session and parasitics. benches/flow.py reads that report and the flow's own metrics, requires the lower of each pair to equal the flow's worst slack within 0.1 ps, and fails on any missing or unreadable figure.
+
+| Figure | Value | Source |
+|---|---|---|
+| Setup slack, slow and fast (ns) | 0.375, 0.749 | flow, routed with the flow's extraction |
+| Hold slack, slow and fast (ns) | 0.313, 0.105 | flow, routed with the flow's extraction |
+| Detailed-route violations | 0 | flow |
+| Cells, of which flip-flops and clock buffers | 1321, 161 and 46 (2270 fill cells besides) | flow |
+| Core and die (µm) | 166.08 × 166.32 and 206.4 × 211.68, 72% placed | flow |
+| Wall time and CPU of the flow (s) | 249, 375 | flow bench |
+
+These come from `signoff sim signoff/kowlane.toml flow` at commit e0a4a99. The worst setup path runs from ref_lost in the fb domain to the locked port at the slow corner, and its slack is set by the 5 ns bound of the crossing against the 4 ns output budget, not by the logic's speed (the flow reports an fmax of 297 MHz for fb and 63 MHz for ref_clk).
+
 ## The loop model
 
 model/ is a Python package that reads like the loop's equations. model/params.py holds the parameters that the blocks bench measures (tuning of every band over the window, pump source and sink currents, R, C1, C2, the divider delay, the detector's reset pulse and sample delay, vmid's drive and the cal switches, the replica-bias pole, df/dvdd and the noise sources). model/timedomain.py steps from edge to edge, integrates the pump charge into R, C1 and C2 exactly between edges, and derives phase_ok from the same two samplers as the detector. model/frequency.py gives the phase margin, with the sampling delay ωc·Tref/2 and the replica pole, and model/noise.py the jitter from 10 kHz to 15 MHz, each source shaped by its own closed-loop transfer. Past the window's edges the model holds the edge's frequency and the filter nodes stop at the rails, because the ring is characterised only inside the window. The logic bench reads tests/cases/model_{tt,ss_hot,ff_cold}.json, which `make model-cases` writes from the blocks bench.
