@@ -27,11 +27,17 @@ loop64: venv
 
 # the ring drawn by its Magic script; the GDS is built, never committed
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/ring.mag
+layout: build/layout/ring.mag build/ring-merged/ring.spice
 build/layout/ring.mag: layout/ring.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ring.tcl < /dev/null > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
 	test -s $@ || { tail -n 30 build/layout/magic.log; exit 1; }
+
+# the ring extracted flat with its fingers merged, which signoff/kowlane.toml simulates
+build/ring-merged/ring.spice: build/layout/ring.mag layout/ring_merge.tcl
+	rm -rf build/ring-merged && mkdir -p build/ring-merged
+	cd build/ring-merged && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/ring_merge.tcl < /dev/null > magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
+	test -s $@ || { tail -n 30 build/ring-merged/magic.log; exit 1; }
 
 # the ring's floorplan for the README, from the GDS that signoff extracts
 .PHONY: ring-plot
