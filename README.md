@@ -133,22 +133,24 @@ model/ is a Python package that reads like the loop's equations. model/params.py
 
 ## Using it
 
-The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 (the Makefile makes build/venv from requirements.txt on first use), Icarus Verilog, Verilator, Yosys, gcc, Magic, Netgen and KLayout, and `signoff`, the sign-off command installed on this machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 (the Makefile makes build/venv from requirements.txt on first use), Icarus Verilog, Verilator, Yosys, gcc, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, and `signoff`, the sign-off command installed on this machine. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
 | `make loop` | The main job: the loop bench at tt (CORNER=ss_hot or ff_cold for the others), printing the preset, run (a), run (b), the agreement and the CPU time of each part |
 | `make test` | The tests of the measurement code, the model, the registers and the logic's build (pytest) |
 | `make blocks`, `make startup`, `make phases`, `make detector`, `make temperature` | The other analog benches at one corner, on the schematics |
-| `make layout` | Draws the ring in Magic from layout/ring.tcl into build/layout/ring.mag |
+| `make layout` | Draws the ring in Magic from layout/ring.tcl into build/layout/ring.mag, and extracts it flat with its fingers merged into build/ring-merged/ring.spice (layout/ring_merge.tcl), the netlist that the benches simulate |
 | `make ring-plot` | Extracts the drawn ring with signoff and redraws doc/ring_layout.png |
 | `make logic` | The logic bench: cocotb cases around the model, the C bring-up and the reset test |
-| `make regs` | Regenerates sw/kowlane_regs.h and doc/registers.md from rdl/kowlane.rdl |
+| `make regs` | Regenerates sw/kowlane_regs.h, doc/registers.md and the datasheet's register table from rdl/kowlane.rdl |
+| `make flow` | The control logic through the stock OpenROAD flow into build/flow |
 | `make model-cases` | Runs the blocks bench at tt, ss_hot and ff_cold and writes the model parameters to tests/cases |
 | `make loop64` | The whole chip on transistors alone for up to 64 cycles |
-| `make crossings` | The blocks bench at ss_cold, ff_hot_low and the two crossings of passives against transistors, outside CI |
+| `make crossings` | The crossings benches at ss_cold, ff_hot_low and the two crossings of passives against transistors, on the extracted ring, outside CI |
 | `make stepwise REAL=n` | The loop with behavioural stand-ins for all but the first n blocks of lpf, cp, pfd, div16, bias, phbuf, ring |
-| `make signoff` | `signoff run signoff/kowlane.toml`, every bench at tt, ss_hot and ff_cold and the three planted faults (after `make layout`) |
+| `make signoff` | `signoff run signoff/kowlane.toml`, every bench at tt, ss_hot and ff_cold, the flow and the three planted faults (after `make layout`) |
+| `make plots-signoff` | Redraws the tuning, lock and noise plots from the logs of the last `make signoff` or CI run |
 | `bash .ci/run` | What CI runs: makes the virtual environment, runs `make test`, draws the ring, signs off signoff/kowlane.toml and signoff/ring.toml, and prints signoff/pending |
 
 ## Files
@@ -156,14 +158,15 @@ The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 (t
 | Path | Contents |
 |---|---|
 | circuits/ | One block a file (bias, pfd, cp, lpf, ring, div16, phbuf), the top level kowlane.spice and the bench-side lane_load.spice |
-| layout/ | ring.tcl, the Magic script that draws the ring |
+| layout/ | ring.tcl, the Magic script that draws the ring, and ring_merge.tcl, which extracts it with merged fingers |
+| flow/ | The stock OpenROAD flow's configuration for the control logic, its SDC, hooks and run script |
 | rtl/, rdl/ | The control logic in SystemVerilog and its registers in SystemRDL |
 | sw/ | The C bring-up code and the generated register header |
 | model/ | The loop model |
-| benches/ | The command benches that signoff runs (blocks, startup, loop, phases, detector, temperature, logic), the drawn ring's deck tuning.sp, the stepwise loop and its behavioural stand-ins |
-| kowlane/ | Deck writing, ngspice runs and measurement code shared by the benches |
+| benches/ | The command benches that signoff runs (blocks, margin, startup, loop, phases, detector, temperature, logic, flow), their plain ngspice decks in benches/decks/, the drawn ring's deck tuning.sp, the stepwise loop and its behavioural stand-ins |
+| kowlane/ | Filling in the decks, ngspice runs, the measurement code shared by the benches and the flow report reader |
 | cosim/ | The cocotb harness that closes the loop around the model with the RTL in Icarus, its cases and runner |
 | tests/ | pytest tests, test inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | The configurations (kowlane.toml for the whole design, ring.toml for the drawn ring), the locked limits (unchanged copies) and the pending list |
 | doc/ | The datasheet, the register table, the crossings, the design review table, one note per design failure met on the way (failures/), the recorded attempts at rows still missed (attempts/), and the plots |
-| tools/ | plots.py, which draws the plots, and ring_layout.py, which draws the ring's floorplan |
+| tools/ | plots.py, which draws the plots, ring_layout.py, which draws the ring's floorplan, and register_summary.py, which writes the datasheet's register table |
