@@ -153,6 +153,8 @@ The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 (t
 | `make plots-signoff` | Redraws the tuning, lock and noise plots from the logs of the last `make signoff` or CI run |
 | `bash .ci/run` | What CI runs: makes the virtual environment, runs `make test`, draws the ring, signs off signoff/kowlane.toml and signoff/ring.toml, and prints signoff/pending |
 
+Every deck that a bench runs is a plain ngspice file in benches/decks/ (or benches/tuning.sp), with a title line, the devices and sources and one analysis. The bench fills its <<name>> fields (the corner's model header, the netlist, the supply, a preset, and the lines of a sweep or a PWL source) and writes the filled deck into its run folder as NAME.sp, where it can be run by hand with the kit's .spiceinit beside it.
+
 ## Files
 
 | Path | Contents |
