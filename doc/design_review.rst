@@ -7,7 +7,7 @@ Each of the fourteen findings R1 to R14 came with a failing case, and the plan n
 A second reading of the plan found two more cases, C1 and C2.
 
 Once the first loop locked on transistors, the changed parts of the plan were read again against what the blocks and loop benches measured, which gave R15 to R19.
-The first loop's own runs left three more faults, F1 to F3, and the drawn ring one more, F4.
+The first loop's own runs left three more faults, F1 to F3, the drawn ring one more, F4, the start-up run F5, and the ring's merged extraction F6.
 
 We rate a finding high when the loop can't lock, hangs or reports a lock it doesn't have, medium when a binding row would fail or be misread while the loop still works, and low when only a measurement errs on the safe side.
 The last column names the bench, case or test that checks the fix.
@@ -152,3 +152,8 @@ The table records coverage, not results, which are in the README.
      - Medium
      - The start-up run powers the chip up from 0 V with no operating point and then enables it (doc/failures/startup-rest-op.md). START after enable is 48 cycles (1.5 µs); a retry's recentring START stays 16 cycles.
      - startup prints the divide ratio, the first oscillation and vdd - vmid at tt, ss_hot and ff_cold; tests/cases/ctrl_smoke_tb.sv and the logic bench's band_override case time START.
+   * - F6
+     - The ring's own flat extraction with merged fingers, which the benches simulate to halve the ring's cost, ran 5% slow (band 0 at the fast window edge at 714.9 MHz against 757.2 MHz at tt), because the kit's MOS models added their pre-layout wiring estimate on top of the extracted wiring. The match against the schematic passed, since it compares devices and nets, not instance parameters.
+     - Medium
+     - layout/ring_merge.tcl sets pre_layout=0 on every MOS, as signoff does on its own extraction, and ties the rppd pieces that connect to nothing to vss through 1e15 ohm (doc/failures/ring-merged-pre-layout.md).
+     - The blocks bench at tt on both netlists (doc/attempts/ci_time-2.md), and signoff/ring.toml, which still judges the ring's reach on signoff's own extraction at every corner.
