@@ -156,4 +156,4 @@ The table records coverage, not results, which are in the README.
      - The ring's own flat extraction with merged fingers, which the benches simulate to halve the ring's cost, ran 5% slow (band 0 at the fast window edge at 714.9 MHz against 757.2 MHz at tt), because the kit's MOS models added their pre-layout wiring estimate on top of the extracted wiring. The match against the schematic passed, since it compares devices and nets, not instance parameters.
      - Medium
      - layout/ring_merge.tcl sets pre_layout=0 on every MOS, as signoff does on its own extraction, and ties the rppd pieces that connect to nothing to vss through 1e15 ohm (doc/failures/ring-merged-pre-layout.md).
-     - The blocks bench at tt on both netlists (doc/attempts/ci_time-2.md). Every CI run prints the fastest band's reach on the merged netlist (blocks.cover_high_mhz) and on signoff's own extraction (tuning.ring_reach in signoff/ring.toml) at each corner, so a drift between the two shows there, although no row compares them.
+     - The blocks bench at tt on both netlists (doc/attempts/ci_time-2.md). Every CI run prints the fastest band's reach on the merged netlist (blocks.cover_high_mhz) and on signoff's own extraction (tuning.cover_high_mhz, the ring_reach row of signoff/ring.toml) at each corner, so a drift between the two shows there, although no row compares them.
