@@ -1,46 +1,76 @@
-# Blocks at the corners and the crossings of the ranges
+# Crossings of the specification's ranges
 
-The blocks bench was run once at each corner of the sign-off and at each crossing that the specification's ranges allow, by hand and outside CI (`KOWLANE_CORNER=<corner> python3 benches/blocks.py`, one run a column, on this revision's schematic). Passives against transistors means slow transistors with the fast resistor and capacitor corners, and the reverse, at 1.2 V and 27 °C. The ss_cold run used a copy of the netlist in which the detector's flops carry a weak keeper on qb, because without it the whole-chip start-up run stops in its operating point there (doc/failures/loop-startup-ss-cold.md). That keeper is now part of circuits/pfd.spice, and the other columns were run just before it went in. The detector check alone, rerun with it at tt, ss_hot, ff_cold and ss_cold, gave the same phase_ok readings and 13 to 21 ps of skew between up and upb. Every column predates the drawn ring and the resized converter, so they describe the ring's schematic with its estimated wire loads. The start-up run has since moved to a bench of its own, and `make crossings` now runs benches/startup.py beside benches/blocks.py.
+Sign-off holds every row at tt, ss_hot and ff_cold. The specification also asks that each block's shortest bench be run once, outside CI, at the crossings that its ranges allow, before the corners count as closed. These are the four corners below (kowlane/spice.py). Passives against transistors means slow transistors with the fast resistor and capacitor corners, and the reverse, at the nominal supply and temperature.
 
-| Figure | tt | ss_hot | ff_cold | ss_cold (1.14 V, -40 °C) | ff_hot_low (1.14 V, 125 °C) | ss_rc_fast | ff_rc_slow |
-|---|---|---|---|---|---|---|---|
-| Range covered by the bands (MHz) | 353 to 817 | 311 to 681 | 394 to 918 | 313 to 706 | 425 to 923 | 427 to 891 | 300 to 761 |
-| Least band overlap (MHz) | 155 | 98 | 206 | 110 | 170 | 131 | 172 |
-| Band nearest 500 MHz at vmid | 4 | 2 | 6 | 2 | 7 | 7 | 2 |
-| Kvco at vmid in that band (MHz/V) | -537 | -440 | -591 | -464 | -543 | -380 | -658 |
-| Icp at vmid in that band (µA) | 16.9 | 14.2 | 20.9 | 11.7 | 22.6 | 21.8 | 13.6 |
-| R (kΩ) | 12.4 | 13.8 | 11.0 | 13.5 | 11.3 | 11.1 | 13.6 |
-| Crossover estimate Icp R abs(Kvco) / (2π 16) (MHz) | 1.11 | 0.86 | 1.36 | 0.73 | 1.38 | 0.92 | 1.21 |
-| Model crossover (MHz) and phase margin (°) | 1.10, 64.5 | 0.86, 65.8 | 1.45, 62.5 | 0.67, 66.2 | 1.40, 62.5 | 0.92, 64.2 | 1.19, 63.4 |
-| Pump mismatch, worst over bands and window (%) | 1.28 | 1.28 | 1.28 | 1.43 | 1.17 | 1.30 | 1.20 |
-| df/dvdd over abs(Kvco) | 0.40 | 0.22 | 0.31 | 0.48 | 0.28 | 0.24 | 0.35 |
-| Ring, and one phase buffer with its lane load (mA) | 3.86, 0.60 | 3.38, 0.40 | 4.45, 0.82 | 3.29, 0.54 | 4.62, 0.51 | 3.94, 0.53 | 3.82, 0.64 |
-| Bias start-up (ns) | 67 | 126 | 42 | 76 | 106 | 83 | 65 |
-| Whole chip from rest: first oscillation (ns), then divide ratio | 43, 16 | 72, 16 | 28, 16 | 50, 16 | 102, 16 | 231, 16 | 37, 16 |
-| Reference spur (dBc) | -65.6 | -72.9 | -56.4 | -65.7 | -58.4 | -75.6 | -60.8 |
+| Crossing | Transistors | vdd (V) | Temperature (°C) | Resistors and capacitors | HBT |
+|---|---|---|---|---|---|
+| ss_cold | ss | 1.14 | -40 | wcs | wcs |
+| ff_hot_low | ff | 1.14 | 125 | bcs | bcs |
+| ss_rc_fast | ss | 1.2 | 27 | bcs | typ |
+| ff_rc_slow | ff | 1.2 | 27 | wcs | typ |
 
-The range rows hold everywhere (cover_low at most 450 MHz, cover_high at least 550 MHz, overlap at least 5 MHz), and so does the spur. The tuning did not change with this revision, so ff_cold still reaches down only to 394 MHz, 12% below 450 MHz rather than the 15% the band plan asks for.
+## How they are run
 
-## Loop gain
+`make crossings` extracts the drawn ring with `signoff extract signoff/ring.toml ring` (capacitance only, as sign-off extracts it) and then runs the blocks, startup and temperature benches at each crossing, one bench at a time. KOWLANE_RING names build/extracted/ring.spice, which then stands in for circuits/ring.spice, so the ring is the extracted netlist that CI simulates and every other block is its schematic. Logs and run folders go to build/crossings/. `make crossings CROSSINGS=ss_cold CROSSING_BENCHES=blocks` runs a single case, and the target fails if any bench failed.
 
-The crossover estimate now runs from 0.73 MHz (ss_cold) to 1.38 MHz (ff_hot_low), 1.9 to 1, with tt at 1.11 MHz. Before this revision it ran from 0.78 to 2.57 MHz with tt at 1.58 MHz. The oscillator was not the cause, since Kvco at vmid in the kept band stays between -380 and -658 MHz/V and did not change. The pump's bias came from the beta multiplier alone and rose with temperature as 1/µ, from 6.1 µA at ss_cold to 15.1 µA at ff_hot_low. The pump now takes its bias from one unit of the beta multiplier and a threshold reference (Vgs/R) that falls slightly with temperature, 6.8 µA at tt, 5.6 µA at ss_cold and 7.7 µA at ff_hot_low (doc/failures/bias-loop-gain-temperature.md).
+The runs recorded here were made with the circuits and layout/ring.tcl of commit 93c15ce and the KOWLANE_RING option as committed in b835e34. The circuits have since changed only in their inline comment marker.
 
-| Crossover estimate (MHz) | tt | ss_hot | ff_cold | ss_cold | ff_hot_low | ss_rc_fast | ff_rc_slow |
-|---|---|---|---|---|---|---|---|
-| Before | 1.58 | 1.38 | 1.79 | 0.78 | 2.57 | 1.18 | 1.88 |
-| Now | 1.11 | 0.86 | 1.36 | 0.73 | 1.38 | 0.92 | 1.21 |
+The detector bench was not run on its own, because the blocks bench runs the same detector check and prints every reading of it. The loop and phases benches were not run at the crossings, because neither is a block's shortest bench and the loop bench alone takes over 2,500 s of wall time a corner on the extracted ring. Static phase error, lock on transistors, power, model agreement and adjacent phase error therefore rest on the sign-off corners only.
+
+As a check of the option, note that the temperature bench at ss_cold runs the same decks as at ss_hot, since it sets the temperature of every deck itself. It read 112.1 mV at ss_cold here, and the CI run at commit 72ef78c read 112 mV at ss_hot through signoff.
+
+## Results
+
+Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. A figure marked model is an estimate of the loop model from parameters that the same blocks run measured.
+
+| Figure | ss_cold | ff_hot_low | ss_rc_fast | ff_rc_slow | Limit | Bench and source |
+|---|---|---|---|---|---|---|
+| Range covered by the bands (MHz) | 332 to 708 | 400 to 764 | 421 to 794 | 316 to 729 | 450 to 550 | blocks, extracted ring |
+| Least overlap of adjacent bands (MHz) | 133 | 158 | 143 | 183 | 5 | blocks, extracted ring |
+| Reference spur (dBc) | -64.9 | -56.8 | -62.2 | -62.6 | -35 | blocks, extracted ring |
+| Phase margin (°) | 66.1 | 63.6 | 64.3 | 63.5 | 55 | blocks, model |
+| Lock from reset, band search included (µs) | 13.4 | 13.4 | 13.4 | 13.4 | 40 | blocks, model with the RTL |
+| Jitter, 10 kHz to 15 MHz (ps rms) | 9.81 | 6.49 | 6.34 | 8.12 | 15 | blocks, model |
+| Open-loop crossover (MHz) | 0.78 | 1.20 | 0.95 | 1.17 | 0.6 to 1.8 (own) | blocks, model |
+| Pump source and sink mismatch, worst over bands and window (%) | 1.43 | 1.17 | 1.30 | 1.20 | ±3 (own) | blocks, schematic |
+| phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | blocks (detector check), schematic |
+| Whole chip powered up from 0 V, then enabled in cal: divide ratio | none, the bench failed | 16.000 | 16.000 | 16.000 | 15.9 to 16.1 (own) | startup, extracted ring |
+| The same: first oscillation after enable (ns) | none in 440 ns | 232.0 | 249.7 | 204.4 | | startup, extracted ring |
+| The same: vdd - vmid 440 ns after enable (V) | 0.550 | 0.606 | 0.620 | 0.616 | | startup, extracted ring |
+| Temperature hold, margin to the window's edge (mV) | 112.1 | 160.6 | 103.5 | 166.8 | 0 or more (own) | temperature, extracted ring |
+| Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 2, -514 | 6, -548 | 7, -403 | 2, -661 | | blocks, extracted ring |
+| Icp (µA), R (kΩ), C1 (pF), C2 (pF) | 11.7, 13.5, 77.3, 2.24 | 21.5, 11.3, 63.3, 1.84 | 21.8, 11.1, 63.3, 1.84 | 13.6, 13.6, 77.4, 2.24 | | blocks, schematic |
+| Closed-loop bandwidth (MHz) | 1.17 | 1.94 | 1.46 | 1.94 | | blocks, model |
+| Shares: ring, pump, resistor, bias, reference (ps rms) | 3.78, 3.92, 3.15, 7.52, 0.34 | 3.03, 3.31, 3.11, 3.49, 0.41 | 2.61, 3.44, 2.35, 3.99, 0.37 | 2.59, 3.43, 3.90, 5.67, 0.40 | | blocks, model |
+| Ring phase noise at 1 MHz, free running (dBc/Hz) | -106.9 | -106.2 | -108.0 | -107.5 | -101 (plan) | blocks, model from the extracted ring's sensitivity and noise |
+| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 3592 | 1401 | 1564 | 2302 | printed only | blocks, model |
+| df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.54 | 0.27 | 0.32 | 0.34 | 0.1 (plan) | blocks, extracted ring |
+| Replica-bias pole over the crossover | 554 | 154 | 397 | 453 | 30 or more (plan) | blocks, extracted ring |
+| Ring, and one phase buffer with its lane load (mA) | 3.80, 0.86 | 5.28, 0.95 | 4.56, 0.94 | 4.37, 1.05 | | blocks, extracted ring |
+| Bias start-up from enable (ns) | 76 | 106 | 83 | 65 | 200 (plan) | blocks, schematic |
+| CPU of the blocks, startup and temperature benches (s) | 564, not printed (it failed), 185 | 386, 210, 169 | 435, 328, 199 | 688, 345, 162 | | each bench |
+
+Every row of the specification holds at all four crossings, and so does every row of our own except the start-up divide ratio at ss_cold. The range is tightest at ss_rc_fast, where the bands reach down to 421 MHz and the search keeps the top band (7), and the spur is highest at ff_hot_low. The supply sensitivity stays over the plan's tenth at every crossing and is worst at ss_cold (0.54, against 0.38 at tt), which adds to the supply_sensitivity row in signoff/pending.
 
 ## Temperature hold
 
-benches/temperature.py keeps the band nearest 500 MHz at vmid at one end of the temperature range, from a tuning run of the ring with its phase buffers and lane loads, and then measures that band at the other end at the window's edges and at vmid. Each row below is one run of it (`KOWLANE_CORNER=<corner> python3 benches/temperature.py`). It prints the smallest distance between the drop needed for 500 MHz and the nearer window edge, over both directions. The corner's own temperature is replaced in every deck, and the frequencies it prints at both ends show the change took effect.
+The temperature bench keeps the band nearest 500 MHz at vmid at one end of the range (-40 or 125 °C) and finds the drop (vdd - vctrl) that the same band needs for 500 MHz at the other end. Its margin is the least distance from those drops to the nearer edge of the window (0.44 to 0.84 V).
 
-| Process corner | Band kept at -40 °C, its drop for 500 MHz at 125 °C (V) | Band kept at 125 °C, its drop for 500 MHz at -40 °C (V) | temperature_hold_margin_mv | CPU (s) |
-|---|---|---|---|---|
-| tt | 3, 0.567 | 4, 0.668 | 127 | 132 |
-| ss_hot (ss, 1.14 V) | 2, 0.650 | 2, 0.649 | 190 | 129 |
-| ff_cold (ff, 1.26 V) | 6, 0.583 | 7, 0.674 | 143 | 135 |
-| ff_hot_low (ff, 1.14 V) | 7, 0.596 | 7, 0.637 | 156 | 125 |
-| ss_rc_fast | 7, 0.678 | 6, 0.589 | 150 | 131 |
-| ff_rc_slow | 1, 0.557 | 2, 0.672 | 117 | 116 |
+| Crossing | Band kept at -40 °C, its drop for 500 MHz at 125 °C (V) | Band kept at 125 °C, its drop for 500 MHz at -40 °C (V) |
+|---|---|---|
+| ss_cold | 2, 0.694 | 1, 0.552 |
+| ff_hot_low | 7, 0.658 | 6, 0.601 |
+| ss_rc_fast | 7, 0.737 | 5, 0.556 |
+| ff_rc_slow | 1, 0.607 | 2, 0.663 |
 
-One band holds 500 MHz over the whole range at every corner with at least 117 mV to spare, so no re-search is needed when the die warms or cools. ss_cold runs the same decks as ss_hot here, because only the temperature differs. The CPU times were taken while other simulations shared the machine. Each run is three ring transients at 40 ps steps, about 250 ns in all, because the search at the second end starts with the two bands either side of the first end's band and widens only when the nearest lies at the edge of that set.
+One band holds 500 MHz over the whole temperature range at every crossing. The least margin is at ss_rc_fast, where the band kept at -40 °C is the top one and needs 0.737 V at 125 °C.
+
+## Start-up at ss_cold
+
+At ss_cold the startup bench failed. The divider's output never rose in the run, which ends 440 ns after enable, so the bench printed no divide ratio and our startup_divide row is missed at this crossing. Its band search kept band 2, as the blocks bench did. The saved waveforms of that run (build/crossings/ss_cold/startup) show why. Power-up leaves vmid and vctrl near vdd, and cal pulls them down only slowly. By the end of the run vdd - vctrl had reached 0.469 V, and vmid was still 60 mV short of the vdd - 0.610 V at which it settles at this crossing (blocks bench). vctrl was therefore already 29 mV inside the window, but the ring had not started. At ss_hot the CI run read vdd - vmid of 0.568 V at the same time, and the ring there had started 303 ns after enable.
+
+From 100 to 400 ns after power-up, vdd - vmid grew by 1.22 mV/ns. The vmid buffer's 87 µA sink at ss_cold (blocks bench) into C1 and C2 (79.6 pF) gives 1.09 mV/ns, so we think the buffer's sink current sets how long the ring waits. No run probed the buffer's current to confirm it.
+
+To see how late the ring starts, we ran the deck that the bench wrote at ss_cold by hand, with its transient lengthened from 450 ns to 1 µs and a control block in place of the bench's pipe (663 s of CPU). The ring first ran 445.9 ns after enable, 6 ns after the bench's run ends, with vdd - vctrl at 0.471 V and vdd - vmid at 0.553 V. It then gave 16.000 oscillator edges a feedback period over all 15 periods, and the same over the last 128 ns, where the bench counts them, with the ring at 474.7 MHz. At 1 µs vdd - vmid was 0.601 V and vctrl was 12 mV above vmid.
+
+The sequencer holds cal for 48 reference cycles (1.5 µs) before the band search starts. The chip therefore starts at ss_cold well inside that time, and the miss is a matter of the bench's 450 ns run, which is too short at this crossing. The row stays missed here until the startup bench is run long enough to see it, because this hand run is not the bench.
