@@ -8,6 +8,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kowlane import loop, oscillator, spice  # noqa: E402
 
+# enable, and the sequencer's START in cal after it (rtl/kowlane_sequencer.sv)
+START_AT = 10e-9
+START_CYCLES = 48
+REFERENCE_PERIOD = 32e-9
+
 
 def cpu_seconds():
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
@@ -28,14 +33,17 @@ def main():
     band_cpu = cpu_seconds()
     print(f"lock_band = {band}")
 
-    # The run stops at 450 ns, before vmid has quite settled, to keep the
-    # bench in its CPU budget.
-    enabled = loop.startup(env, folder / "startup", band, stop=450e-9, span=128e-9)
+    # The run first stops at 450 ns, before vmid has quite settled, to keep the
+    # bench in its CPU budget. Where the ring starts later (ss_cold), it goes on
+    # to at most the end of START, which is all the time the sequencer gives it.
+    enabled = loop.startup(env, folder / "startup", band, start=START_AT, stop=450e-9, span=128e-9,
+                           longest=START_AT + START_CYCLES * REFERENCE_PERIOD)
     print(f"startup_first_oscillation_ns = {enabled['first_oscillation'] * 1e9:.1f}")
     print(f"startup_vctrl_minus_vmid_mv = {enabled['vctrl_minus_vmid'] * 1e3:.2f}")
     print(f"startup_vdd_minus_vmid_v = {enabled['vdd_minus_vmid']:.4f}")
     print(f"startup_f_vmid_mhz = {enabled['frequency'] / 1e6:.2f}")
     print(f"startup_divide_ratio = {enabled['divide_ratio']:.3f}")
+    print(f"startup_run_ns = {enabled['end'] * 1e9:.0f}")
 
     print(f"band_cpu_s = {band_cpu:.0f}")
     print(f"startup_cpu_s = {cpu_seconds() - band_cpu:.0f}")

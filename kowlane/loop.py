@@ -252,32 +252,60 @@ def first_rise_after(time, wave, level, start):
     return float(rises[0])
 
 
-def startup(env, folder, band, start=10e-9, stop=600e-9, span=256e-9):
+def run_ends(stop, span, longest=None):
+    """Where a run that may go on in steps of span past stop, up to longest, stops to look."""
+    longest = stop if longest is None else longest
+    if longest < stop or span <= 0:
+        raise ValueError(f"no run from {stop} to {longest} in steps of {span}")
+    return [stop + k * span for k in range(int((longest - stop) / span + 1e-6) + 1)]
+
+
+def startup(env, folder, band, start=10e-9, stop=600e-9, span=256e-9, longest=None):
     """Power up from 0 V, then enable in cal, as the sequencer does.
 
-    Returns vctrl - vmid and vdd - vmid at the end, when the oscillator first
-    ran, its frequency at vmid over the last span, and the oscillator edges
-    counted between feedback edges there.
+    The run goes on in steps of span past stop, up to longest, while the
+    divider has given fewer than three edges in the last span. Returns
+    vctrl - vmid and vdd - vmid at the end, when the oscillator first ran,
+    its frequency at vmid over the last span, the oscillator edges counted
+    between feedback edges there, and where the run ended.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     osdi = os.path.expandvars(spice.MODELS) + "/osdi"
     (folder / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=osdi))
     vdd = env["vdd"]
-    text = deck(env, band, vdd - 0.64, 1.0, stop, start=start)
-    data = batch(folder, "startup", text, ("v(fb)", "v(vctrl)", "v(vmid)", "v(xdut.divclk)"))
-    fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
-    osc = measure.crossings(data["time"], data["v(xdut.divclk)"], vdd / 2, "rise")
-    fb = fb[fb > stop - span]
-    osc = osc[osc > stop - span]
+    ends = run_ends(stop, span, longest)
+    vectors = ("v(fb)", "v(vctrl)", "v(vmid)", "v(xdut.divclk)")
+    (folder / "startup.sp").write_text(deck(env, band, vdd - 0.64, 1.0, ends[-1], start=start))
+    pipe = Pipe(folder)
+    try:
+        pipe.command("source startup.sp")
+        pipe.command("set wr_singlescale")
+        pipe.command("set wr_vecnames")
+        for count, end in enumerate(ends):
+            pipe.command("delete all")
+            pipe.command(f"stop when time > {end:.6e}")
+            pipe.command("resume" if count else "run")
+            pipe.command("wrdata startup.txt " + " ".join(vectors))
+            data = edges(folder, "startup.txt", vectors)
+            fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+            fb = fb[fb > end - span]
+            if len(fb) >= 3:
+                break
+    finally:
+        pipe.close()
     if len(fb) < 3:
-        raise measure.MeasurementError(f"startup: {len(fb)} feedback edges in the last {span * 1e9:.0f} ns")
+        raise measure.MeasurementError(f"startup: {len(fb)} feedback edges in the last {span * 1e9:.0f} ns "
+                                       f"of a run to {end * 1e9:.0f} ns")
+    osc = measure.crossings(data["time"], data["v(xdut.divclk)"], vdd / 2, "rise")
+    osc = osc[osc > end - span]
     return dict(
         vctrl_minus_vmid=float(data["v(vctrl)"][-1] - data["v(vmid)"][-1]),
         vdd_minus_vmid=float(vdd - data["v(vmid)"][-1]),
         first_oscillation=first_rise_after(data["time"], data["v(xdut.divclk)"], vdd / 2, start) - start,
         frequency=measure.frequency(osc),
         divide_ratio=np.sum((osc >= fb[0]) & (osc < fb[-1])) / (len(fb) - 1),
+        end=end,
     )
 
 

@@ -2,7 +2,7 @@ import importlib.util
 
 import pytest
 
-from kowlane import spice
+from kowlane import loop, spice
 from kowlane.measure import MeasurementError
 
 spec = importlib.util.spec_from_file_location("startup", spice.ROOT / "benches" / "startup.py")
@@ -33,8 +33,8 @@ def run_bench(monkeypatch, tmp_path, enabled):
     monkeypatch.setattr(startup, "search_band", lambda env, folder: 4)
     runs = []
 
-    def fake_startup(env, folder, band, stop, span):
-        runs.append((band, stop, span))
+    def fake_startup(env, folder, band, start, stop, span, longest):
+        runs.append((band, start, stop, span, longest))
         if enabled is None:
             raise MeasurementError("startup: 1 feedback edges in the last 128 ns")
         return enabled
@@ -45,9 +45,9 @@ def run_bench(monkeypatch, tmp_path, enabled):
 
 def test_bench_prints_every_startup_figure(monkeypatch, tmp_path, capsys):
     enabled = dict(first_oscillation=43.2e-9, vctrl_minus_vmid=-2.96e-3, vdd_minus_vmid=0.6509,
-                   frequency=506.65e6, divide_ratio=16.0)
+                   frequency=506.65e6, divide_ratio=16.0, end=450e-9)
     runs = run_bench(monkeypatch, tmp_path, enabled)
-    assert runs == [(4, 450e-9, 128e-9)]
+    assert runs == [(4, 10e-9, 450e-9, 128e-9, pytest.approx(10e-9 + 48 * 32e-9))]
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert figures["lock_band"] == "4"
     assert figures["startup_first_oscillation_ns"] == "43.2"
@@ -55,9 +55,24 @@ def test_bench_prints_every_startup_figure(monkeypatch, tmp_path, capsys):
     assert figures["startup_vdd_minus_vmid_v"] == "0.6509"
     assert figures["startup_f_vmid_mhz"] == "506.65"
     assert figures["startup_divide_ratio"] == "16.000"
+    assert figures["startup_run_ns"] == "450"
     assert {"band_cpu_s", "startup_cpu_s"} <= set(figures)
 
 
 def test_bench_fails_when_the_run_gives_no_figures(monkeypatch, tmp_path):
     with pytest.raises(MeasurementError):
         run_bench(monkeypatch, tmp_path, None)
+
+
+def test_run_ends_step_up_to_the_longest_run():
+    ends = loop.run_ends(450e-9, 128e-9, 10e-9 + 48 * 32e-9)
+    assert ends == pytest.approx([450e-9 + k * 128e-9 for k in range(9)])
+    assert loop.run_ends(450e-9, 128e-9) == [450e-9]
+    assert loop.run_ends(450e-9, 128e-9, 450e-9) == [450e-9]
+
+
+def test_run_ends_refuse_a_run_that_ends_before_it_starts():
+    with pytest.raises(ValueError):
+        loop.run_ends(450e-9, 128e-9, 300e-9)
+    with pytest.raises(ValueError):
+        loop.run_ends(450e-9, 0, 1e-6)
