@@ -252,6 +252,13 @@ def first_rise_after(time, wave, level, start):
     return float(rises[0])
 
 
+def rising_edges(time, wave, level):
+    """Rising crossings of level, none while the wave has not yet reached it."""
+    if np.max(wave) < level:
+        return np.array([])
+    return measure.crossings(time, wave, level, "rise")
+
+
 def run_ends(stop, span, longest=None):
     """Where a run that may go on in steps of span past stop, up to longest, stops to look."""
     longest = stop if longest is None else longest
@@ -288,7 +295,7 @@ def startup(env, folder, band, start=10e-9, stop=600e-9, span=256e-9, longest=No
             pipe.command("resume" if count else "run")
             pipe.command("wrdata startup.txt " + " ".join(vectors))
             data = edges(folder, "startup.txt", vectors)
-            fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+            fb = rising_edges(data["time"], data["v(fb)"], vdd / 2)
             fb = fb[fb > end - span]
             if len(fb) >= 3:
                 break

@@ -1,5 +1,6 @@
 import importlib.util
 
+import numpy as np
 import pytest
 
 from kowlane import loop, spice
@@ -76,3 +77,10 @@ def test_run_ends_refuse_a_run_that_ends_before_it_starts():
         loop.run_ends(450e-9, 128e-9, 300e-9)
     with pytest.raises(ValueError):
         loop.run_ends(450e-9, 0, 1e-6)
+
+
+def test_rising_edges_of_a_divider_that_has_not_started():
+    time = np.linspace(0, 100e-9, 1001)
+    assert len(loop.rising_edges(time, 0.1 * time / time[-1], 0.6)) == 0
+    clock = np.where(np.sin(2 * np.pi * time / 32e-9) > 0, 1.2, 0.0)
+    assert len(loop.rising_edges(time, clock, 0.6)) == 4
