@@ -94,14 +94,13 @@ plot-noise: venv
 # each block's bench once at the crossings of the ranges, on the extracted ring, outside CI
 CROSSINGS = ss_cold ff_hot_low ss_rc_fast ff_rc_slow
 CROSSING_BENCHES = blocks startup temperature
-crossings: venv build/layout/ring.mag
-	signoff extract signoff/ring.toml ring
+crossings: venv build/ring-merged/ring.spice
 	mkdir -p build/crossings
 	failed=0; \
 	for corner in $(CROSSINGS); do \
 	  for bench in $(CROSSING_BENCHES); do \
 	    log=build/crossings/$${bench}_$$corner.log; \
-	    KOWLANE_CORNER=$$corner KOWLANE_RING=$(CURDIR)/build/extracted/ring.spice KOWLANE_DIR=build/crossings/$$corner \
+	    KOWLANE_CORNER=$$corner KOWLANE_RING=$(CURDIR)/build/ring-merged/ring.spice KOWLANE_DIR=build/crossings/$$corner \
 	      $(PYTHON) benches/$$bench.py > $$log 2>&1 \
 	      || { echo "$$bench at $$corner failed, see $$log"; failed=1; }; \
 	  done; \

@@ -11,9 +11,9 @@ Sign-off holds every row at tt, ss_hot and ff_cold. The specification also asks 
 
 ## How they are run
 
-`make crossings` extracts the drawn ring with `signoff extract signoff/ring.toml ring` (capacitance only, as sign-off extracts it) and then runs the blocks, startup and temperature benches at each crossing, one bench at a time. KOWLANE_RING names build/extracted/ring.spice, which then stands in for circuits/ring.spice, so the ring is the extracted netlist that CI simulates and every other block is its schematic. Logs and run folders go to build/crossings/. `make crossings CROSSINGS=ss_cold CROSSING_BENCHES=blocks` runs a single case, and the target fails if any bench failed.
+`make crossings` runs the blocks, startup and temperature benches at each crossing, one bench at a time. KOWLANE_RING names the ring's merged extraction that `make layout` writes (build/ring-merged/ring.spice), which then stands in for circuits/ring.spice, so the ring is the extracted netlist that CI simulates and every other block is its schematic. Logs and run folders go to build/crossings/. `make crossings CROSSINGS=ss_cold CROSSING_BENCHES=blocks` runs a single case, and the target fails if any bench failed.
 
-The runs recorded here were made with the circuits and layout/ring.tcl of commit 93c15ce and the KOWLANE_RING option as committed in b835e34. The circuits have since changed only in their inline comment marker.
+The runs recorded here were made with the circuits and layout/ring.tcl of commit 93c15ce, whose circuits have since changed only in their inline comment marker. They simulated signoff's own extraction of the ring (`signoff extract signoff/ring.toml ring`), which CI used until the merged extraction replaced it, and on which the blocks bench at tt read 208 of its 211 figures within 1% or 0.5 ps of the merged one (doc/attempts/ci_time-2.md). The start-up run at ss_cold was made again on the merged extraction at commit 92de076, after the bench was mended (below).
 
 The detector bench was not run on its own, because the blocks bench runs the same detector check and prints every reading of it. The loop and phases benches were not run at the crossings, because neither is a block's shortest bench and the loop bench alone takes over 2,500 s of wall time a corner on the extracted ring. Static phase error, lock on transistors, power, model agreement and adjacent phase error therefore rest on the sign-off corners only.
 
@@ -34,9 +34,9 @@ Limits are the specification's, except those marked (own), which are rows of our
 | Open-loop crossover (MHz) | 0.78 | 1.20 | 0.95 | 1.17 | 0.6 to 1.8 (own) | blocks, model |
 | Pump source and sink mismatch, worst over bands and window (%) | 1.43 | 1.17 | 1.30 | 1.20 | ±3 (own) | blocks, schematic |
 | phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | blocks (detector check), schematic |
-| Whole chip powered up from 0 V, then enabled in cal: divide ratio | none, the bench failed | 16.000 | 16.000 | 16.000 | 15.9 to 16.1 (own) | startup, extracted ring |
-| The same: first oscillation after enable (ns) | none in 440 ns | 232.0 | 249.7 | 204.4 | | startup, extracted ring |
-| The same: vdd - vmid 440 ns after enable (V) | 0.550 | 0.606 | 0.620 | 0.616 | | startup, extracted ring |
+| Whole chip powered up from 0 V, then enabled in cal: divide ratio | 16.000 | 16.000 | 16.000 | 16.000 | 15.9 to 16.1 (own) | startup, extracted ring |
+| The same: first oscillation after enable (ns) | 445.9 | 232.0 | 249.7 | 204.4 | | startup, extracted ring |
+| The same: vdd - vmid at the end of the run (V), 440 ns after enable unless the divider had not started by then | 0.578, 568 ns after enable | 0.606 | 0.620 | 0.616 | | startup, extracted ring |
 | Temperature hold, margin to the window's edge (mV) | 112.1 | 160.6 | 103.5 | 166.8 | 0 or more (own) | temperature, extracted ring |
 | Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 2, -514 | 6, -548 | 7, -403 | 2, -661 | | blocks, extracted ring |
 | Icp (µA), R (kΩ), C1 (pF), C2 (pF) | 11.7, 13.5, 77.3, 2.24 | 21.5, 11.3, 63.3, 1.84 | 21.8, 11.1, 63.3, 1.84 | 13.6, 13.6, 77.4, 2.24 | | blocks, schematic |
@@ -48,9 +48,9 @@ Limits are the specification's, except those marked (own), which are rows of our
 | Replica-bias pole over the crossover | 554 | 154 | 397 | 453 | 30 or more (plan) | blocks, extracted ring |
 | Ring, and one phase buffer with its lane load (mA) | 3.80, 0.86 | 5.28, 0.95 | 4.56, 0.94 | 4.37, 1.05 | | blocks, extracted ring |
 | Bias start-up from enable (ns) | 76 | 106 | 83 | 65 | 200 (plan) | blocks, schematic |
-| CPU of the blocks, startup and temperature benches (s) | 564, not printed (it failed), 185 | 386, 210, 169 | 435, 328, 199 | 688, 345, 162 | | each bench |
+| CPU of the blocks, startup and temperature benches (s) | 564, 206 (merged extraction), 185 | 386, 210, 169 | 435, 328, 199 | 688, 345, 162 | | each bench |
 
-Every row of the specification holds at all four crossings, and so does every row of our own except the start-up divide ratio at ss_cold. The range is tightest at ss_rc_fast, where the bands reach down to 421 MHz and the search keeps the top band (7), and the spur is highest at ff_hot_low. The supply sensitivity stays over the plan's tenth at every crossing and is worst at ss_cold (0.54, against 0.38 at tt), which adds to the supply_sensitivity row in signoff/pending.
+Every row of the specification holds at all four crossings, and so does every row of our own. The start-up divide ratio at ss_cold holds only since the startup bench was mended (below). The range is tightest at ss_rc_fast, where the bands reach down to 421 MHz and the search keeps the top band (7), and the spur is highest at ff_hot_low. The supply sensitivity stays over the plan's tenth at every crossing and is worst at ss_cold (0.54, against 0.38 at tt), which adds to the supply_sensitivity row in signoff/pending.
 
 ## Temperature hold
 
@@ -67,10 +67,8 @@ One band holds 500 MHz over the whole temperature range at every crossing. The l
 
 ## Start-up at ss_cold
 
-At ss_cold the startup bench failed. The divider's output never rose in the run, which ends 440 ns after enable, so the bench printed no divide ratio and our startup_divide row is missed at this crossing. Its band search kept band 2, as the blocks bench did. The saved waveforms of that run (build/crossings/ss_cold/startup) show why. Power-up leaves vmid and vctrl near vdd, and cal pulls them down only slowly. By the end of the run vdd - vctrl had reached 0.469 V, and vmid was still 60 mV short of the vdd - 0.610 V at which it settles at this crossing (blocks bench). vctrl was therefore already 29 mV inside the window, but the ring had not started. At ss_hot the CI run read vdd - vmid of 0.568 V at the same time, and the ring there had started 303 ns after enable.
+At first the startup bench failed at ss_cold. Its run ended 440 ns after enable, the divider's output never rose, so the bench printed no divide ratio. The band search kept band 2, as the blocks bench did. The saved waveforms of that run show why. Power-up leaves vmid and vctrl near vdd, and cal pulls them down only slowly. By the end of the run vdd - vctrl had reached 0.469 V, and vmid was still 60 mV short of the vdd - 0.610 V at which it settles at this crossing (blocks bench). vctrl was therefore already 29 mV inside the window, but the ring had not started. At ss_hot the CI run read vdd - vmid of 0.568 V at the same time, and the ring there had started 303 ns after enable.
 
 From 100 to 400 ns after power-up, vdd - vmid grew by 1.22 mV/ns. The vmid buffer's 87 µA sink at ss_cold (blocks bench) into C1 and C2 (79.6 pF) gives 1.09 mV/ns, so we think the buffer's sink current sets how long the ring waits. No run probed the buffer's current to confirm it.
 
-To see how late the ring starts, we ran the deck that the bench wrote at ss_cold by hand, with its transient lengthened from 450 ns to 1 µs and a control block in place of the bench's pipe (663 s of CPU). The ring first ran 445.9 ns after enable, 6 ns after the bench's run ends, with vdd - vctrl at 0.471 V and vdd - vmid at 0.553 V. It then gave 16.000 oscillator edges a feedback period over all 15 periods, and the same over the last 128 ns, where the bench counts them, with the ring at 474.7 MHz. At 1 µs vdd - vmid was 0.601 V and vctrl was 12 mV above vmid.
-
-The sequencer holds cal for 48 reference cycles (1.5 µs) before the band search starts. The chip therefore starts at ss_cold well inside that time, and the miss is a matter of the bench's 450 ns run, which is too short at this crossing. The row stays missed here until the startup bench is run long enough to see it, because this hand run is not the bench.
+The sequencer holds cal for 48 reference cycles (1.5 µs) before the band search starts, so the chip had time to start and the bench's fixed 450 ns run was too short. The run now goes on past 450 ns in steps of 128 ns while the divider has given fewer than three edges in the last 128 ns, up to the end of START, and prints where it ended (startup_run_ns). At tt, ss_hot and ff_cold the divider runs by 450 ns, so those runs end there as before, and the startup bench at tt read the same figures as before the change (`signoff sim signoff/kowlane.toml startup --corner tt` at commit 92de076, 141 s of CPU). At ss_cold the mended bench ran to 578 ns, 568 ns after enable. The ring first ran 445.9 ns after enable, and over the last 128 ns it gave 16.000 oscillator edges a feedback period at 440.2 MHz, with vdd - vmid at 0.578 V and vctrl 61 mV above vmid (KOWLANE_CORNER=ss_cold, merged extraction, commit 92de076, 206 s of CPU). An earlier hand run of the old bench's deck to 1 µs, outside the bench, had seen the ring start at the same 445.9 ns.
