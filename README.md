@@ -17,48 +17,51 @@ Kowlane is the receive clock of a four-lane serial link on IHP SG13G2 at 1.2 V, 
  bias: beta multiplier and threshold reference, vmid = vdd - 0.64 V buffer
 ```
 
-The ring slows as vctrl rises, because vctrl sits on part of each cell's PMOS load, so its gain is negative and the pump's up current sinks charge from vctrl. The filter, vmid and the control window (vdd - vctrl from 0.44 to 0.84 V) are all referenced to vdd. The pump's current follows the band code as (14 + band) units, in step with the ring's node capacitance, so the loop gain moves little when the band search picks a different band at another corner. Its bias adds a beta-multiplier unit to a threshold reference, whose sum hardly moves with temperature, which holds the open-loop crossover between 0.79 and 1.32 MHz over the corners. The ring is drawn in Magic and every bench simulates its extracted netlist, while the other analog blocks are still schematics.
+The ring slows as vctrl rises, because vctrl sits on part of each cell's PMOS load, so its gain is negative and the pump's up current sinks charge from vctrl. The filter, vmid and the control window (vdd - vctrl from 0.44 to 0.84 V) are all referenced to vdd. The pump's current follows the band code as (14 + band) units, in step with the ring's node capacitance, so the loop gain moves little when the band search picks a different band at another corner. Its bias adds a beta-multiplier unit to a threshold reference, whose sum hardly moves with temperature, which holds the open-loop crossover between 0.78 and 1.33 MHz over the corners. The ring is drawn in Magic and every bench simulates its extracted netlist, while the other analog blocks are still schematics.
 
 ## Results
 
-Every figure below comes from the CI run at commit 72ef78c (`bash .ci/run` in a clean clone with an empty HOME, exit status 0), whose `signoff run signoff/kowlane.toml` ran every bench at tt, ss_hot and ff_cold and 30 mismatch samples of phases at tt, and whose `signoff run signoff/ring.toml` gave the ring's own figures and ended SIGNOFF PASS with the planted layout fault caught. The ring in those runs is the netlist that signoff extracted from layout/ring.tcl's layout (capacitance only), and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
+Every figure below comes from the CI run at commit 6f3347f (`bash .ci/run` in a clean clone with an empty HOME, exit status 0, 21.6 minutes on 8 cores and 8,602 s of CPU). Its `signoff run signoff/kowlane.toml` ran every bench at tt, ss_hot and ff_cold, 30 mismatch samples of phases at tt and the flow, caught the three planted faults, and ended SIGNOFF OPEN with only adjacent_phase_error open. Its `signoff run signoff/ring.toml` ended SIGNOFF PASS with the planted layout fault caught. The ring in the kowlane.toml runs is the netlist that layout/ring_merge.tcl extracts from the drawn ring with its parallel fingers merged (capacitance only), in ring.toml it is signoff's own extraction, and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench and source |
 |---|---|---|---|---|---|
 | Locked on transistors, run (b) | 1 | 1 | 1 | 1 | loop, extracted ring |
-| Static phase error, run (a) settled (ps) | 28.2 | 41.1 | 46.8 | 60 | loop, extracted ring |
-| Cycle at which run (a) settled | 152 | 200 | 128 | 400 (bound) | loop, extracted ring |
+| Static phase error, run (a) settled (ps) | 27.7 | 40.6 | 47.0 | 60 | loop, extracted ring |
+| Cycle at which run (a) settled | 144 | 200 | 128 | 400 (bound) | loop, extracted ring |
 | Power with lane loads, run (b) (mW) | 19.9 | 14.2 | 26.4 | 25 at tt | loop, extracted ring |
-| Divide count, and sign of the correction of a 71 / 75 / 53 ps step, run (b) | 16, right | 16, right | 16, right | 16, right (own) | loop, extracted ring |
-| Model against transistors after the 2 ns start, run (c) (%) | 6.1 | 5.7 | 7.5 | 20 | loop, model and extracted ring |
-| The same with twice and half the true Kvco (%) | 39.6, 25.4 | 39.1, 28.0 | 40.2, 24.4 | 20 or more (own) | loop, model and extracted ring |
-| The same with a 0.5% preset error (%) | 6.1 | 5.8 | 7.2 | | loop, model and extracted ring |
-| Reference spur (dBc) | -63.5 | -64.9 | -57.1 | -35 | blocks, extracted ring |
-| Range covered by the bands (MHz) | 360 to 757 | 317 to 632 | 402 to 832 | 450 to 550 | blocks, extracted ring |
-| Least overlap of adjacent bands (MHz) | 166 | 105 | 207 | 5 | blocks, extracted ring |
-| Fastest band at the fast edge of the window, ring alone with its buffers (MHz) | 759 | 634 | 833 | 550 | tuning (signoff/ring.toml), extracted ring |
+| Divide count, and sign of the correction of a 69.6 / 75.1 / 65.6 ps step, run (b) | 16, right | 16, right | 16, right | 16, right (own) | loop, extracted ring |
+| Model against transistors after the 2 ns start, run (c) (%) | 6.07 | 5.63 | 6.82 | 20 | loop, model and extracted ring |
+| The same with twice and half the true Kvco (%) | 39.8, 25.5 | 39.0, 28.1 | 39.9, 25.1 | 20 or more (own) | loop, model and extracted ring |
+| The same with a 0.5% preset error (%) | 6.05 | 5.72 | 6.60 | | loop, model and extracted ring |
+| Reference spur (dBc) | -63.5 | -64.9 | -57.2 | -35 | blocks, extracted ring |
+| Range covered by the bands (MHz) | 360 to 757 | 318 to 632 | 402 to 831 | 450 to 550 | blocks, extracted ring |
+| Least overlap of adjacent bands (MHz) | 166 | 105 | 206 | 5 | blocks, extracted ring |
+| Fastest band at the fast edge of the window, ring alone with its buffers (MHz) | 759 | 634 | 833 | 550 | tuning (signoff/ring.toml), signoff's extraction |
 | Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 4, -547 | 1, -446 | 6, -552 | | blocks, extracted ring |
 | Icp (µA), R (kΩ), C1 (pF), C2 (pF) | 16.9, 12.4, 70.3, 2.04 | 13.3, 13.8, 77.4, 2.24 | 20.9, 11.0, 63.3, 1.84 | | blocks, schematic |
-| Open-loop crossover (MHz) | 1.10 | 0.79 | 1.32 | 0.6 to 1.8 (own) | blocks, model |
+| Open-loop crossover (MHz) | 1.10 | 0.78 | 1.33 | 0.6 to 1.8 (own) | blocks, model |
 | Phase margin (°) | 64.5 | 66.1 | 63.2 | 55 | blocks, model |
-| Closed-loop bandwidth (MHz) | 1.77 | 1.20 | 2.18 | | blocks, model |
+| The same from the filter, pump and lock band alone, without the replica pole (°) | 64.6 | 66.4 | 63.3 | 55 (own) | margin, model |
+| Closed-loop bandwidth (MHz) | 1.77 | 1.19 | 2.18 | | blocks, model |
 | Lock from reset, band search included (µs) | 13.4 | 14.6 | 13.4 | 40 | blocks, model with the RTL |
-| Jitter, 10 kHz to 15 MHz (ps rms) | 7.24 | 8.27 | 5.46 | 15 | blocks, model |
-| Shares: ring, pump, resistor, bias, reference (ps rms) | 2.29, 3.50, 3.16, 4.98, 0.39 | 4.06, 3.71, 3.58, 5.01, 0.34 | 2.00, 2.86, 2.52, 3.33, 0.43 | | blocks, model |
-| Ring phase noise at 1 MHz, free running (dBc/Hz) | -108.7 | -105.0 | -109.6 | -101 (plan) | blocks, model from the extracted ring's sensitivity and noise |
-| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 2250 | 1225 | 1429 | printed only | blocks, model |
+| Jitter, 10 kHz to 15 MHz (ps rms) | 7.27 | 8.26 | 5.47 | 15 | blocks, model |
+| Shares: ring, pump, resistor, bias, reference (ps rms) | 2.37, 3.50, 3.16, 4.98, 0.39 | 4.06, 3.70, 3.57, 5.02, 0.34 | 2.01, 2.86, 2.53, 3.33, 0.43 | | blocks, model |
+| Ring phase noise at 1 MHz, free running (dBc/Hz) | -108.7 | -105.0 | -109.3 | -101 (plan) | blocks, model from the extracted ring's sensitivity and noise |
+| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 2249 | 1228 | 1417 | printed only | blocks, model |
 | df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.38 | 0.21 | 0.26 | 0.1 (plan) | blocks, extracted ring |
 | Pump source and sink mismatch, worst over bands and window (%) | 1.28 | 1.28 | 1.28 | ±3 (own) | blocks, schematic |
-| Replica-bias pole over the crossover | 418 | 264 | 693 | 30 or more (plan) | blocks, extracted ring |
-| Ring, and one phase buffer with its lane load (mA) | 4.40, 0.99 | 3.93, 0.74 | 5.09, 1.31 | | blocks, extracted ring |
+| Replica-bias pole over the crossover | 418 | 262 | 694 | 30 or more (plan) | blocks, extracted ring |
+| Ring, and one phase buffer with its lane load (mA) | 4.41, 0.99 | 3.93, 0.74 | 5.09, 1.31 | | blocks, extracted ring |
 | Bias start-up from enable (ns) | 67 | 126 | 42 | 200 (plan) | blocks, schematic |
 | Whole chip powered up from 0 V, then enabled in cal: divide ratio | 16.000 | 16.000 | 16.000 | 15.9 to 16.1 (own) | startup, extracted ring |
-| The same: first oscillation after enable (ns), and vdd - vmid 440 ns after enable (V) | 225.9, 0.619 | 303.2, 0.568 | 176.4, 0.669 | | startup, extracted ring |
-| Temperature hold, margin to the window's edge (mV) | 170 | 112 | 167 | 0 or more (own) | temperature, extracted ring |
+| The same: first oscillation after enable (ns), and vdd - vmid 440 ns after enable (V) | 225.9, 0.619 | 296.3, 0.568 | 176.4, 0.669 | | startup, extracted ring |
+| Temperature hold, margin to the window's edge (mV) | 171 | 114 | 168 | 0 or more (own) | temperature, extracted ring |
 | phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | detector, schematic |
-| CPU of the blocks, startup, loop, temperature and detector benches (s) | 968, 347, 3364, 275, 51 | 837, 303, 2911, 282, 39 | 1220, 452, 3638, 267, 43 | | each bench |
+| CPU of the blocks, margin, startup, loop, temperature and detector benches (s) | 310, 59, 190, 1096, 91, 22 | 261, 48, 155, 1043, 80, 22 | 368, 79, 252, 1328, 87, 22 | | each bench |
 
-Over the thirty fixed-seed mismatch samples at tt, the phases bench read 3.6 to 10.6 ps on the extracted ring at the band and vctrl that give 500 MHz, and 6 samples exceed the specification's 8 ps (worst sample 13), so that row stays open after three recorded attempts (doc/attempts). The logic bench ran 16 cases with no failures and no unknown outputs after reset.
+The control logic's rows are met as well. The logic bench ran 16 cases with no failures and no unknown outputs after reset (21 s of CPU), and the flow routed the logic with no violation and positive setup and hold slack at the slow and fast corners (below).
+
+Over the thirty fixed-seed mismatch samples at tt, the phases bench read 1.96 to 12.30 ps at the band and vctrl that give 500 MHz, and 8 samples exceed the specification's 8 ps (worst sample 16), so that row stays open after three recorded attempts (doc/attempts). On signoff's own extraction, in the CI run at 72ef78c, the same bench had read 3.6 to 10.6 ps with 6 samples over. The two extractions differ in how the kit's mismatch reaches a multi-finger device. The kit draws a device's length and width deviation once an instance, whatever its size, and signoff's extraction has one instance a finger, while the merged extraction, like the schematic, has one for all sixteen fingers of a ring pair (doc/failures/phases-merged-mismatch.md). Each sample's draws also fall on other devices when the instance count changes, so no sample is the same sample in both runs. The samples cost 63 to 83 s of CPU each, against 145 to 288 s on signoff's extraction.
 
 The power at ff_cold, 26.4 mW, is over the 25 mW that the specification holds at tt, where the chip takes 19.9 mW. Most of the rise since the ring was drawn comes from the resized converters (0.99 mA each with its lane load at tt, against 0.60 mA before), and the rest from the ring's wider loads.
 
@@ -85,9 +88,11 @@ The extracted netlist also holds ten nodes that connect to nothing, which the ex
 
 ![Phase noise of the locked loop by source at tt (model, with parameters from the blocks bench on the extracted ring)](doc/phase_noise.png)
 
-The startup bench powers the whole chip up from 0 V and then enables it, because ngspice finds no operating point for the disabled chip at tt (doc/failures/startup-rest-op.md). Power-up leaves vctrl near vdd, since the filter is returned to vdd, so the ring first runs 176 to 303 ns after enable, and START after enable is 48 cycles. The loop bench took 2498 to 2764 s of wall time a corner on the extracted ring, against about 1400 s on the schematic, because the extracted ring's coupling capacitors about double the cost of every whole-chip run, and the phases bench's samples cost 232 to 288 s of CPU each. CI therefore took 86 minutes, well over the 45 that we allow it, even though the blocks bench runs its parts three at a time and the start-up run has a bench of its own (ci_time in signoff/pending).
+The startup bench powers the whole chip up from 0 V and then enables it, because ngspice finds no operating point for the disabled chip at tt (doc/failures/startup-rest-op.md). Power-up leaves vctrl near vdd, since the filter is returned to vdd, so the ring first runs 176 to 296 ns after enable at the three corners, and START after enable is 48 cycles. At ss_cold the ring first runs 446 ns after enable, so the run goes on past its first 450 ns in steps of 128 ns, up to the end of START, until the divider has given three edges (doc/crossings.md).
 
-tools/plots.py draws the tuning, lock and noise plots from the printed output of the benches of that CI run and the blocks bench's loop_params.json at tt, and tools/ring_layout.py the floorplan (`make ring-plot`). Note that `make blocks`, `make loop` and the other bench targets simulate the ring's schematic, and `PATH=build/venv/bin:$PATH signoff sim signoff/kowlane.toml BENCH --corner tt` runs a bench on the extracted ring as CI does.
+signoff extracts the ring with one MOS instance a finger, 305 against 68 in the schematic, and a whole-chip run on that netlist costs about twice one on the schematic. layout/ring_merge.tcl therefore flattens the drawn ring and extracts it with Magic's parallel devices merged, which gives 68 instances and keeps every capacitor (1,234 fF of wiring against signoff's 1,229 fF), and the ring's `extracted` key in signoff/kowlane.toml makes every bench simulate it. signoff matches it against the schematic before it is used. On the blocks bench at tt, 208 of its 211 figures agreed within 1% or 0.5 ps with signoff's own extraction, and the three that did not come from the impulse-sensitivity kicks, which move by several percent with the bench's 40 ps step limit on either netlist (doc/attempts/ci_time-2.md). The loop bench now takes 876 to 1020 s of wall time a corner, against 2498 to 2764 s, and CI 21.6 minutes (ci_time in signoff/pending).
+
+tools/plots.py draws the tuning, lock and noise plots from the printed output of the benches of that CI run and the blocks bench's loop_params.json at tt (`make plots-signoff` in the CI run's clone), and tools/ring_layout.py the floorplan (`make ring-plot`). Note that `make blocks`, `make loop` and the other bench targets simulate the ring's schematic, and `PATH=build/venv/bin:$PATH signoff sim signoff/kowlane.toml BENCH --corner tt` runs a bench on the extracted ring as CI does.
 
 ## The loop bench
 
@@ -100,7 +105,7 @@ A whole-chip reference cycle on transistors costs about 17 s of CPU, and the fil
 | (b) locked | The whole chip on transistors from (a)'s final vctrl and C1, with the divider released at 200 ns, vctrl trimmed in its own deck, then a 70 ps step and 16 reference cycles | locked, power_mw, divide_count, correction_sign |
 | (c) agreement | The whole chip on transistors from the preset with the 2 ns start for 24 cycles, as a second ngspice process beside (a) and (b), against the time-domain model started from the free-running frequency of the same deck with the pump idle | agreement_pct, and the same against models with twice and half the true Kvco |
 
-A 100 ns run of run (a) is made first and its cost a cycle printed (2.0 to 3.0 s of CPU in the CI run). Run (b) aims its step at 70 ps from the trim run's projection of the first fb edge, and in the CI run it landed at 71, 75 and 53 ps at tt, ss_hot and ff_cold, so ff_cold's is 7 ps short of the 60 to 80 ps that the plan asks for. locked is 1 when, over 16 reference cycles, every oscillator period is within 0.1% of 2 ns and every reference-to-feedback offset is within 200 ps. The static phase error is the magnitude of the mean offset over the last 16 cycles of run (a). `make loop64` keeps the first loop's run, the whole chip on transistors alone for up to 64 cycles.
+A 100 ns run of run (a) is made first and its cost a cycle printed (0.96 to 1.30 s of CPU in the CI run). Run (b) aims its step at 70 ps from the trim run's projection of the first fb edge, and in the CI run it landed at 69.6, 75.1 and 65.6 ps at tt, ss_hot and ff_cold. At ff_cold it had landed at 53 ps in an earlier CI run of the same circuits, and why the step at ff_cold differs between runs is not yet known. locked is 1 when, over 16 reference cycles, every oscillator period is within 0.1% of 2 ns and every reference-to-feedback offset is within 200 ps. The static phase error is the magnitude of the mean offset over the last 16 cycles of run (a). `make loop64` keeps the first loop's run, the whole chip on transistors alone for up to 64 cycles.
 
 ## Bringing up the control logic
 
@@ -122,10 +127,10 @@ With two corners in one session, the flow's final report and metrics give only t
 | Hold slack, slow and fast (ns) | 0.313, 0.105 | flow, routed with the flow's extraction |
 | Detailed-route violations | 0 | flow |
 | Cells, of which flip-flops and clock buffers | 1321, 161 and 46 (2270 fill cells besides) | flow |
-| Core and die (µm) | 166.08 × 166.32 and 206.4 × 211.68, 72% placed | flow |
-| Wall time and CPU of the flow (s) | 249, 375 | flow bench |
+| Core and die (µm) | 166.08 × 166.32 (27,622 µm²) and 206.4 × 211.68 (43,691 µm²), 72% placed | flow |
+| Wall time and CPU of the flow (s) | 300, 394 | flow bench |
 
-These come from `signoff sim signoff/kowlane.toml flow` at commit e0a4a99. The worst setup path runs from ref_lost in the fb domain to the locked port at the slow corner, and its slack is set by the 5 ns bound of the crossing against the 4 ns output budget, not by the logic's speed (the flow reports an fmax of 297 MHz for fb and 63 MHz for ref_clk).
+These come from the CI run at commit 6f3347f, and `signoff sim signoff/kowlane.toml flow` at commit e0a4a99 gave the same slacks, cells and areas. The worst setup path runs from ref_lost in the fb domain to the locked port at the slow corner, and its slack is set by the 5 ns bound of the crossing against the 4 ns output budget, not by the logic's speed (the flow reports an fmax of 297 MHz for fb and 63 MHz for ref_clk).
 
 ## The loop model
 

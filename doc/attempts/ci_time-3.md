@@ -43,3 +43,18 @@ The fault should now cost 150 to 220 s of CPU over the three corners against 1,6
 ## Next
 
 Attempt 2's merged netlist has not yet been timed in the loop, phases, startup and temperature benches, which hold most of the CPU. A whole CI run on a 2-core machine, with the total that .ci/run now prints, will show what is left.
+
+## The CI run with attempts 2 and 3
+
+`bash .ci/run` at commit 6f3347f, in a clean clone with an empty HOME on an 8-core AMD EPYC machine, exited 0 in 1,296 s (21.6 minutes) with 8,602 s of CPU in all, which .ci/run prints at its end. The filter fault took 183 s of CPU over the three corners and caught its row, and the margin bench 186 s in the main run. On signoff's extraction the same machine had taken 502 s for the blocks bench at tt of commit 93c15ce, against the 580 s of the machine that the 9,000 s budget refers to, so the run scales to about 9,900 s there. The 45-minute bound on 8 cores is met, and the CPU budget is not yet.
+
+| Bench | CPU a corner or sample (s) | Before, on signoff's extraction (s) |
+|---|---|---|
+| loop | 1,043 to 1,328 | 1,984 to 2,200 |
+| phases, 30 samples at tt | 63 to 83 | 145 to 165 |
+| blocks | 261 to 368 | 488 to 692 |
+| startup | 155 to 252 | about 300 |
+| temperature | 80 to 91 | 170 |
+| flow, once | 394 | not built |
+
+The loop bench's two whole-chip runs, (b) and (c), still take 810 to 1,139 s of CPU a corner, and they are where the rest of the budget must come from.
