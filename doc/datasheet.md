@@ -10,7 +10,7 @@ The analog top level is circuits/kowlane.spice, and the control logic is rtl/kow
 |---|---|---|---|
 | vdd, vss | analog | supply | 1.2 V and ground |
 | ref | analog | in | 31.25 MHz reference, CMOS levels |
-| en | analog | in | Enables the bias, the ring and the buffers |
+| en | analog | in | Enables the bias and the ring. The phase buffers have no enable of their own and draw current while en is low |
 | cal | analog | in | Ties vctrl and the filter's C1 node to vmid |
 | cp_en | analog | in | Enables the charge pump |
 | div_rstb | analog | in | Holds the divider in reset while low (fb low) |
@@ -80,34 +80,73 @@ sw/bringup.c (header sw/bringup.h) needs two register callbacks, a delay and an 
 
 ## Performance
 
-Every figure below comes from the CI run named in the README (`signoff run signoff/kowlane.toml` and `signoff run signoff/ring.toml`). The ring in those runs is its extracted layout (capacitance only), and the other analog blocks are schematics. Figures marked model are estimates of the loop model, whose parameters the blocks bench measured with the extracted ring at the same corner.
+Every figure below comes from the CI run at commit 6f3347f named in the README (`signoff run signoff/kowlane.toml` and `signoff run signoff/ring.toml`). The ring in those runs is its drawn layout, extracted with capacitance only and its parallel fingers merged, and the other analog blocks are schematics. Figures marked model are estimates of the loop model, whose parameters the blocks bench measured with the extracted ring at the same corner. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and bench |
 |---|---|---|---|---|---|
 | Output frequency, eight phases 250 ps apart | 500 MHz | 500 MHz | 500 MHz | | |
 | Locked on transistors | 1 | 1 | 1 | 1 | extracted ring, loop run (b) |
-| Static phase error (ps) | 28.2 | 41.1 | 46.8 | 60 | extracted ring, loop run (a) |
-| Reference spur (dBc) | -63.5 | -64.9 | -57.1 | -35 | extracted ring, blocks |
-| Range covered by the bands (MHz) | 360 to 757 | 317 to 632 | 402 to 832 | 450 to 550 | extracted ring, blocks |
-| Least overlap of adjacent bands (MHz) | 166 | 105 | 207 | 5 | extracted ring, blocks |
+| Divide count and sign of the correction of a 66 to 75 ps step | 16, right | 16, right | 16, right | 16, right (own) | extracted ring, loop run (b) |
+| Static phase error (ps) | 27.7 | 40.6 | 47.0 | 60 | extracted ring, loop run (a) |
+| Reference spur (dBc) | -63.5 | -64.9 | -57.2 | -35 | extracted ring, blocks |
+| Range covered by the bands (MHz) | 360 to 757 | 318 to 632 | 402 to 831 | 450 to 550 | extracted ring, blocks |
+| Least overlap of adjacent bands (MHz) | 166 | 105 | 206 | 5 | extracted ring, blocks |
+| Fastest band at the fast edge of the window (MHz) | 759 | 634 | 833 | 550 | signoff's extraction of the ring, tuning (signoff/ring.toml) |
 | Phase margin (°) | 64.5 | 66.1 | 63.2 | 55 | model, blocks |
-| Open-loop crossover, closed-loop bandwidth (MHz) | 1.10, 1.77 | 0.79, 1.20 | 1.32, 2.18 | | model, blocks |
+| The same without the replica-bias pole, from the filter, pump and lock band alone (°) | 64.6 | 66.4 | 63.3 | 55 (own) | model, margin |
+| Open-loop crossover, closed-loop bandwidth (MHz) | 1.10, 1.77 | 0.78, 1.19 | 1.33, 2.18 | crossover 0.6 to 1.8 (own) | model, blocks |
 | Lock from reset (µs) | 13.4 | 14.6 | 13.4 | 40 | model with the RTL, blocks |
-| Jitter, 10 kHz to 15 MHz (ps rms) | 7.24 | 8.27 | 5.46 | 15 | model, blocks |
-| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 2250 | 1225 | 1429 | printed only | model, blocks |
+| Jitter, 10 kHz to 15 MHz (ps rms) | 7.27 | 8.26 | 5.47 | 15 | model, blocks |
+| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 2249 | 1228 | 1417 | printed only | model, blocks |
 | Power with the lane loads (mW) | 19.9 | 14.2 | 26.4 | 25 at tt | extracted ring, loop run (b) |
-| Model against transistors after a 2 ns step (%) | 6.1 | 5.7 | 7.5 | 20 | model and extracted ring, loop run (c) |
-| Worst adjacent phase error, 30 mismatch samples (ps) | 10.6 | | | 8 | extracted ring, phases (tt only) |
-| Divide ratio after power-up and enable in cal, and first oscillation after enable (ns) | 16.000, 226 | 16.000, 303 | 16.000, 176 | 15.9 to 16.1 (own) | extracted ring, startup |
+| Model against transistors after a 2 ns step (%) | 6.07 | 5.63 | 6.82 | 20 | model and extracted ring, loop run (c) |
+| Models with twice and half the true Kvco against the same run (%) | 39.8, 25.5 | 39.0, 28.1 | 39.9, 25.1 | 20 or more (own) | model and extracted ring, loop run (c) |
+| Worst adjacent phase error, 30 mismatch samples (ps) | 12.3 | | | 8 | extracted ring, phases (tt only) |
+| Pump source and sink mismatch, worst over bands and window (%) | 1.28 | 1.28 | 1.28 | ±3 (own) | schematic, blocks |
+| Divide ratio after power-up and enable in cal, and first oscillation after enable (ns) | 16.000, 226 | 16.000, 296 | 16.000, 176 | 15.9 to 16.1 (own) | extracted ring, startup |
+| Temperature hold, margin to the window's edge (mV) | 171 | 114 | 168 | 0 or more (own) | extracted ring, temperature |
+| phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | schematic, detector |
 
-ss_hot is ss at 1.14 V and 125 °C with the worst-case resistor and capacitor corners, and ff_cold is ff at 1.26 V and -40 °C with the best-case ones. The crossings of the ranges (slow and cold, fast and hot at low supply, and passives against transistors) are in doc/crossings.md, run on the ring's schematic before it was drawn. The drawn ring is 241 µm by 98 µm, and the filter's capacitors alone take about 0.05 mm². The other blocks are not drawn yet.
+The control logic's rows hold at one corner each, because the logic bench is a digital simulation around the model and the flow times the slow and fast libraries itself.
 
-Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. The ring's 1/f³ corner comes out anywhere from 10 Hz to 110 kHz over the corners from the impulse sensitivity's small DC part, and it moves by an order of magnitude with the kick settings, so the ring's close-in share is the least certain part of the jitter. Flicker noise from the bias path, which moves the ring through its tail current, is counted in the bias share with its own corner of 2 to 5 MHz.
+| Figure | Value | Limit | Source and bench |
+|---|---|---|---|
+| Logic bench cases, and failures among them | 16, 0 | 5 or more, 0 | RTL in Icarus with the model and the C code, logic |
+| Unknown outputs after reset | 0 | 0 | RTL in Icarus, logic |
+| Setup slack at the slow and fast corners with a 5% derate (ns) | 0.375, 0.749 | 0 or more | routed logic, flow |
+| Hold slack at the slow and fast corners with a 5% derate (ns) | 0.313, 0.105 | 0 or more | routed logic, flow |
+| Detailed-route violations | 0 | 0 | routed logic, flow |
+
+ss_hot is ss at 1.14 V and 125 °C with the worst-case resistor and capacitor corners, and ff_cold is ff at 1.26 V and -40 °C with the best-case ones. The crossings of the ranges (slow and cold, fast and hot at low supply, and passives against transistors) are in doc/crossings.md, run on the extracted ring. Every row of the specification and of our own holds there, and the start-up run at ss_cold goes on past 450 ns because the ring first runs 446 ns after enable.
+
+Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. The ring's 1/f³ corner comes out anywhere from 10 Hz to 57 kHz over the corners and netlists from the impulse sensitivity's small DC part, which moves by several percent with the kick run's 40 ps step limit, so the ring's close-in share is the least certain part of the jitter. At a 10 ps step the impulse sensitivity's rms read 13% above the bench's figure in hand runs at tt on both extractions (doc/attempts/ci_time-2.md), so the ring's share is likely about 1 dB low. Flicker noise from the bias path, which moves the ring through its tail current, is counted in the bias share with its own corner of 2 to 5 MHz.
+
+## Area and power
+
+| Block | Area | Source |
+|---|---|---|
+| Ring with its bias section and band switches | 241 µm × 98 µm, 23,742 µm² | drawn, signoff/ring.toml |
+| Control logic | die 206.4 µm × 211.68 µm (43,691 µm²), core 27,622 µm² at 72% placement, 1,321 cells of which 161 flip-flops | routed, flow bench |
+| Loop filter capacitors (C1 and C2) | about 0.05 mm² of cap_cmim | estimate, not drawn |
+| Bias, detector, pump, divider and phase buffers | | not drawn |
+
+| Supply current at vdd (mA) | tt | ss_hot | ff_cold | Source |
+|---|---|---|---|---|
+| Whole chip with the lane loads, run (b) | 16.6 | 12.5 | 20.9 | extracted ring, loop |
+| Ring | 4.41 | 3.93 | 5.09 | extracted ring, blocks |
+| One phase buffer with its lane load (twelve buffers are fitted) | 0.99 | 0.74 | 1.31 | extracted ring, blocks |
+| Detector, divider | 0.014, 0.014 | 0.014, 0.014 | 0.015, 0.015 | schematic, blocks |
+
+The whole-chip currents are the loop bench's power over vdd. The phase buffers take most of it, because twelve of them load the ring alike (eight phases, the divider's tap and three dummies).
 
 ## Temperature
 
-The band is chosen once at start-up. The temperature bench keeps the band nearest 500 MHz at vmid at one end of the range and measures it at the other end, in both directions, at each process corner. The band held 500 MHz inside the control window with 112 to 170 mV to spare at the nearer window edge (tt, ss_hot and ff_cold, temperature bench, extracted ring), so no re-search is needed when the die warms or cools. If lock is lost anyway, the logic relocks in the same band, then tries the neighbouring band, and the bring-up code searches again only on cal_fail.
+The band is chosen once at start-up. The temperature bench keeps the band nearest 500 MHz at vmid at one end of the range and measures it at the other end, in both directions, at each process corner. The band held 500 MHz inside the control window with 114 to 171 mV to spare at the nearer window edge (tt, ss_hot and ff_cold, temperature bench, extracted ring, CI run at 6f3347f), so no re-search is needed when the die warms or cools. If lock is lost anyway, the logic relocks in the same band, then tries the neighbouring band, and the bring-up code searches again only on cal_fail.
 
 ## Known limits
 
-The spacing between adjacent phases misses its 8 ps row in 6 of 30 fixed-seed mismatch samples at tt on the extracted ring (worst 10.6 ps), after three recorded attempts that resized the ring's input pairs and the converters. The converters' offsets carry most of what is left. The ring's frequency moves with vdd at fixed vdd - vctrl by 0.21 to 0.38 of abs(Kvco), well over the tenth that the loop budget assumes, because the converters' input devices enter triode at the ring's high level and so their capacitance follows vdd. The power at ff_cold is 26.4 mW, over the 25 mW that the specification holds at tt. The flow's rows wait for the logic's place and route. signoff/pending lists each open row.
+The spacing between adjacent phases misses its 8 ps row in 8 of 30 fixed-seed mismatch samples at tt on the merged extraction of the ring (worst 12.3 ps), and in 6 of 30 on signoff's per-finger extraction (worst 10.6 ps), after three recorded attempts that resized the ring's input pairs and the converters. The converters' offsets carry most of what is left, and the merged netlist draws one length deviation for all sixteen fingers of a ring pair, which is the more pessimistic reading (doc/failures/phases-merged-mismatch.md).
+
+The ring's frequency moves with vdd at fixed vdd - vctrl by 0.21 to 0.38 of abs(Kvco) at the corners and 0.54 at ss_cold, well over the tenth that the loop budget assumes. The converters' first-stage tails, whose gates sit at vdd, carry most of it. Three recorded attempts did not give a circuit to keep: smaller first-stage loads cost phase spacing, AC-coupled self-biased inverters halved Kvco and lost the range, and a mirrored tail met the tenth at all three corners in hand runs but left the fastest band only 2 MHz above 550 MHz at ss_hot.
+
+The power at ff_cold is 26.4 mW, over the 25 mW that the specification holds at tt. With en low the phase buffers still draw current, because they have no enable. signoff/pending lists each open row.
