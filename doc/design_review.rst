@@ -7,7 +7,7 @@ Each of the fourteen findings R1 to R14 came with a failing case, and the plan n
 A second reading of the plan found two more cases, C1 and C2.
 
 Once the first loop locked on transistors, the changed parts of the plan were read again against what the blocks and loop benches measured, which gave R15 to R19.
-The first loop's own runs left three more faults, F1 to F3, the drawn ring one more, F4, the start-up run F5, and the ring's merged extraction F6.
+The first loop's own runs left three more faults, F1 to F3, the drawn ring one more, F4, the start-up run F5, the ring's merged extraction F6, and the crossings F7.
 
 We rate a finding high when the loop can't lock, hangs or reports a lock it doesn't have, medium when a binding row would fail or be misread while the loop still works, and low when only a measurement errs on the safe side.
 The last column names the bench, case or test that checks the fix.
@@ -157,3 +157,8 @@ The table records coverage, not results, which are in the README.
      - Medium
      - layout/ring_merge.tcl sets pre_layout=0 on every MOS, as signoff does on its own extraction, and ties the rppd pieces that connect to nothing to vss through 1e15 ohm (doc/failures/ring-merged-pre-layout.md).
      - The blocks bench at tt on both netlists (doc/attempts/ci_time-2.md). Every CI run prints the fastest band's reach on the merged netlist (blocks.cover_high_mhz) and on signoff's own extraction (tuning.cover_high_mhz, the ring_reach row of signoff/ring.toml) at each corner, so a drift between the two shows there, although no row compares them.
+   * - F7
+     - At ss_cold the start-up run ended 440 ns after enable, before the ring first ran at 446 ns, because the vmid buffer slews vmid and vctrl down from vdd more slowly there. The bench printed no divide ratio although the sequencer gives the chip 1.5 µs in cal.
+     - Low
+     - The run goes on past 450 ns in steps of 128 ns, up to the end of START, while the divider has given fewer than three edges in the last 128 ns (doc/failures/startup-ss-cold-late-start.md).
+     - `make crossings` at ss_cold, recorded in doc/crossings.md, and tests/test_startup.py on the run's steps and on a divider that has not started. The startup bench prints startup_run_ns at every corner.
