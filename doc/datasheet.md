@@ -76,6 +76,7 @@ sw/bringup.c (header sw/bringup.h) needs two register callbacks, a delay and an 
 | ring | Four differential cells with symmetric PMOS loads, part of each load at vctrl and a fixed rppd part, 32 µm / 0.52 µm input pairs, NMOS tails from a replica-bias amplifier, and 30, 60 and 120 fF of switched cap_cmim on every node. Drawn in Magic (layout/ring.tcl), 241 µm by 98 µm |
 | div16 | Four TSPC divide-by-two stages with a static reset |
 | phbuf | Differential-to-CMOS converter with resistor loads and an 18 µm / 0.34 µm input pair, a second stage and two inverters, the output one above minimum length for matching. Twelve copies load the ring alike: eight phases, one divider tap and three dummies |
+| control logic | Sequencer, band search, lock and loss-of-lock detection, the fb-domain watchdog and the APB registers in SystemVerilog (rtl/), clocked by the reference. Placed and routed by the kit's stock OpenROAD flow (flow/), 1,321 cells |
 | lane_load | Bench-side model of one phase's load, 400 µm of 0.5 µm Metal3 as four π sections with a sampler's clock gates at the end of each |
 
 ## Performance
