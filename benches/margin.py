@@ -54,8 +54,8 @@ class LockBand:
         """The model's margin at the drop where the band runs at the target.
 
         The replica-bias pole is left out because only the blocks bench measures it. It sits
-        more than 250 times above the crossover at every corner, so leaving it out adds less
-        than 0.25 degrees.
+        more than 250 times above the crossover at every corner, and this margin read 0.1 to
+        0.3 degrees above the blocks bench's in the CI run at 6f3347f.
         """
         drop = self.drop_for(self.band, self.target_hz)
         result = model_frequency.margin(self, band=self.band, vctrl=self.vdd - drop, pole=False)
