@@ -71,8 +71,8 @@ layout/ring.tcl draws the ring in Magic from the kit's device generators, and `m
 
 | Figure | Value | Source |
 |---|---|---|
-| Size | 241 µm by 98 µm, 23,742 µm² | signoff/ring.toml, lvs (ring.area_um2) |
-| Wiring capacitance, all nets | 1,229 fF | signoff/ring.toml, pex (ring.wiring_fF) |
+| Size | 241 µm by 98 µm, 23,742 µm² | signoff/ring.toml, lvs (ring.area_um2), CI run at 6f3347f |
+| Wiring capacitance, all nets | 1,229 fF | signoff/ring.toml, pex (ring.wiring_fF), CI run at 6f3347f |
 | Wiring on each ring node | 64 fF, no two nodes sharing more than 3 fF | extraction read by hand (build/extracted/ring.spice) |
 | DRC in the kit's KLayout deck, LVS | no violation; 120 devices and 16 ports match | signoff/ring.toml |
 
