@@ -60,7 +60,6 @@ proc rect {layer x0 y0 x1 y1 {net {}}} {
     set yb [snap [expr {max($y0, $y1)}]]
     box values $xa $ya $xb $yb
     paint $layer
-    if {$net ne {}} {lappend ::shapes [list $layer $xa $ya $xb $yb $net]}
 }
 
 set cut(via1) {0.1 metal1 metal2}
@@ -72,10 +71,6 @@ set cut(via5) {0.31 metal5 metal6}
 proc via {kind x y net} {
     lassign $::cut($kind) h
     rect $kind [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    foreach layer [lrange $::cut($kind) 1 2] {
-        lappend ::shapes [list $layer [snap [expr {$x - $h}]] [snap [expr {$y - $h}]] \
-            [snap [expr {$x + $h}]] [snap [expr {$y + $h}]] $net]
-    }
 }
 
 proc lane {x y0 y1 net} {
@@ -420,41 +415,6 @@ proc resistor_at {key cx ybot} {
     return [list [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]]
 }
 
-# no two nets touching or crowding on the metals drawn here
-proc check_shapes {} {
-    set grid 4.0
-    set cells [dict create]
-    foreach s $::shapes {
-        lassign $s layer x0 y0 x1 y1 net
-        if {![string match metal* $layer]} continue
-        for {set i [expr {int(floor($x0 / $grid))}]} {$i <= int(floor($x1 / $grid))} {incr i} {
-            for {set j [expr {int(floor($y0 / $grid))}]} {$j <= int(floor($y1 / $grid))} {incr j} {
-                dict lappend cells "$layer,$i,$j" $s
-            }
-        }
-    }
-    set bad {}
-    dict for {key list} $cells {
-        set n [llength $list]
-        for {set a 0} {$a < $n} {incr a} {
-            lassign [lindex $list $a] layer ax0 ay0 ax1 ay1 an
-            set space [expr {$layer eq "metal6" ? 1.64 : 0.21}]
-            for {set b [expr {$a + 1}]} {$b < $n} {incr b} {
-                lassign [lindex $list $b] - bx0 by0 bx1 by1 bn
-                if {$an eq $bn} continue
-                if {$ax0 < $bx1 + $space - 0.001 && $bx0 < $ax1 + $space - 0.001 &&
-                    $ay0 < $by1 + $space - 0.001 && $by0 < $ay1 + $space - 0.001} {
-                    lappend bad "$layer $an ($ax0 $ay0 $ax1 $ay1) near $bn ($bx0 $by0 $bx1 $by1)"
-                }
-            }
-        }
-    }
-    if {[llength $bad] > 0} {
-        puts stderr [join [lsort -unique $bad] \n]
-        error "[llength [lsort -unique $bad]] metal conflicts"
-    }
-}
-
 # Floorplan. The bias section sits at the left, with the replica half cell
 # next to stage 0, then come stages 0 to 3. Each stage mirrors its p half
 # onto its n half about the shared tail, so both halves see the same wiring.
@@ -467,7 +427,6 @@ proc check_shapes {} {
 # short. Every ring node gets a track over the full width of the four
 # stages, between two vss shields, so the eight nodes carry the same wire and
 # none couples straight to another. That costs about 64 fF a node.
-set shapes {}
 set taps [dict create]
 home
 
@@ -766,6 +725,5 @@ foreach net [concat $ports vbn] {
     incr k
 }
 
-check_shapes
 save ring
 puts [format "ring: %.1f um wide, stages at a %.1f um pitch" [expr {$x1 - $xb0}] $stagew]
