@@ -65,24 +65,17 @@ set lines [lmap line $lines {
 }]
 
 # Magic writes the capacitors in another order on every run, and the order moves
-# ngspice's rounding enough to change the loop bench's figures, so every device and
-# capacitor line is sorted on its nets and values and renumbered.
-proc canonical {lines prefix} {
-    set keyed {}
-    foreach line $lines {
-        set fields [lrange [regexp -all -inline {\S+} $line] 1 end]
-        if {$prefix eq "C"} {
-            set fields [list {*}[lsort [lrange $fields 0 1]] {*}[lrange $fields 2 end]]
-        }
-        lappend keyed [list [join $fields " "] $fields]
-    }
-    set count -1
-    lmap item [lsort -index 0 $keyed] {string cat $prefix [incr count] " " [lindex $item 0]}
-}
-foreach prefix {X C} {
-    set places [lsearch -all -regexp $lines "^$prefix\\d"]
-    set group [canonical [lmap place $places {lindex $lines $place}] $prefix]
-    foreach place $places line $group {lset lines $place $line}
+# ngspice's rounding enough to change the loop bench's figures, so the capacitor
+# lines are sorted on their nets and values and renumbered. The devices come out
+# in the same order every time, and their order deals the mismatch samples' draws,
+# so they stay as written.
+set places [lsearch -all -regexp $lines {^C\d}]
+set sorted [lsort [lmap place $places {
+    set fields [lrange [regexp -all -inline {\S+} [lindex $lines $place]] 1 end]
+    join [list {*}[lsort [lrange $fields 0 1]] {*}[lrange $fields 2 end]] " "
+}]]
+foreach place $places line $sorted count [lsearch -all $sorted *] {
+    lset lines $place "C$count $line"
 }
 
 # The rppd resistors leave ten pieces of ppolyres that connect to nothing.
