@@ -80,10 +80,8 @@ def environment(cells=None):
                 folder=folder, vdd=c["vdd"], temp=c["temp"])
 
 
-# KLU takes 8 to 14% less CPU than ngspice's default solver on our decks
 SPICEINIT = """set num_threads=1
 set ngbehavior=hsa
-option klu
 osdi '{osdi}/psp103.osdi'
 osdi '{osdi}/psp103_nqs.osdi'
 osdi '{osdi}/r3_cmc.osdi'
