@@ -172,6 +172,7 @@ def bench(report):
         report.add("settle", "settled_cycle", settled["settled_at"] if settled["settled"] else -1, 0)
         report.add("settle", "settle_cycles", settled["cycles"], 0)
         report.add("settle", "static_phase_error_ps", settled["static_phase_error"] * 1e12, 2)
+        report.add("settle", "settled_offset_ps", settled["settled_offset"] * 1e12, 2)
         report.add("settle", "settle_vctrl_v", settled["vctrl"], 5)
         report.add("settle", "reset_pulse_ps", settled["reset_pulse"] * 1e12, 1)
         report.add("settle", "settle_fb_edge_ps", settled["edge"] * 1e12, 1)
@@ -179,20 +180,32 @@ def bench(report):
 
         # run (b)
         mark = children_cpu()
-        report.note("locked", "run_b: the whole chip on transistors from run a's state, "
-                    f"vctrl trimmed, {LOCKED_STEP * 1e12:.0f} ps step")
-        held = loop.trimmed_step(env, folder / "step", band, settled["vctrl"], settled["c1"],
-                                 preset["kvco"], LOCKED_STEP)
+        report.note("locked", "run_b: the whole chip on transistors from run a's state, vctrl trimmed, "
+                    f"then {LOCKED_STEP * 1e12:.0f} ps either side of run a's settled offset as two runs")
+        held = loop.trimmed_steps(env, folder / "step", band, settled["vctrl"], settled["c1"],
+                                  preset["kvco"], settled["settled_offset"], LOCKED_STEP)
         for k, (value, frequency) in enumerate(held["trim"]):
             report.add("trim", f"trim{k}_vctrl_v", value, 5)
             report.add("trim", f"trim{k}_f_mhz", frequency / 1e6, 3)
-        report.note("locked", "step_offsets_ps: " + " ".join(f"{x * 1e12:.1f}" for x in held["offsets"]))
-        report.add("locked", "step_ps", held["step"] * 1e12, 1)
-        report.add("locked", "correction_sign", held["correction_sign"], 0)
-        report.add("locked", "divide_count", held["divide_count"], 0)
-        report.add("locked", "locked", held["locked"], 0)
-        report.add("locked", "power_mw", held["power"] * 1e3, 3)
-        report.add("locked", "step_run_offset_ps", held["static_phase_error"] * 1e12, 2)
+        runs = held["runs"]
+        for name, run in runs.items():
+            report.note("locked", f"step_{name}_offsets_ps: " + " ".join(f"{x * 1e12:.1f}" for x in run["offsets"]))
+            report.add("locked", f"step_{name}_ps", run["step"] * 1e12, 1)
+            report.add("locked", f"step_{name}_correction", run["correction_share"], 3)
+            report.add("locked", f"step_{name}_correction_sign", run["correction_sign"], 0)
+            report.add("locked", f"step_{name}_divide_count", run["divide_count"], 0)
+            report.add("locked", f"step_{name}_locked", run["locked"], 0)
+            report.add("locked", f"step_{name}_power_mw", run["power"] * 1e3, 3)
+            report.add("locked", f"step_{name}_run_offset_ps", run["static_phase_error"] * 1e12, 2)
+            report.add("cpu", f"step_{name}_cpu_s", run["cpu"], 0)
+
+        # the rows read the worse of the two runs
+        report.add("locked", "step_correction", min(r["correction_share"] for r in runs.values()), 3)
+        report.add("locked", "correction_sign", min(r["correction_sign"] for r in runs.values()), 0)
+        report.add("locked", "divide_count",
+                   max((r["divide_count"] for r in runs.values()), key=lambda n: abs(n - loop.DIVIDE)), 0)
+        report.add("locked", "locked", min(r["locked"] for r in runs.values()), 0)
+        report.add("locked", "power_mw", max(r["power"] for r in runs.values()) * 1e3, 3)
         cpu["locked"] = children_cpu() - mark
     except BaseException:
         step_run.stop()

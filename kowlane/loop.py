@@ -469,20 +469,36 @@ def divide_count(fb_edges, osc_edges):
     return max(counts, key=lambda n: abs(n - DIVIDE))
 
 
-def correction_sign(offsets, least=20e-12, first=0, span=4):
-    """1 when the offsets move toward zero from the step's side, else -1.
+def correction_sign(offsets, least=20e-12, first=0, span=4, settled=0.0):
+    """1 when the offsets move toward settled from the step's side, else -1.
 
     The trend is the slope of a straight line through span offsets from
     offsets[first], so the few picoseconds that single cycles scatter by at
     40 ps steps do not decide it.
     """
-    offsets = measure._array(offsets, "offsets", first + span)
+    offsets = measure._array(offsets, "offsets", first + span) - settled
     if span < 2:
         raise measure.MeasurementError(f"the trend needs two offsets or more, not {span}")
     if abs(offsets[first]) < least:
-        raise measure.MeasurementError(f"offset {offsets[first]:.3e} s is no step")
+        raise measure.MeasurementError(f"offset {offsets[first]:.3e} s is no step from {settled:.3e} s")
     slope = np.polyfit(np.arange(span), offsets[first:first + span], 1)[0]
     return 1 if slope * np.sign(offsets[first]) < 0 else -1
+
+
+def correction_share(offsets, settled, first=1, tail=4, least=20e-12):
+    """Share of the step from settled that the loop has taken back by the end.
+
+    The step is offsets[first] less settled, and what is left is the mean of
+    the last tail offsets less settled, so 1 is a full correction, 0 none,
+    and an overshoot past settled counts against the share as much as a
+    shortfall does.
+    """
+    offsets = measure._array(offsets, "offsets", first + tail + 1)
+    step = offsets[first] - settled
+    if abs(step) < least:
+        raise measure.MeasurementError(f"offset {offsets[first]:.3e} s is no step from {settled:.3e} s")
+    left = np.mean(offsets[-tail:]) - settled
+    return float(1 - abs(left) / abs(step))
 
 
 # Run (b) releases the divider late, because the ring and its bias drift by
@@ -490,15 +506,89 @@ def correction_sign(offsets, least=20e-12, first=0, span=4):
 # in a cycle, and a trim read in that time turns the first correction round.
 STEP_RELEASE = 200e-9
 EDGE_CLEARANCE = 400e-12
+# the steps' common stretch ends this far ahead of the earlier first reference edge
+FORK_LEAD = 2e-9
+STEPS = (("late", 1), ("early", -1))
 
 
-def trimmed_step(env, folder, band, vctrl, c1, kvco, step=70e-12, cycles=16):
-    """Run (b): the whole chip from a settled state, vctrl trimmed, then a phase step.
+def fork(folder, text, until, vectors=VECTORS):
+    """Run a loop deck to until and save its state there, with the waveforms so far."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = os.path.expandvars(spice.MODELS) + "/osdi"
+    (folder / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=osdi))
+    (folder / "fork.sp").write_text(text)
+    pipe = Pipe(folder, "fork.log")
+    try:
+        pipe.command("source fork.sp")
+        pipe.command(f"stop when time > {until:.6e}")
+        pipe.command("run")
+        pipe.command("set wr_singlescale")
+        pipe.command("set wr_vecnames")
+        pipe.command("wrdata fork.txt " + " ".join(vectors))
+        pipe.command("snsave fork.snapshot")
+    finally:
+        pipe.close()
+    if not (folder / "fork.snapshot").is_file():
+        raise spice.SimulationError(f"{folder}: ngspice wrote no snapshot")
+    return edges(folder, "fork.txt", vectors)
+
+
+class Branch:
+    """A loop deck carried on from a fork's snapshot with its own reference, as an ngspice process."""
+
+    def __init__(self, env, folder, fork_folder, ref_delay, start, vectors=VECTORS):
+        self.folder = Path(folder)
+        self.start = start
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.vectors = vectors
+        osdi = os.path.expandvars(spice.MODELS) + "/osdi"
+        (self.folder / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=osdi))
+        vdd = env["vdd"]
+        fork_folder = Path(fork_folder).resolve()
+        pulse = f"0 {vdd} {ref_delay:.6e} {EDGE:.6e} {EDGE:.6e} {REFERENCE_PERIOD / 2 - EDGE:.6e} {REFERENCE_PERIOD:.6e}"
+        commands = [f"snload {fork_folder / 'fork.sp'} {fork_folder / 'fork.snapshot'}",
+                    f"alter @vrefsrc[pulse] = [ {pulse} ]",
+                    "resume", "set wr_singlescale", "set wr_vecnames",
+                    "wrdata step.txt " + " ".join(vectors), "quit"]
+        (self.folder / "step.cmd").write_text("\n".join(commands) + "\n")
+        self.log = open(self.folder / "step.log", "w")
+        with open(self.folder / "step.cmd") as commands_file:
+            self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=commands_file,
+                                            stdout=self.log, stderr=subprocess.STDOUT)
+
+    def collect(self):
+        """Wait for the run; its waveforms from the fork on, and its CPU."""
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.log.close()
+        text = (self.folder / "step.log").read_text()
+        bad = re.search(r"^\s*Error.*$|Timestep too small|singular", text, re.I | re.M)
+        if self.process.returncode != 0 or bad:
+            reason = bad.group(0).strip() if bad else f"exit {self.process.returncode}"
+            raise spice.SimulationError(f"{self.folder}: the step run failed ({reason})")
+        data = edges(self.folder, "step.txt", self.vectors)
+        if data["time"][0] < self.start:
+            raise spice.SimulationError(f"{self.folder}: the step run began at {data['time'][0]:.3e} s, "
+                                        f"before the snapshot at {self.start:.3e} s")
+        return data, usage.ru_utime + usage.ru_stime
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+
+
+def trimmed_steps(env, folder, band, vctrl, c1, kvco, settled, step=70e-12, cycles=16):
+    """Run (b): the whole chip from a settled state, vctrl trimmed, then a phase step either side.
 
     The trim run finds how far the transistor ring is from 500 MHz at the
     settled vctrl. vctrl and the C1 node move together by that error over
     Kvco, and the first feedback edge is moved by the phase the ring no longer
-    gains or loses on the way there.
+    gains or loses on the way there. The trimmed deck then runs once up to
+    just before the first reference edge, and two runs go on from there side
+    by side, with that edge placed so that fb starts step later and step
+    earlier than the settled offset.
     """
     folder = Path(folder)
     vdd = env["vdd"]
@@ -516,32 +606,50 @@ def trimmed_step(env, folder, band, vctrl, c1, kvco, step=70e-12, cycles=16):
     error = (free["frequency"] - TARGET) / TARGET
     shift = (free["frequency"] - TARGET) / abs(kvco)
     first_fb = free["first_fb"] + (free["first_fb"] - free["divider_delay"]) * error
-    ref_delay = first_fb - step - EDGE / 2
-    stop = ref_delay + cycles * REFERENCE_PERIOD + EDGE + 1e-9
-    data = batch(folder, "step", deck(env, band, vctrl + shift, ref_delay, stop, c1=c1 + shift,
-                                      release=release))
+    delays = {name: first_fb - (settled + sign * step) - EDGE / 2 for name, sign in STEPS}
+    stop = max(delays.values()) + cycles * REFERENCE_PERIOD + EDGE + 1e-9
+    until = min(delays.values()) - FORK_LEAD
+    before = fork(folder / "fork", deck(env, band, vctrl + shift, 1.0, stop, c1=c1 + shift, release=release),
+                  until)
 
-    ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
-    fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
-    osc = measure.crossings(data["time"], data["v(xdut.divclk)"], vdd / 2, "rise")
-    if ref.size != cycles + 1:
-        raise measure.MeasurementError(f"run (b): {ref.size} reference edges, expected {cycles + 1}")
-    report = measure.lock_report(ref, fb, osc, period=REFERENCE_PERIOD / DIVIDE, window=cycles)
-    inside = fb[(fb > ref[0] - REFERENCE_PERIOD / 2) & (fb < ref[-1])]
+    branches = {}
+    try:
+        for name, _ in STEPS:
+            branches[name] = Branch(env, folder / name, folder / "fork", delays[name], until)
+        waves = {name: branch.collect() for name, branch in branches.items()}
+    finally:
+        for branch in branches.values():
+            branch.stop()
+
+    runs = {}
+    for name, (data, cpu) in waves.items():
+        ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+        fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+        osc = measure.crossings(data["time"], data["v(xdut.divclk)"], vdd / 2, "rise")
+        if ref.size != cycles + 1:
+            raise measure.MeasurementError(f"run (b) {name}: {ref.size} reference edges, expected {cycles + 1}")
+        report = measure.lock_report(ref, fb, osc, period=REFERENCE_PERIOD / DIVIDE, window=cycles)
+        inside = fb[(fb > ref[0] - REFERENCE_PERIOD / 2) & (fb < ref[-1])]
+
+        # The first fb edge after the divider's reset comes early, because its
+        # stages start from their reset state, so the step and the correction
+        # are read from the second edge on.
+        offsets = report["offsets"]
+        runs[name] = dict(
+            locked=report["locked"],
+            offsets=offsets,
+            step=float(offsets[1] - settled),
+            correction_sign=correction_sign(offsets, first=1, settled=settled),
+            correction_share=correction_share(offsets, settled, first=1),
+            divide_count=divide_count(inside, osc),
+            power=measure.mean_power(data["time"], data["i(vsupply)"], vdd, ref[0], ref[-1]),
+            static_phase_error=report["static_phase_error"],
+            cpu=cpu,
+        )
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-
-    # The first fb edge after the divider's reset comes early, because its
-    # stages start from their reset state, so the step and the correction are
-    # read from the second edge on.
     return dict(
-        trim=[(vctrl, free["frequency"]), (vctrl + shift, free_running(data, vdd, release / 2, ref[0]))],
-        locked=report["locked"],
-        offsets=report["offsets"],
-        step=float(report["offsets"][1]),
-        correction_sign=correction_sign(report["offsets"], first=1),
-        divide_count=divide_count(inside, osc),
-        power=measure.mean_power(data["time"], data["i(vsupply)"], vdd, ref[0], ref[-1]),
-        static_phase_error=report["static_phase_error"],
+        trim=[(vctrl, free["frequency"]), (vctrl + shift, free_running(before, vdd, release / 2, until))],
+        runs=runs,
         cpu=used.ru_utime + used.ru_stime - cpu_start,
     )
 

@@ -287,6 +287,7 @@ def run(env, folder, band, vctrl, points, divider_delay, step_error=2e-9, lag=0.
         settled_at=settled,
         settle_change=window_change(offsets, len(offsets), window),
         static_phase_error=float(abs(np.mean(tail))),
+        settled_offset=float(np.mean(tail)),
         cycles=len(offsets),
         vctrl=float(final["v(vctrl)"][-1]),
         c1=float(final["v(xdut.xlpf.zero)"][-1]),

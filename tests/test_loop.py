@@ -154,3 +154,30 @@ def test_first_rise_after_enable_fails_with_no_rise():
     time = np.arange(0, 100e-9, 0.1e-9)
     with pytest.raises(measure.MeasurementError):
         loop.first_rise_after(time, np.where(time < 5e-9, 0.0, 1.2), 0.6, 10e-9)
+
+
+def test_correction_sign_from_the_settled_offset():
+    # settled at +40 ps: 110 falling to 80 is a correction, and so is -30 rising to 10
+    assert loop.correction_sign([0, 110e-12, 100e-12, 90e-12, 80e-12], first=1, settled=40e-12) == 1
+    assert loop.correction_sign([0, -30e-12, -15e-12, 0, 10e-12], first=1, settled=40e-12) == 1
+    # the same rise from -30 moves away from a loop settled at -60 ps
+    assert loop.correction_sign([0, -30e-12, -15e-12, 0, 10e-12], first=1, settled=-60e-12) == -1
+
+
+def test_correction_share_known_answers():
+    offsets = [0, 110e-12] + [75e-12] * 10
+    assert loop.correction_share(offsets, 40e-12) == pytest.approx(0.5)
+    offsets = [0, -30e-12] + [40e-12] * 10
+    assert loop.correction_share(offsets, 40e-12) == pytest.approx(1.0)
+    # a step that grew, and an overshoot past settled as large as the step
+    assert loop.correction_share([0, 110e-12] + [180e-12] * 6, 40e-12) == pytest.approx(-1.0)
+    assert loop.correction_share([0, 110e-12] + [-30e-12] * 6, 40e-12) == pytest.approx(0.0)
+
+
+def test_correction_share_needs_a_step_and_numbers():
+    with pytest.raises(measure.MeasurementError):
+        loop.correction_share([0, 45e-12] + [40e-12] * 6, 40e-12)
+    with pytest.raises(measure.MeasurementError):
+        loop.correction_share([0, 110e-12, 80e-12], 40e-12)
+    with pytest.raises(measure.MeasurementError):
+        loop.correction_share([0, 110e-12, np.nan, 80e-12, 70e-12, 60e-12], 40e-12)
