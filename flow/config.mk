@@ -37,6 +37,7 @@ export POST_FINAL_REPORT_TCL = $(DESIGN_DIR)/corners.tcl
 export FASTROUTE_TCL = $(DESIGN_DIR)/fastroute.tcl
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# Repeatable runs
+# Repeatable runs. One thread routes to the same figures as two and takes
+# 315 s of CPU against 394, while the flow runs beside the loop bench anyway.
 export OR_SEED = 1
-export NUM_CORES = 2
+export NUM_CORES = 1
