@@ -10,7 +10,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kowlane import decks, loop, measure, oscillator, spice
 
 STEP = 20e-12
-SETTLE = 40e-9
+# From the kick the spacing settles within 10 ns. On the CI run's waveforms of
+# samples 3, 7, 13 and 16 at 6f3347f, the last 20 cycles read within 0.05 ps
+# whether the run ended at 50 or at 91 ns.
+SETTLE = 15e-9
 CYCLES = 20
 
 # shorter and coarser preset runs than the loop's, because 1% off 500 MHz
