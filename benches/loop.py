@@ -197,6 +197,7 @@ def bench(report):
             report.add("locked", f"step_{name}_locked", run["locked"], 0)
             report.add("locked", f"step_{name}_power_mw", run["power"] * 1e3, 3)
             report.add("locked", f"step_{name}_run_offset_ps", run["static_phase_error"] * 1e12, 2)
+            report.add("trim", f"step_{name}_trim_f_mhz", run["trim_frequency"] / 1e6, 3)
             report.add("cpu", f"step_{name}_cpu_s", run["cpu"], 0)
 
         # the rows read the worse of the two runs

@@ -506,77 +506,43 @@ def correction_share(offsets, settled, first=1, tail=4, least=20e-12):
 # in a cycle, and a trim read in that time turns the first correction round.
 STEP_RELEASE = 200e-9
 EDGE_CLEARANCE = 400e-12
-# the steps' common stretch ends this far ahead of the earlier first reference edge
-FORK_LEAD = 2e-9
 STEPS = (("late", 1), ("early", -1))
 
 
-def fork(folder, text, until, vectors=VECTORS):
-    """Run a loop deck to until and save its state there, with the waveforms so far."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    osdi = os.path.expandvars(spice.MODELS) + "/osdi"
-    (folder / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=osdi))
-    (folder / "fork.sp").write_text(text)
-    pipe = Pipe(folder, "fork.log")
-    try:
-        pipe.command("source fork.sp")
-        pipe.command(f"stop when time > {until:.6e}")
-        pipe.command("run")
-        pipe.command("set wr_singlescale")
-        pipe.command("set wr_vecnames")
-        pipe.command("wrdata fork.txt " + " ".join(vectors))
-        pipe.command("snsave fork.snapshot")
-    finally:
-        pipe.close()
-    if not (folder / "fork.snapshot").is_file():
-        raise spice.SimulationError(f"{folder}: ngspice wrote no snapshot")
-    return edges(folder, "fork.txt", vectors)
+class Background:
+    """A whole loop deck run by ngspice in batch mode beside the bench, with its edges written out."""
 
-
-class Branch:
-    """A loop deck carried on from a fork's snapshot with its own reference, as an ngspice process."""
-
-    def __init__(self, env, folder, fork_folder, ref_delay, start, vectors=VECTORS):
+    def __init__(self, folder, name, text):
         self.folder = Path(folder)
-        self.start = start
         self.folder.mkdir(parents=True, exist_ok=True)
-        self.vectors = vectors
+        self.name = name
         osdi = os.path.expandvars(spice.MODELS) + "/osdi"
         (self.folder / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=osdi))
-        vdd = env["vdd"]
-        fork_folder = Path(fork_folder).resolve()
-        pulse = f"0 {vdd} {ref_delay:.6e} {EDGE:.6e} {EDGE:.6e} {REFERENCE_PERIOD / 2 - EDGE:.6e} {REFERENCE_PERIOD:.6e}"
-        commands = [f"snload {fork_folder / 'fork.sp'} {fork_folder / 'fork.snapshot'}",
-                    f"alter @vrefsrc[pulse] = [ {pulse} ]",
-                    "resume", "set wr_singlescale", "set wr_vecnames",
-                    "wrdata step.txt " + " ".join(vectors), "quit"]
-        (self.folder / "step.cmd").write_text("\n".join(commands) + "\n")
-        self.log = open(self.folder / "step.log", "w")
-        with open(self.folder / "step.cmd") as commands_file:
-            self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=commands_file,
-                                            stdout=self.log, stderr=subprocess.STDOUT)
+        (self.folder / f"{name}.sp").write_text(text)
+        self.log = open(self.folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.folder,
+                                        stdout=self.log, stderr=subprocess.STDOUT)
 
     def collect(self):
-        """Wait for the run; its waveforms from the fork on, and its CPU."""
+        """Wait for the run; its waveforms and its CPU."""
         _, status, usage = os.wait4(self.process.pid, 0)
         self.process.returncode = os.waitstatus_to_exitcode(status)
         self.log.close()
-        text = (self.folder / "step.log").read_text()
-        bad = re.search(r"^\s*Error.*$|Timestep too small|singular", text, re.I | re.M)
-        if self.process.returncode != 0 or bad:
-            reason = bad.group(0).strip() if bad else f"exit {self.process.returncode}"
-            raise spice.SimulationError(f"{self.folder}: the step run failed ({reason})")
-        data = edges(self.folder, "step.txt", self.vectors)
-        if data["time"][0] < self.start:
-            raise spice.SimulationError(f"{self.folder}: the step run began at {data['time'][0]:.3e} s, "
-                                        f"before the snapshot at {self.start:.3e} s")
-        return data, usage.ru_utime + usage.ru_stime
+        text = (self.folder / f"{self.name}.log").read_text()
+        if self.process.returncode != 0 or re.search(r"^\s*Error|Timestep too small|singular", text, re.I | re.M):
+            raise spice.SimulationError(f"{self.folder / (self.name + '.sp')}: the run failed")
+        return edges(self.folder, f"{self.name}.txt"), usage.ru_utime + usage.ru_stime
 
     def stop(self):
         if self.process.poll() is None:
             self.process.kill()
             self.process.wait()
+
+
+def background_deck(env, band, vctrl, ref_delay, stop, c1=None, release=RELEASE):
+    """The loop deck with the control block that runs it in batch mode."""
+    return _deck(env, band, vctrl, ref_delay, stop, c1=c1, release=release,
+                 control=decks.fill("loop_batch", output="step.txt"))
 
 
 def trimmed_steps(env, folder, band, vctrl, c1, kvco, settled, step=70e-12, cycles=16):
@@ -585,10 +551,9 @@ def trimmed_steps(env, folder, band, vctrl, c1, kvco, settled, step=70e-12, cycl
     The trim run finds how far the transistor ring is from 500 MHz at the
     settled vctrl. vctrl and the C1 node move together by that error over
     Kvco, and the first feedback edge is moved by the phase the ring no longer
-    gains or loses on the way there. The trimmed deck then runs once up to
-    just before the first reference edge, and two runs go on from there side
-    by side, with that edge placed so that fb starts step later and step
-    earlier than the settled offset.
+    gains or loses on the way there. Two runs of the trimmed deck then go side
+    by side, with the first reference edge placed so that fb starts step later
+    and step earlier than the settled offset.
     """
     folder = Path(folder)
     vdd = env["vdd"]
@@ -606,22 +571,20 @@ def trimmed_steps(env, folder, band, vctrl, c1, kvco, settled, step=70e-12, cycl
     error = (free["frequency"] - TARGET) / TARGET
     shift = (free["frequency"] - TARGET) / abs(kvco)
     first_fb = free["first_fb"] + (free["first_fb"] - free["divider_delay"]) * error
-    delays = {name: first_fb - (settled + sign * step) - EDGE / 2 for name, sign in STEPS}
-    stop = max(delays.values()) + cycles * REFERENCE_PERIOD + EDGE + 1e-9
-    until = min(delays.values()) - FORK_LEAD
-    before = fork(folder / "fork", deck(env, band, vctrl + shift, 1.0, stop, c1=c1 + shift, release=release),
-                  until)
-
-    branches = {}
-    try:
-        for name, _ in STEPS:
-            branches[name] = Branch(env, folder / name, folder / "fork", delays[name], until)
-        waves = {name: branch.collect() for name, branch in branches.items()}
-    finally:
-        for branch in branches.values():
-            branch.stop()
 
     runs = {}
+    try:
+        for name, sign in STEPS:
+            ref_delay = first_fb - (settled + sign * step) - EDGE / 2
+            stop = ref_delay + cycles * REFERENCE_PERIOD + EDGE + 1e-9
+            runs[name] = Background(folder / name, "step", background_deck(
+                env, band, vctrl + shift, ref_delay, stop, c1=c1 + shift, release=release))
+        waves = {name: run.collect() for name, run in runs.items()}
+    finally:
+        for run in runs.values():
+            run.stop()
+
+    results = {}
     for name, (data, cpu) in waves.items():
         ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
         fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
@@ -635,7 +598,7 @@ def trimmed_steps(env, folder, band, vctrl, c1, kvco, settled, step=70e-12, cycl
         # stages start from their reset state, so the step and the correction
         # are read from the second edge on.
         offsets = report["offsets"]
-        runs[name] = dict(
+        results[name] = dict(
             locked=report["locked"],
             offsets=offsets,
             step=float(offsets[1] - settled),
@@ -644,12 +607,13 @@ def trimmed_steps(env, folder, band, vctrl, c1, kvco, settled, step=70e-12, cycl
             divide_count=divide_count(inside, osc),
             power=measure.mean_power(data["time"], data["i(vsupply)"], vdd, ref[0], ref[-1]),
             static_phase_error=report["static_phase_error"],
+            trim_frequency=free_running(data, vdd, release / 2, ref[0]),
             cpu=cpu,
         )
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     return dict(
-        trim=[(vctrl, free["frequency"]), (vctrl + shift, free_running(before, vdd, release / 2, until))],
-        runs=runs,
+        trim=[(vctrl, free["frequency"]), (vctrl + shift, results["late"]["trim_frequency"])],
+        runs=results,
         cpu=used.ru_utime + used.ru_stime - cpu_start,
     )
 
@@ -670,22 +634,14 @@ class StepRun:
         self.step = step
         self.ref_delay = self.free["first_fb"] - step - EDGE / 2
         stop = self.ref_delay + cycles * REFERENCE_PERIOD + 10e-9
-        text = _deck(self.env, band, vctrl, self.ref_delay, stop, control=decks.fill("loop_agree"))
-        (self.folder / "agree.sp").write_text(text)
-        self.log = open(self.folder / "agree.log", "w")
-        self.process = subprocess.Popen(["ngspice", "-b", "agree.sp"], cwd=self.folder,
-                                        stdout=self.log, stderr=subprocess.STDOUT)
+        text = _deck(self.env, band, vctrl, self.ref_delay, stop,
+                     control=decks.fill("loop_batch", output="agree.txt"))
+        self.run = Background(self.folder, "agree", text)
 
     def collect(self):
         """Wait for the run; offsets at each reference edge, frequency before it, CPU."""
-        _, status, usage = os.wait4(self.process.pid, 0)
-        self.process.returncode = os.waitstatus_to_exitcode(status)
-        self.log.close()
-        text = (self.folder / "agree.log").read_text()
-        if self.process.returncode != 0 or re.search(r"^\s*Error|Timestep too small|singular", text, re.I | re.M):
-            raise spice.SimulationError(f"{self.folder / 'agree.sp'}: the step run failed")
+        data, cpu = self.run.collect()
         vdd = self.env["vdd"]
-        data = edges(self.folder, "agree.txt")
         ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
         fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
         osc = measure.crossings(data["time"], data["v(xdut.divclk)"], vdd / 2, "rise")
@@ -693,10 +649,8 @@ class StepRun:
             offsets=measure.phase_offsets(ref, fb),
             frequency=free_running(data, vdd, RELEASE / 2, ref[0]),
             divider_delay=float(np.median(divider_delays(fb, osc)[1:])),
-            cpu=usage.ru_utime + usage.ru_stime,
+            cpu=cpu,
         )
 
     def stop(self):
-        if self.process.poll() is None:
-            self.process.kill()
-            self.process.wait()
+        self.run.stop()

@@ -48,6 +48,6 @@ xlane7 ph7 vdd vss lane_load
 .tran 10p <<stop>> 0 <<max_step>><<uic>>
 .save time v(ref) v(fb) v(xdut.divclk) i(vsupply) v(vctrl) v(vmid) v(phase_ok) <<saves>>
 
-* empty for the runs through the pipe, loop_agree.sp for run (c)
+* empty for the runs through the pipe, loop_batch.sp for runs (b) and (c)
 <<control>>
 .end
