@@ -17,7 +17,9 @@ AGREEMENT_CYCLES = 24
 # the whole-chip decks run at 40 ps steps too, and the ring's frequency
 # depends a little on the step
 PRESET_STEP = 40e-12
-LOCKED_STEP = 70e-12
+# aimed at the first reference edge, and read an edge later, when the loop has
+# taken back about a fifth of it
+LOCKED_STEP = 85e-12
 START_STEP = 2e-9
 OFFSET_CASE = 0.005
 # a ring that answers within a period gets a pole far above the loop
@@ -181,7 +183,7 @@ def bench(report):
         # run (b)
         mark = children_cpu()
         report.note("locked", "run_b: the whole chip on transistors from run a's state, vctrl trimmed, "
-                    f"then {LOCKED_STEP * 1e12:.0f} ps either side of run a's settled offset as two runs")
+                    f"then a step aimed at {LOCKED_STEP * 1e12:.0f} ps either side of run a's settled offset, as two runs")
         held = loop.trimmed_steps(env, folder / "step", band, settled["vctrl"], settled["c1"],
                                   preset["kvco"], settled["settled_offset"], LOCKED_STEP)
         for k, (value, frequency) in enumerate(held["trim"]):
@@ -192,6 +194,11 @@ def bench(report):
             report.note("locked", f"step_{name}_offsets_ps: " + " ".join(f"{x * 1e12:.1f}" for x in run["offsets"]))
             report.add("locked", f"step_{name}_ps", run["step"] * 1e12, 1)
             report.add("locked", f"step_{name}_correction", run["correction_share"], 3)
+            report.add("locked", f"step_{name}_end_offset_ps", run["end_offset"] * 1e12, 1)
+            if run["half_cycles"] is None:
+                report.note("locked", f"step_{name}_half_cycles: none, the step never fell to half in the run")
+            else:
+                report.add("locked", f"step_{name}_half_cycles", run["half_cycles"], 0)
             report.add("locked", f"step_{name}_correction_sign", run["correction_sign"], 0)
             report.add("locked", f"step_{name}_divide_count", run["divide_count"], 0)
             report.add("locked", f"step_{name}_locked", run["locked"], 0)
@@ -201,7 +208,7 @@ def bench(report):
             report.add("cpu", f"step_{name}_cpu_s", run["cpu"], 0)
 
         # the rows read the worse of the two runs
-        report.add("locked", "step_correction", min(r["correction_share"] for r in runs.values()), 3)
+        report.add("locked", "step_halved", int(all(r["half_cycles"] is not None for r in runs.values())), 0)
         report.add("locked", "correction_sign", min(r["correction_sign"] for r in runs.values()), 0)
         report.add("locked", "divide_count",
                    max((r["divide_count"] for r in runs.values()), key=lambda n: abs(n - loop.DIVIDE)), 0)

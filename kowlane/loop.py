@@ -501,6 +501,16 @@ def correction_share(offsets, settled, first=1, tail=4, least=20e-12):
     return float(1 - abs(left) / abs(step))
 
 
+def half_cycles(offsets, settled, first=1, least=20e-12):
+    """Cycles after offsets[first] until the offset first lies within half the step of settled, or None."""
+    offsets = measure._array(offsets, "offsets", first + 2)
+    step = offsets[first] - settled
+    if abs(step) < least:
+        raise measure.MeasurementError(f"offset {offsets[first]:.3e} s is no step from {settled:.3e} s")
+    within = np.flatnonzero(np.abs(offsets[first + 1:] - settled) <= abs(step) / 2)
+    return int(within[0]) + 1 if within.size else None
+
+
 # Run (b) releases the divider late, because the ring and its bias drift by
 # up to 0.1% over their first 100 ns, which is more than a 70 ps step pulls
 # in a cycle, and a trim read in that time turns the first correction round.
@@ -604,6 +614,8 @@ def trimmed_steps(env, folder, band, vctrl, c1, kvco, settled, step=70e-12, cycl
             step=float(offsets[1] - settled),
             correction_sign=correction_sign(offsets, first=1, settled=settled),
             correction_share=correction_share(offsets, settled, first=1),
+            half_cycles=half_cycles(offsets, settled, first=1),
+            end_offset=float(np.mean(offsets[-4:])),
             divide_count=divide_count(inside, osc),
             power=measure.mean_power(data["time"], data["i(vsupply)"], vdd, ref[0], ref[-1]),
             static_phase_error=report["static_phase_error"],

@@ -181,3 +181,20 @@ def test_correction_share_needs_a_step_and_numbers():
         loop.correction_share([0, 110e-12, 80e-12], 40e-12)
     with pytest.raises(measure.MeasurementError):
         loop.correction_share([0, 110e-12, np.nan, 80e-12, 70e-12, 60e-12], 40e-12)
+
+
+def test_half_cycles_known_answers():
+    # settled at 40 ps, a 60 ps step falls within 30 ps of settled two cycles on
+    assert loop.half_cycles([0, 100e-12, 85e-12, 68e-12, 60e-12], 40e-12) == 2
+    # from below, and a step that never halves
+    assert loop.half_cycles([0, -20e-12, 5e-12, 12e-12], 40e-12) == 2
+    assert loop.half_cycles([0, 100e-12, 95e-12, 90e-12, 85e-12], 40e-12) is None
+    # an overshoot past settled within half counts
+    assert loop.half_cycles([0, 100e-12, 20e-12], 40e-12) == 1
+
+
+def test_half_cycles_needs_a_step():
+    with pytest.raises(measure.MeasurementError):
+        loop.half_cycles([0, 45e-12, 40e-12, 40e-12], 40e-12)
+    with pytest.raises(measure.MeasurementError):
+        loop.half_cycles([0, 100e-12], 40e-12)
