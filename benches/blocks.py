@@ -114,7 +114,7 @@ def pump_table(rows, drops):
 
 
 def loop_params(env, table, currents, parts, divider, pfd, vmid_drop, calibration, ring, replica_pole,
-                noise_figures):
+                noise_figures, vctrl_load):
     """The model's LoopParams as a plain dict, in the layout of its JSON file."""
     return {
         "corner": env["corner"],
@@ -129,6 +129,7 @@ def loop_params(env, table, currents, parts, divider, pfd, vmid_drop, calibratio
         "r_ohm": float(parts["r"]),
         "c1_f": float(parts["c1"]),
         "c2_f": float(parts["c2"]),
+        "vctrl_load_f": float(vctrl_load),
         "divider_delay_s": float(divider["delay_ps"]) * 1e-12,
         "reset_pulse_s": max(pfd["up_min_width_ps"], pfd["dn_min_width_ps"]) * 1e-12,
         "sample_delay_s": float(pfd["sample_delay_ps"]) * 1e-12,
@@ -166,6 +167,7 @@ def model_rows(path, folder):
     rows = [
         ("phase_margin_deg", margin["phase_margin_deg"], 2),
         ("crossover_mhz", margin["crossover_hz"] / 1e6, 3),
+        ("replica_pole_over_fc", params.replica_pole_hz / margin["crossover_hz"], 1),
         ("closed_loop_bw_mhz", margin["closed_loop_bw_hz"] / 1e6, 3),
         ("jitter_ps", jitter["total_ps"], 3),
     ]
@@ -231,6 +233,7 @@ def measure_blocks(env, folder, parts):
     isf = ring["isf"]
     node_noise_job = parts.start(oscillator.node_noise, env, folder / "node_noise", band, drop,
                                  isf["bias"], isf["vbn"])
+    load_job = parts.start(lpf.vctrl_load, env, folder / "vctrl_load", band, drop, isf["bias"])
     show("lock_drop_v", drop, 4)
     show("df_dvdd_mhz_per_v", ring["df_dvdd"] / 1e6, 1)
     show("df_dvdd_over_kvco", abs(ring["df_dvdd"] / kvco), 3)
@@ -260,6 +263,9 @@ def measure_blocks(env, folder, parts):
     show("r_kohm", filter_parts["r"] / 1e3)
     show("c1_pf", filter_parts["c1"] * 1e12, 2)
     show("c2_pf", filter_parts["c2"] * 1e12, 3)
+    vctrl_load = parts.result("vctrl_load", load_job)
+    show("vctrl_load_pf", vctrl_load["mean"] * 1e12, 3)
+    show("vctrl_load_spread_pf", (vctrl_load["high"] - vctrl_load["low"]) * 1e12, 3)
     show("icp_ua", icp * 1e6, 2)
     show("icp_r_kvco_mhz", icp * filter_parts["r"] * abs(kvco) / 1e6, 2)
     crossover = icp * filter_parts["r"] * abs(kvco) / (2 * math.pi * DIVIDE)
@@ -307,7 +313,6 @@ def measure_blocks(env, folder, parts):
     show("replica_amplifier_pole_mhz", amplifier_pole / 1e6, 1)
     show("replica_share_of_kvco", share, 3)
     show("replica_pole_mhz", replica_pole / 1e6, 1)
-    show("replica_pole_over_fc", replica_pole / crossover, 1)
 
     fits = [fitted(held["frequency"], density, f"ring node at bias point {m}") for m, density in enumerate(held["node"])]
     ring_noise = noise.ring_phase_noise(isf["phase"], isf["gamma"], isf["q_max"], isf["bias_phase"],
@@ -346,7 +351,7 @@ def measure_blocks(env, folder, parts):
                          resistor_v2_per_hz=resistor_white, bias_v2_per_hz=bias_white,
                          bias_flicker_corner_hz=bias_corner)
     params = loop_params(env, table, currents, filter_parts, divider, pfd, start["vdd_minus_vmid"],
-                         calibration, ring, replica_pole, noise_figures)
+                         calibration, ring, replica_pole, noise_figures, vctrl_load["mean"])
     path = folder / "loop_params.json"
     path.write_text(json.dumps(params, indent=2) + "\n")
     show("divider_delay_ps", divider["delay_ps"], 1)

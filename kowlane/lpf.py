@@ -5,7 +5,12 @@ from pathlib import Path
 
 import numpy as np
 
-from kowlane import decks, measure, spice
+from kowlane import decks, measure, oscillator, spice
+
+# The pump's error amplifier and dummy-node follower have their inputs on vctrl, and the
+# pump's share of the load falls with frequency (the whole node read 0.49 pF at 100 kHz
+# and 0.14 pF at 3 MHz at tt in a hand run). We read it at 1 MHz, among the corners' crossovers.
+LOAD_READ_HZ = 1e6
 
 
 def deck(env):
@@ -111,3 +116,56 @@ def resistor_noise(env, folder, start=100.0, stop=1e5):
     spice.run(text, folder, "resistor_noise")
     data = measure.read_wrdata(folder / "resistor_noise.txt", ["onoise_spectrum"], scale="frequency")
     return data["frequency"], data["onoise_spectrum"] ** 2
+
+
+def capacitance_at(frequency, admittance, at):
+    """imag(Y)/omega of a node's admittance at one frequency inside its sweep, read on a log scale."""
+    frequency = np.asarray(frequency, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequency.ndim != 1 or frequency.size < 2 or admittance.shape != frequency.shape:
+        raise measure.MeasurementError("the admittance must match a sweep of at least two frequencies")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(admittance))):
+        raise measure.MeasurementError("the admittance sweep holds NaN or infinity")
+    if np.any(np.diff(frequency) <= 0):
+        raise measure.MeasurementError("frequencies must rise")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise measure.MeasurementError(f"{at:g} Hz lies outside the sweep")
+    capacitance = admittance.imag / (2 * math.pi * frequency)
+    value = float(np.interp(math.log(at), np.log(frequency), capacitance))
+    if not value > 0:
+        raise measure.MeasurementError(f"the node reads {value:.3g} F at {at:g} Hz")
+    return value
+
+
+def vctrl_load_deck(env, band, drop, bias, start=1e5, stop=1e7):
+    vdd = env["vdd"]
+    points = []
+    for m, point in enumerate(bias):
+        points += [f"alter vh{node} dc = {point[node]:.6g}" for node in oscillator.NODES]
+        points += [f"ac dec 10 {start:g} {stop:g}", f"wrdata load{m}.txt real(i(vprobe)) imag(i(vprobe))",
+                   "destroy all"]
+    return decks.fill("vctrl_load", header=env["header"], netlist=env["netlist"], vdd=vdd, vctrl=vdd - drop,
+                      points=points, **{f"band{k}": vdd * ((band >> k) & 1) for k in range(3)}, **bias[0])
+
+
+def vctrl_load(env, folder, band, drop, bias):
+    """What the pump, the ring and the top level's wire put on vctrl beside the filter, in F.
+
+    The ring's nodes are held at each bias point of its cycle in turn,
+    because an AC run has no running ring, and the readings are averaged
+    over the cycle. Returns the mean and the least and largest reading.
+    """
+    if not bias:
+        raise measure.MeasurementError("no bias points of the ring's cycle")
+    folder = Path(folder)
+    for m in range(len(bias)):
+        (folder / f"load{m}.txt").unlink(missing_ok=True)
+    spice.run(vctrl_load_deck(env, band, drop, bias), folder, "vctrl_load")
+    names = ["real(i(vprobe))", "imag(i(vprobe))"]
+    readings = []
+    for m in range(len(bias)):
+        data = measure.read_wrdata(folder / f"load{m}.txt", names, scale="frequency")
+        # the probe's current flows out of its positive node, into vctrl
+        admittance = -(data[names[0]] + 1j * data[names[1]])
+        readings.append(capacitance_at(data["frequency"], admittance, LOAD_READ_HZ))
+    return dict(mean=float(np.mean(readings)), low=min(readings), high=max(readings))

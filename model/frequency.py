@@ -5,6 +5,8 @@ import math
 import numpy as np
 from scipy.optimize import brentq
 
+from model.params import vctrl_capacitance
+
 
 def operating_point(p, band=None, vctrl=None):
     """Band, vctrl, mean pump current and abs(Kvco) where the loop is linearised.
@@ -21,9 +23,9 @@ def operating_point(p, band=None, vctrl=None):
 
 
 def impedance(p, s):
-    """R in series with C1, in parallel with C2."""
+    """R in series with C1, in parallel with C2 and the rest of vctrl's load."""
     branch = p.r_ohm + 1 / (s * p.c1_f)
-    return branch / (1 + s * p.c2_f * branch)
+    return branch / (1 + s * vctrl_capacitance(p) * branch)
 
 
 def replica(p, s):

@@ -5,6 +5,7 @@ import math
 import numpy as np
 
 from model import frequency
+from model.params import vctrl_capacitance
 
 POINTS = 2000
 
@@ -48,7 +49,7 @@ def transfers(p, f_hz, point=None):
 
     # the resistor's noise reaches vctrl through the divider of its branch and C2
     branch = p.r_ohm + 1 / (s * p.c1_f)
-    resistor = 1 / (1 + s * p.c2_f * branch)
+    resistor = 1 / (1 + s * vctrl_capacitance(p) * branch)
 
     return dict(
         ring=np.abs(error) ** 2,

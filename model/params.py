@@ -3,6 +3,7 @@
 import bisect
 import json
 import math
+import warnings
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -14,7 +15,7 @@ BANDS = tuple(range(8))
 TOP_FIELDS = ("corner", "source", "run", "vdd", "temp", "reference_hz", "divide", "tuning", "pump",
               "r_ohm", "c1_f", "c2_f", "divider_delay_s", "reset_pulse_s", "sample_delay_s",
               "vmid_drop_v", "vmid_drive_a", "cal_switch_ohm", "replica_pole_hz", "df_dvdd_hz_per_v")
-OPTIONAL_FIELDS = ("noise", "note", "generated_by")
+OPTIONAL_FIELDS = ("vctrl_load_f", "noise", "note", "generated_by")
 NOISE_FIELDS = ("ring_l1m_dbc", "ring_flicker_corner_hz", "pump_a2_per_hz", "pump_flicker_corner_hz",
                 "pump_duty", "resistor_v2_per_hz", "bias_v2_per_hz", "bias_flicker_corner_hz")
 
@@ -127,6 +128,7 @@ class LoopParams:
     cal_switch_ohm: dict    # {"c1": ohm, "vctrl": ohm}
     replica_pole_hz: float
     df_dvdd_hz_per_v: float
+    vctrl_load_f: float = None  # pump, ring and wire on vctrl, beside the filter's C2
     noise: dict = None
     note: str = None
     generated_by: str = None
@@ -160,6 +162,11 @@ class LoopParams:
         if unknown:
             raise ValueError(f"unknown fields {sorted(unknown)}")
         values = {key: _field(data, key) for key in TOP_FIELDS}
+        if "vctrl_load_f" in data:
+            values["vctrl_load_f"] = data["vctrl_load_f"]
+        else:
+            warnings.warn("parameters without vctrl_load_f, so vctrl carries the filter's C2 alone",
+                          stacklevel=2)
         values["noise"] = data.get("noise")
         values["note"] = data.get("note")
         values["generated_by"] = data.get("generated_by")
@@ -183,6 +190,8 @@ class LoopParams:
             "vmid_drive_a": self.vmid_drive_a, "cal_switch_ohm": dict(self.cal_switch_ohm),
             "replica_pole_hz": self.replica_pole_hz, "df_dvdd_hz_per_v": self.df_dvdd_hz_per_v,
         }
+        if self.vctrl_load_f is not None:
+            data["vctrl_load_f"] = self.vctrl_load_f
         if self.noise is not None:
             data["noise"] = dict(self.noise)
         if self.note is not None:
@@ -201,6 +210,8 @@ class LoopParams:
         for name, sign in SIGNS.items():
             if name not in NOISE_FIELDS:
                 setattr(self, name, _number(getattr(self, name), name, sign))
+        if self.vctrl_load_f is not None:
+            self.vctrl_load_f = _number(self.vctrl_load_f, "vctrl_load_f", "+")
         if self.divide != int(self.divide):
             raise ValueError(f"divide: {self.divide} is not a whole number")
         self.divide = int(self.divide)
@@ -313,6 +324,15 @@ class LoopParams:
         drops = self.pump["drops"]
         return (_interpolate(drops, self.pump["source"][band], drop),
                 _interpolate(drops, self.pump["sink"][band], drop))
+
+
+def vctrl_capacitance(p):
+    """C2 and the load that the pump, ring and wire put on vctrl beside it.
+
+    Parameters without the load (older files, the loop and margin benches' own) give C2 alone.
+    """
+    load = getattr(p, "vctrl_load_f", None)
+    return p.c2_f + (0.0 if load is None else load)
 
 
 def _interpolate(xs, ys, x):

@@ -5,6 +5,8 @@ import math
 
 import numpy as np
 
+from model.params import vctrl_capacitance
+
 
 class _Network:
     """Filter and replica lag as dx/dt = A x + b, with x = (vctrl, C1 node, ring control).
@@ -50,7 +52,7 @@ class _Network:
 
 def _networks(p):
     """The three networks: cal open, cal closed on vmid, and the vmid driver at its limit."""
-    r, c1, c2 = p.r_ohm, p.c1_f, p.c2_f
+    r, c1, c2 = p.r_ohm, p.c1_f, vctrl_capacitance(p)
     pole = 2 * math.pi * p.replica_pole_hz
     # A replica pole on the filter's own mode would make A defective, so we
     # move it by a hair in that case.
