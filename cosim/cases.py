@@ -470,7 +470,8 @@ async def reference_loss(dut):
         vctrl_at_stop = harness.loop.state()["vctrl"]
         harness.stop_reference()
         await harness.wait(10e-6)
-        vctrl_at_return = harness.loop.state()["vctrl"]
+        held = harness.loop.state()
+        vctrl_at_return = held["vctrl"]
         harness.start_reference()
         return_ps = harness.now_ps()
         relocked = await harness.wait_until(lambda: harness.level("locked") == 1, LOCK_BUDGET_S)
@@ -483,6 +484,7 @@ async def reference_loss(dut):
             drop_after_stop_ns=(falls[0] - stop_ps) / 1e3 if falls else None,
             pump_off_after_stop_ns=(pump_off[0] - stop_ps) / 1e3 if pump_off else None,
             vctrl_move_mv=1e3 * (vctrl_at_return - vctrl_at_stop),
+            held_frequency_error_pct=100 * (held["osc_hz"] / params.target_hz - 1),
             relock_us=(relock_ps - return_ps) * PS * 1e6 if relocked else None,
             lost_lock_events=firmware.state.lost_lock_events - lost_before,
             ref_lost_events=firmware.state.ref_lost_events - ref_lost_before,
