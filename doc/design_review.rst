@@ -8,6 +8,7 @@ A second reading of the plan found two more cases, C1 and C2.
 
 Once the first loop locked on transistors, the changed parts of the plan were read again against what the blocks and loop benches measured, which gave R15 to R19.
 The first loop's own runs left three more faults, F1 to F3, the drawn ring one more, F4, the start-up run F5, the ring's merged extraction F6, and the crossings F7.
+A review of the logic, the model and the drawn ring as built gave R20 to R25.
 
 We rate a finding high when the loop can't lock, hangs or reports a lock it doesn't have, medium when a binding row would fail or be misread while the loop still works, and low when only a measurement errs on the safe side.
 The last column names the bench, case or test that checks the fix.
@@ -162,3 +163,33 @@ The table records coverage, not results, which are in the README.
      - Low
      - The run goes on past 450 ns in steps of 128 ns, up to the end of START, while the divider has given fewer than three edges in the last 128 ns (doc/failures/startup-ss-cold-late-start.md).
      - `make crossings` at ss_cold, recorded in doc/crossings.md, and tests/test_startup.py on the run's steps and on a divider that has not started. The startup bench prints startup_run_ns at every corner.
+   * - R20
+     - The search keeps a band that can't lock. The logic gives up on it after 16 windows (65.5 µs), recentres vctrl for 16 cycles and needs at least 4.1 µs more in the other band beside the boundary, so it can lock no earlier than about 70 µs. sw/bringup.c restarted the search once locked had stayed low for its ACQUIRE time-out, which was the same 65.5 µs, so every restart came first, the search kept the same band each time, and the code ended with a lock error without the other band ever being tried.
+     - High
+     - sw/bringup.c waits for both ACQUIRE attempts and the recentring between them before it restarts the search, and its time-out is derived from the logic's own window and attempt counts.
+     - Logic bench case bringup_other_band (the C code running, only the other band beside the boundary can lock) and the planted fault bringup_one_attempt, which must fail logic_bench.
+   * - R21
+     - The bias block's divider puts vdd - vmid at 8/15 of vdd, which the blocks bench read as 0.644, 0.611 and 0.677 V at tt, ss_hot and ff_cold, while the benches tune the ring, pick the lock band and set vmid in the filter, pump and spur runs at a fixed vdd - 0.64 V. At ff_cold the 37 mV between the two is about 20 MHz of ring frequency in the lock band (Kvco -552 MHz/V), and the model's search runs at the bias's vmid while the blocks bench's lock band is taken at 0.64 V.
+     - Medium
+     - Every bench reads the drop from its own bias instance, and vmid becomes a drop below vdd that the supply hardly moves, with rows of our own on it.
+     - Open. Built with the phase buffers' rebuild, together with its rows.
+   * - R22
+     - tests/cases/model_tt.json, model_ss_hot.json and model_ff_cold.json were written by make model-cases from the circuits of commit 843a800, before the ring was drawn, with other input pairs and converters and the schematic ring. At ss_hot their lock band is 2, where the extracted ring locks in band 1, so every logic case ran on a ring that no longer exists and nothing showed it.
+     - Medium
+     - make model-cases writes the files from the extracted ring through signoff (the blocks bench at tt, ss_hot and ff_cold) and stamps each with its command, corner, commit and a hash of circuits/ and layout/ring.tcl.
+     - tests/test_model_cases.py, which fails when a file's stamp differs from the tree, and the logic bench on the new files.
+   * - R23
+     - Run (b) applied one 70 ps step from zero offset and judged its correction from there, while the loop settles at run (a)'s signed offset, up to 47.0 ps from zero in the CI run at 6f3347f. Part of what the run read as the step's correction was the loop going back to its own settled offset, and a step of one sign tested the correction in one direction only.
+     - Medium
+     - Run (b) applies steps of both signs from run (a)'s signed settled offset, as two runs from one trimmed start, and each must be corrected toward that offset by at least half within 16 cycles.
+     - loop run (b) at tt, ss_hot and ff_cold, with the rows step_correction (own), step_correction_sign and step_divide_count read from the worse of the two runs.
+   * - R24
+     - With en low the bias and the ring stop, but the twelve phase buffers have no enable. Both inputs of each sit at vdd, every buffer keeps drawing current, and no row measures what the disabled chip takes.
+     - Medium
+     - An enable in each converter, and a row of our own on the disabled chip's current.
+     - Open. Built with the phase buffers' rebuild, together with the disabled-current row.
+   * - R25
+     - The loop bench's figures at ff_cold changed between CI runs of the same circuits. Run (b)'s step landed at 53 ps in one run and at 65.6 ps in the CI run at 6f3347f. Magic writes the capacitors of the merged ring netlist in another order on every build, and the order moves ngspice's rounding.
+     - Medium
+     - layout/ring_merge.tcl sorts the capacitor lines on their nets and values and renumbers them. The devices come out of Magic in the same order on every build and keep it, because their order deals the mismatch samples' draws.
+     - Two loop-bench runs at ff_cold, each on its own build of the merged netlist (`make layout`), reading the same figures.

@@ -14,10 +14,10 @@ Kowlane is the receive clock of a four-lane serial link on IHP SG13G2 at 1.2 V, 
    │   │ search, lock detector, APB regs  │<─> APB, locked                            │
    │   └──────────────────────────────────┘                                          │
    └──────────────────── div16 (four TSPC stages) <─────────────────────────────────┘
- bias: beta multiplier and threshold reference, vmid = vdd - 0.64 V buffer
+ bias: beta multiplier and threshold reference, vmid buffer at 8/15 of vdd below vdd
 ```
 
-The ring slows as vctrl rises, because vctrl sits on part of each cell's PMOS load, so its gain is negative and the pump's up current sinks charge from vctrl. The filter, vmid and the control window (vdd - vctrl from 0.44 to 0.84 V) are all referenced to vdd. The pump's current follows the band code as (14 + band) units, in step with the ring's node capacitance, so the loop gain moves little when the band search picks a different band at another corner. Its bias adds a beta-multiplier unit to a threshold reference, whose sum hardly moves with temperature, which holds the open-loop crossover between 0.78 and 1.33 MHz over the corners. The ring is drawn in Magic and every bench simulates its extracted netlist, while the other analog blocks are still schematics.
+The ring slows as vctrl rises, because vctrl sits on part of each cell's PMOS load, so its gain is negative and the pump's up current sinks charge from vctrl. The filter and the control window (vdd - vctrl from 0.44 to 0.84 V) are referenced to vdd. vmid is buffered from a resistor divider across the supply, 8 parts above its tap and 7 below, so vdd - vmid is 8/15 of vdd (0.640 V at 1.2 V, 0.608 V at 1.14 V) rather than a fixed drop. The pump's current follows the band code as (14 + band) units, in step with the ring's node capacitance, so the loop gain moves little when the band search picks a different band at another corner. Its bias adds a beta-multiplier unit to a threshold reference, whose sum hardly moves with temperature, which holds the open-loop crossover between 0.78 and 1.33 MHz over the corners. The ring is drawn in Magic and every bench simulates its extracted netlist, while the other analog blocks are still schematics.
 
 ## Results
 
@@ -50,8 +50,9 @@ Every figure below comes from the CI run at commit 6f3347f (`bash .ci/run` in a 
 | Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 2249 | 1228 | 1417 | printed only | blocks, model |
 | df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.38 | 0.21 | 0.26 | 0.1 (plan) | blocks, extracted ring |
 | Pump source and sink mismatch, worst over bands and window (%) | 1.28 | 1.28 | 1.28 | ±3 (own) | blocks, schematic |
-| Replica-bias pole over the crossover | 418 | 262 | 694 | 30 or more (plan) | blocks, extracted ring |
+| Replica-bias pole over the crossover | 416 | 268 | 658 | 30 or more (plan) | blocks, extracted ring and model |
 | Ring, and one phase buffer with its lane load (mA) | 4.41, 0.99 | 3.93, 0.74 | 5.09, 1.31 | | blocks, extracted ring |
+| vdd - vmid, settled (V) | 0.644 | 0.611 | 0.677 | | blocks, schematic |
 | Bias start-up from enable (ns) | 67 | 126 | 42 | 200 (plan) | blocks, schematic |
 | Whole chip powered up from 0 V, then enabled in cal: divide ratio | 16.000 | 16.000 | 16.000 | 15.9 to 16.1 (own) | startup, extracted ring |
 | The same: first oscillation after enable (ns), and vdd - vmid 440 ns after enable (V) | 225.9, 0.619 | 296.3, 0.568 | 176.4, 0.669 | | startup, extracted ring |
@@ -64,6 +65,8 @@ The control logic's rows are met as well. The logic bench ran 16 cases with no f
 Over the thirty fixed-seed mismatch samples at tt, the phases bench read 1.96 to 12.30 ps at the band and vctrl that give 500 MHz, and 8 samples exceed the specification's 8 ps (worst sample 16), so that row stays open after three recorded attempts (doc/attempts). On signoff's own extraction, in the CI run at 72ef78c, the same bench had read 3.6 to 10.6 ps with 6 samples over. The two extractions differ in how the kit's mismatch reaches a multi-finger device. The kit draws a device's length and width deviation once an instance, whatever its size, and signoff's extraction has one instance a finger, while the merged extraction, like the schematic, has one for all sixteen fingers of a ring pair (doc/failures/phases-merged-mismatch.md). Each sample's draws also fall on other devices when the instance count changes, so no sample is the same sample in both runs. The samples cost 63 to 83 s of CPU each, against 145 to 288 s on signoff's extraction.
 
 The power at ff_cold, 26.4 mW, is over the 25 mW that the specification holds at tt, where the chip takes 19.9 mW. Most of the rise since the ring was drawn comes from the resized converters (0.99 mA each with its lane load at tt, against 0.60 mA before), and the rest from the ring's wider loads.
+
+The replica-bias row is the CI run's replica_pole_mhz over its model crossover_mhz, because the bench then divided the pole by the crossover estimate (icp·R·abs(Kvco)/2πN) and printed 418, 262 and 694. The model figures of the table also leave out what the pump's output, the ring's control inputs and the top level's wire put on vctrl beside C2. The blocks bench now measures that load (vctrl_load_pf, read at 1 MHz with the filter left out and the ring's nodes held at 16 points of its cycle), the model adds it to C2, and the bench prints the replica pole over the model's crossover. At tt the load read 0.399 pF, the phase margin fell from 64.5° to 62.8°, the crossover from 1.10 to 1.09 MHz, the jitter rose from 7.27 to 7.34 ps, and the replica pole sat 420 times above the crossover (`signoff sim signoff/kowlane.toml blocks --corner tt` at commit 8d5f336, extracted ring, model). ss_hot and ff_cold were not rerun.
 
 ## The drawn ring
 
@@ -111,7 +114,7 @@ A 100 ns run of run (a) is made first and its cost a cycle printed (0.96 to 1.30
 
 The logic in rtl/ runs on the reference clock. After enable it holds the bias and ring on with cal high for 48 cycles (1.5 µs), so vctrl and the filter's C1 node come down to vmid from where power-up left them, then runs a three-step binary search over the band code. Each step waits 4 cycles and counts fb over 32 reference cycles, and the band kept is whichever of the two measured bands beside the boundary counted nearer 32. CHECK counts the kept band over 128 cycles and must read 128 within CHECKWIN (12 counts after reset). ACQUIRE then closes the loop, and locked is set after 64 successive phase_ok cycles together with a 128-cycle count of 128 ± 1. In LOCKED, four successive cycles without phase_ok or a running count error beyond ±2 cycles set lost_lock and send the logic back to ACQUIRE in the same band. After 16 windows without lock the other neighbouring band is tried once, and then cal_fail is set.
 
-A small counter clocked by fb passes its value to the reference domain as Gray code through two flops. A watchdog in the fb domain watches a Gray count of reference cycles, and when it stops for three fb cycles it drops cp_en and locked at once, so the ring holds its frequency on C1 while the reference is away. The register map is described once in rdl/kowlane.rdl, and `make regs` generates the C header sw/kowlane_regs.h and the table doc/registers.md from it with PeakRDL. The register block itself, rtl/kowlane_regs.sv, is written by hand, because PeakRDL's own SystemVerilog does not compile in Icarus 13, and tests/test_registers.py checks it against the SystemRDL as systemrdl-compiler elaborates it (addresses, reset values, access types, write-1-to-clear).
+A small counter clocked by fb passes its value to the reference domain as Gray code through two flops. A watchdog in the fb domain watches a Gray count of reference cycles, and when it stops for three fb cycles it drops cp_en and locked at once. Until then the detector sees fb edges and no reference, so dn stays high and the pump raises vctrl, and the ring holds a frequency a few percent slow on C1 while the reference is away. In the logic bench's reference_loss case at tt, cp_en fell 192 ns after the reference stopped, vctrl had risen by 40 mV, and the ring held 4.25% below 500 MHz (held_frequency_error_pct) until the reference returned. The case ran alone at commit 38ff2ba on the model with tests/cases/model_tt.json (schematic ring of commit 843a800), and with the parameters that the blocks bench wrote at tt on the extracted ring at commit 8d5f336 it read 4.25% as well. The register map is described once in rdl/kowlane.rdl, and `make regs` generates the C header sw/kowlane_regs.h and the table doc/registers.md from it with PeakRDL. The register block itself, rtl/kowlane_regs.sv, is written by hand, because PeakRDL's own SystemVerilog does not compile in Icarus 13, and tests/test_registers.py checks it against the SystemRDL as systemrdl-compiler elaborates it (addresses, reset values, access types, write-1-to-clear).
 
 sw/bringup.c is the sequence a chip's firmware runs: enable, wait for cal_done or cal_fail, read band, status and count, then clear and log the sticky bits. It restarts the search only on cal_fail, or when locked stays low past the ACQUIRE time-out (16 windows of 128 cycles, 65.5 µs), because the logic relocks in the same band within a few microseconds and a restart would hold the lanes' clock off for another 12 to 16 µs. Register access goes through read and write callbacks, so the same code runs on a chip and in the logic bench, where cocotb's bridge and resume let the C call, made through ctypes, drive APB transactions on the RTL.
 
@@ -134,7 +137,7 @@ These come from the CI run at commit 6f3347f, and `signoff sim signoff/kowlane.t
 
 ## The loop model
 
-model/ is a Python package that reads like the loop's equations. model/params.py holds the parameters that the blocks bench measures (tuning of every band over the window, pump source and sink currents, R, C1, C2, the divider delay, the detector's reset pulse and sample delay, vmid's drive and the cal switches, the replica-bias pole, df/dvdd and the noise sources). model/timedomain.py steps from edge to edge, integrates the pump charge into R, C1 and C2 exactly between edges, and derives phase_ok from the same two samplers as the detector. model/frequency.py gives the phase margin, with the sampling delay ωc·Tref/2 and the replica pole, and model/noise.py the jitter from 10 kHz to 15 MHz, each source shaped by its own closed-loop transfer. Past the window's edges the model holds the edge's frequency and the filter nodes stop at the rails, because the ring is characterised only inside the window. The logic bench reads tests/cases/model_{tt,ss_hot,ff_cold}.json, which `make model-cases` writes from the blocks bench.
+model/ is a Python package that reads like the loop's equations. model/params.py holds the parameters that the blocks bench measures (tuning of every band over the window, pump source and sink currents, R, C1, C2, the rest of the load on vctrl (vctrl_load_f), the divider delay, the detector's reset pulse and sample delay, vmid's drive and the cal switches, the replica-bias pole, df/dvdd and the noise sources). model/timedomain.py steps from edge to edge, integrates the pump charge into R, C1 and C2 with vctrl's other load exactly between edges, and derives phase_ok from the same two samplers as the detector. model/frequency.py gives the phase margin, with the sampling delay ωc·Tref/2 and the replica pole, and model/noise.py the jitter from 10 kHz to 15 MHz, each source shaped by its own closed-loop transfer. Past the window's edges the model holds the edge's frequency and the filter nodes stop at the rails, because the ring is characterised only inside the window. A parameter file without vctrl_load_f still loads, with a warning, and the model then takes C2 alone. The logic bench reads tests/cases/model_{tt,ss_hot,ff_cold}.json, which `make model-cases` writes from the blocks bench.
 
 ## Using it
 

@@ -18,7 +18,7 @@ The analog top level is circuits/kowlane.spice, and the control logic is rtl/kow
 | ph0 to ph7 | analog | out | Eight phases, phase k lagging phase 0 by k × 250 ps, each driving one lane load. While en is low both inputs of every phase buffer sit at vdd, so the outputs rest at a level the buffers' own imbalance picks: after power-up in the startup bench the divider's copy of the phase buffer rested low at tt and ss_hot and high at ff_cold. Lanes should gate their samplers on locked |
 | fb | analog | out | Divided clock, 31.25 MHz when locked |
 | phase_ok | analog | out | High when both lock samplers saw up and dn low, one after each reference edge and one after each feedback edge (1.2 to 2.0 ns later over the corners) |
-| vctrl, vmid | analog | analog | Control voltage and the vdd - 0.64 V reference, brought out for test |
+| vctrl, vmid | analog | analog | Control voltage, and the level that cal ties vctrl and C1 to (set in bias, below), brought out for test |
 | ref_clk | logic | in | The reference, the logic's only clock |
 | rst_n | logic | in | Asynchronous reset, active low, released synchronously |
 | psel, penable, pwrite, paddr[3:0], pwdata[7:0] | logic | in | APB register port, no wait states |
@@ -59,7 +59,7 @@ Note that BAND follows the search result while band_override is clear, so firmwa
 | ACQUIRE | cal low, cp_en high. 64 successive phase_ok cycles and a 128-cycle count of 128 ± 1 set locked | 4.1 µs at least |
 | LOCKED | Four missed phase_ok cycles, or a running count error beyond ±2, set lost_lock and return to ACQUIRE in the same band | |
 
-In the logic bench the loop locks 13.4 µs after enable at tt, ss_hot and ff_cold (model parameters from the blocks bench). The lock time is set by the logic's own counts, because the loop settles within the first 128-cycle window of ACQUIRE. ACQUIRE gives up after 16 windows (65.5 µs), tries the other band beside the boundary once, and then sets cal_fail with the loop still closed. If the reference stops, the fb-domain watchdog drops cp_en and locked within about 0.2 µs, the ring holds its frequency on C1, and the loop relocks in the same band about 4.4 µs after the reference returns.
+In the logic bench the loop locks 13.4 µs after enable at tt, ss_hot and ff_cold (model parameters from the blocks bench). The lock time is set by the logic's own counts, because the loop settles within the first 128-cycle window of ACQUIRE. ACQUIRE gives up after 16 windows (65.5 µs), tries the other band beside the boundary once, and then sets cal_fail with the loop still closed. If the reference stops, the fb-domain watchdog drops cp_en and locked within about 0.2 µs. Until then the detector holds dn high and the pump raises vctrl, so the ring holds a frequency a few percent slow on C1 while the reference is away (4.25% at tt in the logic bench's reference_loss case on the model, held_frequency_error_pct, run named in the README). The loop relocks in the same band about 4.4 µs after the reference returns.
 
 ## Bring-up code
 
@@ -69,7 +69,7 @@ sw/bringup.c (header sw/bringup.h) needs two register callbacks, a delay and an 
 
 | Block | What it does |
 |---|---|
-| bias | Beta multiplier on rppd with a start-up kick, feeding the ring's replica amplifier with 10 µA. The pump's bias adds one beta-multiplier unit to a threshold reference (Vgs over rppd), so it moves only from 6.4 to 7.3 µA from -40 to 125 °C. A follower drives vmid with about 120 µA of source and 150 µA of sink |
+| bias | Beta multiplier on rppd with a start-up kick, feeding the ring's replica amplifier with 10 µA. The pump's bias adds one beta-multiplier unit to a threshold reference (Vgs over rppd), so it moves only from 6.4 to 7.3 µA from -40 to 125 °C. A divider across the supply, 8 parts above its tap and 7 below, sets vdd - vmid to 8/15 of vdd, and a follower drives vmid from it with about 120 µA of source and 150 µA of sink |
 | pfd | Matched input buffers, two TSPC flops with weak keepers, a NAND with a delay in the reset path (minimum up and dn pulse of 250 to 500 ps over the corners) and the two lock samplers for phase_ok |
 | cp | Replica-matched charge pump. Current steering into vctrl or a dummy node held at vctrl by a follower, a replica branch whose error amplifier sets the source equal to the sink at the present vctrl, and legs scaled by the band code as (14 + band) units. up sinks charge from vctrl |
 | lpf | R (rppd, 12.4 kΩ at tt) in series with C1 (70 pF of cap_cmim), and C2 (2 pF), all returned to vdd, with transmission gates for cal |
@@ -104,6 +104,7 @@ Every figure below comes from the CI run at commit 6f3347f named in the README (
 | Models with twice and half the true Kvco against the same run (%) | 39.8, 25.5 | 39.0, 28.1 | 39.9, 25.1 | 20 or more (own) | model and extracted ring, loop run (c) |
 | Worst adjacent phase error, 30 mismatch samples (ps) | 12.3 | | | 8 | extracted ring, phases (tt only) |
 | Pump source and sink mismatch, worst over bands and window (%) | 1.28 | 1.28 | 1.28 | ±3 (own) | schematic, blocks |
+| vdd - vmid, settled (V) | 0.644 | 0.611 | 0.677 | | schematic, blocks |
 | Divide ratio after power-up and enable in cal, and first oscillation after enable (ns) | 16.000, 226 | 16.000, 296 | 16.000, 176 | 15.9 to 16.1 (own) | extracted ring, startup |
 | Temperature hold, margin to the window's edge (mV) | 171 | 114 | 168 | 0 or more (own) | extracted ring, temperature |
 | phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | schematic, detector |
