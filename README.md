@@ -66,7 +66,7 @@ Over the thirty fixed-seed mismatch samples at tt, the phases bench read 1.96 to
 
 The power at ff_cold, 26.4 mW, is over the 25 mW that the specification holds at tt, where the chip takes 19.9 mW. Most of the rise since the ring was drawn comes from the resized converters (0.99 mA each with its lane load at tt, against 0.60 mA before), and the rest from the ring's wider loads.
 
-The replica-bias row is the CI run's replica_pole_mhz over its model crossover_mhz, because the bench then divided the pole by the crossover estimate (icp·R·abs(Kvco)/2πN) and printed 418, 262 and 694. The model figures of the table also leave out what the pump's output, the ring's control inputs and the top level's wire put on vctrl beside C2. The blocks bench now measures that load (vctrl_load_pf, read at 1 MHz with the filter left out and the ring's nodes held at 16 points of its cycle), the model adds it to C2, and the bench prints the replica pole over the model's crossover. At tt the load read 0.399 pF, the phase margin fell from 64.5° to 62.8°, the crossover from 1.10 to 1.09 MHz, the jitter rose from 7.27 to 7.34 ps, and the replica pole sat 420 times above the crossover (`signoff sim signoff/kowlane.toml blocks --corner tt` at commit 8d5f336, extracted ring, model). ss_hot and ff_cold were not rerun.
+The replica-bias row is the CI run's replica_pole_mhz over its model crossover_mhz, because the bench then divided the pole by the crossover estimate (icp·R·abs(Kvco)/2πN) and printed 418, 262 and 694. The model figures of the table also leave out what the pump's output, the ring's control inputs and the top level's wire put on vctrl beside C2. The blocks bench now measures that load (vctrl_load_pf, read at 1 MHz with the filter left out and the ring's nodes held at 16 points of its cycle), the model adds it to C2, and the bench prints the replica pole over the model's crossover. At tt the load read 0.399 pF, the phase margin fell from 64.5° to 62.8°, the crossover from 1.10 to 1.09 MHz, the jitter rose from 7.27 to 7.34 ps, and the replica pole sat 420 times above the crossover (`signoff sim signoff/kowlane.toml blocks --corner tt` at commit 38ff2ba, extracted ring, model). ss_hot and ff_cold were not rerun.
 
 ## The drawn ring
 
@@ -114,7 +114,7 @@ A 100 ns run of run (a) is made first and its cost a cycle printed (0.96 to 1.30
 
 The logic in rtl/ runs on the reference clock. After enable it holds the bias and ring on with cal high for 48 cycles (1.5 µs), so vctrl and the filter's C1 node come down to vmid from where power-up left them, then runs a three-step binary search over the band code. Each step waits 4 cycles and counts fb over 32 reference cycles, and the band kept is whichever of the two measured bands beside the boundary counted nearer 32. CHECK counts the kept band over 128 cycles and must read 128 within CHECKWIN (12 counts after reset). ACQUIRE then closes the loop, and locked is set after 64 successive phase_ok cycles together with a 128-cycle count of 128 ± 1. In LOCKED, four successive cycles without phase_ok or a running count error beyond ±2 cycles set lost_lock and send the logic back to ACQUIRE in the same band. After 16 windows without lock the other neighbouring band is tried once, and then cal_fail is set.
 
-A small counter clocked by fb passes its value to the reference domain as Gray code through two flops. A watchdog in the fb domain watches a Gray count of reference cycles, and when it stops for three fb cycles it drops cp_en and locked at once. Until then the detector sees fb edges and no reference, so dn stays high and the pump raises vctrl, and the ring holds a frequency a few percent slow on C1 while the reference is away. In the logic bench's reference_loss case at tt, cp_en fell 192 ns after the reference stopped, vctrl had risen by 40 mV, and the ring held 4.25% below 500 MHz (held_frequency_error_pct) until the reference returned. The case ran alone at commit 38ff2ba on the model with tests/cases/model_tt.json (schematic ring of commit 843a800), and with the parameters that the blocks bench wrote at tt on the extracted ring at commit 8d5f336 it read 4.25% as well. The register map is described once in rdl/kowlane.rdl, and `make regs` generates the C header sw/kowlane_regs.h and the table doc/registers.md from it with PeakRDL. The register block itself, rtl/kowlane_regs.sv, is written by hand, because PeakRDL's own SystemVerilog does not compile in Icarus 13, and tests/test_registers.py checks it against the SystemRDL as systemrdl-compiler elaborates it (addresses, reset values, access types, write-1-to-clear).
+A small counter clocked by fb passes its value to the reference domain as Gray code through two flops. A watchdog in the fb domain watches a Gray count of reference cycles, and when it stops for three fb cycles it drops cp_en and locked at once. Until then the detector sees fb edges and no reference, so dn stays high and the pump raises vctrl, and the ring holds a frequency a few percent slow on C1 while the reference is away. In the logic bench's reference_loss case at tt, cp_en fell 192 ns after the reference stopped, vctrl had risen by 40 mV, and the ring held 4.25% below 500 MHz (held_frequency_error_pct) until the reference returned. The case ran alone at commit 38ff2ba, on the model with tests/cases/model_tt.json (schematic ring of commit 843a800), and it read 4.25% as well with the parameters that the blocks bench wrote at tt on the extracted ring in the run named under Results. The register map is described once in rdl/kowlane.rdl, and `make regs` generates the C header sw/kowlane_regs.h and the table doc/registers.md from it with PeakRDL. The register block itself, rtl/kowlane_regs.sv, is written by hand, because PeakRDL's own SystemVerilog does not compile in Icarus 13, and tests/test_registers.py checks it against the SystemRDL as systemrdl-compiler elaborates it (addresses, reset values, access types, write-1-to-clear).
 
 sw/bringup.c is the sequence a chip's firmware runs: enable, wait for cal_done or cal_fail, read band, status and count, then clear and log the sticky bits. It restarts the search only on cal_fail, or when locked stays low past the ACQUIRE time-out (16 windows of 128 cycles, 65.5 µs), because the logic relocks in the same band within a few microseconds and a restart would hold the lanes' clock off for another 12 to 16 µs. Register access goes through read and write callbacks, so the same code runs on a chip and in the logic bench, where cocotb's bridge and resume let the C call, made through ctypes, drive APB transactions on the RTL.
 
