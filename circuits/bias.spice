@@ -1,4 +1,4 @@
-* Beta multiplier and threshold reference, 7 uA sink for the pump, 10 uA for the ring, vmid = vdd - 0.64 V buffer
+* Beta multiplier and threshold reference, 7 uA sink for the pump, 10 uA for the ring, vmid buffer at 8/15 of vdd below vdd
 .subckt bias vdd vss en ibias_cp ibias_ring vmid
 
 * enable complement
