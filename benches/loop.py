@@ -116,6 +116,8 @@ def agreement(report, env, preset, measured, transistor):
     report.add("agreement", "model_cycles", cycles, 0)
     report.note("agreement", "model_defaults: " + " ".join(sorted(DEFAULTS))
                 + " (not measured here, the phase step does not read them)")
+    report.note("agreement", "model_left_out: vctrl_load_f, the pump's and ring's load on vctrl beside C2, "
+                "which only the blocks bench measures")
     report.note("agreement", "model_offsets_ps: " + " ".join(f"{x * 1e12:.1f}" for x in model))
     report.note("agreement", "transistor_offsets_ps: " + " ".join(f"{x * 1e12:.1f}" for x in offsets))
     report.add("agreement", "agreement_pct", figure, 2)

@@ -53,9 +53,11 @@ class LockBand:
     def margin(self):
         """The model's margin at the drop where the band runs at the target.
 
-        The replica-bias pole is left out because only the blocks bench measures it. It sits
-        more than 250 times above the crossover at every corner, and this margin read 0.1 to
-        0.3 degrees above the blocks bench's in the CI run at 6f3347f.
+        The replica-bias pole and the pump's and ring's load on vctrl are left out, because
+        only the blocks bench measures them. The pole sits more than 250 times above the
+        crossover at every corner, and this margin read 0.1 to 0.3 degrees above the blocks
+        bench's in the CI run at 6f3347f. The load, 0.4 pF at tt, takes another 1.7 degrees
+        off the blocks bench's margin.
         """
         drop = self.drop_for(self.band, self.target_hz)
         result = model_frequency.margin(self, band=self.band, vctrl=self.vdd - drop, pole=False)
