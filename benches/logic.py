@@ -41,6 +41,11 @@ def main():
             print(f"lock_time_{corner}_us = {figures['lock_time_us']}")
         else:
             print(f"logic: no lock time at {corner}", file=sys.stderr)
+    relock = (outcome["figures"].get("reference_loss") or {}).get("relock_us")
+    if relock is not None:
+        print(f"relock_tt_us = {relock:.3f}")
+    else:
+        print("logic: no relock time after the reference loss", file=sys.stderr)
     print(f"logic_cpu_s = {cpu_seconds():.1f}")
 
     for case in outcome["misses"]:
@@ -52,7 +57,7 @@ def main():
             print(f"logic: {case}: {figures['outcome']}", file=sys.stderr)
 
     # what the bring-up code logged
-    for case in ("bringup", "reference_loss"):
+    for case in ("bringup", "bringup_other_band", "reference_loss"):
         for line in (outcome["figures"].get(case) or {}).get("log", []):
             print(f"logic: {case}: {line}", file=sys.stderr)
 

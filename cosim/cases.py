@@ -8,6 +8,7 @@ from pathlib import Path
 import cocotb
 from cocotb.task import bridge, resume
 from cocotb.triggers import Timer
+from cocotb.utils import get_sim_time
 
 from cosim.apb import ApbMaster
 from cosim.harness import PS, Harness
@@ -29,6 +30,10 @@ HOLD_S = 20e-6
 
 # With every ring frequency scaled by this, even band 0 stays below 450 MHz across the window
 UNREACHABLE_SCALE = 0.55
+
+# The kept band sits 1% under the target at vmid and reaches no higher than 0.5% under it
+KEPT_AT_VMID = 0.99
+KEPT_REACH = 0.995
 
 
 # parameters
@@ -63,6 +68,28 @@ def blended(first, second, share):
         data[name] = mix(getattr(first, name), getattr(second, name))
     data["corner"] = f"{first.corner} to {second.corner}"
     return LoopParams.from_json(data)
+
+
+def kept_band_short(params):
+    """The search keeps a band that can't reach the target, beside one that can.
+
+    The slow band beside the boundary at vmid is moved to KEPT_AT_VMID of the target,
+    so it is the nearer of the two and the tie rule keeps it too, and its tuning is
+    flattened about vmid until the fast end of the window reaches only KEPT_REACH.
+    Returns the parameters, the kept band and the fast band beside it.
+    """
+    drop, target = params.vmid_drop_v, params.target_hz
+    at_vmid = [params.f(band, drop) for band in BANDS]
+    other = max(band for band in BANDS[:-1] if at_vmid[band] >= target)
+    kept = other + 1
+    moved = scaled(params, target * KEPT_AT_VMID / at_vmid[kept])
+    data = json.loads(moved.to_json())
+    centre = moved.f(kept, drop)
+    fastest = max(moved.f(kept, edge) for edge in (min(moved.pump["drops"]), max(moved.pump["drops"])))
+    share = (target * KEPT_REACH - centre) / (fastest - centre)
+    points = data["tuning"][str(kept)]
+    data["tuning"][str(kept)] = [[point, centre + share * (hz - centre)] for point, hz in points]
+    return LoopParams.from_json(data), kept, other
 
 
 # results
@@ -371,6 +398,7 @@ class Firmware:
         self.library = bringup_library()
         self.lines = []
         self.errors = []
+        self.poll_due_ps = None
 
         def guarded(action, default):
             def call(*args):
@@ -396,7 +424,15 @@ class Firmware:
         self.library.kowlane_bringup_init(ctypes.byref(self.state), *self.callbacks, None, poll_ns)
 
     async def _delay(self, nanoseconds):
-        await Timer(nanoseconds, unit="ns")
+        # Each delay ends poll_ns after the last one, so the APB transfers between two
+        # polls count towards the period and the code's own time base stays true.
+        # Otherwise every 1 us poll takes about 1.1 us and its time-outs run 10% long.
+        now = int(get_sim_time("ps"))
+        period = nanoseconds * 1000
+        if self.poll_due_ps is None or self.poll_due_ps + period <= now:
+            self.poll_due_ps = now
+        self.poll_due_ps += period
+        await Timer(self.poll_due_ps - now, unit="ps")
 
     def _log(self, line):
         self.lines.append(line)
@@ -422,16 +458,20 @@ class Firmware:
         return result
 
 
+async def bring_up(dut, params):
+    """Reset, then the C bring-up until it returns. Returns (harness, firmware, its result)."""
+    harness = closed_loop(dut, params)
+    await harness.start()
+    firmware = Firmware(ApbMaster(dut))
+    return harness, firmware, await firmware.start()
+
+
 @cocotb.test(timeout_time=400, timeout_unit="us")
 async def bringup(dut):
     figures = {}
     try:
         params = corner_params("tt")
-        harness = closed_loop(dut, params)
-        apb = ApbMaster(dut)
-        await harness.start()
-        firmware = Firmware(apb)
-        result = await firmware.start()
+        harness, firmware, result = await bring_up(dut, params)
         state = firmware.state
         figures.update(result=result, lock_time_us=microseconds(harness.locked_since_release()),
                        band=state.band, count=state.count, restarts=state.restarts,
@@ -447,6 +487,46 @@ async def bringup(dut):
         record("bringup", figures)
 
 
+# kept band short of the target, the band beside it locks
+
+# Lock in the other band comes after the kept band's whole attempt (65.5 us), the
+# recentring and at least one window, so at least 70 us after ACQUIRE starts.
+SECOND_BAND_S = 70e-6
+
+
+@cocotb.test(timeout_time=700, timeout_unit="us")
+async def bringup_other_band(dut):
+    figures = {}
+    try:
+        params, kept, other = kept_band_short(corner_params("tt"))
+        low, high = min(params.pump["drops"]), max(params.pump["drops"])
+        reach = max(params.f(kept, low + k * (high - low) / 40) for k in range(41))
+        figures.update(kept=kept, other=other, kept_reach_mhz=round(reach / 1e6, 2),
+                       other_at_vmid_mhz=round(params.f(other, params.vmid_drop_v) / 1e6, 2))
+        assert reach < params.target_hz, f"band {kept} reaches {reach / 1e6:.2f} MHz"
+
+        harness, firmware, result = await bring_up(dut, params)
+        state = firmware.state
+        lock_time = harness.locked_since_release()
+        started = harness.rises("cal")
+        calibrated = harness.falls("cal", started[0]) if started else []
+        searched = [value for t, value in harness.transitions["band"] if calibrated and t <= calibrated[0]]
+        figures.update(result=result, searched_band=searched[-1] if searched else None,
+                       band=harness.level("band"), band_read=state.band, lock_time_us=microseconds(lock_time),
+                       restarts=state.restarts, log=firmware.lines, errors=firmware.errors)
+        assert not firmware.errors, f"callback errors {firmware.errors}"
+        assert figures["searched_band"] == kept, \
+            f"the search kept band {figures['searched_band']}, not band {kept}, so the case can't tell"
+        assert result == 0, f"kowlane_bringup_start returned {result}"
+        assert state.restarts == 0, "the bring-up restarted the search before the other band was tried"
+        assert harness.level("locked") == 1, "locked low after the bring-up returned"
+        assert figures["band"] == other, f"locked in band {figures['band']}, not band {other}"
+        assert state.band == other, f"the bring-up reports band {state.band} after locking in band {other}"
+        assert lock_time is not None and lock_time >= SECOND_BAND_S, "locked before the other band's attempt"
+    finally:
+        record("bringup_other_band", figures)
+
+
 # reference loss
 
 @cocotb.test(timeout_time=600, timeout_unit="us")
@@ -454,11 +534,7 @@ async def reference_loss(dut):
     figures = {}
     try:
         params = corner_params("tt")
-        harness = closed_loop(dut, params)
-        apb = ApbMaster(dut)
-        await harness.start()
-        firmware = Firmware(apb)
-        result = await firmware.start()
+        harness, firmware, result = await bring_up(dut, params)
         assert result == 0, f"kowlane_bringup_start returned {result}"
         band = harness.level("band")
 
@@ -510,11 +586,7 @@ async def temperature(dut, name, first, second):
     figures = {"from": first, "to": second}
     try:
         start_params, end_params = corner_params(first), corner_params(second)
-        harness = closed_loop(dut, start_params)
-        apb = ApbMaster(dut)
-        await harness.start()
-        firmware = Firmware(apb)
-        result = await firmware.start()
+        harness, firmware, result = await bring_up(dut, start_params)
         assert result == 0, f"no lock at {first} (bring-up returned {result})"
         band = harness.level("band")
         move_ps = harness.now_ps()
@@ -564,7 +636,7 @@ async def temperature_hot_to_cold(dut):
 async def band_override(dut):
     figures = {}
     try:
-        # ss_hot, where the search keeps band 2 but band 1 lies nearer and locks as well
+        # ss_hot, with BAND set to the band nearest 500 MHz at vmid
         params = corner_params("ss_hot")
         right = params.nearest_band()
         harness = closed_loop(dut, params)

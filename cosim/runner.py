@@ -26,6 +26,7 @@ CASES = (
     "temperature_hot_to_cold",
     "band_override",
     "bringup",
+    "bringup_other_band",
 )
 CORNERS = ("tt", "ss_hot", "ff_cold")
 RESET_RUNS = ("reset_undriven", "reset_zero")

@@ -40,9 +40,14 @@ static void wait_poll(struct kowlane_bringup *pll)
     pll->polls++;
 }
 
+static uint8_t read_band(struct kowlane_bringup *pll)
+{
+    return (read_reg(pll, REG_BAND) & KOWLANE__BAND__VALUE_bm) >> KOWLANE__BAND__VALUE_bp;
+}
+
 static void read_result(struct kowlane_bringup *pll)
 {
-    pll->band = (read_reg(pll, REG_BAND) & KOWLANE__BAND__VALUE_bm) >> KOWLANE__BAND__VALUE_bp;
+    pll->band = read_band(pll);
     pll->status = read_reg(pll, REG_STATUS);
     pll->count = read_reg(pll, REG_COUNT);
     say(pll, "calibration: band %u status 0x%02x count %u", pll->band, pll->status, pll->count);
@@ -121,9 +126,12 @@ static int poll_status(struct kowlane_bringup *pll)
         return calibrate(pll);
     }
 
+    /* the logic may have moved to the other band since calibration */
     if (status & KOWLANE__STATUS__LOCKED_bm) {
-        if (!pll->locked)
+        if (!pll->locked) {
+            pll->band = read_band(pll);
             say(pll, "locked in band %u after %u polls", pll->band, pll->polls, 0);
+        }
         pll->locked = 1;
         pll->unlocked_ns = 0;
         return KOWLANE_OK;

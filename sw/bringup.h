@@ -13,12 +13,33 @@ typedef void (*kowlane_write8_fn)(void *user, uint32_t address, uint8_t value);
 typedef void (*kowlane_delay_fn)(void *user, uint32_t nanoseconds);
 typedef void (*kowlane_log_fn)(void *user, const char *line);
 
-/* Reference period and the logic's ACQUIRE time-out of 16 windows of 128 cycles */
+/* The logic's counts in reference cycles, as in rtl/kowlane_sequencer.sv */
 #define KOWLANE_REFERENCE_PERIOD_NS 32u
-#define KOWLANE_ACQUIRE_TIMEOUT_NS (16u * 128u * KOWLANE_REFERENCE_PERIOD_NS)
+#define KOWLANE_START_CYCLES 48u
+#define KOWLANE_SEARCH_STEP_CYCLES 36u
+#define KOWLANE_SEARCH_STEPS 4u
+#define KOWLANE_CHECK_CYCLES 132u
+#define KOWLANE_WINDOW_CYCLES 128u
+#define KOWLANE_ACQUIRE_WINDOWS 16u
+#define KOWLANE_RECENTRE_CYCLES 16u
 
-/* START, SEARCH and CHECK take about 8.2 us, so 40 us leaves ample room */
-#define KOWLANE_CAL_TIMEOUT_NS 40000u
+#define KOWLANE_CYCLES_NS(cycles) ((cycles) * KOWLANE_REFERENCE_PERIOD_NS)
+
+/* Calibration with all four search steps, 10.4 us */
+#define KOWLANE_CALIBRATION_NS \
+    KOWLANE_CYCLES_NS(KOWLANE_START_CYCLES + KOWLANE_SEARCH_STEPS * KOWLANE_SEARCH_STEP_CYCLES + \
+                      KOWLANE_CHECK_CYCLES)
+#define KOWLANE_CAL_TIMEOUT_NS (4u * KOWLANE_CALIBRATION_NS)
+
+/* One band's ACQUIRE attempt, 65.5 us */
+#define KOWLANE_ATTEMPT_NS KOWLANE_CYCLES_NS(KOWLANE_ACQUIRE_WINDOWS * KOWLANE_WINDOW_CYCLES)
+
+/* The logic gives up on the kept band only after a whole attempt, recentres vctrl and
+ * tries the other band beside the boundary, and sets cal_fail when that fails too. We
+ * wait for both attempts and one window more (135.7 us), so that a restart never cuts
+ * the second band short and a second failure shows up as cal_fail first. */
+#define KOWLANE_ACQUIRE_TIMEOUT_NS \
+    (2u * KOWLANE_ATTEMPT_NS + KOWLANE_CYCLES_NS(KOWLANE_RECENTRE_CYCLES + KOWLANE_WINDOW_CYCLES))
 
 #define KOWLANE_MAX_RESTARTS 3u
 

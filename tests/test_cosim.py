@@ -1,5 +1,7 @@
 import ctypes
+import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -184,10 +186,55 @@ def test_bringup_restarts_after_acquire_timeout(library):
     device = Device(lock_after_ns=None)
     result, state = start(library, device)
     assert result != 0
-    # calibration ends at 8 us, and the first restart must wait one ACQUIRE time-out (65.5 us)
+    # calibration ends at 8 us, and the first restart must wait for both bands' attempts
+    # (2 x 65.5 us), the recentring (0.5 us) and one window (4.1 us)
     assert device.restarts
-    assert 8000 + 65536 <= device.restarts[0] <= 8000 + 65536 + 3000
+    assert 8000 + 135680 <= device.restarts[0] <= 8000 + 135680 + 3000
     assert state.restarts == len(device.restarts) <= 4
+
+
+def test_bringup_reports_the_band_it_locked_in(library):
+    device = Device()
+    device.read = lambda address: {0x2: device.status(), 0x1: 4 if device.now < 9000 else 3,
+                                   0x3: 128, 0x5: 0x4B}.get(address, 0)
+    result, state = start(library, device)
+    assert result == 0 and state.band == 3
+
+
+# time-outs against the logic's own counts
+
+def rtl_count(name):
+    text = (runner.ROOT / "rtl" / "kowlane_sequencer.sv").read_text()
+    match = re.search(rf"localparam logic \[\d+:0\] {name}\s*=\s*\d+'d(\d+);", text)
+    assert match, f"{name} not found in the sequencer"
+    return int(match.group(1)) + 1
+
+
+def header_values(tmp_path, names):
+    source = tmp_path / "values.c"
+    lines = [f'    printf("%u\\n", (unsigned)({name}));' for name in names]
+    source.write_text('#include <stdio.h>\n#include "bringup.h"\nint main(void)\n{\n'
+                      + "\n".join(lines) + "\n    return 0;\n}\n")
+    program = tmp_path / "values"
+    subprocess.run(["gcc", f"-I{runner.ROOT / 'sw'}", "-o", str(program), str(source)], check=True)
+    output = subprocess.run([str(program)], check=True, capture_output=True, text=True).stdout
+    return dict(zip(names, map(int, output.split())))
+
+
+def test_bringup_counts_follow_the_sequencer(tmp_path):
+    values = header_values(tmp_path, ["KOWLANE_START_CYCLES", "KOWLANE_SEARCH_STEP_CYCLES", "KOWLANE_CHECK_CYCLES",
+                                      "KOWLANE_WINDOW_CYCLES", "KOWLANE_RECENTRE_CYCLES", "KOWLANE_ACQUIRE_WINDOWS",
+                                      "KOWLANE_ATTEMPT_NS", "KOWLANE_ACQUIRE_TIMEOUT_NS"])
+    assert values["KOWLANE_START_CYCLES"] == rtl_count("START_LAST")
+    assert values["KOWLANE_SEARCH_STEP_CYCLES"] == rtl_count("SEARCH_LAST")
+    assert values["KOWLANE_CHECK_CYCLES"] == rtl_count("CHECK_LAST")
+    assert values["KOWLANE_WINDOW_CYCLES"] == rtl_count("WINDOW_LAST")
+    assert values["KOWLANE_RECENTRE_CYCLES"] == rtl_count("RECENTRE_LAST")
+    # the sequencer gives up on a band when its 4-bit window counter reads 15
+    text = (runner.ROOT / "rtl" / "kowlane_sequencer.sv").read_text()
+    assert "windows == 4'd15" in text and values["KOWLANE_ACQUIRE_WINDOWS"] == 16
+    assert values["KOWLANE_ATTEMPT_NS"] == 65536
+    assert values["KOWLANE_ACQUIRE_TIMEOUT_NS"] == 2 * 65536 + 512 + 4096
 
 
 # parameter helpers of the cases
@@ -207,3 +254,17 @@ def test_scaled_and_blended_parameters():
             assert mixed.icp(5, drop) == pytest.approx(expected.icp(5, drop), rel=1e-9)
     quarter = blended(tt, hot, 0.25)
     assert quarter.f(5, 0.64) == pytest.approx(0.75 * tt.f(5, 0.64) + 0.25 * hot.f(5, 0.64), rel=1e-9)
+
+
+def test_kept_band_short_of_the_target():
+    from cosim.cases import KEPT_AT_VMID, KEPT_REACH, corner_params, kept_band_short
+
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        params, kept, other = kept_band_short(corner_params(corner))
+        drop, target = params.vmid_drop_v, params.target_hz
+        assert kept == other + 1
+        assert params.f(kept, drop) == pytest.approx(KEPT_AT_VMID * target, rel=1e-9)
+        assert params.f(other, drop) > target
+        assert params.f(kept, max(params.pump["drops"])) == pytest.approx(KEPT_REACH * target, rel=1e-6)
+        assert max(params.f(kept, d) for d in params.pump["drops"]) < target
+        assert min(params.pump["drops"]) < params.lock_point(other)[1] < max(params.pump["drops"])
