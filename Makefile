@@ -119,21 +119,21 @@ bringup: build/sw/libbringup.so
 logic: bringup
 	$(PYTHON) benches/logic.py
 
-# LoopParams of three corners for the logic bench, written by the blocks bench.
-# A case is taken from any run that wrote its loop_params.json, because the
-# model rows printed after it can fail on their own.
+# LoopParams of three corners for the logic bench, from the blocks bench on the extracted
+# ring as signoff runs it, each stamped with the tree it came from. A case is taken from
+# any run that wrote its loop_params.json, because the model rows printed after it can
+# fail on their own.
 MODEL_CASES = tt ss_hot ff_cold
+MODEL_RUNS = build/signoff/kowlane.sim.blocks/spec/blocks
 .PHONY: model-cases
-model-cases: venv
-	mkdir -p build/model-cases tests/cases
+model-cases: venv build/ring-merged/ring.spice
+	mkdir -p build/model-cases
 	for corner in $(MODEL_CASES); do \
-	  run=build/model-cases/$$corner; rm -f $$run/loop_params.json; \
-	  KOWLANE_CORNER=$$corner KOWLANE_DIR=$$run $(PYTHON) benches/blocks.py > $$run.log 2>&1; \
-	  echo "blocks at $$corner exited $$? (log in $$run.log)"; \
-	  test -f $$run/loop_params.json || exit 1; \
-	  source="circuits at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- circuits || echo ' with local changes'), sha256 $$(cat circuits/*.spice | sha256sum | cut -c1-16)"; \
-	  $(PYTHON) -c 'import json, sys; p = json.load(open(sys.argv[1])); p["generated_by"] = sys.argv[2]; open(sys.argv[3], "w").write(json.dumps(p, indent=2) + "\n")' \
-	    $$run/loop_params.json "make model-cases, blocks bench at $$corner in $$run, $$source" tests/cases/model_$$corner.json || exit 1; \
+	  command="signoff sim signoff/kowlane.toml blocks --corner $$corner"; \
+	  log=build/model-cases/blocks_$$corner.log; rm -rf $(MODEL_RUNS)/$$corner; \
+	  $$command > $$log 2>&1; \
+	  echo "blocks at $$corner exited $$? (log in $$log)"; \
+	  $(PYTHON) -m cosim.model_cases $$corner $(MODEL_RUNS)/$$corner --command "$$command" || exit 1; \
 	done
 
 # control logic: register header and table generated from rdl/kowlane.rdl, lint and synthesis

@@ -118,3 +118,33 @@ def test_report_prints_each_part_then_the_total(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines[:2] == ["tuning_cpu_s = 226", "ring_cpu_s = 150"]
     assert lines[2].startswith("blocks_cpu_s = ")
+
+
+# what the loop parameters were measured on
+
+SIGNOFF_CELLS = """* The cells of bench blocks
+* ring, extracted by the project
+* ring
+.subckt ring vdd vss en
+.ends
+* bias
+.subckt bias vdd vss en
+.ends
+"""
+
+
+def test_source_names_the_extracted_ring():
+    assert blocks.netlist_source(SIGNOFF_CELLS) == "ring extracted by the project, other blocks schematic"
+    by_hand = "* NGSPICE file created from ring.ext - technology: ihp-sg13g2\n\n.subckt ring vdd\n.ends\n"
+    assert blocks.netlist_source(by_hand + "* bias\n.subckt bias vdd\n.ends\n") == \
+        "ring extracted by Magic, other blocks schematic"
+
+
+def test_source_of_schematics_only():
+    schematic = SIGNOFF_CELLS.replace("* ring, extracted by the project\n", "")
+    assert blocks.netlist_source(schematic) == "schematic"
+
+
+def test_source_of_an_empty_netlist_fails():
+    with pytest.raises(ValueError):
+        blocks.netlist_source("* The cells of bench blocks\n")
