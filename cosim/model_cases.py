@@ -40,8 +40,10 @@ def commit(root=ROOT):
     def git(*args):
         return subprocess.run(["git", "-C", str(root), *args], capture_output=True, text=True, check=True)
 
+    # the files that make model-cases writes are no change to what it simulates
     head = git("rev-parse", "--short", "HEAD").stdout.strip()
-    changed = git("status", "--porcelain", "--untracked-files=no").stdout.strip()
+    changed = git("status", "--porcelain", "--untracked-files=no", "--", ".",
+                  ":(exclude,glob)tests/cases/model_*.json").stdout.strip()
     return f"{head} with local changes" if changed else head
 
 
