@@ -144,7 +144,7 @@ def test_blocks_bench_writes_the_load():
     table = {band: [(drop, 400e6 + 50e6 * band + 500e6 * (drop - 0.44)) for drop in drops] for band in range(8)}
     rows = [(band, drop, 20e-6, 19e-6, 0.0) for band in range(8) for drop in drops]
     data = blocks.loop_params(
-        dict(corner="tt", vdd=1.2, temp=27.0), table, {"rows": rows}, dict(r=12.4e3, c1=70e-12, c2=2.0e-12),
+        dict(corner="tt", vdd=1.2, temp=27.0, netlist=".subckt ring a\n.ends ring\n"), table, {"rows": rows}, dict(r=12.4e3, c1=70e-12, c2=2.0e-12),
         {"delay_ps": 300.0}, dict(up_min_width_ps=300.0, dn_min_width_ps=280.0, sample_delay_ps=1500.0), 0.64,
         dict(vmid_drive=60e-6, c1_switch=1e3, vctrl_switch=4e3), {"df_dvdd": 200e6}, 400e6,
         {name: 0.5 for name in NOISE_FIELDS}, 0.4e-12)
