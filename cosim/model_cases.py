@@ -11,16 +11,19 @@ from model.params import LoopParams
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES_DIR = ROOT / "tests" / "cases"
-STAMP = re.compile(r"circuits/ and layout/ring\.tcl sha256 ([0-9a-f]{16})\b")
+STAMP = re.compile(r"circuits/ and layout/ring\.tcl and ring_merge\.tcl sha256 ([0-9a-f]{16})\b")
 
 
 def tree_hash(root=ROOT):
-    """sha256 of every file under circuits/ and of layout/ring.tcl, names included."""
+    """sha256 of every file under circuits/ and of the two layout scripts, names included.
+
+    ring_merge.tcl counts too, because its netlist is the ring that the blocks bench simulates.
+    """
     root = Path(root)
     files = sorted(path for path in (root / "circuits").rglob("*") if path.is_file())
     if not files:
         raise FileNotFoundError(f"no files under {root / 'circuits'}")
-    files.append(root / "layout" / "ring.tcl")
+    files += [root / "layout" / "ring.tcl", root / "layout" / "ring_merge.tcl"]
     digest = hashlib.sha256()
     for path in files:
         digest.update(path.relative_to(root).as_posix().encode() + b"\0")
@@ -32,7 +35,7 @@ def stamp_hash(generated_by):
     """The tree hash that a model file's generated_by line records."""
     match = STAMP.search(generated_by or "")
     if not match:
-        raise ValueError(f"no circuits/ and layout/ring.tcl hash in {generated_by!r}")
+        raise ValueError(f"no circuits/ and layout script hash in {generated_by!r}")
     return match.group(1)
 
 
@@ -62,7 +65,7 @@ def write_case(run, corner, command, out_dir=CASES_DIR, root=ROOT):
         raise ValueError(f"{source} was measured on {data['source']!r}, not on the extracted ring")
 
     data["generated_by"] = (f"make model-cases: loop_params.json of `{command}` at commit {commit(root)}, "
-                            f"circuits/ and layout/ring.tcl sha256 {tree_hash(root)}")
+                            f"circuits/ and layout/ring.tcl and ring_merge.tcl sha256 {tree_hash(root)}")
     out = Path(out_dir) / f"model_{corner}.json"
     out.write_text(json.dumps(data, indent=2) + "\n")
     return out

@@ -17,7 +17,7 @@ def test_model_case_stamp_matches_the_tree(corner):
     data = json.loads(path.read_text())
     assert "ring extracted" in data["source"], f"{path.name} was measured on {data['source']}"
     assert stamp_hash(data.get("generated_by")) == tree_hash(), \
-        f"{path.name} comes from other circuits or another ring.tcl; run make model-cases"
+        f"{path.name} comes from other circuits or other layout scripts; run make model-cases"
 
 
 # the hash
@@ -28,6 +28,7 @@ def tree(tmp_path):
     (tmp_path / "circuits" / "cp.spice").write_text(".subckt cp a b\n.ends\n")
     (tmp_path / "circuits" / "lpf.spice").write_text(".subckt lpf a b\n.ends\n")
     (tmp_path / "layout" / "ring.tcl").write_text("box 0 0 1 1\n")
+    (tmp_path / "layout" / "ring_merge.tcl").write_text("extract all\n")
     return tmp_path
 
 
@@ -39,6 +40,10 @@ def test_hash_follows_every_file(tmp_path):
     (root / "layout" / "ring.tcl").write_text("box 0 0 1 2\n")
     second = tree_hash(root)
     assert second != first
+
+    (root / "layout" / "ring_merge.tcl").write_text("extract all\nflatten\n")
+    assert tree_hash(root) not in (first, second)
+    second = tree_hash(root)
 
     (root / "circuits" / "new.spice").write_text("")
     third = tree_hash(root)
