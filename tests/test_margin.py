@@ -1,3 +1,4 @@
+import dataclasses
 import importlib.util
 import math
 from pathlib import Path
@@ -54,9 +55,12 @@ def test_same_margin_as_the_model_at_tt():
     parts = dict(r=p.r_ohm, c1=p.c1_f, c2=p.c2_f)
     result = margin_bench.LockBand(p.vdd, band, p.tuning[band], pump_rows(band, source, sink), parts).margin()
 
-    without = frequency.margin(p, pole=False)
+    # the margin bench leaves out the replica pole and the load on vctrl beside C2
+    without = frequency.margin(dataclasses.replace(p, vctrl_load_f=None), pole=False)
     assert result["phase_margin_deg"] == pytest.approx(without["phase_margin_deg"], abs=1e-6)
     assert result["crossover_hz"] == pytest.approx(without["crossover_hz"], rel=1e-6)
+    assert p.vctrl_load_f > 0.1e-12
+    assert frequency.margin(p, pole=False)["phase_margin_deg"] < result["phase_margin_deg"] - 0.5
 
     # the replica pole left out
     cost = without["phase_margin_deg"] - frequency.margin(p)["phase_margin_deg"]
