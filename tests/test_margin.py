@@ -63,7 +63,7 @@ def test_same_margin_as_the_model_at_tt():
     assert frequency.margin(p, pole=False)["phase_margin_deg"] < result["phase_margin_deg"] - 0.5
 
     # the replica pole left out
-    cost = without["phase_margin_deg"] - frequency.margin(p)["phase_margin_deg"]
+    cost = frequency.margin(p, pole=False)["phase_margin_deg"] - frequency.margin(p)["phase_margin_deg"]
     assert 0 < cost < 0.25
 
 
