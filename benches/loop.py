@@ -17,9 +17,7 @@ AGREEMENT_CYCLES = 24
 # the whole-chip decks run at 40 ps steps too, and the ring's frequency
 # depends a little on the step
 PRESET_STEP = 40e-12
-# aimed at the first reference edge, and read an edge later, when the loop has
-# taken back about a fifth of it
-LOCKED_STEP = 85e-12
+LOCKED_STEP = 70e-12
 START_STEP = 2e-9
 OFFSET_CASE = 0.005
 # a ring that answers within a period gets a pole far above the loop
@@ -185,16 +183,20 @@ def bench(report):
         # run (b)
         mark = children_cpu()
         report.note("locked", "run_b: the whole chip on transistors from run a's state, vctrl trimmed, "
-                    f"then a step aimed at {LOCKED_STEP * 1e12:.0f} ps either side of run a's settled offset, as two runs")
+                    f"then {LOCKED_STEP * 1e12:.0f} ps either side of run a's settled offset at the first reference edge, "
+                    "as two runs")
         held = loop.trimmed_steps(env, folder / "step", band, settled["vctrl"], settled["c1"],
                                   preset["kvco"], settled["settled_offset"], LOCKED_STEP)
-        for k, (value, frequency) in enumerate(held["trim"]):
-            report.add("trim", f"trim{k}_vctrl_v", value, 5)
-            report.add("trim", f"trim{k}_f_mhz", frequency / 1e6, 3)
+        trim = held["trim"]
+        report.add("trim", "trim0_vctrl_v", trim["vctrl"], 5)
+        report.add("trim", "trim0_f_mhz", trim["frequency"] / 1e6, 3)
+        report.add("trim", "trim1_vctrl_v", trim["trimmed"], 5)
+        report.add("trim", "step_start_ns", trim["start"] * 1e9, 3)
         runs = held["runs"]
         for name, run in runs.items():
             report.note("locked", f"step_{name}_offsets_ps: " + " ".join(f"{x * 1e12:.1f}" for x in run["offsets"]))
             report.add("locked", f"step_{name}_ps", run["step"] * 1e12, 1)
+            report.add("locked", f"step_{name}_read_ps", run["read"] * 1e12, 1)
             report.add("locked", f"step_{name}_correction", run["correction_share"], 3)
             report.add("locked", f"step_{name}_end_offset_ps", run["end_offset"] * 1e12, 1)
             if run["half_cycles"] is None:
@@ -206,7 +208,6 @@ def bench(report):
             report.add("locked", f"step_{name}_locked", run["locked"], 0)
             report.add("locked", f"step_{name}_power_mw", run["power"] * 1e3, 3)
             report.add("locked", f"step_{name}_run_offset_ps", run["static_phase_error"] * 1e12, 2)
-            report.add("trim", f"step_{name}_trim_f_mhz", run["trim_frequency"] / 1e6, 3)
             report.add("cpu", f"step_{name}_cpu_s", run["cpu"], 0)
 
         # the rows read the worse of the two runs

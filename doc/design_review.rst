@@ -176,20 +176,20 @@ The table records coverage, not results, which are in the README.
    * - R22
      - tests/cases/model_tt.json, model_ss_hot.json and model_ff_cold.json were written by make model-cases from the circuits of commit 843a800, before the ring was drawn, with other input pairs and converters and the schematic ring. At ss_hot their lock band is 2, where the extracted ring locks in band 1, so every logic case ran on a ring that no longer exists and nothing showed it.
      - Medium
-     - make model-cases writes the files from the extracted ring through signoff (the blocks bench at tt, ss_hot and ff_cold) and stamps each with its command, corner, commit and a hash of circuits/ and layout/ring.tcl.
+     - make model-cases writes the files from the extracted ring through signoff (the blocks bench at tt, ss_hot and ff_cold) and stamps each with its command, corner, commit and a hash of circuits/, layout/ring.tcl and layout/ring_merge.tcl.
      - tests/test_model_cases.py, which fails when a file's stamp differs from the tree, and the logic bench on the new files.
    * - R23
      - Run (b) applied one 70 ps step from zero offset and judged its correction from there, while the loop settles at run (a)'s signed offset, up to 47.0 ps from zero in the CI run at 6f3347f. Part of what the run read as the step's correction was the loop going back to its own settled offset, and a step of one sign tested the correction in one direction only.
      - Medium
-     - Run (b) applies steps of both signs from run (a)'s signed settled offset, as two runs from one trimmed start, and each must be corrected toward that offset by at least half within 16 cycles.
-     - loop run (b) at tt, ss_hot and ff_cold, with the rows step_correction (own), step_correction_sign and step_divide_count read from the worse of the two runs.
+     - Run (b) applies 70 ps either side of run (a)'s signed settled offset, as two runs side by side that start from the one trim run's state, and in each the offset must come within half the step of the settled offset within the 16 cycles.
+     - loop run (b) at tt, ss_hot and ff_cold, with the rows step_halved (own), step_correction_sign, step_divide_count, lock_typical and lock read from the worse of the two runs. tests/test_loop.py on the halving and the sign from the settled offset.
    * - R24
      - With en low the bias and the ring stop, but the twelve phase buffers have no enable. Both inputs of each sit at vdd, every buffer keeps drawing current, and no row measures what the disabled chip takes.
      - Medium
      - An enable in each converter, and a row of our own on the disabled chip's current.
      - Open. Built with the phase buffers' rebuild, together with the disabled-current row.
    * - R25
-     - The loop bench's figures at ff_cold changed between CI runs of the same circuits. Run (b)'s step landed at 53 ps in one run and at 65.6 ps in the CI run at 6f3347f. Magic writes the capacitors of the merged ring netlist in another order on every build, and the order moves ngspice's rounding.
+     - The loop bench's figures at ff_cold changed between CI runs of the same circuits (72ef78c and 93c15ce): run (b)'s step read 53 and 65.5 ps and the static phase error 46.8 and 48.1 ps. Magic writes the capacitors of the merged ring netlist in another order on every build, the order moves ngspice's rounding and time grid, and at ff_cold that moves edge times by picoseconds (doc/failures/loop-ff-cold-repeat.md). What differed between those two runs on signoff's own extraction was not found.
      - Medium
      - layout/ring_merge.tcl sorts the capacitor lines on their nets and values and renumbers them. The devices come out of Magic in the same order on every build and keep it, because their order deals the mismatch samples' draws.
      - Two loop-bench runs at ff_cold, each on its own build of the merged netlist (`make layout`), reading the same figures.

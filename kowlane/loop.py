@@ -54,10 +54,12 @@ def deck(env, band, vctrl, ref_delay, stop, standins=(), options=OPTIONS, max_st
 
 
 def _deck(env, band, vctrl, ref_delay, stop, standins=(), options=OPTIONS, max_step=MAX_STEP, start=None,
-          c1=None, release=RELEASE, saves=(), control=""):
+          c1=None, release=RELEASE, saves=(), control="", state=None):
     vdd = env["vdd"]
     high = f"pwl(0 0 {POWER_UP} {vdd})" if start is not None else f"{vdd}"
-    if start is None:
+    if state is not None:
+        initial = ".ic " + " ".join(f"v({node})={value:.12g}" for node, value in state.items())
+    elif start is None:
         initial = (f".ic v(vctrl)={vctrl} v(xdut.p0)={vdd} v(xdut.n0)={vdd - 0.4}"
                    f" v(xdut.xpfd.upq)={vdd} v(xdut.xpfd.dnq)={vdd}"
                    + (f" v(xdut.xlpf.zero)={c1}" if c1 is not None else ""))
@@ -134,6 +136,55 @@ def batch(folder, name, text, vectors=VECTORS):
     finally:
         pipe.close()
     return edges(folder, f"{name}.txt", vectors)
+
+
+# ngspice's own nodes inside a device, such as a PSP transistor's gate and source
+# nodes (n.X.M#GP) or a resistor's (n.X.R#i1), while Magic's unnamed nets end in #
+DEVICE_NODE = re.compile(r"#.")
+
+
+def node_state(pipe, driven=("vdd", "refsrc")):
+    """Time and every node voltage at the last point of a paused run whose deck saves all.
+
+    Nodes inside devices and nodes that a source drives are left out, so
+    that an operating point held at the rest brings them back.
+    """
+    listing = pipe.command("display")
+    names = [m.group(1) for m in re.finditer(r"^\s+(\S+)\s*: voltage", listing, re.M)]
+    names = [n for n in names if not DEVICE_NODE.search(n) and not n.endswith("_src") and n not in driven]
+    if not names:
+        raise spice.SimulationError("the paused run lists no node voltages")
+    pipe.command("set numdgt=12")
+    pipe.command("let last = length(time) - 1")
+    time = float(re.search(r"time\[last\] = (\S+)", pipe.command("print time[last]")).group(1))
+    values = {}
+    for k in range(0, len(names), 40):
+        printed = pipe.command("print " + " ".join(f"v({name})[last]" for name in names[k:k + 40]))
+        values.update((m.group(1), float(m.group(2)))
+                      for m in re.finditer(r"^v\((\S+)\)\[last\] = (\S+)", printed, re.M))
+    missing = sorted(set(names) - set(values))
+    if missing:
+        raise spice.SimulationError(f"no value printed for {len(missing)} nodes, first {missing[0]}")
+    return time, values
+
+
+def batch_with_state(folder, name, text, at, vectors=VECTORS):
+    """As batch, and every node voltage at the first point past at."""
+    (folder / f"{name}.sp").write_text(text)
+    pipe = Pipe(folder)
+    try:
+        pipe.command(f"source {name}.sp")
+        pipe.command(f"stop when time > {at:.6e}")
+        pipe.command("run")
+        state = node_state(pipe)
+        pipe.command("delete all")
+        pipe.command("resume")
+        pipe.command("set wr_singlescale")
+        pipe.command("set wr_vecnames")
+        pipe.command(f"wrdata {name}.txt " + " ".join(vectors))
+    finally:
+        pipe.close()
+    return edges(folder, f"{name}.txt", vectors), state
 
 
 def free_running(data, vdd, start, stop):
@@ -419,14 +470,15 @@ def replica_lag(env, folder, band, drop, step=0.03, at=20e-9, stop=44e-9, settle
 
 # whole chip on transistors, started from a preset
 
-def free_run(env, folder, name, band, vctrl, c1=None, margin=6e-9, release=RELEASE):
+def free_run(env, folder, name, band, vctrl, c1=None, margin=6e-9, release=RELEASE, state_at=None):
     """The loop deck with the reference held off, run to its first feedback edge.
 
     The divider leaves reset with every stage low, so fb rises on the first
     oscillator edge after RELEASE. Past that edge the detector holds dn high,
     which is why the run stops there. Returns the oscillator's frequency from
     RELEASE / 2 to that edge, the edge itself, and the divider's delay from
-    the oscillator edge before it.
+    the oscillator edge before it. With state_at, it also returns the time
+    and every node voltage at the first point past state_at.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -434,7 +486,12 @@ def free_run(env, folder, name, band, vctrl, c1=None, margin=6e-9, release=RELEA
     (folder / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=osdi))
     vdd = env["vdd"]
     stop = release + margin
-    data = batch(folder, name, deck(env, band, vctrl, 1.0, stop, c1=c1, release=release))
+    state = None
+    if state_at is None:
+        data = batch(folder, name, deck(env, band, vctrl, 1.0, stop, c1=c1, release=release))
+    else:
+        text = _deck(env, band, vctrl, 1.0, stop, c1=c1, release=release, saves=("all",))
+        data, state = batch_with_state(folder, name, text, state_at)
     fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
     fb = fb[fb > release]
     if fb.size == 0:
@@ -445,7 +502,7 @@ def free_run(env, folder, name, band, vctrl, c1=None, margin=6e-9, release=RELEA
     high = measure.crossings(data["time"], data["v(fb)"], 0.9 * vdd, "rise")
     rise = high[high > fb[0]][0] - low[low < fb[0]][-1]
     return dict(frequency=free_running(data, vdd, release / 2, fb[0]), first_fb=float(fb[0]),
-                divider_delay=float(fb[0] - before[-1]), fb_rise=float(rise))
+                divider_delay=float(fb[0] - before[-1]), fb_rise=float(rise), state=state)
 
 
 def divider_delays(fb_edges, osc_edges):
@@ -485,30 +542,26 @@ def correction_sign(offsets, least=20e-12, first=0, span=4, settled=0.0):
     return 1 if slope * np.sign(offsets[first]) < 0 else -1
 
 
-def correction_share(offsets, settled, first=1, tail=4, least=20e-12):
-    """Share of the step from settled that the loop has taken back by the end.
+def correction_share(offsets, settled, step, tail=4):
+    """Share of the applied step that the loop has taken back by the end.
 
-    The step is offsets[first] less settled, and what is left is the mean of
-    the last tail offsets less settled, so 1 is a full correction, 0 none,
-    and an overshoot past settled counts against the share as much as a
-    shortfall does.
+    What is left is the mean of the last tail offsets less settled, so 1 is
+    a full correction, 0 none, and an overshoot past settled counts against
+    the share as much as a shortfall does.
     """
-    offsets = measure._array(offsets, "offsets", first + tail + 1)
-    step = offsets[first] - settled
-    if abs(step) < least:
-        raise measure.MeasurementError(f"offset {offsets[first]:.3e} s is no step from {settled:.3e} s")
-    left = np.mean(offsets[-tail:]) - settled
-    return float(1 - abs(left) / abs(step))
+    offsets = measure._array(offsets, "offsets", tail)
+    if not abs(step) > 0:
+        raise measure.MeasurementError(f"a step of {step:.3e} s")
+    return float(1 - abs(np.mean(offsets[-tail:]) - settled) / abs(step))
 
 
-def half_cycles(offsets, settled, first=1, least=20e-12):
-    """Cycles after offsets[first] until the offset first lies within half the step of settled, or None."""
-    offsets = measure._array(offsets, "offsets", first + 2)
-    step = offsets[first] - settled
-    if abs(step) < least:
-        raise measure.MeasurementError(f"offset {offsets[first]:.3e} s is no step from {settled:.3e} s")
-    within = np.flatnonzero(np.abs(offsets[first + 1:] - settled) <= abs(step) / 2)
-    return int(within[0]) + 1 if within.size else None
+def half_cycles(offsets, settled, step, first=1):
+    """Index of the first offset from offsets[first] on within half the applied step of settled, or None."""
+    offsets = measure._array(offsets, "offsets", first + 1)
+    if not abs(step) > 0:
+        raise measure.MeasurementError(f"a step of {step:.3e} s")
+    within = np.flatnonzero(np.abs(offsets[first:] - settled) <= abs(step) / 2)
+    return int(within[0]) + first if within.size else None
 
 
 # Run (b) releases the divider late, because the ring and its bias drift by
@@ -549,10 +602,15 @@ class Background:
             self.process.wait()
 
 
-def background_deck(env, band, vctrl, ref_delay, stop, c1=None, release=RELEASE):
+def background_deck(env, band, vctrl, ref_delay, stop, c1=None, release=RELEASE, state=None, output="step.txt"):
     """The loop deck with the control block that runs it in batch mode."""
-    return _deck(env, band, vctrl, ref_delay, stop, c1=c1, release=release,
-                 control=decks.fill("loop_batch", output="step.txt"))
+    return _deck(env, band, vctrl, ref_delay, stop, c1=c1, release=release, state=state,
+                 control=decks.fill("loop_batch", output=output))
+
+
+# The runs that follow a free run start from its state just before the
+# divider's release, so that none of them repeats the stretch before it.
+STATE_LEAD = 1e-9
 
 
 def trimmed_steps(env, folder, band, vctrl, c1, kvco, settled, step=70e-12, cycles=16):
@@ -562,8 +620,9 @@ def trimmed_steps(env, folder, band, vctrl, c1, kvco, settled, step=70e-12, cycl
     settled vctrl. vctrl and the C1 node move together by that error over
     Kvco, and the first feedback edge is moved by the phase the ring no longer
     gains or loses on the way there. Two runs of the trimmed deck then go side
-    by side, with the first reference edge placed so that fb starts step later
-    and step earlier than the settled offset.
+    by side from the trim run's state just before the divider's release, with
+    vctrl and the C1 node moved, and with the first reference edge placed so
+    that fb starts step later and step earlier than the settled offset.
     """
     folder = Path(folder)
     vdd = env["vdd"]
@@ -573,22 +632,28 @@ def trimmed_steps(env, folder, band, vctrl, c1, kvco, settled, step=70e-12, cycl
     # picoseconds, so the oscillator edge that starts the divider must not lie
     # that close to the release, or fb would move by a whole period
     release = STEP_RELEASE
-    free = free_run(env, folder, "trim", band, vctrl, c1, release=release)
+    free = free_run(env, folder, "trim", band, vctrl, c1, release=release, state_at=release - STATE_LEAD)
     after = free["first_fb"] - free["divider_delay"] - release
     if not EDGE_CLEARANCE < after < REFERENCE_PERIOD / DIVIDE - EDGE_CLEARANCE:
         release += REFERENCE_PERIOD / DIVIDE / 2
-        free = free_run(env, folder, "trim", band, vctrl, c1, release=release)
+        free = free_run(env, folder, "trim", band, vctrl, c1, release=release, state_at=release - STATE_LEAD)
     error = (free["frequency"] - TARGET) / TARGET
     shift = (free["frequency"] - TARGET) / abs(kvco)
-    first_fb = free["first_fb"] + (free["first_fb"] - free["divider_delay"]) * error
+
+    # the step runs' clock starts at the state, and the ring's phase error
+    # after the trim only builds up from there
+    start, state = free["state"]
+    state = dict(state, **{"vctrl": state["vctrl"] + shift, "xdut.xlpf.zero": state["xdut.xlpf.zero"] + shift})
+    first_fb = free["first_fb"] - start + (free["first_fb"] - free["divider_delay"] - start) * error
 
     runs = {}
+    signs = dict(STEPS)
     try:
         for name, sign in STEPS:
             ref_delay = first_fb - (settled + sign * step) - EDGE / 2
             stop = ref_delay + cycles * REFERENCE_PERIOD + EDGE + 1e-9
             runs[name] = Background(folder / name, "step", background_deck(
-                env, band, vctrl + shift, ref_delay, stop, c1=c1 + shift, release=release))
+                env, band, vctrl + shift, ref_delay, stop, release=release - start, state=state))
         waves = {name: run.collect() for name, run in runs.items()}
     finally:
         for run in runs.values():
@@ -596,6 +661,7 @@ def trimmed_steps(env, folder, band, vctrl, c1, kvco, settled, step=70e-12, cycl
 
     results = {}
     for name, (data, cpu) in waves.items():
+        sign = signs[name]
         ref = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
         fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
         osc = measure.crossings(data["time"], data["v(xdut.divclk)"], vdd / 2, "rise")
@@ -605,26 +671,26 @@ def trimmed_steps(env, folder, band, vctrl, c1, kvco, settled, step=70e-12, cycl
         inside = fb[(fb > ref[0] - REFERENCE_PERIOD / 2) & (fb < ref[-1])]
 
         # The first fb edge after the divider's reset comes early, because its
-        # stages start from their reset state, so the step and the correction
-        # are read from the second edge on.
+        # stages start from their reset state, so the step is read again at the
+        # second edge, and the correction is judged from there on.
         offsets = report["offsets"]
         results[name] = dict(
             locked=report["locked"],
             offsets=offsets,
-            step=float(offsets[1] - settled),
+            step=sign * step,
+            read=float(offsets[1] - settled),
             correction_sign=correction_sign(offsets, first=1, settled=settled),
-            correction_share=correction_share(offsets, settled, first=1),
-            half_cycles=half_cycles(offsets, settled, first=1),
+            correction_share=correction_share(offsets, settled, step),
+            half_cycles=half_cycles(offsets, settled, step),
             end_offset=float(np.mean(offsets[-4:])),
             divide_count=divide_count(inside, osc),
             power=measure.mean_power(data["time"], data["i(vsupply)"], vdd, ref[0], ref[-1]),
             static_phase_error=report["static_phase_error"],
-            trim_frequency=free_running(data, vdd, release / 2, ref[0]),
             cpu=cpu,
         )
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     return dict(
-        trim=[(vctrl, free["frequency"]), (vctrl + shift, results["late"]["trim_frequency"])],
+        trim=dict(vctrl=vctrl, frequency=free["frequency"], trimmed=vctrl + shift, start=start),
         runs=results,
         cpu=used.ru_utime + used.ru_stime - cpu_start,
     )
@@ -633,21 +699,22 @@ def trimmed_steps(env, folder, band, vctrl, c1, kvco, settled, step=70e-12, cycl
 class StepRun:
     """Run (c): the whole chip from the preset with a 2 ns start, as a second ngspice process.
 
-    The free run before it gives the first feedback edge. Its own deck then
-    repeats that stretch with the pump idle, which gives the free-running
-    frequency the model starts from.
+    The free run before it gives the first feedback edge and the free-running
+    frequency the model starts from, and the run itself starts from the free
+    run's state just before the divider's release.
     """
 
     def __init__(self, env, folder, band, vctrl, cycles, step=2e-9):
         self.folder = Path(folder)
         self.env = env
         self.cycles = cycles
-        self.free = free_run(env, self.folder, "free", band, vctrl)
+        self.free = free_run(env, self.folder, "free", band, vctrl, state_at=RELEASE - STATE_LEAD)
         self.step = step
-        self.ref_delay = self.free["first_fb"] - step - EDGE / 2
+        start, state = self.free["state"]
+        self.ref_delay = self.free["first_fb"] - step - EDGE / 2 - start
         stop = self.ref_delay + cycles * REFERENCE_PERIOD + 10e-9
-        text = _deck(self.env, band, vctrl, self.ref_delay, stop,
-                     control=decks.fill("loop_batch", output="agree.txt"))
+        text = background_deck(env, band, vctrl, self.ref_delay, stop, release=RELEASE - start, state=state,
+                               output="agree.txt")
         self.run = Background(self.folder, "agree", text)
 
     def collect(self):
@@ -659,7 +726,7 @@ class StepRun:
         osc = measure.crossings(data["time"], data["v(xdut.divclk)"], vdd / 2, "rise")
         return dict(
             offsets=measure.phase_offsets(ref, fb),
-            frequency=free_running(data, vdd, RELEASE / 2, ref[0]),
+            frequency=self.free["frequency"],
             divider_delay=float(np.median(divider_delays(fb, osc)[1:])),
             cpu=cpu,
         )

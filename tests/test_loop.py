@@ -166,35 +166,36 @@ def test_correction_sign_from_the_settled_offset():
 
 def test_correction_share_known_answers():
     offsets = [0, 110e-12] + [75e-12] * 10
-    assert loop.correction_share(offsets, 40e-12) == pytest.approx(0.5)
+    assert loop.correction_share(offsets, 40e-12, 70e-12) == pytest.approx(0.5)
     offsets = [0, -30e-12] + [40e-12] * 10
-    assert loop.correction_share(offsets, 40e-12) == pytest.approx(1.0)
+    assert loop.correction_share(offsets, 40e-12, -70e-12) == pytest.approx(1.0)
     # a step that grew, and an overshoot past settled as large as the step
-    assert loop.correction_share([0, 110e-12] + [180e-12] * 6, 40e-12) == pytest.approx(-1.0)
-    assert loop.correction_share([0, 110e-12] + [-30e-12] * 6, 40e-12) == pytest.approx(0.0)
+    assert loop.correction_share([0, 110e-12] + [180e-12] * 6, 40e-12, 70e-12) == pytest.approx(-1.0)
+    assert loop.correction_share([0, 110e-12] + [-30e-12] * 6, 40e-12, 70e-12) == pytest.approx(0.0)
 
 
 def test_correction_share_needs_a_step_and_numbers():
     with pytest.raises(measure.MeasurementError):
-        loop.correction_share([0, 45e-12] + [40e-12] * 6, 40e-12)
+        loop.correction_share([0, 45e-12] + [40e-12] * 6, 40e-12, 0.0)
     with pytest.raises(measure.MeasurementError):
-        loop.correction_share([0, 110e-12, 80e-12], 40e-12)
+        loop.correction_share([110e-12, 80e-12], 40e-12, 70e-12)
     with pytest.raises(measure.MeasurementError):
-        loop.correction_share([0, 110e-12, np.nan, 80e-12, 70e-12, 60e-12], 40e-12)
+        loop.correction_share([0, 110e-12, np.nan, 80e-12, 70e-12, 60e-12], 40e-12, 70e-12)
 
 
 def test_half_cycles_known_answers():
-    # settled at 40 ps, a 60 ps step falls within 30 ps of settled two cycles on
-    assert loop.half_cycles([0, 100e-12, 85e-12, 68e-12, 60e-12], 40e-12) == 2
+    # settled at 40 ps, a 70 ps step is within 35 ps of settled at index 3
+    assert loop.half_cycles([0, 100e-12, 85e-12, 68e-12, 60e-12], 40e-12, 70e-12) == 3
     # from below, and a step that never halves
-    assert loop.half_cycles([0, -20e-12, 5e-12, 12e-12], 40e-12) == 2
-    assert loop.half_cycles([0, 100e-12, 95e-12, 90e-12, 85e-12], 40e-12) is None
-    # an overshoot past settled within half counts
-    assert loop.half_cycles([0, 100e-12, 20e-12], 40e-12) == 1
+    assert loop.half_cycles([0, -20e-12, 5e-12, 12e-12], 40e-12, -70e-12) == 2
+    assert loop.half_cycles([0, 100e-12, 95e-12, 90e-12, 85e-12], 40e-12, 70e-12) is None
+    # an overshoot past settled within half counts, and the first edge never does
+    assert loop.half_cycles([0, 100e-12, 20e-12], 40e-12, 70e-12) == 2
+    assert loop.half_cycles([40e-12, 100e-12, 95e-12], 40e-12, 70e-12) is None
 
 
 def test_half_cycles_needs_a_step():
     with pytest.raises(measure.MeasurementError):
-        loop.half_cycles([0, 45e-12, 40e-12, 40e-12], 40e-12)
+        loop.half_cycles([0, 45e-12, 40e-12, 40e-12], 40e-12, 0.0)
     with pytest.raises(measure.MeasurementError):
-        loop.half_cycles([0, 100e-12], 40e-12)
+        loop.half_cycles([0], 40e-12, 70e-12)

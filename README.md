@@ -116,7 +116,7 @@ The logic in rtl/ runs on the reference clock. After enable it holds the bias an
 
 A small counter clocked by fb passes its value to the reference domain as Gray code through two flops. A watchdog in the fb domain watches a Gray count of reference cycles, and when it stops for three fb cycles it drops cp_en and locked at once. Until then the detector sees fb edges and no reference, so dn stays high and the pump raises vctrl, and the ring holds a frequency a few percent slow on C1 while the reference is away. In the logic bench's reference_loss case at tt, cp_en fell 192 ns after the reference stopped, vctrl had risen by 40 mV, and the ring held 4.25% below 500 MHz (held_frequency_error_pct) until the reference returned. The case ran alone at commit 38ff2ba, on the model with tests/cases/model_tt.json (schematic ring of commit 843a800), and it read 4.25% as well with the parameters that the blocks bench wrote at tt on the extracted ring in the run named under Results. The register map is described once in rdl/kowlane.rdl, and `make regs` generates the C header sw/kowlane_regs.h and the table doc/registers.md from it with PeakRDL. The register block itself, rtl/kowlane_regs.sv, is written by hand, because PeakRDL's own SystemVerilog does not compile in Icarus 13, and tests/test_registers.py checks it against the SystemRDL as systemrdl-compiler elaborates it (addresses, reset values, access types, write-1-to-clear).
 
-sw/bringup.c is the sequence a chip's firmware runs: enable, wait for cal_done or cal_fail, read band, status and count, then clear and log the sticky bits. It restarts the search only on cal_fail, or when locked stays low past the ACQUIRE time-out (16 windows of 128 cycles, 65.5 µs), because the logic relocks in the same band within a few microseconds and a restart would hold the lanes' clock off for another 12 to 16 µs. Register access goes through read and write callbacks, so the same code runs on a chip and in the logic bench, where cocotb's bridge and resume let the C call, made through ctypes, drive APB transactions on the RTL.
+sw/bringup.c is the sequence a chip's firmware runs: enable, wait for cal_done or cal_fail, read band, status and count, then clear and log the sticky bits. It restarts the search only on cal_fail, or when locked stays low past the ACQUIRE time-out, because the logic relocks in the same band within a few microseconds and a restart would hold the lanes' clock off for another 12 to 16 µs. The time-out covers both of the logic's attempts of 16 windows of 128 cycles, the 16-cycle recentring between them and one window more (135.7 µs in all, sw/bringup.h), so the code never restarts the search while the logic is still trying the other band. The logic bench's case bringup_other_band runs the code where only that other band can lock. Register access goes through read and write callbacks, so the same code runs on a chip and in the logic bench, where cocotb's bridge and resume let the C call, made through ctypes, drive APB transactions on the RTL.
 
 ## The logic's place and route
 
@@ -137,7 +137,7 @@ These come from the CI run at commit 6f3347f, and `signoff sim signoff/kowlane.t
 
 ## The loop model
 
-model/ is a Python package that reads like the loop's equations. model/params.py holds the parameters that the blocks bench measures (tuning of every band over the window, pump source and sink currents, R, C1, C2, the rest of the load on vctrl (vctrl_load_f), the divider delay, the detector's reset pulse and sample delay, vmid's drive and the cal switches, the replica-bias pole, df/dvdd and the noise sources). model/timedomain.py steps from edge to edge, integrates the pump charge into R, C1 and C2 with vctrl's other load exactly between edges, and derives phase_ok from the same two samplers as the detector. model/frequency.py gives the phase margin, with the sampling delay ωc·Tref/2 and the replica pole, and model/noise.py the jitter from 10 kHz to 15 MHz, each source shaped by its own closed-loop transfer. Past the window's edges the model holds the edge's frequency and the filter nodes stop at the rails, because the ring is characterised only inside the window. A parameter file without vctrl_load_f still loads, with a warning, and the model then takes C2 alone. The logic bench reads tests/cases/model_{tt,ss_hot,ff_cold}.json, which `make model-cases` writes from the blocks bench.
+model/ is a Python package that reads like the loop's equations. model/params.py holds the parameters that the blocks bench measures (tuning of every band over the window, pump source and sink currents, R, C1, C2, the rest of the load on vctrl (vctrl_load_f), the divider delay, the detector's reset pulse and sample delay, vmid's drive and the cal switches, the replica-bias pole, df/dvdd and the noise sources). model/timedomain.py steps from edge to edge, integrates the pump charge into R, C1 and C2 with vctrl's other load exactly between edges, and derives phase_ok from the same two samplers as the detector. model/frequency.py gives the phase margin, with the sampling delay ωc·Tref/2 and the replica pole, and model/noise.py the jitter from 10 kHz to 15 MHz, each source shaped by its own closed-loop transfer. Past the window's edges the model holds the edge's frequency and the filter nodes stop at the rails, because the ring is characterised only inside the window. A parameter file without vctrl_load_f still loads, with a warning, and the model then takes C2 alone. The logic bench reads tests/cases/model_{tt,ss_hot,ff_cold}.json, which `make model-cases` writes from `signoff sim` of the blocks bench at each corner on the extracted ring. Each file is stamped with a hash of circuits/ and the two layout scripts, and tests/test_model_cases.py fails when the stamp differs from the tree.
 
 ## Using it
 
@@ -153,7 +153,7 @@ The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 (t
 | `make logic` | The logic bench: cocotb cases around the model, the C bring-up and the reset test |
 | `make regs` | Regenerates sw/kowlane_regs.h, doc/registers.md and the datasheet's register table from rdl/kowlane.rdl |
 | `make flow` | The control logic through the stock OpenROAD flow into build/flow |
-| `make model-cases` | Runs the blocks bench at tt, ss_hot and ff_cold and writes the model parameters to tests/cases |
+| `make model-cases` | Runs the blocks bench through signoff at tt, ss_hot and ff_cold on the extracted ring and writes the stamped model parameters to tests/cases |
 | `make loop64` | The whole chip on transistors alone for up to 64 cycles |
 | `make crossings` | The crossings benches at ss_cold, ff_hot_low and the two crossings of passives against transistors, on the extracted ring, outside CI |
 | `make stepwise REAL=n` | The loop with behavioural stand-ins for all but the first n blocks of lpf, cp, pfd, div16, bias, phbuf, ring |
