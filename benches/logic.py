@@ -41,11 +41,15 @@ def main():
             print(f"lock_time_{corner}_us = {figures['lock_time_us']}")
         else:
             print(f"logic: no lock time at {corner}", file=sys.stderr)
-    relock = (outcome["figures"].get("reference_loss") or {}).get("relock_us")
-    if relock is not None:
-        print(f"relock_tt_us = {relock:.3f}")
+    loss = outcome["figures"].get("reference_loss") or {}
+    if loss.get("relock_us") is not None:
+        print(f"relock_tt_us = {loss['relock_us']:.3f}")
     else:
         print("logic: no relock time after the reference loss", file=sys.stderr)
+    if loss.get("held_frequency_error_pct") is not None:
+        print(f"held_frequency_error_tt_pct = {loss['held_frequency_error_pct']:.2f}")
+    else:
+        print("logic: no held frequency after the reference loss", file=sys.stderr)
     print(f"logic_cpu_s = {cpu_seconds():.1f}")
 
     for case in outcome["misses"]:

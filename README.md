@@ -60,7 +60,7 @@ Every figure below comes from the CI run at commit 6f3347f (`bash .ci/run` in a 
 | phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | detector, schematic |
 | CPU of the blocks, margin, startup, loop, temperature and detector benches (s) | 310, 59, 190, 1096, 91, 22 | 261, 48, 155, 1043, 80, 22 | 368, 79, 252, 1328, 87, 22 | | each bench |
 
-The control logic's rows are met as well. The logic bench ran 16 cases with no failures and no unknown outputs after reset (21 s of CPU), and the flow routed the logic with no violation and positive setup and hold slack at the slow and fast corners (below).
+The control logic's rows are met as well. The logic bench ran 17 cases with no failures and no unknown outputs after reset (21 s of CPU), and the flow routed the logic with no violation and positive setup and hold slack at the slow and fast corners (below).
 
 Over the thirty fixed-seed mismatch samples at tt, the phases bench read 1.96 to 12.30 ps at the band and vctrl that give 500 MHz, and 8 samples exceed the specification's 8 ps (worst sample 16), so that row stays open after three recorded attempts (doc/attempts). On signoff's own extraction, in the CI run at 72ef78c, the same bench had read 3.6 to 10.6 ps with 6 samples over. The two extractions differ in how the kit's mismatch reaches a multi-finger device. The kit draws a device's length and width deviation once an instance, whatever its size, and signoff's extraction has one instance a finger, while the merged extraction, like the schematic, has one for all sixteen fingers of a ring pair (doc/failures/phases-merged-mismatch.md). Each sample's draws also fall on other devices when the instance count changes, so no sample is the same sample in both runs. The samples cost 63 to 83 s of CPU each, against 145 to 288 s on signoff's extraction.
 
@@ -114,7 +114,7 @@ A 100 ns run of run (a) is made first and its cost a cycle printed (0.96 to 1.30
 
 The logic in rtl/ runs on the reference clock. After enable it holds the bias and ring on with cal high for 48 cycles (1.5 µs), so vctrl and the filter's C1 node come down to vmid from where power-up left them, then runs a three-step binary search over the band code. Each step waits 4 cycles and counts fb over 32 reference cycles, and the band kept is whichever of the two measured bands beside the boundary counted nearer 32. CHECK counts the kept band over 128 cycles and must read 128 within CHECKWIN (12 counts after reset). ACQUIRE then closes the loop, and locked is set after 64 successive phase_ok cycles together with a 128-cycle count of 128 ± 1. In LOCKED, four successive cycles without phase_ok or a running count error beyond ±2 cycles set lost_lock and send the logic back to ACQUIRE in the same band. After 16 windows without lock the other neighbouring band is tried once, and then cal_fail is set.
 
-A small counter clocked by fb passes its value to the reference domain as Gray code through two flops. A watchdog in the fb domain watches a Gray count of reference cycles, and when it stops for three fb cycles it drops cp_en and locked at once. Until then the detector sees fb edges and no reference, so dn stays high and the pump raises vctrl, and the ring holds a frequency a few percent slow on C1 while the reference is away. In the logic bench's reference_loss case at tt, cp_en fell 192 ns after the reference stopped, vctrl had risen by 40 mV, and the ring held 4.25% below 500 MHz (held_frequency_error_pct) until the reference returned. The case ran alone at commit 38ff2ba, on the model with tests/cases/model_tt.json (schematic ring of commit 843a800), and it read 4.25% as well with the parameters that the blocks bench wrote at tt on the extracted ring in the run named under Results. The register map is described once in rdl/kowlane.rdl, and `make regs` generates the C header sw/kowlane_regs.h and the table doc/registers.md from it with PeakRDL. The register block itself, rtl/kowlane_regs.sv, is written by hand, because PeakRDL's own SystemVerilog does not compile in Icarus 13, and tests/test_registers.py checks it against the SystemRDL as systemrdl-compiler elaborates it (addresses, reset values, access types, write-1-to-clear).
+A small counter clocked by fb passes its value to the reference domain as Gray code through two flops. A watchdog in the fb domain watches a Gray count of reference cycles, and when it stops for three fb cycles it drops cp_en and locked at once. Until then the detector sees fb edges and no reference, so dn stays high and the pump raises vctrl, and the ring holds a frequency a few percent slow on C1 while the reference is away. In the logic bench's reference_loss case at tt (model, on tests/cases/model_tt.json from the extracted ring), cp_en fell 192 ns after the reference stopped, vctrl had risen by 40 mV, and the ring held 4.25% below 500 MHz (held_frequency_error_tt_pct, CI run named under Results) until the reference returned. The register map is described once in rdl/kowlane.rdl, and `make regs` generates the C header sw/kowlane_regs.h and the table doc/registers.md from it with PeakRDL. The register block itself, rtl/kowlane_regs.sv, is written by hand, because PeakRDL's own SystemVerilog does not compile in Icarus 13, and tests/test_registers.py checks it against the SystemRDL as systemrdl-compiler elaborates it (addresses, reset values, access types, write-1-to-clear).
 
 sw/bringup.c is the sequence a chip's firmware runs: enable, wait for cal_done or cal_fail, read band, status and count, then clear and log the sticky bits. It restarts the search only on cal_fail, or when locked stays low past the ACQUIRE time-out, because the logic relocks in the same band within a few microseconds and a restart would hold the lanes' clock off for another 12 to 16 µs. The time-out covers both of the logic's attempts of 16 windows of 128 cycles, the 16-cycle recentring between them and one window more (135.7 µs in all, sw/bringup.h), so the code never restarts the search while the logic is still trying the other band. The logic bench's case bringup_other_band runs the code where only that other band can lock. Register access goes through read and write callbacks, so the same code runs on a chip and in the logic bench, where cocotb's bridge and resume let the C call, made through ctypes, drive APB transactions on the RTL.
 

@@ -59,7 +59,7 @@ Note that BAND follows the search result while band_override is clear, so firmwa
 | ACQUIRE | cal low, cp_en high. 64 successive phase_ok cycles and a 128-cycle count of 128 ± 1 set locked | 4.1 µs at least |
 | LOCKED | Four missed phase_ok cycles, or a running count error beyond ±2, set lost_lock and return to ACQUIRE in the same band | |
 
-In the logic bench the loop locks 13.4 µs after enable at tt, ss_hot and ff_cold (model parameters from the blocks bench). The lock time is set by the logic's own counts, because the loop settles within the first 128-cycle window of ACQUIRE. ACQUIRE gives up after 16 windows (65.5 µs), tries the other band beside the boundary once, and then sets cal_fail with the loop still closed. If the reference stops, the fb-domain watchdog drops cp_en and locked within about 0.2 µs. Until then the detector holds dn high and the pump raises vctrl, so the ring holds a frequency a few percent slow on C1 while the reference is away (4.25% at tt in the logic bench's reference_loss case on the model, held_frequency_error_pct, run named in the README). The loop relocks in the same band about 4.4 µs after the reference returns.
+In the logic bench the loop locks 13.4, 14.6 and 13.4 µs after enable at tt, ss_hot and ff_cold (model, on the parameters that `make model-cases` wrote through signoff from the blocks bench on the extracted ring, tests/cases/model_{tt,ss_hot,ff_cold}.json at commit 739ad2d). The lock time is set by the logic's own counts, because the loop settles within the first 128-cycle window of ACQUIRE. At ss_hot the search measures one band more, because band 1 counts exactly 32. ACQUIRE gives up after 16 windows (65.5 µs), tries the other band beside the boundary once, and then sets cal_fail with the loop still closed. If the reference stops, the fb-domain watchdog drops cp_en and locked within about 0.2 µs. Until then the detector holds dn high and the pump raises vctrl, so the ring holds a frequency a few percent slow on C1 while the reference is away (4.25% at tt in the logic bench's reference_loss case on the model, held_frequency_error_tt_pct). The loop relocks in the same band about 4.4 µs after the reference returns.
 
 ## Bring-up code
 
@@ -113,7 +113,7 @@ The control logic's rows hold at one corner each, because the logic bench is a d
 
 | Figure | Value | Limit | Source and bench |
 |---|---|---|---|
-| Logic bench cases, and failures among them | 16, 0 | 5 or more, 0 | RTL in Icarus with the model and the C code, logic |
+| Logic bench cases, and failures among them | 17, 0 | 5 or more, 0 | RTL in Icarus with the model and the C code, logic |
 | Unknown outputs after reset | 0 | 0 | RTL in Icarus, logic |
 | Setup slack at the slow and fast corners with a 5% derate (ns) | 0.375, 0.749 | 0 or more | routed logic, flow |
 | Hold slack at the slow and fast corners with a 5% derate (ns) | 0.313, 0.105 | 0 or more | routed logic, flow |
