@@ -63,7 +63,7 @@ In the logic bench the loop locks 13.4, 14.6 and 13.4 µs after enable at tt, ss
 
 ## Bring-up code
 
-sw/bringup.c (header sw/bringup.h) needs two register callbacks, a delay and an optional log. kowlane_bringup_start() checks ID, enables the loop, waits for cal_done or cal_fail, reads BAND, STATUS and COUNT, and waits for locked. kowlane_bringup_supervise() then polls STATUS, clears and logs lost_lock and ref_lost, and restarts the search only on cal_fail or when locked stays low past the ACQUIRE time-out. Build it with `make bringup` (gcc -O2, no target-specific flags).
+sw/bringup.c (header sw/bringup.h) needs two register callbacks, a delay and an optional log. kowlane_bringup_start() checks ID, enables the loop, waits for cal_done or cal_fail, reads BAND, STATUS and COUNT, and waits for locked. kowlane_bringup_supervise() then polls STATUS, clears and logs lost_lock and ref_lost, and restarts the search only on cal_fail or when locked stays low past the ACQUIRE time-out. That time-out is 135.7 µs, both of the logic's ACQUIRE attempts with the recentring between them and one window more, so a restart never cuts short the logic's try of the other band. The calibration time-out is 41.5 µs, four times the longest calibration. Build it with `make bringup` (gcc -O2, no target-specific flags).
 
 ## Blocks
 
