@@ -105,8 +105,8 @@ A whole-chip reference cycle on transistors costs about 17 s of CPU, and the fil
 |---|---|---|
 | preset | The ring with its buffers and lane loads, two end bands and three points of the band nearest 500 MHz | band, vctrl, Kvco, the replica-bias lag |
 | (a) settling | Detector, pump, filter and bias on transistors, and the ring and divider as one phase integrator fitted to the preset (XSPICE oscillator and divider, with the measured divider delay and replica lag). From the 2 ns start until the mean offsets of two successive 16-cycle windows agree within 2 ps, at most 400 cycles | static_phase_error_ps, settled |
-| (b) locked | The whole chip on transistors from (a)'s final vctrl and C1, with the divider released at 200 ns and vctrl trimmed in its own deck, then two runs side by side whose first reference edge puts fb 70 ps later and 70 ps earlier than (a)'s settled offset, for 16 reference cycles each | locked, power_mw, divide_count, correction_sign, step_correction, each the worse of the two runs |
-| (c) agreement | The whole chip on transistors from the preset with the 2 ns start for 24 cycles, as a second ngspice process beside (a) and (b), against the time-domain model started from the free-running frequency of the same deck with the pump idle | agreement_pct, and the same against models with twice and half the true Kvco |
+| (b) locked | The whole chip on transistors from (a)'s final vctrl and C1, with the divider released at 200 ns, in a trim run that finds the ring's error from 500 MHz. Two runs then go side by side from the trim run's node voltages 1 ns before the release, with vctrl and C1 moved by the trim, and their first reference edge puts fb 70 ps later and 70 ps earlier than (a)'s settled offset, for 16 reference cycles each | locked, power_mw, divide_count, correction_sign, step_halved, each the worse of the two runs |
+| (c) agreement | The whole chip on transistors from the preset with the 2 ns start for 24 cycles, from its free run's node voltages 1 ns before the release, as an ngspice process beside (a) and (b), against the time-domain model started from the free-running frequency of the same deck with the pump idle | agreement_pct, and the same against models with twice and half the true Kvco |
 
 A 100 ns run of run (a) is made first and its cost a cycle printed (0.96 to 1.30 s of CPU in the CI run). Run (b) aims its step at 70 ps from the trim run's projection of the first fb edge, and in the CI run it landed at 69.6, 75.1 and 65.6 ps at tt, ss_hot and ff_cold. At ff_cold it had landed at 53 ps in an earlier CI run of the same circuits, and why the step at ff_cold differs between runs is not yet known. locked is 1 when, over 16 reference cycles, every oscillator period is within 0.1% of 2 ns and every reference-to-feedback offset is within 200 ps. The static phase error is the magnitude of the mean offset over the last 16 cycles of run (a). `make loop64` keeps the first loop's run, the whole chip on transistors alone for up to 64 cycles.
 
