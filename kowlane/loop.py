@@ -138,20 +138,58 @@ def batch(folder, name, text, vectors=VECTORS):
     return edges(folder, f"{name}.txt", vectors)
 
 
-# ngspice's own nodes inside a device, such as a PSP transistor's gate and source
-# nodes (n.X.M#GP) or a resistor's (n.X.R#i1), while Magic's unnamed nets end in #
-DEVICE_NODE = re.compile(r"#.")
+def own_instances(text):
+    """Hierarchical names of every instance of a subcircuit that the deck itself defines."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    children = {None: []}
+    current = None
+    for line in lines:
+        fields = line.split("$")[0].split()
+        if not fields:
+            continue
+        word = fields[0].lower()
+        if word == ".subckt":
+            current = fields[1].lower()
+            children[current] = []
+        elif word == ".ends":
+            current = None
+        elif word.startswith("x"):
+            names = [f for f in fields[1:] if "=" not in f]
+            children.setdefault(current, []).append((word, names[-1].lower()))
+
+    found = set()
+
+    def walk(subckt, prefix):
+        for instance, child in children.get(subckt, []):
+            if child in children:
+                path = prefix + instance
+                found.add(path)
+                walk(child, path + ".")
+
+    walk(None, "")
+    return found
 
 
-def node_state(pipe, driven=("vdd", "refsrc")):
+def node_state(pipe, own, driven=("vdd", "refsrc")):
     """Time and every node voltage at the last point of a paused run whose deck saves all.
 
-    Nodes inside devices and nodes that a source drives are left out, so
-    that an operating point held at the rest brings them back.
+    Only nodes of the deck's own subcircuits are kept, so the nodes inside the
+    kit's devices (a MIM capacitor's series node, a PSP transistor's gate
+    node) and the nodes that a source drives are left out, and an operating
+    point held at the rest brings them back to where their terminals put them.
     """
+    def owned(name):
+        parent = name.rpartition(".")[0]
+        return parent == "" or parent in own
+
     listing = pipe.command("display")
     names = [m.group(1) for m in re.finditer(r"^\s+(\S+)\s*: voltage", listing, re.M)]
-    names = [n for n in names if not DEVICE_NODE.search(n) and not n.endswith("_src") and n not in driven]
+    names = [n for n in names if owned(n) and not n.endswith("_src") and n not in driven]
     if not names:
         raise spice.SimulationError("the paused run lists no node voltages")
     pipe.command("set numdgt=12")
@@ -176,7 +214,7 @@ def batch_with_state(folder, name, text, at, vectors=VECTORS):
         pipe.command(f"source {name}.sp")
         pipe.command(f"stop when time > {at:.6e}")
         pipe.command("run")
-        state = node_state(pipe)
+        state = node_state(pipe, own_instances(text))
         pipe.command("delete all")
         pipe.command("resume")
         pipe.command("set wr_singlescale")

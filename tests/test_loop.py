@@ -199,3 +199,20 @@ def test_half_cycles_needs_a_step():
         loop.half_cycles([0, 45e-12, 40e-12, 40e-12], 40e-12, 0.0)
     with pytest.raises(measure.MeasurementError):
         loop.half_cycles([0], 40e-12, 70e-12)
+
+
+def test_own_instances_leave_out_the_kits_subcircuits():
+    deck = """title
+.subckt lpf vdd vctrl
+xc1 zero vdd cap_cmim w=1u l=1u
+xr vctrl zero vss rppd w=1u l=10u
+.ends lpf
+.subckt kowlane vdd vctrl
+xlpf vdd vctrl
++ lpf
+xm1 a b c d sg13_lv_nmos w=1u l=0.13u
+.ends kowlane
+xdut vdd vctrl kowlane
+xlane0 ph0 vdd vss lane_load
+"""
+    assert loop.own_instances(deck) == {"xdut", "xdut.xlpf"}
