@@ -22,6 +22,8 @@ The phases figures are from runs at tt with KOWLANE_SEED set, on build/ring-merg
 
 The phases and flow cuts take about 450 and 80 s off. The second step run, started from the trim run's state, adds about 515 ns of whole-chip simulation a corner, and the state start takes 39 ns off run (c). The whole CI run below gives the total.
 
+The first whole CI run with these changes, at 998ee2e, took 1,541 s (25.7 minutes) on 8 cores and 9,738 s of CPU, and failed at ss_hot, where the state start had lost run (b)'s trim (doc/failures/loop-state-start-trim.md). In that run every bench took 10 to 25% more CPU than in the hand runs above and in the CI run at 6f3347f, the flow for instance 406 s against 315 s alone and the detector bench 26 to 29 s against 22 s, so this machine's CPU time is not steady from hour to hour, and a figure scaled from one baseline run carries that error.
+
 ## Where the rest is
 
 The whole chip on transistors costs about 0.46 s of CPU a nanosecond at 40 ps steps at ff_cold (the trim run alone, 206 ns in 95 s). Per corner the loop bench simulates 206 ns of trim, two 515 ns step runs and about 830 ns of run (c), and the startup bench 450 ns, which is most of the budget over three corners. The phase buffers' rebuild is the next lever, because the twelve converters are 144 of the 522 MOS instances of a whole-chip run with its lane loads.
