@@ -24,7 +24,7 @@ The phases and flow cuts take about 450 and 80 s off. The second step run, start
 
 The first whole CI run with these changes, at 998ee2e, took 1,541 s (25.7 minutes) on 8 cores and 9,738 s of CPU, and failed at ss_hot, where the state start had lost run (b)'s trim (doc/failures/loop-state-start-trim.md). In that run every bench took 10 to 25% more CPU than in the hand runs above and in the CI run at 6f3347f, the flow for instance 406 s against 315 s alone and the detector bench 26 to 29 s against 22 s, so this machine's CPU time is not steady from hour to hour, and a figure scaled from one baseline run carries that error.
 
-With the state start mended, CI at 6f82756 passed in 1,858 s (31.0 minutes) with 11,825 s of CPU. Its loop bench read the same figures, to the last digit, as hand runs of the same tree in three other folders at tt, ss_hot and ff_cold. Its benches took 1.3 to 1.8 times the CPU they take alone, and more than an hour earlier in the run at 998ee2e: the blocks bench at tt took 469 s against 348 s there and 257 s alone, and the flow 478 s against 406 s and 315 s alone. The blocks bench at tt of 93c15ce took 526 s alone in the hour before the run, against 502 s in the session of attempt 3. Scaled by that baseline the run is about 13,000 s, and scaled by its own blocks bench against the same bench alone it is about 7,300 s, so on this machine one CI run can't show whether the budget holds, and the row stays open.
+With the state start mended, CI at 6f82756 passed in 1,858 s (31.0 minutes) with 11,825 s of CPU. Its loop bench read the same figures, to the last digit, as hand runs of the same tree in three other folders at tt, ss_hot and ff_cold. Its benches took 1.3 to 1.8 times the CPU they take alone, and more than an hour earlier in the run at 998ee2e: the blocks bench at tt took 469 s against 348 s there and 257 s alone, and the flow 478 s against 406 s and 315 s alone. The blocks bench at tt of 93c15ce took 526 s alone in the hour before the run, against 502 s in the session of attempt 3. Scaled by that baseline the run is about 13,000 s, and scaled by its own blocks bench against the same bench alone it is about 7,100 s, so on this machine one CI run can't show whether the budget holds, and the row stays open.
 
 | Bench | CPU a corner or sample at 6f82756 (s) | At 998ee2e (s) | At 6f3347f (s) |
 |---|---|---|---|
