@@ -17,40 +17,46 @@ Kowlane is the receive clock of a four-lane serial link on IHP SG13G2 at 1.2 V, 
  bias: beta multiplier and threshold reference, vmid buffer at 8/15 of vdd below vdd
 ```
 
-The ring slows as vctrl rises, because vctrl sits on part of each cell's PMOS load, so its gain is negative and the pump's up current sinks charge from vctrl. The filter and the control window (vdd - vctrl from 0.44 to 0.84 V) are referenced to vdd. vmid is buffered from a resistor divider across the supply, 8 parts above its tap and 7 below, so vdd - vmid is 8/15 of vdd (0.640 V at 1.2 V, 0.608 V at 1.14 V) rather than a fixed drop. The pump's current follows the band code as (14 + band) units, in step with the ring's node capacitance, so the loop gain moves little when the band search picks a different band at another corner. Its bias adds a beta-multiplier unit to a threshold reference, whose sum hardly moves with temperature, which holds the open-loop crossover between 0.78 and 1.33 MHz over the corners. The ring is drawn in Magic and every bench simulates its extracted netlist, while the other analog blocks are still schematics.
+The ring slows as vctrl rises, because vctrl sits on part of each cell's PMOS load, so its gain is negative and the pump's up current sinks charge from vctrl. The filter and the control window (vdd - vctrl from 0.44 to 0.84 V) are referenced to vdd. vmid is buffered from a resistor divider across the supply, 8 parts above its tap and 7 below, so vdd - vmid is 8/15 of vdd (0.640 V at 1.2 V, 0.608 V at 1.14 V) rather than a fixed drop. The pump's current follows the band code as (14 + band) units, in step with the ring's node capacitance, so the loop gain moves little when the band search picks a different band at another corner. Its bias adds a beta-multiplier unit to a threshold reference, whose sum hardly moves with temperature, which holds the open-loop crossover between 0.78 and 1.31 MHz over the corners. The ring is drawn in Magic and every bench simulates its extracted netlist, while the other analog blocks are still schematics.
 
 ## Results
 
-Every figure below comes from the CI run at commit 6f3347f (`bash .ci/run` in a clean clone with an empty HOME, exit status 0, 21.6 minutes on 8 cores and 8,602 s of CPU). Its `signoff run signoff/kowlane.toml` ran every bench at tt, ss_hot and ff_cold, 30 mismatch samples of phases at tt and the flow, caught the three planted faults, and ended SIGNOFF OPEN with only adjacent_phase_error open. Its `signoff run signoff/ring.toml` ended SIGNOFF PASS with the planted layout fault caught. The ring in the kowlane.toml runs is the netlist that layout/ring_merge.tcl extracts from the drawn ring with its parallel fingers merged (capacitance only), in ring.toml it is signoff's own extraction, and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
+Every figure below comes from the CI run at commit 6f82756 (`bash .ci/run` in a clean clone with an empty HOME, exit status 0, 1,858 s of wall time on 8 cores and 11,825 s of CPU). Its `signoff run signoff/kowlane.toml` ran every bench at tt, ss_hot and ff_cold, 30 mismatch samples of phases at tt and the flow, caught the four planted faults, and ended SIGNOFF OPEN with only adjacent_phase_error open. Its `signoff run signoff/ring.toml` ended SIGNOFF PASS with the planted layout fault caught. The machine was more heavily loaded than in earlier runs, and its benches took 1.3 to 1.8 times the CPU they take alone (doc/attempts/ci_time-4.md). The ring in the kowlane.toml runs is the netlist that layout/ring_merge.tcl extracts from the drawn ring with its parallel fingers merged (capacitance only), in ring.toml it is signoff's own extraction, and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench and source |
 |---|---|---|---|---|---|
-| Locked on transistors, run (b) | 1 | 1 | 1 | 1 | loop, extracted ring |
-| Static phase error, run (a) settled (ps) | 27.7 | 40.6 | 47.0 | 60 | loop, extracted ring |
-| Cycle at which run (a) settled | 144 | 200 | 128 | 400 (bound) | loop, extracted ring |
-| Power with lane loads, run (b) (mW) | 19.9 | 14.2 | 26.4 | 25 at tt | loop, extracted ring |
-| Divide count, and sign of the correction of a 69.6 / 75.1 / 65.6 ps step, run (b) | 16, right | 16, right | 16, right | 16, right (own) | loop, extracted ring |
-| Model against transistors after the 2 ns start, run (c) (%) | 6.07 | 5.63 | 6.82 | 20 | loop, model and extracted ring |
-| The same with twice and half the true Kvco (%) | 39.8, 25.5 | 39.0, 28.1 | 39.9, 25.1 | 20 or more (own) | loop, model and extracted ring |
-| The same with a 0.5% preset error (%) | 6.05 | 5.72 | 6.60 | | loop, model and extracted ring |
+| Locked on transistors, run (b), the worse of its two step runs | 1 | 1 | 1 | 1 | loop, extracted ring |
+| Static phase error, run (a) settled (ps) | 28.3 | 40.5 | 48.9 | 60 | loop, extracted ring |
+| Cycle at which run (a) settled | 152 | 200 | 128 | 400 (bound) | loop, extracted ring |
+| Power with lane loads, run (b), the larger of its two step runs (mW) | 19.9 | 14.2 | 26.4 | 25 at tt | loop, extracted ring |
+| Divide count, and sign of the correction of the 70 ps steps, run (b), the worse of the two | 16, right | 16, right | 16, right | 16, right (own) | loop, extracted ring |
+| Settled offset of run (a), signed, which the steps are taken from (ps) | 28.3 | 40.5 | 48.9 | | loop, extracted ring |
+| Step read a cycle after it is applied, late and early (ps) | 63.4, -46.6 | 70.2, -49.5 | 49.1, -61.0 | | loop, extracted ring |
+| Cycles until the offset is within half the step of the settled offset, late and early | 3, 3 | 4, 6 | 2, 5 | | loop, extracted ring |
+| Both step runs within half the step of the settled offset inside their 16 cycles | 1 | 1 | 1 | 1 (own) | loop, extracted ring |
+| Mean offset over the last 4 of the 16 cycles, late and early (ps) | 16.4, 24.2 | 30.5, 41.0 | 30.3, 51.7 | | loop, extracted ring |
+| Model against transistors after the 2 ns start, run (c) (%) | 6.36 | 6.60 | 6.78 | 20 | loop, model and extracted ring |
+| The same with twice and half the true Kvco (%) | 39.9, 25.5 | 40.0, 27.7 | 39.7, 25.9 | 20 or more (own) | loop, model and extracted ring |
+| The same with a 0.5% preset error (%) | 6.34 | 6.67 | 6.56 | | loop, model and extracted ring |
 | Reference spur (dBc) | -63.5 | -64.9 | -57.2 | -35 | blocks, extracted ring |
 | Range covered by the bands (MHz) | 360 to 757 | 318 to 632 | 402 to 831 | 450 to 550 | blocks, extracted ring |
 | Least overlap of adjacent bands (MHz) | 166 | 105 | 206 | 5 | blocks, extracted ring |
 | Fastest band at the fast edge of the window, ring alone with its buffers (MHz) | 759 | 634 | 833 | 550 | tuning (signoff/ring.toml), signoff's extraction |
-| Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 4, -547 | 1, -446 | 6, -552 | | blocks, extracted ring |
+| Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 4, -547 | 1, -446 | 6, -553 | | blocks, extracted ring |
 | Icp (µA), R (kΩ), C1 (pF), C2 (pF) | 16.9, 12.4, 70.3, 2.04 | 13.3, 13.8, 77.4, 2.24 | 20.9, 11.0, 63.3, 1.84 | | blocks, schematic |
-| Open-loop crossover (MHz) | 1.10 | 0.78 | 1.33 | 0.6 to 1.8 (own) | blocks, model |
-| Phase margin (°) | 64.5 | 66.1 | 63.2 | 55 | blocks, model |
-| The same from the filter, pump and lock band alone, without the replica pole (°) | 64.6 | 66.4 | 63.3 | 55 (own) | margin, model |
-| Closed-loop bandwidth (MHz) | 1.77 | 1.19 | 2.18 | | blocks, model |
+| Load on vctrl beside C2 (pF) | 0.399 | 0.357 | 0.435 | | blocks, extracted ring and pump schematic |
+| Open-loop crossover (MHz) | 1.09 | 0.78 | 1.31 | 0.6 to 1.8 (own) | blocks, model |
+| Phase margin (°) | 62.8 | 64.8 | 61.2 | 55 | blocks, model |
+| The same from the filter, pump and lock band alone, without the replica pole and without the load on vctrl beside C2 (°) | 64.6 | 66.4 | 63.3 | 55 (own) | margin, model |
+| Closed-loop bandwidth (MHz) | 1.80 | 1.21 | 2.23 | | blocks, model |
 | Lock from reset, band search included (µs) | 13.4 | 14.6 | 13.4 | 40 | blocks, model with the RTL |
-| Jitter, 10 kHz to 15 MHz (ps rms) | 7.27 | 8.26 | 5.47 | 15 | blocks, model |
-| Shares: ring, pump, resistor, bias, reference (ps rms) | 2.37, 3.50, 3.16, 4.98, 0.39 | 4.06, 3.70, 3.57, 5.02, 0.34 | 2.01, 2.86, 2.53, 3.33, 0.43 | | blocks, model |
+| Jitter, 10 kHz to 15 MHz (ps rms) | 7.34 | 8.33 | 5.52 | 15 | blocks, model |
+| Shares: ring, pump, resistor, bias, reference (ps rms) | 2.41, 3.51, 3.17, 5.06, 0.39 | 4.11, 3.70, 3.57, 5.08, 0.34 | 2.00, 2.86, 2.53, 3.42, 0.43 | | blocks, model |
 | Ring phase noise at 1 MHz, free running (dBc/Hz) | -108.7 | -105.0 | -109.3 | -101 (plan) | blocks, model from the extracted ring's sensitivity and noise |
-| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 2249 | 1228 | 1417 | printed only | blocks, model |
+| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 2314 | 1258 | 1459 | printed only | blocks, model |
 | df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.38 | 0.21 | 0.26 | 0.1 (plan) | blocks, extracted ring |
 | Pump source and sink mismatch, worst over bands and window (%) | 1.28 | 1.28 | 1.28 | ±3 (own) | blocks, schematic |
-| Replica-bias pole over the crossover | 416 | 268 | 658 | 30 or more (plan) | blocks, extracted ring and model |
+| Replica-bias pole over the crossover | 420 | 270 | 662 | 30 or more (plan) | blocks, extracted ring and model |
 | Ring, and one phase buffer with its lane load (mA) | 4.41, 0.99 | 3.93, 0.74 | 5.09, 1.31 | | blocks, extracted ring |
 | vdd - vmid, settled (V) | 0.644 | 0.611 | 0.677 | | blocks, schematic |
 | Bias start-up from enable (ns) | 67 | 126 | 42 | 200 (plan) | blocks, schematic |
@@ -58,15 +64,15 @@ Every figure below comes from the CI run at commit 6f3347f (`bash .ci/run` in a 
 | The same: first oscillation after enable (ns), and vdd - vmid 440 ns after enable (V) | 225.9, 0.619 | 296.3, 0.568 | 176.4, 0.669 | | startup, extracted ring |
 | Temperature hold, margin to the window's edge (mV) | 171 | 114 | 168 | 0 or more (own) | temperature, extracted ring |
 | phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | detector, schematic |
-| CPU of the blocks, margin, startup, loop, temperature and detector benches (s) | 310, 59, 190, 1096, 91, 22 | 261, 48, 155, 1043, 80, 22 | 368, 79, 252, 1328, 87, 22 | | each bench |
+| CPU of the blocks, margin, startup, loop, temperature and detector benches (s) | 469, 80, 252, 1778, 118, 26 | 414, 65, 197, 1530, 115, 27 | 558, 101, 320, 1957, 114, 27 | | each bench |
 
-The control logic's rows are met as well. The logic bench ran 17 cases with no failures and no unknown outputs after reset (21 s of CPU), and the flow routed the logic with no violation and positive setup and hold slack at the slow and fast corners (below).
+The control logic's rows are met as well. The logic bench ran 17 cases with no failures and no unknown outputs after reset (31 s of CPU), and the flow routed the logic with no violation and positive setup and hold slack at the slow and fast corners (below).
 
-Over the thirty fixed-seed mismatch samples at tt, the phases bench read 1.96 to 12.30 ps at the band and vctrl that give 500 MHz, and 8 samples exceed the specification's 8 ps (worst sample 16), so that row stays open after three recorded attempts (doc/attempts). On signoff's own extraction, in the CI run at 72ef78c, the same bench had read 3.6 to 10.6 ps with 6 samples over. The two extractions differ in how the kit's mismatch reaches a multi-finger device. The kit draws a device's length and width deviation once an instance, whatever its size, and signoff's extraction has one instance a finger, while the merged extraction, like the schematic, has one for all sixteen fingers of a ring pair (doc/failures/phases-merged-mismatch.md). Each sample's draws also fall on other devices when the instance count changes, so no sample is the same sample in both runs. The samples cost 63 to 83 s of CPU each, against 145 to 288 s on signoff's extraction.
+Over the thirty fixed-seed mismatch samples at tt, the phases bench read 1.945 to 12.304 ps at the band and vctrl that give 500 MHz, and 8 samples exceed the specification's 8 ps (worst sample 16), so that row stays open after three recorded attempts (doc/attempts). On signoff's own extraction, in the CI run at 72ef78c, the same bench had read 3.6 to 10.6 ps with 6 samples over. The two extractions differ in how the kit's mismatch reaches a multi-finger device. The kit draws a device's length and width deviation once an instance, whatever its size, and signoff's extraction has one instance a finger, while the merged extraction, like the schematic, has one for all sixteen fingers of a ring pair (doc/failures/phases-merged-mismatch.md). Each sample's draws also fall on other devices when the instance count changes, so no sample is the same sample in both runs. With 15 ns of start-up before the 20 measured cycles, the samples cost 69 to 94 s of CPU each. On signoff's extraction, with 40 ns of start-up, they had cost 145 to 288 s in the CI run at 72ef78c, when the machine's load differed.
 
 The power at ff_cold, 26.4 mW, is over the 25 mW that the specification holds at tt, where the chip takes 19.9 mW. Most of the rise since the ring was drawn comes from the resized converters (0.99 mA each with its lane load at tt, against 0.60 mA before), and the rest from the ring's wider loads.
 
-The replica-bias row is the CI run's replica_pole_mhz over its model crossover_mhz, because the bench then divided the pole by the crossover estimate (icp·R·abs(Kvco)/2πN) and printed 418, 262 and 694. The model figures of the table also leave out what the pump's output, the ring's control inputs and the top level's wire put on vctrl beside C2. The blocks bench now measures that load (vctrl_load_pf, read at 1 MHz with the filter left out and the ring's nodes held at 16 points of its cycle), the model adds it to C2, and the bench prints the replica pole over the model's crossover. At tt the load read 0.399 pF, the phase margin fell from 64.5° to 62.8°, the crossover from 1.10 to 1.09 MHz, the jitter rose from 7.27 to 7.34 ps, and the replica pole sat 420 times above the crossover (`signoff sim signoff/kowlane.toml blocks --corner tt` at commit 38ff2ba, extracted ring, model). ss_hot and ff_cold were not rerun.
+The load on vctrl beside C2 is what the pump's output, the ring's control inputs and the top level's wire put on it. The blocks bench reads it at 1 MHz with the filter left out and the ring's nodes held at 16 points of its cycle (vctrl_load_pf), and the model adds it to C2, so the crossover, margin, bandwidth and jitter rows include it. The replica-bias row is the bench's replica pole over that model crossover (replica_pole_over_fc). The margin bench, which gates the filter's planted fault, leaves out both the replica pole and this load, and so does the model of the loop bench's run (c).
 
 ## The drawn ring
 
@@ -74,8 +80,8 @@ layout/ring.tcl draws the ring in Magic from the kit's device generators, and `m
 
 | Figure | Value | Source |
 |---|---|---|
-| Size | 241 µm by 98 µm, 23,742 µm² | signoff/ring.toml, lvs (ring.area_um2), CI run at 6f3347f |
-| Wiring capacitance, all nets | 1,229 fF | signoff/ring.toml, pex (ring.wiring_fF), CI run at 6f3347f |
+| Size | 241 µm by 98 µm, 23,742 µm² | signoff/ring.toml, lvs (ring.area_um2), CI run at 6f82756 |
+| Wiring capacitance, all nets | 1,229 fF | signoff/ring.toml, pex (ring.wiring_fF), CI run at 6f82756 |
 | Wiring on each ring node | 64 fF, no two nodes sharing more than 3 fF | extraction read by hand (build/extracted/ring.spice) |
 | DRC in the kit's KLayout deck, LVS | no violation; 120 devices and 16 ports match | signoff/ring.toml |
 
@@ -93,9 +99,9 @@ The extracted netlist also holds ten nodes that connect to nothing, which the ex
 
 The startup bench powers the whole chip up from 0 V and then enables it, because ngspice finds no operating point for the disabled chip at tt (doc/failures/startup-rest-op.md). Power-up leaves vctrl near vdd, since the filter is returned to vdd, so the ring first runs 176 to 296 ns after enable at the three corners, and START after enable is 48 cycles. At ss_cold the ring first runs 446 ns after enable, so the run goes on past its first 450 ns in steps of 128 ns, up to the end of START, until the divider has given three edges (doc/crossings.md).
 
-signoff extracts the ring with one MOS instance a finger, 305 against 68 in the schematic, and a whole-chip run on that netlist costs about twice one on the schematic. layout/ring_merge.tcl therefore flattens the drawn ring and extracts it with Magic's parallel devices merged, which gives 68 instances and keeps every capacitor (1,234 fF of wiring against signoff's 1,229 fF), and the ring's `extracted` key in signoff/kowlane.toml makes every bench simulate it. signoff matches it against the schematic before it is used. On the blocks bench at tt, 208 of its 211 figures agreed within 1% or 0.5 ps with signoff's own extraction, and the three that did not come from the impulse-sensitivity kicks, which move by several percent with the bench's 40 ps step limit on either netlist (doc/attempts/ci_time-2.md). The loop bench now takes 876 to 1020 s of wall time a corner, against 2498 to 2764 s, and CI 21.6 minutes (ci_time in signoff/pending).
+signoff extracts the ring with one MOS instance a finger, 305 against 68 in the schematic, and a whole-chip run on that netlist costs about twice one on the schematic. layout/ring_merge.tcl therefore flattens the drawn ring and extracts it with Magic's parallel devices merged, which gives 68 instances and keeps every capacitor (1,234 fF of wiring against signoff's 1,229 fF), and the ring's `extracted` key in signoff/kowlane.toml makes every bench simulate it. signoff matches it against the schematic before it is used. On the blocks bench at tt, 208 of its 211 figures agreed within 1% or 0.5 ps with signoff's own extraction, and the three that did not come from the impulse-sensitivity kicks, which move by several percent with the bench's 40 ps step limit on either netlist (doc/attempts/ci_time-2.md). In the CI run at 6f3347f the loop bench took 876 to 1020 s of wall time a corner on the merged netlist, against 2498 to 2764 s on signoff's in the CI run at 72ef78c. The CI run's own time is tracked as ci_time in signoff/pending.
 
-tools/plots.py draws the tuning, lock and noise plots from the printed output of the benches of that CI run and the blocks bench's loop_params.json at tt (`make plots-signoff` in the CI run's clone), and tools/ring_layout.py the floorplan (`make ring-plot`). Note that `make blocks`, `make loop` and the other bench targets simulate the ring's schematic, and `PATH=build/venv/bin:$PATH signoff sim signoff/kowlane.toml BENCH --corner tt` runs a bench on the extracted ring as CI does.
+tools/plots.py draws the tuning, lock and noise plots from the printed output of the benches of the CI run at 6f3347f and the blocks bench's loop_params.json at tt (`make plots-signoff` in the CI run's clone), and tools/ring_layout.py the floorplan (`make ring-plot`). Note that `make blocks`, `make loop` and the other bench targets simulate the ring's schematic, and `PATH=build/venv/bin:$PATH signoff sim signoff/kowlane.toml BENCH --corner tt` runs a bench on the extracted ring as CI does.
 
 ## The loop bench
 
@@ -108,7 +114,7 @@ A whole-chip reference cycle on transistors costs about 17 s of CPU, and the fil
 | (b) locked | The whole chip on transistors from (a)'s final vctrl and C1, with the divider released at 200 ns, in a trim run that finds the ring's error from 500 MHz. Two runs then go side by side from the trim run's node voltages 1 ns before the release, with vctrl and C1 moved by the trim, and their first reference edge puts fb 70 ps later and 70 ps earlier than (a)'s settled offset, for 16 reference cycles each | locked, power_mw, divide_count, correction_sign, step_halved, each the worse of the two runs |
 | (c) agreement | The whole chip on transistors from the preset with the 2 ns start for 24 cycles, from its free run's node voltages 1 ns before the release, as an ngspice process beside (a) and (b), against the time-domain model started from the free-running frequency of the same deck with the pump idle | agreement_pct, and the same against models with twice and half the true Kvco |
 
-A 100 ns run of run (a) is made first and its cost a cycle printed (0.96 to 1.30 s of CPU in the CI run). Run (b) aims its step at 70 ps from the trim run's projection of the first fb edge, and in the CI run it landed at 69.6, 75.1 and 65.6 ps at tt, ss_hot and ff_cold. At ff_cold it had landed at 53 ps in an earlier CI run of the same circuits, and why the step at ff_cold differs between runs is not yet known. locked is 1 when, over 16 reference cycles, every oscillator period is within 0.1% of 2 ns and every reference-to-feedback offset is within 200 ps. The static phase error is the magnitude of the mean offset over the last 16 cycles of run (a). `make loop64` keeps the first loop's run, the whole chip on transistors alone for up to 64 cycles.
+A 100 ns run of run (a) is made first and its cost a cycle printed (1.42 to 2.11 s of CPU in the CI run). Run (a) settled at a signed offset (settled_offset_ps) of 28.3, 40.5 and 48.9 ps at tt, ss_hot and ff_cold, and run (b)'s two step runs put fb 70 ps later and 70 ps earlier than that at their first reference edge. The divider's first edge after reset comes early, so each step is read a cycle later, as the offset less the settled offset at the second edge. In the CI run the late steps read 63.4, 70.2 and 49.1 ps and the early steps -46.6, -49.5 and -61.0 ps. Every step run came within half the step of the settled offset 2 to 6 cycles after it, and over its last 4 cycles it had taken back 73.5 to 99.2% of the applied 70 ps. Figures at ff_cold had moved between builds because Magic wrote the merged ring's capacitors in another order each time, which layout/ring_merge.tcl now sorts, and two loop-bench runs at ff_cold on two builds read the same figures (doc/failures/loop-ff-cold-repeat.md). locked is 1 when, over 16 reference cycles, every oscillator period is within 0.1% of 2 ns and every reference-to-feedback offset is within 200 ps. The static phase error is the magnitude of the mean offset over the last 16 cycles of run (a). `make loop64` keeps the first loop's run, the whole chip on transistors alone for up to 64 cycles.
 
 ## Bringing up the control logic
 
@@ -120,7 +126,7 @@ sw/bringup.c is the sequence a chip's firmware runs: enable, wait for cal_done o
 
 ## The logic's place and route
 
-flow/run.sh (`make flow`) takes the control logic through the kit's stock OpenROAD flow in $FLOW_HOME, in build/flow, with our own flow/config.mk and flow/kowlane_ctrl.sdc. The SystemVerilog is read through slang, and the flow repairs and times the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) libraries of the platform together. ref_clk is timed at 32 ns and fb at 18 ns, which covers the fastest band at ff_cold (about 52 MHz), with a derate of 0.95 early and 1.05 late on every cell and net. The two Gray-code crossings, ref_lost and the asynchronous inputs (rst_n, phase_ok) each land on a two-flop synchroniser, so they are bounded at 5 ns with set_max_delay -ignore_clock_latency and their hold checks dropped. The stock repair after the clock tree is skipped and flow/post_cts.tcl repairs timing instead, once the SDC is read again with the tree built, because the port budgets count from the mean clock arrival at the registers. The seed and the flow's thread count (2) are fixed, so every run routes the same.
+flow/run.sh (`make flow`) takes the control logic through the kit's stock OpenROAD flow in $FLOW_HOME, in build/flow, with our own flow/config.mk and flow/kowlane_ctrl.sdc. The SystemVerilog is read through slang, and the flow repairs and times the slow (1.08 V, 125 °C) and fast (1.32 V, -40 °C) libraries of the platform together. ref_clk is timed at 32 ns and fb at 18 ns, which covers the fastest band at ff_cold (about 52 MHz), with a derate of 0.95 early and 1.05 late on every cell and net. The two Gray-code crossings, ref_lost and the asynchronous inputs (rst_n, phase_ok) each land on a two-flop synchroniser, so they are bounded at 5 ns with set_max_delay -ignore_clock_latency and their hold checks dropped. The stock repair after the clock tree is skipped and flow/post_cts.tcl repairs timing instead, once the SDC is read again with the tree built, because the port budgets count from the mean clock arrival at the registers. The seed and the flow's thread count (1) are fixed, so every run routes the same.
 
 With two corners in one session, the flow's final report and metrics give only the worst slack over both corners, so flow/corners.tcl, run by the flow's final stage, writes the worst setup and hold slack of each corner from the same session and parasitics. benches/flow.py reads that report and the flow's own metrics, requires the lower of each pair to equal the flow's worst slack within 0.1 ps, and fails on any missing or unreadable figure.
 
@@ -131,9 +137,9 @@ With two corners in one session, the flow's final report and metrics give only t
 | Detailed-route violations | 0 | flow |
 | Cells, of which flip-flops and clock buffers | 1321, 161 and 46 (2270 fill cells besides) | flow |
 | Core and die (µm) | 166.08 × 166.32 (27,622 µm²) and 206.4 × 211.68 (43,691 µm²), 72% placed | flow |
-| Wall time and CPU of the flow (s) | 300, 394 | flow bench |
+| Wall time and CPU of the flow (s) | 584, 478 | flow bench |
 
-These come from the CI run at commit 6f3347f, and `signoff sim signoff/kowlane.toml flow` at commit e0a4a99 gave the same slacks, cells and areas. The worst setup path runs from ref_lost in the fb domain to the locked port at the slow corner, and its slack is set by the 5 ns bound of the crossing against the 4 ns output budget, not by the logic's speed (the flow reports an fmax of 297 MHz for fb and 63 MHz for ref_clk).
+These come from the CI run at commit 6f82756, and `signoff sim signoff/kowlane.toml flow` at commit e0a4a99 gave the same slacks, cells and areas. The worst setup path runs from ref_lost in the fb domain to the locked port at the slow corner, and its slack is set by the 5 ns bound of the crossing against the 4 ns output budget, not by the logic's speed (the flow reports an fmax of 297 MHz for fb and 63 MHz for ref_clk).
 
 ## The loop model
 
@@ -157,7 +163,7 @@ The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 (t
 | `make loop64` | The whole chip on transistors alone for up to 64 cycles |
 | `make crossings` | The crossings benches at ss_cold, ff_hot_low and the two crossings of passives against transistors, on the extracted ring, outside CI |
 | `make stepwise REAL=n` | The loop with behavioural stand-ins for all but the first n blocks of lpf, cp, pfd, div16, bias, phbuf, ring |
-| `make signoff` | `signoff run signoff/kowlane.toml`, every bench at tt, ss_hot and ff_cold, the flow and the three planted faults (after `make layout`) |
+| `make signoff` | `signoff run signoff/kowlane.toml`, every bench at tt, ss_hot and ff_cold, the flow and the four planted faults (after `make layout`) |
 | `make plots-signoff` | Redraws the tuning, lock and noise plots from the logs of the last `make signoff` or CI run |
 | `bash .ci/run` | What CI runs: makes the virtual environment, runs `make test`, draws the ring, signs off signoff/kowlane.toml and signoff/ring.toml, and prints signoff/pending |
 

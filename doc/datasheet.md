@@ -81,27 +81,27 @@ sw/bringup.c (header sw/bringup.h) needs two register callbacks, a delay and an 
 
 ## Performance
 
-Every figure below comes from the CI run at commit 6f3347f named in the README (`signoff run signoff/kowlane.toml` and `signoff run signoff/ring.toml`). The ring in those runs is its drawn layout, extracted with capacitance only and its parallel fingers merged, and the other analog blocks are schematics. Figures marked model are estimates of the loop model, whose parameters the blocks bench measured with the extracted ring at the same corner. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml.
+Every figure below comes from the CI run at commit 6f82756 named in the README (`signoff run signoff/kowlane.toml` and `signoff run signoff/ring.toml`). The ring in those runs is its drawn layout, extracted with capacitance only and its parallel fingers merged, and the other analog blocks are schematics. Figures marked model are estimates of the loop model, whose parameters the blocks bench measured with the extracted ring at the same corner. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and bench |
 |---|---|---|---|---|---|
 | Output frequency, eight phases 250 ps apart | 500 MHz | 500 MHz | 500 MHz | | |
 | Locked on transistors | 1 | 1 | 1 | 1 | extracted ring, loop run (b) |
-| Divide count and sign of the correction of a 66 to 75 ps step | 16, right | 16, right | 16, right | 16, right (own) | extracted ring, loop run (b) |
-| Static phase error (ps) | 27.7 | 40.6 | 47.0 | 60 | extracted ring, loop run (a) |
+| Divide count and sign of the correction of a 70 ps step either side of the settled offset, the worse of two runs | 16, right | 16, right | 16, right | 16, right (own) | extracted ring, loop run (b) |
+| Static phase error (ps) | 28.3 | 40.5 | 48.9 | 60 | extracted ring, loop run (a) |
 | Reference spur (dBc) | -63.5 | -64.9 | -57.2 | -35 | extracted ring, blocks |
 | Range covered by the bands (MHz) | 360 to 757 | 318 to 632 | 402 to 831 | 450 to 550 | extracted ring, blocks |
 | Least overlap of adjacent bands (MHz) | 166 | 105 | 206 | 5 | extracted ring, blocks |
 | Fastest band at the fast edge of the window (MHz) | 759 | 634 | 833 | 550 | signoff's extraction of the ring, tuning (signoff/ring.toml) |
-| Phase margin (°) | 64.5 | 66.1 | 63.2 | 55 | model, blocks |
-| The same without the replica-bias pole, from the filter, pump and lock band alone (°) | 64.6 | 66.4 | 63.3 | 55 (own) | model, margin |
-| Open-loop crossover, closed-loop bandwidth (MHz) | 1.10, 1.77 | 0.78, 1.19 | 1.33, 2.18 | crossover 0.6 to 1.8 (own) | model, blocks |
+| Phase margin (°) | 62.8 | 64.8 | 61.2 | 55 | model, blocks |
+| The same without the replica-bias pole and without the load on vctrl beside C2, from the filter, pump and lock band alone (°) | 64.6 | 66.4 | 63.3 | 55 (own) | model, margin |
+| Open-loop crossover, closed-loop bandwidth (MHz) | 1.09, 1.80 | 0.78, 1.21 | 1.31, 2.23 | crossover 0.6 to 1.8 (own) | model, blocks |
 | Lock from reset (µs) | 13.4 | 14.6 | 13.4 | 40 | model with the RTL, blocks |
-| Jitter, 10 kHz to 15 MHz (ps rms) | 7.27 | 8.26 | 5.47 | 15 | model, blocks |
-| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 2249 | 1228 | 1417 | printed only | model, blocks |
+| Jitter, 10 kHz to 15 MHz (ps rms) | 7.34 | 8.33 | 5.52 | 15 | model, blocks |
+| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 2314 | 1258 | 1459 | printed only | model, blocks |
 | Power with the lane loads (mW) | 19.9 | 14.2 | 26.4 | 25 at tt | extracted ring, loop run (b) |
-| Model against transistors after a 2 ns step (%) | 6.07 | 5.63 | 6.82 | 20 | model and extracted ring, loop run (c) |
-| Models with twice and half the true Kvco against the same run (%) | 39.8, 25.5 | 39.0, 28.1 | 39.9, 25.1 | 20 or more (own) | model and extracted ring, loop run (c) |
+| Model against transistors after a 2 ns step (%) | 6.36 | 6.60 | 6.78 | 20 | model and extracted ring, loop run (c) |
+| Models with twice and half the true Kvco against the same run (%) | 39.9, 25.5 | 40.0, 27.7 | 39.7, 25.9 | 20 or more (own) | model and extracted ring, loop run (c) |
 | Worst adjacent phase error, 30 mismatch samples (ps) | 12.3 | | | 8 | extracted ring, phases (tt only) |
 | Pump source and sink mismatch, worst over bands and window (%) | 1.28 | 1.28 | 1.28 | ±3 (own) | schematic, blocks |
 | vdd - vmid, settled (V) | 0.644 | 0.611 | 0.677 | | schematic, blocks |
@@ -143,7 +143,7 @@ The whole-chip currents are the loop bench's power over vdd. The phase buffers t
 
 ## Temperature
 
-The band is chosen once at start-up. The temperature bench keeps the band nearest 500 MHz at vmid at one end of the range and measures it at the other end, in both directions, at each process corner. The band held 500 MHz inside the control window with 114 to 171 mV to spare at the nearer window edge (tt, ss_hot and ff_cold, temperature bench, extracted ring, CI run at 6f3347f), so no re-search is needed when the die warms or cools. If lock is lost anyway, the logic relocks in the same band, then tries the neighbouring band, and the bring-up code searches again only on cal_fail.
+The band is chosen once at start-up. The temperature bench keeps the band nearest 500 MHz at vmid at one end of the range and measures it at the other end, in both directions, at each process corner. The band held 500 MHz inside the control window with 114 to 171 mV to spare at the nearer window edge (tt, ss_hot and ff_cold, temperature bench, extracted ring, CI run at 6f82756), so no re-search is needed when the die warms or cools. If lock is lost anyway, the logic relocks in the same band, then tries the neighbouring band, and the bring-up code searches again only on cal_fail.
 
 ## Known limits
 
