@@ -4,7 +4,6 @@
 import json
 import math
 import multiprocessing
-import re
 import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -114,25 +113,12 @@ def pump_table(rows, drops):
     return dict(drops=[float(d) for d in drops], source=source, sink=sink)
 
 
-def netlist_source(netlist):
-    """Which cells of the netlist are extractions, from signoff's cell list or Magic's own header."""
-    if ".subckt" not in netlist.lower():
-        raise ValueError("the netlist holds no subcircuit")
-    extracted = dict(re.findall(r"^\* (\w+), extracted by (.+?)\s*$", netlist, re.M))
-    for cell in re.findall(r"^\* NGSPICE file created from (\w+)\.ext\b", netlist, re.M):
-        extracted.setdefault(cell, "Magic")
-    if not extracted:
-        return "schematic"
-    cells = ", ".join(f"{cell} extracted by {tool}" for cell, tool in sorted(extracted.items()))
-    return f"{cells}, other blocks schematic"
-
-
 def loop_params(env, table, currents, parts, divider, pfd, vmid_drop, calibration, ring, replica_pole,
                 noise_figures, vctrl_load):
     """The model's LoopParams as a plain dict, in the layout of its JSON file."""
     return {
         "corner": env["corner"],
-        "source": netlist_source(env["netlist"]),
+        "source": spice.netlist_source(env["netlist"]),
         "run": "blocks",
         "vdd": float(env["vdd"]),
         "temp": float(env["temp"]),

@@ -123,19 +123,31 @@ def edges(folder, name="edges.txt", vectors=VECTORS):
     return measure.read_wrdata(Path(folder) / name, ["time", *vectors])
 
 
-def batch(folder, name, text, vectors=VECTORS):
-    """One whole transient of a loop deck through the pipe, then its waveforms."""
+def batch(folder, name, text, vectors=VECTORS, state_at=None):
+    """One whole transient of a loop deck through the pipe, then its waveforms.
+
+    With state_at, the run pauses at the first point past it to read every
+    node voltage there, and the state comes back with the waveforms (else None).
+    """
     (folder / f"{name}.sp").write_text(text)
     pipe = Pipe(folder)
+    state = None
     try:
         pipe.command(f"source {name}.sp")
-        pipe.command("run")
+        if state_at is not None:
+            pipe.command(f"stop when time > {state_at:.6e}")
+            pipe.command("run")
+            state = node_state(pipe, own_instances(text))
+            pipe.command("delete all")
+            pipe.command("resume")
+        else:
+            pipe.command("run")
         pipe.command("set wr_singlescale")
         pipe.command("set wr_vecnames")
         pipe.command(f"wrdata {name}.txt " + " ".join(vectors))
     finally:
         pipe.close()
-    return edges(folder, f"{name}.txt", vectors)
+    return edges(folder, f"{name}.txt", vectors), state
 
 
 def own_instances(text):
@@ -206,25 +218,6 @@ def node_state(pipe, own, driven=("vdd", "refsrc")):
     return time, values
 
 
-def batch_with_state(folder, name, text, at, vectors=VECTORS):
-    """As batch, and every node voltage at the first point past at."""
-    (folder / f"{name}.sp").write_text(text)
-    pipe = Pipe(folder)
-    try:
-        pipe.command(f"source {name}.sp")
-        pipe.command(f"stop when time > {at:.6e}")
-        pipe.command("run")
-        state = node_state(pipe, own_instances(text))
-        pipe.command("delete all")
-        pipe.command("resume")
-        pipe.command("set wr_singlescale")
-        pipe.command("set wr_vecnames")
-        pipe.command(f"wrdata {name}.txt " + " ".join(vectors))
-    finally:
-        pipe.close()
-    return edges(folder, f"{name}.txt", vectors), state
-
-
 def free_running(data, vdd, start, stop):
     """Oscillator frequency from the divider clock between start and stop."""
     osc = measure.crossings(data["time"], data["v(xdut.divclk)"], vdd / 2, "rise")
@@ -259,8 +252,8 @@ def run(env, folder, band, vctrl, kvco, step_error=2e-9, max_cycles=64, chunk=8,
     for attempt in range(2):
         # the second run goes on past the release to the first feedback edge
         stop = RELEASE + (40e-9 if attempt else 1e-9)
-        data = batch(folder, f"trim{attempt}",
-                     deck(env, band, vctrl, 1.0, stop, standins, options=options, max_step=max_step))
+        data, _ = batch(folder, f"trim{attempt}",
+                        deck(env, band, vctrl, 1.0, stop, standins, options=options, max_step=max_step))
         frequency = free_running(data, vdd, RELEASE / 2, RELEASE)
         trim.append((vctrl, frequency))
         if attempt == 0:
@@ -524,12 +517,9 @@ def free_run(env, folder, name, band, vctrl, c1=None, margin=6e-9, release=RELEA
     (folder / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=osdi))
     vdd = env["vdd"]
     stop = release + margin
-    state = None
-    if state_at is None:
-        data = batch(folder, name, deck(env, band, vctrl, 1.0, stop, c1=c1, release=release))
-    else:
-        text = _deck(env, band, vctrl, 1.0, stop, c1=c1, release=release, saves=("all",))
-        data, state = batch_with_state(folder, name, text, state_at)
+    saves = () if state_at is None else ("all",)
+    text = _deck(env, band, vctrl, 1.0, stop, c1=c1, release=release, saves=saves)
+    data, state = batch(folder, name, text, state_at=state_at)
     fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
     fb = fb[fb > release]
     if fb.size == 0:
@@ -640,9 +630,9 @@ class Background:
             self.process.wait()
 
 
-def background_deck(env, band, vctrl, ref_delay, stop, c1=None, release=RELEASE, state=None, output="step.txt"):
-    """The loop deck with the control block that runs it in batch mode."""
-    return _deck(env, band, vctrl, ref_delay, stop, c1=c1, release=release, state=state,
+def background_deck(env, band, ref_delay, stop, release, state, output="step.txt"):
+    """The loop deck from a free run's state, with the control block that runs it in batch mode."""
+    return _deck(env, band, state["vctrl"], ref_delay, stop, release=release, state=state,
                  control=decks.fill("loop_batch", output=output))
 
 
@@ -691,7 +681,7 @@ def trimmed_steps(env, folder, band, vctrl, c1, kvco, settled, step=70e-12, cycl
             ref_delay = first_fb - (settled + sign * step) - EDGE / 2
             stop = ref_delay + cycles * REFERENCE_PERIOD + EDGE + 1e-9
             runs[name] = Background(folder / name, "step", background_deck(
-                env, band, vctrl + shift, ref_delay, stop, release=release - start, state=state))
+                env, band, ref_delay, stop, release - start, state))
         waves = {name: run.collect() for name, run in runs.items()}
     finally:
         for run in runs.values():
@@ -751,8 +741,7 @@ class StepRun:
         start, state = self.free["state"]
         self.ref_delay = self.free["first_fb"] - step - EDGE / 2 - start
         stop = self.ref_delay + cycles * REFERENCE_PERIOD + 10e-9
-        text = background_deck(env, band, vctrl, self.ref_delay, stop, release=RELEASE - start, state=state,
-                               output="agree.txt")
+        text = background_deck(env, band, self.ref_delay, stop, RELEASE - start, state, output="agree.txt")
         self.run = Background(self.folder, "agree", text)
 
     def collect(self):

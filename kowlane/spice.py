@@ -111,3 +111,16 @@ def run(deck, folder, name="deck", timeout_steps=None):
     if bad:
         raise SimulationError(f"{path}: " + "; ".join(bad[:5]))
     return log
+
+
+def netlist_source(netlist):
+    """Which cells of the netlist are extractions, from signoff's cell list or Magic's own header."""
+    if ".subckt" not in netlist.lower():
+        raise ValueError("the netlist holds no subcircuit")
+    extracted = dict(re.findall(r"^\* (\w+), extracted by (.+?)\s*$", netlist, re.M))
+    for cell in re.findall(r"^\* NGSPICE file created from (\w+)\.ext\b", netlist, re.M):
+        extracted.setdefault(cell, "Magic")
+    if not extracted:
+        return "schematic"
+    cells = ", ".join(f"{cell} extracted by {tool}" for cell, tool in sorted(extracted.items()))
+    return f"{cells}, other blocks schematic"

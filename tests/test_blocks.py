@@ -134,17 +134,17 @@ SIGNOFF_CELLS = """* The cells of bench blocks
 
 
 def test_source_names_the_extracted_ring():
-    assert blocks.netlist_source(SIGNOFF_CELLS) == "ring extracted by the project, other blocks schematic"
+    assert spice.netlist_source(SIGNOFF_CELLS) == "ring extracted by the project, other blocks schematic"
     by_hand = "* NGSPICE file created from ring.ext - technology: ihp-sg13g2\n\n.subckt ring vdd\n.ends\n"
-    assert blocks.netlist_source(by_hand + "* bias\n.subckt bias vdd\n.ends\n") == \
+    assert spice.netlist_source(by_hand + "* bias\n.subckt bias vdd\n.ends\n") == \
         "ring extracted by Magic, other blocks schematic"
 
 
 def test_source_of_schematics_only():
     schematic = SIGNOFF_CELLS.replace("* ring, extracted by the project\n", "")
-    assert blocks.netlist_source(schematic) == "schematic"
+    assert spice.netlist_source(schematic) == "schematic"
 
 
 def test_source_of_an_empty_netlist_fails():
     with pytest.raises(ValueError):
-        blocks.netlist_source("* The cells of bench blocks\n")
+        spice.netlist_source("* The cells of bench blocks\n")
