@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from kowlane import loop, lpf, pump, settle, spice  # noqa: E402
+from kowlane import loop, lpf, oscillator, pump, settle, spice  # noqa: E402
 
 AGREEMENT_CYCLES = 24
 # the whole-chip decks run at 40 ps steps too, and the ring's frequency
@@ -54,7 +54,7 @@ class Report:
         sys.stdout.flush()
 
 
-def loop_params(env, band, points, currents, parts, divider_delay, reset_pulse, lag, scale=None):
+def loop_params(env, band, points, currents, parts, divider_delay, reset_pulse, lag, load, scale=None):
     """LoopParams of this corner, the preset band's measurements copied to every band."""
     from model.params import LoopParams
 
@@ -66,12 +66,12 @@ def loop_params(env, band, points, currents, parts, divider_delay, reset_pulse, 
     source = [row[2] for row in rows]
     sink = [row[3] for row in rows]
     data = dict(
-        corner=env["corner"], source="schematic", run="loop",
+        corner=env["corner"], source=spice.netlist_source(env["netlist"]), run="loop",
         vdd=env["vdd"], temp=env["temp"], reference_hz=1 / loop.REFERENCE_PERIOD, divide=loop.DIVIDE,
         tuning={str(b): tuning for b in range(8)},
         pump={"drops": drops, "source": {str(b): source for b in range(8)},
               "sink": {str(b): sink for b in range(8)}},
-        r_ohm=parts["r"], c1_f=parts["c1"], c2_f=parts["c2"],
+        r_ohm=parts["r"], c1_f=parts["c1"], c2_f=parts["c2"], vctrl_load_f=load,
         divider_delay_s=divider_delay, reset_pulse_s=reset_pulse,
         replica_pole_hz=1 / (2 * np.pi * max(lag, SHORTEST_LAG)),
         note=f"loop bench, band {band} measured and copied to the other bands",
@@ -114,8 +114,6 @@ def agreement(report, env, preset, measured, transistor):
     report.add("agreement", "model_cycles", cycles, 0)
     report.note("agreement", "model_defaults: " + " ".join(sorted(DEFAULTS))
                 + " (not measured here, the phase step does not read them)")
-    report.note("agreement", "model_left_out: vctrl_load_f, the pump's and ring's load on vctrl beside C2, "
-                "which only the blocks bench measures")
     report.note("agreement", "model_offsets_ps: " + " ".join(f"{x * 1e12:.1f}" for x in model))
     report.note("agreement", "transistor_offsets_ps: " + " ".join(f"{x * 1e12:.1f}" for x in offsets))
     report.add("agreement", "agreement_pct", figure, 2)
@@ -157,6 +155,12 @@ def bench(report):
         mark = children_cpu()
         currents = pump.currents(env, folder / "pump", codes=(band,))
         parts = lpf.filter_parts(env, folder / "filter")
+
+        # the pump's and ring's load on vctrl, the ring held where run (c)'s free run had it
+        state = step_run.free["state"][1]
+        ring = {node: state[f"xdut.{node}"] for node in oscillator.NODES}
+        load = lpf.vctrl_load(env, folder / "vctrl_load", band, vdd - vctrl, [ring])["mean"]
+        report.add("trim", "vctrl_load_pf", load * 1e12, 3)
         cpu["pump_filter"] = children_cpu() - mark
 
         # run (a)
@@ -228,7 +232,7 @@ def bench(report):
     transistor = step_run.collect()
     cpu["agreement"] = transistor["cpu"] + cpu.pop("step_free_run")
     report.add("agreement", "model_divider_delay_ps", transistor["divider_delay"] * 1e12, 1)
-    measured = (currents, parts, transistor["divider_delay"], settled["reset_pulse"], lag["lag"])
+    measured = (currents, parts, transistor["divider_delay"], settled["reset_pulse"], lag["lag"], load)
     agreement(report, env, preset, measured, transistor)
 
     for name, value in cpu.items():

@@ -36,6 +36,8 @@ class LockBand:
         self.band = band
         self.reference_hz = REFERENCE_HZ
         self.divide = DIVIDE
+        # only C2, as the docstring of margin() says
+        self.vctrl_load_f = 0.0
         self.r_ohm = filter_parts["r"]
         self.c1_f = filter_parts["c1"]
         self.c2_f = filter_parts["c2"]
@@ -54,7 +56,7 @@ class LockBand:
         """The model's margin at the drop where the band runs at the target.
 
         The replica-bias pole and the pump's and ring's load on vctrl are left out, because
-        only the blocks bench measures them. The pole sits more than 250 times above the
+        this bench measures neither. The pole sits more than 250 times above the
         crossover at every corner, and this margin read 0.1 to 0.3 degrees above the blocks
         bench's in the CI run at 6f3347f. The load, 0.4 pF at tt, takes another 1.7 degrees
         off the blocks bench's margin.

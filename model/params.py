@@ -3,7 +3,6 @@
 import bisect
 import json
 import math
-import warnings
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,16 +12,16 @@ from scipy.optimize import brentq
 BANDS = tuple(range(8))
 
 TOP_FIELDS = ("corner", "source", "run", "vdd", "temp", "reference_hz", "divide", "tuning", "pump",
-              "r_ohm", "c1_f", "c2_f", "divider_delay_s", "reset_pulse_s", "sample_delay_s",
+              "r_ohm", "c1_f", "c2_f", "vctrl_load_f", "divider_delay_s", "reset_pulse_s", "sample_delay_s",
               "vmid_drop_v", "vmid_drive_a", "cal_switch_ohm", "replica_pole_hz", "df_dvdd_hz_per_v")
-OPTIONAL_FIELDS = ("vctrl_load_f", "noise", "note", "generated_by")
+OPTIONAL_FIELDS = ("noise", "note", "generated_by")
 NOISE_FIELDS = ("ring_l1m_dbc", "ring_flicker_corner_hz", "pump_a2_per_hz", "pump_flicker_corner_hz",
                 "pump_duty", "resistor_v2_per_hz", "bias_v2_per_hz", "bias_flicker_corner_hz")
 
 # sign rule of each number: "+" above zero, "0+" zero or above, "any" any finite value
 SIGNS = {
     "vdd": "+", "temp": "any", "reference_hz": "+", "divide": "+",
-    "r_ohm": "+", "c1_f": "+", "c2_f": "+",
+    "r_ohm": "+", "c1_f": "+", "c2_f": "+", "vctrl_load_f": "0+",
     "divider_delay_s": "0+", "reset_pulse_s": "+", "sample_delay_s": "+",
     "vmid_drop_v": "+", "vmid_drive_a": "+", "replica_pole_hz": "+", "df_dvdd_hz_per_v": "any",
     "ring_l1m_dbc": "any", "ring_flicker_corner_hz": "0+", "pump_a2_per_hz": "0+",
@@ -120,6 +119,7 @@ class LoopParams:
     r_ohm: float
     c1_f: float
     c2_f: float
+    vctrl_load_f: float     # pump, ring and wire on vctrl, beside the filter's C2
     divider_delay_s: float
     reset_pulse_s: float
     sample_delay_s: float
@@ -128,7 +128,6 @@ class LoopParams:
     cal_switch_ohm: dict    # {"c1": ohm, "vctrl": ohm}
     replica_pole_hz: float
     df_dvdd_hz_per_v: float
-    vctrl_load_f: float = None  # pump, ring and wire on vctrl, beside the filter's C2
     noise: dict = None
     note: str = None
     generated_by: str = None
@@ -162,11 +161,6 @@ class LoopParams:
         if unknown:
             raise ValueError(f"unknown fields {sorted(unknown)}")
         values = {key: _field(data, key) for key in TOP_FIELDS}
-        if "vctrl_load_f" in data:
-            values["vctrl_load_f"] = data["vctrl_load_f"]
-        else:
-            warnings.warn("parameters without vctrl_load_f, so vctrl carries the filter's C2 alone",
-                          stacklevel=2)
         values["noise"] = data.get("noise")
         values["note"] = data.get("note")
         values["generated_by"] = data.get("generated_by")
@@ -184,14 +178,12 @@ class LoopParams:
                 "source": {str(band): list(self.pump["source"][band]) for band in BANDS},
                 "sink": {str(band): list(self.pump["sink"][band]) for band in BANDS},
             },
-            "r_ohm": self.r_ohm, "c1_f": self.c1_f, "c2_f": self.c2_f,
+            "r_ohm": self.r_ohm, "c1_f": self.c1_f, "c2_f": self.c2_f, "vctrl_load_f": self.vctrl_load_f,
             "divider_delay_s": self.divider_delay_s, "reset_pulse_s": self.reset_pulse_s,
             "sample_delay_s": self.sample_delay_s, "vmid_drop_v": self.vmid_drop_v,
             "vmid_drive_a": self.vmid_drive_a, "cal_switch_ohm": dict(self.cal_switch_ohm),
             "replica_pole_hz": self.replica_pole_hz, "df_dvdd_hz_per_v": self.df_dvdd_hz_per_v,
         }
-        if self.vctrl_load_f is not None:
-            data["vctrl_load_f"] = self.vctrl_load_f
         if self.noise is not None:
             data["noise"] = dict(self.noise)
         if self.note is not None:
@@ -210,8 +202,6 @@ class LoopParams:
         for name, sign in SIGNS.items():
             if name not in NOISE_FIELDS:
                 setattr(self, name, _number(getattr(self, name), name, sign))
-        if self.vctrl_load_f is not None:
-            self.vctrl_load_f = _number(self.vctrl_load_f, "vctrl_load_f", "+")
         if self.divide != int(self.divide):
             raise ValueError(f"divide: {self.divide} is not a whole number")
         self.divide = int(self.divide)
@@ -327,12 +317,8 @@ class LoopParams:
 
 
 def vctrl_capacitance(p):
-    """C2 and the load that the pump, ring and wire put on vctrl beside it.
-
-    Parameters without the load (older files, the loop and margin benches' own) give C2 alone.
-    """
-    load = getattr(p, "vctrl_load_f", None)
-    return p.c2_f + (0.0 if load is None else load)
+    """C2 and the load that the pump, ring and wire put on vctrl beside it."""
+    return p.c2_f + p.vctrl_load_f
 
 
 def _interpolate(xs, ys, x):

@@ -56,7 +56,7 @@ def test_same_margin_as_the_model_at_tt():
     result = margin_bench.LockBand(p.vdd, band, p.tuning[band], pump_rows(band, source, sink), parts).margin()
 
     # the margin bench leaves out the replica pole and the load on vctrl beside C2
-    without = frequency.margin(dataclasses.replace(p, vctrl_load_f=None), pole=False)
+    without = frequency.margin(dataclasses.replace(p, vctrl_load_f=0.0), pole=False)
     assert result["phase_margin_deg"] == pytest.approx(without["phase_margin_deg"], abs=1e-6)
     assert result["crossover_hz"] == pytest.approx(without["crossover_hz"], rel=1e-6)
     assert p.vctrl_load_f > 0.1e-12

@@ -1,7 +1,6 @@
 import importlib.util
 import json
 import math
-import warnings
 from pathlib import Path
 
 import numpy as np
@@ -31,11 +30,8 @@ def bias_points(count=4):
 
 def example(**changes):
     data = json.loads(EXAMPLE.read_text())
-    data.pop("vctrl_load_f", None)
     data.update(changes)
-    with warnings.catch_warnings():
-        warnings.simplefilter("ignore")
-        return LoopParams.from_json(data)
+    return LoopParams.from_json(data)
 
 
 # reading the node
@@ -105,7 +101,7 @@ def test_a_missing_bias_point_fails(tmp_path, monkeypatch):
 
 def test_load_adds_to_c2_everywhere_the_model_reads_it():
     loaded = example(c2_f=2.0e-12, vctrl_load_f=0.4e-12)
-    merged = example(c2_f=2.4e-12)
+    merged = example(c2_f=2.4e-12, vctrl_load_f=0.0)
     assert vctrl_capacitance(loaded) == pytest.approx(2.4e-12)
     assert frequency.margin(loaded) == pytest.approx(frequency.margin(merged))
     spot = np.logspace(4, 7, 7)
@@ -116,20 +112,18 @@ def test_load_adds_to_c2_everywhere_the_model_reads_it():
 
 def test_load_takes_phase_margin():
     assert frequency.margin(example(vctrl_load_f=0.4e-12))["phase_margin_deg"] < \
-        frequency.margin(example())["phase_margin_deg"] - 1
+        frequency.margin(example(vctrl_load_f=0.0))["phase_margin_deg"] - 1
 
 
-def test_a_file_without_the_load_warns_and_reads_c2_alone():
+def test_a_file_without_the_load_fails():
     data = json.loads(EXAMPLE.read_text())
-    data.pop("vctrl_load_f", None)
-    with pytest.warns(UserWarning, match="vctrl_load_f"):
-        p = LoopParams.from_json(data)
-    assert vctrl_capacitance(p) == p.c2_f
-    assert "vctrl_load_f" not in json.loads(p.to_json())
+    del data["vctrl_load_f"]
+    with pytest.raises(ValueError, match="vctrl_load_f"):
+        LoopParams.from_json(data)
 
 
-@pytest.mark.parametrize("value", [0.0, -0.4e-12, math.nan, "0.4p"])
-def test_a_load_that_is_not_positive_fails(value):
+@pytest.mark.parametrize("value", [-0.4e-12, math.nan, "0.4p"])
+def test_a_negative_or_garbled_load_fails(value):
     with pytest.raises(ValueError, match="vctrl_load_f"):
         example(vctrl_load_f=value)
 

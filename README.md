@@ -72,7 +72,7 @@ Over the thirty fixed-seed mismatch samples at tt, the phases bench read 1.945 t
 
 The power at ff_cold, 26.4 mW, is over the 25 mW that the specification holds at tt, where the chip takes 19.9 mW. Most of the rise since the ring was drawn comes from the resized converters (0.99 mA each with its lane load at tt, against 0.60 mA before), and the rest from the ring's wider loads.
 
-The load on vctrl beside C2 is what the pump's output, the ring's control inputs and the top level's wire put on it. The blocks bench reads it at 1 MHz with the filter left out and the ring's nodes held at 16 points of its cycle (vctrl_load_pf), and the model adds it to C2, so the crossover, margin, bandwidth and jitter rows include it. The replica-bias row is the bench's replica pole over that model crossover (replica_pole_over_fc). The margin bench, which gates the filter's planted fault, leaves out both the replica pole and this load, and so does the model of the loop bench's run (c).
+The load on vctrl beside C2 is what the pump's output, the ring's control inputs and the top level's wire put on it. The blocks bench reads it at 1 MHz with the filter left out and the ring's nodes held at 16 points of its cycle (vctrl_load_pf), and the model adds it to C2, so the crossover, margin, bandwidth and jitter rows include it. The replica-bias row is the bench's replica pole over that model crossover (replica_pole_over_fc). The margin bench, which gates the filter's planted fault, leaves out both the replica pole and this load. The loop bench reads the load itself for the model of its run (c), with the ring held where run (c)'s free run had it 1 ns before the release.
 
 ## The drawn ring
 
@@ -143,7 +143,7 @@ These come from the CI run at commit 6f82756, and `signoff sim signoff/kowlane.t
 
 ## The loop model
 
-model/ is a Python package that reads like the loop's equations. model/params.py holds the parameters that the blocks bench measures (tuning of every band over the window, pump source and sink currents, R, C1, C2, the rest of the load on vctrl (vctrl_load_f), the divider delay, the detector's reset pulse and sample delay, vmid's drive and the cal switches, the replica-bias pole, df/dvdd and the noise sources). model/timedomain.py steps from edge to edge, integrates the pump charge into R, C1 and C2 with vctrl's other load exactly between edges, and derives phase_ok from the same two samplers as the detector. model/frequency.py gives the phase margin, with the sampling delay ωc·Tref/2 and the replica pole, and model/noise.py the jitter from 10 kHz to 15 MHz, each source shaped by its own closed-loop transfer. Past the window's edges the model holds the edge's frequency and the filter nodes stop at the rails, because the ring is characterised only inside the window. A parameter file without vctrl_load_f still loads, with a warning, and the model then takes C2 alone. The logic bench reads tests/cases/model_{tt,ss_hot,ff_cold}.json, which `make model-cases` writes from `signoff sim` of the blocks bench at each corner on the extracted ring. Each file is stamped with a hash of circuits/ and the two layout scripts, and tests/test_model_cases.py fails when the stamp differs from the tree.
+model/ is a Python package that reads like the loop's equations. model/params.py holds the parameters that the blocks bench measures (tuning of every band over the window, pump source and sink currents, R, C1, C2, the rest of the load on vctrl (vctrl_load_f), the divider delay, the detector's reset pulse and sample delay, vmid's drive and the cal switches, the replica-bias pole, df/dvdd and the noise sources). model/timedomain.py steps from edge to edge, integrates the pump charge into R, C1 and C2 with vctrl's other load exactly between edges, and derives phase_ok from the same two samplers as the detector. model/frequency.py gives the phase margin, with the sampling delay ωc·Tref/2 and the replica pole, and model/noise.py the jitter from 10 kHz to 15 MHz, each source shaped by its own closed-loop transfer. Past the window's edges the model holds the edge's frequency and the filter nodes stop at the rails, because the ring is characterised only inside the window. A parameter file without vctrl_load_f fails to load. The logic bench reads tests/cases/model_{tt,ss_hot,ff_cold}.json, which `make model-cases` writes from `signoff sim` of the blocks bench at each corner on the extracted ring. Each file is stamped with a hash of circuits/ and the two layout scripts, and tests/test_model_cases.py fails when the stamp differs from the tree.
 
 ## Using it
 
