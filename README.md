@@ -21,7 +21,7 @@ The ring slows as vctrl rises, because vctrl sits on part of each cell's PMOS lo
 
 ## Results
 
-Every figure below comes from the CI run at commit 6f82756 (`bash .ci/run` in a clean clone with an empty HOME, exit status 0, 1,858 s of wall time on 8 cores and 11,825 s of CPU). Its `signoff run signoff/kowlane.toml` ran every bench at tt, ss_hot and ff_cold, 30 mismatch samples of phases at tt and the flow, caught the four planted faults, and ended SIGNOFF OPEN with only adjacent_phase_error open. Its `signoff run signoff/ring.toml` ended SIGNOFF PASS with the planted layout fault caught. The machine was more heavily loaded than in earlier runs, and its benches took 1.3 to 1.8 times the CPU they take alone (doc/attempts/ci_time-4.md). The ring in the kowlane.toml runs is the netlist that layout/ring_merge.tcl extracts from the drawn ring with its parallel fingers merged (capacitance only), in ring.toml it is signoff's own extraction, and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
+Every figure below comes from the CI run at commit 501e343 (`bash .ci/run` in a clean clone with an empty HOME, exit status 0, 1,872 s of wall time on 8 cores and 12,337 s of CPU). Its `signoff run signoff/kowlane.toml` ran every bench at tt, ss_hot and ff_cold, 30 mismatch samples of phases at tt and the flow, caught the four planted faults, and ended SIGNOFF OPEN with only adjacent_phase_error open. Its `signoff run signoff/ring.toml` ended SIGNOFF PASS with the planted layout fault caught. The machine was more heavily loaded than in earlier runs, and its benches took 1.3 to 1.8 times the CPU they take alone (doc/attempts/ci_time-4.md). The ring in the kowlane.toml runs is the netlist that layout/ring_merge.tcl extracts from the drawn ring with its parallel fingers merged (capacitance only), in ring.toml it is signoff's own extraction, and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench and source |
 |---|---|---|---|---|---|
@@ -35,9 +35,9 @@ Every figure below comes from the CI run at commit 6f82756 (`bash .ci/run` in a 
 | Cycles until the offset is within half the step of the settled offset, late and early | 3, 3 | 4, 6 | 2, 5 | | loop, extracted ring |
 | Both step runs within half the step of the settled offset inside their 16 cycles | 1 | 1 | 1 | 1 (own) | loop, extracted ring |
 | Mean offset over the last 4 of the 16 cycles, late and early (ps) | 16.4, 24.2 | 30.5, 41.0 | 30.3, 51.7 | | loop, extracted ring |
-| Model against transistors after the 2 ns start, run (c) (%) | 6.36 | 6.60 | 6.78 | 20 | loop, model and extracted ring |
-| The same with twice and half the true Kvco (%) | 39.9, 25.5 | 40.0, 27.7 | 39.7, 25.9 | 20 or more (own) | loop, model and extracted ring |
-| The same with a 0.5% preset error (%) | 6.34 | 6.67 | 6.56 | | loop, model and extracted ring |
+| Model against transistors after the 2 ns start, run (c) (%) | 7.14 | 7.03 | 7.46 | 20 | loop, model and extracted ring |
+| The same with twice and half the true Kvco (%) | 38.4, 26.2 | 39.7, 28.3 | 39.2, 26.9 | 20 or more (own) | loop, model and extracted ring |
+| The same with a 0.5% preset error (%) | 7.12 | 7.11 | 7.31 | | loop, model and extracted ring |
 | Reference spur (dBc) | -63.5 | -64.9 | -57.2 | -35 | blocks, extracted ring |
 | Range covered by the bands (MHz) | 360 to 757 | 318 to 632 | 402 to 831 | 450 to 550 | blocks, extracted ring |
 | Least overlap of adjacent bands (MHz) | 166 | 105 | 206 | 5 | blocks, extracted ring |
@@ -64,15 +64,15 @@ Every figure below comes from the CI run at commit 6f82756 (`bash .ci/run` in a 
 | The same: first oscillation after enable (ns), and vdd - vmid 440 ns after enable (V) | 225.9, 0.619 | 296.3, 0.568 | 176.4, 0.669 | | startup, extracted ring |
 | Temperature hold, margin to the window's edge (mV) | 171 | 114 | 168 | 0 or more (own) | temperature, extracted ring |
 | phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | detector, schematic |
-| CPU of the blocks, margin, startup, loop, temperature and detector benches (s) | 469, 80, 252, 1778, 118, 26 | 414, 65, 197, 1530, 115, 27 | 558, 101, 320, 1957, 114, 27 | | each bench |
+| CPU of the blocks, margin, startup, loop, temperature and detector benches (s) | 471, 80, 253, 1909, 117, 27 | 406, 63, 206, 1619, 116, 28 | 564, 98, 323, 2077, 119, 29 | | each bench |
 
-The control logic's rows are met as well. The logic bench ran 17 cases with no failures and no unknown outputs after reset (31 s of CPU), and the flow routed the logic with no violation and positive setup and hold slack at the slow and fast corners (below).
+The control logic's rows are met as well. The logic bench ran 17 cases with no failures and no unknown outputs after reset (35 s of CPU), and the flow routed the logic with no violation and positive setup and hold slack at the slow and fast corners (below).
 
-Over the thirty fixed-seed mismatch samples at tt, the phases bench read 1.945 to 12.304 ps at the band and vctrl that give 500 MHz, and 8 samples exceed the specification's 8 ps (worst sample 16), so that row stays open after three recorded attempts (doc/attempts). On signoff's own extraction, in the CI run at 72ef78c, the same bench had read 3.6 to 10.6 ps with 6 samples over. The two extractions differ in how the kit's mismatch reaches a multi-finger device. The kit draws a device's length and width deviation once an instance, whatever its size, and signoff's extraction has one instance a finger, while the merged extraction, like the schematic, has one for all sixteen fingers of a ring pair (doc/failures/phases-merged-mismatch.md). Each sample's draws also fall on other devices when the instance count changes, so no sample is the same sample in both runs. With 15 ns of start-up before the 20 measured cycles, the samples cost 69 to 94 s of CPU each. On signoff's extraction, with 40 ns of start-up, they had cost 145 to 288 s in the CI run at 72ef78c, when the machine's load differed.
+Over the thirty fixed-seed mismatch samples at tt, the phases bench read 1.945 to 12.304 ps at the band and vctrl that give 500 MHz, and 8 samples exceed the specification's 8 ps (worst sample 16), so that row stays open after three recorded attempts (doc/attempts). On signoff's own extraction, in the CI run at 72ef78c, the same bench had read 3.6 to 10.6 ps with 6 samples over. The two extractions differ in how the kit's mismatch reaches a multi-finger device. The kit draws a device's length and width deviation once an instance, whatever its size, and signoff's extraction has one instance a finger, while the merged extraction, like the schematic, has one for all sixteen fingers of a ring pair (doc/failures/phases-merged-mismatch.md). Each sample's draws also fall on other devices when the instance count changes, so no sample is the same sample in both runs. With 15 ns of start-up before the 20 measured cycles, the samples cost 81 to 94 s of CPU each. On signoff's extraction, with 40 ns of start-up, they had cost 145 to 288 s in the CI run at 72ef78c, when the machine's load differed.
 
 The power at ff_cold, 26.4 mW, is over the 25 mW that the specification holds at tt, where the chip takes 19.9 mW. Most of the rise since the ring was drawn comes from the resized converters (0.99 mA each with its lane load at tt, against 0.60 mA before), and the rest from the ring's wider loads.
 
-The load on vctrl beside C2 is what the pump's output, the ring's control inputs and the top level's wire put on it. The blocks bench reads it at 1 MHz with the filter left out and the ring's nodes held at 16 points of its cycle (vctrl_load_pf), and the model adds it to C2, so the crossover, margin, bandwidth and jitter rows include it. The replica-bias row is the bench's replica pole over that model crossover (replica_pole_over_fc). The margin bench, which gates the filter's planted fault, leaves out both the replica pole and this load. The loop bench reads the load itself for the model of its run (c), with the ring held where run (c)'s free run had it 1 ns before the release.
+The load on vctrl beside C2 is what the pump's output, the ring's control inputs and the top level's wire put on it. The blocks bench reads it at 1 MHz with the filter left out and the ring's nodes held at 16 points of its cycle (vctrl_load_pf), and the model adds it to C2, so the crossover, margin, bandwidth and jitter rows include it. The replica-bias row is the bench's replica pole over that model crossover (replica_pole_over_fc). The margin bench, which gates the filter's planted fault, leaves out both the replica pole and this load. The loop bench reads the load itself for the model of its run (c), with the ring held where run (c)'s free run had it 1 ns before the release. With the load in, the model's agreement with run (c) read 7.14, 7.03 and 7.46% against 6.36, 6.60 and 6.78% without it in the CI run at 6f82756, on the same transistor runs.
 
 ## The drawn ring
 
@@ -80,8 +80,8 @@ layout/ring.tcl draws the ring in Magic from the kit's device generators, and `m
 
 | Figure | Value | Source |
 |---|---|---|
-| Size | 241 µm by 98 µm, 23,742 µm² | signoff/ring.toml, lvs (ring.area_um2), CI run at 6f82756 |
-| Wiring capacitance, all nets | 1,229 fF | signoff/ring.toml, pex (ring.wiring_fF), CI run at 6f82756 |
+| Size | 241 µm by 98 µm, 23,742 µm² | signoff/ring.toml, lvs (ring.area_um2), CI run at 501e343 |
+| Wiring capacitance, all nets | 1,229 fF | signoff/ring.toml, pex (ring.wiring_fF), CI run at 501e343 |
 | Wiring on each ring node | 64 fF, no two nodes sharing more than 3 fF | extraction read by hand (build/extracted/ring.spice) |
 | DRC in the kit's KLayout deck, LVS | no violation; 120 devices and 16 ports match | signoff/ring.toml |
 
@@ -114,7 +114,7 @@ A whole-chip reference cycle on transistors costs about 17 s of CPU, and the fil
 | (b) locked | The whole chip on transistors from (a)'s final vctrl and C1, with the divider released at 200 ns, in a trim run that finds the ring's error from 500 MHz. Two runs then go side by side from the trim run's node voltages 1 ns before the release, with vctrl and C1 moved by the trim, and their first reference edge puts fb 70 ps later and 70 ps earlier than (a)'s settled offset, for 16 reference cycles each | locked, power_mw, divide_count, correction_sign, step_halved, each the worse of the two runs |
 | (c) agreement | The whole chip on transistors from the preset with the 2 ns start for 24 cycles, from its free run's node voltages 1 ns before the release, as an ngspice process beside (a) and (b), against the time-domain model started from the free-running frequency of the same deck with the pump idle | agreement_pct, and the same against models with twice and half the true Kvco |
 
-A 100 ns run of run (a) is made first and its cost a cycle printed (1.42 to 2.11 s of CPU in the CI run). Run (a) settled at a signed offset (settled_offset_ps) of 28.3, 40.5 and 48.9 ps at tt, ss_hot and ff_cold, and run (b)'s two step runs put fb 70 ps later and 70 ps earlier than that at their first reference edge. The divider's first edge after reset comes early, so each step is read a cycle later, as the offset less the settled offset at the second edge. In the CI run the late steps read 63.4, 70.2 and 49.1 ps and the early steps -46.6, -49.5 and -61.0 ps. Every step run came within half the step of the settled offset by the second to sixth reference cycle, and over its last 4 cycles it had taken back 73.5 to 99.2% of the applied 70 ps. Figures at ff_cold had moved between builds because Magic wrote the merged ring's capacitors in another order each time, which layout/ring_merge.tcl now sorts, and two loop-bench runs at ff_cold on two builds read the same figures (doc/failures/loop-ff-cold-repeat.md). locked is 1 when, over 16 reference cycles, every oscillator period is within 0.1% of 2 ns and every reference-to-feedback offset is within 200 ps. The static phase error is the magnitude of the mean offset over the last 16 cycles of run (a). `make loop64` keeps the first loop's run, the whole chip on transistors alone for up to 64 cycles.
+A 100 ns run of run (a) is made first and its cost a cycle printed (1.41 to 1.59 s of CPU in the CI run). Run (a) settled at a signed offset (settled_offset_ps) of 28.3, 40.5 and 48.9 ps at tt, ss_hot and ff_cold, and run (b)'s two step runs put fb 70 ps later and 70 ps earlier than that at their first reference edge. The divider's first edge after reset comes early, so each step is read a cycle later, as the offset less the settled offset at the second edge. In the CI run the late steps read 63.4, 70.2 and 49.1 ps and the early steps -46.6, -49.5 and -61.0 ps. Every step run came within half the step of the settled offset by the second to sixth reference cycle, and over its last 4 cycles it had taken back 73.5 to 99.2% of the applied 70 ps. Figures at ff_cold had moved between builds because Magic wrote the merged ring's capacitors in another order each time, which layout/ring_merge.tcl now sorts, and two loop-bench runs at ff_cold on two builds read the same figures (doc/failures/loop-ff-cold-repeat.md). locked is 1 when, over 16 reference cycles, every oscillator period is within 0.1% of 2 ns and every reference-to-feedback offset is within 200 ps. The static phase error is the magnitude of the mean offset over the last 16 cycles of run (a). `make loop64` keeps the first loop's run, the whole chip on transistors alone for up to 64 cycles.
 
 ## Bringing up the control logic
 
@@ -137,9 +137,9 @@ With two corners in one session, the flow's final report and metrics give only t
 | Detailed-route violations | 0 | flow |
 | Cells, of which flip-flops and clock buffers | 1321, 161 and 46 (2270 fill cells besides) | flow |
 | Core and die (µm) | 166.08 × 166.32 (27,622 µm²) and 206.4 × 211.68 (43,691 µm²), 72% placed | flow |
-| Wall time and CPU of the flow (s) | 584, 478 | flow bench |
+| Wall time and CPU of the flow (s) | 615, 486 | flow bench |
 
-These come from the CI run at commit 6f82756, and `signoff sim signoff/kowlane.toml flow` at commit e0a4a99 gave the same slacks, cells and areas. The worst setup path runs from ref_lost in the fb domain to the locked port at the slow corner, and its slack is set by the 5 ns bound of the crossing against the 4 ns output budget, not by the logic's speed (the flow reports an fmax of 297 MHz for fb and 63 MHz for ref_clk).
+These come from the CI run at commit 501e343, and `signoff sim signoff/kowlane.toml flow` at commit e0a4a99 gave the same slacks, cells and areas. The worst setup path runs from ref_lost in the fb domain to the locked port at the slow corner, and its slack is set by the 5 ns bound of the crossing against the 4 ns output budget, not by the logic's speed (the flow reports an fmax of 297 MHz for fb and 63 MHz for ref_clk).
 
 ## The loop model
 

@@ -81,7 +81,7 @@ sw/bringup.c (header sw/bringup.h) needs two register callbacks, a delay and an 
 
 ## Performance
 
-Every figure below comes from the CI run at commit 6f82756 named in the README (`signoff run signoff/kowlane.toml` and `signoff run signoff/ring.toml`). The ring in those runs is its drawn layout, extracted with capacitance only and its parallel fingers merged, and the other analog blocks are schematics. Figures marked model are estimates of the loop model, whose parameters the blocks bench measured with the extracted ring at the same corner. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml.
+Every figure below comes from the CI run at commit 501e343 named in the README (`signoff run signoff/kowlane.toml` and `signoff run signoff/ring.toml`). The ring in those runs is its drawn layout, extracted with capacitance only and its parallel fingers merged, and the other analog blocks are schematics. Figures marked model are estimates of the loop model, whose parameters the blocks bench measured with the extracted ring at the same corner. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and bench |
 |---|---|---|---|---|---|
@@ -100,8 +100,8 @@ Every figure below comes from the CI run at commit 6f82756 named in the README (
 | Jitter, 10 kHz to 15 MHz (ps rms) | 7.34 | 8.33 | 5.52 | 15 | model, blocks |
 | Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 2314 | 1258 | 1459 | printed only | model, blocks |
 | Power with the lane loads (mW) | 19.9 | 14.2 | 26.4 | 25 at tt | extracted ring, loop run (b) |
-| Model against transistors after a 2 ns step (%) | 6.36 | 6.60 | 6.78 | 20 | model and extracted ring, loop run (c) |
-| Models with twice and half the true Kvco against the same run (%) | 39.9, 25.5 | 40.0, 27.7 | 39.7, 25.9 | 20 or more (own) | model and extracted ring, loop run (c) |
+| Model against transistors after a 2 ns step (%) | 7.14 | 7.03 | 7.46 | 20 | model and extracted ring, loop run (c) |
+| Models with twice and half the true Kvco against the same run (%) | 38.4, 26.2 | 39.7, 28.3 | 39.2, 26.9 | 20 or more (own) | model and extracted ring, loop run (c) |
 | Worst adjacent phase error, 30 mismatch samples (ps) | 12.3 | | | 8 | extracted ring, phases (tt only) |
 | Pump source and sink mismatch, worst over bands and window (%) | 1.28 | 1.28 | 1.28 | ±3 (own) | schematic, blocks |
 | vdd - vmid, settled (V) | 0.644 | 0.611 | 0.677 | | schematic, blocks |
@@ -143,7 +143,7 @@ The whole-chip currents are the loop bench's power over vdd. The phase buffers t
 
 ## Temperature
 
-The band is chosen once at start-up. The temperature bench keeps the band nearest 500 MHz at vmid at one end of the range and measures it at the other end, in both directions, at each process corner. The band held 500 MHz inside the control window with 114 to 171 mV to spare at the nearer window edge (tt, ss_hot and ff_cold, temperature bench, extracted ring, CI run at 6f82756), so no re-search is needed when the die warms or cools. If lock is lost anyway, the logic relocks in the same band, then tries the neighbouring band, and the bring-up code searches again only on cal_fail.
+The band is chosen once at start-up. The temperature bench keeps the band nearest 500 MHz at vmid at one end of the range and measures it at the other end, in both directions, at each process corner. The band held 500 MHz inside the control window with 114 to 171 mV to spare at the nearer window edge (tt, ss_hot and ff_cold, temperature bench, extracted ring, CI run at 501e343), so no re-search is needed when the die warms or cools. If lock is lost anyway, the logic relocks in the same band, then tries the neighbouring band, and the bring-up code searches again only on cal_fail.
 
 ## Known limits
 

@@ -35,6 +35,8 @@ With the state start mended, CI at 6f82756 passed in 1,858 s (31.0 minutes) with
 | temperature | 114 to 118 | 101 to 111 | 80 to 91 |
 | flow, once | 478 | 406 | 394 |
 
+The last CI run, at 501e343, where the loop bench also measures the load on vctrl for run (c)'s model, passed in 1,872 s (31.2 minutes) with 12,337 s of CPU. Every figure but the agreement rows, which the load moves, read as at 6f82756, and the benches took about as long again (loop 1,619 to 2,077 s a corner, phases 2,649 s in all, flow 486 s). Scaled by the baseline of 526 s it is about 13,600 s.
+
 ## Where the rest is
 
 The whole chip on transistors costs about 0.46 s of CPU a nanosecond at 40 ps steps at ff_cold (the trim run alone, 206 ns in 95 s). Per corner the loop bench simulates 206 ns of trim, two 515 ns step runs and about 830 ns of run (c), and the startup bench 450 ns, which is most of the budget over three corners. The phase buffers' rebuild is the next lever, because the twelve converters are 144 of the 522 MOS instances of a whole-chip run with its lane loads.
