@@ -1,19 +1,22 @@
 * differential-to-CMOS converter for one ring phase, equal load on both inputs
-.subckt phbuf vdd vss inp inn out
+.subckt phbuf vdd vss en inp inn out
 
 * input stage
 xpa outn inp tail vss sg13_lv_nmos w=18u l=0.34u ng=6 ad=4.08p as=4.08p pd=26.72u ps=26.72u m=1  $ 6.1 um^2 for offset, and part of the ring's node capacitance
 xpb outp inn tail vss sg13_lv_nmos w=18u l=0.34u ng=6 ad=4.08p as=4.08p pd=26.72u ps=26.72u m=1  $ matches xpa
 xra vdd outn vss rppd w=2u l=13.6u b=0  $ 1.8 kohm, gain of about 3 so the second stage's offset counts less
 xrb vdd outp vss rppd w=2u l=13.6u b=0  $ matches xra
-xtail tail vdd vss vss sg13_lv_nmos w=8u l=2u ng=4 ad=2.04p as=2.04p pd=14.04u ps=14.04u m=1  $ triode tail, no bias line needed, long for matching
+xtail tail en vss vss sg13_lv_nmos w=8u l=2u ng=4 ad=2.04p as=2.04p pd=14.04u ps=14.04u m=1  $ triode tail on en, no bias line needed, long for matching
 
 * second stage to single ended
 xsa mir outp tail2 vss sg13_lv_nmos w=16u l=0.5u ng=8 ad=3.4p as=3.4p pd=23.4u ps=23.4u m=1  $ long for offset
 xsb amp outn tail2 vss sg13_lv_nmos w=16u l=0.5u ng=8 ad=3.4p as=3.4p pd=23.4u ps=23.4u m=1  $ matches xsa
 xma mir mir vdd vdd sg13_lv_pmos w=12u l=0.4u ng=6 ad=2.72p as=2.72p pd=18.72u ps=18.72u m=1  $ mirror load, long for offset
 xmb amp mir vdd vdd sg13_lv_pmos w=12u l=0.4u ng=6 ad=2.72p as=2.72p pd=18.72u ps=18.72u m=1  $ pulls amp up on the timed edge
-xtail2 tail2 vdd vss vss sg13_lv_nmos w=6u l=0.5u ng=2 ad=2.04p as=2.04p pd=13.36u ps=13.36u m=1  $ triode tail, enough current for a fast edge at amp
+xtail2 tail2 en vss vss sg13_lv_nmos w=6u l=0.5u ng=2 ad=2.04p as=2.04p pd=13.36u ps=13.36u m=1  $ triode tail on en, enough current for a fast edge at amp
+
+* off state, out held high
+xpark amp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1  $ minimum, holds amp at vdd while both tails are off
 
 * inverters
 xi1p mid amp vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1  $ only restores mid, small to keep amp light

@@ -10,7 +10,7 @@ xdiv vdd 0 clk rstb fb div16
 vinp inp 0 sin(<<offset:.4f>> <<swing>> <<frequency:.6e>> 0 0 0)
 vinn inn 0 sin(<<offset:.4f>> <<swing>> <<frequency:.6e>> 0 0 180)
 vbuf vddb 0 <<vdd>>
-xphdiv vddb 0 inp inn clk phbuf
+xphdiv vddb 0 vddb inp inn clk phbuf
 xwclk clk 0 cparasitic c=10f
 xwfb fb 0 cparasitic c=10f
 xpfd vddb 0 0 fb up upb dn dnb phase_ok pfd
