@@ -142,9 +142,9 @@ def loop_params(env, table, currents, parts, divider, pfd, vmid_drop, calibratio
     }
 
 
-def filter_and_calibration(env, folder):
-    parts = lpf.filter_parts(env, folder / "filter")
-    return parts, lpf.calibration_path(env, folder / "calibration", parts["r"])
+def filter_and_calibration(env, folder, vmid_drop):
+    parts = lpf.filter_parts(env, folder / "filter", vmid_drop)
+    return parts, lpf.calibration_path(env, folder / "calibration", parts["r"], vmid_drop)
 
 
 def model_rows(path, folder):
@@ -191,14 +191,26 @@ def main():
 def measure_blocks(env, folder, parts):
     # The tuning run and the lock band's run after it set the bench's time,
     # so tuning goes first and the blocks that need no band share the other workers.
-    tuning_job = parts.start(oscillator.tuning, env, folder / "tuning")
+    # Every run at vmid takes the drop that this corner's bias block makes, from
+    # its operating point, before any job starts. The supply ends come with it.
+    with parts.part("vmid_drop"):
+        drops = pump.vmid_drops(env, folder / "vmid_drop", [env["vdd"], *pump.SUPPLY_ENDS])
+    vmid_drop = drops[env["vdd"]]
+    low, high = (drops[vdd] for vdd in pump.SUPPLY_ENDS)
+
+    tuning_job = parts.start(oscillator.tuning, env, folder / "tuning", vmid_drop)
     divider_job = parts.start(detector.divider_check, env, folder / "divider")
     pfd_job = parts.start(detector.pfd_check, env, folder / "pfd")
-    currents_job = parts.start(pump.currents, env, folder / "pump")
-    filter_job = parts.start(filter_and_calibration, env, folder)
+    currents_job = parts.start(pump.currents, env, folder / "pump", vmid_drop)
+    filter_job = parts.start(filter_and_calibration, env, folder, vmid_drop)
     start_job = parts.start(pump.bias_startup, env, folder / "bias")
     settle_job = parts.start(pump.cal_settle, env, folder / "cal")
-    resistor_job = parts.start(lpf.resistor_noise, env, folder / "resistor_noise")
+    resistor_job = parts.start(lpf.resistor_noise, env, folder / "resistor_noise", vmid_drop)
+
+    show("vmid_drop_v", vmid_drop, 4)
+    for vdd in pump.SUPPLY_ENDS:
+        show(f"vmid_drop_vdd{round(vdd * 100)}_v", drops[vdd], 4)
+    show("vmid_supply_move_mv", abs(high - low) * 1e3, 2)
 
     # oscillator tuning over the window
     table, details = parts.result("tuning", tuning_job)
@@ -211,21 +223,23 @@ def measure_blocks(env, folder, parts):
     show("band_overlap_mhz", cover["band_overlap"] / 1e6, 1)
 
     # gain per band at vmid, and the band the search would keep
-    gains = {band: slope_at(points, oscillator.VMID_DROP) for band, points in table.items()}
+    gains = {band: slope_at(points, vmid_drop) for band, points in table.items()}
     for band, gain in sorted(gains.items()):
         show(f"kvco_band{band}_mhz_per_v", gain / 1e6, 1)
-    band = oscillator.nearest_band(table)
+    band = oscillator.nearest_band(table, vmid_drop)
     kvco = gains[band]
     print(f"lock_band = {band}")
-    at_vmid = details[(band, oscillator.VMID_DROP)]
+    # the ring's and converter's currents at the tuning point nearest vmid
+    nearest = min((drop for drop, _ in table[band]), key=lambda drop: abs(drop - vmid_drop))
+    at_vmid = details[(band, nearest)]
     show("ring_ma", at_vmid["ring_current"] * 1e3)
     show("phbuf_with_lane_ma", at_vmid["buffer_current"] * 1e3)
 
     # runs in the lock band
     drop = oscillator.lock_drop(table[band])
     ring_job = parts.start(oscillator.lock_band, env, folder / "ring", band, drop,
-                           oscillator.interpolate_vbn(details, band, drop))
-    spur_job = parts.start(spur.measure_spur, env, folder / "spur", band, kvco)
+                           oscillator.interpolate_vbn(details, band, drop), vmid_drop)
+    spur_job = parts.start(spur.measure_spur, env, folder / "spur", band, kvco, vmid_drop)
     pump_noise_job = parts.start(pump.output_noise, env, folder / "pump_noise", band, drop)
 
     # the lock band: supply, gain, tail gate, impulse sensitivity
@@ -254,7 +268,7 @@ def measure_blocks(env, folder, parts):
     if "leakage_pct" in currents:
         show("cp_leakage_pct", currents["leakage_pct"], 4)
     icp = np.mean([0.5 * (row[2] + row[3]) for row in currents["rows"]
-                   if row[0] == band and abs(row[1] - oscillator.VMID_DROP) < 0.05])
+                   if row[0] == band and abs(row[1] - vmid_drop) < 0.05])
     if not np.isfinite(icp):
         raise SystemExit(f"no pump current measured at band {band} and vmid")
 
@@ -350,7 +364,7 @@ def measure_blocks(env, folder, parts):
                          pump_a2_per_hz=pump_white, pump_flicker_corner_hz=pump_corner, pump_duty=duty,
                          resistor_v2_per_hz=resistor_white, bias_v2_per_hz=bias_white,
                          bias_flicker_corner_hz=bias_corner)
-    params = loop_params(env, table, currents, filter_parts, divider, pfd, start["vdd_minus_vmid"],
+    params = loop_params(env, table, currents, filter_parts, divider, pfd, vmid_drop,
                          calibration, ring, replica_pole, noise_figures, vctrl_load["mean"])
     path = folder / "loop_params.json"
     path.write_text(json.dumps(params, indent=2) + "\n")

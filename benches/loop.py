@@ -24,7 +24,7 @@ OFFSET_CASE = 0.005
 SHORTEST_LAG = 10e-12
 
 # what the phase step response never reads, held at the design values
-DEFAULTS = dict(sample_delay_s=1.5e-9, vmid_drop_v=0.64, vmid_drive_a=6e-5,
+DEFAULTS = dict(sample_delay_s=1.5e-9, vmid_drive_a=6e-5,
                 cal_switch_ohm={"c1": 1e3, "vctrl": 4e3}, df_dvdd_hz_per_v=0.0)
 
 
@@ -54,7 +54,7 @@ class Report:
         sys.stdout.flush()
 
 
-def loop_params(env, band, points, currents, parts, divider_delay, reset_pulse, lag, load, scale=None):
+def loop_params(env, band, points, currents, parts, divider_delay, reset_pulse, lag, load, vmid_drop, scale=None):
     """LoopParams of this corner, the preset band's measurements copied to every band."""
     from model.params import LoopParams
 
@@ -73,7 +73,7 @@ def loop_params(env, band, points, currents, parts, divider_delay, reset_pulse, 
               "sink": {str(b): sink for b in range(8)}},
         r_ohm=parts["r"], c1_f=parts["c1"], c2_f=parts["c2"], vctrl_load_f=load,
         divider_delay_s=divider_delay, reset_pulse_s=reset_pulse,
-        replica_pole_hz=1 / (2 * np.pi * max(lag, SHORTEST_LAG)),
+        replica_pole_hz=1 / (2 * np.pi * max(lag, SHORTEST_LAG)), vmid_drop_v=vmid_drop,
         note=f"loop bench, band {band} measured and copied to the other bands",
         **DEFAULTS,
     )
@@ -128,9 +128,11 @@ def bench(report):
     vdd = env["vdd"]
     cpu = {}
 
-    # preset from the ring with its buffers
+    # preset from the ring with its buffers, at the drop the bias block makes
     mark = children_cpu()
-    preset = loop.preset(env, folder / "preset", step=PRESET_STEP)
+    vmid_drop = pump.vmid_drop(env, folder / "vmid_drop")
+    report.add("preset", "vmid_drop_v", vmid_drop, 4)
+    preset = loop.preset(env, folder / "preset", vmid_drop, step=PRESET_STEP)
     band, vctrl = preset["band"], preset["vctrl"]
     lag = loop.replica_lag(env, folder / "lag", band, preset["drop"])
     report.add("preset", "preset_band", band, 0)
@@ -153,8 +155,8 @@ def bench(report):
 
         # pump and filter for the model
         mark = children_cpu()
-        currents = pump.currents(env, folder / "pump", codes=(band,))
-        parts = lpf.filter_parts(env, folder / "filter")
+        currents = pump.currents(env, folder / "pump", vmid_drop, codes=(band,))
+        parts = lpf.filter_parts(env, folder / "filter", vmid_drop)
 
         # the pump's and ring's load on vctrl, the ring held where run (c)'s free run had it
         state = step_run.free["state"][1]
@@ -232,7 +234,7 @@ def bench(report):
     transistor = step_run.collect()
     cpu["agreement"] = transistor["cpu"] + cpu.pop("step_free_run")
     report.add("agreement", "model_divider_delay_ps", transistor["divider_delay"] * 1e12, 1)
-    measured = (currents, parts, transistor["divider_delay"], settled["reset_pulse"], lag["lag"], load)
+    measured = (currents, parts, transistor["divider_delay"], settled["reset_pulse"], lag["lag"], load, vmid_drop)
     agreement(report, env, preset, measured, transistor)
 
     for name, value in cpu.items():
@@ -243,7 +245,9 @@ def bench(report):
 def long_run(report):
     """The whole chip on transistors for up to 64 cycles from the 2 ns start."""
     env = spice.environment()
-    preset = loop.preset(env, env["folder"] / "preset")
+    vmid_drop = pump.vmid_drop(env, env["folder"] / "vmid_drop")
+    report.add("preset", "vmid_drop_v", vmid_drop, 4)
+    preset = loop.preset(env, env["folder"] / "preset", vmid_drop)
     band, vctrl, kvco = preset["band"], preset["vctrl"], preset["kvco"]
     report.add("preset", "preset_band", band, 0)
     report.add("preset", "preset_vctrl_v", vctrl, 4)

@@ -74,18 +74,16 @@ def main():
     env = spice.environment()
     folder = Path(env["folder"])
 
-    # The band search runs at the vmid that the bias buffer gives, and the model
-    # picks its band there too. At ff_cold that can be another band than at the
-    # nominal 0.64 V.
-    vmid_drop = pump.bias_startup(env, folder / "bias")["vdd_minus_vmid"]
-    at_vmid, _ = oscillator.tuning(env, folder / "bands", drops=(vmid_drop,))
-    band = oscillator.nearest_band(at_vmid)
-    show("vdd_minus_vmid_v", vmid_drop, 4)
+    # the band search runs at the vmid that the bias block gives, and the model picks its band there too
+    vmid_drop = pump.vmid_drop(env, folder / "vmid_drop")
+    at_vmid, _ = oscillator.tuning(env, folder / "bands", vmid_drop, drops=(vmid_drop,))
+    band = oscillator.nearest_band(at_vmid, vmid_drop)
+    show("vmid_drop_v", vmid_drop, 4)
     print(f"lock_band = {band}")
 
-    table, _ = oscillator.tuning(env, folder / "tuning", bands=(band,))
-    currents = pump.currents(env, folder / "pump", codes=(band,))
-    filter_parts = lpf.filter_parts(env, folder / "filter")
+    table, _ = oscillator.tuning(env, folder / "tuning", vmid_drop, bands=(band,))
+    currents = pump.currents(env, folder / "pump", vmid_drop, codes=(band,))
+    filter_parts = lpf.filter_parts(env, folder / "filter", vmid_drop)
 
     point = LockBand(env["vdd"], band, table[band], currents["rows"], filter_parts)
     result = point.margin()

@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kowlane import decks, loop, measure, oscillator, spice
+from kowlane import decks, loop, measure, oscillator, pump, spice
 
 STEP = 20e-12
 # From the kick the spacing settles within 10 ns. On the CI run's waveforms of
@@ -28,8 +28,10 @@ def main():
     vdd = env["vdd"]
     folder = Path(env["folder"]) / "phases"
 
-    # band and vctrl for 500 MHz in this corner and sample
-    preset = loop.preset(env, folder / "preset", stop=PRESET_STOP, periods=PRESET_PERIODS, step=PRESET_STEP)
+    # band and vctrl for 500 MHz in this corner and sample, the band picked at this bias block's vmid
+    vmid_drop = pump.vmid_drop(env, folder / "vmid_drop")
+    preset = loop.preset(env, folder / "preset", vmid_drop, stop=PRESET_STOP, periods=PRESET_PERIODS,
+                         step=PRESET_STEP)
     band, drop = preset["band"], preset["drop"]
 
     far = [f"v(xlane{k}.tap3)" for k in range(8)]
@@ -48,6 +50,7 @@ def main():
     source = measure.crossings(wave["time"], wave["v(ph0)"], vdd / 2, "rise")
     frequency = measure.frequency(source[source > SETTLE][-CYCLES - 1:])
 
+    print(f"vmid_drop_v = {vmid_drop:.4f}")
     print(f"phases_band = {band}")
     print(f"phases_vctrl_v = {vdd - drop:.4f}")
     print(f"phases_f_mhz = {frequency / 1e6:.2f}")

@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from kowlane import loop, oscillator, spice  # noqa: E402
+from kowlane import loop, oscillator, pump, spice  # noqa: E402
 
 # enable, and the sequencer's START in cal after it (rtl/kowlane_sequencer.sv)
 START_AT = 10e-9
@@ -19,18 +19,20 @@ def cpu_seconds():
     return sum(u.ru_utime + u.ru_stime for u in used)
 
 
-def search_band(env, folder):
+def search_band(env, folder, vmid_drop):
     """The band nearest 500 MHz at vmid, from the blocks bench's tuning run cut to the vmid drop."""
-    table, _ = oscillator.tuning(env, folder, drops=(oscillator.VMID_DROP,))
-    return oscillator.nearest_band(table)
+    table, _ = oscillator.tuning(env, folder, vmid_drop, drops=(vmid_drop,))
+    return oscillator.nearest_band(table, vmid_drop)
 
 
 def main():
     env = spice.environment()
     folder = Path(env["folder"])
 
-    band = search_band(env, folder / "band")
+    vmid_drop = pump.vmid_drop(env, folder / "vmid_drop")
+    band = search_band(env, folder / "band", vmid_drop)
     band_cpu = cpu_seconds()
+    print(f"vmid_drop_v = {vmid_drop:.4f}")
     print(f"lock_band = {band}")
 
     # The run first stops at 450 ns, before vmid has quite settled, to keep the

@@ -4,7 +4,7 @@
 import argparse
 import sys
 
-from kowlane import loop, spice
+from kowlane import loop, oscillator, pump, spice
 
 ORDER = ["lpf", "cp", "pfd", "div16", "bias", "phbuf", "ring"]
 
@@ -21,8 +21,17 @@ def main():
 
     env = spice.environment(cells=ORDER[:args.real])
     standins = ORDER[args.real:]
-    vctrl = args.vctrl if args.vctrl is not None else env["vdd"] - 0.64
     folder = env["folder"] / f"stepwise{args.real}"
+
+    # A transistor bias sets vmid itself. The stand-in makes the design target,
+    # and the stand-in ring is centred on whichever drop this is.
+    if "bias" in standins:
+        drop = oscillator.VMID_DROP
+    else:
+        drop = pump.vmid_drop(env, folder / "vmid_drop")
+    env = dict(env, vmid_drop=drop)
+    print(f"vmid_drop_v = {drop:.4f}")
+    vctrl = args.vctrl if args.vctrl is not None else env["vdd"] - drop
     result = loop.run(env, folder, args.band, vctrl, args.kvco * 1e6, max_cycles=args.cycles, standins=standins)
     print(f"stand-ins: {' '.join(standins) or 'none'}")
     for key in ("locked", "settled", "static_phase_error", "settle_change", "power", "settled_at", "cycles", "cpu"):

@@ -31,10 +31,15 @@ def replace_block(netlist, name, text):
 
 
 def netlist(env, standins=()):
-    """Leaf blocks, with the named ones swapped for behavioural stand-ins."""
+    """Leaf blocks, with the named ones swapped for behavioural stand-ins.
+
+    The stand-ins make and expect vmid at env["vmid_drop"] below vdd.
+    """
     text = env["netlist"]
     for name in standins:
         text = replace_block(text, name, (spice.ROOT / "benches" / "standins" / f"{name}.spice").read_text())
+    if standins:
+        text = f".param vmid_drop={env['vmid_drop']:.6g}\n" + text
     return text
 
 
@@ -365,7 +370,8 @@ def startup(env, folder, band, start=10e-9, stop=600e-9, span=256e-9, longest=No
     vdd = env["vdd"]
     ends = run_ends(stop, span, longest)
     vectors = ("v(fb)", "v(vctrl)", "v(vmid)", "v(xdut.divclk)")
-    (folder / "startup.sp").write_text(deck(env, band, vdd - 0.64, 1.0, ends[-1], start=start))
+    # no preset vctrl, the chip starts from rest
+    (folder / "startup.sp").write_text(deck(env, band, None, 1.0, ends[-1], start=start))
     pipe = Pipe(folder)
     try:
         pipe.command("source startup.sp")
@@ -417,7 +423,7 @@ def ring_frequencies(env, folder, points, stop=30e-9, periods=8, step=20e-12):
         runs += [f"alter vcontrol dc = {vdd - drop}"]
         runs += [f"alter vband{b} dc = {vdd * ((band >> b) & 1)}" for b in range(3)]
         runs += ["run", f"wrdata point{k}.txt v(ph0)", "destroy all"]
-    text = open_loop(env, stop, step, vdd - 0.64, (0, 0, 0), decks.fill("open_loop_points", points=runs))
+    text = open_loop(env, stop, step, vdd - points[0][1], (0, 0, 0), decks.fill("open_loop_points", points=runs))
     spice.run(text, folder, "tuning")
     result = []
     for k in range(len(points)):
@@ -432,11 +438,10 @@ def ring_frequencies(env, folder, points, stop=30e-9, periods=8, step=20e-12):
 # preset
 
 TARGET = DIVIDE / REFERENCE_PERIOD
-VMID_DROP = 0.64
 
 
-def preset(env, folder, target=TARGET, span=0.1, stop=30e-9, periods=8, step=20e-12):
-    """Band nearest the target at vmid, and the vctrl that gives the target in it.
+def preset(env, folder, vmid_drop, target=TARGET, span=0.1, stop=30e-9, periods=8, step=20e-12):
+    """Band nearest the target at vmid_drop, and the vctrl that gives the target in it.
 
     The period grows about linearly with the band code, because each code adds
     one unit of node capacitance, so the two end bands locate the one to run.
@@ -444,11 +449,11 @@ def preset(env, folder, target=TARGET, span=0.1, stop=30e-9, periods=8, step=20e
     whose root is the preset.
     """
     folder = Path(folder)
-    ends = ring_frequencies(env, folder / "ends", [(0, VMID_DROP), (7, VMID_DROP)], stop, periods, step)
+    ends = ring_frequencies(env, folder / "ends", [(0, vmid_drop), (7, vmid_drop)], stop, periods, step)
     periods_s = [1 / f for f in ends]
     code = (1 / target - periods_s[0]) / (periods_s[1] - periods_s[0]) * 7
     band = int(min(max(round(code), 0), 7))
-    drops = [VMID_DROP - span, VMID_DROP, VMID_DROP + span]
+    drops = [vmid_drop - span, vmid_drop, vmid_drop + span]
     frequencies = ring_frequencies(env, folder / "points", [(band, d) for d in drops], stop, periods, step)
     curve = np.polyfit(drops, frequencies, 2)
     roots = [r.real for r in np.roots(curve - np.array([0, 0, target]))
@@ -456,7 +461,7 @@ def preset(env, folder, target=TARGET, span=0.1, stop=30e-9, periods=8, step=20e
     if not roots:
         raise measure.MeasurementError(f"band {band} does not reach {target / 1e6:.0f} MHz "
                                        "between drops of 0.3 and 1.0 V")
-    drop = min(roots, key=lambda r: abs(r - VMID_DROP))
+    drop = min(roots, key=lambda r: abs(r - vmid_drop))
     kvco = -np.polyval(np.polyder(curve), drop)
     return dict(band=band, vctrl=env["vdd"] - drop, drop=drop, kvco=kvco,
                 points=list(zip(drops, frequencies)), ends=ends)

@@ -13,9 +13,10 @@ from kowlane import decks, measure, oscillator, spice
 LOAD_READ_HZ = 1e6
 
 
-def deck(env):
+def deck(env, vmid_drop):
     vdd = env["vdd"]
-    return decks.fill("lpf_admittance", header=env["header"], netlist=env["netlist"], vdd=vdd, vmid=vdd - 0.64)
+    return decks.fill("lpf_admittance", header=env["header"], netlist=env["netlist"], vdd=vdd,
+                      vmid=vdd - vmid_drop)
 
 
 def parts(frequency, admittance):
@@ -39,9 +40,9 @@ def parts(frequency, admittance):
     return dict(r=r, c1=c1, c2=c2)
 
 
-def filter_parts(env, folder):
+def filter_parts(env, folder, vmid_drop):
     folder = Path(folder)
-    spice.run(deck(env), folder, "filter")
+    spice.run(deck(env, vmid_drop), folder, "filter")
     names = ["real(i(vprobe))", "imag(i(vprobe))"]
     data = measure.read_wrdata(folder / "admittance.txt", names, scale="frequency")
     # the probe's current flows out of its positive node, into the filter
@@ -68,7 +69,7 @@ def switch_resistance(v_ctrl, v_zero, v_mid, current, r):
     return (v_zero - v_mid) / through_r, (v_ctrl - v_mid) / direct
 
 
-def calibration_path(env, folder, r, offset=0.05, pull=0.3):
+def calibration_path(env, folder, r, vmid_drop, offset=0.05, pull=0.3):
     """Drive of the vmid buffer and resistance of the cal switches at this corner.
 
     The buffer's vmid is forced pull volts either side of its nominal level,
@@ -77,7 +78,7 @@ def calibration_path(env, folder, r, offset=0.05, pull=0.3):
     """
     folder = Path(folder)
     vdd = env["vdd"]
-    vmid = vdd - 0.64
+    vmid = vdd - vmid_drop
     deck = decks.fill("lpf_calibration", header=env["header"], netlist=env["netlist"], vdd=vdd, vmid=vmid,
                       pull_from=vmid - pull, pull_to=vmid + pull + 1e-4, pull=pull,
                       offset_from=vmid - offset, offset_to=vmid + offset + 1e-4, offset=offset)
@@ -106,11 +107,11 @@ def calibration_path(env, folder, r, offset=0.05, pull=0.3):
                 c1_switch=float(np.mean(c1_switch)), vctrl_switch=float(np.mean(vctrl_switch)))
 
 
-def resistor_noise(env, folder, start=100.0, stop=1e5):
+def resistor_noise(env, folder, vmid_drop, start=100.0, stop=1e5):
     """Noise at the C1 node with vctrl held and cal low, which is R's own series noise seen through R-C1."""
     folder = Path(folder)
     vdd = env["vdd"]
-    text = decks.fill("lpf_noise", header=env["header"], netlist=env["netlist"], vdd=vdd, vmid=vdd - 0.64,
+    text = decks.fill("lpf_noise", header=env["header"], netlist=env["netlist"], vdd=vdd, vmid=vdd - vmid_drop,
                       start=start, stop=stop)
     (folder / "resistor_noise.txt").unlink(missing_ok=True)
     spice.run(text, folder, "resistor_noise")

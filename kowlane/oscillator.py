@@ -7,7 +7,8 @@ import numpy as np
 from kowlane import decks, measure, noise, spice
 
 DROPS = (0.44, 0.54, 0.64, 0.74, 0.84)
-VMID_DROP = 0.64
+# the bias block's design target for vdd - vmid; benches calibrate at the drop they measure
+VMID_DROP = 0.65
 STEP = 40e-12
 START = 32e-9
 SETTLE = 3e-9
@@ -96,8 +97,8 @@ def _run(env, folder, name, segments, vectors=(), step=STEP, **values):
     return results, wave, edges, ends
 
 
-def tuning(env, folder, drops=DROPS, bands=range(8)):
-    """Frequency, ring current and vbn of each band at each drop vdd - vctrl.
+def tuning(env, folder, vmid_drop, drops=DROPS, bands=range(8)):
+    """Frequency, ring current and vbn of each band at each drop vdd - vctrl, started at vmid_drop.
 
     Returns {band: [(drop, hz), ...]} with drops increasing, and
     {(band, drop): segment result}. Odd bands run their drops downwards, so
@@ -109,7 +110,7 @@ def tuning(env, folder, drops=DROPS, bands=range(8)):
 
     # the ring starts at vmid in a segment of its own, because the replica
     # amplifier is slow to settle from rest near the top of the window
-    segments = [segment(order[0][0], VMID_DROP, length=START)]
+    segments = [segment(order[0][0], vmid_drop, length=START)]
     segments += [segment(band, drop) for band, drop in order]
     results, *_ = _run(env, folder, "tuning", segments)
     details = dict(zip(order, results[1:]))
@@ -117,10 +118,17 @@ def tuning(env, folder, drops=DROPS, bands=range(8)):
     return table, details
 
 
-def nearest_band(table, target=500e6):
-    def at_vmid(band):
-        return min(table[band], key=lambda point: abs(point[0] - VMID_DROP))[1]
-    return min(table, key=lambda band: abs(at_vmid(band) - target))
+def frequency_at(points, drop):
+    """A band's frequency at drop, linear between its (drop, hz) points and held at the ends."""
+    points = sorted(points)
+    if not points:
+        raise measure.MeasurementError("no tuning point")
+    return float(np.interp(drop, [p[0] for p in points], [p[1] for p in points]))
+
+
+def nearest_band(table, vmid_drop, target=500e6):
+    """The band whose frequency at vmid_drop is nearest target, as the band search keeps it."""
+    return min(table, key=lambda band: abs(frequency_at(table[band], vmid_drop) - target))
 
 
 def lock_drop(points, target=500e6):
@@ -150,11 +158,11 @@ def kick_train(start, kicks, spacing, period, charge, flat=10e-12, ramp=5e-12):
     return centres, ends, _pwl(points)
 
 
-def lock_band(env, folder, band, drop, vbn, supply_step=0.03, control_step=0.02, force_step=0.01,
+def lock_band(env, folder, band, drop, vbn, vmid_drop, supply_step=0.03, control_step=0.02, force_step=0.01,
               kicks=20, spacing=5, charge=5e-15, bias_points=16):
     """Supply sensitivity, Kvco, df/dvbn and impulse sensitivity of the lock band, in one run.
 
-    df/dvdd is taken at the vmid drop with vdd - vctrl held, and Kvco from
+    df/dvdd is taken at vmid_drop with vdd - vctrl held, and Kvco from
     vctrl stepped control_step either side of the lock drop. df/dvbn comes
     from vbn forced force_step either side of the level the tuning run
     measured there. Last, kicks of equal charge into p0 land spacing cycles
@@ -166,9 +174,9 @@ def lock_band(env, folder, band, drop, vbn, supply_step=0.03, control_step=0.02,
     settle_cycles = 2
     kick_length = lead + (kicks * spacing + 8) * period
     segments = [
-        segment(band, VMID_DROP, length=START),
-        segment(band, VMID_DROP, supply=-supply_step),
-        segment(band, VMID_DROP, supply=supply_step),
+        segment(band, vmid_drop, length=START),
+        segment(band, vmid_drop, supply=-supply_step),
+        segment(band, vmid_drop, supply=supply_step),
         segment(band, drop - control_step),
         segment(band, drop + control_step),
         segment(band, drop, force=vbn - force_step),

@@ -1,10 +1,12 @@
 """Bench measurements of the charge pump, loop filter and bias blocks."""
 
+import re
 from pathlib import Path
 
 from kowlane import decks, measure, spice
 
 WINDOW = (0.44, 0.54, 0.64, 0.74, 0.84)  # vdd - vctrl, V
+SUPPLY_ENDS = (1.14, 1.26)  # 1.2 V +-5%
 CODES = tuple(range(8))
 
 
@@ -43,8 +45,8 @@ def _bits(code):
     return [(code >> k) & 1 for k in range(3)]
 
 
-def currents(env, folder, codes=CODES):
-    """Source (dn) and sink (up) current into a held vctrl across the window.
+def currents(env, folder, vmid_drop, codes=CODES):
+    """Source (dn) and sink (up) current into a held vctrl across the window, the bias at vmid_drop.
 
     Returns a dict with rows of (code, vdd - vctrl, source A, sink A,
     mismatch %), the worst mismatch, the idle leakage at band 3 and the
@@ -68,7 +70,7 @@ def currents(env, folder, codes=CODES):
             sweeps.append(f"dc vc {lo:.4f} {hi:.4f} 0.1")
             sweeps.append(f"wrdata {out} i(vc) i(vpump)")
             cases.append((code, state, out))
-    deck = decks.fill("pump_currents", header=env["header"], netlist=env["netlist"], vdd=vdd, vmid=vdd - 0.64,
+    deck = decks.fill("pump_currents", header=env["header"], netlist=env["netlist"], vdd=vdd, vmid=vdd - vmid_drop,
                       sweeps=sweeps)
     for _, _, out in cases:
         (folder / out).unlink(missing_ok=True)
@@ -137,6 +139,43 @@ def bias_startup(env, folder, stop=1e-6, enable_at=20e-9):
     tail = [-r[4] for r in rows if r[0] > stop - 100e-9]
     result["supply"] = sum(tail) / len(tail)
     return result
+
+
+def vmid_drops(env, folder, supplies=None):
+    """vdd - vmid of the bias block alone at its operating point, at each supply (default the corner's).
+
+    The block carries its real loads: the pump's and the ring's bias inputs,
+    and the filter on vmid in cal. Returns {vdd: drop}.
+    """
+    folder = Path(folder)
+    supplies = [env["vdd"]] if supplies is None else list(supplies)
+    if not supplies:
+        raise ValueError("no supply to run the bias block at")
+    points = []
+    for k, vdd in enumerate(supplies):
+        points += [f"alter vsup dc = {vdd:.6g}", "op",
+                   f"let drop{k} = v(vdd) - v(vmid)", f"let cp{k} = i(vmcp)", f"let ring{k} = i(vmring)",
+                   f"print drop{k} cp{k} ring{k}", "destroy all"]
+    deck = decks.fill("vmid_drop", header=env["header"], netlist=env["netlist"], vdd=env["vdd"], points=points)
+    log = spice.run(deck, folder, "vmid_drop")
+    printed = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", log, re.M)
+               if re.fullmatch(r"(drop|cp|ring)\d+", name)}
+    drops = {}
+    for k, vdd in enumerate(supplies):
+        missing = [f"{name}{k}" for name in ("drop", "cp", "ring") if f"{name}{k}" not in printed]
+        if missing:
+            raise measure.MeasurementError(f"vmid_drop: no {', '.join(missing)} in the log at vdd {vdd:g} V")
+        # a beta multiplier also solves with no current, so a dead reference must not pass as a drop
+        if printed[f"cp{k}"] < 1e-6 or printed[f"ring{k}"] < 1e-6:
+            raise measure.MeasurementError(f"vmid_drop: the bias block is off at its operating point at vdd {vdd:g} V "
+                                           f"(pump {printed[f'cp{k}']:.3g} A, ring {printed[f'ring{k}']:.3g} A)")
+        drops[vdd] = printed[f"drop{k}"]
+    return drops
+
+
+def vmid_drop(env, folder):
+    """vdd - vmid that the corner's own bias block makes, the drop every calibrating bench runs at."""
+    return vmid_drops(env, folder)[env["vdd"]]
 
 
 def cal_settle(env, folder, stop=0.5e-6):

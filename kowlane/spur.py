@@ -11,11 +11,11 @@ REFERENCE_PERIOD = 32e-9
 EDGE = 100e-12
 
 
-def deck(env, band, cycles):
+def deck(env, band, cycles, vmid_drop):
     vdd = env["vdd"]
     bands = {f"band{k}": vdd * ((band >> k) & 1) for k in range(3)}
     return decks.fill("spur", header=env["header"], netlist=env["netlist"], vdd=vdd, delay=4e-9, edge=EDGE,
-                      high=REFERENCE_PERIOD / 2 - EDGE, period=REFERENCE_PERIOD, vmid=vdd - 0.64,
+                      high=REFERENCE_PERIOD / 2 - EDGE, period=REFERENCE_PERIOD, vmid=vdd - vmid_drop,
                       stop=4e-9 + cycles * REFERENCE_PERIOD, **bands)
 
 
@@ -45,9 +45,9 @@ def spur_dbc(amplitude, kvco, period=REFERENCE_PERIOD):
     return 20 * math.log10(beta / 2)
 
 
-def measure_spur(env, folder, band, kvco, cycles=8, averaged=4):
+def measure_spur(env, folder, band, kvco, vmid_drop, cycles=8, averaged=4):
     folder = Path(folder)
-    spice.run(deck(env, band, cycles), folder, "spur")
+    spice.run(deck(env, band, cycles, vmid_drop), folder, "spur")
     data = measure.read_wrdata(folder / "vctrl.txt", ["time", "v(vctrl)"])
     start = 4e-9 + (cycles - averaged) * REFERENCE_PERIOD - REFERENCE_PERIOD / 4
     amplitude = fundamental(data["time"], data["v(vctrl)"], start, REFERENCE_PERIOD, averaged)

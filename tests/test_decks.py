@@ -55,8 +55,8 @@ def test_every_deck_file_reads():
 
 
 @pytest.mark.parametrize("deck", [
-    lambda: lpf.deck(ENV),
-    lambda: spur.deck(ENV, 5, 8),
+    lambda: lpf.deck(ENV, 0.652),
+    lambda: spur.deck(ENV, 5, 8, 0.652),
     lambda: loop.deck(ENV, 5, 0.56, 1e-9, 100e-9),
     lambda: loop.deck(ENV, 5, 0.56, 1e-9, 100e-9, start=10e-9),
     lambda: loop.open_loop(ENV, 30e-9, 20e-12, ENV["vdd"] - 0.64, (0, 0, 0), ""),

@@ -14,9 +14,10 @@ spec.loader.exec_module(startup)
 def fake_tuning(vmid_hz):
     asked = {}
 
-    def tuning(env, folder, drops):
+    def tuning(env, folder, vmid_drop, drops):
         asked["drops"] = drops
-        return {band: [(0.64, hz)] for band, hz in vmid_hz.items()}, {}
+        asked["start"] = vmid_drop
+        return {band: [(0.652, hz)] for band, hz in vmid_hz.items()}, {}
     return tuning, asked
 
 
@@ -24,14 +25,16 @@ def fake_tuning(vmid_hz):
 def test_band_is_the_nearest_to_500_mhz_at_vmid(monkeypatch, tmp_path, vmid_hz, band):
     tuning, asked = fake_tuning(vmid_hz)
     monkeypatch.setattr(startup.oscillator, "tuning", tuning)
-    assert startup.search_band({}, tmp_path) == band
-    assert asked["drops"] == (0.64,)
+    assert startup.search_band({}, tmp_path, 0.652) == band
+    assert asked["drops"] == (0.652,)
+    assert asked["start"] == 0.652
 
 
 def run_bench(monkeypatch, tmp_path, enabled):
     env = dict(folder=tmp_path, vdd=1.2)
     monkeypatch.setattr(startup.spice, "environment", lambda: env)
-    monkeypatch.setattr(startup, "search_band", lambda env, folder: 4)
+    monkeypatch.setattr(startup.pump, "vmid_drop", lambda env, folder: 0.652)
+    monkeypatch.setattr(startup, "search_band", lambda env, folder, vmid_drop: 4)
     runs = []
 
     def fake_startup(env, folder, band, start, stop, span, longest):
@@ -51,6 +54,7 @@ def test_bench_prints_every_startup_figure(monkeypatch, tmp_path, capsys):
     assert runs == [(4, 10e-9, 450e-9, 128e-9, pytest.approx(10e-9 + 48 * 32e-9))]
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert figures["lock_band"] == "4"
+    assert figures["vmid_drop_v"] == "0.6520"
     assert figures["startup_first_oscillation_ns"] == "43.2"
     assert figures["startup_vctrl_minus_vmid_mv"] == "-2.96"
     assert figures["startup_vdd_minus_vmid_v"] == "0.6509"

@@ -3,6 +3,6 @@
 gcp ibias_cp vss value={10u*min(max(v(en,vss)/0.6-0.5,0),1)}
 gring ibias_ring vss value={10u*min(max(v(en,vss)/0.6-0.5,0),1)}
 emid vmidi vss vdd vss 1
-vdrop vmidi vmidx 0.64
+vdrop vmidi vmidx {vmid_drop}
 rmid vmidx vmid 2k
 .ends bias
