@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Temperature hold: a band kept at one end of the range must reach 500 MHz at the other."""
+"""Temperature hold: a band kept at one end of the range must reach 500 MHz at the other, at both supply ends."""
 
 import resource
 import sys
@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kowlane import measure, spice, temperature
+from kowlane import measure, pump, spice, temperature
 
 
 def show(name, value, digits=1):
@@ -16,22 +16,27 @@ def show(name, value, digits=1):
 
 def main():
     env = spice.environment()
-    folder = Path(env["folder"]) / "temperature"
-    ends = temperature.hold(env, folder)
+    directions = []
+    for vdd in pump.SUPPLY_ENDS:
+        prefix = f"vdd{round(vdd * 100)}_"
+        ends = temperature.hold(temperature.at_supply(env, vdd), Path(env["folder"]) / "temperature" / prefix[:-1])
 
-    for kept, other in (("cold", "hot"), ("hot", "cold")):
-        result = ends[kept]
-        print(f"{kept}_band = {result['band']}")
-        show(f"{kept}_band_f_vmid_at_{kept}_mhz", result["kept_hz"] / 1e6)
-        for drop, hz in result["other"]:
-            show(f"{kept}_band_f_drop{round(drop * 100):02d}_at_{other}_mhz", hz / 1e6)
-        drop = temperature.drop_for(result["other"])
-        margin = temperature.edge_margin(drop)
-        show(f"{kept}_band_drop_for_500_at_{other}_v", drop, 3)
-        show(f"{kept}_to_{other}_margin_mv", margin * 1e3)
+        for kept, other in (("cold", "hot"), ("hot", "cold")):
+            result = ends[kept]
+            name = prefix + kept
+            show(f"{name}_vmid_drop_v", result["vmid_drop"], 4)
+            print(f"{name}_band = {result['band']}")
+            show(f"{name}_band_f_vmid_at_{kept}_mhz", result["kept_hz"] / 1e6)
+            low, mid, high = result["other"]
+            for label, (drop, hz) in ((f"drop{round(low[0] * 100):02d}", low), ("vmid", mid),
+                                      (f"drop{round(high[0] * 100):02d}", high)):
+                show(f"{name}_band_f_{label}_at_{other}_mhz", hz / 1e6)
+            drop = temperature.drop_for(result["other"])
+            show(f"{name}_band_drop_for_500_at_{other}_v", drop, 3)
+            show(f"{name}_to_{other}_margin_mv", temperature.edge_margin(drop) * 1e3)
+            directions.append(result["other"])
 
-    margin = temperature.hold_margin([ends["cold"]["other"], ends["hot"]["other"]])
-    show("temperature_hold_margin_mv", margin * 1e3)
+    show("temperature_hold_margin_mv", temperature.hold_margin(directions) * 1e3)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     show("temperature_cpu_s", usage.ru_utime + usage.ru_stime)
 

@@ -2,7 +2,7 @@
 
 import re
 
-from kowlane import measure, oscillator
+from kowlane import measure, oscillator, pump
 
 COLD = -40.0
 HOT = 125.0
@@ -17,6 +17,8 @@ EDGE_SETTLE = 5e-9
 # bands either side of the cold band searched first at the hot end
 REACH = 2
 
+START = oscillator.START
+
 
 def at_temperature(env, temp):
     """A copy of env whose decks run at temp, whatever the corner's header says."""
@@ -24,6 +26,12 @@ def at_temperature(env, temp):
     if count == 0:
         header = header.rstrip("\n") + f"\n.temp {temp:g}\n"
     return dict(env, header=header, temp=temp)
+
+
+def at_supply(env, vdd):
+    """A copy of env whose decks run from vdd, the header's vdd parameter included where it has one."""
+    header = re.sub(r"^(\s*\.param\s+vdd\s*=\s*)\S+", rf"\g<1>{vdd:g}", env["header"], flags=re.M | re.I)
+    return dict(env, header=header, vdd=vdd)
 
 
 def drop_for(points, target=TARGET):
@@ -65,19 +73,21 @@ def hold_margin(directions, window=WINDOW, target=TARGET):
 def hold(env, folder, bands=range(8)):
     """Band kept at each end of the range, and its tuning at the other end.
 
-    Three ring runs: the cold end at vmid, the hot end at vmid with the cold
-    band's window edges, then the cold end again for the hot band's edges. A
-    fourth runs when the hot search must widen.
+    Each end runs at the drop vdd - vmid that the bias block makes there, from
+    its own operating point. Three ring runs follow: the cold end at vmid, the
+    hot end at vmid with the cold band's window edges, then the cold end again
+    for the hot band's edges. A fourth runs when the hot search must widen.
     Returns {"cold": {...}, "hot": {...}} keyed by the end where the band was kept.
     """
-    mid = oscillator.VMID_DROP
     low, high = WINDOW
     cold_env = at_temperature(env, COLD)
     hot_env = at_temperature(env, HOT)
+    cold_mid = pump.vmid_drop(cold_env, folder / "cold_vmid")
+    hot_mid = pump.vmid_drop(hot_env, folder / "hot_vmid")
 
     # search at the cold end
-    cold = _points(cold_env, folder / "cold_search", [(band, mid) for band in bands])
-    cold_band = _nearest(cold, bands)
+    cold = _points(cold_env, folder / "cold_search", [(band, cold_mid) for band in bands], cold_mid)
+    cold_band = _nearest(cold, bands, cold_mid)
 
     # search at the hot end, and the cold band's edges there
     # Only the bands near the cold one are run at first, to save CPU. The rest
@@ -85,34 +95,32 @@ def hold(env, folder, bands=range(8)):
     bands = list(bands)
     near = [band for band in bands if abs(band - cold_band) <= REACH]
     hot = _points(hot_env, folder / "hot_search",
-                  [(band, mid) for band in near] + [(cold_band, low), (cold_band, high)])
-    hot_band = _nearest(hot, near)
+                  [(band, hot_mid) for band in near] + [(cold_band, low), (cold_band, high)], hot_mid)
+    hot_band = _nearest(hot, near, hot_mid)
     if hot_band in (near[0], near[-1]) and hot_band not in (bands[0], bands[-1]):
         rest = [band for band in bands if band not in near]
-        hot.update(_points(hot_env, folder / "hot_rest", [(band, mid) for band in rest]))
-        hot_band = _nearest(hot, bands)
+        hot.update(_points(hot_env, folder / "hot_rest", [(band, hot_mid) for band in rest], hot_mid))
+        hot_band = _nearest(hot, bands, hot_mid)
 
     # the hot band's edges at the cold end
-    cold.update(_points(cold_env, folder / "cold_check", [(hot_band, low), (hot_band, high)]))
+    cold.update(_points(cold_env, folder / "cold_check", [(hot_band, low), (hot_band, high)], cold_mid))
 
     return {
-        "cold": dict(band=cold_band, kept_hz=cold[(cold_band, mid)],
-                     other=[(d, hot[(cold_band, d)]) for d in (low, mid, high)]),
-        "hot": dict(band=hot_band, kept_hz=hot[(hot_band, mid)],
-                    other=[(d, cold[(hot_band, d)]) for d in (low, mid, high)]),
+        "cold": dict(band=cold_band, vmid_drop=cold_mid, kept_hz=cold[(cold_band, cold_mid)],
+                     other=[(d, hot[(cold_band, d)]) for d in (low, hot_mid, high)]),
+        "hot": dict(band=hot_band, vmid_drop=hot_mid, kept_hz=hot[(hot_band, hot_mid)],
+                    other=[(d, cold[(hot_band, d)]) for d in (low, cold_mid, high)]),
     }
 
 
-def _points(env, folder, settings):
-    """Frequency at each (band, drop) of settings, in one ring run started at vmid."""
-    segments = [oscillator.segment(settings[0][0], oscillator.VMID_DROP, length=oscillator.START)]
-    segments += [oscillator.segment(band, drop) if drop == oscillator.VMID_DROP else
-                 oscillator.segment(band, drop, length=EDGE_SEGMENT, settle=EDGE_SETTLE)
-                 for band, drop in settings]
+def _points(env, folder, settings, vmid_drop):
+    """Frequency at each (band, drop) of settings, in one ring run started at vmid_drop."""
+    segments = [oscillator.segment(settings[0][0], vmid_drop, length=START)]
+    segments += [oscillator.segment(band, drop, length=EDGE_SEGMENT, settle=EDGE_SETTLE) if drop in WINDOW else
+                 oscillator.segment(band, drop) for band, drop in settings]
     results, *_ = oscillator._run(env, folder, "tuning", segments)
     return {point: result["frequency"] for point, result in zip(settings, results[1:])}
 
 
-def _nearest(points, bands):
-    return oscillator.nearest_band({band: [(oscillator.VMID_DROP, points[(band, oscillator.VMID_DROP)])]
-                                    for band in bands})
+def _nearest(points, bands, vmid_drop):
+    return oscillator.nearest_band({band: [(vmid_drop, points[(band, vmid_drop)])] for band in bands}, vmid_drop)
