@@ -1,4 +1,4 @@
-* Beta multiplier and threshold reference, 7 uA sink for the pump, 10 uA for the ring, vmid buffer at 8/15 of vdd below vdd
+* Beta multiplier and threshold reference, 7 uA sink for the pump, 10 uA for the ring, vmid buffer 0.65 V below vdd
 .subckt bias vdd vss en ibias_cp ibias_ring vmid
 
 * enable complement
@@ -43,14 +43,28 @@ xocp ibias_cp vgn vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8
 xoct ibias_cp ta vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 4.3 uA, copy of xtn1
 xorg ibias_ring vgn vss vss sg13_lv_nmos w=4u l=2u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 10 uA, DIBL at 0.78 V adds 28% to the 1:2
 
-* vmid reference, 8/15 of vdd below vdd
-xdt vdd vref vss rppd w=0.5u l=150u b=0  $ 8 parts, 80 kohm
-xdb vref dsw vss rppd w=0.5u l=131u b=0  $ 7 parts less the switch
-xds dsw en vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ under 100 ohm, small against 70 kohm
+* vmid reference, a PMOS diode and a resistor below vdd
+* The drop carries one beta multiplier unit and one threshold unit, 6.2 uA
+* at tt. The diode's Vsg falls with temperature and the resistor's share
+* rises with the beta multiplier, so the drop moves about 40 mV from -40 to
+* 125 C, and the two process extremes sit either side of tt.
+xvp vp vp vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 0.48 V of the 0.65 V, in moderate inversion
+xvr vp vref vss rppd w=0.5u l=56u b=0  $ 27 kohm, sets the drop at tt
+xva vc vgn vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2.2 uA, same unit as xocp
+xvb vc ta vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 4 uA, copy of xtn1
+xvc vref tb vc vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ cascode, keeps the sinks' Vds off vdd
+
+* reference off state
+* vref and vmid are parked at vdd, and vc at vss, so the disabled block has
+* an operating point. At power-up the 4 pF capacitor carries vmid to vdd
+* anyway, so the start from rest is the same as with vmid left floating.
+xvoff vref en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ shutdown, minimum
+xcoff vc enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ shutdown, minimum
+xmoff vmid en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ shutdown, minimum
 
 * vmid buffer, symmetrical OTA, 58 uA quiescent and 116 uA peak
 xot otail vgn vss vss sg13_lv_nmos w=4u l=2u m=6 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 12 uA tail, three times the core
-xo1 da vref otail vss sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ input 0.5 to 0.65 V
+xo1 da vref otail vss sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ input 0.48 to 0.65 V
 xo2 db vmid otail vss sg13_lv_nmos w=10u l=0.5u ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ matches xo1
 xo3 da da vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ diode
 xo4 db db vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ diode
@@ -61,8 +75,6 @@ xo8 vmid dc vss vss sg13_lv_nmos w=1u l=0.5u m=10 ad=0.34p as=0.34p pd=2.68u ps=
 xoc vmid vdd cap_cmim w=52u l=52u  $ 4 pF, keeps the unloaded follower stable
 
 * buffer off state
-* vmid is not parked. Parking it at vdd left vctrl 24 mV further off vmid
-* 600 ns after en at ss_hot, because the filter then starts 0.14 V higher.
 xofa da en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ shutdown, minimum
 xofb db en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ shutdown, minimum
 xofc dc enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ shutdown, minimum
