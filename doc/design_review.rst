@@ -172,7 +172,7 @@ The table records coverage, not results, which are in the README.
      - The bias block's divider puts vdd - vmid at 8/15 of vdd, which the blocks bench read as 0.644, 0.611 and 0.677 V at tt, ss_hot and ff_cold, while the benches tune the ring, pick the lock band and set vmid in the filter, pump and spur runs at a fixed vdd - 0.64 V. At ff_cold the 37 mV between the two is about 20 MHz of ring frequency in the lock band (Kvco -552 MHz/V), and the model's search runs at the bias's vmid while the blocks bench's lock band is taken at 0.64 V.
      - Medium
      - Every bench reads the drop from its own bias instance, and vmid becomes a drop below vdd that the supply hardly moves, with rows of our own on it.
-     - Open. Built with the phase buffers' rebuild, together with its rows.
+     - Rows vmid_drop and vmid_supply_move (own) on the blocks bench, which prints vmid_drop_v at every corner. The temperature bench runs both supply ends, each end at its own bias block's drop. tests/test_vmid_drop.py on the drop's reading and the band picked between tuning points.
    * - R22
      - tests/cases/model_tt.json, model_ss_hot.json and model_ff_cold.json were written by make model-cases from the circuits of commit 843a800, before the ring was drawn, with other input pairs and converters and the schematic ring. At ss_hot their lock band is 2, where the extracted ring locks in band 1, so every logic case ran on a ring that no longer exists and nothing showed it.
      - Medium

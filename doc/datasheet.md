@@ -69,7 +69,7 @@ sw/bringup.c (header sw/bringup.h) needs two register callbacks, a delay and an 
 
 | Block | What it does |
 |---|---|
-| bias | Beta multiplier on rppd with a start-up kick, feeding the ring's replica amplifier with 10 µA. The pump's bias adds one beta-multiplier unit to a threshold reference (Vgs over rppd), so it moves only from 6.4 to 7.3 µA from -40 to 125 °C. A divider across the supply, 8 parts above its tap and 7 below, sets vdd - vmid to 8/15 of vdd, and a follower drives vmid from it with about 120 µA of source and 150 µA of sink |
+| bias | Beta multiplier on rppd with a start-up kick, feeding the ring's replica amplifier with 10 µA. The pump's bias adds one beta-multiplier unit to a threshold reference (Vgs over rppd), so it moves only from 6.4 to 7.3 µA from -40 to 125 °C. vdd - vmid is set by one beta-multiplier unit and one threshold unit (6.2 µA at tt) sunk through a cascode from a PMOS diode and a 27 kΩ rppd below vdd. The diode's share falls with temperature and the resistor's rises, so at the tt process the drop read 0.652 V at -40 °C and 0.614 V at 125 °C from 1.14 V, and about 10 mV more from 1.26 V (temperature bench, `signoff sim signoff/kowlane.toml temperature --corner tt` at 8fa8b67, schematic bias). A follower drives vmid from it with about 120 µA of source and 150 µA of sink. While en is low the reference and vmid are parked at vdd |
 | pfd | Matched input buffers, two TSPC flops with weak keepers, a NAND with a delay in the reset path (minimum up and dn pulse of 250 to 500 ps over the corners) and the two lock samplers for phase_ok |
 | cp | Replica-matched charge pump. Current steering into vctrl or a dummy node held at vctrl by a follower, a replica branch whose error amplifier sets the source equal to the sink at the present vctrl, and legs scaled by the band code as (14 + band) units. up sinks charge from vctrl |
 | lpf | R (rppd, 12.4 kΩ at tt) in series with C1 (70 pF of cap_cmim), and C2 (2 pF), all returned to vdd, with transmission gates for cal |
