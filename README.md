@@ -58,7 +58,7 @@ Every figure below comes from the CI run at commit 501e343 (`bash .ci/run` in a 
 | Pump source and sink mismatch, worst over bands and window (%) | 1.28 | 1.28 | 1.28 | ±3 (own) | blocks, schematic |
 | Replica-bias pole over the crossover | 420 | 270 | 662 | 30 or more (plan) | blocks, extracted ring and model |
 | Ring, and one phase buffer with its lane load (mA) | 4.41, 0.99 | 3.93, 0.74 | 5.09, 1.31 | | blocks, extracted ring |
-| vdd - vmid, settled (V) | 0.644 | 0.611 | 0.677 | | blocks, schematic |
+| vdd - vmid at the bias block's operating point (V), and its move from 1.14 to 1.26 V (mV) | 0.650 | 0.663, 10.8 | 0.613, 8.29 | 0.59 to 0.69, and 20 at tt (own) | startup (tt) and blocks, schematic, `signoff sim` at 8fa8b67, not the CI run |
 | Bias start-up from enable (ns) | 67 | 126 | 42 | 200 (plan) | blocks, schematic |
 | Whole chip powered up from 0 V, then enabled in cal: divide ratio | 16.000 | 16.000 | 16.000 | 15.9 to 16.1 (own) | startup, extracted ring |
 | The same: first oscillation after enable (ns), and vdd - vmid 440 ns after enable (V) | 225.9, 0.619 | 296.3, 0.568 | 176.4, 0.669 | | startup, extracted ring |

@@ -104,7 +104,7 @@ Every figure below comes from the CI run at commit 501e343 named in the README (
 | Models with twice and half the true Kvco against the same run (%) | 38.4, 26.2 | 39.7, 28.3 | 39.2, 26.9 | 20 or more (own) | model and extracted ring, loop run (c) |
 | Worst adjacent phase error, 30 mismatch samples (ps) | 12.3 | | | 8 | extracted ring, phases (tt only) |
 | Pump source and sink mismatch, worst over bands and window (%) | 1.28 | 1.28 | 1.28 | ±3 (own) | schematic, blocks |
-| vdd - vmid, settled (V) | 0.644 | 0.611 | 0.677 | | schematic, blocks |
+| vdd - vmid at the bias block's operating point (V), and its move from 1.14 to 1.26 V (mV) | 0.650 | 0.663, 10.8 | 0.613, 8.29 | 0.59 to 0.69, and 20 at tt (own) | schematic, startup (tt) and blocks, `signoff sim` at 8fa8b67 |
 | Divide ratio after power-up and enable in cal, and first oscillation after enable (ns) | 16.000, 226 | 16.000, 296 | 16.000, 176 | 15.9 to 16.1 (own) | extracted ring, startup |
 | Temperature hold, margin to the window's edge (mV) | 171 | 114 | 168 | 0 or more (own) | extracted ring, temperature |
 | phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | schematic, detector |
