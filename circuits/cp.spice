@@ -18,6 +18,8 @@ xben bm enb vbn vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68
 xbnd vbn vbn vss vss sg13_lv_nmos w=2u l=4u m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ eight sink units, 0.85 uA each
 xboff vbn enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ holds every sink off when disabled
 xpoff vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ holds every source off when disabled
+xeoff ebal en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ twin of xpoff, so the pair's drains stay matched and ebal is held
+xloff bload en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ holds xbl2 off while disabled, a bload leaking low drives dummy and vctrl, minimum
 xdtn dummy enb vctrl vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ ties dummy to vctrl while disabled, minimum
 xdtp dummy en vctrl vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ partner of xdtn
 xrtn replica enb vctrl vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ ties replica to vctrl while disabled, minimum

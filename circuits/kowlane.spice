@@ -3,9 +3,9 @@
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb phase_ok vctrl vmid
 
 xbias vdd vss en ibias_cp ibias_ring vmid bias
-xpfd vdd vss ref fb up upb dn dnb phase_ok pfd
+xpfd vdd vss en ref fb up upb dn dnb phase_ok pfd
 xcp vdd vss up upb dn dnb cp_en band0 band1 band2 ibias_cp vctrl cp
-xlpf vdd vss vctrl cal vmid lpf
+xlpf vdd vss en vctrl cal vmid lpf
 xring vdd vss en ibias_ring vctrl band0 band1 band2 p0 n0 p1 n1 p2 n2 p3 n3 ring
 
 * phase k from (pk, nk), phase k+4 from (nk, pk)

@@ -16,7 +16,7 @@ xringin ibring ibring mring mring sg13_lv_pmos w=8u l=1u m=5 ad=2.72p as=2.72p p
 
 * the filter loads vmid
 vcal cal 0 dc 0
-xlpf vdd 0 vctrl cal vmid lpf
+xlpf vdd 0 en vctrl cal vmid lpf
 
 .control
 set num_threads=1

@@ -13,7 +13,7 @@ vbuf vddb 0 <<vdd>>
 xphdiv vddb 0 vddb inp inn clk phbuf
 xwclk clk 0 cparasitic c=10f
 xwfb fb 0 cparasitic c=10f
-xpfd vddb 0 0 fb up upb dn dnb phase_ok pfd
+xpfd vddb 0 vddb 0 fb up upb dn dnb phase_ok pfd
 
 .control
 set num_threads=1

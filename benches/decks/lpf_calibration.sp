@@ -15,7 +15,7 @@ vpull vbuffer 0 dc <<vmid>>
 vcal cal 0 <<vdd>>
 vmid vmid 0 <<vmid>>
 vprobe vctrl 0 dc <<vmid>>
-xlpf vdd 0 vctrl cal vmid lpf
+xlpf vdd 0 en vctrl cal vmid lpf
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ vsupply vdd 0 <<vdd>>
 vcal cal 0 0
 vmid vmid 0 <<vmid>>
 vprobe vctrl 0 dc <<vmid>> ac 1
-xlpf vdd 0 vctrl cal vmid lpf
+xlpf vdd 0 vdd vctrl cal vmid lpf
 
 .control
 set num_threads=1

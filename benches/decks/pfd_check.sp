@@ -8,7 +8,7 @@ vref refsrc 0 pwl(<<reference>>)
 vfb fbsrc 0 pwl(<<feedback>>)
 rref refsrc ref 1k
 rfb fbsrc fb 1k
-xpfd vdd 0 ref fb up upb dn dnb phase_ok pfd
+xpfd vdd 0 vdd ref fb up upb dn dnb phase_ok pfd
 cup up 0 3f
 cupb upb 0 3f
 cdn dn 0 3f

@@ -21,9 +21,9 @@ vband2 band2 0 <<band2>>
 * the ring's bias input stands in as 60 kohm
 xbias vdd vss en ibias_cp ibias_ring vmid bias
 rring vdd ibias_ring 60k
-xpfd vdd vss ref fb up upb dn dnb phase_ok pfd
+xpfd vdd vss en ref fb up upb dn dnb phase_ok pfd
 xcp vdd vss up upb dn dnb en band0 band1 band2 ibias_cp vctrl cp
-xlpf vdd vss vctrl cal vmid lpf
+xlpf vdd vss en vctrl cal vmid lpf
 xwvctrl vctrl vss cparasitic c=40f
 .ic v(vctrl)=<<vmid>>
 .tran 5p <<stop>> 0 40p

@@ -1,5 +1,5 @@
 * lpf stand-in: ideal R, C1 and C2 returned to vdd, cal as a voltage-controlled conductance
-.subckt lpf vdd vss vctrl cal vmid
+.subckt lpf vdd vss en vctrl cal vmid
 .param rz=12.5k c1=70p c2=2.4p
 r1 vctrl mid {rz}
 cz mid vdd {c1}

@@ -1,5 +1,5 @@
 * pfd stand-in: XSPICE tri-state detector with a 150 ps reset path
-.subckt pfd vdd vss ref fb up upb dn dnb phase_ok
+.subckt pfd vdd vss en ref fb up upb dn dnb phase_ok
 aref [ref fb] [dref dfb] tobits
 aone one highsource
 aup one dref zero reset uq uqb dflop
