@@ -5,7 +5,7 @@ CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: layout venv test loop loop64 blocks startup phases temperature detector stepwise signoff plots plot-noise crossings
+.PHONY: layout venv test loop loop64 blocks startup phases temperature detector disabled stepwise signoff plots plot-noise crossings
 
 # the project's Python, made from requirements.txt on first use
 venv: $(VENV)/.installed
@@ -60,6 +60,9 @@ temperature: venv
 
 detector: venv
 	KOWLANE_CORNER=$(CORNER) $(PYTHON) benches/detector.py
+
+disabled: venv
+	KOWLANE_CORNER=$(CORNER) $(PYTHON) benches/disabled.py
 
 # behavioural loop, then REAL transistor blocks swapped in (0 to 7)
 REAL ?= 0

@@ -16,8 +16,9 @@ xvp vctrl calb vmid vdd sg13_lv_pmos w=2u l=0.2u ad=0.68p as=0.68p pd=4.68u ps=4
 
 * off state
 * While disabled, vctrl and C1 are held at vss. The pump's error amplifier and
-* dummy buffer have NMOS inputs on vctrl, so they stay off with no tail current,
-* and at enable the vmid buffer charges the filter up to vmid in cal.
+* dummy buffer have NMOS inputs on vctrl, so they stay off with no tail current.
+* At enable the vmid buffer charges the filter up to vmid in cal, which settled
+* sooner from vss than from vdd at ss_hot and ss_cold.
 * The switches are minimum size, which leaked less at ss_hot than longer ones.
 xenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ minimum inverter
 xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum inverter

@@ -16,10 +16,6 @@ EDGE = 100e-12
 # divider reset released well after the operating point, so every flop
 # starts known and the ring has settled from its kick
 RELEASE = 40e-9
-# from rest, the supply and the static controls rise from 0 V over this
-# time, before enable; the disabled chip has no DC operating point that
-# ngspice finds at tt (doc/failures/startup-rest-op.md)
-POWER_UP = 5e-9
 
 
 def replace_block(netlist, name, text):
@@ -46,9 +42,10 @@ def deck(env, band, vctrl, ref_delay, stop, standins=(), options=OPTIONS, max_st
          c1=None, release=RELEASE, saves=()):
     """The whole chip with lane loads, from a preset vctrl.
 
-    With start given, the chip instead powers up from 0 V with every node
-    at 0 V (no operating point), and is enabled at that time, with cal high
-    and the pump off, as the sequencer starts it.
+    With start given, the chip instead starts from the operating point of
+    the disabled chip (en, cal, cp_en and div_rstb low) and is enabled at
+    that time, with cal rising with en and the pump off, as the sequencer
+    starts it.
     """
     return _deck(env, band, vctrl, ref_delay, stop, standins, options, max_step, start, c1, release, saves)
 
@@ -56,7 +53,7 @@ def deck(env, band, vctrl, ref_delay, stop, standins=(), options=OPTIONS, max_st
 def _deck(env, band, vctrl, ref_delay, stop, standins=(), options=OPTIONS, max_step=MAX_STEP, start=None,
           c1=None, release=RELEASE, saves=(), control="", state=None):
     vdd = env["vdd"]
-    high = f"pwl(0 0 {POWER_UP} {vdd})" if start is not None else f"{vdd}"
+    switched = f"pwl(0 0 {start} 0 {start + EDGE} {vdd})" if start is not None else None
     if state is not None:
         initial = ".ic " + " ".join(f"v({node})={value:.12g}" for node, value in state.items())
     elif start is None:
@@ -69,13 +66,12 @@ def _deck(env, band, vctrl, ref_delay, stop, standins=(), options=OPTIONS, max_s
         "loop", header=env["header"], netlist=netlist(env, standins),
         top=(spice.ROOT / "circuits" / "kowlane.spice").read_text(),
         lane_load=(spice.ROOT / "circuits" / "lane_load.spice").read_text(),
-        vdd=vdd, supply=high, ref_delay=ref_delay, edge=EDGE, high=REFERENCE_PERIOD / 2 - EDGE,
+        vdd=vdd, supply=vdd, ref_delay=ref_delay, edge=EDGE, high=REFERENCE_PERIOD / 2 - EDGE,
         period=REFERENCE_PERIOD,
-        enable=f"pwl(0 0 {start} 0 {start + EDGE} {vdd})" if start is not None else f"{vdd}",
-        cal=high if start is not None else 0, cp_en=0 if start is not None else vdd,
+        enable=switched or vdd, cal=switched or 0, cp_en=0 if start is not None else vdd,
         release=release, release_end=release + EDGE,
-        **{f"band{k}": high if (band >> k) & 1 else 0 for k in range(3)},
-        initial=initial, options=options, stop=stop, max_step=max_step, uic=" uic" if start is not None else "",
+        **{f"band{k}": vdd if (band >> k) & 1 else 0 for k in range(3)},
+        initial=initial, options=options, stop=stop, max_step=max_step,
         saves=" ".join(saves), control=control)
 
 
@@ -324,9 +320,8 @@ def run(env, folder, band, vctrl, kvco, step_error=2e-9, max_cycles=64, chunk=8,
 
 
 def first_rise_after(time, wave, level, start):
-    """The first rising crossing after start. A phase output can rise with the
-    supply while the chip is still disabled, so edges before enable are not the
-    oscillator's."""
+    """The first rising crossing after start. Edges before enable are not the
+    oscillator's, whatever level the disabled chip holds its outputs at."""
     rises = measure.crossings(time, wave, level, "rise")
     rises = rises[rises > start]
     if len(rises) == 0:
@@ -350,7 +345,7 @@ def run_ends(stop, span, longest=None):
 
 
 def startup(env, folder, band, start=10e-9, stop=600e-9, span=256e-9, longest=None):
-    """Power up from 0 V, then enable in cal, as the sequencer does.
+    """Enable the disabled chip in cal, as the sequencer does.
 
     The run goes on in steps of span past stop, up to longest, while the
     divider has given fewer than three edges in the last span. Returns

@@ -127,18 +127,16 @@ def test_preset_start_solves_an_operating_point_from_the_preset_voltages():
     assert "v(vctrl)=0.56" in lines[".ic"]
 
 
-def test_start_from_rest_powers_up_from_zero_before_enable():
+def test_start_from_rest_solves_the_disabled_chip_then_enables_in_cal():
     lines = deck_lines(40e-9)
-    assert lines["vsupply"] == f"vsupply vdd 0 pwl(0 0 {loop.POWER_UP} 1.2)"
-    assert lines[".tran"].split()[-1] == "uic"
+    assert lines["vsupply"] == "vsupply vdd 0 1.2"
+    assert lines[".tran"].split()[-1] != "uic"
     assert ".ic" not in lines
-    assert lines["vcal"] == f"vcal cal_src 0 pwl(0 0 {loop.POWER_UP} 1.2)"
-    assert lines["vband0"] == f"vband0 band0_src 0 pwl(0 0 {loop.POWER_UP} 1.2)"
+    assert lines["venable"] == "venable enable_src 0 pwl(0 0 4e-08 0 4.01e-08 1.2)"
+    assert lines["vcal"] == "vcal cal_src 0 pwl(0 0 4e-08 0 4.01e-08 1.2)"
+    assert lines["vband0"] == "vband0 band0_src 0 1.2"
     assert lines["vband1"] == "vband1 band1_src 0 0"
     assert lines["vcpen"] == "vcpen cpen_src 0 0"
-    # enabled only once the supply is up
-    assert lines["venable"] == "venable enable_src 0 pwl(0 0 4e-08 0 4.01e-08 1.2)"
-    assert loop.POWER_UP < 40e-9
 
 
 def test_first_rise_after_enable_ignores_a_rise_with_the_supply():

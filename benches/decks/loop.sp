@@ -39,13 +39,13 @@ xlane7 ph7 vdd vss lane_load
 
 * From a preset, this sets vctrl, a kick for the ring and the detector idle,
 * since with the reference held off nothing else resets its flops. A run
-* from rest powers up from 0 V with uic and leaves it empty.
+* from rest leaves it empty and starts from the disabled chip's operating point.
 <<initial>>
 
 * 40 ps steps are 50 a cycle; looser settings were tried and moved
 * the lock point by tens of picoseconds
 .option <<options>>
-.tran 10p <<stop>> 0 <<max_step>><<uic>>
+.tran 10p <<stop>> 0 <<max_step>>
 .save time v(ref) v(fb) v(xdut.divclk) i(vsupply) v(vctrl) v(vmid) v(phase_ok) <<saves>>
 
 * empty for the runs through the pipe, loop_batch.sp for runs (b) and (c)

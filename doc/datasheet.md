@@ -10,15 +10,15 @@ The analog top level is circuits/kowlane.spice, and the control logic is rtl/kow
 |---|---|---|---|
 | vdd, vss | analog | supply | 1.2 V and ground |
 | ref | analog | in | 31.25 MHz reference, CMOS levels |
-| en | analog | in | Enables the bias and the ring. The phase buffers have no enable of their own and draw current while en is low |
+| en | analog | in | Powers every block up. While en is low the bias, ring, phase buffers, detector and filter are off, the divider and pump are held off by div_rstb and cp_en, and vctrl and the filter's C1 node are held at vss. The chip then draws at most 2.2 µA (see Performance) |
 | cal | analog | in | Ties vctrl and the filter's C1 node to vmid |
 | cp_en | analog | in | Enables the charge pump |
 | div_rstb | analog | in | Holds the divider in reset while low (fb low) |
 | band0, band1, band2 | analog | in | Band code of the ring, band 0 the fastest |
-| ph0 to ph7 | analog | out | Eight phases, phase k lagging phase 0 by k × 250 ps, each driving one lane load. While en is low both inputs of every phase buffer sit at vdd, so the outputs rest at a level the buffers' own imbalance picks: after power-up in the startup bench the divider's copy of the phase buffer rested low at tt and ss_hot and high at ff_cold. Lanes should gate their samplers on locked |
+| ph0 to ph7 | analog | out | Eight phases, phase k lagging phase 0 by k × 250 ps, each driving one lane load. Held at vdd while en is low. Lanes should gate their samplers on locked |
 | fb | analog | out | Divided clock, 31.25 MHz when locked |
-| phase_ok | analog | out | High when both lock samplers saw up and dn low, one after each reference edge and one after each feedback edge (1.2 to 2.0 ns later over the corners) |
-| vctrl, vmid | analog | analog | Control voltage, and the level that cal ties vctrl and C1 to (set in bias, below), brought out for test |
+| phase_ok | analog | out | High when both lock samplers saw up and dn low, one after each reference edge and one after each feedback edge (1.2 to 2.0 ns later over the corners). High while en is low, because the detector then rests with up and dn low |
+| vctrl, vmid | analog | analog | Control voltage, and the level that cal ties vctrl and C1 to (set in bias, below), brought out for test. While en is low vctrl is held at vss, and vmid is not driven and sits within 35 mV of vss |
 | ref_clk | logic | in | The reference, the logic's only clock |
 | rst_n | logic | in | Asynchronous reset, active low, released synchronously |
 | psel, penable, pwrite, paddr[3:0], pwdata[7:0] | logic | in | APB register port, no wait states |
@@ -108,6 +108,9 @@ Every figure below comes from the CI run at commit 501e343 named in the README (
 | Divide ratio after power-up and enable in cal, and first oscillation after enable (ns) | 16.000, 226 | 16.000, 296 | 16.000, 176 | 15.9 to 16.1 (own) | extracted ring, startup |
 | Temperature hold, margin to the window's edge (mV) | 171 | 114 | 168 | 0 or more (own) | extracted ring, temperature |
 | phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | schematic, detector |
+| Supply current with en low, the worse of the reference held low and high (µA) | 0.197 | 2.22 | 0.111 | 50 (own) | extracted ring, disabled (hand run at a1b6c14) |
+
+The row with en low comes from `signoff sim signoff/kowlane.toml disabled --corner CORNER` at commit a1b6c14, run by hand at each corner and not yet in a CI run.
 
 The control logic's rows hold at one corner each, because the logic bench is a digital simulation around the model and the flow times the slow and fast libraries itself.
 
@@ -151,4 +154,4 @@ The spacing between adjacent phases misses its 8 ps row in 8 of 30 fixed-seed mi
 
 The ring's frequency moves with vdd at fixed vdd - vctrl by 0.21 to 0.38 of abs(Kvco) at the corners and 0.54 at ss_cold, well over the tenth that the loop budget assumes. The converters' first-stage tails, whose gates sit at vdd, carry most of it. Three recorded attempts did not give a circuit to keep: smaller first-stage loads cost phase spacing, AC-coupled self-biased inverters halved Kvco and lost the range, and a mirrored tail met the tenth at all three corners in hand runs but left the fastest band only 2 MHz above 550 MHz at ss_hot.
 
-The power at ff_cold is 26.4 mW, over the 25 mW that the specification holds at tt. With en low the phase buffers still draw current, because they have no enable. signoff/pending lists each open row.
+The power at ff_cold is 26.4 mW, over the 25 mW that the specification holds at tt. signoff/pending lists each open row.
