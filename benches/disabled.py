@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Disabled chip: operating point, supply current and the levels its outputs are held at."""
+"""Disabled chip: operating point, supply current, held outputs, and the filter brought to vmid from it."""
 
 import resource
 import sys
@@ -22,6 +22,11 @@ def main():
         print(f"disabled_{name}_v = {reset[name]:.4f}")
     shift = max(abs(held[name] - reset[name]) for name in disabled.OUTPUTS)
     print(f"disabled_output_shift_mv = {shift * 1e3:.2f}")
+
+    enabled = disabled.cal_from_rest(env, Path(env["folder"]) / "cal")
+    print(f"disabled_cal_settle_ns = {enabled['settled'] * 1e9:.0f}")
+    print(f"disabled_start_end_vdd_minus_vmid_v = {enabled['vdd_minus_vmid']:.4f}")
+    print(f"disabled_start_end_vctrl_minus_vmid_mv = {enabled['vctrl_minus_vmid'] * 1e3:.2f}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"disabled_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")

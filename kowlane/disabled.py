@@ -4,6 +4,8 @@ import math
 import re
 from pathlib import Path
 
+import numpy as np
+
 from kowlane import decks, measure, spice
 
 # Every static input of the OFF state low, as after reset, and then the
@@ -53,3 +55,40 @@ def parse(log, states=STATES):
 
 def operating_points(env, folder):
     return parse(spice.run(deck(env), Path(folder), "disabled"))
+
+
+# the sequencer's START after enable (rtl/kowlane_sequencer.sv)
+START_CYCLES = 48
+REFERENCE_PERIOD = 32e-9
+ENABLE_AT = 10e-9
+
+
+def settled_from(time, vctrl, vmid, tolerance):
+    """First time from which vctrl and vmid both stay within tolerance of their last values."""
+    time = measure._array(time, "time", 2)
+    off = (np.abs(np.asarray(vctrl) - vctrl[-1]) > tolerance) | (np.abs(np.asarray(vmid) - vmid[-1]) > tolerance)
+    if off[-1]:
+        raise measure.MeasurementError("cal from rest: the last point is off its own value")
+    if not off.any():
+        return float(time[0])
+    return float(time[np.flatnonzero(off)[-1] + 1])
+
+
+def cal_from_rest(env, folder, tolerance=2e-3):
+    """Bias, pump and filter enabled in cal from the disabled state, to the end of START.
+
+    Returns when vctrl and vmid came within tolerance of where they are at the
+    end of START, counted from enable, and vdd - vmid and vctrl - vmid there.
+    """
+    folder = Path(folder)
+    vdd = env["vdd"]
+    end = ENABLE_AT + START_CYCLES * REFERENCE_PERIOD
+    text = decks.fill("cal_from_rest", header=env["header"], netlist=env["netlist"], vdd=vdd,
+                      start=ENABLE_AT, start_end=ENABLE_AT + 100e-12, stop=end)
+    spice.run(text, folder, "cal_from_rest")
+    data = measure.read_wrdata(folder / "cal_from_rest.txt", ["time", "v(vctrl)", "v(vmid)"])
+    time, vctrl, vmid = data["time"], data["v(vctrl)"], data["v(vmid)"]
+    if time[-1] < end * (1 - 1e-6):
+        raise measure.MeasurementError(f"cal from rest: the run ended at {time[-1]:.3e} s")
+    return dict(settled=settled_from(time, vctrl, vmid, tolerance) - ENABLE_AT,
+                vdd_minus_vmid=float(vdd - vmid[-1]), vctrl_minus_vmid=float(vctrl[-1] - vmid[-1]))

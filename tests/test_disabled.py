@@ -1,5 +1,6 @@
 import math
 
+import numpy as np
 import pytest
 
 from kowlane import disabled
@@ -46,3 +47,19 @@ def test_the_deck_runs_one_operating_point_a_state():
     assert text.count("\nop\n") == len(disabled.STATES)
     assert "alter vref dc = 1.2" in text and "alter vband2 dc = 1.2" in text
     assert text.count("destroy all") == len(disabled.STATES)
+
+
+def test_settled_from_is_the_first_point_of_the_last_stretch_within_tolerance():
+    time = np.arange(10) * 1e-9
+    vctrl = np.array([0, 0.2, 0.4, 0.5, 0.549, 0.551, 0.5505, 0.55, 0.55, 0.55])
+    vmid = np.full(10, 0.55)
+    assert disabled.settled_from(time, vctrl, vmid, 2e-3) == pytest.approx(4e-9)
+    vmid[2] = 0.5
+    assert disabled.settled_from(time, vctrl, vmid, 2e-3) == pytest.approx(4e-9)
+    vmid[6] = 0.56
+    assert disabled.settled_from(time, vctrl, vmid, 2e-3) == pytest.approx(7e-9)
+
+
+def test_settled_from_a_flat_run_is_its_start():
+    time = np.arange(5) * 1e-9
+    assert disabled.settled_from(time, np.full(5, 0.5), np.full(5, 0.5), 1e-3) == 0.0
