@@ -97,7 +97,9 @@ The extracted netlist also holds ten nodes that connect to nothing, which the ex
 
 ![Phase noise of the locked loop by source at tt (model, with parameters from the blocks bench on the extracted ring)](doc/phase_noise.png)
 
-The startup bench powers the whole chip up from 0 V and then enables it, because ngspice finds no operating point for the disabled chip at tt (doc/failures/startup-rest-op.md). Power-up leaves vctrl near vdd, since the filter is returned to vdd, so the ring first runs 176 to 296 ns after enable at the three corners, and START after enable is 48 cycles. At ss_cold the ring first runs 446 ns after enable, so the run goes on past its first 450 ns in steps of 128 ns, up to the end of START, until the divider has given three edges (doc/crossings.md).
+With en low every block is off. The divider, detector, pump and filter hold the nodes that would otherwise rest on leakage, and vctrl and the filter's C1 node sit at vss. The disabled bench solves the whole chip's operating point in that state, with the reference held low and then high, and prints the supply current (row disabled_current) and the levels the outputs are held at. It then enables the bias, pump and filter in cal from that state and reads when vctrl and vmid settle. By hand (`signoff sim signoff/kowlane.toml disabled --corner CORNER` at commit 85fdbb2, extracted ring) the disabled chip drew 0.197, 2.22 and 0.111 µA at tt, ss_hot and ff_cold, and vctrl and vmid came within 2 mV of their final values 763, 979 and 592 ns after enable, inside START's 1.5 µs.
+
+The startup bench enables the whole chip from the disabled chip's operating point, with en and cal rising together as the sequencer enters START (doc/failures/startup-rest-op.md). The startup rows in the table above come from the CI run before that change, when the bench powered the chip up from 0 V and the filter started near vdd. From the disabled state at tt the ring first ran 48.5 ns after enable and the divide ratio read 16.000 (`signoff sim signoff/kowlane.toml startup --corner tt` at commit 0708b3e, extracted ring). Where the divider has not given three edges by 450 ns, the run goes on in steps of 128 ns up to the end of START, as it did at ss_cold in that CI run (doc/crossings.md).
 
 signoff extracts the ring with one MOS instance a finger, 305 against 68 in the schematic, and a whole-chip run on that netlist costs about twice one on the schematic. layout/ring_merge.tcl therefore flattens the drawn ring and extracts it with Magic's parallel devices merged, which gives 68 instances and keeps every capacitor (1,234 fF of wiring against signoff's 1,229 fF), and the ring's `extracted` key in signoff/kowlane.toml makes every bench simulate it. signoff matches it against the schematic before it is used. On the blocks bench at tt, 208 of its 211 figures agreed within 1% or 0.5 ps with signoff's own extraction, and the three that did not come from the impulse-sensitivity kicks, which move by several percent with the bench's 40 ps step limit on either netlist (doc/attempts/ci_time-2.md). In the CI run at 6f3347f the loop bench took 876 to 1020 s of wall time a corner on the merged netlist, against 2498 to 2764 s on signoff's in the CI run at 72ef78c. The CI run's own time is tracked as ci_time in signoff/pending.
 
@@ -118,7 +120,7 @@ A 100 ns run of run (a) is made first and its cost a cycle printed (1.41 to 1.59
 
 ## Bringing up the control logic
 
-The logic in rtl/ runs on the reference clock. After enable it holds the bias and ring on with cal high for 48 cycles (1.5 µs), so vctrl and the filter's C1 node come down to vmid from where power-up left them, then runs a three-step binary search over the band code. Each step waits 4 cycles and counts fb over 32 reference cycles, and the band kept is whichever of the two measured bands beside the boundary counted nearer 32. CHECK counts the kept band over 128 cycles and must read 128 within CHECKWIN (12 counts after reset). ACQUIRE then closes the loop, and locked is set after 64 successive phase_ok cycles together with a 128-cycle count of 128 ± 1. In LOCKED, four successive cycles without phase_ok or a running count error beyond ±2 cycles set lost_lock and send the logic back to ACQUIRE in the same band. After 16 windows without lock the other neighbouring band is tried once, and then cal_fail is set.
+The logic in rtl/ runs on the reference clock. After enable it holds the bias and ring on with cal high for 48 cycles (1.5 µs), so vctrl and the filter's C1 node come up to vmid from vss, where the disabled chip holds them, then runs a three-step binary search over the band code. Each step waits 4 cycles and counts fb over 32 reference cycles, and the band kept is whichever of the two measured bands beside the boundary counted nearer 32. CHECK counts the kept band over 128 cycles and must read 128 within CHECKWIN (12 counts after reset). ACQUIRE then closes the loop, and locked is set after 64 successive phase_ok cycles together with a 128-cycle count of 128 ± 1. In LOCKED, four successive cycles without phase_ok or a running count error beyond ±2 cycles set lost_lock and send the logic back to ACQUIRE in the same band. After 16 windows without lock the other neighbouring band is tried once, and then cal_fail is set.
 
 A small counter clocked by fb passes its value to the reference domain as Gray code through two flops. A watchdog in the fb domain watches a Gray count of reference cycles, and when it stops for three fb cycles it drops cp_en and locked at once. Until then the detector sees fb edges and no reference, so dn stays high and the pump raises vctrl, and the ring holds a frequency a few percent slow on C1 while the reference is away. In the logic bench's reference_loss case at tt (model, on tests/cases/model_tt.json from the extracted ring), cp_en fell 192 ns after the reference stopped, vctrl had risen by 40 mV, and the ring held 4.25% below 500 MHz (held_frequency_error_tt_pct, CI run named under Results) until the reference returned. The register map is described once in rdl/kowlane.rdl, and `make regs` generates the C header sw/kowlane_regs.h and the table doc/registers.md from it with PeakRDL. The register block itself, rtl/kowlane_regs.sv, is written by hand, because PeakRDL's own SystemVerilog does not compile in Icarus 13, and tests/test_registers.py checks it against the SystemRDL as systemrdl-compiler elaborates it (addresses, reset values, access types, write-1-to-clear).
 
@@ -153,7 +155,7 @@ The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 (t
 |---|---|
 | `make loop` | The main job: the loop bench at tt (CORNER=ss_hot or ff_cold for the others), printing the preset, run (a), run (b), the agreement and the CPU time of each part |
 | `make test` | The tests of the measurement code, the model, the registers and the logic's build (pytest) |
-| `make blocks`, `make startup`, `make phases`, `make detector`, `make temperature` | The other analog benches at one corner, on the schematics |
+| `make blocks`, `make startup`, `make phases`, `make detector`, `make disabled`, `make temperature` | The other analog benches at one corner, on the schematics |
 | `make layout` | Draws the ring in Magic from layout/ring.tcl into build/layout/ring.mag, and extracts it flat with its fingers merged into build/ring-merged/ring.spice (layout/ring_merge.tcl), the netlist that the benches simulate |
 | `make ring-plot` | Extracts the drawn ring with signoff and redraws doc/ring_layout.png |
 | `make logic` | The logic bench: cocotb cases around the model, the C bring-up and the reset test |
@@ -179,7 +181,7 @@ Every deck that a bench runs is a plain ngspice file in benches/decks/ (or bench
 | rtl/, rdl/ | The control logic in SystemVerilog and its registers in SystemRDL |
 | sw/ | The C bring-up code and the generated register header |
 | model/ | The loop model |
-| benches/ | The command benches that signoff runs (blocks, margin, startup, loop, phases, detector, temperature, logic, flow), their plain ngspice decks in benches/decks/, the drawn ring's deck tuning.sp, the stepwise loop and its behavioural stand-ins |
+| benches/ | The command benches that signoff runs (blocks, margin, startup, disabled, loop, phases, detector, temperature, logic, flow), their plain ngspice decks in benches/decks/, the drawn ring's deck tuning.sp, the stepwise loop and its behavioural stand-ins |
 | kowlane/ | Filling in the decks, ngspice runs, the measurement code shared by the benches and the flow report reader |
 | cosim/ | The cocotb harness that closes the loop around the model with the RTL in Icarus, its cases and runner |
 | tests/ | pytest tests, test inputs in tests/cases/ and the planted faults in tests/faults/ |

@@ -53,7 +53,7 @@ Note that BAND follows the search result while band_override is clear, so firmwa
 
 | Step | What happens | Time at 31.25 MHz |
 |---|---|---|
-| START | Bias and ring enabled, cal high, so vctrl and C1 come to vmid. At power-up the filter, returned to vdd, starts with vctrl near vdd, and the vmid buffer slews it down: in the startup bench (CI run named in the README, extracted ring) vdd - vmid read 0.619 V at tt and 0.568 V at ss_hot 440 ns after enable, against about 0.64 and 0.61 V settled, so START was lengthened from 16 cycles. A retry after a time-out recentres vctrl in 16 cycles | 48 cycles, 1.5 µs |
+| START | Bias and ring enabled, cal high, so vctrl and C1 come to vmid. The disabled chip holds them at vss, and the vmid buffer charges them up: in the disabled bench (hand runs at commit 85fdbb2) vctrl and vmid settled within 2 mV 763, 979 and 592 ns after enable at tt, ss_hot and ff_cold. A retry after a time-out recentres vctrl in 16 cycles | 48 cycles, 1.5 µs |
 | SEARCH | Three binary steps over band[2:0], each 4 cycles settling and a 32-cycle fb count against 32. The nearer of the two bands beside the boundary is kept | 108 cycles, 3.5 µs |
 | CHECK | The kept band counts over 128 cycles at vmid and must read 128 ± CHECKWIN. cal_done is set, or cal_fail | 132 cycles, 4.1 µs |
 | ACQUIRE | cal low, cp_en high. 64 successive phase_ok cycles and a 128-cycle count of 128 ± 1 set locked | 4.1 µs at least |
@@ -105,12 +105,12 @@ Every figure below comes from the CI run at commit 501e343 named in the README (
 | Worst adjacent phase error, 30 mismatch samples (ps) | 12.3 | | | 8 | extracted ring, phases (tt only) |
 | Pump source and sink mismatch, worst over bands and window (%) | 1.28 | 1.28 | 1.28 | ±3 (own) | schematic, blocks |
 | vdd - vmid, settled (V) | 0.644 | 0.611 | 0.677 | | schematic, blocks |
-| Divide ratio after power-up and enable in cal, and first oscillation after enable (ns) | 16.000, 226 | 16.000, 296 | 16.000, 176 | 15.9 to 16.1 (own) | extracted ring, startup |
+| Divide ratio after power-up from 0 V and enable in cal, and first oscillation after enable (ns), before the bench started from the disabled chip | 16.000, 226 | 16.000, 296 | 16.000, 176 | 15.9 to 16.1 (own) | extracted ring, startup |
 | Temperature hold, margin to the window's edge (mV) | 171 | 114 | 168 | 0 or more (own) | extracted ring, temperature |
 | phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | schematic, detector |
-| Supply current with en low, the worse of the reference held low and high (µA) | 0.197 | 2.22 | 0.111 | 50 (own) | extracted ring, disabled (hand run at a1b6c14) |
+| Supply current with en low, the worse of the reference held low and high (µA) | 0.197 | 2.22 | 0.111 | 50 (own) | extracted ring, disabled (hand run at 85fdbb2) |
 
-The row with en low comes from `signoff sim signoff/kowlane.toml disabled --corner CORNER` at commit a1b6c14, run by hand at each corner and not yet in a CI run.
+The row with en low comes from `signoff sim signoff/kowlane.toml disabled --corner CORNER` at commit 85fdbb2, run by hand at each corner and not yet in a CI run.
 
 The control logic's rows hold at one corner each, because the logic bench is a digital simulation around the model and the flow times the slow and fast libraries itself.
 

@@ -47,6 +47,8 @@ The other blocks then got devices that hold their leakage-held nodes while disab
 | cp | ebal and bload | vdd | cp_en, the pump's own enable |
 | lpf | vctrl and the C1 node | vss | en, through a new en port |
 
-With them the up and dn outputs rest low, phase_ok rests high, and no node that drives a gate is left to leakage in these blocks. Nodes inside a stack of devices that are both off (the divider's and samplers' stack nodes, the flops' m, the pump's tails etail and btail) still rest on leakage, but they drive no gate. ngspice still needs dynamic gmin stepping for the whole chip, and then finds the operating point at every corner. The disabled bench (benches/disabled.py, row disabled_current) checks that, with the reference held low and held high. By hand with `signoff sim signoff/kowlane.toml disabled --corner CORNER` at commit a1b6c14 the chip drew 0.197, 2.22 and 0.111 µA at tt, ss_hot and ff_cold, the phases were held at vdd, fb at vss and vctrl within 0.4 mV of vss.
+With them the up and dn outputs rest low, phase_ok rests high, and no node that drives a gate is left to leakage in these blocks. Nodes inside a stack of devices that are both off (the divider's and samplers' stack nodes, the flops' m, the pump's tails etail and btail) still rest on leakage, but they drive no gate. ngspice still needs dynamic gmin stepping for the whole chip, and then finds the operating point at every corner. The disabled bench (benches/disabled.py, row disabled_current) checks that, with the reference held low and held high. By hand with `signoff sim signoff/kowlane.toml disabled --corner CORNER` at commit 85fdbb2 the chip drew 0.197, 2.22 and 0.111 µA at tt, ss_hot and ff_cold, the phases were held at vdd, fb at vss and vctrl within 0.4 mV of vss.
 
 The startup bench therefore starts again from the operating point, now of the disabled chip, with en and cal rising together at 10 ns (commit 0708b3e), which is the state a user enables the chip from. The power-up ramp and uic are gone. vctrl and C1 now start at vss instead of near vdd, and the vmid buffer charges them up. At tt (`signoff sim signoff/kowlane.toml startup --corner tt`, commit 0708b3e, extracted ring) the ring first oscillated 48.5 ns after enable and the divide ratio read 16.000, and 440 ns after enable vdd - vmid was 0.672 V against 0.644 V settled, with vctrl 10.4 mV below vmid.
+
+The disabled bench also enables the bias, pump and filter in cal from the disabled state and runs to the end of START. By hand at commit 85fdbb2 (`signoff sim signoff/kowlane.toml disabled --corner CORNER`) vctrl and vmid came within 2 mV of their final values 763, 979 and 592 ns after enable at tt, ss_hot and ff_cold, so START's 48 cycles (1.5 µs) still cover the charge from vss.
