@@ -33,10 +33,11 @@ def main():
     band_cpu = cpu_seconds()
     print(f"lock_band = {band}")
 
-    # The run first stops at 450 ns, before vmid has quite settled, to keep the
-    # bench in its CPU budget. Where the ring starts later (ss_cold), it goes on
-    # to at most the end of START, which is all the time the sequencer gives it.
-    enabled = loop.startup(env, folder / "startup", band, start=START_AT, stop=450e-9, span=128e-9,
+    # The run first stops at 300 ns, and its last 128 ns, where the divide ratio
+    # is counted, come well after the ring first runs. How the filter settles
+    # over START is the disabled bench's figure. Where the ring starts later, the
+    # run goes on to at most the end of START, all the time the sequencer gives it.
+    enabled = loop.startup(env, folder / "startup", band, start=START_AT, stop=300e-9, span=128e-9,
                            longest=START_AT + START_CYCLES * REFERENCE_PERIOD)
     print(f"startup_first_oscillation_ns = {enabled['first_oscillation'] * 1e9:.1f}")
     print(f"startup_vctrl_minus_vmid_mv = {enabled['vctrl_minus_vmid'] * 1e3:.2f}")

@@ -48,7 +48,7 @@ def test_bench_prints_every_startup_figure(monkeypatch, tmp_path, capsys):
     enabled = dict(first_oscillation=43.2e-9, vctrl_minus_vmid=-2.96e-3, vdd_minus_vmid=0.6509,
                    frequency=506.65e6, divide_ratio=16.0, end=450e-9)
     runs = run_bench(monkeypatch, tmp_path, enabled)
-    assert runs == [(4, 10e-9, 450e-9, 128e-9, pytest.approx(10e-9 + 48 * 32e-9))]
+    assert runs == [(4, 10e-9, 300e-9, 128e-9, pytest.approx(10e-9 + 48 * 32e-9))]
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert figures["lock_band"] == "4"
     assert figures["startup_first_oscillation_ns"] == "43.2"
