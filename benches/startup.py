@@ -42,7 +42,7 @@ def main():
     print(f"startup_first_oscillation_ns = {enabled['first_oscillation'] * 1e9:.1f}")
     print(f"startup_vctrl_minus_vmid_mv = {enabled['vctrl_minus_vmid'] * 1e3:.2f}")
     print(f"startup_vdd_minus_vmid_v = {enabled['vdd_minus_vmid']:.4f}")
-    print(f"startup_f_vmid_mhz = {enabled['frequency'] / 1e6:.2f}")
+    print(f"startup_f_end_mhz = {enabled['frequency'] / 1e6:.2f}")
     print(f"startup_divide_ratio = {enabled['divide_ratio']:.3f}")
     print(f"startup_run_ns = {enabled['end'] * 1e9:.0f}")
 

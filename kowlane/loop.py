@@ -350,7 +350,7 @@ def startup(env, folder, band, start=10e-9, stop=600e-9, span=256e-9, longest=No
     The run goes on in steps of span past stop, up to longest, while the
     divider has given fewer than three edges in the last span. Returns
     vctrl - vmid and vdd - vmid at the end, when the oscillator first ran,
-    its frequency at vmid over the last span, the oscillator edges counted
+    its frequency over the last span, the oscillator edges counted
     between feedback edges there, and where the run ended.
     """
     folder = Path(folder)

@@ -54,7 +54,7 @@ def test_bench_prints_every_startup_figure(monkeypatch, tmp_path, capsys):
     assert figures["startup_first_oscillation_ns"] == "43.2"
     assert figures["startup_vctrl_minus_vmid_mv"] == "-2.96"
     assert figures["startup_vdd_minus_vmid_v"] == "0.6509"
-    assert figures["startup_f_vmid_mhz"] == "506.65"
+    assert figures["startup_f_end_mhz"] == "506.65"
     assert figures["startup_divide_ratio"] == "16.000"
     assert figures["startup_run_ns"] == "450"
     assert {"band_cpu_s", "startup_cpu_s"} <= set(figures)

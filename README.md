@@ -99,7 +99,7 @@ The extracted netlist also holds ten nodes that connect to nothing, which the ex
 
 With en low every block is off. The divider, detector, pump and filter hold the nodes that would otherwise rest on leakage, and vctrl and the filter's C1 node sit at vss. The disabled bench solves the whole chip's operating point in that state, with the reference held low and then high, and prints the supply current (row disabled_current) and the levels the outputs are held at. It then enables the bias, pump and filter in cal from that state and reads when vctrl and vmid settle. By hand (`signoff sim signoff/kowlane.toml disabled --corner CORNER` at commit 85fdbb2, extracted ring) the disabled chip drew 0.197, 2.22 and 0.111 µA at tt, ss_hot and ff_cold, and vctrl and vmid came within 2 mV of their final values 763, 979 and 592 ns after enable, inside START's 1.5 µs.
 
-The startup bench enables the whole chip from the disabled chip's operating point, with en and cal rising together as the sequencer enters START (doc/failures/startup-rest-op.md). The startup rows in the table above come from the CI run before that change, when the bench powered the chip up from 0 V and the filter started near vdd. From the disabled state at tt the ring first ran 48.5 ns after enable and the divide ratio read 16.000 (`signoff sim signoff/kowlane.toml startup --corner tt` at commit 0708b3e, extracted ring). Where the divider has not given three edges by 450 ns, the run goes on in steps of 128 ns up to the end of START, as it did at ss_cold in that CI run (doc/crossings.md).
+The startup bench enables the whole chip from the disabled chip's operating point, with en and cal rising together as the sequencer enters START (doc/failures/startup-rest-op.md). The startup rows in the table above come from the CI run before that change, when the bench powered the chip up from 0 V and the filter started near vdd. From the disabled state the ring first ran 48.5, 93.0 and 6.6 ns after enable at tt, ss_hot and ff_cold, and the divide ratio read 16.000 at each (`signoff sim signoff/kowlane.toml startup --corner CORNER` at commit 0708b3e, extracted ring). Because the ring now starts early, the run first stops at 300 ns, which read 16.000 at tt for 238 s of CPU against 280 s for the old start (commit 06984a2). Where the divider has not given three edges by then, the run goes on in steps of 128 ns up to the end of START, as it did at ss_cold in that CI run (doc/crossings.md).
 
 signoff extracts the ring with one MOS instance a finger, 305 against 68 in the schematic, and a whole-chip run on that netlist costs about twice one on the schematic. layout/ring_merge.tcl therefore flattens the drawn ring and extracts it with Magic's parallel devices merged, which gives 68 instances and keeps every capacitor (1,234 fF of wiring against signoff's 1,229 fF), and the ring's `extracted` key in signoff/kowlane.toml makes every bench simulate it. signoff matches it against the schematic before it is used. On the blocks bench at tt, 208 of its 211 figures agreed within 1% or 0.5 ps with signoff's own extraction, and the three that did not come from the impulse-sensitivity kicks, which move by several percent with the bench's 40 ps step limit on either netlist (doc/attempts/ci_time-2.md). In the CI run at 6f3347f the loop bench took 876 to 1020 s of wall time a corner on the merged netlist, against 2498 to 2764 s on signoff's in the CI run at 72ef78c. The CI run's own time is tracked as ci_time in signoff/pending.
 

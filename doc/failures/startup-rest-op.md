@@ -49,6 +49,14 @@ The other blocks then got devices that hold their leakage-held nodes while disab
 
 With them the up and dn outputs rest low, phase_ok rests high, and no node that drives a gate is left to leakage in these blocks. Nodes inside a stack of devices that are both off (the divider's and samplers' stack nodes, the flops' m, the pump's tails etail and btail) still rest on leakage, but they drive no gate. ngspice still needs dynamic gmin stepping for the whole chip, and then finds the operating point at every corner. The disabled bench (benches/disabled.py, row disabled_current) checks that, with the reference held low and held high. By hand with `signoff sim signoff/kowlane.toml disabled --corner CORNER` at commit 85fdbb2 the chip drew 0.197, 2.22 and 0.111 µA at tt, ss_hot and ff_cold, the phases were held at vdd, fb at vss and vctrl within 0.4 mV of vss.
 
-The startup bench therefore starts again from the operating point, now of the disabled chip, with en and cal rising together at 10 ns (commit 0708b3e), which is the state a user enables the chip from. The power-up ramp and uic are gone. vctrl and C1 now start at vss instead of near vdd, and the vmid buffer charges them up. At tt (`signoff sim signoff/kowlane.toml startup --corner tt`, commit 0708b3e, extracted ring) the ring first oscillated 48.5 ns after enable and the divide ratio read 16.000, and 440 ns after enable vdd - vmid was 0.672 V against 0.644 V settled, with vctrl 10.4 mV below vmid.
+The startup bench therefore starts again from the operating point, now of the disabled chip, with en and cal rising together at 10 ns (commit 0708b3e), which is the state a user enables the chip from. The power-up ramp and uic are gone. vctrl and C1 now start at vss instead of near vdd, and the vmid buffer charges them up. Run by hand with `signoff sim signoff/kowlane.toml startup --corner CORNER` on the tree of commit 0708b3e (extracted ring), one corner at a time:
+
+| Corner | Band | First oscillation after enable (ns) | Divide ratio | vdd - vmid 440 ns after enable (V) | vctrl - vmid (mV) | CPU, band search and run (s) |
+|---|---|---|---|---|---|---|
+| tt | 4 | 48.5 | 16.000 | 0.6724 | -10.43 | 52 + 373 |
+| ss_hot | 1 | 93.0 | 16.000 | 0.6498 | -18.44 | 44 + 323 |
+| ff_cold | 6 | 6.6 | 16.000 | 0.6900 | -3.98 | 92 + 526 |
+
+The ring now starts within 100 ns of enable instead of 176 to 296 ns, so it runs for most of the 450 ns and the run cost more CPU: 373 s at tt against 280 s for the power-up start of the same circuits on the same machine (tree of commit a1b6c14). The bench therefore first stops at 300 ns (commit 06984a2), and the filter's settling over START, which the 440 ns figures above only sampled, is read by the disabled bench instead. At tt the run to 300 ns read a divide ratio of 16.000 for 65 + 238 s of CPU (`signoff sim signoff/kowlane.toml startup --corner tt`, tree of commit 06984a2), against 59 + 280 s for the power-up start, so the shorter run pays for the disabled bench (about 10 s a corner) and its fault.
 
 The disabled bench also enables the bias, pump and filter in cal from the disabled state and runs to the end of START. By hand at commit 85fdbb2 (`signoff sim signoff/kowlane.toml disabled --corner CORNER`) vctrl and vmid came within 2 mV of their final values 763, 979 and 592 ns after enable at tt, ss_hot and ff_cold, so START's 48 cycles (1.5 µs) still cover the charge from vss.
