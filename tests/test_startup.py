@@ -51,14 +51,14 @@ def test_bench_prints_every_startup_figure(monkeypatch, tmp_path, capsys):
     enabled = dict(first_oscillation=43.2e-9, vctrl_minus_vmid=-2.96e-3, vdd_minus_vmid=0.6509,
                    frequency=506.65e6, divide_ratio=16.0, end=450e-9)
     runs = run_bench(monkeypatch, tmp_path, enabled)
-    assert runs == [(4, 10e-9, 450e-9, 128e-9, pytest.approx(10e-9 + 48 * 32e-9))]
+    assert runs == [(4, 10e-9, 300e-9, 128e-9, pytest.approx(10e-9 + 48 * 32e-9))]
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert figures["lock_band"] == "4"
     assert figures["vmid_drop_v"] == "0.6520"
     assert figures["startup_first_oscillation_ns"] == "43.2"
     assert figures["startup_vctrl_minus_vmid_mv"] == "-2.96"
     assert figures["startup_vdd_minus_vmid_v"] == "0.6509"
-    assert figures["startup_f_vmid_mhz"] == "506.65"
+    assert figures["startup_f_end_mhz"] == "506.65"
     assert figures["startup_divide_ratio"] == "16.000"
     assert figures["startup_run_ns"] == "450"
     assert {"band_cpu_s", "startup_cpu_s"} <= set(figures)
