@@ -12,9 +12,11 @@ from kowlane import decks, loop, measure, oscillator, pump, spice
 STEP = 20e-12
 # From the kick the spacing settles within 10 ns. On the CI run's waveforms of
 # samples 3, 7, 13 and 16 at 6f3347f, the last 20 cycles read within 0.05 ps
-# whether the run ended at 50 or at 91 ns.
+# whether the run ended at 50 or at 91 ns. Ten cycles read within 0.011 ps of
+# twenty in samples 7, 13 and 16 (by hand at 1fc8d1d's converter), for 15% less
+# CPU a sample.
 SETTLE = 15e-9
-CYCLES = 20
+CYCLES = 10
 
 # shorter and coarser preset runs than the loop's, because 1% off 500 MHz
 # does not change the spacings and a sample must stay within two minutes
