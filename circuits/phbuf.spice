@@ -10,6 +10,10 @@ xrb vdd outp vss rppd w=2u l=21.8u b=0  $ matches xra
 * must not follow vdd, because the input devices' capacitance is half of the ring's gain
 * and would then make the ring's frequency follow vdd as well.
 xtail tail nbias vss vss sg13_lv_nmos w=50u l=2u ng=25 ad=8.84p as=8.84p pd=60.84u ps=60.84u m=1  $ 6.25 times the shared diode, 250 uA
+* The mirror alone lets the tail node follow the ring's common mode through each
+* crossing, and that spread the phase spacing, so this capacitor holds the node
+* steady over a cycle while nbias still sets the mean current.
+xctail tail vss cap_cmim w=10u l=10u  $ about 0.15 pF
 
 * second stage to single ended
 xsa mir outp tail2 vss sg13_lv_nmos w=16u l=0.5u ng=8 ad=3.4p as=3.4p pd=23.4u ps=23.4u m=1  $ long for offset
