@@ -1,5 +1,5 @@
 * differential-to-CMOS converter for one ring phase, equal load on both inputs, output held high while en is low
-.subckt phbuf vdd vss en nbias inp inn out
+.subckt phbuf vdd vss en ibias nbias inp inn out
 
 * input stage
 xpa outn inp tail vss sg13_lv_nmos w=18u l=0.34u ng=6 ad=4.08p as=4.08p pd=26.72u ps=26.72u m=1  $ 6.1 um^2 for offset, and part of the ring's node capacitance
@@ -9,7 +9,7 @@ xrb vdd outp vss rppd w=2u l=21.8u b=0  $ matches xra
 * The tail is a long saturated mirror of nbias, not a triode device on en. Its current
 * must not follow vdd, because the input devices' capacitance is half of the ring's gain
 * and would then make the ring's frequency follow vdd as well.
-xtail tail nbias vss vss sg13_lv_nmos w=50u l=2u ng=25 ad=8.84p as=8.84p pd=60.84u ps=60.84u m=1  $ 6.25 times the shared diode, 250 uA
+xtail tail nbias vss vss sg13_lv_nmos w=50u l=2u ng=25 ad=8.84p as=8.84p pd=60.84u ps=60.84u m=1  $ 250 uA
 * The mirror alone lets the tail node follow the ring's common mode through each
 * crossing, and that spread the phase spacing, so this capacitor holds the node
 * steady over a cycle while nbias still sets the mean current.
@@ -30,18 +30,13 @@ xi1p mid amp vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1 ad=0.68p as=0.68p pd=4.68u p
 xi1n mid amp vss vss sg13_lv_nmos w=8u l=0.4u ng=4 ad=2.04p as=2.04p pd=14.04u ps=14.04u m=1  $ pulls mid down on the timed edge, long for threshold matching
 xi2p out mid vdd vdd sg13_lv_pmos w=12u l=0.2u ng=6 ad=2.72p as=2.72p pd=18.72u ps=18.72u m=1  $ drives the lane load on the timed edge, above minimum length for matching
 xi2n out mid vss vss sg13_lv_nmos w=6u l=0.2u ng=3 ad=1.36p as=1.36p pd=9.36u ps=9.36u m=1  $ matches the drive of xi2p
-.ends phbuf
 
-* tail bias shared by every phbuf, copied from the ring's 10 uA ibias diode
-.subckt phbias vdd vss en ibias nbias
-
-* enable
+* share of the tail bias
+* Every converter puts its copy and diode on the one nbias net, so the twelve act as
+* one branch and their offsets move every tail alike.
+xcopy nbias ibias vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1  $ half the ring's 2 um / 1 um diode, 5 uA
+xdiode nbias nbias vss vss sg13_lv_nmos w=1u l=2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1  $ the tail is 50 of these
 xenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1  $ logic inverter
 xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1  $ logic inverter
 xoff nbias enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u m=1  $ holds every tail off while disabled
-
-* 40 uA diode
-xcopy nbias ibias vdd vdd sg13_lv_pmos w=8u l=1u ng=4 ad=2.04p as=2.04p pd=14.04u ps=14.04u m=1  $ four times the ring's 2 um / 1 um diode
-* One diode for all twelve tails, so its own offset moves every converter alike.
-xdiode nbias nbias vss vss sg13_lv_nmos w=8u l=2u ng=4 ad=2.04p as=2.04p pd=14.04u ps=14.04u m=1
-.ends phbias
+.ends phbuf

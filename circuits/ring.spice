@@ -42,7 +42,7 @@ xcb0p1 p0 cb0p1 cap_cmim w=6.98u l=6.98u  $ band unit x2
 xsw0p1 cb0p1 band1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1  $ switch, R*C well under a stage delay
 xcb0p2 p0 cb0p2 cap_cmim w=9.87u l=9.87u  $ band unit x4
 xsw0p2 cb0p2 band2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.36p as=1.36p pd=9.36u ps=9.36u m=1  $ switch, R*C well under a stage delay
-xcf0p p0 vss cap_cmim w=5u l=5u  $ trims f at mid band, leaves room for wiring
+xcf0p p0 vss cap_cmim w=4.4u l=4.4u  $ trims f at mid band, leaves room for wiring
 xck0p p0 kick cap_cmim w=3.16u l=3.16u  $ kick from en starts the ring
 xdiode0n n0 n0 vdd vdd sg13_lv_pmos w=3.4u l=0.26u ng=1 ad=1.156p as=1.156p pd=7.48u ps=7.48u m=1  $ symmetric-load diode, loads 1.13x for 500 MHz near band 4 with the drawn wiring
 xctl0n n0 vctrl vdd vdd sg13_lv_pmos w=9u l=0.26u ng=4 ad=2.295p as=2.295p pd=15.54u ps=15.54u m=1  $ vctrl-driven half of the load
@@ -53,7 +53,7 @@ xcb0n1 n0 cb0n1 cap_cmim w=6.98u l=6.98u  $ band unit x2
 xsw0n1 cb0n1 band1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1  $ switch, R*C well under a stage delay
 xcb0n2 n0 cb0n2 cap_cmim w=9.87u l=9.87u  $ band unit x4
 xsw0n2 cb0n2 band2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.36p as=1.36p pd=9.36u ps=9.36u m=1  $ switch, R*C well under a stage delay
-xcf0n n0 vss cap_cmim w=5u l=5u  $ trims f at mid band, leaves room for wiring
+xcf0n n0 vss cap_cmim w=4.4u l=4.4u  $ trims f at mid band, leaves room for wiring
 xck0n n0 vss cap_cmim w=3.16u l=3.16u  $ matches the kick capacitor on p0
 
 * stage 1
@@ -69,7 +69,7 @@ xcb1p1 p1 cb1p1 cap_cmim w=6.98u l=6.98u  $ band unit x2
 xsw1p1 cb1p1 band1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1  $ switch, R*C well under a stage delay
 xcb1p2 p1 cb1p2 cap_cmim w=9.87u l=9.87u  $ band unit x4
 xsw1p2 cb1p2 band2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.36p as=1.36p pd=9.36u ps=9.36u m=1  $ switch, R*C well under a stage delay
-xcf1p p1 vss cap_cmim w=5u l=5u  $ trims f at mid band, leaves room for wiring
+xcf1p p1 vss cap_cmim w=4.4u l=4.4u  $ trims f at mid band, leaves room for wiring
 xck1p p1 vss cap_cmim w=3.16u l=3.16u  $ matches the kick capacitor on p0
 xdiode1n n1 n1 vdd vdd sg13_lv_pmos w=3.4u l=0.26u ng=1 ad=1.156p as=1.156p pd=7.48u ps=7.48u m=1  $ symmetric-load diode, loads 1.13x for 500 MHz near band 4 with the drawn wiring
 xctl1n n1 vctrl vdd vdd sg13_lv_pmos w=9u l=0.26u ng=4 ad=2.295p as=2.295p pd=15.54u ps=15.54u m=1  $ vctrl-driven half of the load
@@ -80,7 +80,7 @@ xcb1n1 n1 cb1n1 cap_cmim w=6.98u l=6.98u  $ band unit x2
 xsw1n1 cb1n1 band1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1  $ switch, R*C well under a stage delay
 xcb1n2 n1 cb1n2 cap_cmim w=9.87u l=9.87u  $ band unit x4
 xsw1n2 cb1n2 band2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.36p as=1.36p pd=9.36u ps=9.36u m=1  $ switch, R*C well under a stage delay
-xcf1n n1 vss cap_cmim w=5u l=5u  $ trims f at mid band, leaves room for wiring
+xcf1n n1 vss cap_cmim w=4.4u l=4.4u  $ trims f at mid band, leaves room for wiring
 xck1n n1 vss cap_cmim w=3.16u l=3.16u  $ matches the kick capacitor on p0
 
 * stage 2
@@ -96,7 +96,7 @@ xcb2p1 p2 cb2p1 cap_cmim w=6.98u l=6.98u  $ band unit x2
 xsw2p1 cb2p1 band1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1  $ switch, R*C well under a stage delay
 xcb2p2 p2 cb2p2 cap_cmim w=9.87u l=9.87u  $ band unit x4
 xsw2p2 cb2p2 band2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.36p as=1.36p pd=9.36u ps=9.36u m=1  $ switch, R*C well under a stage delay
-xcf2p p2 vss cap_cmim w=5u l=5u  $ trims f at mid band, leaves room for wiring
+xcf2p p2 vss cap_cmim w=4.4u l=4.4u  $ trims f at mid band, leaves room for wiring
 xck2p p2 vss cap_cmim w=3.16u l=3.16u  $ matches the kick capacitor on p0
 xdiode2n n2 n2 vdd vdd sg13_lv_pmos w=3.4u l=0.26u ng=1 ad=1.156p as=1.156p pd=7.48u ps=7.48u m=1  $ symmetric-load diode, loads 1.13x for 500 MHz near band 4 with the drawn wiring
 xctl2n n2 vctrl vdd vdd sg13_lv_pmos w=9u l=0.26u ng=4 ad=2.295p as=2.295p pd=15.54u ps=15.54u m=1  $ vctrl-driven half of the load
@@ -107,7 +107,7 @@ xcb2n1 n2 cb2n1 cap_cmim w=6.98u l=6.98u  $ band unit x2
 xsw2n1 cb2n1 band1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1  $ switch, R*C well under a stage delay
 xcb2n2 n2 cb2n2 cap_cmim w=9.87u l=9.87u  $ band unit x4
 xsw2n2 cb2n2 band2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.36p as=1.36p pd=9.36u ps=9.36u m=1  $ switch, R*C well under a stage delay
-xcf2n n2 vss cap_cmim w=5u l=5u  $ trims f at mid band, leaves room for wiring
+xcf2n n2 vss cap_cmim w=4.4u l=4.4u  $ trims f at mid band, leaves room for wiring
 xck2n n2 vss cap_cmim w=3.16u l=3.16u  $ matches the kick capacitor on p0
 
 * stage 3
@@ -123,7 +123,7 @@ xcb3p1 p3 cb3p1 cap_cmim w=6.98u l=6.98u  $ band unit x2
 xsw3p1 cb3p1 band1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1  $ switch, R*C well under a stage delay
 xcb3p2 p3 cb3p2 cap_cmim w=9.87u l=9.87u  $ band unit x4
 xsw3p2 cb3p2 band2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.36p as=1.36p pd=9.36u ps=9.36u m=1  $ switch, R*C well under a stage delay
-xcf3p p3 vss cap_cmim w=5u l=5u  $ trims f at mid band, leaves room for wiring
+xcf3p p3 vss cap_cmim w=4.4u l=4.4u  $ trims f at mid band, leaves room for wiring
 xck3p p3 vss cap_cmim w=3.16u l=3.16u  $ matches the kick capacitor on p0
 xdiode3n n3 n3 vdd vdd sg13_lv_pmos w=3.4u l=0.26u ng=1 ad=1.156p as=1.156p pd=7.48u ps=7.48u m=1  $ symmetric-load diode, loads 1.13x for 500 MHz near band 4 with the drawn wiring
 xctl3n n3 vctrl vdd vdd sg13_lv_pmos w=9u l=0.26u ng=4 ad=2.295p as=2.295p pd=15.54u ps=15.54u m=1  $ vctrl-driven half of the load
@@ -134,6 +134,6 @@ xcb3n1 n3 cb3n1 cap_cmim w=6.98u l=6.98u  $ band unit x2
 xsw3n1 cb3n1 band1 vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u m=1  $ switch, R*C well under a stage delay
 xcb3n2 n3 cb3n2 cap_cmim w=9.87u l=9.87u  $ band unit x4
 xsw3n2 cb3n2 band2 vss vss sg13_lv_nmos w=6u l=0.13u ng=3 ad=1.36p as=1.36p pd=9.36u ps=9.36u m=1  $ switch, R*C well under a stage delay
-xcf3n n3 vss cap_cmim w=5u l=5u  $ trims f at mid band, leaves room for wiring
+xcf3n n3 vss cap_cmim w=4.4u l=4.4u  $ trims f at mid band, leaves room for wiring
 xck3n n3 vss cap_cmim w=3.16u l=3.16u  $ matches the kick capacitor on p0
 .ends ring

@@ -152,7 +152,7 @@ def top(kowlane_text):
     Wire loads and the remaining instances stay as the chip has them, and the
     phase integrator takes the place of the ring and divider.
     """
-    removed = {"ring", "phbuf", "phbias", "div16"}
+    removed = {"ring", "phbuf", "div16"}
     lines = []
     for line in kowlane_text.splitlines():
         fields = line.split("$")[0].split(";")[0].split()

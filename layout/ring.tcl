@@ -30,7 +30,7 @@ array set size {
 # rppd and cap_cmim: w l (cf {} drops the fixed capacitor)
 array set res {load {4.5 12} kick {0.5 40} rep {1.125 12}}
 array set cap {
-    cb0 {4.94 4.94} cb1 {6.98 6.98} cb2 {9.87 9.87} cf {5 5} ck {3.16 3.16}
+    cb0 {4.94 4.94} cb1 {6.98 6.98} cb2 {9.87 9.87} cf {4.4 4.4} ck {3.16 3.16}
     kick {14 14} comp {3.65 3.65}
 }
 
