@@ -202,7 +202,9 @@ def test_device_kind():
 
 def test_picture_written(tmp_path):
     out = tmp_path / "ring.png"
-    assert ring_layout.main([str(flat_ring(tmp_path / "ring.gds")), "-o", str(out)]) == 0
+    schematic = tmp_path / "ring.spice"
+    schematic.write_text(EXCERPT)
+    assert ring_layout.main([str(flat_ring(tmp_path / "ring.gds")), "-o", str(out), "--schematic", str(schematic)]) == 0
     assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert out.stat().st_size < 300_000
 

@@ -248,7 +248,7 @@ def stages(found, groups, count):
         return outlines
 
     members = [leaf for leaf in found if leaf.block == STAGE or leaf.block in dict(ROLES).values()]
-    if count < 1 or len(members) % count:
+    if count < 1 or not members or len(members) % count:
         return outlines
     spread_x = max(m.box.center().x for m in members) - min(m.box.center().x for m in members)
     spread_y = max(m.box.center().y for m in members) - min(m.box.center().y for m in members)
