@@ -10,12 +10,12 @@ The analog top level is circuits/kowlane.spice, and the control logic is rtl/kow
 |---|---|---|---|
 | vdd, vss | analog | supply | 1.2 V and ground |
 | ref | analog | in | 31.25 MHz reference, CMOS levels |
-| en | analog | in | Enables the bias and the ring. The phase buffers have no enable of their own and draw current while en is low |
+| en | analog | in | Enables the bias, the ring and the phase buffers. While it is low the phase buffers draw only leakage (under 0.3 µA for phase 0's buffer with its lane load at ss_hot in a hand run) |
 | cal | analog | in | Ties vctrl and the filter's C1 node to vmid |
 | cp_en | analog | in | Enables the charge pump |
 | div_rstb | analog | in | Holds the divider in reset while low (fb low) |
 | band0, band1, band2 | analog | in | Band code of the ring, band 0 the fastest |
-| ph0 to ph7 | analog | out | Eight phases, phase k lagging phase 0 by k × 250 ps, each driving one lane load. While en is low both inputs of every phase buffer sit at vdd, so the outputs rest at a level the buffers' own imbalance picks: after power-up in the startup bench the divider's copy of the phase buffer rested low at tt and ss_hot and high at ff_cold. Lanes should gate their samplers on locked |
+| ph0 to ph7 | analog | out | Eight phases, phase k lagging phase 0 by k × 250 ps, each driving one lane load. While en is low every output is held high. Lanes should gate their samplers on locked |
 | fb | analog | out | Divided clock, 31.25 MHz when locked |
 | phase_ok | analog | out | High when both lock samplers saw up and dn low, one after each reference edge and one after each feedback edge (1.2 to 2.0 ns later over the corners) |
 | vctrl, vmid | analog | analog | Control voltage, and the level that cal ties vctrl and C1 to (set in bias, below), brought out for test |
@@ -73,9 +73,9 @@ sw/bringup.c (header sw/bringup.h) needs two register callbacks, a delay and an 
 | pfd | Matched input buffers, two TSPC flops with weak keepers, a NAND with a delay in the reset path (minimum up and dn pulse of 250 to 500 ps over the corners) and the two lock samplers for phase_ok |
 | cp | Replica-matched charge pump. Current steering into vctrl or a dummy node held at vctrl by a follower, a replica branch whose error amplifier sets the source equal to the sink at the present vctrl, and legs scaled by the band code as (14 + band) units. up sinks charge from vctrl |
 | lpf | R (rppd, 12.4 kΩ at tt) in series with C1 (70 pF of cap_cmim), and C2 (2 pF), all returned to vdd, with transmission gates for cal |
-| ring | Four differential cells with symmetric PMOS loads, part of each load at vctrl and a fixed rppd part, 32 µm / 0.52 µm input pairs, NMOS tails from a replica-bias amplifier, and 30, 60 and 120 fF of switched cap_cmim on every node. Drawn in Magic (layout/ring.tcl), 241 µm by 98 µm |
+| ring | Four differential cells with symmetric PMOS loads, part of each load at vctrl and a fixed rppd part, 32 µm / 0.52 µm input pairs, NMOS tails from a replica-bias amplifier, and 37, 73 and 146 fF of switched cap_cmim on every node. Drawn in Magic (layout/ring.tcl), 241 µm by 98 µm |
 | div16 | Four TSPC divide-by-two stages with a static reset |
-| phbuf | Differential-to-CMOS converter with resistor loads and an 18 µm / 0.34 µm input pair, a second stage and two inverters, the output one above minimum length for matching. Twelve copies load the ring alike: eight phases, one divider tap and three dummies |
+| phbuf | Differential-to-CMOS converter with resistor loads and an 18 µm / 0.34 µm input pair, a second stage and two inverters, the output one above minimum length for matching. Its 250 µA first-stage tail is mirrored from the ring's 10 µA bias, so its current does not follow vdd, and a capacitor holds the tail node over each cycle. Each copy carries a twelfth of the mirror's input branch on a common nbias net. Twelve copies load the ring alike: eight phases, one divider tap and three dummies |
 | control logic | Sequencer, band search, lock and loss-of-lock detection, the fb-domain watchdog and the APB registers in SystemVerilog (rtl/), clocked by the reference. Placed and routed by the kit's stock OpenROAD flow (flow/), 1,321 cells |
 | lane_load | Bench-side model of one phase's load, 400 µm of 0.5 µm Metal3 as four π sections with a sampler's clock gates at the end of each |
 
