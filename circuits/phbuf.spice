@@ -20,7 +20,7 @@ xsa mir outp tail2 vss sg13_lv_nmos w=16u l=0.5u ng=8 ad=3.4p as=3.4p pd=23.4u p
 xsb amp outn tail2 vss sg13_lv_nmos w=16u l=0.5u ng=8 ad=3.4p as=3.4p pd=23.4u ps=23.4u m=1  $ matches xsa
 xma mir mir vdd vdd sg13_lv_pmos w=12u l=0.4u ng=6 ad=2.72p as=2.72p pd=18.72u ps=18.72u m=1  $ mirror load, long for offset
 xmb amp mir vdd vdd sg13_lv_pmos w=12u l=0.4u ng=6 ad=2.72p as=2.72p pd=18.72u ps=18.72u m=1  $ pulls amp up on the timed edge
-xtail2 tail2 en vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1  $ triode tail on en, about 130 uA
+xtail2 tail2 en vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1  $ triode tail on en, about 270 uA at tt
 
 * off state, out held high
 xpark amp en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u m=1  $ minimum, holds amp at vdd while both tails are off

@@ -73,7 +73,7 @@ sw/bringup.c (header sw/bringup.h) needs two register callbacks, a delay and an 
 | pfd | Matched input buffers, two TSPC flops with weak keepers, a NAND with a delay in the reset path (minimum up and dn pulse of 250 to 500 ps over the corners) and the two lock samplers for phase_ok |
 | cp | Replica-matched charge pump. Current steering into vctrl or a dummy node held at vctrl by a follower, a replica branch whose error amplifier sets the source equal to the sink at the present vctrl, and legs scaled by the band code as (14 + band) units. up sinks charge from vctrl |
 | lpf | R (rppd, 12.4 kΩ at tt) in series with C1 (70 pF of cap_cmim), and C2 (2 pF), all returned to vdd, with transmission gates for cal |
-| ring | Four differential cells with symmetric PMOS loads, part of each load at vctrl and a fixed rppd part, 32 µm / 0.52 µm input pairs, NMOS tails from a replica-bias amplifier, and 37, 73 and 146 fF of switched cap_cmim on every node. Drawn in Magic (layout/ring.tcl), 241 µm by 98 µm |
+| ring | Four differential cells with symmetric PMOS loads, part of each load at vctrl and a fixed rppd part, 32 µm / 0.52 µm input pairs, NMOS tails from a replica-bias amplifier, and 37, 73 and 146 fF of switched cap_cmim on every node. Drawn in Magic (layout/ring.tcl), 24,577 µm² since the larger band capacitors of 1fc8d1d (241 µm by 98 µm before) |
 | div16 | Four TSPC divide-by-two stages with a static reset |
 | phbuf | Differential-to-CMOS converter with resistor loads and an 18 µm / 0.34 µm input pair, a second stage and two inverters, the output one above minimum length for matching. Its 250 µA first-stage tail is mirrored from the ring's 10 µA bias, so its current does not follow vdd, and a capacitor holds the tail node over each cycle. Each copy carries a twelfth of the mirror's input branch on a common nbias net. Twelve copies load the ring alike: eight phases, one divider tap and three dummies |
 | control logic | Sequencer, band search, lock and loss-of-lock detection, the fb-domain watchdog and the APB registers in SystemVerilog (rtl/), clocked by the reference. Placed and routed by the kit's stock OpenROAD flow (flow/), 1,321 cells |
@@ -127,7 +127,7 @@ Random jitter and phase noise are estimates from simulated sensitivities and dev
 
 | Block | Area | Source |
 |---|---|---|
-| Ring with its bias section and band switches | 241 µm × 98 µm, 23,742 µm² | drawn, signoff/ring.toml |
+| Ring with its bias section and band switches | 24,577 µm² (241 µm × 98 µm, 23,742 µm² in the CI run) | drawn, `signoff run signoff/ring.toml` at 70c6ee5 |
 | Control logic | die 206.4 µm × 211.68 µm (43,691 µm²), core 27,622 µm² at 72% placement, 1,321 cells of which 161 flip-flops | routed, flow bench |
 | Loop filter capacitors (C1 and C2) | about 0.05 mm² of cap_cmim | estimate, not drawn |
 | Bias, detector, pump, divider and phase buffers | | not drawn |
@@ -147,8 +147,8 @@ The band is chosen once at start-up. The temperature bench keeps the band neares
 
 ## Known limits
 
-The spacing between adjacent phases misses its 8 ps row in 8 of 30 fixed-seed mismatch samples at tt on the merged extraction of the ring (worst 12.3 ps), and in 6 of 30 on signoff's per-finger extraction (worst 10.6 ps), after three recorded attempts that resized the ring's input pairs and the converters. The converters' offsets carry most of what is left, and the merged netlist draws one length deviation for all sixteen fingers of a ring pair, which is the more pessimistic reading (doc/failures/phases-merged-mismatch.md).
+The spacing between adjacent phases misses its 8 ps row. With the phase buffer rebuilt after the CI run above, 7 of 30 fixed-seed mismatch samples at tt exceed 8 ps on the merged extraction of the ring (worst 10.69 ps, `signoff sim signoff/kowlane.toml phases --corner tt --samples 30` at 1fc8d1d), against 8 of 30 and 12.3 ps in the CI run, after four recorded attempts. The converters' input pairs and the lengths of the devices behind them carry most of what is left, and the merged netlist draws one length deviation for all sixteen fingers of a ring pair, which is the more pessimistic reading (doc/failures/phases-merged-mismatch.md).
 
-The ring's frequency moves with vdd at fixed vdd - vctrl by 0.21 to 0.38 of abs(Kvco) at the corners and 0.54 at ss_cold, well over the tenth that the loop budget assumes. The converters' first-stage tails, whose gates sit at vdd, carry most of it. Three recorded attempts did not give a circuit to keep: smaller first-stage loads cost phase spacing, AC-coupled self-biased inverters halved Kvco and lost the range, and a mirrored tail met the tenth at all three corners in hand runs but left the fastest band only 2 MHz above 550 MHz at ss_hot.
+In the CI run the ring's frequency moved with vdd at fixed vdd - vctrl by 0.21 to 0.38 of abs(Kvco) at the corners, because the converters' first-stage tails had their gates at vdd. The rebuilt phase buffer mirrors its tail from the ring's bias and holds the tail node with a capacitor, and the blocks bench at 1fc8d1d reads 0.003, 0.024 and 0.030 at tt, ss_hot and ff_cold (doc/attempts/supply_sensitivity-4.md), which is now a row of our own. A hand run at ss_cold read 0.069. The same runs read 0.64, 0.52 and 0.83 mA for a phase buffer with its lane load, and the loop bench at tt read 14.07 mW for the chip. The figures in the tables above are still the CI run's.
 
-The power at ff_cold is 26.4 mW, over the 25 mW that the specification holds at tt. With en low the phase buffers still draw current, because they have no enable. signoff/pending lists each open row.
+The power at ff_cold was 26.4 mW in the CI run, over the 25 mW that the specification holds at tt, and it was not rerun with the new phase buffer. While en is low every phase buffer turns its tails off and holds its output high. signoff/pending lists each open row.

@@ -17,7 +17,7 @@ Every hand run here used a scratch script that calls the segment runs of kowlane
 | The same without ballast, with a larger fixed capacitor and band units in the ring | not run | not run | 582 | 433 |
 | The same with a capacitor on the tail node (the change) | 0.000 to 0.003 | 0.62 to 0.63 | 562, then 573 with the smaller fixed capacitor | 419, then 424 |
 
-The second-stage tail drew about 0.5 mA of today's 1 mA. Most of the current saving comes from it, and the rest from the 250 µA first stage. Halving the first-stage current also halves the input devices' share of the ring's node capacitance at the top of the swing, which moved the fastest band at ss_hot from 552 to 574 MHz, but the slowest band at ff_cold then stayed above 450 MHz. The ring's band plan takes that up.
+The second-stage tail drew about 0.5 mA of today's 1 mA. Most of the current saving comes from it, and the rest from the 250 µA first stage. The smaller first-stage current also lightens the input devices' load on the ring, which moved the fastest band at ss_hot from 552 to 574 MHz, but the slowest band at ff_cold then stayed above 450 MHz. The ring's band plan takes that up.
 
 ## The change
 
@@ -52,8 +52,16 @@ The converter takes two new ports, ibias (the ring's bias diode) and nbias (comm
 | The same, CI run at 501e343 | 2314 | 1258 | 1459 |
 | CPU of the bench (s) | 535 | 536 | 641 |
 
+A hand run at tt in band 3 at vmid, with an ammeter on each branch of phase 0's converter, put its 640 µA as follows: 244 µA in the first stage, 271 µA in the second, 35 µA in the first inverter, 86 µA in the output inverter with the lane load, and 4.7 µA in its share of the tail bias. A hand run at ss_cold (band 4, vmid) read 0.069, against 0.54 in doc/crossings.md before.
+
 The row is met at all three corners, and the range keeps 23.2 MHz above 550 MHz at ss_hot and 25.6 MHz below 450 MHz at ff_cold. Every other row of the blocks bench holds at every corner (spur, range, overlap, phase margin, lock time, jitter, pump matching, loop gain). The tenth is now a row of our own, supply_rejection, in signoff/kowlane.toml.
+
+The loop bench at tt (`signoff sim signoff/kowlane.toml loop --corner tt` at 1fc8d1d, extracted ring) locked in band 3 and read 14.07 mW with the lane loads, against 19.9 mW in the CI run at 501e343, a static phase error of 49.87 ps, against 28.3 ps, and 6.83% between the model and the transistors after the 2 ns step, against 7.14%. Every row of that bench held. The static phase error comes from the settling run with the behavioural oscillator, whose tuning and pump tables the new band plan and lock band moved, and we did not trace its rise further. The loop bench took 2,152 s of CPU.
+
+`signoff run signoff/ring.toml` at 70c6ee5 passed with the new capacitors: DRC, LVS, the planted layout fault, and the fastest band at the top of the window at 575.0 MHz at ss_hot (575.0 to 927.2 MHz over the three corners). The drawn ring grew to 24,577 µm².
+
+The converter adds CPU to every bench that simulates it. The same 92 ns scratch run of the ring with twelve converters took 50 and 58 s with it, against 49 s twice with the old converter. The new converter holds six more devices, and this change does not pay that back elsewhere.
 
 ## Next
 
-The crossings of doc/crossings.md were not run with this converter, so ss_cold, which read 0.54 before, is open. The tail now depends on the ring's bias diode, so a start from rest waits for the bias and for nbias, which carries the gates of twelve 100 µm² tails. The startup bench was not run with this converter.
+The crossings of doc/crossings.md were not rerun with this converter through their own target, so ss_cold stands on the one hand run above. The tail now depends on the ring's bias diode, so a start from rest waits for the bias and for nbias, which carries the gates of twelve 100 µm² tails. The startup bench was not run with this converter.
