@@ -7,8 +7,8 @@ xpb outp inn tail vss sg13_lv_nmos w=18u l=0.34u ng=6 ad=4.08p as=4.08p pd=26.72
 xra vdd outn vss rppd w=2u l=21.8u b=0  $ 2.9 kohm, keeps the 0.7 V swing of the 250 uA tail
 xrb vdd outp vss rppd w=2u l=21.8u b=0  $ matches xra
 * The tail is a long saturated mirror of nbias, not a triode device on en. Its current
-* must not follow vdd, because the input devices' capacitance is half of the ring's gain
-* and would then make the ring's frequency follow vdd as well.
+* must not follow vdd, because the input devices' capacitance carries about half of the
+* ring's gain and would then make the ring's frequency follow vdd as well.
 xtail tail nbias vss vss sg13_lv_nmos w=50u l=2u ng=25 ad=8.84p as=8.84p pd=60.84u ps=60.84u m=1  $ 250 uA
 * The mirror alone lets the tail node follow the ring's common mode through each
 * crossing, and that spread the phase spacing, so this capacitor holds the node

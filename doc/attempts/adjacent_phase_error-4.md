@@ -18,9 +18,9 @@ We ran benches/phases.py's measurement from a scratch script with the model head
 | The same with a 20 µm x 20 µm capacitor | 8.26, 6.06, 6.16 | 4.12 |
 | The change: 10 µm capacitor, bias share in each converter, ring band plan | 5.92, 4.84, 5.69 | 3.51 |
 
-The mirrored tail spread the spacing until its node was held by a capacitor (doc/failures/phbuf-mirrored-tail-spacing.md). With the capacitor the converter reads about as today's does, within what three seeds can tell. Seed 1 of the last row ran with a 5 µm fixed capacitor in the ring and seeds 2 and 3 with the 4.4 µm one that was kept.
+The mirrored tail spread the spacing until its node was held by a capacitor (doc/failures/phbuf-mirrored-tail-spacing.md). With the capacitor the converter reads about as today's does, within what three seeds can tell. The first four rows ran on the ring's extraction at 6de02e6. The two capacitor rows ran on the new band units with a 5 µm fixed capacitor, as did seed 1 of the last row, and its seeds 2 and 3 ran with the 4.4 µm one that was kept.
 
-Attempt 3's length study put the second-stage pair, its mirror and the output inverter at about 1.5 ps rms of each converter edge together, so we tried them 1.5 times longer at the same W/L (pair 24 µm / 0.75 µm, mirror 18 µm / 0.6 µm, output inverter 18 µm and 9 µm at 0.3 µm). The ring ran 3% faster at tt, and with seed 1 it did not start in the preset's open-loop runs, so that form was dropped (doc/failures/phbuf-second-stage-start.md).
+Attempt 3's length study put the second-stage pair, its mirror and the output inverter at about 1.5 ps rms of each converter edge together, so we tried them 1.5 times longer at the same W/L (pair 24 µm / 0.75 µm, mirror 18 µm / 0.6 µm, output inverter 18 µm and 9 µm at 0.3 µm). With seed 1 the ring did not start in the preset's open-loop runs, so that form was dropped (doc/failures/phbuf-second-stage-start.md).
 
 ## What it gave
 
