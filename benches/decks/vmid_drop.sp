@@ -15,7 +15,7 @@ xringin ibring ibring mring mring sg13_lv_pmos w=8u l=1u m=5 ad=2.72p as=2.72p p
 
 * the filter loads vmid in cal
 rcal vdd cal 1k
-xlpf vdd 0 vctrl cal vmid lpf
+xlpf vdd 0 en vctrl cal vmid lpf
 
 .control
 set num_threads=1
