@@ -53,7 +53,7 @@ def test_no_supply_fails(tmp_path):
 def test_the_deck_steps_the_supply_and_keeps_the_loads():
     text = pump.decks.fill("vmid_drop", header=ENV["header"], netlist=ENV["netlist"], vdd=1.2,
                            points=["alter vsup dc = 1.14", "op"])
-    assert "xlpf vdd 0 vctrl cal vmid lpf" in text
+    assert "xlpf vdd 0 en vctrl cal vmid lpf" in text
     assert "alter vsup dc = 1.14" in text
 
 
