@@ -64,4 +64,4 @@ The converter adds CPU to every bench that simulates it. The same 92 ns scratch 
 
 ## Next
 
-The crossings of doc/crossings.md were not rerun with this converter through their own target, so ss_cold stands on the one hand run above. The tail now depends on the ring's bias diode, so a start from rest waits for the bias and for nbias, which carries the gates of twelve 100 µm² tails. The startup bench was not run with this converter.
+The crossings of doc/crossings.md were not rerun with this converter through their own target, so ss_cold stands on the one hand run above. The tail now depends on the ring's bias diode, so a start from rest waits for the bias and for nbias, which carries the gates of twelve 100 µm² tails. The startup bench (`signoff sim signoff/kowlane.toml startup --corner CORNER` at 889112f) still read a divide ratio of 16 at tt, ss_hot and ff_cold, with the ring's first oscillation 228.7, 297.1 and 177.5 ns after enable, against 226, 296 and 176 ns in the CI run at 501e343. It was not run at ss_cold, where the ring first ran 446 ns after enable before.
