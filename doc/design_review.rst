@@ -186,8 +186,8 @@ The table records coverage, not results, which are in the README.
    * - R24
      - With en low the bias and the ring stop, but the twelve phase buffers have no enable. Both inputs of each sit at vdd, every buffer keeps drawing current, and no row measures what the disabled chip takes.
      - Medium
-     - An enable in each converter, and a row of our own on the disabled chip's current.
-     - Open. Built with the phase buffers' rebuild, together with the disabled-current row.
+     - Each phase buffer takes en, which pulls the shared tail bias nbias to vss and holds the output high. With en low the detector, the filter and the divider also park every node that only leakage held, and vctrl and the filter's C1 node rest at vss.
+     - The disabled bench solves the whole chip's operating point with en low at every corner, and its row disabled_current (own) holds the supply current to 50 µA. The planted fault converter_enable_high ties one buffer's en to vdd and must fail that row. The startup bench enables the chip from that operating point.
    * - R25
      - The loop bench's figures at ff_cold changed between CI runs of the same circuits (72ef78c and 93c15ce): run (b)'s step read 53 and 65.5 ps and the static phase error 46.8 and 48.1 ps. Magic writes the capacitors of the merged ring netlist in another order on every build, the order moves ngspice's rounding and time grid, and at ff_cold that moves edge times by picoseconds (doc/failures/loop-ff-cold-repeat.md). What differed between those two runs on signoff's own extraction was not found.
      - Medium
