@@ -408,6 +408,10 @@ def open_loop(env, stop, step, control_voltage, bands, control):
                       kick_low=vdd - 0.5, stop=stop, step=step, control=control)
 
 
+class TooFewEdges(measure.MeasurementError):
+    """A tuning run ended before the ring gave the edges its measurement needs."""
+
+
 def ring_frequencies(env, folder, points, stop=30e-9, periods=8, step=20e-12):
     """Oscillator frequency at each (band, vdd - vctrl) point, loop open."""
     folder = Path(folder)
@@ -425,7 +429,7 @@ def ring_frequencies(env, folder, points, stop=30e-9, periods=8, step=20e-12):
         data = measure.read_wrdata(folder / f"point{k}.txt", ["time", "v(ph0)"])
         edges = measure.crossings(data["time"], data["v(ph0)"], vdd / 2, "rise")
         if len(edges) < periods + 3:
-            raise measure.MeasurementError(f"point {points[k]}: only {len(edges)} edges")
+            raise TooFewEdges(f"point {points[k]}: only {len(edges)} edges")
         result.append(measure.frequency(edges[-periods - 1:]))
     return result
 
@@ -444,7 +448,13 @@ def preset(env, folder, vmid_drop, target=TARGET, span=0.1, stop=30e-9, periods=
     whose root is the preset.
     """
     folder = Path(folder)
-    ends = ring_frequencies(env, folder / "ends", [(0, vmid_drop), (7, vmid_drop)], stop, periods, step)
+    end_points = [(0, vmid_drop), (7, vmid_drop)]
+    try:
+        ends = ring_frequencies(env, folder / "ends", end_points, stop, periods, step)
+    except TooFewEdges:
+        # band 7 at ss_hot gives about ten edges in 30 ns, so both ends run
+        # again for 1.5 times as long
+        ends = ring_frequencies(env, folder / "ends_long", end_points, stop * 1.5, periods, step)
     periods_s = [1 / f for f in ends]
     code = (1 / target - periods_s[0]) / (periods_s[1] - periods_s[0]) * 7
     band = int(min(max(round(code), 0), 7))

@@ -34,6 +34,7 @@ import numpy as np  # noqa: E402
 import pytest  # noqa: E402
 
 from kowlane import measure  # noqa: E402
+from pathlib import Path  # noqa: E402
 
 T_REF = 32e-9
 T_OSC = 2e-9
@@ -214,3 +215,21 @@ xdut vdd vctrl kowlane
 xlane0 ph0 vdd vss lane_load
 """
     assert loop.own_instances(deck) == {"xdut", "xdut.xlpf"}
+
+
+def test_preset_runs_the_ends_again_longer_when_a_band_gives_too_few_edges(monkeypatch, tmp_path):
+    calls = []
+
+    def frequencies(env, folder, points, stop, periods, step):
+        calls.append((Path(folder).name, stop))
+        if Path(folder).name == "ends":
+            raise loop.TooFewEdges("point (7, 0.66): only 10 edges")
+        if Path(folder).name == "ends_long":
+            return [630e6, 420e6]
+        return [470e6 + 300e6 * (d - 0.55) for _, d in points]
+
+    monkeypatch.setattr(loop, "ring_frequencies", frequencies)
+    result = loop.preset({"vdd": 1.2}, tmp_path, 0.65, stop=30e-9)
+    assert calls[0] == ("ends", 30e-9)
+    assert calls[1][0] == "ends_long" and calls[1][1] == pytest.approx(45e-9)
+    assert result["ends"] == [630e6, 420e6]

@@ -21,58 +21,60 @@ The ring slows as vctrl rises, because vctrl sits on part of each cell's PMOS lo
 
 ## Results
 
-Every figure below comes from the CI run at commit 501e343 (`bash .ci/run` in a clean clone with an empty HOME, exit status 0, 1,872 s of wall time on 8 cores and 12,337 s of CPU). Its `signoff run signoff/kowlane.toml` ran every bench at tt, ss_hot and ff_cold, 30 mismatch samples of phases at tt and the flow, caught the four planted faults, and ended SIGNOFF OPEN with only adjacent_phase_error open. Its `signoff run signoff/ring.toml` ended SIGNOFF PASS with the planted layout fault caught. The machine was more heavily loaded than in earlier runs, and its benches took 1.3 to 1.8 times the CPU they take alone (doc/attempts/ci_time-4.md). The ring in the kowlane.toml runs is the netlist that layout/ring_merge.tcl extracts from the drawn ring with its parallel fingers merged (capacitance only), in ring.toml it is signoff's own extraction, and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
+Every figure below comes from the CI run at commit fefefe9 (`bash .ci/run` in a clean clone with an empty HOME), unless its row names another run. That run failed (exit status 1, 2,877 s of wall time and 17,238 s of CPU on an 8-core Intel Xeon at 2.0 GHz). Its `signoff run signoff/kowlane.toml` ended SIGNOFF FAIL for three reasons:
+
+- temperature_hold (own) is missed at every corner (-99.8, -183.2 and -150.7 mV at tt, ss_hot and ff_cold). The rebuilt phase buffer mirrors its tail from the ring's bias, whose current rises with temperature, so the ring now slows by about 22% from -40 to 125 °C in a fixed band where it slowed by 2% before (doc/failures/phbuf-tail-temperature.md).
+- The loop bench stopped at ss_hot in its preset, because band 7 gave too few edges in its 30 ns end run (doc/failures/loop-preset-slow-end-band.md). Every loop row therefore has no figure at ss_hot.
+- The planted fault feedback_sampler_on_reference did not apply, because the detector's samplers gained an en pin (doc/failures/fault-patch-pfd-context.md). The other four faults were caught, converter_enable_high among them.
+
+The preset and the fault patch were mended after that run, and the temperature hold was not. Its `signoff run signoff/ring.toml` ended SIGNOFF PASS with the planted layout fault caught. The ring in the kowlane.toml runs is the netlist that layout/ring_merge.tcl extracts from the drawn ring with its parallel fingers merged (capacitance only), in ring.toml it is signoff's own extraction, and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench and source |
 |---|---|---|---|---|---|
-| Locked on transistors, run (b), the worse of its two step runs | 1 | 1 | 1 | 1 | loop, extracted ring |
-| Static phase error, run (a) settled (ps) | 28.3 | 40.5 | 48.9 | 60 | loop, extracted ring |
-| Cycle at which run (a) settled | 152 | 200 | 128 | 400 (bound) | loop, extracted ring |
-| Power with lane loads, run (b), the larger of its two step runs (mW) | 19.9 | 14.2 | 26.4 | 25 at tt | loop, extracted ring |
-| Divide count, and sign of the correction of the 70 ps steps, run (b), the worse of the two | 16, right | 16, right | 16, right | 16, right (own) | loop, extracted ring |
-| Settled offset of run (a), signed, which the steps are taken from (ps) | 28.3 | 40.5 | 48.9 | | loop, extracted ring |
-| Step read a cycle after it is applied, late and early (ps) | 63.4, -46.6 | 70.2, -49.5 | 49.1, -61.0 | | loop, extracted ring |
-| Cycles until the offset is within half the step of the settled offset, late and early | 3, 3 | 4, 6 | 2, 5 | | loop, extracted ring |
-| Both step runs within half the step of the settled offset inside their 16 cycles | 1 | 1 | 1 | 1 (own) | loop, extracted ring |
-| Mean offset over the last 4 of the 16 cycles, late and early (ps) | 16.4, 24.2 | 30.5, 41.0 | 30.3, 51.7 | | loop, extracted ring |
-| Model against transistors after the 2 ns start, run (c) (%) | 7.14 | 7.03 | 7.46 | 20 | loop, model and extracted ring |
-| The same with twice and half the true Kvco (%) | 38.4, 26.2 | 39.7, 28.3 | 39.2, 26.9 | 20 or more (own) | loop, model and extracted ring |
-| The same with a 0.5% preset error (%) | 7.12 | 7.11 | 7.31 | | loop, model and extracted ring |
-| Reference spur (dBc) | -63.5 | -64.9 | -57.2 | -35 | blocks, extracted ring |
-| Range covered by the bands (MHz) | 360 to 757 | 318 to 632 | 402 to 831 | 450 to 550 | blocks, extracted ring |
-| Least overlap of adjacent bands (MHz) | 166 | 105 | 206 | 5 | blocks, extracted ring |
-| Fastest band at the fast edge of the window, ring alone with its buffers (MHz) | 759 | 634 | 833 | 550 | tuning (signoff/ring.toml), signoff's extraction |
-| Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 4, -547 | 1, -446 | 6, -553 | | blocks, extracted ring |
-| Icp (µA), R (kΩ), C1 (pF), C2 (pF) | 16.9, 12.4, 70.3, 2.04 | 13.3, 13.8, 77.4, 2.24 | 20.9, 11.0, 63.3, 1.84 | | blocks, schematic |
-| Load on vctrl beside C2 (pF) | 0.399 | 0.357 | 0.435 | | blocks, extracted ring and pump schematic |
-| Open-loop crossover (MHz) | 1.09 | 0.78 | 1.31 | 0.6 to 1.8 (own) | blocks, model |
-| Phase margin (°) | 62.8 | 64.8 | 61.2 | 55 | blocks, model |
-| The same from the filter, pump and lock band alone, without the replica pole and without the load on vctrl beside C2 (°) | 64.6 | 66.4 | 63.3 | 55 (own) | margin, model |
-| Closed-loop bandwidth (MHz) | 1.80 | 1.21 | 2.23 | | blocks, model |
+| Locked on transistors, run (b), the worse of its two step runs | 1 | stopped | 1 | 1 | loop, extracted ring |
+| Static phase error, run (a) settled (ps) | 23.4 | stopped | 57.0 | 60 | loop, extracted ring |
+| Cycle at which run (a) settled | 152 | stopped | 128 | 400 (bound) | loop, extracted ring |
+| Power with lane loads, run (b), the larger of its two step runs (mW) | 15.0 | stopped | 18.5 | 25 at tt | loop, extracted ring |
+| Divide count, and sign of the correction of the 70 ps steps, run (b), the worse of the two | 16, right | stopped | 16, right | 16, right (own) | loop, extracted ring |
+| Step read a cycle after it is applied, late and early (ps) | 56.1, -64.6 | stopped | 61.8, -44.5 | | loop, extracted ring |
+| Cycles until the offset is within half the step of the settled offset, late and early | 3, 4 | stopped | 3, 2 | 16 (own) | loop, extracted ring |
+| Model against transistors after the 2 ns start, run (c) (%) | 5.13 | stopped | 7.78 | 20 | loop, model and extracted ring |
+| The same with twice and half the true Kvco (%) | 36.7, 27.4 | stopped | 39.0, 25.2 | 20 or more (own) | loop, model and extracted ring |
+| Reference spur (dBc) | -65.0 | -66.9 | -57.1 | -35 | blocks, extracted ring |
+| Range covered by the bands (MHz) | 350 to 755 | 281 to 573 | 425 to 921 | 450 to 550 | blocks, extracted ring |
+| Least overlap of adjacent bands (MHz) | 140 | 86 | 192 | 5 | blocks, extracted ring |
+| Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 4, -470 | 0, -472 | 7, -505 | | blocks, extracted ring |
+| Icp (µA), R (kΩ), C1 (pF), C2 (pF) | 16.9, 12.4, 70.3, 2.04 | 12.4, 13.8, 77.4, 2.24 | 22.0, 11.0, 63.3, 1.84 | | blocks, schematic |
+| Load on vctrl beside C2 (pF) | 0.401 | 0.385 | 0.430 | | blocks, extracted ring and pump schematic |
+| Open-loop crossover (MHz) | 0.93 | 0.73 | 1.17 | 0.6 to 1.8 (own) | blocks, model |
+| Phase margin (°) | 63.7 | 64.9 | 62.1 | 55 | blocks, model |
+| The same from the filter, pump and lock band alone (°) | 65.3 | 66.4 | 64.0 | 55 (own) | margin, model |
+| Closed-loop bandwidth (MHz) | 1.48 | 1.11 | 1.93 | | blocks, model |
 | Lock from reset, band search included (µs) | 13.4 | 14.6 | 13.4 | 40 | blocks, model with the RTL |
-| Jitter, 10 kHz to 15 MHz (ps rms) | 7.34 | 8.33 | 5.52 | 15 | blocks, model |
-| Shares: ring, pump, resistor, bias, reference (ps rms) | 2.41, 3.51, 3.17, 5.06, 0.39 | 4.11, 3.70, 3.57, 5.08, 0.34 | 2.00, 2.86, 2.53, 3.42, 0.43 | | blocks, model |
-| Ring phase noise at 1 MHz, free running (dBc/Hz) | -108.7 | -105.0 | -109.3 | -101 (plan) | blocks, model from the extracted ring's sensitivity and noise |
-| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 2314 | 1258 | 1459 | printed only | blocks, model |
-| df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.38 | 0.21 | 0.26 | 0.1 (plan) | blocks, extracted ring |
+| Jitter, 10 kHz to 15 MHz (ps rms) | 6.44 | 8.27 | 5.42 | 15 | blocks, model |
+| Shares: ring, pump, resistor, bias, reference (ps rms) | 2.90, 3.27, 2.90, 3.72, 0.37 | 4.02, 3.61, 3.71, 5.04, 0.33 | 2.29, 2.82, 2.33, 3.25, 0.41 | | blocks, model |
+| Ring phase noise at 1 MHz, free running (dBc/Hz) | -107.4 | -105.5 | -108.6 | -101 (plan) | blocks, model from the extracted ring's sensitivity and noise |
+| df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.002 | 0.045 | 0.025 | 0.1 (own) | blocks, extracted ring |
+| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 10.0 | 270 | 136 | printed only | blocks, model |
+| Worst adjacent phase error, 30 mismatch samples (ps) | 12.44 | | | 8 | phases, extracted ring (tt only) |
 | Pump source and sink mismatch, worst over bands and window (%) | 1.28 | 1.28 | 1.28 | ±3 (own) | blocks, schematic |
-| Replica-bias pole over the crossover | 420 | 270 | 662 | 30 or more (plan) | blocks, extracted ring and model |
-| Ring, and one phase buffer with its lane load (mA) | 4.41, 0.99 | 3.93, 0.74 | 5.09, 1.31 | | blocks, extracted ring |
-| vdd - vmid at the bias block's operating point (V), and its move from 1.14 to 1.26 V (mV) | 0.650 | 0.663, 10.8 | 0.613, 8.29 | 0.59 to 0.69, and 20 at tt (own) | startup (tt) and blocks, schematic, `signoff sim` at 8fa8b67, not the CI run |
-| Bias start-up from enable (ns) | 67 | 126 | 42 | 200 (plan) | blocks, schematic |
-| Whole chip powered up from 0 V, then enabled in cal: divide ratio | 16.000 | 16.000 | 16.000 | 15.9 to 16.1 (own) | startup, extracted ring |
-| The same: first oscillation after enable (ns), and vdd - vmid 440 ns after enable (V) | 225.9, 0.619 | 296.3, 0.568 | 176.4, 0.669 | | startup, extracted ring |
-| Temperature hold, margin to the window's edge (mV) | 171 | 114 | 168 | 0 or more (own) | temperature, extracted ring |
-| phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | detector, schematic |
-| CPU of the blocks, margin, startup, loop, temperature and detector benches (s) | 471, 80, 253, 1909, 117, 27 | 406, 63, 206, 1619, 116, 28 | 564, 98, 323, 2077, 119, 29 | | each bench |
+| Replica-bias pole over the crossover | 598 | 217 | 772 | 30 or more (plan) | blocks, extracted ring and model |
+| Ring, and one phase buffer with its lane load (mA) | 4.40, 0.63 | 3.92, 0.52 | 5.09, 0.83 | | blocks, extracted ring |
+| vdd - vmid at the bias block's operating point (V), and its move from 1.14 to 1.26 V (mV) | 0.650, 9.4 | 0.663, 10.8 | 0.613, 8.3 | 0.59 to 0.69, and 20 at tt (own) | blocks, schematic |
+| Bias start-up from enable (ns) | 79 | 139 | 40 | 200 (plan) | blocks, schematic |
+| Whole chip enabled in cal from its disabled operating point: divide ratio, first oscillation after enable (ns) | 16.000, 94 | 16.000, 159 | 16.000, 72 | 15.9 to 16.1 (own) | startup, extracted ring |
+| Supply current with en low (µA), and vctrl and vmid settled after enable (ns) | 0.35, 709 | 4.24, 858 | 0.13, 593 | 50 (own), START 1,536 ns | disabled, extracted ring |
+| Temperature hold, margin to the window's edge, worst of both supply ends (mV) | -99.8 | -183.2 | -150.7 | 0 or more (own) | temperature, extracted ring |
+| phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | blocks, schematic |
+| CPU of the blocks, margin, startup, loop, temperature and disabled benches (s) | 794, 136, 278, 2873, 468, 13 | 722, 101, 231, stopped, 458, 11 | 881, 120, 336, 3021, 440, 10 | | each bench |
 
-The control logic's rows are met as well. The logic bench ran 17 cases with no failures and no unknown outputs after reset (35 s of CPU), and the flow routed the logic with no violation and positive setup and hold slack at the slow and fast corners (below).
+The figure of merit at tt, 10·log10((jitter / 1 s)² · power / 1 mW) with the blocks bench's 6.44 ps and the loop bench's 14.98 mW of that CI run, is -212.1 dB, against -209.7 dB with 7.34 ps and 19.9 mW in the CI run at 501e343.
 
-Over the thirty fixed-seed mismatch samples at tt, the phases bench read 1.945 to 12.304 ps at the band and vctrl that give 500 MHz, and 8 samples exceed the specification's 8 ps (worst sample 16), so that row stays open after three recorded attempts (doc/attempts). On signoff's own extraction, in the CI run at 72ef78c, the same bench had read 3.6 to 10.6 ps with 6 samples over. The two extractions differ in how the kit's mismatch reaches a multi-finger device. The kit draws a device's length and width deviation once an instance, whatever its size, and signoff's extraction has one instance a finger, while the merged extraction, like the schematic, has one for all sixteen fingers of a ring pair (doc/failures/phases-merged-mismatch.md). Each sample's draws also fall on other devices when the instance count changes, so no sample is the same sample in both runs. With 15 ns of start-up before the 20 measured cycles, the samples cost 81 to 94 s of CPU each. On signoff's extraction, with 40 ns of start-up, they had cost 145 to 288 s in the CI run at 72ef78c, when the machine's load differed.
+The control logic's rows are met. The logic bench ran 17 cases with no failures and no unknown outputs after reset, and the flow routed the logic with no violation and positive setup and hold slack at the slow and fast corners (below).
 
-The power at ff_cold, 26.4 mW, is over the 25 mW that the specification holds at tt, where the chip takes 19.9 mW. Most of the rise since the ring was drawn comes from the resized converters (0.99 mA each with its lane load at tt, against 0.60 mA before), and the rest from the ring's wider loads.
+Over the thirty fixed-seed mismatch samples at tt, the phases bench read 3.38 to 12.44 ps at the band and vctrl that give 500 MHz, and 8 samples exceed the specification's 8 ps (worst sample 25), so that row stays open after six recorded attempts (doc/attempts). Sample numbers draw other devices whenever the netlist's instances change, so no sample is the same sample as in earlier runs. Attempts 5 and 6 cut the converter's input-pair offset and the length draws behind it by 1.5 in hand runs of nine samples, and each sample's spacings hardly moved (they correlate 0.97 and 0.99 with today's). A Monte Carlo of eight independent edges puts the expected worst of thirty samples at 10.5 ps for today's spread, so the row needs the spacing rms cut by a quarter to a third, and even a converter input pair with no offset gives about a sixth (doc/attempts/adjacent_phase_error-6.md). The samples took 119 to 134 s of CPU each.
 
-The load on vctrl beside C2 is what the pump's output, the ring's control inputs and the top level's wire put on it. The blocks bench reads it at 1 MHz with the filter left out and the ring's nodes held at 16 points of its cycle (vctrl_load_pf), and the model adds it to C2, so the crossover, margin, bandwidth and jitter rows include it. The replica-bias row is the bench's replica pole over that model crossover (replica_pole_over_fc). The margin bench, which gates the filter's planted fault, leaves out both the replica pole and this load. The loop bench reads the load itself for the model of its run (c), with the ring held where run (c)'s free run had it 1 ns before the release. With the load in, the model's agreement with run (c) read 7.14, 7.03 and 7.46% against 6.36, 6.60 and 6.78% without it in the CI run at 6f82756, on the same transistor runs.
+The phase buffers were rebuilt so that the ring's frequency no longer follows vdd at fixed vdd - vctrl. Their input devices' capacitance carries about half of the ring's gain, and the old first-stage tail had its gate at vdd, so the ring followed the supply by 0.38, 0.21 and 0.26 of abs(Kvco) at tt, ss_hot and ff_cold (CI run at 501e343), and 20 mV of ripple at 1 MHz gave 2,314, 1,258 and 1,459 ps of deterministic jitter. The tail is now a long mirror of the ring's bias current, with a capacitor that holds its node over a cycle, and the same figures read 0.002, 0.045 and 0.025, and 10, 270 and 136 ps. Each buffer draws 0.63 mA with its lane load at tt, against 0.99 mA, and the chip 15.0 mW against 19.9 mW. The ring's band units grew by 22% to keep the range. The mirrored current rises with temperature, though, which is what the temperature hold now misses on.
 
 ## The drawn ring
 

@@ -81,36 +81,46 @@ sw/bringup.c (header sw/bringup.h) needs two register callbacks, a delay and an 
 
 ## Performance
 
-Every figure below comes from the CI run at commit 501e343 named in the README (`signoff run signoff/kowlane.toml` and `signoff run signoff/ring.toml`). The ring in those runs is its drawn layout, extracted with capacitance only and its parallel fingers merged, and the other analog blocks are schematics. Figures marked model are estimates of the loop model, whose parameters the blocks bench measured with the extracted ring at the same corner. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml.
+Every figure below comes from the CI run at commit fefefe9 named in the README (`signoff run signoff/kowlane.toml` and `signoff run signoff/ring.toml`), which failed. Its loop bench stopped at ss_hot in the preset, so the loop's rows have no figure there, and the temperature hold is missed at every corner (Known limits). The ring in those runs is its drawn layout, extracted with capacitance only and its parallel fingers merged, and every other block is its schematic.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and bench |
 |---|---|---|---|---|---|
 | Output frequency, eight phases 250 ps apart | 500 MHz | 500 MHz | 500 MHz | | |
-| Locked on transistors | 1 | 1 | 1 | 1 | extracted ring, loop run (b) |
-| Divide count and sign of the correction of a 70 ps step either side of the settled offset, the worse of two runs | 16, right | 16, right | 16, right | 16, right (own) | extracted ring, loop run (b) |
-| Static phase error (ps) | 28.3 | 40.5 | 48.9 | 60 | extracted ring, loop run (a) |
-| Reference spur (dBc) | -63.5 | -64.9 | -57.2 | -35 | extracted ring, blocks |
-| Range covered by the bands (MHz) | 360 to 757 | 318 to 632 | 402 to 831 | 450 to 550 | extracted ring, blocks |
-| Least overlap of adjacent bands (MHz) | 166 | 105 | 206 | 5 | extracted ring, blocks |
-| Fastest band at the fast edge of the window (MHz) | 759 | 634 | 833 | 550 | signoff's extraction of the ring, tuning (signoff/ring.toml) |
-| Phase margin (°) | 62.8 | 64.8 | 61.2 | 55 | model, blocks |
-| The same without the replica-bias pole and without the load on vctrl beside C2, from the filter, pump and lock band alone (°) | 64.6 | 66.4 | 63.3 | 55 (own) | model, margin |
-| Open-loop crossover, closed-loop bandwidth (MHz) | 1.09, 1.80 | 0.78, 1.21 | 1.31, 2.23 | crossover 0.6 to 1.8 (own) | model, blocks |
-| Lock from reset (µs) | 13.4 | 14.6 | 13.4 | 40 | model with the RTL, blocks |
-| Jitter, 10 kHz to 15 MHz (ps rms) | 7.34 | 8.33 | 5.52 | 15 | model, blocks |
-| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 2314 | 1258 | 1459 | printed only | model, blocks |
-| Power with the lane loads (mW) | 19.9 | 14.2 | 26.4 | 25 at tt | extracted ring, loop run (b) |
-| Model against transistors after a 2 ns step (%) | 7.14 | 7.03 | 7.46 | 20 | model and extracted ring, loop run (c) |
-| Models with twice and half the true Kvco against the same run (%) | 38.4, 26.2 | 39.7, 28.3 | 39.2, 26.9 | 20 or more (own) | model and extracted ring, loop run (c) |
-| Worst adjacent phase error, 30 mismatch samples (ps) | 12.3 | | | 8 | extracted ring, phases (tt only) |
-| Pump source and sink mismatch, worst over bands and window (%) | 1.28 | 1.28 | 1.28 | ±3 (own) | schematic, blocks |
-| vdd - vmid at the bias block's operating point (V), and its move from 1.14 to 1.26 V (mV) | 0.650 | 0.663, 10.8 | 0.613, 8.29 | 0.59 to 0.69, and 20 at tt (own) | schematic, startup (tt) and blocks, `signoff sim` at 8fa8b67 |
-| Divide ratio after power-up from 0 V and enable in cal, and first oscillation after enable (ns), before the bench started from the disabled chip | 16.000, 226 | 16.000, 296 | 16.000, 176 | 15.9 to 16.1 (own) | extracted ring, startup |
-| Temperature hold, margin to the window's edge (mV) | 171 | 114 | 168 | 0 or more (own) | extracted ring, temperature |
-| phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | schematic, detector |
-| Supply current with en low, the worse of the reference held low and high (µA) | 0.197 | 2.22 | 0.111 | 50 (own) | extracted ring, disabled (hand run at 85fdbb2) |
-
-The row with en low comes from `signoff sim signoff/kowlane.toml disabled --corner CORNER` at commit 85fdbb2, run by hand at each corner and not yet in a CI run.
+| Locked on transistors, run (b), the worse of its two step runs | 1 | stopped | 1 | 1 | loop, extracted ring |
+| Static phase error, run (a) settled (ps) | 23.4 | stopped | 57.0 | 60 | loop, extracted ring |
+| Cycle at which run (a) settled | 152 | stopped | 128 | 400 (bound) | loop, extracted ring |
+| Power with lane loads, run (b), the larger of its two step runs (mW) | 15.0 | stopped | 18.5 | 25 at tt | loop, extracted ring |
+| Divide count, and sign of the correction of the 70 ps steps, run (b), the worse of the two | 16, right | stopped | 16, right | 16, right (own) | loop, extracted ring |
+| Step read a cycle after it is applied, late and early (ps) | 56.1, -64.6 | stopped | 61.8, -44.5 | | loop, extracted ring |
+| Cycles until the offset is within half the step of the settled offset, late and early | 3, 4 | stopped | 3, 2 | 16 (own) | loop, extracted ring |
+| Model against transistors after the 2 ns start, run (c) (%) | 5.13 | stopped | 7.78 | 20 | loop, model and extracted ring |
+| The same with twice and half the true Kvco (%) | 36.7, 27.4 | stopped | 39.0, 25.2 | 20 or more (own) | loop, model and extracted ring |
+| Reference spur (dBc) | -65.0 | -66.9 | -57.1 | -35 | blocks, extracted ring |
+| Range covered by the bands (MHz) | 350 to 755 | 281 to 573 | 425 to 921 | 450 to 550 | blocks, extracted ring |
+| Least overlap of adjacent bands (MHz) | 140 | 86 | 192 | 5 | blocks, extracted ring |
+| Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 4, -470 | 0, -472 | 7, -505 | | blocks, extracted ring |
+| Icp (µA), R (kΩ), C1 (pF), C2 (pF) | 16.9, 12.4, 70.3, 2.04 | 12.4, 13.8, 77.4, 2.24 | 22.0, 11.0, 63.3, 1.84 | | blocks, schematic |
+| Load on vctrl beside C2 (pF) | 0.401 | 0.385 | 0.430 | | blocks, extracted ring and pump schematic |
+| Open-loop crossover (MHz) | 0.93 | 0.73 | 1.17 | 0.6 to 1.8 (own) | blocks, model |
+| Phase margin (°) | 63.7 | 64.9 | 62.1 | 55 | blocks, model |
+| The same from the filter, pump and lock band alone (°) | 65.3 | 66.4 | 64.0 | 55 (own) | margin, model |
+| Closed-loop bandwidth (MHz) | 1.48 | 1.11 | 1.93 | | blocks, model |
+| Lock from reset, band search included (µs) | 13.4 | 14.6 | 13.4 | 40 | blocks, model with the RTL |
+| Jitter, 10 kHz to 15 MHz (ps rms) | 6.44 | 8.27 | 5.42 | 15 | blocks, model |
+| Shares: ring, pump, resistor, bias, reference (ps rms) | 2.90, 3.27, 2.90, 3.72, 0.37 | 4.02, 3.61, 3.71, 5.04, 0.33 | 2.29, 2.82, 2.33, 3.25, 0.41 | | blocks, model |
+| Ring phase noise at 1 MHz, free running (dBc/Hz) | -107.4 | -105.5 | -108.6 | -101 (plan) | blocks, model from the extracted ring's sensitivity and noise |
+| df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.002 | 0.045 | 0.025 | 0.1 (own) | blocks, extracted ring |
+| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 10.0 | 270 | 136 | printed only | blocks, model |
+| Worst adjacent phase error, 30 mismatch samples (ps) | 12.44 | | | 8 | phases, extracted ring (tt only) |
+| Pump source and sink mismatch, worst over bands and window (%) | 1.28 | 1.28 | 1.28 | ±3 (own) | blocks, schematic |
+| Replica-bias pole over the crossover | 598 | 217 | 772 | 30 or more (plan) | blocks, extracted ring and model |
+| Ring, and one phase buffer with its lane load (mA) | 4.40, 0.63 | 3.92, 0.52 | 5.09, 0.83 | | blocks, extracted ring |
+| vdd - vmid at the bias block's operating point (V), and its move from 1.14 to 1.26 V (mV) | 0.650, 9.4 | 0.663, 10.8 | 0.613, 8.3 | 0.59 to 0.69, and 20 at tt (own) | blocks, schematic |
+| Bias start-up from enable (ns) | 79 | 139 | 40 | 200 (plan) | blocks, schematic |
+| Whole chip enabled in cal from its disabled operating point: divide ratio, first oscillation after enable (ns) | 16.000, 94 | 16.000, 159 | 16.000, 72 | 15.9 to 16.1 (own) | startup, extracted ring |
+| Supply current with en low (µA), and vctrl and vmid settled after enable (ns) | 0.35, 709 | 4.24, 858 | 0.13, 593 | 50 (own), START 1,536 ns | disabled, extracted ring |
+| Temperature hold, margin to the window's edge, worst of both supply ends (mV) | -99.8 | -183.2 | -150.7 | 0 or more (own) | temperature, extracted ring |
+| phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | blocks, schematic |
 
 The control logic's rows hold at one corner each, because the logic bench is a digital simulation around the model and the flow times the slow and fast libraries itself.
 
@@ -137,9 +147,9 @@ Random jitter and phase noise are estimates from simulated sensitivities and dev
 
 | Supply current at vdd (mA) | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|
-| Whole chip with the lane loads, run (b) | 16.6 | 12.5 | 20.9 | extracted ring, loop |
-| Ring | 4.41 | 3.93 | 5.09 | extracted ring, blocks |
-| One phase buffer with its lane load (twelve buffers are fitted) | 0.99 | 0.74 | 1.31 | extracted ring, blocks |
+| Whole chip with the lane loads, run (b) | 12.5 | stopped | 14.7 | extracted ring, loop |
+| Ring | 4.40 | 3.92 | 5.09 | extracted ring, blocks |
+| One phase buffer with its lane load (twelve buffers are fitted) | 0.63 | 0.52 | 0.83 | extracted ring, blocks |
 | Detector, divider | 0.014, 0.014 | 0.014, 0.014 | 0.015, 0.015 | schematic, blocks |
 
 The whole-chip currents are the loop bench's power over vdd. The phase buffers take most of it, because twelve of them load the ring alike (eight phases, the divider's tap and three dummies).
@@ -150,8 +160,10 @@ The band is chosen once at start-up. The temperature bench keeps the band neares
 
 ## Known limits
 
-The spacing between adjacent phases misses its 8 ps row. With the phase buffer rebuilt after the CI run above, 7 of 30 fixed-seed mismatch samples at tt exceed 8 ps on the merged extraction of the ring (worst 10.69 ps, `signoff sim signoff/kowlane.toml phases --corner tt --samples 30` at 1fc8d1d), against 8 of 30 and 12.3 ps in the CI run, after four recorded attempts. The converters' input pairs and the lengths of the devices behind them carry most of what is left, and the merged netlist draws one length deviation for all sixteen fingers of a ring pair, which is the more pessimistic reading (doc/failures/phases-merged-mismatch.md).
+The spacing between adjacent phases misses its 8 ps row. In the CI run at fefefe9, 8 of 30 fixed-seed mismatch samples at tt exceed 8 ps on the merged extraction of the ring (worst 12.44 ps), after six recorded attempts. Attempts 5 and 6 show that the converter alone can't bring it under 8 ps, and the ring's own pairs and loads are next (doc/attempts/adjacent_phase_error-6.md).
 
-In the CI run the ring's frequency moved with vdd at fixed vdd - vctrl by 0.21 to 0.38 of abs(Kvco) at the corners, because the converters' first-stage tails had their gates at vdd. The rebuilt phase buffer mirrors its tail from the ring's bias and holds the tail node with a capacitor, and the blocks bench at 1fc8d1d reads 0.003, 0.024 and 0.030 at tt, ss_hot and ff_cold (doc/attempts/supply_sensitivity-4.md), which is now a row of our own. A hand run at ss_cold read 0.069. The same runs read 0.64, 0.52 and 0.83 mA for a phase buffer with its lane load, and the loop bench at tt read 14.07 mW for the chip. The figures in the tables above are still the CI run's.
+The temperature hold is missed at every corner. The phase buffer's tail mirrors the ring's bias current, which rises with temperature, and because the buffers' input capacitance carries about half of the ring's gain, the ring in a fixed band slows by about 22% from -40 to 125 °C. The same spread puts the band nearest 500 MHz at the ends of the band code at ss_hot (band 0) and ff_cold (band 7). A tail current that holds still against vdd and falls with temperature is needed (doc/failures/phbuf-tail-temperature.md).
 
-The power at ff_cold was 26.4 mW in the CI run, over the 25 mW that the specification holds at tt, and it was not rerun with the new phase buffer. While en is low every phase buffer turns its tails off and holds its output high. signoff/pending lists each open row.
+The static phase error reads 57.0 ps at ff_cold against the 60 ps row, where the loop locks at the highest vctrl of the three corners (0.65 V), and 23.4 ps at tt. It grows with the lock vctrl, which the pump's current mismatch (under 0.5% there) does not explain, and its cause was not traced.
+
+While en is low every phase buffer turns its tails off and holds its output high. signoff/pending lists each open row.
