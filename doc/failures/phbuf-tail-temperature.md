@@ -1,0 +1,7 @@
+# Phase buffer: a tail current that rises with temperature slows the ring at hot
+
+With the rebuilt converter (doc/attempts/supply_sensitivity-4.md) the temperature hold failed at every corner, at -99.8 mV at tt and -183 mV at ss_hot in the CI run. At tt and 1.14 V, band 5 kept at -40 °C ran 503.0 MHz at vmid there and 392.5 MHz at 125 °C (-22%), where the old converter's kept band moved about 2%.
+
+The first-stage tail copies the ring's ibias, and that 10 µA comes from the beta multiplier. A scratch operating point at tt and 1.14 V put the tail at 184, 227 and 295 µA at -40, 27 and 125 °C. The input devices' capacitance carries about half of the ring's gain and grows with the tail current, so the ring slows at hot. The old triode tail on en ran 512, 365 and 235 µA, and its falling current had cancelled most of the ring's own slowdown. In hand runs of the hold at tt and 1.14 V, the old tail brought the kept band's move back to -5.2%, an ideal 250 µA sink to -16.8%, and a tail fed by the threshold reference alone (-10% over the range) to -14.2%. With that last tail the temperature bench at tt read 18.8 mV on scratch edits of 54da7e6, while a hand run at ss_hot still read -64.5 mV (against -183 mV).
+
+Fix proposed, not yet in the circuits: the converter's bias share copies a current that falls with temperature and is mirrored from vdd. The candidate run here is a new bias output that carries one threshold unit (a copy of xtn1) into the converters' shared PMOS copy, widened for the same 5 µA. It holds df/dvdd over abs(Kvco) at 0.076 in a hand run at tt, against 0.006 today. A steeper fall than the threshold unit's -10% will be needed for ss_hot. circuits/bias.spice, circuits/phbuf.spice and circuits/kowlane.spice are unchanged.
