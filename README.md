@@ -27,7 +27,7 @@ Every figure below comes from the CI run at commit fefefe9 (`bash .ci/run` in a 
 - The loop bench stopped at ss_hot in its preset, because band 7 gave too few edges in its 30 ns end run (doc/failures/loop-preset-slow-end-band.md). Every loop row therefore has no figure at ss_hot.
 - The planted fault feedback_sampler_on_reference did not apply, because the detector's samplers gained an en pin (doc/failures/fault-patch-pfd-context.md). The other four faults were caught, converter_enable_high among them.
 
-The preset and the fault patch were mended after that run, and the temperature hold was not. Its `signoff run signoff/ring.toml` ended SIGNOFF PASS with the planted layout fault caught. The ring in the kowlane.toml runs is the netlist that layout/ring_merge.tcl extracts from the drawn ring with its parallel fingers merged (capacitance only), in ring.toml it is signoff's own extraction, and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
+The preset and the fault patch were mended after that run, and the temperature hold was not. With the mended preset, the loop bench at ss_hot by hand (`signoff sim signoff/kowlane.toml loop --corner ss_hot` at 8672853, extracted ring) met every loop row: locked 1, static phase error 11.95 ps, power 11.8 mW, agreement 8.40% (26.3 and 38.1% with twice and half the true Kvco), steps read 66.3 and -65.0 ps, and the late and early steps came within half the step after 14 and 3 cycles, the late one close to the 16 the row allows. No CI run has been made since. Its `signoff run signoff/ring.toml` ended SIGNOFF PASS with the planted layout fault caught. The ring in the kowlane.toml runs is the netlist that layout/ring_merge.tcl extracts from the drawn ring with its parallel fingers merged (capacitance only), in ring.toml it is signoff's own extraction, and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench and source |
 |---|---|---|---|---|---|

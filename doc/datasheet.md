@@ -164,6 +164,6 @@ The spacing between adjacent phases misses its 8 ps row. In the CI run at fefefe
 
 The temperature hold is missed at every corner. The phase buffer's tail mirrors the ring's bias current, which rises with temperature, and because the buffers' input capacitance carries about half of the ring's gain, the ring in a fixed band slows by about 22% from -40 to 125 °C. The same spread puts the band nearest 500 MHz at the ends of the band code at ss_hot (band 0) and ff_cold (band 7). A tail current that holds still against vdd and falls with temperature is needed (doc/failures/phbuf-tail-temperature.md).
 
-The static phase error reads 57.0 ps at ff_cold against the 60 ps row, where the loop locks at the highest vctrl of the three corners (0.65 V), and 23.4 ps at tt. It grows with the lock vctrl, which the pump's current mismatch (under 0.5% there) does not explain, and its cause was not traced.
+The static phase error reads 57.0 ps at ff_cold against the 60 ps row, where the loop locks at the highest vctrl of the three corners (0.65 V), and 23.4 ps at tt. It grows with the lock vctrl (11.95 ps at 0.48 V in a hand run of the loop bench at ss_hot at 8672853), which the pump's current mismatch (under 0.5% there) does not explain, and its cause was not traced. In the same hand run at ss_hot the late step came within half the step of the settled offset only after 14 of the 16 cycles that step_halved allows.
 
 While en is low every phase buffer turns its tails off and holds its output high. signoff/pending lists each open row.
