@@ -8,10 +8,9 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kowlane import loop, oscillator, pump, spice  # noqa: E402
 
-# enable, and the sequencer's START in cal after it (rtl/kowlane_sequencer.sv)
 START_AT = 10e-9
-START_CYCLES = 48
-REFERENCE_PERIOD = 32e-9
+START_CYCLES = loop.START_CYCLES
+REFERENCE_PERIOD = loop.REFERENCE_PERIOD
 
 
 def cpu_seconds():

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kowlane import decks, measure, spice
+from kowlane import decks, loop, measure, spice
 
 # Every static input of the OFF state low, as after reset, and then the
 # reference and band bits high. Name, reference level, band.
@@ -57,9 +57,6 @@ def operating_points(env, folder):
     return parse(spice.run(deck(env), Path(folder), "disabled"))
 
 
-# the sequencer's START after enable (rtl/kowlane_sequencer.sv)
-START_CYCLES = 48
-REFERENCE_PERIOD = 32e-9
 ENABLE_AT = 10e-9
 
 
@@ -82,7 +79,7 @@ def cal_from_rest(env, folder, tolerance=2e-3):
     """
     folder = Path(folder)
     vdd = env["vdd"]
-    end = ENABLE_AT + START_CYCLES * REFERENCE_PERIOD
+    end = ENABLE_AT + loop.START_CYCLES * loop.REFERENCE_PERIOD
     text = decks.fill("cal_from_rest", header=env["header"], netlist=env["netlist"], vdd=vdd,
                       start=ENABLE_AT, start_end=ENABLE_AT + 100e-12, stop=end)
     spice.run(text, folder, "cal_from_rest")

@@ -12,6 +12,8 @@ from kowlane import decks, measure, spice
 
 REFERENCE_PERIOD = 32e-9
 DIVIDE = 16
+# the sequencer's START in cal after enable (rtl/kowlane_sequencer.sv)
+START_CYCLES = 48
 EDGE = 100e-12
 # divider reset released well after the operating point, so every flop
 # starts known and the ring has settled from its kick
