@@ -10,7 +10,7 @@ ven enx 0 {vdd}
 ren enx en 100
 
 * bias and control, vdd - vctrl = 0.84 V
-xbias vdd vss en vdd ibias vmid bias
+xbias vdd vss en vdd ibias vmid nbias bias
 vdrop vdd vcs 0.84
 rvc vcs vctrl 1k
 xcv vctrl vss cap_cmim w=20u l=20u
@@ -22,14 +22,14 @@ xring vdd vss en ibias vctrl vss vss vss p0 n0 p1 n1 p2 n2 p3 n3 ring
 .ic v(p0)={vdd} v(n0)={vdd-0.4}
 
 * phase buffers and lanes
-xph0 vdd vss en ibias nbias p0 n0 ph0 phbuf
-xph1 vdd vss en ibias nbias p1 n1 ph1 phbuf
-xph2 vdd vss en ibias nbias p2 n2 ph2 phbuf
-xph3 vdd vss en ibias nbias p3 n3 ph3 phbuf
-xph4 vdd vss en ibias nbias n0 p0 ph4 phbuf
-xph5 vdd vss en ibias nbias n1 p1 ph5 phbuf
-xph6 vdd vss en ibias nbias n2 p2 ph6 phbuf
-xph7 vdd vss en ibias nbias n3 p3 ph7 phbuf
+xph0 vdd vss en nbias p0 n0 ph0 phbuf
+xph1 vdd vss en nbias p1 n1 ph1 phbuf
+xph2 vdd vss en nbias p2 n2 ph2 phbuf
+xph3 vdd vss en nbias p3 n3 ph3 phbuf
+xph4 vdd vss en nbias n0 p0 ph4 phbuf
+xph5 vdd vss en nbias n1 p1 ph5 phbuf
+xph6 vdd vss en nbias n2 p2 ph6 phbuf
+xph7 vdd vss en nbias n3 p3 ph7 phbuf
 xlane0 ph0 vdd vss lane_load
 xlane1 ph1 vdd vss lane_load
 xlane2 ph2 vdd vss lane_load
@@ -40,11 +40,11 @@ xlane6 ph6 vdd vss lane_load
 xlane7 ph7 vdd vss lane_load
 
 * divider tap and dummies
-xphdiv vdd vss en ibias nbias p0 n0 divclk phbuf
+xphdiv vdd vss en nbias p0 n0 divclk phbuf
 xwdiv divclk vss cparasitic c=20f
-xdummy1 vdd vss en ibias nbias p1 n1 dummy1 phbuf
-xdummy2 vdd vss en ibias nbias p2 n2 dummy2 phbuf
-xdummy3 vdd vss en ibias nbias p3 n3 dummy3 phbuf
+xdummy1 vdd vss en nbias p1 n1 dummy1 phbuf
+xdummy2 vdd vss en nbias p2 n2 dummy2 phbuf
+xdummy3 vdd vss en nbias p3 n3 dummy3 phbuf
 
 .control
 * 16 ps keeps 50 steps a cycle up to 1.25 GHz

@@ -1,5 +1,6 @@
-* Beta multiplier and threshold reference, 7 uA sink for the pump, 10 uA for the ring, vmid buffer 0.65 V below vdd
-.subckt bias vdd vss en ibias_cp ibias_ring vmid
+* Beta multiplier and threshold reference, 7 uA sink for the pump, 10 uA for the ring, vmid buffer 0.65 V below vdd,
+* and the phase buffers' tail gate at 1.5 threshold-reference drops above vss
+.subckt bias vdd vss en ibias_cp ibias_ring vmid nbias
 
 * enable complement
 xenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ minimum inverter
@@ -28,8 +29,8 @@ xoffp vgp en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.6
 xtn1 tb ta vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ moderate inversion, Vgs 0.37 V at tt
 xtn2 tc tb ta vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ follower onto xtr, its drain matches xtp2's
 xtr ta vss vss rppd w=0.5u l=175u b=0  $ about 90 kohm, 4.3 uA at 0.37 V
-xtp1 tc tc vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ diode, same unit as xcp1
-xtp2 tb tc vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 1:1 into xtn1
+xtp1 tc tc vdd vdd sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u  $ diode, 2 um so that xtp2 copies it with little pull from vdd
+xtp2 tb tc vdd vdd sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u  $ 1:1 into xtn1
 xtcc tb vss cap_cmim w=10u l=10u  $ 0.15 pF, dominant pole of the loop
 xts1 tkick enb vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak pull-up, under 0.3 uA
 xts2 tkick tb vss vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ tb sits 0.5 to 0.9 V once running, overpowers xts1
@@ -42,6 +43,23 @@ xtoffp tc en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.6
 xocp ibias_cp vgn vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2.5 uA, one unit against xcn1's two with DIBL
 xoct ibias_cp ta vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 4.3 uA, copy of xtn1
 xorg ibias_ring vgn vss vss sg13_lv_nmos w=4u l=2u m=4 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 10 uA, DIBL at 0.78 V adds 28% to the 1:2
+
+* phase buffer tail gate
+* nbias is about 1.75 Vgs(xtn1): two copies of xtn1 under a cascode on tb, like the
+* vmid sinks, mirrored up into a resistor of the same kind as xtr, so the
+* process spread of the resistor cancels. The branch has its own PMOS mirror,
+* so its capacitance stays off tc, where eight copies of xtp2 made the
+* reference's start several times slower.
+* The buffers' tails sit about 0.25 V above threshold on nbias, so their current
+* falls by about 55% from -40 to 125 C, as the ring's load capacitance must to
+* hold a band over temperature, and it is referenced to vss, not vdd.
+xnb1 nc ta vss vss sg13_lv_nmos w=2u l=2u m=2 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 8.2 uA, two copies of xtn1
+xnb2 pn tb nc vss sg13_lv_nmos w=4u l=1u m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ cascode, keeps xnb1's drain off vdd
+xnb3 pn pn vdd vdd sg13_lv_pmos w=8u l=2u m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ diode, 2 um like xtp1
+xnb4 nbias pn vdd vdd sg13_lv_pmos w=8u l=2u m=8 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 33 uA, four of xnb3, so the twelve tail gates settle with a time constant of about 50 ns
+xtrt nbias vss vss rppd w=0.5u l=42u b=0  $ about 22 kohm, 0.65 V at tt
+xnboff pn en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ shutdown, minimum
+xncoff nc enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ shutdown, minimum, parks the node between the two off devices
 
 * vmid reference, a PMOS diode and a resistor below vdd
 * The drop carries one beta multiplier unit and one threshold unit, 6.2 uA
@@ -82,5 +100,6 @@ xofc dc enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.
 * wire loads
 xwcp ibias_cp vss cparasitic c=20f  $ wire estimate
 xwrg ibias_ring vss cparasitic c=20f  $ wire estimate
+xwnb nbias vss cparasitic c=40f  $ wire estimate, twelve buffers
 xwvm vmid vss cparasitic c=30f  $ wire estimate
 .ends bias

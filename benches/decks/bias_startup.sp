@@ -6,7 +6,7 @@ vsup vdd 0 dc <<vdd>>
 vbias vddb 0 dc <<vdd>>
 ven en_src 0 pulse(0 <<vdd>> <<enable_at>> 100p 100p 1 2)
 ren en_src en 1k
-xbias vddb 0 en ibcp ibring vmid bias
+xbias vddb 0 en ibcp ibring vmid nbias bias
 
 * the pump's and the ring's bias inputs, each through its own ammeter
 vmcp vdd mcp dc 0

@@ -10,7 +10,7 @@ renable en_src en 1k
 vcal cal_src 0 pwl(0 0 <<start>> 0 <<start_end>> <<vdd>>)
 rcal cal_src cal 1k
 
-xbias vdd 0 en ibias_cp ibias_ring vmid bias
+xbias vdd 0 en ibias_cp ibias_ring vmid nbias bias
 xlpf vdd 0 en vctrl cal vmid lpf
 xcp vdd 0 0 vdd 0 vdd 0 0 0 0 ibias_cp vctrl cp
 

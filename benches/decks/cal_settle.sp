@@ -5,14 +5,14 @@ Kowlane loop filter in cal, settling from vss and from vdd
 vsup vdd 0 dc <<vdd>>
 
 * vctrl and C1 start at vss
-xbias_low vdd 0 en ibcp_low ibring_low vmid_low bias
+xbias_low vdd 0 en ibcp_low ibring_low vmid_low nbias_low bias
 xcpin_low ibcp_low ibcp_low vdd vdd sg13_lv_pmos w=8u l=1u m=5 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xringin_low ibring_low ibring_low vdd vdd sg13_lv_pmos w=8u l=1u m=5 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xlpf_low vdd 0 en vctrl_low cal vmid_low lpf
 xcp_low vdd 0 off upb off upb off off off off ibcp_low vctrl_low cp
 
 * vctrl and C1 start at vdd
-xbias_high vdd 0 en ibcp_high ibring_high vmid_high bias
+xbias_high vdd 0 en ibcp_high ibring_high vmid_high nbias_high bias
 xcpin_high ibcp_high ibcp_high vdd vdd sg13_lv_pmos w=8u l=1u m=5 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xringin_high ibring_high ibring_high vdd vdd sg13_lv_pmos w=8u l=1u m=5 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xlpf_high vdd 0 en vctrl_high cal vmid_high lpf

@@ -4,7 +4,7 @@ Kowlane vmid buffer drive and cal switches
 
 vsupply vdd 0 <<vdd>>
 venable en 0 <<vdd>>
-xbias vdd 0 en ibias_cp ibias_ring vbuffer bias
+xbias vdd 0 en ibias_cp ibias_ring vbuffer nbias bias
 
 * the pump's and the ring's bias inputs, as their PMOS diodes
 xcpin ibias_cp ibias_cp vdd vdd sg13_lv_pmos w=8u l=1u m=5 ad=2.72p as=2.72p pd=16.68u ps=16.68u

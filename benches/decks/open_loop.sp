@@ -17,33 +17,33 @@ vband2 band2_src 0 <<band2>>
 rband2 band2_src band2 1k
 
 * bias, with 60 kohm standing for the pump's diode, and the ring
-xbias vdd vss en ibias_cp ibias_ring vmid bias
+xbias vdd vss en ibias_cp ibias_ring vmid nbias bias
 rcpsink vdd ibias_cp 60k
 xring vdd vss en ibias_ring vctrl band0 band1 band2 p0 n0 p1 n1 p2 n2 p3 n3 ring
 
 * phase outputs with their lanes, phase k+4 from (nk, pk)
-xph0 vdd vss en ibias_ring nbias p0 n0 ph0 phbuf
+xph0 vdd vss en nbias p0 n0 ph0 phbuf
 xlane0 ph0 vdd vss lane_load
-xph1 vdd vss en ibias_ring nbias p1 n1 ph1 phbuf
+xph1 vdd vss en nbias p1 n1 ph1 phbuf
 xlane1 ph1 vdd vss lane_load
-xph2 vdd vss en ibias_ring nbias p2 n2 ph2 phbuf
+xph2 vdd vss en nbias p2 n2 ph2 phbuf
 xlane2 ph2 vdd vss lane_load
-xph3 vdd vss en ibias_ring nbias p3 n3 ph3 phbuf
+xph3 vdd vss en nbias p3 n3 ph3 phbuf
 xlane3 ph3 vdd vss lane_load
-xph4 vdd vss en ibias_ring nbias n0 p0 ph4 phbuf
+xph4 vdd vss en nbias n0 p0 ph4 phbuf
 xlane4 ph4 vdd vss lane_load
-xph5 vdd vss en ibias_ring nbias n1 p1 ph5 phbuf
+xph5 vdd vss en nbias n1 p1 ph5 phbuf
 xlane5 ph5 vdd vss lane_load
-xph6 vdd vss en ibias_ring nbias n2 p2 ph6 phbuf
+xph6 vdd vss en nbias n2 p2 ph6 phbuf
 xlane6 ph6 vdd vss lane_load
-xph7 vdd vss en ibias_ring nbias n3 p3 ph7 phbuf
+xph7 vdd vss en nbias n3 p3 ph7 phbuf
 xlane7 ph7 vdd vss lane_load
 
 * divider tap and dummies
-xphdiv vdd vss en ibias_ring nbias p0 n0 divclk phbuf
-xdummy1 vdd vss en ibias_ring nbias p1 n1 dummy1 phbuf
-xdummy2 vdd vss en ibias_ring nbias p2 n2 dummy2 phbuf
-xdummy3 vdd vss en ibias_ring nbias p3 n3 dummy3 phbuf
+xphdiv vdd vss en nbias p0 n0 divclk phbuf
+xdummy1 vdd vss en nbias p1 n1 dummy1 phbuf
+xdummy2 vdd vss en nbias p2 n2 dummy2 phbuf
+xdummy3 vdd vss en nbias p3 n3 dummy3 phbuf
 xwdivclk divclk vss cparasitic c=10f
 
 .ic v(p0)=<<vdd>> v(n0)=<<kick_low>>

@@ -4,7 +4,7 @@ Kowlane charge pump, source and sink currents into a held vctrl
 
 vsup vdd 0 dc <<vdd>>
 vpump vddp 0 dc <<vdd>>
-xbias vdd 0 en ibcp ibring vmid bias
+xbias vdd 0 en ibcp ibring vmid nbias bias
 xcp vddp 0 up upb dn dnb cpen b0 b1 b2 ibcp vctrl cp
 * the ring's bias input, as its PMOS diode
 xringin ibring ibring vdd vdd sg13_lv_pmos w=8u l=1u m=5 ad=2.72p as=2.72p pd=16.68u ps=16.68u

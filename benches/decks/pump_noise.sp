@@ -4,7 +4,7 @@ Kowlane charge pump, output noise with up and dn both on
 
 vsup vdd 0 dc <<vdd>>
 .option sparse
-xbias vdd 0 en ibcp ibring vmid bias
+xbias vdd 0 en ibcp ibring vmid nbias bias
 xcp vdd 0 up upb dn dnb cpen b0 b1 b2 ibcp vctrl cp
 xringin ibring ibring vdd vdd sg13_lv_pmos w=8u l=1u m=5 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 

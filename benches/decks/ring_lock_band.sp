@@ -15,7 +15,7 @@ ren enx en 100
 
 * bias, and vctrl from vsw below vdd through 100 ohm, about what C2 shows at
 * the ring's frequency, so a step of the drop settles within a nanosecond
-xbias vdd vss en vdd ibias vmid bias
+xbias vdd vss en vdd ibias vmid nbias bias
 rvc vcs vctrl 100
 xcv vctrl vss cap_cmim w=20u l=20u
 
@@ -23,29 +23,29 @@ xcv vctrl vss cap_cmim w=20u l=20u
 xring vddr vss en ibias vctrl band0 band1 band2 p0 n0 p1 n1 p2 n2 p3 n3 ring
 
 * phase outputs, phase 0 on its own supply for its current
-xph0 vddp vss en ibias nbias p0 n0 ph0 phbuf
-xph4 vdd vss en ibias nbias n0 p0 ph4 phbuf
+xph0 vddp vss en nbias p0 n0 ph0 phbuf
+xph4 vdd vss en nbias n0 p0 ph4 phbuf
 xlane0 ph0 vddp vss lane_load
 xlane4 ph4 vdd vss lane_load
-xph1 vdd vss en ibias nbias p1 n1 ph1 phbuf
-xph5 vdd vss en ibias nbias n1 p1 ph5 phbuf
+xph1 vdd vss en nbias p1 n1 ph1 phbuf
+xph5 vdd vss en nbias n1 p1 ph5 phbuf
 xlane1 ph1 vdd vss lane_load
 xlane5 ph5 vdd vss lane_load
-xph2 vdd vss en ibias nbias p2 n2 ph2 phbuf
-xph6 vdd vss en ibias nbias n2 p2 ph6 phbuf
+xph2 vdd vss en nbias p2 n2 ph2 phbuf
+xph6 vdd vss en nbias n2 p2 ph6 phbuf
 xlane2 ph2 vdd vss lane_load
 xlane6 ph6 vdd vss lane_load
-xph3 vdd vss en ibias nbias p3 n3 ph3 phbuf
-xph7 vdd vss en ibias nbias n3 p3 ph7 phbuf
+xph3 vdd vss en nbias p3 n3 ph3 phbuf
+xph7 vdd vss en nbias n3 p3 ph7 phbuf
 xlane3 ph3 vdd vss lane_load
 xlane7 ph7 vdd vss lane_load
 
 * divider tap and dummies
-xphdiv vdd vss en ibias nbias p0 n0 divclk phbuf
+xphdiv vdd vss en nbias p0 n0 divclk phbuf
 xwdiv divclk vss cparasitic c=20f
-xdummy1 vdd vss en ibias nbias p1 n1 dummy1 phbuf
-xdummy2 vdd vss en ibias nbias p2 n2 dummy2 phbuf
-xdummy3 vdd vss en ibias nbias p3 n3 dummy3 phbuf
+xdummy1 vdd vss en nbias p1 n1 dummy1 phbuf
+xdummy2 vdd vss en nbias p2 n2 dummy2 phbuf
+xdummy3 vdd vss en nbias p3 n3 dummy3 phbuf
 
 * drop vdd - vctrl and band of each segment
 vsw vdd vcs <<drop>>

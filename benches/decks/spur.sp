@@ -19,7 +19,7 @@ vband1 band1 0 <<band1>>
 vband2 band2 0 <<band2>>
 
 * the ring's bias input stands in as 60 kohm
-xbias vdd vss en ibias_cp ibias_ring vmid bias
+xbias vdd vss en ibias_cp ibias_ring vmid nbias bias
 rring vdd ibias_ring 60k
 xpfd vdd vss en ref fb up upb dn dnb phase_ok pfd
 xcp vdd vss up upb dn dnb en band0 band1 band2 ibias_cp vctrl cp

@@ -16,7 +16,7 @@ vband0 band0 0 <<band0>>
 vband1 band1 0 <<band1>>
 vband2 band2 0 <<band2>>
 
-xbias vdd vss en ibias_cp ibias_ring vmid bias
+xbias vdd vss en ibias_cp ibias_ring vmid nbias bias
 xcp vdd vss up upb dn dnb cp_en band0 band1 band2 ibias_cp vctrl cp
 xring vdd vss en ibias_ring vctrl band0 band1 band2 p0 n0 p1 n1 p2 n2 p3 n3 ring
 xwvctrl vctrl vss cparasitic c=40f

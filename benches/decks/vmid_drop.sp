@@ -5,7 +5,7 @@ Kowlane bias block alone, vdd - vmid at its operating point
 vsup vdd 0 dc <<vdd>>
 * en and cal follow vdd when the supply is stepped
 ren vdd en 1k
-xbias vdd 0 en ibcp ibring vmid bias
+xbias vdd 0 en ibcp ibring vmid nbias bias
 
 * the pump's and the ring's bias inputs, each through its own ammeter
 vmcp vdd mcp dc 0
