@@ -29,8 +29,8 @@ xoffp vgp en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.6
 xtn1 tb ta vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ moderate inversion, Vgs 0.37 V at tt
 xtn2 tc tb ta vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ follower onto xtr, its drain matches xtp2's
 xtr ta vss vss rppd w=0.5u l=175u b=0  $ about 90 kohm, 4.3 uA at 0.37 V
-xtp1 tc tc vdd vdd sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u  $ diode, 2 um so that xtp2 copies it with little pull from vdd
-xtp2 tb tc vdd vdd sg13_lv_pmos w=16u l=2u ad=5.44p as=5.44p pd=32.68u ps=32.68u  $ 1:1 into xtn1
+xtp1 tc tc vdd vdd sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ diode, 2 um so that xtp2 copies it with little pull from vdd, 8 um so that tc stays light and the reference starts fast
+xtp2 tb tc vdd vdd sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 1:1 into xtn1
 xtcc tb vss cap_cmim w=10u l=10u  $ 0.15 pF, dominant pole of the loop
 xts1 tkick enb vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak pull-up, under 0.3 uA
 xts2 tkick tb vss vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ tb sits 0.5 to 0.9 V once running, overpowers xts1
