@@ -163,6 +163,11 @@ The table records coverage, not results, which are in the README.
      - Low
      - The run goes on past 450 ns in steps of 128 ns, up to the end of START, while the divider has given fewer than three edges in the last 128 ns (doc/failures/startup-ss-cold-late-start.md).
      - `make crossings` at ss_cold, recorded in doc/crossings.md, and tests/test_startup.py on the run's steps and on a divider that has not started. The startup bench prints startup_run_ns at every corner.
+   * - F8
+     - The rebuilt phase buffer's tail copied the ring's beta-multiplier bias, whose current rises with temperature. The input devices' capacitance carries about half of the ring's gain, so a band kept at -40 °C ran 22% slower at 125 °C, and the temperature hold missed at every corner in the CI run at fefefe9 (-99.8, -183.2 and -150.7 mV). The rebuild's runs had not included the temperature bench.
+     - High
+     - The tails sit on nbias, a gate voltage the bias block makes from its threshold reference and referenced to vss, so their current falls by about half from -40 to 125 °C without following vdd (doc/failures/phbuf-tail-temperature.md, doc/attempts/temperature_hold-2.md).
+     - The temperature bench at tt, ss_hot and ff_cold, both supply ends, with its row temperature_hold (own), and supply_rejection (own) on the blocks bench at every corner.
    * - R20
      - The search keeps a band that can't lock. The logic gives up on it after 16 windows (65.5 µs), recentres vctrl for 16 cycles and needs at least 4.1 µs more in the other band beside the boundary, so it can lock no earlier than about 70 µs. sw/bringup.c restarted the search once locked had stayed low for its ACQUIRE time-out, which was the same 65.5 µs, so every restart came first, the search kept the same band each time, and the code ended with a lock error without the other band ever being tried.
      - High

@@ -69,13 +69,13 @@ sw/bringup.c (header sw/bringup.h) needs two register callbacks, a delay and an 
 
 | Block | What it does |
 |---|---|
-| bias | Beta multiplier on rppd with a start-up kick, feeding the ring's replica amplifier with 10 µA. The pump's bias adds one beta-multiplier unit to a threshold reference (Vgs over rppd), so it moves only from 6.4 to 7.3 µA from -40 to 125 °C. vdd - vmid is set by one beta-multiplier unit and one threshold unit (6.2 µA at tt) sunk through a cascode from a PMOS diode and a 27 kΩ rppd below vdd. The diode's share falls with temperature and the resistor's rises, so at the tt process the drop read 0.652 V at -40 °C and 0.614 V at 125 °C from 1.14 V, and about 10 mV more from 1.26 V (temperature bench, `signoff sim signoff/kowlane.toml temperature --corner tt` at 8fa8b67, schematic bias). A follower drives vmid from it with about 120 µA of source and 150 µA of sink. While en is low the reference and vmid are parked at vdd |
+| bias | Beta multiplier on rppd with a start-up kick, feeding the ring's replica amplifier with 10 µA. The pump's bias adds one beta-multiplier unit to a threshold reference (Vgs over rppd), so it moves only from 6.4 to 7.3 µA from -40 to 125 °C. vdd - vmid is set by one beta-multiplier unit and one threshold unit (6.2 µA at tt) sunk through a cascode from a PMOS diode and a 27 kΩ rppd below vdd. The diode's share falls with temperature and the resistor's rises, so at the tt process the drop read 0.652 V at -40 °C and 0.614 V at 125 °C from 1.14 V, and about 10 mV more from 1.26 V (temperature bench, `signoff sim signoff/kowlane.toml temperature --corner tt` at 8fa8b67, schematic bias). A follower drives vmid from it with about 120 µA of source and 150 µA of sink. While en is low the reference and vmid are parked at vdd The phase buffers' tail gate nbias is about 1.75 times the threshold reference's Vgs: two copies of its NMOS under a cascode, mirrored into 33 µA through a 22 kΩ rppd, so the resistor's process spread cancels against the reference's own. It is parked at vss while en is low |
 | pfd | Matched input buffers, two TSPC flops with weak keepers, a NAND with a delay in the reset path (minimum up and dn pulse of 250 to 500 ps over the corners) and the two lock samplers for phase_ok |
 | cp | Replica-matched charge pump. Current steering into vctrl or a dummy node held at vctrl by a follower, a replica branch whose error amplifier sets the source equal to the sink at the present vctrl, and legs scaled by the band code as (14 + band) units. up sinks charge from vctrl |
 | lpf | R (rppd, 12.4 kΩ at tt) in series with C1 (70 pF of cap_cmim), and C2 (2 pF), all returned to vdd, with transmission gates for cal |
 | ring | Four differential cells with symmetric PMOS loads, part of each load at vctrl and a fixed rppd part, 32 µm / 0.52 µm input pairs, NMOS tails from a replica-bias amplifier, and 37, 73 and 146 fF of switched cap_cmim on every node. Drawn in Magic (layout/ring.tcl), 24,577 µm² since the larger band capacitors of 1fc8d1d (241 µm by 98 µm before) |
 | div16 | Four TSPC divide-by-two stages with a static reset |
-| phbuf | Differential-to-CMOS converter with resistor loads and an 18 µm / 0.34 µm input pair, a second stage and two inverters, the output one above minimum length for matching. Its 250 µA first-stage tail is mirrored from the ring's 10 µA bias, so its current does not follow vdd, and a capacitor holds the tail node over each cycle. Each copy carries a twelfth of the mirror's input branch on a common nbias net. Twelve copies load the ring alike: eight phases, one divider tap and three dummies |
+| phbuf | Differential-to-CMOS converter with 3.1 kΩ resistor loads and an 18 µm / 0.34 µm input pair, a second stage and two inverters, the output one above minimum length for matching. Its first-stage tail, 300 µA at tt, sits on nbias from the bias block, which is referenced to vss and not to vdd, so the current does not follow the supply. At a fixed gate it falls by about half from -40 to 125 °C, and the ring's load falls with it, which holds a band over the temperature range. A capacitor holds the tail node over each cycle. en low pulls nbias to vss and holds the output high. Twelve copies load the ring alike: eight phases, one divider tap and three dummies |
 | control logic | Sequencer, band search, lock and loss-of-lock detection, the fb-domain watchdog and the APB registers in SystemVerilog (rtl/), clocked by the reference. Placed and routed by the kit's stock OpenROAD flow (flow/), 1,321 cells |
 | lane_load | Bench-side model of one phase's load, 400 µm of 0.5 µm Metal3 as four π sections with a sampler's clock gates at the end of each |
 
