@@ -10,7 +10,7 @@ The analog top level is circuits/kowlane.spice, and the control logic is rtl/kow
 |---|---|---|---|
 | vdd, vss | analog | supply | 1.2 V and ground |
 | ref | analog | in | 31.25 MHz reference, CMOS levels |
-| en | analog | in | Powers every block up. While en is low the bias, ring, phase buffers, detector and filter are off, the divider and pump are held off by div_rstb and cp_en, and vctrl and the filter's C1 node are held at vss. The chip then draws at most 2.2 µA (see Performance) |
+| en | analog | in | Powers every block up. While en is low the bias, ring, phase buffers, detector and filter are off, the divider and pump are held off by div_rstb and cp_en, and vctrl and the filter's C1 node are held at vss. The chip then draws at most 2.4 µA (see Performance) |
 | cal | analog | in | Ties vctrl and the filter's C1 node to vmid |
 | cp_en | analog | in | Enables the charge pump |
 | div_rstb | analog | in | Holds the divider in reset while low (fb low) |
@@ -81,45 +81,45 @@ sw/bringup.c (header sw/bringup.h) needs two register callbacks, a delay and an 
 
 ## Performance
 
-Every figure below comes from the CI run at commit fefefe9 named in the README (`signoff run signoff/kowlane.toml` and `signoff run signoff/ring.toml`), which failed. Its loop bench stopped at ss_hot in the preset, so the loop's rows have no figure there, and the temperature hold is missed at every corner (Known limits). The ring in those runs is its drawn layout, extracted with capacitance only and its parallel fingers merged, and every other block is its schematic.
+Every figure below comes from the CI run at commit b5c75c4 named in the README (`signoff run signoff/kowlane.toml` and `signoff run signoff/ring.toml`), which passed with one open item, the adjacent phase error (Known limits). The ring in those runs is its drawn layout, extracted with capacitance only and its parallel fingers merged, and every other block is its schematic.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and bench |
 |---|---|---|---|---|---|
 | Output frequency, eight phases 250 ps apart | 500 MHz | 500 MHz | 500 MHz | | |
-| Locked on transistors, run (b), the worse of its two step runs | 1 | stopped | 1 | 1 | loop, extracted ring |
-| Static phase error, run (a) settled (ps) | 23.4 | stopped | 57.0 | 60 | loop, extracted ring |
-| Cycle at which run (a) settled | 152 | stopped | 128 | 400 (bound) | loop, extracted ring |
-| Power with lane loads, run (b), the larger of its two step runs (mW) | 15.0 | stopped | 18.5 | 25 at tt | loop, extracted ring |
-| Divide count, and sign of the correction of the 70 ps steps, run (b), the worse of the two | 16, right | stopped | 16, right | 16, right (own) | loop, extracted ring |
-| Step read a cycle after it is applied, late and early (ps) | 56.1, -64.6 | stopped | 61.8, -44.5 | | loop, extracted ring |
-| Cycles until the offset is within half the step of the settled offset, late and early | 3, 4 | stopped | 3, 2 | 16 (own) | loop, extracted ring |
-| Model against transistors after the 2 ns start, run (c) (%) | 5.13 | stopped | 7.78 | 20 | loop, model and extracted ring |
-| The same with twice and half the true Kvco (%) | 36.7, 27.4 | stopped | 39.0, 25.2 | 20 or more (own) | loop, model and extracted ring |
-| Reference spur (dBc) | -65.0 | -66.9 | -57.1 | -35 | blocks, extracted ring |
-| Range covered by the bands (MHz) | 350 to 755 | 281 to 573 | 425 to 921 | 450 to 550 | blocks, extracted ring |
-| Least overlap of adjacent bands (MHz) | 140 | 86 | 192 | 5 | blocks, extracted ring |
-| Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 4, -470 | 0, -472 | 7, -505 | | blocks, extracted ring |
-| Icp (µA), R (kΩ), C1 (pF), C2 (pF) | 16.9, 12.4, 70.3, 2.04 | 12.4, 13.8, 77.4, 2.24 | 22.0, 11.0, 63.3, 1.84 | | blocks, schematic |
-| Load on vctrl beside C2 (pF) | 0.401 | 0.385 | 0.430 | | blocks, extracted ring and pump schematic |
-| Open-loop crossover (MHz) | 0.93 | 0.73 | 1.17 | 0.6 to 1.8 (own) | blocks, model |
-| Phase margin (°) | 63.7 | 64.9 | 62.1 | 55 | blocks, model |
-| The same from the filter, pump and lock band alone (°) | 65.3 | 66.4 | 64.0 | 55 (own) | margin, model |
-| Closed-loop bandwidth (MHz) | 1.48 | 1.11 | 1.93 | | blocks, model |
-| Lock from reset, band search included (µs) | 13.4 | 14.6 | 13.4 | 40 | blocks, model with the RTL |
-| Jitter, 10 kHz to 15 MHz (ps rms) | 6.44 | 8.27 | 5.42 | 15 | blocks, model |
-| Shares: ring, pump, resistor, bias, reference (ps rms) | 2.90, 3.27, 2.90, 3.72, 0.37 | 4.02, 3.61, 3.71, 5.04, 0.33 | 2.29, 2.82, 2.33, 3.25, 0.41 | | blocks, model |
-| Ring phase noise at 1 MHz, free running (dBc/Hz) | -107.4 | -105.5 | -108.6 | -101 (plan) | blocks, model from the extracted ring's sensitivity and noise |
-| df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.002 | 0.045 | 0.025 | 0.1 (own) | blocks, extracted ring |
-| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 10.0 | 270 | 136 | printed only | blocks, model |
-| Worst adjacent phase error, 30 mismatch samples (ps) | 12.44 | | | 8 | phases, extracted ring (tt only) |
-| Pump source and sink mismatch, worst over bands and window (%) | 1.28 | 1.28 | 1.28 | ±3 (own) | blocks, schematic |
-| Replica-bias pole over the crossover | 598 | 217 | 772 | 30 or more (plan) | blocks, extracted ring and model |
-| Ring, and one phase buffer with its lane load (mA) | 4.40, 0.63 | 3.92, 0.52 | 5.09, 0.83 | | blocks, extracted ring |
-| vdd - vmid at the bias block's operating point (V), and its move from 1.14 to 1.26 V (mV) | 0.650, 9.4 | 0.663, 10.8 | 0.613, 8.3 | 0.59 to 0.69, and 20 at tt (own) | blocks, schematic |
-| Bias start-up from enable (ns) | 79 | 139 | 40 | 200 (plan) | blocks, schematic |
-| Whole chip enabled in cal from its disabled operating point: divide ratio, first oscillation after enable (ns) | 16.000, 94 | 16.000, 159 | 16.000, 72 | 15.9 to 16.1 (own) | startup, extracted ring |
-| Supply current with en low (µA), and vctrl and vmid settled after enable (ns) | 0.35, 709 | 4.24, 858 | 0.13, 593 | 50 (own), START 1,536 ns | disabled, extracted ring |
-| Temperature hold, margin to the window's edge, worst of both supply ends (mV) | -99.8 | -183.2 | -150.7 | 0 or more (own) | temperature, extracted ring |
+| Locked on transistors, run (b), the worse of its two step runs | 1 | 1 | 1 | 1 | loop, extracted ring |
+| Static phase error, run (a) settled (ps) | 22.3 | 20.5 | 52.4 | 60 | loop, extracted ring |
+| Cycle at which run (a) settled | 152 | 168 | 128 | 400 (bound) | loop, extracted ring |
+| Power with lane loads, run (b), the larger of its two step runs (mW) | 14.9 | 10.9 | 18.9 | 25 at tt | loop, extracted ring |
+| Divide count, and sign of the correction of the 70 ps steps, run (b), the worse of the two | 16, right | 16, right | 16, right | 16, right (own) | loop, extracted ring |
+| Step read a cycle after it is applied, late and early (ps) | 59.8, -61.7 | 52.6, -64.6 | 68.6, -38.4 | | loop, extracted ring |
+| Cycles until the offset is within half the step of the settled offset, late and early | 3, 4 | 3, 7 | 4, 2 | 16 (own) | loop, extracted ring |
+| Model against transistors after the 2 ns start, run (c) (%) | 2.92 | 9.56 | 7.59 | 20 | loop, model and extracted ring |
+| The same with twice and half the true Kvco (%) | 35.4, 29.2 | 39.4, 26.4 | 31.0, 35.4 | 20 or more (own) | loop, model and extracted ring |
+| Reference spur (dBc) | -64.7 | -66.5 | -56.3 | -35 | blocks, extracted ring |
+| Range covered by the bands (MHz) | 346 to 754 | 292 to 613 | 394 to 887 | 450 to 550 | blocks, extracted ring |
+| Least overlap of adjacent bands (MHz) | 145 | 90 | 206 | 5 | blocks, extracted ring |
+| Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 4, -480 | 1, -417 | 6, -591 | | blocks, extracted ring |
+| Icp (µA), R (kΩ), C1 (pF), C2 (pF) | 16.8, 12.4, 70.3, 2.04 | 13.2, 13.8, 77.4, 2.24 | 20.8, 11.0, 63.3, 1.84 | | blocks, schematic |
+| Load on vctrl beside C2 (pF) | 0.400 | 0.371 | 0.434 | | blocks, extracted ring and pump schematic |
+| Open-loop crossover (MHz) | 0.96 | 0.72 | 1.24 | 0.6 to 1.8 (own) | blocks, model |
+| Phase margin (°) | 63.6 | 65.0 | 61.7 | 55 | blocks, model |
+| The same from the filter, pump and lock band alone (°) | 65.2 | 66.4 | 63.6 | 55 (own) | margin, model |
+| Closed-loop bandwidth (MHz) | 1.53 | 1.11 | 2.08 | | blocks, model |
+| Lock from reset, band search included (µs) | 13.4 | 13.4 | 13.4 | 40 | blocks, model with the RTL |
+| Jitter, 10 kHz to 15 MHz (ps rms) | 6.55 | 7.57 | 7.17 | 15 | blocks, model |
+| Shares: ring, pump, resistor, bias, reference (ps rms) | 2.86, 3.32, 2.96, 3.85, 0.37 | 4.12, 3.60, 3.46, 3.91, 0.33 | 4.17, 3.06, 2.68, 4.15, 0.42 | | blocks, model |
+| Ring phase noise at 1 MHz, free running (dBc/Hz) | -107.3 | -105.5 | -103.6 | -101 (plan) | blocks, model from the extracted ring's sensitivity and noise |
+| df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.009 | 0.060 | 0.049 | 0.1 (own) | blocks, extracted ring |
+| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 53 | 337 | 285 | printed only | blocks, model |
+| Worst adjacent phase error, 30 mismatch samples (ps) | 12.15 | | | 8 | phases, extracted ring (tt only) |
+| Pump source and sink mismatch, worst over bands and window (%) | 1.28 | 1.29 | 1.28 | ±3 (own) | blocks, schematic |
+| Replica-bias pole over the crossover | 567 | 268 | 630 | 30 or more (plan) | blocks, extracted ring and model |
+| Ring, and one phase buffer with its lane load (mA) | 4.41, 0.62 | 3.95, 0.46 | 5.08, 0.82 | | blocks, extracted ring |
+| vdd - vmid at the bias block's operating point (V), and its move from 1.14 to 1.26 V (mV) | 0.649, 8.4 | 0.662, 10.1 | 0.611, 7.2 | 0.59 to 0.69, and 20 at tt (own) | blocks, schematic |
+| Bias start-up from enable (ns) | 83 | 150 | 52 | 200 (plan) | blocks, schematic |
+| Whole chip enabled in cal from its disabled operating point: divide ratio, first oscillation after enable (ns) | 16.000, 171 | 16.000, 270 | 16.000, 141 | 15.9 to 16.1 (own) | startup, extracted ring |
+| Supply current with en low (µA), and vctrl and vmid settled after enable (ns) | 0.21, 709 | 2.41, 856 | 0.11, 592 | 50 (own), START 1,536 ns | disabled, extracted ring |
+| Temperature hold, margin to the window's edge, worst of both supply ends (mV) | 103.3 | 79.2 | 91.1 | 0 or more (own) | temperature, extracted ring |
 | phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | blocks, schematic |
 
 The control logic's rows hold at one corner each, because the logic bench is a digital simulation around the model and the flow times the slow and fast libraries itself.
@@ -147,23 +147,23 @@ Random jitter and phase noise are estimates from simulated sensitivities and dev
 
 | Supply current at vdd (mA) | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|
-| Whole chip with the lane loads, run (b) | 12.5 | stopped | 14.7 | extracted ring, loop |
-| Ring | 4.40 | 3.92 | 5.09 | extracted ring, blocks |
-| One phase buffer with its lane load (twelve buffers are fitted) | 0.63 | 0.52 | 0.83 | extracted ring, blocks |
-| Detector, divider | 0.014, 0.014 | 0.014, 0.014 | 0.015, 0.015 | schematic, blocks |
+| Whole chip with the lane loads, run (b) | 12.45 | 9.54 | 14.97 | extracted ring, loop |
+| Ring | 4.41 | 3.95 | 5.08 | extracted ring, blocks |
+| One phase buffer with its lane load (twelve buffers are fitted) | 0.62 | 0.46 | 0.82 | extracted ring, blocks |
+| Detector, divider | 0.015, 0.014 | 0.014, 0.014 | 0.015, 0.016 | schematic, blocks |
 
 The whole-chip currents are the loop bench's power over vdd. The phase buffers take most of it, because twelve of them load the ring alike (eight phases, the divider's tap and three dummies).
 
 ## Temperature
 
-The band is chosen once at start-up. The temperature bench keeps the band nearest 500 MHz at vmid at one end of the range and measures it at the other end, in both directions, at each process corner. The band held 500 MHz inside the control window with 114 to 171 mV to spare at the nearer window edge (tt, ss_hot and ff_cold, temperature bench, extracted ring, CI run at 501e343), so no re-search is needed when the die warms or cools. If lock is lost anyway, the logic relocks in the same band, then tries the neighbouring band, and the bring-up code searches again only on cal_fail.
+The band is chosen once at start-up. The temperature bench keeps the band nearest 500 MHz at vmid at one end of the range and measures it at the other end, in both directions and at both supply ends, at each process corner. The band held 500 MHz inside the control window with 103.3, 79.2 and 91.1 mV to spare at the nearer window edge at tt, ss_hot and ff_cold (temperature bench, extracted ring, CI run at b5c75c4), so no re-search is needed when the die warms or cools. The phase buffers' tail current falls by about half from -40 to 125 °C, which takes their input capacitance down as the ring's own delay rises; with a tail mirrored from the ring's bias, whose current rises with temperature, the same bench missed by 99.8 to 183.2 mV (CI run at fefefe9). If lock is lost anyway, the logic relocks in the same band, then tries the neighbouring band, and the bring-up code searches again only on cal_fail.
 
 ## Known limits
 
-The spacing between adjacent phases misses its 8 ps row. In the CI run at fefefe9, 8 of 30 fixed-seed mismatch samples at tt exceed 8 ps on the merged extraction of the ring (worst 12.44 ps), after six recorded attempts. Attempts 5 and 6 show that the converter alone can't bring it under 8 ps, and the ring's own pairs and loads are next (doc/attempts/adjacent_phase_error-6.md).
+The spacing between adjacent phases misses its 8 ps row. In the CI run at b5c75c4, 12 of 30 fixed-seed mismatch samples at tt exceed 8 ps on the merged extraction of the ring (worst 12.15 ps, sample 13), against 8 of 30 and 12.44 ps with the mirrored tail in the CI run at fefefe9, after six recorded attempts. The new tail is 19.8 µm² against 100 µm², so each converter's tail current draws a larger mismatch, which may account for the change; that was not traced. Attempts 5 and 6 show that the converter's input pair alone can't bring it under 8 ps, and the ring's own pairs and loads are next (doc/attempts/adjacent_phase_error-6.md).
 
-The temperature hold is missed at every corner. The phase buffer's tail mirrors the ring's bias current, which rises with temperature, and because the buffers' input capacitance carries about half of the ring's gain, the ring in a fixed band slows by about 22% from -40 to 125 °C. The same spread puts the band nearest 500 MHz at the ends of the band code at ss_hot (band 0) and ff_cold (band 7). A tail current that holds still against vdd and falls with temperature is needed (doc/failures/phbuf-tail-temperature.md).
+The deterministic jitter from 20 mV of supply ripple at 1 MHz reads 54, 335 and 292 ps peak to peak at tt, ss_hot and ff_cold (blocks, model), against 10, 270 and 136 ps with the mirrored tail (CI run at fefefe9). The tail's gate is referenced to vss, but nbias still moves about 11 mV from 1.14 to 1.26 V, because the threshold reference's drop follows vdd a little (doc/attempts/temperature_hold-2.md). No row limits it.
 
-The static phase error reads 57.0 ps at ff_cold against the 60 ps row, where the loop locks at the highest vctrl of the three corners (0.65 V), and 23.4 ps at tt. It grows with the lock vctrl (11.95 ps at 0.48 V in a hand run of the loop bench at ss_hot at 8672853), which the pump's current mismatch (under 0.5% there) does not explain, and its cause was not traced. In the same hand run at ss_hot the late step came within half the step of the settled offset only after 14 of the 16 cycles that step_halved allows.
+The static phase error reads 52.4 ps at ff_cold against the 60 ps row, where the loop locks at the highest vctrl of the three corners, and 22.3 and 20.5 ps at tt and ss_hot (CI run at b5c75c4). It grows with the lock vctrl, which the pump's current mismatch (under 0.5% there) does not explain, and its cause was not traced. At ss_hot the early step came within half the step of the settled offset after 7 of the 16 cycles that step_halved allows.
 
 While en is low every phase buffer turns its tails off and holds its output high. signoff/pending lists each open row.
