@@ -1,5 +1,5 @@
 * Beta multiplier and threshold reference, 7 uA sink for the pump, 10 uA for the ring, vmid buffer 0.65 V below vdd,
-* and the phase buffers' tail gate at 1.5 threshold-reference drops above vss
+* and the phase buffers' tail gate at about 1.75 threshold-reference drops above vss
 .subckt bias vdd vss en ibias_cp ibias_ring vmid nbias
 
 * enable complement

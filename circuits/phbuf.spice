@@ -4,12 +4,12 @@
 * input stage
 xpa outn inp tail vss sg13_lv_nmos w=18u l=0.34u ng=6 ad=4.08p as=4.08p pd=26.72u ps=26.72u m=1  $ 6.1 um^2 for offset, and part of the ring's node capacitance
 xpb outp inn tail vss sg13_lv_nmos w=18u l=0.34u ng=6 ad=4.08p as=4.08p pd=26.72u ps=26.72u m=1  $ matches xpa
-xra vdd outn vss rppd w=2u l=23u b=0  $ 3.1 kohm, a 0.6 V swing from the 300 uA tail at tt; flat over temperature, so the swing falls at hot with the tail
+xra vdd outn vss rppd w=2u l=23u b=0  $ 3.1 kohm, a swing of about 0.6 V at tt; flat over temperature, so the swing falls at hot with the tail
 xrb vdd outp vss rppd w=2u l=23u b=0  $ matches xra
 * The tail is a saturated device on nbias, not a triode device on en. Its current
 * must not follow vdd, because the input devices' capacitance carries about half of the
 * ring's gain and would then make the ring's frequency follow vdd as well. nbias sits
-* at 1.5 threshold-reference drops (bias block), so the current falls with temperature
+* at about 1.75 threshold-reference drops (bias block), so the current falls with temperature
 * and the ring's load falls with it, which holds a band over the temperature range.
 xtail tail nbias vss vss sg13_lv_nmos w=13.2u l=1.5u ng=6 ad=2.99p as=2.99p pd=19.6u ps=19.6u m=1  $ 300 uA at tt, 200 uA at ss_hot and 400 uA at ff_cold; short so that nbias carries little capacitance
 * The tail device alone lets the tail node follow the ring's common mode through each
