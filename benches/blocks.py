@@ -233,7 +233,7 @@ def measure_blocks(env, folder, parts):
     nearest = min((drop for drop, _ in table[band]), key=lambda drop: abs(drop - vmid_drop))
     at_vmid = details[(band, nearest)]
     show("ring_ma", at_vmid["ring_current"] * 1e3)
-    show("phbuf_with_lane_ma", at_vmid["buffer_current"] * 1e3)
+    show("phbuf_with_lanes_ma", at_vmid["buffer_current"] * 1e3)
 
     # runs in the lock band
     drop = oscillator.lock_drop(table[band])

@@ -22,14 +22,10 @@ xring vdd vss en ibias vctrl vss vss vss p0 n0 p1 n1 p2 n2 p3 n3 ring
 .ic v(p0)={vdd} v(n0)={vdd-0.4}
 
 * phase buffers and lanes
-xph0 vdd vss en nbias p0 n0 ph0 phbuf
-xph1 vdd vss en nbias p1 n1 ph1 phbuf
-xph2 vdd vss en nbias p2 n2 ph2 phbuf
-xph3 vdd vss en nbias p3 n3 ph3 phbuf
-xph4 vdd vss en nbias n0 p0 ph4 phbuf
-xph5 vdd vss en nbias n1 p1 ph5 phbuf
-xph6 vdd vss en nbias n2 p2 ph6 phbuf
-xph7 vdd vss en nbias n3 p3 ph7 phbuf
+xph0 vdd vss en nbias p0 n0 ph0 ph4 divclk phbuf
+xph1 vdd vss en nbias p1 n1 ph1 ph5 dummy1 phbuf
+xph2 vdd vss en nbias p2 n2 ph2 ph6 dummy2 phbuf
+xph3 vdd vss en nbias p3 n3 ph3 ph7 dummy3 phbuf
 xlane0 ph0 vdd vss lane_load
 xlane1 ph1 vdd vss lane_load
 xlane2 ph2 vdd vss lane_load
@@ -39,12 +35,8 @@ xlane5 ph5 vdd vss lane_load
 xlane6 ph6 vdd vss lane_load
 xlane7 ph7 vdd vss lane_load
 
-* divider tap and dummies
-xphdiv vdd vss en nbias p0 n0 divclk phbuf
+* divider tap
 xwdiv divclk vss cparasitic c=20f
-xdummy1 vdd vss en nbias p1 n1 dummy1 phbuf
-xdummy2 vdd vss en nbias p2 n2 dummy2 phbuf
-xdummy3 vdd vss en nbias p3 n3 dummy3 phbuf
 
 .control
 * 16 ps keeps 50 steps a cycle up to 1.25 GHz

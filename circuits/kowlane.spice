@@ -8,21 +8,12 @@ xcp vdd vss up upb dn dnb cp_en band0 band1 band2 ibias_cp vctrl cp
 xlpf vdd vss en vctrl cal vmid lpf
 xring vdd vss en ibias_ring vctrl band0 band1 band2 p0 n0 p1 n1 p2 n2 p3 n3 ring
 
-* phase k from (pk, nk), phase k+4 from (nk, pk)
-xph0 vdd vss en nbias p0 n0 ph0 phbuf
-xph1 vdd vss en nbias p1 n1 ph1 phbuf
-xph2 vdd vss en nbias p2 n2 ph2 phbuf
-xph3 vdd vss en nbias p3 n3 ph3 phbuf
-xph4 vdd vss en nbias n0 p0 ph4 phbuf
-xph5 vdd vss en nbias n1 p1 ph5 phbuf
-xph6 vdd vss en nbias n2 p2 ph6 phbuf
-xph7 vdd vss en nbias n3 p3 ph7 phbuf
+* phases k and k+4 from (pk, nk), the divider tap from stage 0
+xph0 vdd vss en nbias p0 n0 ph0 ph4 divclk phbuf
+xph1 vdd vss en nbias p1 n1 ph1 ph5 dummy1 phbuf
+xph2 vdd vss en nbias p2 n2 ph2 ph6 dummy2 phbuf
+xph3 vdd vss en nbias p3 n3 ph3 ph7 dummy3 phbuf
 
-* divider tap on stage 0, dummies keep every ring node at three converter inputs
-xphdiv vdd vss en nbias p0 n0 divclk phbuf
-xdummy1 vdd vss en nbias p1 n1 dummy1 phbuf
-xdummy2 vdd vss en nbias p2 n2 dummy2 phbuf
-xdummy3 vdd vss en nbias p3 n3 dummy3 phbuf
 xdiv vdd vss divclk div_rstb fb div16
 
 * wire loads between blocks

@@ -14,7 +14,7 @@ vbuf vddb 0 <<vdd>>
 * tail bias from the bias block, its ring output into the ring's 10 uA diode
 xbias vddb 0 vddb vddb ibias vmid nbias bias
 xdiode ibias ibias vddb vddb sg13_lv_pmos w=2u l=1u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u m=1
-xphdiv vddb 0 vddb nbias inp inn clk phbuf
+xphdiv vddb 0 vddb nbias inp inn phk phk4 clk phbuf
 xwclk clk 0 cparasitic c=10f
 xwfb fb 0 cparasitic c=10f
 xpfd vddb 0 vddb 0 fb up upb dn dnb phase_ok pfd

@@ -22,28 +22,20 @@ rcpsink vdd ibias_cp 60k
 xring vdd vss en ibias_ring vctrl band0 band1 band2 p0 n0 p1 n1 p2 n2 p3 n3 ring
 
 * phase outputs with their lanes, phase k+4 from (nk, pk)
-xph0 vdd vss en nbias p0 n0 ph0 phbuf
+xph0 vdd vss en nbias p0 n0 ph0 ph4 divclk phbuf
 xlane0 ph0 vdd vss lane_load
-xph1 vdd vss en nbias p1 n1 ph1 phbuf
+xph1 vdd vss en nbias p1 n1 ph1 ph5 dummy1 phbuf
 xlane1 ph1 vdd vss lane_load
-xph2 vdd vss en nbias p2 n2 ph2 phbuf
+xph2 vdd vss en nbias p2 n2 ph2 ph6 dummy2 phbuf
 xlane2 ph2 vdd vss lane_load
-xph3 vdd vss en nbias p3 n3 ph3 phbuf
+xph3 vdd vss en nbias p3 n3 ph3 ph7 dummy3 phbuf
 xlane3 ph3 vdd vss lane_load
-xph4 vdd vss en nbias n0 p0 ph4 phbuf
 xlane4 ph4 vdd vss lane_load
-xph5 vdd vss en nbias n1 p1 ph5 phbuf
 xlane5 ph5 vdd vss lane_load
-xph6 vdd vss en nbias n2 p2 ph6 phbuf
 xlane6 ph6 vdd vss lane_load
-xph7 vdd vss en nbias n3 p3 ph7 phbuf
 xlane7 ph7 vdd vss lane_load
 
-* divider tap and dummies
-xphdiv vdd vss en nbias p0 n0 divclk phbuf
-xdummy1 vdd vss en nbias p1 n1 dummy1 phbuf
-xdummy2 vdd vss en nbias p2 n2 dummy2 phbuf
-xdummy3 vdd vss en nbias p3 n3 dummy3 phbuf
+* divider tap
 xwdivclk divclk vss cparasitic c=10f
 
 .ic v(p0)=<<vdd>> v(n0)=<<kick_low>>
