@@ -5,7 +5,7 @@ CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: layout venv test loop loop64 blocks startup phases temperature detector disabled stepwise signoff plots plot-noise crossings
+.PHONY: layout venv test loop loop64 blocks startup phases temperature switching detector disabled stepwise signoff plots plot-noise crossings
 
 # the project's Python, made from requirements.txt on first use
 venv: $(VENV)/.installed
@@ -57,6 +57,9 @@ phases: venv
 
 temperature: venv
 	KOWLANE_CORNER=$(CORNER) $(PYTHON) benches/temperature.py
+
+switching: venv
+	KOWLANE_CORNER=$(CORNER) $(PYTHON) benches/switching.py
 
 detector: venv
 	KOWLANE_CORNER=$(CORNER) $(PYTHON) benches/detector.py

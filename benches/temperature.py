@@ -17,6 +17,7 @@ def show(name, value, digits=1):
 def main():
     env = spice.environment()
     directions = []
+    missed = []
     for vdd in pump.SUPPLY_ENDS:
         prefix = f"vdd{round(vdd * 100)}_"
         ends = temperature.hold(temperature.at_supply(env, vdd), Path(env["folder"]) / "temperature" / prefix[:-1])
@@ -35,8 +36,11 @@ def main():
             show(f"{name}_band_drop_for_500_at_{other}_v", drop, 3)
             show(f"{name}_to_{other}_margin_mv", temperature.edge_margin(drop) * 1e3)
             directions.append(result["other"])
+        print(f"{prefix}divider_missed_edges = {ends['divider_missed_edges']}")
+        missed.append(ends["divider_missed_edges"])
 
     show("temperature_hold_margin_mv", temperature.hold_margin(directions) * 1e3)
+    print(f"temperature_divider_missed_edges = {max(missed)}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     show("temperature_cpu_s", usage.ru_utime + usage.ru_stime)
 

@@ -117,8 +117,7 @@ def read_wrdata(path, names, scale="time"):
 
 # edges and frequency
 
-def crossings(time, v, level, direction="rise"):
-    """Times where v crosses level, by linear interpolation."""
+def _crossings(time, v, level, direction):
     time, v = _waveform(time, v, "waveform")
     if direction not in ("rise", "fall", "both"):
         raise MeasurementError(f"direction must be rise, fall or both, not {direction!r}")
@@ -130,19 +129,84 @@ def crossings(time, v, level, direction="rise"):
     fall = above[:-1] & ~above[1:]
     picked = {"rise": rise, "fall": fall, "both": rise | fall}[direction]
     index = np.nonzero(picked)[0]
-    if index.size == 0:
-        raise MeasurementError(f"no {direction} crossing of {level:g} "
-                               f"(signal spans {v.min():g} to {v.max():g})")
-
     t0, t1 = time[index], time[index + 1]
     v0, v1 = v[index], v[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0), v
+
+
+def crossings(time, v, level, direction="rise"):
+    """Times where v crosses level, by linear interpolation."""
+    times, v = _crossings(time, v, level, direction)
+    if times.size == 0:
+        raise MeasurementError(f"no {direction} crossing of {level:g} "
+                               f"(signal spans {v.min():g} to {v.max():g})")
+    return times
+
+
+def rising_edges(time, v, level):
+    """Times where v rises through level, none when a stuck signal never does."""
+    return _crossings(time, v, level, "rise")[0]
 
 
 def frequency(edges):
     """Mean frequency over the edges given."""
     edges = _edges(edges, "edges")
     return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# buffered copies of the ring
+
+def copied_edges(reference, copy, start, stop, until=None):
+    """Rising edges of reference from start to stop, and those of its buffered copy over the same cycles.
+
+    The copy is counted over the reference's cycles shifted by the copy's delay
+    modulo one period, with half a period either side, so a copy that passes
+    every edge counts the same whatever its delay and a copy stuck at a rail
+    counts none. The copy's window closes up to one and a half periods after
+    stop, which until (the end of the data) must not precede.
+    Returns (reference count, copy count).
+    """
+    ring = _edges(reference, "reference edges")
+    inside = ring[(ring >= start) & (ring <= stop)]
+    if inside.size < 2:
+        raise MeasurementError(f"{inside.size} reference edge(s) from {start:.6e} to {stop:.6e} s, need 2")
+    period = (inside[-1] - inside[0]) / (inside.size - 1)
+    copy = _array(copy, "copy edges", 0)
+    if np.any(np.diff(copy) <= 0):
+        raise MeasurementError("copy edges: edges are not strictly increasing")
+
+    later = copy[copy >= inside[0]]
+    lag = float((later[0] - inside[0]) % period) if later.size else 0.0
+    low = inside[0] + lag - period / 2
+    high = inside[-1] + lag + period / 2
+    if until is not None and high > until:
+        raise MeasurementError(f"the copy's window closes at {high:.6e} s, after the data ends at {until:.6e} s")
+    return int(inside.size), int(np.count_nonzero((copy >= low) & (copy < high)))
+
+
+def swing(time, v, start, stop):
+    """Peak-to-peak of v from start to stop."""
+    time, v = _waveform(time, v, "waveform")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"fewer than two points from {start:.6e} to {stop:.6e} s")
+    return float(np.ptp(v[inside]))
+
+
+def rise_times(time, v, low, high, start, stop):
+    """Time from low to high of each rise that reaches high from start to stop.
+
+    Each rise starts at the last upward crossing of low before it reaches
+    high. A signal that never rises through both levels gives none.
+    """
+    if not low < high:
+        raise MeasurementError(f"rise levels {low:g} to {high:g} V are not increasing")
+    lows = rising_edges(time, v, low)
+    highs = rising_edges(time, v, high)
+    highs = highs[(highs >= start) & (highs <= stop)]
+    index = np.searchsorted(lows, highs) - 1
+    found = index >= 0
+    return highs[found] - lows[index[found]]
 
 
 # ring phases

@@ -1,5 +1,6 @@
 """Ring oscillator benches: tuning per band, gain, supply sensitivity and current."""
 
+import re
 from pathlib import Path
 
 import numpy as np
@@ -13,6 +14,8 @@ STEP = 40e-12
 START = 32e-9
 SETTLE = 3e-9
 SEGMENT = 10e-9
+# run on past the last segment, so the buffered copies of its last ring edges land inside the data
+TAIL = 6e-9
 
 
 def netlist(env):
@@ -57,24 +60,36 @@ def _schedule(segments, vdd, edge=50e-12):
     return sources, ends
 
 
-def _run(env, folder, name, segments, vectors=(), step=STEP, **values):
+def _written(deck, name):
+    """Vectors that the deck's wrdata line writes to NAME.txt."""
+    lines = re.findall(rf"^\s*wrdata\s+{re.escape(name)}\.txt\s+(.+?)\s*$", deck, re.M | re.I)
+    if len(lines) != 1:
+        raise decks.DeckError(f"ring_{name}.sp: {len(lines)} wrdata lines for {name}.txt, expected 1")
+    return lines[0].split()
+
+
+def _run(env, folder, name, segments, vectors=(), step=STEP, tail=1e-12, **values):
     """One transient through the segments; per segment its frequency, currents and mean vbn.
 
     The deck is benches/decks/ring_NAME.sp, and values fill its own fields.
+    The wave holds every vector that the deck writes, which must include vectors.
     """
     vdd = env["vdd"]
     sources, ends = _schedule(segments, vdd)
-    stop = ends[-1] + 1e-12
+    stop = ends[-1] + tail
     if any(s["force"] is not None for s in segments):
         values.update(force=sources["vforce"], close=sources["vclose"], threshold=vdd / 2)
-    wanted = ["v(p0)", "v(n0)", "i(vmr)", "i(vmp)", "v(xring.vbn)", "v(vctrl)"]
-    wanted += [v for v in vectors if v not in wanted]
     deck = decks.fill(f"ring_{name}", header=env["header"], netlist=netlist(env), vdd=vdd, kick_low=vdd - 0.4,
                       supply=sources["vsupply"], drop=sources["vsw"], band0=sources["vb0"], band1=sources["vb1"],
                       band2=sources["vb2"], step=step, stop=stop, **values)
+    written = _written(deck, name)
+    wanted = ["v(p0)", "v(n0)", "i(vmr)", "i(vmp)", "v(xring.vbn)", "v(vctrl)", *vectors]
+    missing = [v for v in wanted if v.lower() not in {w.lower() for w in written}]
+    if missing:
+        raise decks.DeckError(f"ring_{name}.sp does not write " + ", ".join(missing))
     folder = Path(folder)
     spice.run(deck, folder, name)
-    wave = measure.read_wrdata(folder / f"{name}.txt", wanted)
+    wave = measure.read_wrdata(folder / f"{name}.txt", written)
     (folder / f"{name}.txt").unlink()
 
     # frequency, currents and vbn over the whole periods of each segment
@@ -95,6 +110,35 @@ def _run(env, folder, name, segments, vectors=(), step=STEP, **values):
         results.append(dict(frequency=float(measure.frequency(inside)), ring_current=abs(mean("i(vmr)")),
                             buffer_current=abs(mean("i(vmp)")), vbn=mean("v(xring.vbn)")))
     return results, wave, edges, ends
+
+
+def copies(wave, edges, segments, ends, vectors, level):
+    """Each segment's ring edges in its settled part, and the rising edges of each buffered copy over the same cycles.
+
+    vectors name the copies in wave (the divider tap's divclk, a lane's
+    sampler) and level is their threshold. Returns, per segment, the ring's
+    count and differential swing and each copy's count and swing.
+    """
+    time = wave["time"]
+    differential = wave["v(p0)"] - wave["v(n0)"]
+    found = {vector: measure.rising_edges(time, wave[vector], level) for vector in vectors}
+    rows = []
+    for s, end in zip(segments, ends):
+        start = end - s["length"] + s["settle"]
+        row = dict(ring=None, ring_swing=measure.swing(time, differential, start, end), edges={}, swing={})
+        for vector in vectors:
+            row["ring"], row["edges"][vector] = measure.copied_edges(edges, found[vector], start, end,
+                                                                     until=time[-1])
+            row["swing"][vector] = measure.swing(time, wave[vector], start, end)
+        rows.append(row)
+    return rows
+
+
+def missed_edges(rows, vectors):
+    """Largest difference between a copy's count and the ring's in any of the rows that copies returns."""
+    if not rows:
+        raise measure.MeasurementError("no segment counted")
+    return max(abs(row["ring"] - row["edges"][vector]) for row in rows for vector in vectors)
 
 
 def tuning(env, folder, vmid_drop, drops=DROPS, bands=range(8)):

@@ -18,6 +18,7 @@ EDGE_SETTLE = 5e-9
 REACH = 2
 
 START = oscillator.START
+DIVIDER = "v(divclk)"
 
 
 def at_temperature(env, temp):
@@ -77,7 +78,9 @@ def hold(env, folder, bands=range(8)):
     its own operating point. Three ring runs follow: the cold end at vmid, the
     hot end at vmid with the cold band's window edges, then the cold end again
     for the hot band's edges. A fourth runs when the hot search must widen.
-    Returns {"cold": {...}, "hot": {...}} keyed by the end where the band was kept.
+    Returns {"cold": {...}, "hot": {...}} keyed by the end where the band was
+    kept, and under "divider_missed_edges" the most ring edges that the
+    divider tap's output missed in a segment of any of the runs.
     """
     low, high = WINDOW
     cold_env = at_temperature(env, COLD)
@@ -86,7 +89,7 @@ def hold(env, folder, bands=range(8)):
     hot_mid = pump.vmid_drop(hot_env, folder / "hot_vmid")
 
     # search at the cold end
-    cold = _points(cold_env, folder / "cold_search", [(band, cold_mid) for band in bands], cold_mid)
+    cold, missed = _points(cold_env, folder / "cold_search", [(band, cold_mid) for band in bands], cold_mid)
     cold_band = _nearest(cold, bands, cold_mid)
 
     # search at the hot end, and the cold band's edges there
@@ -94,32 +97,44 @@ def hold(env, folder, bands=range(8)):
     # follow in a run of their own when the nearest lies at the edge of that set.
     bands = list(bands)
     near = [band for band in bands if abs(band - cold_band) <= REACH]
-    hot = _points(hot_env, folder / "hot_search",
-                  [(band, hot_mid) for band in near] + [(cold_band, low), (cold_band, high)], hot_mid)
+    hot, more = _points(hot_env, folder / "hot_search",
+                        [(band, hot_mid) for band in near] + [(cold_band, low), (cold_band, high)], hot_mid)
+    missed = max(missed, more)
     hot_band = _nearest(hot, near, hot_mid)
     if hot_band in (near[0], near[-1]) and hot_band not in (bands[0], bands[-1]):
         rest = [band for band in bands if band not in near]
-        hot.update(_points(hot_env, folder / "hot_rest", [(band, hot_mid) for band in rest], hot_mid))
+        found, more = _points(hot_env, folder / "hot_rest", [(band, hot_mid) for band in rest], hot_mid)
+        hot.update(found)
+        missed = max(missed, more)
         hot_band = _nearest(hot, bands, hot_mid)
 
     # the hot band's edges at the cold end
-    cold.update(_points(cold_env, folder / "cold_check", [(hot_band, low), (hot_band, high)], cold_mid))
+    found, more = _points(cold_env, folder / "cold_check", [(hot_band, low), (hot_band, high)], cold_mid)
+    cold.update(found)
+    missed = max(missed, more)
 
     return {
         "cold": dict(band=cold_band, vmid_drop=cold_mid, kept_hz=cold[(cold_band, cold_mid)],
                      other=[(d, hot[(cold_band, d)]) for d in (low, hot_mid, high)]),
         "hot": dict(band=hot_band, vmid_drop=hot_mid, kept_hz=hot[(hot_band, hot_mid)],
                     other=[(d, cold[(hot_band, d)]) for d in (low, cold_mid, high)]),
+        "divider_missed_edges": missed,
     }
 
 
 def _points(env, folder, settings, vmid_drop):
-    """Frequency at each (band, drop) of settings, in one ring run started at vmid_drop."""
+    """Frequency at each (band, drop) of settings, in one ring run started at vmid_drop.
+
+    Also returns the most ring edges that divclk missed in a segment after the start.
+    """
     segments = [oscillator.segment(settings[0][0], vmid_drop, length=START)]
     segments += [oscillator.segment(band, drop, length=EDGE_SEGMENT, settle=EDGE_SETTLE) if drop in WINDOW else
                  oscillator.segment(band, drop) for band, drop in settings]
-    results, *_ = oscillator._run(env, folder, "tuning", segments)
-    return {point: result["frequency"] for point, result in zip(settings, results[1:])}
+    results, wave, edges, ends = oscillator._run(env, folder, "tuning", segments, vectors=[DIVIDER],
+                                                 tail=oscillator.TAIL)
+    passed = oscillator.copies(wave, edges, segments[1:], ends[1:], [DIVIDER], env["vdd"] / 2)
+    return ({point: result["frequency"] for point, result in zip(settings, results[1:])},
+            oscillator.missed_edges(passed, [DIVIDER]))
 
 
 def _nearest(points, bands, vmid_drop):

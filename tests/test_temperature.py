@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from kowlane import measure, temperature
@@ -63,3 +64,21 @@ def test_temperature_override_replaces_the_corner_line():
 
 def test_temperature_override_is_added_when_missing():
     assert temperature.at_temperature(dict(header="* tt\n", temp=27), 125)["header"].endswith(".temp 125\n")
+
+
+def test_points_count_the_divider_edges_each_run_missed(monkeypatch, tmp_path):
+    def fake_run(env, folder, name, segments, vectors=(), tail=1e-12, **values):
+        ends = list(np.cumsum([s["length"] for s in segments]))
+        time = np.arange(0, ends[-1] + tail, 2e-12)
+        p0 = 1.2 * (np.mod(time - 0.3e-9, 2e-9) < 1e-9)
+        divclk = np.where(time < 45e-9, 1.2 * (np.mod(time - 0.45e-9, 2e-9) < 1e-9), 1.14)
+        wave = {"time": time, "v(p0)": p0, "v(n0)": 1.2 - p0, "v(divclk)": divclk}
+        edges = measure.rising_edges(time, p0 - wave["v(n0)"], 0.0)
+        return [dict(frequency=500e6)] * len(segments), wave, edges, ends
+
+    monkeypatch.setattr(temperature.oscillator, "_run", fake_run)
+    env = dict(vdd=1.2)
+    frequencies, missed = temperature._points(env, tmp_path, [(3, 0.65), (3, 0.44)], 0.65)
+    assert frequencies == {(3, 0.65): 500e6, (3, 0.44): 500e6}
+    assert missed == 3
+    assert temperature._points(env, tmp_path, [(3, 0.65)], 0.65)[1] == 0
