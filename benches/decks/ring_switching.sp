@@ -6,7 +6,7 @@ Kowlane ring with its converters and lane loads, the converters switching across
 vdd vdd vbase <<vdd>>
 vstep vbase 0 <<supply>>
 vss vss 0 0
-* the ring and phase 0 through ammeters
+* the ring and stage 0's converter through ammeters
 vmr vdd vddr 0
 vmp vdd vddp 0
 ven enx 0 <<vdd>>
@@ -22,30 +22,22 @@ xcv vctrl vss cap_cmim w=20u l=20u
 * ring
 xring vddr vss en ibias vctrl band0 band1 band2 p0 n0 p1 n1 p2 n2 p3 n3 ring
 
-* phase outputs, phase 0 on its own supply for its current
-xph0 vddp vss en nbias p0 n0 ph0 phbuf
-xph4 vdd vss en nbias n0 p0 ph4 phbuf
+* phase outputs, stage 0's converter (phases 0 and 4, the divider tap) on its own supply for its current
+xph0 vddp vss en nbias p0 n0 ph0 ph4 divclk phbuf
 xlane0 ph0 vddp vss lane_load
 xlane4 ph4 vdd vss lane_load
-xph1 vdd vss en nbias p1 n1 ph1 phbuf
-xph5 vdd vss en nbias n1 p1 ph5 phbuf
+xph1 vdd vss en nbias p1 n1 ph1 ph5 dummy1 phbuf
 xlane1 ph1 vdd vss lane_load
 xlane5 ph5 vdd vss lane_load
-xph2 vdd vss en nbias p2 n2 ph2 phbuf
-xph6 vdd vss en nbias n2 p2 ph6 phbuf
+xph2 vdd vss en nbias p2 n2 ph2 ph6 dummy2 phbuf
 xlane2 ph2 vdd vss lane_load
 xlane6 ph6 vdd vss lane_load
-xph3 vdd vss en nbias p3 n3 ph3 phbuf
-xph7 vdd vss en nbias n3 p3 ph7 phbuf
+xph3 vdd vss en nbias p3 n3 ph3 ph7 dummy3 phbuf
 xlane3 ph3 vdd vss lane_load
 xlane7 ph7 vdd vss lane_load
 
-* divider tap and dummies
-xphdiv vdd vss en nbias p0 n0 divclk phbuf
+* divider tap
 xwdiv divclk vss cparasitic c=20f
-xdummy1 vdd vss en nbias p1 n1 dummy1 phbuf
-xdummy2 vdd vss en nbias p2 n2 dummy2 phbuf
-xdummy3 vdd vss en nbias p3 n3 dummy3 phbuf
 
 * drop vdd - vctrl and band of each segment
 vsw vdd vcs <<drop>>
