@@ -55,6 +55,13 @@ startup: venv
 phases: venv
 	KOWLANE_CORNER=$(CORNER) $(PYTHON) benches/phases.py
 
+# where the phase spacing's variance sits, by block over the seeds and by device, on the extracted ring;
+# about 90 minutes of CPU at 4 ngspice processes, table in build/contributions/table.md
+SEEDS ?= 1 2 3 4 5 6 7 8
+.PHONY: contributions
+contributions: venv build/ring-merged/ring.spice
+	KOWLANE_RING=$(CURDIR)/build/ring-merged/ring.spice $(PYTHON) tools/contributions.py --corner $(CORNER) --seeds $(SEEDS)
+
 temperature: venv
 	KOWLANE_CORNER=$(CORNER) $(PYTHON) benches/temperature.py
 

@@ -404,8 +404,10 @@ def startup(env, folder, band, start=10e-9, stop=600e-9, span=256e-9, longest=No
 def open_loop(env, stop, step, control_voltage, bands, control):
     """Bias, ring and phase buffers with lane loads, vctrl held by a source, and the control lines given."""
     vdd = env["vdd"]
-    return decks.fill("open_loop", header=env["header"], netlist=env["netlist"],
-                      lane_load=(spice.ROOT / "circuits" / "lane_load.spice").read_text(), vdd=vdd,
+    # a netlist can bring its own lane load (with its mismatch switched off, say)
+    lane_load = "" if ".subckt lane_load" in env["netlist"].lower() else \
+        (spice.ROOT / "circuits" / "lane_load.spice").read_text()
+    return decks.fill("open_loop", header=env["header"], netlist=env["netlist"], lane_load=lane_load, vdd=vdd,
                       control_voltage=control_voltage, band0=bands[0], band1=bands[1], band2=bands[2],
                       kick_low=vdd - 0.5, stop=stop, step=step, control=control)
 

@@ -147,12 +147,13 @@ def frequency(edges):
 
 # ring phases
 
-def adjacent_spacing_error(edges, cycles=20):
-    """Worst mean deviation of the eight phase spacings from T/8.
+def spacing_errors(edges, cycles=20):
+    """Mean deviation of each of the eight phase spacings from T/8.
 
-    edges holds the rising edges of phases 0 to 7. Each spacing is compared
-    with an eighth of the phase-0 period of its own cycle, so a ring that is
-    merely off frequency reads zero.
+    edges holds the rising edges of phases 0 to 7. Spacing k runs from phase
+    k to phase k + 1 (phase 0 of the next cycle for k = 7), and each is
+    compared with an eighth of the phase-0 period of its own cycle, so a ring
+    that is merely off frequency reads zero. The eight means add up to zero.
     """
     if len(edges) != 8:
         raise MeasurementError(f"expected edges of 8 phases, got {len(edges)}")
@@ -183,7 +184,38 @@ def adjacent_spacing_error(edges, cycles=20):
             raise MeasurementError(f"phases are out of order in the cycle at {t0:.6e} s")
         errors[c] = spacing - (t0n - t0) / 8
 
-    return float(np.max(np.abs(errors.mean(axis=0))))
+    return errors.mean(axis=0)
+
+
+def adjacent_spacing_error(edges, cycles=20):
+    """Worst magnitude of the eight mean spacing errors (spacing_errors)."""
+    return float(np.max(np.abs(spacing_errors(edges, cycles))))
+
+
+def edge_delays(triggers, edges, cycles):
+    """Mean delay from the latest trigger before each of the last cycles edges.
+
+    triggers are the input crossings that start each edge (a converter's
+    differential input crossing zero, for its output edge).
+    """
+    if int(cycles) != cycles or cycles < 1:
+        raise MeasurementError(f"cycles must be a positive integer, not {cycles}")
+    cycles = int(cycles)
+    triggers = _edges(triggers, "triggers")
+    edges = _edges(edges, "edges", 1)
+    if edges.size < cycles:
+        raise MeasurementError(f"{edges.size} edges, {cycles} cycles need {cycles}")
+    edges = edges[-cycles:]
+    index = np.searchsorted(triggers, edges) - 1
+    if np.any(index < 0):
+        first = edges[np.argmax(index < 0)]
+        raise MeasurementError(f"no trigger before the edge at {first:.6e} s")
+    delays = edges - triggers[index]
+    # a skipped trigger would show as one delay a period longer than the rest
+    if delays.max() - delays.min() > np.median(np.diff(triggers)) / 2:
+        raise MeasurementError(f"delays spread from {delays.min():.4e} to {delays.max():.4e} s, "
+                               "more than half a trigger period")
+    return float(delays.mean())
 
 
 # oscillator tuning

@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from kowlane.measure import (MeasurementError, adjacent_spacing_error, crossings,
+from kowlane.measure import (MeasurementError, adjacent_spacing_error, crossings, edge_delays,
                              frequency, lock_report, mean_power, phase_offsets,
-                             read_wrdata, settle_change, tuning_cover)
+                             read_wrdata, settle_change, spacing_errors, tuning_cover)
 
 PS = 1e-12
 NAMES = ["v(xdut.p0)", "v(xdut.p1)", "i(vdd)"]
@@ -297,6 +297,83 @@ def test_too_few_cycles_raise():
 def test_seven_phases_raise():
     with pytest.raises(MeasurementError, match="8 phases"):
         adjacent_spacing_error(ring_edges()[:7])
+
+
+# spacing_errors
+
+def test_late_phase_lengthens_the_spacing_before_it_and_shortens_the_one_after():
+    late = np.zeros(8)
+    late[3] = 6 * PS
+    errors = spacing_errors(ring_edges(late=late))
+    expected = np.zeros(8)
+    expected[2], expected[3] = 6 * PS, -6 * PS
+    assert errors == pytest.approx(expected, abs=1e-16)
+
+
+def test_late_phase_0_moves_the_last_and_first_spacings():
+    late = np.zeros(8)
+    late[0] = 4 * PS
+    errors = spacing_errors(ring_edges(late=late))
+    assert errors[7] == pytest.approx(4 * PS, abs=1e-16)
+    assert errors[0] == pytest.approx(-4 * PS, abs=1e-16)
+    assert np.abs(errors[1:7]).max() < 1e-16
+
+
+def test_spacing_errors_keep_place_and_sign_and_add_to_zero():
+    spacing = np.array([3, -7, 4, 0, 1.5, -1.5, 2, -2]) * PS
+    errors = spacing_errors(ring_edges(spacing_error=spacing))
+    assert errors == pytest.approx(spacing, abs=1e-16)
+    assert errors.sum() == pytest.approx(0, abs=1e-16)
+    assert adjacent_spacing_error(ring_edges(spacing_error=spacing)) == pytest.approx(7 * PS, abs=1e-16)
+
+
+def test_spacing_errors_of_a_garbled_input_raise():
+    with pytest.raises(MeasurementError, match="8 phases"):
+        spacing_errors(ring_edges()[:7])
+    edges = ring_edges()
+    edges[4] = edges[4].copy()
+    edges[4][10] = np.nan
+    with pytest.raises(MeasurementError, match="phase 4"):
+        spacing_errors(edges)
+
+
+# edge_delays
+
+def test_edge_delay_is_the_time_from_the_latest_trigger():
+    triggers = np.arange(20) * 2e-9
+    assert edge_delays(triggers, triggers + 150 * PS, cycles=10) == pytest.approx(150 * PS, abs=1e-18)
+    assert edge_delays(triggers, triggers + 160 * PS, cycles=10) == pytest.approx(160 * PS, abs=1e-18)
+
+
+def test_edge_delay_is_the_mean_over_the_last_cycles_only():
+    triggers = np.arange(20) * 2e-9
+    edges = triggers + 150 * PS
+    edges[:10] += 40 * PS
+    edges[-4:] += 10 * PS
+    assert edge_delays(triggers, edges, cycles=8) == pytest.approx(155 * PS, abs=1e-18)
+
+
+def test_edge_before_every_trigger_raises():
+    triggers = np.arange(1, 20) * 2e-9
+    edges = np.arange(20) * 2e-9 + 150 * PS
+    with pytest.raises(MeasurementError, match="no trigger"):
+        edge_delays(triggers, edges, cycles=20)
+
+
+def test_skipped_trigger_raises():
+    triggers = np.delete(np.arange(20) * 2e-9, 15)
+    with pytest.raises(MeasurementError, match="half a trigger period"):
+        edge_delays(triggers, np.arange(20) * 2e-9 + 150 * PS, cycles=10)
+
+
+def test_edge_delays_of_a_garbled_input_raise():
+    triggers = np.arange(20) * 2e-9
+    with pytest.raises(MeasurementError, match="10 cycles need 10"):
+        edge_delays(triggers, triggers[:5] + 150 * PS, cycles=10)
+    with pytest.raises(MeasurementError, match="not numbers"):
+        edge_delays(triggers, ["a", "b"], cycles=1)
+    with pytest.raises(MeasurementError, match="triggers"):
+        edge_delays(triggers[::-1], triggers + 150 * PS, cycles=10)
 
 
 # tuning_cover

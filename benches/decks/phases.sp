@@ -54,6 +54,6 @@ set num_threads=1
 tran <<step:.3g>> <<stop:.6g>> 0 <<step:.3g>>
 set wr_singlescale
 set wr_vecnames
-wrdata phases.txt v(ph0) v(xlane0.tap3) v(xlane1.tap3) v(xlane2.tap3) v(xlane3.tap3) v(xlane4.tap3) v(xlane5.tap3) v(xlane6.tap3) v(xlane7.tap3)
+wrdata phases.txt <<vectors>>
 .endc
 .end

@@ -159,6 +159,7 @@ The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 (t
 | `make flow` | The control logic through the stock OpenROAD flow into build/flow |
 | `make model-cases` | Runs the blocks bench through signoff at tt, ss_hot and ff_cold on the extracted ring and writes the stamped model parameters to tests/cases |
 | `make loop64` | The whole chip on transistors alone for up to 64 cycles |
+| `make contributions` | Splits the phase spacing's variance by block over mismatch samples (SEEDS, 1 to 8 by default) and by converter and ring device, on the extracted ring, into build/contributions/table.md |
 | `make crossings` | The crossings benches at ss_cold, ff_hot_low and the two crossings of passives against transistors, on the extracted ring, outside CI |
 | `make stepwise REAL=n` | The loop with behavioural stand-ins for all but the first n blocks of lpf, cp, pfd, div16, bias, phbuf, ring |
 | `make signoff` | `signoff run signoff/kowlane.toml`, every bench at tt, ss_hot and ff_cold, the flow and the four planted faults (after `make layout`) |
@@ -183,4 +184,4 @@ Every deck that a bench runs is a plain ngspice file in benches/decks/ (or bench
 | tests/ | pytest tests, test inputs in tests/cases/ and the planted faults in tests/faults/ |
 | signoff/ | The configurations (kowlane.toml for the whole design, ring.toml for the drawn ring), the locked limits (unchanged copies) and the pending list |
 | doc/ | The datasheet, the register table, the crossings, the design review table, one note per design failure met on the way (failures/), the recorded attempts at rows still missed (attempts/), and the plots |
-| tools/ | plots.py, which draws the plots, ring_layout.py, which draws the ring's floorplan, and register_summary.py, which writes the datasheet's register table |
+| tools/ | plots.py, which draws the plots, ring_layout.py, which draws the ring's floorplan, register_summary.py, which writes the datasheet's register table, and contributions.py, which splits the phase spacing's variance by block and device |
