@@ -66,7 +66,7 @@ The figure of merit at tt, 10·log10((jitter / 1 s)² · power / 1 mW) with the 
 
 The control logic's rows are met. The logic bench ran 17 cases with no failures and no unknown outputs after reset, and the flow routed the logic with no violation and positive setup and hold slack at the slow and fast corners (below).
 
-Over the thirty fixed-seed mismatch samples at tt, the phases bench read 2.32 to 12.15 ps at the band and vctrl that give 500 MHz, and 12 samples exceed the specification's 8 ps (worst sample 13), against 8 samples and 12.44 ps with the mirrored tail in the CI run at fefefe9. The new tail has a fifth of the old one's area, so each converter's tail current draws a larger mismatch, which may account for it; that was not traced. The row stays open after six recorded attempts (doc/attempts). Sample numbers draw other devices whenever the netlist's instances change, so no sample is the same sample as in earlier runs. Attempts 5 and 6 cut the converter's input-pair offset and the length draws behind it by 1.5 in hand runs of nine samples, and each sample's spacings hardly moved (they correlate 0.97 and 0.99 with the converter of that time). A Monte Carlo of eight independent edges put the expected worst of thirty samples at 10.5 ps for that spread, so the row needs the spacing rms cut by a quarter to a third, and even a converter input pair with no offset gives about a sixth (doc/attempts/adjacent_phase_error-6.md). The samples took 84 to 121 s of CPU each.
+Over the thirty fixed-seed mismatch samples at tt, the phases bench read 2.32 to 12.15 ps at the band and vctrl that give 500 MHz, and 12 samples exceed the specification's 8 ps (worst sample 13), against 8 samples and 12.44 ps with the mirrored tail in the CI run at fefefe9. The new tail has a fifth of the old one's area, so each converter's tail current draws a larger mismatch, which may account for it; that was not traced. The row stays open after seven recorded attempts (doc/attempts). Sample numbers draw other devices whenever the netlist's instances change, so no sample is the same sample as in earlier runs. Attempts 5 and 6 cut the converter's input-pair offset and the length draws behind it by 1.5 in hand runs of nine samples, and each sample's spacings hardly moved (they correlate 0.97 and 0.99 with the converter of that time). A Monte Carlo of eight independent edges put the expected worst of thirty samples at 10.5 ps for that spread, so the row needs the spacing rms cut by a quarter to a third, and even a converter input pair with no offset gives about a sixth (doc/attempts/adjacent_phase_error-6.md). Attempt 7 measured where the spread sits with `make contributions` over seeds 1 to 8 (doc/attempts/adjacent_phase_error-7.md). The spacing rms read 3.89 ps with every draw on, 3.98 ps with only the converters' draws and 1.38 ps with only the ring's, and one sigma a device put 38% of the variance in the converter's input pair thresholds, 36% in the devices of its timed path behind the first stage and 12% in the ring, so the converter's variance must fall by 2.5 to 4 times. The samples took 84 to 121 s of CPU each.
 
 The phase buffers were rebuilt so that the ring's frequency no longer follows vdd at fixed vdd - vctrl. Their input devices' capacitance carries about half of the ring's gain, and the old first-stage tail had its gate at vdd, so the ring followed the supply by 0.38, 0.21 and 0.26 of abs(Kvco) at tt, ss_hot and ff_cold (CI run at 501e343), and 20 mV of ripple at 1 MHz gave 2,314, 1,258 and 1,459 ps of deterministic jitter. A first rebuild mirrored the tail from the ring's bias current, which met the supply figure but rises with temperature, so the ring slowed by 22% from -40 to 125 °C in a fixed band and the temperature hold failed at every corner (CI run at fefefe9, doc/failures/phbuf-tail-temperature.md). The tail now sits on nbias, a gate voltage of about 1.75 threshold-reference drops that the bias block makes above vss, so its current does not follow vdd and falls by about half from -40 to 125 °C, as the old triode tail's did. In the CI run at b5c75c4, df/dvdd over abs(Kvco) read 0.009, 0.060 and 0.049 at tt, ss_hot and ff_cold, 20 mV of ripple gave 54, 335 and 292 ps, and the temperature hold's margins were 103.3, 79.2 and 91.1 mV (doc/attempts/temperature_hold-2.md). nbias still moves about 11 mV from 1.14 to 1.26 V, because the threshold reference's drop follows vdd a little, which is why the ripple figures are above the mirrored tail's. Each buffer draws 0.62 mA with its lane load at tt and the chip 14.9 mW. The ring's band units grew by 22% in the first rebuild to keep the range.
 
