@@ -106,7 +106,7 @@ plot-noise: venv
 
 # each block's bench once at the crossings of the ranges, on the extracted ring, outside CI
 CROSSINGS = ss_cold ff_hot_low ss_rc_fast ff_rc_slow
-CROSSING_BENCHES = blocks startup temperature
+CROSSING_BENCHES = blocks startup temperature switching
 crossings: venv build/ring-merged/ring.spice
 	mkdir -p build/crossings
 	failed=0; \
