@@ -379,6 +379,22 @@ def ring_roles(text):
     return roles
 
 
+# the converter's devices by role
+
+def converter_roles(names):
+    """Device names grouped by role, the name without its trailing digits (xpa1, xpa2 and xpa3 are xpa).
+
+    A name whose stem no other device shares is a role of its own, so xs2
+    stays xs2.
+    """
+    stems = [re.sub(r"\d+$", "", name) for name in names]
+    roles = {}
+    for name, stem in zip(names, stems):
+        role = stem if stem and stems.count(stem) > 1 else name
+        roles.setdefault(role, []).append(name)
+    return roles
+
+
 # arithmetic
 
 def rms(values):
@@ -408,15 +424,37 @@ def block_split(spacings, reference="all"):
     return table
 
 
-def converter_variance(*shifts):
-    """Variance of a spacing from one converter device, given its edge's shift for one sigma of each draw.
+def converter_variance(*draws):
+    """Variance of a spacing, averaged over the eight, from one device of the stage converter.
 
-    A spacing is the difference of two edges, and the device sits in both
-    converters, each drawn on its own.
+    Each draw is the pair (dt_k, dt_k4) by which one sigma of that draw moves
+    the converter's two edges, phase k on out and phase k + 4 on outb. The
+    result is the sum of dt_k² + dt_k4² over the draws.
+
+    We derived it as follows, and a test checks it against a Monte Carlo of
+    four converters. The four converters are alike and each draws its
+    own device, so edge j moves with a variance of dt_k² (j below 4) or dt_k4²
+    (j from 4), summed over the draws, and edges of different converters are
+    independent. Spacing j runs from edge j to edge j + 1, which always belong
+    to two different converters because k and k + 4 are never adjacent, so its
+    variance is the sum of those of its two edges. The correlation between the
+    two edges of one converter never enters. Every edge starts one spacing and
+    ends another, so the eight spacings' variances add to twice the sum over
+    the eight edges, which is 8 (dt_k² + dt_k4²), and their mean is
+    dt_k² + dt_k4². The spacings differ one by one: spacings 0 to 2 read
+    2 dt_k², spacings 4 to 6 read 2 dt_k4², and spacings 3 and 7 read the mean.
+    response_variance gives the same figure from the eight spacings' change.
     """
-    if not shifts or not all(math.isfinite(shift) for shift in shifts):
-        raise measure.MeasurementError(f"edge shifts {shifts} are missing or not finite")
-    return 2 * sum(shift ** 2 for shift in shifts)
+    if not draws:
+        raise measure.MeasurementError("no edge shifts given")
+    total = 0.0
+    for draw in draws:
+        if (not isinstance(draw, (tuple, list, np.ndarray)) or len(draw) != 2
+                or not all(isinstance(shift, (int, float, np.floating, np.integer)) and not isinstance(shift, bool)
+                           and math.isfinite(shift) for shift in draw)):
+            raise measure.MeasurementError(f"edge shifts {draw!r} are not a pair of finite numbers (phase k, k + 4)")
+        total += sum(float(shift) ** 2 for shift in draw)
+    return total
 
 
 def response_variance(change, instances):

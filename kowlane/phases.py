@@ -24,6 +24,8 @@ FAR = [f"v(xlane{k}.tap3)" for k in range(8)]
 RING = [f"v({half}{stage})" for stage in range(4) for half in "pn"]
 # converter inputs (inp, inn) of phases 0 to 7, as the deck connects them
 INPUTS = [(f"p{k}", f"n{k}") for k in range(4)] + [(f"n{k}", f"p{k}") for k in range(4)]
+# one converter a ring stage drives phases k and k + 4
+STAGES = 4
 
 
 def operating_point(env, folder):
@@ -36,19 +38,42 @@ def operating_point(env, folder):
 
 
 def deck(env, band, drop, converters=None, ring=False, step=STEP):
-    """The phases deck, with phase k's converter the subcircuit converters[k] if given."""
+    """The phases deck, with stage k's converter (xphk) the subcircuit converters[k] if given."""
     vdd = env["vdd"]
     vectors = ["v(ph0)", *FAR, *(RING if ring else [])]
     stop = SETTLE + (CYCLES + 3) * 2.2e-9
     text = decks.fill("phases", header=env["header"], netlist=oscillator.netlist(env), vdd=vdd,
                       kick_low=vdd - 0.4, drop=drop, step=step, stop=stop, vectors=" ".join(vectors),
                       **{f"band{k}": vdd * ((band >> k) & 1) for k in range(3)})
+    if converters is not None and len(converters) != STAGES:
+        raise decks.DeckError(f"phases.sp: {len(converters)} converters given for its {STAGES} stages")
     for k, name in enumerate(converters or []):
         pattern = re.compile(rf"^(xph{k}\s.*\s)phbuf[ \t]*$", re.M | re.I)
         text, count = pattern.subn(lambda match: match.group(1) + name, text)
         if count != 1:
             raise decks.DeckError(f"phases.sp: {count} instance lines of xph{k}, expected 1")
     return text, vectors
+
+
+def driven_phases(text, ports):
+    """The phases that each stage converter xph0 to xph3 of a deck drives, read from its instance lines.
+
+    ports are the converter subcircuit's ports. A phase that no converter or
+    more than one drives fails.
+    """
+    phases = {}
+    for k in range(STAGES):
+        lines = re.findall(rf"^xph{k}\s.*$", text, re.M | re.I)
+        if len(lines) != 1:
+            raise decks.DeckError(f"phases deck: {len(lines)} instance lines of xph{k}, expected 1")
+        nodes = lines[0].split("$", 1)[0].split()[1:-1]
+        if len(nodes) != len(ports):
+            raise decks.DeckError(f"phases deck: xph{k} has {len(nodes)} nodes for {len(ports)} ports")
+        phases[k] = [int(node[2:]) for node in nodes if re.fullmatch(r"ph\d+", node)]
+    found = sorted(phase for driven in phases.values() for phase in driven)
+    if found != list(range(len(FAR))):
+        raise decks.DeckError(f"phases deck: the stage converters drive phases {found}, expected 0 to {len(FAR) - 1}")
+    return phases
 
 
 def run(env, folder, band, drop, converters=None, ring=False, step=STEP):

@@ -1,4 +1,6 @@
+import importlib.util
 import math
+import sys
 
 import numpy as np
 import pytest
@@ -7,6 +9,11 @@ from kowlane import contributions, decks, measure, phases, spice
 from kowlane.contributions import NetlistError
 
 PS = 1e-12
+
+spec = importlib.util.spec_from_file_location("contributions_tool", spice.ROOT / "tools" / "contributions.py")
+tool = importlib.util.module_from_spec(spec)
+sys.modules["contributions_tool"] = tool
+spec.loader.exec_module(tool)
 
 NETLIST = """* two blocks and a helper
 .subckt inner a b vss
@@ -202,15 +209,34 @@ def test_ring_copy_moves_one_device_in_place():
         contributions.ring_copy(text, {"xnone": ("threshold", 1e-3)})
 
 
-def test_phases_deck_takes_one_converter_a_phase():
-    env = dict(vdd=1.2, header="* header\n", netlist=".subckt phbuf vdd vss en nbias inp inn out\n.ends phbuf\n")
-    names = [f"phbuf_ph{k}" for k in range(8)]
+PHBUF = ".subckt phbuf vdd vss en nbias inp inn out outb tap\n.ends phbuf\n"
+
+
+def test_phases_deck_takes_one_converter_a_stage():
+    env = dict(vdd=1.2, header="* header\n", netlist=PHBUF)
+    names = [f"phbuf_stage{k}" for k in range(4)]
     text, vectors = phases.deck(env, 4, 0.65, converters=names, ring=True)
-    assert "xph3 vdd vss en nbias p3 n3 ph3 phbuf_ph3" in text.split("\n")
-    assert "xphdiv vdd vss en nbias p0 n0 divclk phbuf" in text.split("\n")
+    lines = text.split("\n")
+    assert "xph0 vddp vss en nbias p0 n0 ph0 ph4 divclk phbuf_stage0" in lines
+    assert "xph3 vdd vss en nbias p3 n3 ph3 ph7 dummy3 phbuf_stage3" in lines
+    assert not any(line.startswith("xph") and line.endswith(" phbuf") for line in lines)
     assert vectors[-2:] == ["v(p3)", "v(n3)"]
-    with pytest.raises(decks.DeckError, match="xph8"):
-        phases.deck(env, 4, 0.65, converters=names + ["phbuf_ph8"])
+    for wrong in (names + ["phbuf_stage4"], names[:3]):
+        with pytest.raises(decks.DeckError, match="converters given"):
+            phases.deck(env, 4, 0.65, converters=wrong)
+
+
+def test_phases_deck_drives_phases_k_and_k_plus_4():
+    env = dict(vdd=1.2, header="* header\n", netlist=PHBUF)
+    ports = ["vdd", "vss", "en", "nbias", "inp", "inn", "out", "outb", "tap"]
+    text, _ = phases.deck(env, 4, 0.65)
+    assert phases.driven_phases(text, ports) == {0: [0, 4], 1: [1, 5], 2: [2, 6], 3: [3, 7]}
+    with pytest.raises(decks.DeckError, match="9 nodes for 8 ports"):
+        phases.driven_phases(text, ports[:-1])
+    with pytest.raises(decks.DeckError, match="phases"):
+        phases.driven_phases(text.replace("ph3 ph7 dummy3", "ph3 ph6 dummy3"), ports)
+    with pytest.raises(decks.DeckError, match="0 instance lines of xph2"):
+        phases.driven_phases(text.replace("xph2 ", "xphx "), ports)
 
 
 # arithmetic
@@ -241,19 +267,133 @@ def test_block_split_of_garbled_samples_fails():
         contributions.block_split({"all": [[np.nan] * 8]})
 
 
-def test_converter_variance_counts_two_edges_and_both_draws():
-    assert contributions.converter_variance(1 * PS, 0.0) == pytest.approx(2 * PS ** 2)
-    assert contributions.converter_variance(-3 * PS, 4 * PS) == pytest.approx(50 * PS ** 2)
-    with pytest.raises(measure.MeasurementError):
-        contributions.converter_variance(float("nan"), 1 * PS)
-    with pytest.raises(measure.MeasurementError):
-        contributions.converter_variance()
+# the stage converter's variance, phases k and k + 4 from each converter
+
+def test_converter_variance_adds_both_edges_and_every_draw():
+    # one edge moved by 1 ps gives 1 ps², not the 2 ps² of a converter a phase
+    assert contributions.converter_variance((1 * PS, 0.0)) == pytest.approx(1 * PS ** 2)
+    assert contributions.converter_variance((1 * PS, 1 * PS)) == pytest.approx(2 * PS ** 2)
+    assert contributions.converter_variance((-3 * PS, 4 * PS)) == pytest.approx(25 * PS ** 2)
+    assert contributions.converter_variance((1 * PS, -2 * PS), (0.5 * PS, 0.0)) == pytest.approx(5.25 * PS ** 2)
 
 
-def test_response_variance_of_one_edge_moved_matches_the_converter_formula():
+@pytest.mark.parametrize("draws", [[(2 * PS, 5 * PS), (1 * PS, 0.0)], [(5 * PS, 2 * PS), (0.0, 1 * PS)],
+                                   [(1 * PS, 0.0), (2 * PS, 5 * PS)]])
+def test_converter_variance_of_unequal_shifts_in_either_order(draws):
+    assert contributions.converter_variance(*draws) == pytest.approx(30 * PS ** 2)
+
+
+@pytest.mark.parametrize("draws", [[], [(1 * PS,)], [(1 * PS, 2 * PS, 3 * PS)], [(float("nan"), 1 * PS)],
+                                   [(1 * PS, float("inf"))], [("1p", 0.0)], [(None, 0.0)], [1 * PS],
+                                   [(1 * PS, 0.0), ()]])
+def test_converter_variance_of_a_missing_or_garbled_shift_fails(draws):
+    with pytest.raises(measure.MeasurementError):
+        contributions.converter_variance(*draws)
+
+
+def stage_edges(shifts, stage):
+    """The eight edges' shift when converter stage moves its phases k and k + 4."""
+    edges = np.zeros(8)
+    edges[stage], edges[stage + 4] = shifts
+    return edges
+
+
+def test_converter_variance_matches_the_spacings_of_four_converters():
+    # the eight spacings' change from one converter, through response_variance
+    shifts = (0.7 * PS, -1.9 * PS)
+    change = np.roll(stage_edges(shifts, 1), -1) - stage_edges(shifts, 1)
+    assert contributions.response_variance(change, 4) == pytest.approx(contributions.converter_variance(shifts))
+
+    # and a Monte Carlo of four converters, each with its own threshold and length draw
+    threshold, length = (1.3 * PS, -0.4 * PS), (0.2 * PS, 0.9 * PS)
+    generator = np.random.default_rng(5)
+    samples = generator.standard_normal((200_000, 4, 2))
+    edges = np.zeros((samples.shape[0], 8))
+    for stage in range(4):
+        for draw, (shift_k, shift_k4) in enumerate((threshold, length)):
+            edges[:, stage] += samples[:, stage, draw] * shift_k
+            edges[:, stage + 4] += samples[:, stage, draw] * shift_k4
+    spacings = np.roll(edges, -1, axis=1) - edges
+    assert np.mean(spacings ** 2) == pytest.approx(contributions.converter_variance(threshold, length), rel=0.01)
+
+
+def test_converter_roles_strip_trailing_digits():
+    names = ["xpa1", "xpa2", "xpa3", "xtail1", "xtail2", "xs2", "xs2b", "xi1p", "xsub_xn1", "xsub_xn2"]
+    assert contributions.converter_roles(names) == {
+        "xpa": ["xpa1", "xpa2", "xpa3"], "xtail": ["xtail1", "xtail2"], "xs2": ["xs2"], "xs2b": ["xs2b"],
+        "xi1p": ["xi1p"], "xsub_xn": ["xsub_xn1", "xsub_xn2"]}
+
+
+def test_converter_roles_of_the_stage_converter():
+    text = (spice.ROOT / "circuits" / "phbuf.spice").read_text()
+    _, devices = contributions.flatten(text, "phbuf")
+    roles = contributions.converter_roles([device.name for device in devices])
+    assert sum(len(names) for names in roles.values()) == len(devices)
+    for role, names in roles.items():
+        assert all(name.startswith(role) for name in names)
+
+
+def test_response_variance_of_one_edge_moved():
     change = np.zeros(8)
     change[2], change[3] = 1 * PS, -1 * PS
-    assert contributions.response_variance(change, 8) == pytest.approx(contributions.converter_variance(1 * PS))
     assert contributions.response_variance(change, 4) == pytest.approx(1 * PS ** 2)
+    assert contributions.response_variance(change, 8) == pytest.approx(2 * PS ** 2)
     with pytest.raises(measure.MeasurementError, match="8 spacings"):
         contributions.response_variance(change[:7], 8)
+
+
+# the converter's table from the runs
+
+CONVERTER = """.subckt conv inp inn out vdd vss
+xpa1 out inp tail vss sg13_lv_nmos w=18u l=0.34u
+xpa2 out inp tail vss sg13_lv_nmos w=18u l=0.34u
+xi1p out inn vdd vdd sg13_lv_pmos w=8u l=0.26u
+xr1 vdd out vss rppd w=2u l=23u b=0
+xw out vss cparasitic c=1f
+.ends conv
+"""
+# each device's one-sigma shift of phase k and phase k + 4, by draw
+SHIFTS = {("xpa1", "threshold"): (1.0, -1.0), ("xpa2", "threshold"): (0.5, 2.0), ("xi1p", "threshold"): (0.0, 0.3),
+          ("xpa1", "length"): (0.2, 0.0), ("xpa2", "length"): (0.0, -0.1), ("xi1p", "length"): (0.4, 0.4),
+          ("xr1", "resistance"): (-0.6, 0.1)}
+
+
+def converter_runs():
+    _, devices = contributions.flatten(CONVERTER, "conv")
+    spread = {contributions.passive_key(devices[3]): (3000.0, 0.0025)}
+    runs = tool.converter_plan(devices, KIT, spread)
+    nominal = 100 * PS + np.arange(8) * PS
+    results = {("device", "nominal"): dict(delays=nominal.tolist(), spacing=[0.0] * 8)}
+    for index, run in enumerate(runs):
+        edges = np.zeros(8)
+        for stage, (name, kind, _) in enumerate(run):
+            edges[stage], edges[stage + 4] = (shift * PS for shift in SHIFTS[(name, kind)])
+        spacing = np.roll(edges, -1) - edges
+        results[("device", f"converter{index + 1}")] = dict(delays=(nominal + edges).tolist(),
+                                                           spacing=spacing.tolist())
+    return devices, runs, spread, results
+
+
+def test_converter_section_reads_both_edges_of_every_converter():
+    devices, runs, spread, results = converter_runs()
+    assert [[(name, kind) for name, kind, _ in run] for run in runs] == [
+        [("xpa1", "threshold"), ("xpa2", "threshold"), ("xi1p", "threshold")],
+        [("xpa1", "length"), ("xpa2", "length"), ("xi1p", "length")], [("xr1", "resistance")]]
+    lines, record = tool.converter_section(results, dict(band=4, drop=0.68), devices, runs, spread, None)
+    expected = {"xpa1": 1 + 1 + 0.04, "xpa2": 0.25 + 4 + 0.01, "xi1p": 0.09 + 0.16 + 0.16, "xr1": 0.36 + 0.01}
+    assert record["devices"] == pytest.approx({name: value * PS ** 2 for name, value in expected.items()})
+    assert record["roles"]["xpa"]["instances"] == ["xpa1", "xpa2"]
+    assert record["roles"]["xpa"]["variance"] == pytest.approx(6.3 * PS ** 2)
+    assert record["variance"] == pytest.approx(7.08 * PS ** 2)
+    assert record["undrawn"] == ["xw"]
+    assert "| xpa | xpa1, xpa2 | 6.300 | 0.890 |" in lines
+    assert ("| xpa2 | xpa | sg13_lv_nmos | W/L 18u/0.34u | 1.58 | 0.500, 2.000 | 0.000, -0.100 |  |  | 4.260 "
+            "| 0.602 |") in lines
+    # every run's spacing change comes from the converter delays
+    assert all(line.endswith("| 0.000 |") for line in lines if line.startswith("| converter"))
+
+
+def test_converter_section_with_a_run_missing_fails():
+    devices, runs, spread, results = converter_runs()
+    with pytest.raises(measure.MeasurementError, match="xr1: no run moved its resistance"):
+        tool.converter_section(results, dict(band=4, drop=0.68), devices, runs[:2], spread, None)

@@ -31,6 +31,7 @@ DESCRIPTIONS = {
     "rest": "bias and lane loads only",
 }
 PHASES = 8
+STAGES = phases.STAGES
 # the subcircuits that the phases deck instantiates
 DECK_CELLS = ["bias", "ring", "phbuf", "lane_load"]
 FAILURES = (spice.SimulationError, measure.MeasurementError, decks.DeckError, contributions.NetlistError, OSError)
@@ -119,7 +120,7 @@ class Runner:
 
 
 def converter_plan(devices, kit, spread):
-    """Runs of the converter split, each a list of up to eight (device, draw, amount), one a converter."""
+    """Runs of the converter split, each a list of up to four (device, draw, amount), one a stage converter."""
     threshold, length, passive = [], [], []
     for device in devices:
         if device.model in contributions.MOS:
@@ -130,8 +131,13 @@ def converter_plan(devices, kit, spread):
             passive.append((device.name, "resistance", mean * sigma))
         elif device.model in contributions.CAPACITORS:
             passive.append((device.name, "capacitance", spread[contributions.passive_key(device)][1]))
-    return [group[start:start + PHASES] for group in (threshold, length, passive)
-            for start in range(0, len(group), PHASES)]
+    return [group[start:start + STAGES] for group in (threshold, length, passive)
+            for start in range(0, len(group), STAGES)]
+
+
+def draws(device):
+    """The kit draws that the converter split moves on this device."""
+    return [kind for kind, models in contributions.FITS.items() if device.model in models]
 
 
 def ring_plan(roles, kit, spread):
@@ -150,14 +156,14 @@ def ring_plan(roles, kit, spread):
 
 
 def device_netlist(netlist, ports, devices, roles, converter_changes=None, ring_change=None):
-    """Converter copies phbuf_ph0 to phbuf_ph7 and the ring, each device the runs move behind its own source."""
+    """Converter copies phbuf_stage0 to phbuf_stage3 and the ring, each device the runs move behind its own source."""
     ring = {members[RING_STAGE if role == "tail" else RING_NODE].name: (None, 0.0)
             for role, members in roles.items()}
     if ring_change:
         ring[ring_change[0]] = ring_change[1:]
     text = contributions.ring_copy(netlist, ring)
-    copies = [contributions.converter_copy(f"phbuf_ph{k}", ports, devices, (converter_changes or {}).get(k))
-              for k in range(PHASES)]
+    copies = [contributions.converter_copy(f"phbuf_stage{k}", ports, devices, (converter_changes or {}).get(k))
+              for k in range(STAGES)]
     return text + "\n" + "".join(copies)
 
 
@@ -196,6 +202,10 @@ def block_section(results, seeds, counts):
     return lines, table, record
 
 
+def pair(values, scale=1e12):
+    return ", ".join(f"{value * scale:.3f}" for value in values)
+
+
 def converter_section(results, point, devices, runs, spread, table):
     nominal = results[("device", "nominal")]
     delays = np.array(nominal["delays"])
@@ -210,55 +220,82 @@ def converter_section(results, point, devices, runs, spread, table):
         checks.append((index + 1, ", ".join(f"{device} {kind}" for device, kind, _ in run),
                        contributions.rms(measured), contributions.rms(measured - predicted)))
         for k, (device, kind, amount) in enumerate(run):
-            shifts[(device, kind)] = (amount, float(moved[k]))
+            shifts[(device, kind)] = (amount, float(moved[k]), float(moved[k + STAGES]))
 
-    rows = []
+    # every draw of every device, or the table fails
+    rows = {}
     for device in devices:
-        draws = {kind: shifts[(device.name, kind)] for kind in contributions.FITS if (device.name, kind) in shifts}
-        if draws:
-            rows.append((device, draws, contributions.converter_variance(*[d[1] for d in draws.values()])))
-    total = sum(row[2] for row in rows)
+        kinds = draws(device)
+        missing = [kind for kind in kinds if (device.name, kind) not in shifts]
+        if missing:
+            raise measure.MeasurementError(f"{device.name}: no run moved its {', '.join(missing)}")
+        if kinds:
+            shifted = {kind: shifts[(device.name, kind)] for kind in kinds}
+            variance = contributions.converter_variance(*[entry[1:] for entry in shifted.values()])
+            rows[device.name] = (device, shifted, variance)
+    undrawn = [device.name for device in devices if not draws(device)]
+    total = sum(row[2] for row in rows.values())
+    grouped = contributions.converter_roles(list(rows))
+    roles = {role: sum(rows[name][2] for name in names) for role, names in grouped.items()}
+    role_of = {name: role for role, names in grouped.items() for name in names}
+    order = [name for role in sorted(roles, key=lambda role: -roles[role]) for name in grouped[role]]
 
     lines = ["## Device split, converter", "",
              f"Mismatch off everywhere, band {point['band']} and vdd - vctrl {point['drop']:.4f} V from the "
-             "preset of the plain corner. Each run moved one device in each of the eight converters by one "
-             "sigma of the kit's draw, and dt is the change of that converter's delay, from its input "
-             "crossing to the far sampler, against the nominal run. A spacing takes two edges, so a device "
-             "adds 2 dt² for each of its draws.", "",
-             "| Device | Model | Size | Threshold sigma (mV) | dt threshold (ps) | dt length (ps) | "
-             "Other draw | dt other (ps) | Variance of a spacing (ps²) | Share |",
-             "|---|---|---|---:|---:|---:|---|---:|---:|---:|"]
-    for device, draws, variance in sorted(rows, key=lambda row: -row[2]):
-        threshold, length = draws.get("threshold"), draws.get("length")
+             "preset of the plain corner. Each run moved one device in each of the four stage converters by "
+             "one sigma of the kit's draw, a different device in each, and dt is the change of the delay of "
+             "both edges of that converter (phase k on out, phase k + 4 on outb), from its input crossing to "
+             "the far sampler, against the nominal run. The converters draw on their own and phases k and "
+             "k + 4 are never adjacent, so a device adds dt_k² + dt_k+4² for each of its draws to the mean "
+             "variance of a spacing. Parallel instances draw on their own and are listed one by one, with "
+             "the total of their role in the table after.", "",
+             "| Device | Role | Model | Size | Threshold sigma (mV) | dt threshold, k and k+4 (ps) | "
+             "dt length, k and k+4 (ps) | Other draw | dt other, k and k+4 (ps) | "
+             "Variance of a spacing (ps²) | Share |",
+             "|---|---|---|---|---:|---:|---:|---|---:|---:|---:|"]
+    for name in order:
+        device, shifted, variance = rows[name]
+        threshold, length = shifted.get("threshold"), shifted.get("length")
         other, text = None, ""
-        if "resistance" in draws:
-            other = draws["resistance"]
+        if "resistance" in shifted:
+            other = shifted["resistance"]
             mean, sigma = spread[contributions.passive_key(device)]
             text = f"R {sigma * 100:.2f}% of {mean:.0f} Ω"
-        elif "capacitance" in draws:
-            other = draws["capacitance"]
+        elif "capacitance" in shifted:
+            other = shifted["capacitance"]
             text = f"C {other[0] * 100:.2f}%"
-        lines.append("| {} | {} | {} | {} | {} | {} | {} | {} | {:.3f} | {:.3f} |".format(
-            device.name, device.model, size(device),
-            f"{threshold[0] * 1e3:.2f}" if threshold else "", f"{threshold[1] * 1e12:.3f}" if threshold else "",
-            f"{length[1] * 1e12:.3f}" if length else "", text, f"{other[1] * 1e12:.3f}" if other else "",
+        lines.append("| {} | {} | {} | {} | {} | {} | {} | {} | {} | {:.3f} | {:.3f} |".format(
+            name, role_of[name], device.model, size(device),
+            f"{threshold[0] * 1e3:.2f}" if threshold else "", pair(threshold[1:]) if threshold else "",
+            pair(length[1:]) if length else "", text, pair(other[1:]) if other else "",
             variance * 1e24, variance / total))
-    lines += [f"| sum | | | | | | | | {total * 1e24:.3f} | 1.000 |", ""]
+    lines += [f"| sum | | | | | | | | | {total * 1e24:.3f} | 1.000 |", ""]
+    if undrawn:
+        lines += [f"No kit draw on {', '.join(undrawn)}.", ""]
+
+    lines += ["| Role | Instances | Variance of a spacing (ps²) | Share |", "|---|---|---:|---:|"]
+    for role in sorted(roles, key=lambda role: -roles[role]):
+        lines.append(f"| {role} | {', '.join(grouped[role])} | {roles[role] * 1e24:.3f} | {roles[role] / total:.3f} |")
+    lines += [f"| sum | | {total * 1e24:.3f} | 1.000 |", ""]
+
     lines.append(f"The converters' draws predict {math.sqrt(total) * 1e12:.2f} ps rms for a spacing.")
     if table:
         lines[-1] += (f" The block split read {table['converters']['rms'] * 1e12:.2f} ps with only the "
-                      "converters' mismatch on, which also holds their width and mobility draws and those of "
-                      "the divider tap's and the dummies' converters.")
+                      "converters' mismatch on, which also holds their width and mobility draws.")
     lines += ["", "Each run's spacing change, and the part of it that the converters' own delays do not "
-              "account for (it moved through the ring's nodes):", "",
-              "| Run | Devices, in converters 0 to 7 | Spacing change, rms (ps) | Not from the converter delays, "
+              "account for. That part moved the ring's crossings, and with them the edges of the other "
+              "converters.", "",
+              "| Run | Devices, in converters 0 to 3 | Spacing change, rms (ps) | Not from the converter delays, "
               "rms (ps) |",
               "|---|---|---:|---:|"]
     for index, moved, measured, residual in checks:
         lines.append(f"| converter{index} | {moved} | {measured * 1e12:.3f} | {residual * 1e12:.3f} |")
     lines += ["", f"The nominal run's worst spacing error is {np.max(np.abs(spacing)) * 1e12:.2f} ps.", ""]
-    record = dict(point=point, nominal=nominal, variance=total,
-                  shifts={f"{device} {kind}": dict(amount=a, dt=dt) for (device, kind), (a, dt) in shifts.items()})
+    record = dict(point=point, nominal=nominal, variance=total, undrawn=undrawn,
+                  roles={role: dict(instances=grouped[role], variance=roles[role]) for role in roles},
+                  devices={name: rows[name][2] for name in rows},
+                  shifts={f"{device} {kind}": dict(amount=a, dt_k=k, dt_k4=k4)
+                          for (device, kind), (a, k, k4) in shifts.items()})
     return lines, record
 
 
@@ -326,6 +363,10 @@ def main():
     # device split, mismatch off, after the operating point and the passives' spread
     if "devices" in args.parts:
         ports, devices = contributions.flatten(netlist, "phbuf")
+        # the variance formula takes each converter's two edges as phases k and k + 4
+        driven = phases.driven_phases(phases.deck(base, 0, 0.0)[0], ports)
+        if driven != {k: [k, k + STAGES] for k in range(STAGES)}:
+            sys.exit(f"contributions: the stage converters drive phases {driven}, expected k and k + 4")
         roles = contributions.ring_roles(netlist)
         kit = contributions.kit_mismatch(os.path.expandvars(spice.MODELS) + "/models")
         ring_devices = [contributions.Device(m.name, m.nodes, m.model, m.params)
@@ -342,7 +383,7 @@ def main():
         if point is not None:
             converter_runs = converter_plan(devices, kit, spread)
             ring_runs = ring_plan(roles, kit, spread)
-            names = [f"phbuf_ph{k}" for k in range(PHASES)]
+            names = [f"phbuf_stage{k}" for k in range(STAGES)]
 
             def submit(name, text):
                 runner.submit(("device", name), "device", dict(plain, netlist=text), folder / "devices" / name,
