@@ -9,6 +9,7 @@ A second reading of the plan found two more cases, C1 and C2.
 Once the first loop locked on transistors, the changed parts of the plan were read again against what the blocks and loop benches measured, which gave R15 to R19.
 The first loop's own runs left three more faults, F1 to F3, the drawn ring one more, F4, the start-up run F5, the ring's merged extraction F6, and the crossings F7.
 A review of the logic, the model and the drawn ring as built gave R20 to R25.
+A review of the rebuilt phase buffers gave R26 to R29. R26 and R27 are built below, and R28 and R29 are not built yet.
 
 We rate a finding high when the loop can't lock, hangs or reports a lock it doesn't have, medium when a binding row would fail or be misread while the loop still works, and low when only a measurement errs on the safe side.
 The last column names the bench, case or test that checks the fix.
@@ -198,3 +199,13 @@ The table records coverage, not results, which are in the README.
      - Medium
      - layout/ring_merge.tcl sorts the capacitor lines on their nets and values and renumbers them. The devices come out of Magic in the same order on every build and keep it, because their order deals the mismatch samples' draws.
      - Two loop-bench runs at ff_cold, each on its own build of the merged netlist (`make layout`), reading the same figures.
+   * - R26
+     - The phase spacing's variance sits in the converters, while the record pointed next at the ring. Over seeds 1 to 8 at tt the 64 spacings read 3.89 ps rms with every device's mismatch on, 1.38 ps with only the ring's on and 3.98 ps with only the converters' on. The converter's input pair carried about 43% of the variance, its timed path behind the first stage (second-stage pair, mirror, inverters) about 36%, much of it the kit's one length draw an instance, and the ring 12%.
+     - Medium
+     - `make contributions` splits the spacing's variance by block over mismatch samples and by device at one sigma of the kit's threshold and length draws, and the converter is sized from it. The converter is now one a ring stage. Its first stage, in three slices of the old size, is shared by phases k and k+4, so each ring node keeps its load while the first stage's draws average, and its timed path is written as separate instances so their length draws average too (doc/attempts/adjacent_phase_error-7.md to -9.md).
+     - adjacent_phase_error on the 30 samples, and `make contributions` on the kept design, recorded in attempt 9.
+   * - R27
+     - The phase buffer stopped switching in fast silicon when hot. At ff_hot_low the first stage's tail on nbias carries about 143 µA, its outputs stay between 0.75 and 1.12 V, and the second stage's amp can't fall below 0.41 V, while the first inverter's threshold was skewed below that. ph0 and divclk sat at vdd, so there was no fb and the chip never locked, and the same held in band 0 at tt with 1.14 V and 125 °C. CI's fast corner is cold and the temperature bench read the ring's own nodes, so no row saw it.
+     - High
+     - The first inverter's threshold sits near the middle of amp's swing at every process, temperature and supply. The first stage's tail stays on nbias, because its fall with temperature is what holds a band over temperature, and the stages behind it now switch from the smallest swing it gives (doc/failures/phbuf-fast-hot-threshold.md).
+     - The switching bench with its rows converter_switching and converter_swing (own) at -40 and 125 °C and 1.14 and 1.26 V at every corner, temperature_divider_edges (own) on the temperature bench, and `make crossings`, which runs the switching bench at the four crossings (doc/crossings.md).
