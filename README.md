@@ -4,10 +4,10 @@ Kowlane is the receive clock of a four-lane serial link on IHP SG13G2 at 1.2 V, 
 
 ```
  ref ──>┌──────┐ up/dn ┌────────────────────┐ vctrl ┌──────────────────────┐ p0..n3 ┌─────────┐ ph0..ph7
-31.25MHz│ pfd  │──────>│ cp  replica, error │──┬───>│ ring  4 differential │───────>│ phbuf x8│──> lane loads
+31.25MHz│ pfd  │──────>│ cp  replica, error │──┬───>│ ring  4 differential │───────>│ phbuf x4│──> lane loads
  fb ───>│ TSPC │       │ amp, dummy buffer, │  │    │ cells, replica bias, │        └─────────┘
-   │    └──────┘       │ band-scaled Icp    │  │    │ band[2:0] capacitors │──> phbuf (divider tap)
-   │        │phase_ok  └────────────────────┘  │    └──────────────────────┘        │    + 3 dummies
+   │    └──────┘       │ band-scaled Icp    │  │    │ band[2:0] capacitors │        │ divclk from phbuf 0's tap
+   │        │phase_ok  └────────────────────┘  │    └──────────────────────┘        │
    │        v                lpf: R, C1, C2 to vdd, cal switches to vmid            │
    │   ┌──────────────────────────────────┐                                          │
    ├──>│ logic (ref_clk): sequencer, band │──> en, cal, cp_en, div_rstb, band[2:0]    │
