@@ -54,7 +54,7 @@ def run(env, folder, vmid_drop):
     order = plan(vmid_drop)
     segments = [oscillator.segment(order[0][0], vmid_drop, length=START)]
     segments += [oscillator.segment(band, drop, length=SEGMENT, settle=SETTLE) for band, _, drop in order]
-    results, wave, edges, ends = oscillator._run(env, folder, "switching", segments, vectors=COPIES,
+    results, wave, edges, ends = oscillator._run(env, folder, "tuning", segments, vectors=COPIES,
                                                  tail=oscillator.TAIL)
     passed = oscillator.copies(wave, edges, segments[1:], ends[1:], COPIES, vdd / 2)
 

@@ -167,6 +167,6 @@ def test_deck_that_does_not_write_a_copy_fails_before_a_run(tmp_path, monkeypatc
     env = dict(vdd=VDD, header="* header\n", netlist=".subckt ring vdd\n.ends ring\n")
     monkeypatch.setattr(oscillator.spice, "run", lambda *args, **kwargs: pytest.fail("ngspice was started"))
     with pytest.raises(decks.DeckError, match="v.xlane1.tap3."):
-        oscillator._run(env, tmp_path, "switching", [oscillator.segment(0, 0.65)], vectors=["v(xlane1.tap3)"])
+        oscillator._run(env, tmp_path, "tuning", [oscillator.segment(0, 0.65)], vectors=["v(xlane1.tap3)"])
     with pytest.raises(decks.DeckError):
-        oscillator._written("title\n.control\nwrdata other.txt v(p0)\n.endc\n", "switching")
+        oscillator._written("title\n.control\nwrdata other.txt v(p0)\n.endc\n", "tuning")

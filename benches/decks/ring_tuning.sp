@@ -50,6 +50,6 @@ set num_threads=1
 tran <<step:.3g>> <<stop:.6g>> 0 <<step:.3g>>
 set wr_singlescale
 set wr_vecnames
-wrdata tuning.txt v(p0) v(n0) i(vmr) i(vmp) v(xring.vbn) v(vctrl) v(divclk)
+wrdata tuning.txt v(p0) v(n0) i(vmr) i(vmp) v(xring.vbn) v(vctrl) v(divclk) v(xlane0.tap3)
 .endc
 .end
