@@ -11,13 +11,9 @@ Sign-off holds every row at tt, ss_hot and ff_cold. The specification also asks 
 
 ## How they are run
 
-`make crossings` runs the blocks, startup and temperature benches at each crossing, one bench at a time. KOWLANE_RING names the ring's merged extraction that `make layout` writes (build/ring-merged/ring.spice), which then stands in for circuits/ring.spice, so the ring is the extracted netlist that CI simulates and every other block is its schematic. Logs and run folders go to build/crossings/. `make crossings CROSSINGS=ss_cold CROSSING_BENCHES=blocks` runs a single case, and the target fails if any bench failed.
+`make crossings` runs the blocks, startup, temperature and switching benches at each crossing, one bench at a time. KOWLANE_RING names the ring's merged extraction that `make layout` writes (build/ring-merged/ring.spice), which then stands in for circuits/ring.spice, so the ring is the extracted netlist that CI simulates and every other block is its schematic. Logs and run folders go to build/crossings/. `make crossings CROSSINGS=ss_cold CROSSING_BENCHES=blocks` runs a single case, and the target fails if any bench failed.
 
-The runs recorded here were made with the circuits and layout/ring.tcl of commit 93c15ce, whose circuits have since changed only in their inline comment marker. They simulated signoff's own extraction of the ring (`signoff extract signoff/ring.toml ring`), which CI used until the merged extraction replaced it, and on which the blocks bench at tt read 208 of its 211 figures within 1% or 0.5 ps of the merged one (doc/attempts/ci_time-2.md). The start-up run at ss_cold was made again on the merged extraction at commit 92de076, after the bench was mended (below).
-
-The detector bench was not run on its own, because the blocks bench runs the same detector check and prints every reading of it. The loop and phases benches were not run at the crossings, because neither is a block's shortest bench and the loop bench alone takes over 2,500 s of wall time a corner on the extracted ring. Static phase error, lock on transistors, power, model agreement and adjacent phase error therefore rest on the sign-off corners only.
-
-As a check of the option, note that the temperature bench at ss_cold runs the same decks as at ss_hot, since it sets the temperature of every deck itself. It read 112.1 mV at ss_cold here, and the CI run at commit 72ef78c read 112 mV at ss_hot through signoff.
+The runs recorded here were made with the circuits of commit 4db5670 (the stage converters), one crossing a process, four at once on an 8-core Intel Xeon at 2.0 GHz shared with other runs, so their CPU figures read high. The circuits have not changed since. The detector bench was not run on its own, because the blocks bench runs the same detector check and prints every reading of it. The loop and phases benches were not run at the crossings, because neither is a block's shortest bench and the loop bench alone takes over 2,000 s of CPU a corner on the extracted ring. Static phase error, lock on transistors, power, model agreement and adjacent phase error therefore rest on the sign-off corners only.
 
 ## Results
 
@@ -25,49 +21,54 @@ Limits are the specification's, except those marked (own), which are rows of our
 
 | Figure | ss_cold | ff_hot_low | ss_rc_fast | ff_rc_slow | Limit | Bench and source |
 |---|---|---|---|---|---|---|
-| Range covered by the bands (MHz) | 332 to 708 | 400 to 764 | 421 to 794 | 316 to 729 | 450 to 550 | blocks, extracted ring |
-| Least overlap of adjacent bands (MHz) | 133 | 158 | 143 | 183 | 5 | blocks, extracted ring |
-| Reference spur (dBc) | -64.9 | -56.8 | -62.2 | -62.6 | -35 | blocks, extracted ring |
-| Phase margin (°) | 66.1 | 63.6 | 64.3 | 63.5 | 55 | blocks, model |
+| Range covered by the bands (MHz) | 301.9 to 672.5 | 392.9 to 779.0 | 384.0 to 756.5 | 317.6 to 763.3 | 450 to 550 | blocks, extracted ring |
+| Least overlap of adjacent bands (MHz) | 115.0 | 143.6 | 125.5 | 164.4 | 5 | blocks, extracted ring |
+| Reference spur (dBc) | -65.4 | -55.9 | -65.0 | -60.8 | -35 | blocks, extracted ring |
+| Phase margin (°) | 64.8 | 62.8 | 62.8 | 63.6 | 55 | blocks, model |
 | Lock from reset, band search included (µs) | 13.4 | 13.4 | 13.4 | 13.4 | 40 | blocks, model with the RTL |
-| Jitter, 10 kHz to 15 MHz (ps rms) | 9.81 | 6.49 | 6.34 | 8.12 | 15 | blocks, model |
-| Open-loop crossover (MHz) | 0.78 | 1.20 | 0.95 | 1.17 | 0.6 to 1.8 (own) | blocks, model |
+| Jitter, 10 kHz to 15 MHz (ps rms) | 11.92 | 6.81 | 5.64 | 7.49 | 15 | blocks, model |
+| Open-loop crossover (MHz) | 0.76 | 1.03 | 0.88 | 0.96 | 0.6 to 1.8 (own) | blocks, model |
 | Pump source and sink mismatch, worst over bands and window (%) | 1.43 | 1.17 | 1.30 | 1.20 | ±3 (own) | blocks, schematic |
 | phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | blocks (detector check), schematic |
-| Whole chip powered up from 0 V, then enabled in cal: divide ratio | 16.000 | 16.000 | 16.000 | 16.000 | 15.9 to 16.1 (own) | startup, extracted ring |
-| The same: first oscillation after enable (ns) | 445.9 | 232.0 | 249.7 | 204.4 | | startup, extracted ring |
-| The same: vdd - vmid at the end of the run (V), 440 ns after enable unless the divider had not started by then | 0.578, 568 ns after enable | 0.606 | 0.620 | 0.616 | | startup, extracted ring |
-| Temperature hold, margin to the window's edge (mV) | 112.1 | 160.6 | 103.5 | 166.8 | 0 or more (own) | temperature, extracted ring |
-| Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 2, -514 | 6, -548 | 7, -403 | 2, -661 | | blocks, extracted ring |
-| Icp (µA), R (kΩ), C1 (pF), C2 (pF) | 11.7, 13.5, 77.3, 2.24 | 21.5, 11.3, 63.3, 1.84 | 21.8, 11.1, 63.3, 1.84 | 13.6, 13.6, 77.4, 2.24 | | blocks, schematic |
-| Closed-loop bandwidth (MHz) | 1.17 | 1.94 | 1.46 | 1.94 | | blocks, model |
-| Shares: ring, pump, resistor, bias, reference (ps rms) | 3.78, 3.92, 3.15, 7.52, 0.34 | 3.03, 3.31, 3.11, 3.49, 0.41 | 2.61, 3.44, 2.35, 3.99, 0.37 | 2.59, 3.43, 3.90, 5.67, 0.40 | | blocks, model |
-| Ring phase noise at 1 MHz, free running (dBc/Hz) | -106.9 | -106.2 | -108.0 | -107.5 | -101 (plan) | blocks, model from the extracted ring's sensitivity and noise |
-| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 3592 | 1401 | 1564 | 2302 | printed only | blocks, model |
-| df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.54 | 0.27 | 0.32 | 0.34 | 0.1 (plan) | blocks, extracted ring |
-| Replica-bias pole over the crossover | 554 | 154 | 397 | 453 | 30 or more (plan) | blocks, extracted ring |
-| Ring, and one phase buffer with its lane load (mA) | 3.80, 0.86 | 5.28, 0.95 | 4.56, 0.94 | 4.37, 1.05 | | blocks, extracted ring |
-| Bias start-up from enable (ns) | 76 | 106 | 83 | 65 | 200 (plan) | blocks, schematic |
-| CPU of the blocks, startup and temperature benches (s) | 564, 206 (merged extraction), 185 | 386, 210, 169 | 435, 328, 199 | 688, 345, 162 | | each bench |
+| df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.049 | 0.020 | 0.068 | 0.022 | 0.1 (own) | blocks, extracted ring |
+| vdd - vmid (V), and its move from 1.14 to 1.26 V (mV) | 0.697, 11.2 | 0.559, 8.5 | 0.725, 14.1 | 0.572, 7.3 | 0.59 to 0.69 (own) | blocks, schematic |
+| Whole chip enabled in cal from its disabled operating point: divide ratio | 16.000 | 16.000 | 16.000 | 16.000 | 15.9 to 16.1 (own) | startup, extracted ring |
+| The same: first oscillation after enable (ns) | 165.2 | 200.0 | 153.3 | 181.9 | | startup, extracted ring |
+| Temperature hold, margin to the window's edge, worst of both supply ends (mV) | 79.3 | 90.6 | 15.9 | 99.0 | 0 or more (own) | temperature, extracted ring |
+| Divider tap edges missed in the temperature runs | 0 | 0 | 0 | 0 | 0 (own) | temperature, extracted ring |
+| Edges missed at the divider tap and a far sampler, bands 0 and 7 at vmid and both window edges | 0 | 0 | 0 | 0 | 0 (own) | switching, extracted ring |
+| Least swing of those outputs over vdd, and the slowest 20 to 80% rise at the far sampler (ps) | 1.035, 106.5 | 1.003, 122.8 | 1.030, 99.4 | 1.012, 93.0 | 0.9 (own) | switching, extracted ring |
+| Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 2, -503 | 4, -461 | 6, -400 | 2, -547 | | blocks, extracted ring |
+| Icp (µA), R (kΩ), C1 (pF), C2 (pF) | 11.5, 13.5, 77.3, 2.24 | 19.6, 11.3, 63.3, 1.84 | 20.4, 11.1, 63.3, 1.84 | 13.8, 13.6, 77.4, 2.24 | | blocks, schematic |
+| Closed-loop bandwidth (MHz) | 1.16 | 1.64 | 1.37 | 1.57 | | blocks, model |
+| Shares: ring, pump, resistor, bias, reference (ps rms) | 9.03, 3.88, 3.13, 5.97, 0.33 | 3.70, 3.10, 3.14, 3.63, 0.38 | 2.49, 3.36, 2.40, 2.92, 0.36 | 3.36, 3.15, 3.48, 4.76, 0.37 | | blocks, model |
+| Ring phase noise at 1 MHz, free running (dBc/Hz) | -100.1 | -104.9 | -109.0 | -106.0 | -101 (plan) | blocks, model from the extracted ring's sensitivity and noise |
+| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 329 | 116 | 339 | 146 | printed only | blocks, model |
+| Replica-bias pole over the crossover | 621 | 293 | 404 | 680 | 30 or more (plan) | blocks, extracted ring and model |
+| Ring, and stage 0's converter with the lane loads of phases 0 and 4 (mA) | 4.77, 1.76 | 4.08, 1.63 | 5.64, 1.81 | 3.34, 1.88 | | blocks, extracted ring |
+| Bias start-up from enable (ns) | 80 | 143 | 97 | 84 | 200 (plan) | blocks, schematic |
+| CPU of the blocks, startup, temperature and switching benches (s) | 769, 270, 360, 47 | 684, 204, 448, 45 | 756, 259, 404, 44 | 733, 263, 358, 46 | | each bench |
 
-Every row of the specification holds at all four crossings, and so does every row of our own. The start-up divide ratio at ss_cold holds only since the startup bench was mended (below). The range is tightest at ss_rc_fast, where the bands reach down to 421 MHz and the search keeps the top band (7), and the spur is highest at ff_hot_low. The supply sensitivity stays over the plan's tenth at every crossing and is worst at ss_cold (0.54, against 0.38 at tt), which adds to the supply_sensitivity row in signoff/pending.
+Every row of the specification holds at all four crossings. Of our own rows, every one holds except vmid_drop, whose band (0.59 to 0.69 V) the drop leaves at each crossing, because the beta-multiplier unit in a resistor goes as 1/(µR) and separates where transistors and passives sit at opposite corners. That drop is also what leaves the temperature hold only 15.9 mV at ss_rc_fast. There the band kept at -40 °C is band 6, picked at that high drop, and at 125 °C it needs 0.824 V for 500 MHz from 1.14 V.
+
+The converters switch at every crossing, in bands 0 and 7 at vmid and at both window edges, which the converter of commit 0ac28bb did not do at ff_hot_low (doc/failures/phbuf-fast-hot-threshold.md). The ring's phase noise at ss_cold (-100.1 dBc/Hz) misses the plan's -101 dBc/Hz, and the ring's share of the jitter is largest there, but the jitter row holds with 3.1 ps to spare.
 
 ## Temperature hold
 
-The temperature bench keeps the band nearest 500 MHz at vmid at one end of the range (-40 or 125 °C) and finds the drop (vdd - vctrl) that the same band needs for 500 MHz at the other end. Its margin is the least distance from those drops to the nearer edge of the window (0.44 to 0.84 V).
+The temperature bench keeps the band nearest 500 MHz at vmid at one end of the range (-40 or 125 °C) and finds the drop (vdd - vctrl) that the same band needs for 500 MHz at the other end. Its margin is the least distance from those drops to the nearer edge of the window (0.44 to 0.84 V). The table gives the 1.14 V supply end, and the margin above takes both ends.
 
 | Crossing | Band kept at -40 °C, its drop for 500 MHz at 125 °C (V) | Band kept at 125 °C, its drop for 500 MHz at -40 °C (V) |
 |---|---|---|
-| ss_cold | 2, 0.694 | 1, 0.552 |
-| ff_hot_low | 7, 0.658 | 6, 0.601 |
-| ss_rc_fast | 7, 0.737 | 5, 0.556 |
-| ff_rc_slow | 1, 0.607 | 2, 0.663 |
+| ss_cold | 2, 0.761 | 1, 0.604 |
+| ff_hot_low | 6, 0.663 | 4, 0.531 |
+| ss_rc_fast | 6, 0.824 | 4, 0.584 |
+| ff_rc_slow | 2, 0.618 | 1, 0.539 |
 
-One band holds 500 MHz over the whole temperature range at every crossing. The least margin is at ss_rc_fast, where the band kept at -40 °C is the top one and needs 0.737 V at 125 °C.
+One band holds 500 MHz over the whole temperature range at every crossing.
 
 ## Start-up at ss_cold
 
-At first the startup bench failed at ss_cold. Its run ended 440 ns after enable, the divider's output never rose, so the bench printed no divide ratio. The band search kept band 2, as the blocks bench did. The saved waveforms of that run show why. Power-up leaves vmid and vctrl near vdd, and cal pulls them down only slowly. By the end of the run vdd - vctrl had reached 0.469 V, and vmid was still 60 mV short of the vdd - 0.610 V at which it settles at this crossing (blocks bench). vctrl was therefore already 29 mV inside the window, but the ring had not started. At ss_hot the CI run read vdd - vmid of 0.568 V at the same time, and the ring there had started 303 ns after enable.
+This section records a run at commit 92de076, before the vmid drop and the disabled start. At first the startup bench failed at ss_cold. Its run ended 440 ns after enable, the divider's output never rose, so the bench printed no divide ratio. The band search kept band 2, as the blocks bench did. The saved waveforms of that run show why. Power-up leaves vmid and vctrl near vdd, and cal pulls them down only slowly. By the end of the run vdd - vctrl had reached 0.469 V, and vmid was still 60 mV short of the vdd - 0.610 V at which it settles at this crossing (blocks bench). vctrl was therefore already 29 mV inside the window, but the ring had not started. At ss_hot the CI run read vdd - vmid of 0.568 V at the same time, and the ring there had started 303 ns after enable.
 
 From 100 to 400 ns after power-up, vdd - vmid grew by 1.22 mV/ns. The vmid buffer's 87 µA sink at ss_cold (blocks bench) into C1 and C2 (79.6 pF) gives 1.09 mV/ns, so we think the buffer's sink current sets how long the ring waits. No run probed the buffer's current to confirm it.
 

@@ -28,3 +28,26 @@ With the tap's inverter on mid, the divider's wire hung on phase 0 alone, and ph
 ### The timed path in separate instances
 
 The second-stage pair and mirror are three instances each, the first inverter two and the output inverter three, at the same total sizes, as separate devices. Each instance takes its own length draw, so their share of the variance falls by the number of instances. At ff_hot_low, in a scratch run of the ring with every converter and lane load, the kept form switched in all six segments of band 0 and band 7, with amp from 0.44 to 0.73 V in band 0 at the top of the window (781 MHz). A sample took 135 to 142 s of CPU on a machine shared with other runs, against 105 to 109 s for attempt 8's form, because the four converters hold 300 devices against 172 (the old twelve converters held 228).
+
+## The table on the kept form
+
+`tools/contributions.py --parts devices` (the device split of `make contributions`) ran on the kept form at commit 434d83e, tt, on the merged extraction of the ring with the other blocks as schematics, in 3,118 s of ngspice CPU. A converter now drives two phases, so a run moves one device in each of the four stage converters and reads both of its edges, and a device adds dt_k² + dt_k+4² over its draws to the mean variance of a spacing. The same tool at commit d4fa42d ran attempt 8's form (seeds 1 to 8 for the block split), which is the column before.
+
+| Role | Attempt 8's form (ps²) | Kept form (ps²) |
+|---|---|---|
+| Input pair, xpa and xpb (three slices each) | 1.82 | 1.86 |
+| Mirror output, xmb and xmd | 1.35 | 1.16 |
+| First inverter's NMOS, xi1n and xj1n | 0.99 | 0.80 |
+| Second-stage pair, xsb and xsd | 0.90 | 0.71 |
+| Output inverter's PMOS, xi2p and xj2p | 1.45 | 0.56 |
+| First-stage tail, xtail | 0.42 | 0.31 |
+| Second-stage pair, xsa and xsc | 0.34 | 0.25 |
+| Every other device | 0.41 | 0.42 |
+| Converter in all | 7.68 | 6.06 |
+| Ring (device split) | 1.85 | 1.85 (not rerun, the ring is unchanged) |
+
+The block split of attempt 8's form read 3.32 ps rms with every draw on, 3.10 ps with the converters' draws alone and 1.44 ps with the ring's alone, over seeds 1 to 8 (commit d4fa42d). For the kept form the device split predicts sqrt(6.06 + 1.85) = 2.81 ps, against 2.74 ps from its eight hand-run samples.
+
+## Where it stands
+
+The spacing rms fell from 3.89 ps (attempt 7) to about 2.75 ps. By attempt 6's Monte Carlo the worst of 30 samples then sits near 4.19 sigma of an edge, 8.1 ps, with 7.1 to 9.6 ps between the 10th and 90th percentiles, so the row sits at its limit. The 2.3 ps rms that nine draws in ten meet needs another 2.6 ps² off. The input pair (1.86 ps²) can only shrink with more area on the ring's nodes, which slows the ring and moves its band plan, and the ring's own 1.85 ps² is untouched. The mirror output, the first inverter's NMOS and the second-stage pair carry 2.67 ps² between them, mostly threshold draws, and each is already 1.5 times its old area behind a first stage whose load limits it. The 30 samples of the CI run are the figure that counts (README).
