@@ -49,9 +49,9 @@ Limits are the specification's, except those marked (own), which are rows of our
 | Bias start-up from enable (ns) | 80 | 143 | 97 | 84 | 200 (plan) | blocks, schematic |
 | CPU of the blocks, startup, temperature and switching benches (s) | 769, 270, 360, 47 | 684, 204, 448, 45 | 756, 259, 404, 44 | 733, 263, 358, 46 | | each bench |
 
-Every row of the specification holds at all four crossings. Of our own rows, every one holds except vmid_drop, whose band (0.59 to 0.69 V) the drop leaves at each crossing, because the beta-multiplier unit in a resistor goes as 1/(µR) and separates where transistors and passives sit at opposite corners. That drop is also what leaves the temperature hold only 15.9 mV at ss_rc_fast. There the band kept at -40 °C is band 6, picked at that high drop, and at 125 °C it needs 0.824 V for 500 MHz from 1.14 V.
+Every row of the specification holds at all four crossings. Of our own rows, every one holds except vmid_drop, whose band (0.59 to 0.69 V) the drop leaves at each crossing, because the beta-multiplier unit in a resistor goes as 1/(µR) and separates where transistors and passives sit at opposite corners. That drop is also what leaves the temperature hold only 15.9 mV at ss_rc_fast. There the band kept at -40 °C is band 6, picked at that high drop, and at 125 °C it needs 0.824 V for 500 MHz from 1.14 V. The converter of commit 0ac28bb gave the same there, a margin of 15.4 mV with 0.825 V (temperature bench at ss_rc_fast by hand, merged extraction), so the stage converters did not cause it.
 
-The converters switch at every crossing, in bands 0 and 7 at vmid and at both window edges, which the converter of commit 0ac28bb did not do at ff_hot_low (doc/failures/phbuf-fast-hot-threshold.md). The ring's phase noise at ss_cold (-100.1 dBc/Hz) misses the plan's -101 dBc/Hz, and the ring's share of the jitter is largest there, but the jitter row holds with 3.1 ps to spare.
+The converters switch at every crossing, in bands 0 and 7 at vmid and at both window edges, which the converter of commit 0ac28bb did not do at ff_hot_low (doc/failures/phbuf-fast-hot-threshold.md). The ring's phase noise at ss_cold (-100.1 dBc/Hz) misses the plan's -101 dBc/Hz, and the ring's share of the jitter is largest there, but the jitter row holds with 3.1 ps to spare. The converter of commit 0ac28bb read -99.6 dBc/Hz and 12.00 ps there (blocks bench at ss_cold by hand, merged extraction), so this too predates the stage converters.
 
 ## Temperature hold
 

@@ -75,7 +75,7 @@ sw/bringup.c (header sw/bringup.h) needs two register callbacks, a delay and an 
 | lpf | R (rppd, 12.4 kΩ at tt) in series with C1 (70 pF of cap_cmim), and C2 (2 pF), all returned to vdd, with transmission gates for cal |
 | ring | Four differential cells with symmetric PMOS loads, part of each load at vctrl and a fixed rppd part, 32 µm / 0.52 µm input pairs, NMOS tails from a replica-bias amplifier, and 37, 73 and 146 fF of switched cap_cmim on every node. Drawn in Magic (layout/ring.tcl), 24,577 µm² since the larger band capacitors of 1fc8d1d (241 µm by 98 µm before) |
 | div16 | Four TSPC divide-by-two stages with a static reset |
-| phbuf | Differential-to-CMOS converter with 3.1 kΩ resistor loads and an 18 µm / 0.34 µm input pair, a second stage and two inverters, the output one above minimum length for matching. Its first-stage tail, 300 µA at tt, sits on nbias from the bias block, which is referenced to vss and not to vdd, so the current does not follow the supply. At a fixed gate it falls by about half from -40 to 125 °C, and the ring's load falls with it, which holds a band over the temperature range. A capacitor holds the tail node over each cycle. en low pulls nbias to vss and holds the output high. Twelve copies load the ring alike: eight phases, one divider tap and three dummies |
+| phbuf | One differential-to-CMOS converter for each ring stage, giving phase k, phase k+4 and, from stage 0, the divider's clock. Its first stage has 3.1 kΩ rppd loads and an 18 µm / 0.34 µm input pair in three equal slices, so each ring node carries the load of three of the old one-phase converters while the slices' draws average. The first stage's tail, 300 µA a slice at tt, sits on nbias from the bias block, which is referenced to vss and not to vdd, so the current does not follow the supply. It falls by about half from -40 to 125 °C, and the ring's load falls with it, which holds a band over the temperature range. Each phase then has a mirror second stage, 24 µm / 0.5 µm pair and 18 µm / 0.4 µm mirror, and two inverters. The first inverter's threshold sits near the middle of the second stage's swing, so it switches at every process, temperature and supply, and the timed path is built from separate devices so their length draws average. The divider's clock comes from the second stage through two small inverters of its own, with a dummy pair on the phase k+4 side. en low pulls nbias to vss, turns the second stages off and holds both phase outputs and the tap high |
 | control logic | Sequencer, band search, lock and loss-of-lock detection, the fb-domain watchdog and the APB registers in SystemVerilog (rtl/), clocked by the reference. Placed and routed by the kit's stock OpenROAD flow (flow/), 1,321 cells |
 | lane_load | Bench-side model of one phase's load, 400 µm of 0.5 µm Metal3 as four π sections with a sampler's clock gates at the end of each |
 
