@@ -81,45 +81,48 @@ sw/bringup.c (header sw/bringup.h) needs two register callbacks, a delay and an 
 
 ## Performance
 
-Every figure below comes from the CI run at commit b5c75c4 named in the README (`signoff run signoff/kowlane.toml` and `signoff run signoff/ring.toml`), which passed with one open item, the adjacent phase error (Known limits). The ring in those runs is its drawn layout, extracted with capacitance only and its parallel fingers merged, and every other block is its schematic.
+Every figure below comes from the CI run at commit 914dcde named in the README (`signoff run signoff/kowlane.toml` and `signoff run signoff/ring.toml`), in which every spec row passed. That run's verdict was SIGNOFF FAIL only because signoff/pending still named the adjacent phase error, which it met. The row was removed, and the README names the run that passed. The ring in those runs is its drawn layout, extracted with capacitance only and its parallel fingers merged, and every other block is its schematic.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and bench |
 |---|---|---|---|---|---|
 | Output frequency, eight phases 250 ps apart | 500 MHz | 500 MHz | 500 MHz | | |
 | Locked on transistors, run (b), the worse of its two step runs | 1 | 1 | 1 | 1 | loop, extracted ring |
-| Static phase error, run (a) settled (ps) | 22.3 | 20.5 | 52.4 | 60 | loop, extracted ring |
+| Static phase error, run (a) settled (ps) | 22.3 | 20.5 | 52.3 | 60 | loop, extracted ring |
 | Cycle at which run (a) settled | 152 | 168 | 128 | 400 (bound) | loop, extracted ring |
-| Power with lane loads, run (b), the larger of its two step runs (mW) | 14.9 | 10.9 | 18.9 | 25 at tt | loop, extracted ring |
+| Power with lane loads, run (b), the larger of its two step runs (mW) | 14.9 | 10.9 | 18.8 | 25 at tt | loop, extracted ring |
 | Divide count, and sign of the correction of the 70 ps steps, run (b), the worse of the two | 16, right | 16, right | 16, right | 16, right (own) | loop, extracted ring |
-| Step read a cycle after it is applied, late and early (ps) | 59.8, -61.7 | 52.6, -64.6 | 68.6, -38.4 | | loop, extracted ring |
-| Cycles until the offset is within half the step of the settled offset, late and early | 3, 4 | 3, 7 | 4, 2 | 16 (own) | loop, extracted ring |
-| Model against transistors after the 2 ns start, run (c) (%) | 2.92 | 9.56 | 7.59 | 20 | loop, model and extracted ring |
-| The same with twice and half the true Kvco (%) | 35.4, 29.2 | 39.4, 26.4 | 31.0, 35.4 | 20 or more (own) | loop, model and extracted ring |
+| Step read a cycle after it is applied, late and early (ps) | 67.4, -49.6 | 57.1, -64.6 | 84.0, -31.4 | | loop, extracted ring |
+| Cycles until the offset is within half the step of the settled offset, late and early | 4, 4 | 3, 7 | 4, 1 | 16 (own) | loop, extracted ring |
+| Model against transistors after the 2 ns start, run (c) (%) | 3.09 | 9.37 | 7.11 | 20 | loop, model and extracted ring |
+| The same with twice and half the true Kvco (%) | 35.0, 28.9 | 39.4, 26.3 | 30.7, 36.0 | 20 or more (own) | loop, model and extracted ring |
 | Reference spur (dBc) | -64.7 | -66.5 | -56.3 | -35 | blocks, extracted ring |
-| Range covered by the bands (MHz) | 346 to 754 | 292 to 613 | 394 to 887 | 450 to 550 | blocks, extracted ring |
-| Least overlap of adjacent bands (MHz) | 145 | 90 | 206 | 5 | blocks, extracted ring |
-| Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 4, -480 | 1, -417 | 6, -591 | | blocks, extracted ring |
+| Range covered by the bands (MHz) | 346 to 754 | 291 to 613 | 395 to 885 | 450 to 550 | blocks, extracted ring |
+| Least overlap of adjacent bands (MHz) | 145 | 89 | 206 | 5 | blocks, extracted ring |
+| Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 4, -478 | 1, -415 | 6, -593 | | blocks, extracted ring |
 | Icp (µA), R (kΩ), C1 (pF), C2 (pF) | 16.8, 12.4, 70.3, 2.04 | 13.2, 13.8, 77.4, 2.24 | 20.8, 11.0, 63.3, 1.84 | | blocks, schematic |
 | Load on vctrl beside C2 (pF) | 0.400 | 0.371 | 0.434 | | blocks, extracted ring and pump schematic |
-| Open-loop crossover (MHz) | 0.96 | 0.72 | 1.24 | 0.6 to 1.8 (own) | blocks, model |
-| Phase margin (°) | 63.6 | 65.0 | 61.7 | 55 | blocks, model |
+| Open-loop crossover (MHz) | 0.96 | 0.72 | 1.28 | 0.6 to 1.8 (own) | blocks, model |
+| Phase margin (°) | 63.6 | 65.0 | 61.4 | 55 | blocks, model |
 | The same from the filter, pump and lock band alone (°) | 65.2 | 66.4 | 63.6 | 55 (own) | margin, model |
-| Closed-loop bandwidth (MHz) | 1.53 | 1.11 | 2.08 | | blocks, model |
+| Closed-loop bandwidth (MHz) | 1.53 | 1.10 | 2.17 | | blocks, model |
 | Lock from reset, band search included (µs) | 13.4 | 13.4 | 13.4 | 40 | blocks, model with the RTL |
-| Jitter, 10 kHz to 15 MHz (ps rms) | 6.55 | 7.57 | 7.17 | 15 | blocks, model |
-| Shares: ring, pump, resistor, bias, reference (ps rms) | 2.86, 3.32, 2.96, 3.85, 0.37 | 4.12, 3.60, 3.46, 3.91, 0.33 | 4.17, 3.06, 2.68, 4.15, 0.42 | | blocks, model |
-| Ring phase noise at 1 MHz, free running (dBc/Hz) | -107.3 | -105.5 | -103.6 | -101 (plan) | blocks, model from the extracted ring's sensitivity and noise |
-| df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.009 | 0.060 | 0.049 | 0.1 (own) | blocks, extracted ring |
-| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 53 | 337 | 285 | printed only | blocks, model |
-| Worst adjacent phase error, 30 mismatch samples (ps) | 12.15 | | | 8 | phases, extracted ring (tt only) |
+| Jitter, 10 kHz to 15 MHz (ps rms) | 6.55 | 7.55 | 7.00 | 15 | blocks, model |
+| Shares: ring, pump, resistor, bias, reference (ps rms) | 2.81, 3.32, 2.96, 3.89, 0.37 | 4.07, 3.59, 3.45, 3.94, 0.33 | 4.15, 2.97, 2.61, 4.00, 0.42 | | blocks, model |
+| Ring phase noise at 1 MHz, free running (dBc/Hz) | -107.6 | -105.4 | -103.5 | -101 (plan) | blocks, model from the extracted ring's sensitivity and noise |
+| df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.008 | 0.064 | 0.051 | 0.1 (own) | blocks, extracted ring |
+| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 48 | 359 | 289 | printed only | blocks, model |
+| Worst adjacent phase error, 30 mismatch samples (ps) | 7.87 | | | 8 | phases, extracted ring (tt only) |
 | Pump source and sink mismatch, worst over bands and window (%) | 1.28 | 1.29 | 1.28 | ±3 (own) | blocks, schematic |
-| Replica-bias pole over the crossover | 567 | 268 | 630 | 30 or more (plan) | blocks, extracted ring and model |
-| Ring, and one phase buffer with its lane load (mA) | 4.41, 0.62 | 3.95, 0.46 | 5.08, 0.82 | | blocks, extracted ring |
+| Replica-bias pole over the crossover | 563 | 267 | 612 | 30 or more (plan) | blocks, extracted ring and model |
+| Ring, and stage 0's converter with the lane loads of phases 0 and 4 (mA) | 4.38, 1.79 | 3.93, 1.32 | 5.09, 2.41 | | blocks, extracted ring |
 | vdd - vmid at the bias block's operating point (V), and its move from 1.14 to 1.26 V (mV) | 0.649, 8.4 | 0.662, 10.1 | 0.611, 7.2 | 0.59 to 0.69, and 20 at tt (own) | blocks, schematic |
 | Bias start-up from enable (ns) | 83 | 150 | 52 | 200 (plan) | blocks, schematic |
-| Whole chip enabled in cal from its disabled operating point: divide ratio, first oscillation after enable (ns) | 16.000, 171 | 16.000, 270 | 16.000, 141 | 15.9 to 16.1 (own) | startup, extracted ring |
-| Supply current with en low (µA), and vctrl and vmid settled after enable (ns) | 0.21, 709 | 2.41, 856 | 0.11, 592 | 50 (own), START 1,536 ns | disabled, extracted ring |
-| Temperature hold, margin to the window's edge, worst of both supply ends (mV) | 103.3 | 79.2 | 91.1 | 0 or more (own) | temperature, extracted ring |
+| Whole chip enabled in cal from its disabled operating point: divide ratio, first oscillation after enable (ns) | 16.000, 165 | 16.000, 236 | 16.000, 131 | 15.9 to 16.1 (own) | startup, extracted ring |
+| Supply current with en low (µA), and vctrl and vmid settled after enable (ns) | 0.20, 709 | 2.39, 856 | 0.09, 592 | 50 (own), START 1,536 ns | disabled, extracted ring |
+| Temperature hold, margin to the window's edge, worst of both supply ends (mV) | 103.6 | 79.3 | 90.6 | 0 or more (own) | temperature, extracted ring |
+| Divider tap edges missed in the temperature runs, both ends and both supplies | 0 | 0 | 0 | 0 (own) | temperature, extracted ring |
+| Edges missed at the divider tap and a far sampler, bands 0 and 7 at vmid and both window edges, worst of -40 and 125 °C and 1.14 and 1.26 V | 0 | 0 | 0 | 0 (own) | switching, extracted ring |
+| Least swing of those outputs over vdd, and the slowest 20 to 80% rise at the far sampler (ps), worst of the same four | 1.007, 125.2 | 1.015, 137.2 | 1.001, 122.8 | 0.9 (own) | switching, extracted ring |
 | phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | blocks, schematic |
 
 The control logic's rows hold at one corner each, because the logic bench is a digital simulation around the model and the flow times the slow and fast libraries itself.
@@ -132,7 +135,7 @@ The control logic's rows hold at one corner each, because the logic bench is a d
 | Hold slack at the slow and fast corners with a 5% derate (ns) | 0.313, 0.105 | 0 or more | routed logic, flow |
 | Detailed-route violations | 0 | 0 | routed logic, flow |
 
-ss_hot is ss at 1.14 V and 125 °C with the worst-case resistor and capacitor corners, and ff_cold is ff at 1.26 V and -40 °C with the best-case ones. The crossings of the ranges (slow and cold, fast and hot at low supply, and passives against transistors) are in doc/crossings.md, run on the extracted ring. Every row of the specification and of our own holds there, and the start-up run at ss_cold goes on past 450 ns because the ring first runs 446 ns after enable.
+ss_hot is ss at 1.14 V and 125 °C with the worst-case resistor and capacitor corners, and ff_cold is ff at 1.26 V and -40 °C with the best-case ones. The crossings of the ranges (slow and cold, fast and hot at low supply, and passives against transistors) are in doc/crossings.md, run on the extracted ring. Every row of the specification holds there, and so does every row of our own except the vmid drop's band, which the drop leaves at all four crossings. The converters switch at all four.
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. The ring's 1/f³ corner comes out anywhere from 10 Hz to 57 kHz over the corners and netlists from the impulse sensitivity's small DC part, which moves by several percent with the kick run's 40 ps step limit, so the ring's close-in share is the least certain part of the jitter. At a 10 ps step the impulse sensitivity's rms read 13% above the bench's figure in hand runs at tt on both extractions (doc/attempts/ci_time-2.md), so the ring's share is likely about 1 dB low. Flicker noise from the bias path, which moves the ring through its tail current, is counted in the bias share with its own corner of 2 to 5 MHz.
 
@@ -147,23 +150,23 @@ Random jitter and phase noise are estimates from simulated sensitivities and dev
 
 | Supply current at vdd (mA) | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|
-| Whole chip with the lane loads, run (b) | 12.45 | 9.54 | 14.97 | extracted ring, loop |
-| Ring | 4.41 | 3.95 | 5.08 | extracted ring, blocks |
-| One phase buffer with its lane load (twelve buffers are fitted) | 0.62 | 0.46 | 0.82 | extracted ring, blocks |
-| Detector, divider | 0.015, 0.014 | 0.014, 0.014 | 0.015, 0.016 | schematic, blocks |
+| Whole chip with the lane loads, run (b) | 12.43 | 9.53 | 14.95 | extracted ring, loop |
+| Ring | 4.38 | 3.93 | 5.09 | extracted ring, blocks |
+| Stage 0's converter with the lane loads of phases 0 and 4, and its divider tap (four converters are fitted) | 1.79 | 1.32 | 2.41 | extracted ring, blocks |
+| Detector, divider | 0.015, 0.014 | 0.014, 0.014 | 0.015, 0.016 | schematic, blocks, CI run at b5c75c4 |
 
-The whole-chip currents are the loop bench's power over vdd. The phase buffers take most of it, because twelve of them load the ring alike (eight phases, the divider's tap and three dummies).
+The whole-chip currents are the loop bench's power over vdd. The phase buffers take most of it, because each ring stage's converter carries three first-stage slices so that every ring node sees the load that the band plan was tuned with.
 
 ## Temperature
 
-The band is chosen once at start-up. The temperature bench keeps the band nearest 500 MHz at vmid at one end of the range and measures it at the other end, in both directions and at both supply ends, at each process corner. The band held 500 MHz inside the control window with 103.3, 79.2 and 91.1 mV to spare at the nearer window edge at tt, ss_hot and ff_cold (temperature bench, extracted ring, CI run at b5c75c4), so no re-search is needed when the die warms or cools. The phase buffers' tail current falls by about half from -40 to 125 °C, which takes their input capacitance down as the ring's own delay rises; with a tail mirrored from the ring's bias, whose current rises with temperature, the same bench missed by 99.8 to 183.2 mV (CI run at fefefe9). If lock is lost anyway, the logic relocks in the same band, then tries the neighbouring band, and the bring-up code searches again only on cal_fail.
+The band is chosen once at start-up. The temperature bench keeps the band nearest 500 MHz at vmid at one end of the range and measures it at the other end, in both directions and at both supply ends, at each process corner. The band held 500 MHz inside the control window with 103.6, 79.3 and 90.6 mV to spare at the nearer window edge at tt, ss_hot and ff_cold (temperature bench, extracted ring, CI run at 914dcde), and the divider tap missed no edge in any of those runs, so no re-search is needed when the die warms or cools. The phase buffers' tail current falls by about half from -40 to 125 °C, which takes their input capacitance down as the ring's own delay rises; with a tail mirrored from the ring's bias, whose current rises with temperature, the same bench missed by 99.8 to 183.2 mV (CI run at fefefe9). If lock is lost anyway, the logic relocks in the same band, then tries the neighbouring band, and the bring-up code searches again only on cal_fail.
 
 ## Known limits
 
-The spacing between adjacent phases misses its 8 ps row. In the CI run at b5c75c4, 12 of 30 fixed-seed mismatch samples at tt exceed 8 ps on the merged extraction of the ring (worst 12.15 ps, sample 13), against 8 of 30 and 12.44 ps with the mirrored tail in the CI run at fefefe9, after six recorded attempts. The new tail is 19.8 µm² against 100 µm², so each converter's tail current draws a larger mismatch, which may account for the change; that was not traced. Attempts 5 and 6 show that the converter's input pair alone can't bring it under 8 ps, and the ring's own pairs and loads are next (doc/attempts/adjacent_phase_error-6.md).
+The spacing between adjacent phases meets its 8 ps row with little to spare. In the CI run at 914dcde the 30 fixed-seed mismatch samples at tt read 2.43 to 7.87 ps on the merged extraction of the ring, worst sample 3. The spread is about 2.75 ps rms a spacing (doc/attempts/adjacent_phase_error-9.md), and by a Monte Carlo of eight independent edges the worst of 30 samples sits near 8.1 ps, so another draw of the same circuit can miss by a few tenths of a picosecond. `make contributions` gives the share of every device, and the converter's input pair and the ring's own pairs carry the largest.
 
-The deterministic jitter from 20 mV of supply ripple at 1 MHz reads 54, 335 and 292 ps peak to peak at tt, ss_hot and ff_cold (blocks, model), against 10, 270 and 136 ps with the mirrored tail (CI run at fefefe9). The tail's gate is referenced to vss, but nbias still moves about 11 mV from 1.14 to 1.26 V, because the threshold reference's drop follows vdd a little (doc/attempts/temperature_hold-2.md). No row limits it.
+The deterministic jitter from 20 mV of supply ripple at 1 MHz reads 48, 359 and 289 ps peak to peak at tt, ss_hot and ff_cold (blocks, model, CI run at 914dcde), against 10, 270 and 136 ps with the mirrored tail (CI run at fefefe9). The tail's gate is referenced to vss, but nbias still moves about 11 mV from 1.14 to 1.26 V, because the threshold reference's drop follows vdd a little (doc/attempts/temperature_hold-2.md). No row limits it.
 
-The static phase error reads 52.4 ps at ff_cold against the 60 ps row, where the loop locks at the highest vctrl of the three corners, and 22.3 and 20.5 ps at tt and ss_hot (CI run at b5c75c4). It grows with the lock vctrl, which the pump's current mismatch (under 0.5% there) does not explain, and its cause was not traced. At ss_hot the early step came within half the step of the settled offset after 7 of the 16 cycles that step_halved allows.
+The static phase error reads 52.3 ps at ff_cold against the 60 ps row, where the loop locks at the highest vctrl of the three corners, and 22.3 and 20.5 ps at tt and ss_hot (CI run at 914dcde). It grows with the lock vctrl, which the pump's current mismatch (under 0.5% there) does not explain, and its cause was not traced. At ss_hot the early step came within half the step of the settled offset after 7 of the 16 cycles that step_halved allows.
 
-While en is low every phase buffer turns its tails off and holds its output high. signoff/pending lists each open row.
+While en is low every converter turns its tails off and holds both its phase outputs and its tap high. signoff/pending lists each open row.

@@ -50,4 +50,4 @@ The block split of attempt 8's form read 3.32 ps rms with every draw on, 3.10 ps
 
 ## Where it stands
 
-The spacing rms fell from 3.89 ps (attempt 7) to about 2.75 ps. By attempt 6's Monte Carlo the worst of 30 samples then sits near 4.19 sigma of an edge, 8.1 ps, with 7.1 to 9.6 ps between the 10th and 90th percentiles, so the row sits at its limit. The 2.3 ps rms that nine draws in ten meet needs another 2.6 ps² off. The input pair (1.86 ps²) can only shrink with more area on the ring's nodes, which slows the ring and moves its band plan, and the ring's own 1.85 ps² is untouched. The mirror output, the first inverter's NMOS and the second-stage pair carry 2.67 ps² between them, mostly threshold draws, and each is already 1.5 times its old area behind a first stage whose load limits it. The 30 samples of the CI run are the figure that counts (README).
+The spacing rms fell from 3.89 ps (attempt 7) to about 2.75 ps. By attempt 6's Monte Carlo the worst of 30 samples then sits near 4.19 sigma of an edge, 8.1 ps, with 7.1 to 9.6 ps between the 10th and 90th percentiles, so the row sits at its limit. The 2.3 ps rms that nine draws in ten meet needs another 2.6 ps² off. The input pair (1.86 ps²) can only shrink with more area on the ring's nodes, which slows the ring and moves its band plan, and the ring's own 1.85 ps² is untouched. The mirror output, the first inverter's NMOS and the second-stage pair carry 2.67 ps² between them, mostly threshold draws, and each is already 1.5 times its old area behind a first stage whose load limits it. The 30 samples of the CI run are the figure that counts. In the CI run at 914dcde they read 2.43 to 7.87 ps, mean 5.21 ps, with three samples over 7 ps and none over 8 ps (worst sample 3), so the row is met, by 0.13 ps. The kept form's device table is the place to start if a later change moves the spread.
