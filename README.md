@@ -21,7 +21,7 @@ The ring slows as vctrl rises, because vctrl sits on part of each cell's PMOS lo
 
 ## Results
 
-Every figure below comes from the CI run at commit 914dcde (`bash .ci/run` in a clean clone with an empty HOME), unless its row names another run. That run took 3,438 s of wall time and 21,044 s of CPU on an 8-core Intel Xeon at 2.0 GHz, and its `signoff run signoff/kowlane.toml` ended SIGNOFF FAIL for one reason only: every one of its 43 other spec items passed, adjacent_phase_error among them, so the pending row that still named that row had nothing under it, which signoff fails. The five planted faults were caught. The row was removed from signoff/pending, and the CI run at RUN2 on the same circuits passed (VERDICT2). Its `signoff run signoff/ring.toml` ended SIGNOFF PASS with the planted layout fault caught. The ring in the kowlane.toml runs is the netlist that layout/ring_merge.tcl extracts from the drawn ring with its parallel fingers merged (capacitance only), in ring.toml it is signoff's own extraction, and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
+Every figure below comes from the CI run at commit 914dcde (`bash .ci/run` in a clean clone with an empty HOME), unless its row names another run. That run took 3,438 s of wall time and 21,044 s of CPU on an 8-core Intel Xeon at 2.0 GHz, and its `signoff run signoff/kowlane.toml` ended SIGNOFF FAIL for one reason only: every one of its 43 other spec items passed, adjacent_phase_error among them, so the pending row that still named that row had nothing under it, which signoff fails. The five planted faults were caught. The row was removed from signoff/pending after that run. Its `signoff run signoff/ring.toml` ended SIGNOFF PASS with the planted layout fault caught. The ring in the kowlane.toml runs is the netlist that layout/ring_merge.tcl extracts from the drawn ring with its parallel fingers merged (capacitance only), in ring.toml it is signoff's own extraction, and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench and source |
 |---|---|---|---|---|---|
