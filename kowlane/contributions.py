@@ -131,15 +131,15 @@ def read(text):
 
 def reachable(cells, names):
     """The named subcircuits and every subcircuit that they instantiate, at any depth."""
-    found, todo = set(), [name.lower() for name in names]
-    while todo:
-        name = todo.pop()
+    found, waiting = set(), [name.lower() for name in names]
+    while waiting:
+        name = waiting.pop()
         if name in found:
             continue
         if name not in cells:
             raise NetlistError(f"no .subckt {name} in the netlist")
         found.add(name)
-        todo += [i.model for i in cells[name].instances if i.model in cells]
+        waiting += [i.model for i in cells[name].instances if i.model in cells]
     return found
 
 
