@@ -21,7 +21,7 @@ The ring slows as vctrl rises, because vctrl sits on part of each cell's PMOS lo
 
 ## Results
 
-Every figure below comes from the CI run at commit 914dcde (`bash .ci/run` in a clean clone with an empty HOME), unless its row names another run. That run took 3,438 s of wall time and 21,044 s of CPU on an 8-core Intel Xeon at 2.0 GHz, and its `signoff run signoff/kowlane.toml` ended SIGNOFF FAIL for one reason only: every one of its 43 other spec items passed, adjacent_phase_error among them, so the pending row that still named that row had nothing under it, which signoff fails. The five planted faults were caught. The row was removed from signoff/pending after that run. Its `signoff run signoff/ring.toml` ended SIGNOFF PASS with the planted layout fault caught. The ring in the kowlane.toml runs is the netlist that layout/ring_merge.tcl extracts from the drawn ring with its parallel fingers merged (capacitance only), in ring.toml it is signoff's own extraction, and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
+Every figure below comes from the CI run at commit 914dcde (`bash .ci/run` in a clean clone with an empty HOME), unless its row names another run. That run took 3,438 s of wall time and 21,044 s of CPU on an 8-core Intel Xeon at 2.0 GHz, and its `signoff run signoff/kowlane.toml` ended SIGNOFF FAIL for one reason only: every one of its 43 other spec items passed, adjacent_phase_error among them, so the pending row that still named that row had nothing under it, which signoff fails. The five planted faults were caught. The row was removed from signoff/pending after that run, and the CI run at 7d79f1c, on the same circuits, passed (exit status 0, 3,135 s of wall time and 19,870 s of CPU on the same kind of machine), with SIGNOFF PASS for both configurations: 43 of 43 spec items and 5 of 5 planted faults in kowlane.toml. Its figures are the same as 914dcde's, and the CPU rows below come from it, because the machine also ran hand runs during the first part of the run at 914dcde. Its `signoff run signoff/ring.toml` ended SIGNOFF PASS with the planted layout fault caught. The ring in the kowlane.toml runs is the netlist that layout/ring_merge.tcl extracts from the drawn ring with its parallel fingers merged (capacitance only), in ring.toml it is signoff's own extraction, and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench and source |
 |---|---|---|---|---|---|
@@ -63,14 +63,14 @@ Every figure below comes from the CI run at commit 914dcde (`bash .ci/run` in a 
 | Edges missed at the divider tap and a far sampler, bands 0 and 7 at vmid and both window edges, worst of -40 and 125 °C and 1.14 and 1.26 V | 0 | 0 | 0 | 0 (own) | switching, extracted ring |
 | Least swing of those outputs over vdd, and the slowest 20 to 80% rise at the far sampler (ps), worst of the same four | 1.007, 125.2 | 1.015, 137.2 | 1.001, 122.8 | 0.9 (own) | switching, extracted ring |
 | phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | blocks, schematic |
-| CPU of the blocks, margin, startup, loop, temperature and disabled benches (s) | 723, 117, 283, 2935, 469, 14 | 674, 124, 346, 2858, 385, 13 | 797, 151, 293, 2962, 456, 12 | | each bench |
-| CPU of the switching bench at its four temperature and supply points (s) | 56, 78, 57, 54 | 69, 63, 57, 58 | 76, 68, 52, 57 | | switching |
+| CPU of the blocks, margin, startup, loop, temperature and disabled benches (s), CI run at 7d79f1c | 771, 127, 263, 2617, 470, 10 | 741, 121, 347, 2550, 431, 13 | 850, 147, 312, 2604, 518, 9 | | each bench |
+| CPU of the switching bench at -40 °C and 1.14 V, -40 °C and 1.26 V, 125 °C and 1.14 V, 125 °C and 1.26 V (s), CI run at 7d79f1c | 83.6, 89.6, 65.3, 67.0 | 82.0, 85.3, 61.6, 67.9 | 73.4, 72.8, 54.9, 64.9 | | switching |
 
 The figure of merit at tt, 10·log10((jitter / 1 s)² · power / 1 mW) with the blocks bench's 6.55 ps and the loop bench's 14.92 mW of that CI run, is -211.9 dB, as in the CI run at b5c75c4, against -209.7 dB with 7.34 ps and 19.9 mW in the CI run at 501e343.
 
 The control logic's rows are met. The logic bench ran 17 cases with no failures and no unknown outputs after reset, and the flow routed the logic with no violation and positive setup and hold slack at the slow and fast corners (below).
 
-Over the thirty fixed-seed mismatch samples at tt, the phases bench read 2.43 to 7.87 ps at the band and vctrl that give 500 MHz, mean 5.21 ps, so every sample meets the specification's 8 ps (worst sample 3, CI run at 914dcde). In the CI run at b5c75c4, 12 of 30 samples were over 8 ps and the worst read 12.15 ps. The margin is small, 0.13 ps at the worst sample, and the spread it comes from is about 2.75 ps rms a spacing, so a change anywhere on the timed path must be run on the thirty samples before it lands. Sample numbers draw other devices whenever the netlist's instances change, so no sample is the same sample as in earlier runs. `make contributions` splits the spacing's variance by block over mismatch samples and by device at one sigma of the kit's threshold and length draws (tools/contributions.py). On the old converters it put 88% of the variance in the converters and 12% in the ring, with the converter's input pair and its timed path behind the first stage about equal (doc/attempts/adjacent_phase_error-7.md). The stage converters (below) share one first stage between phases k and k+4 in three slices, which averages the input pair's draws three times at the same load on the ring, and build the timed path from separate devices, which averages the kit's one length draw a device. On the kept design the table reads 6.06 ps² in the converter and 1.85 ps² in the ring (doc/attempts/adjacent_phase_error-9.md). The samples took 112 to 158 s of CPU each in the CI run, against 84 to 121 s before, because the four converters hold 300 devices against 228.
+Over the thirty fixed-seed mismatch samples at tt, the phases bench read 2.43 to 7.87 ps at the band and vctrl that give 500 MHz, mean 5.21 ps, so every sample meets the specification's 8 ps (worst sample 3, CI run at 914dcde). In the CI run at b5c75c4, 12 of 30 samples were over 8 ps and the worst read 12.15 ps. The margin is small, 0.13 ps at the worst sample, and the spread it comes from is about 2.75 ps rms a spacing, so a change anywhere on the timed path must be run on the thirty samples before it lands. Sample numbers draw other devices whenever the netlist's instances change, so no sample is the same sample as in earlier runs. `make contributions` splits the spacing's variance by block over mismatch samples and by device at one sigma of the kit's threshold and length draws (tools/contributions.py). On the old converters it put 88% of the variance in the converters and 12% in the ring, with the converter's input pair and its timed path behind the first stage about equal (doc/attempts/adjacent_phase_error-7.md). The stage converters (below) share one first stage between phases k and k+4 in three slices, which averages the input pair's draws three times at the same load on the ring, and build the timed path from separate devices, which averages the kit's one length draw a device. On the kept design the table reads 6.06 ps² in the converter and 1.85 ps² in the ring (doc/attempts/adjacent_phase_error-9.md). The samples took 106 to 165 s of CPU each in the CI run at 7d79f1c, against 84 to 121 s at b5c75c4, because the four converters hold 300 devices against 228.
 
 The phase buffers were rebuilt so that the ring's frequency no longer follows vdd at fixed vdd - vctrl. Their input devices' capacitance carries about half of the ring's gain, and the old first-stage tail had its gate at vdd, so the ring followed the supply by 0.38, 0.21 and 0.26 of abs(Kvco) at tt, ss_hot and ff_cold (CI run at 501e343), and 20 mV of ripple at 1 MHz gave 2,314, 1,258 and 1,459 ps of deterministic jitter. A first rebuild mirrored the tail from the ring's bias current, which met the supply figure but rises with temperature, so the ring slowed by 22% from -40 to 125 °C in a fixed band and the temperature hold failed at every corner (CI run at fefefe9, doc/failures/phbuf-tail-temperature.md). The tail now sits on nbias, a gate voltage of about 1.75 threshold-reference drops that the bias block makes above vss, so its current does not follow vdd and falls by about half from -40 to 125 °C, as the old triode tail's did. In the CI run at b5c75c4, df/dvdd over abs(Kvco) read 0.009, 0.060 and 0.049 at tt, ss_hot and ff_cold, 20 mV of ripple gave 54, 335 and 292 ps, and the temperature hold's margins were 103.3, 79.2 and 91.1 mV (doc/attempts/temperature_hold-2.md). nbias still moves about 11 mV from 1.14 to 1.26 V, because the threshold reference's drop follows vdd a little, which is why the ripple figures are above the mirrored tail's. The ring's band units grew by 22% in the first rebuild to keep the range.
 

@@ -81,7 +81,7 @@ sw/bringup.c (header sw/bringup.h) needs two register callbacks, a delay and an 
 
 ## Performance
 
-Every figure below comes from the CI run at commit 914dcde named in the README (`signoff run signoff/kowlane.toml` and `signoff run signoff/ring.toml`), in which every spec row passed. That run's verdict was SIGNOFF FAIL only because signoff/pending still named the adjacent phase error, which it met. The row was removed, and the README names the run that passed. The ring in those runs is its drawn layout, extracted with capacitance only and its parallel fingers merged, and every other block is its schematic.
+Every figure below comes from the CI run at commit 914dcde named in the README (`signoff run signoff/kowlane.toml` and `signoff run signoff/ring.toml`), in which every spec row passed. That run's verdict was SIGNOFF FAIL only because signoff/pending still named the adjacent phase error, which it met. The row was removed, and the CI run at 7d79f1c, on the same circuits and with the same figures, ended SIGNOFF PASS for both configurations (43 of 43 spec items, 5 of 5 planted faults, exit status 0), as the README says. The ring in those runs is its drawn layout, extracted with capacitance only and its parallel fingers merged, and every other block is its schematic.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and bench |
 |---|---|---|---|---|---|
