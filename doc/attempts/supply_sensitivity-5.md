@@ -58,4 +58,4 @@ The rail must also hold through the ripple's trough. The model's 20 mV is an amp
 
 ## Runs
 
-Every run is a hand run at commit 624f76e (the circuits of 7d79f1c), in its own folder, ngspice in batch with one thread. There were 48 runs of 52 ns at 40 ps steps, two at a time, which took 1,780 s of CPU in all, 30 to 46 s each. No mismatch sample, crossing corner or run of the loop was made.
+Every run is a hand run at commit 624f76e (the circuits of 7d79f1c), in its own folder, ngspice in batch with one thread. There were 48 runs of 52 ns at 40 ps steps, two at a time, which took 1,780 s of CPU in all, 25 to 50 s each. No mismatch sample, crossing corner or run of the loop was made.
