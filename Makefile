@@ -5,7 +5,7 @@ CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: layout venv test loop loop64 blocks startup phases temperature switching detector disabled stepwise signoff plots plot-noise crossings
+.PHONY: layout venv test loop loop64 blocks startup phases temperature switching detector disabled vmid stepwise signoff plots plot-noise crossings
 
 # the project's Python, made from requirements.txt on first use
 venv: $(VENV)/.installed
@@ -73,6 +73,10 @@ detector: venv
 
 disabled: venv
 	KOWLANE_CORNER=$(CORNER) $(PYTHON) benches/disabled.py
+
+# vdd - vmid of the bias block alone, about a second
+vmid: venv
+	KOWLANE_CORNER=$(CORNER) $(PYTHON) benches/vmid.py
 
 # behavioural loop, then REAL transistor blocks swapped in (0 to 7)
 REAL ?= 0

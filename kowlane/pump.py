@@ -178,6 +178,19 @@ def vmid_drop(env, folder):
     return vmid_drops(env, folder)[env["vdd"]]
 
 
+def drop_figures(drops, vdd):
+    """The drop at the corner's supply, at each supply end, and its move between the ends (mV)."""
+    missing = [supply for supply in (vdd, *SUPPLY_ENDS) if supply not in drops]
+    if missing:
+        raise measure.MeasurementError("vmid_drop: no drop at vdd " + ", ".join(f"{s:g}" for s in missing) + " V")
+    low, high = (drops[supply] for supply in SUPPLY_ENDS)
+    figures = {"vmid_drop_v": drops[vdd]}
+    for supply in SUPPLY_ENDS:
+        figures[f"vmid_drop_vdd{round(supply * 100)}_v"] = drops[supply]
+    figures["vmid_supply_move_mv"] = abs(high - low) * 1e3
+    return figures
+
+
 def cal_settle(env, folder, stop=0.5e-6):
     """vctrl - vmid after stop in cal, from vctrl and C1 at vss and at vdd."""
     folder = Path(folder)

@@ -53,6 +53,10 @@ Every row of the specification holds at all four crossings. Of our own rows, eve
 
 The converters switch at every crossing, in bands 0 and 7 at vmid and at both window edges, which the converter of commit 0ac28bb did not do at ff_hot_low (doc/failures/phbuf-fast-hot-threshold.md). The ring's phase noise at ss_cold (-100.1 dBc/Hz) misses the plan's -101 dBc/Hz, and the ring's share of the jitter is largest there, but the jitter row holds with 3.1 ps to spare. The converter of commit 0ac28bb read -99.6 dBc/Hz and 12.00 ps there (blocks bench at ss_cold by hand, merged extraction), so this too predates the stage converters.
 
+## vmid bench
+
+The vmid bench was run by hand at the four crossings on the schematic bias block and filter, with the circuits of commit 624f76e, which are those of the table above. Its drop at the crossing's own supply, and the move from 1.14 to 1.26 V, read 0.697 V and 11.2 mV at ss_cold, 0.559 V and 8.5 mV at ff_hot_low, 0.725 V and 14.1 mV at ss_rc_fast, and 0.572 V and 7.3 mV at ff_rc_slow, each in about a second of CPU. These are the blocks bench's figures, and the drop still leaves its band at every crossing (doc/attempts/vmid_drop-1.md).
+
 ## Temperature hold
 
 The temperature bench keeps the band nearest 500 MHz at vmid at one end of the range (-40 or 125 °C) and finds the drop (vdd - vctrl) that the same band needs for 500 MHz at the other end. Its margin is the least distance from those drops to the nearer edge of the window (0.44 to 0.84 V). The table gives the 1.14 V supply end, and the margin above takes both ends.
