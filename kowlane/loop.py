@@ -140,7 +140,7 @@ def batch(folder, name, text, vectors=VECTORS, state_at=None):
         if state_at is not None:
             pipe.command(f"stop when time > {state_at:.6e}")
             pipe.command("run")
-            state = node_state(pipe, own_instances(text))
+            state = node_state(pipe, *instance_paths(text))
             pipe.command("delete all")
             pipe.command("resume")
         else:
@@ -153,8 +153,8 @@ def batch(folder, name, text, vectors=VECTORS, state_at=None):
     return edges(folder, f"{name}.txt", vectors), state
 
 
-def own_instances(text):
-    """Hierarchical names of every instance of a subcircuit that the deck itself defines."""
+def instance_paths(text):
+    """Hierarchical names of every subcircuit instance in the deck, those of its own subcircuits and the kit's."""
     lines = []
     for line in text.splitlines():
         if line.startswith("+") and lines:
@@ -177,20 +177,23 @@ def own_instances(text):
             names = [f for f in fields[1:] if "=" not in f]
             children.setdefault(current, []).append((word, names[-1].lower()))
 
-    found = set()
+    own = set()
+    kit = set()
 
     def walk(subckt, prefix):
         for instance, child in children.get(subckt, []):
+            path = prefix + instance
             if child in children:
-                path = prefix + instance
-                found.add(path)
+                own.add(path)
                 walk(child, path + ".")
+            else:
+                kit.add(path)
 
     walk(None, "")
-    return found
+    return own, kit
 
 
-def node_state(pipe, own, driven=("vdd", "refsrc")):
+def node_state(pipe, own, kit, driven=("vdd", "refsrc")):
     """Time and every node voltage at the last point of a paused run whose deck saves all.
 
     Only nodes of the deck's own subcircuits are kept, so the nodes inside the
@@ -199,8 +202,19 @@ def node_state(pipe, own, driven=("vdd", "refsrc")):
     point held at the rest brings them back to where their terminals put them.
     """
     def owned(name):
-        parent = name.rpartition(".")[0]
-        return parent == "" or parent in own
+        # The merged ring's extraction names some nodes after a device and its
+        # terminal (sg13_lv_nmos_NP9FEQ_6.D), so a name is followed down the own
+        # instances and the rest of it, dots and all, is the node. ngspice puts
+        # a PSP transistor's inner nodes under n.<instance>, outside them all.
+        path = ""
+        for part in name.split(".")[:-1]:
+            path += part
+            if path in kit:
+                return False
+            if path not in own:
+                return path != part
+            path += "."
+        return True
 
     listing = pipe.command("display")
     names = [m.group(1) for m in re.finditer(r"^\s+(\S+)\s*: voltage", listing, re.M)]

@@ -200,7 +200,7 @@ def test_half_cycles_needs_a_step():
         loop.half_cycles([0], 40e-12, 70e-12)
 
 
-def test_own_instances_leave_out_the_kits_subcircuits():
+def test_instance_paths_part_own_subcircuits_from_the_kits():
     deck = """title
 .subckt lpf vdd vctrl
 xc1 zero vdd cap_cmim w=1u l=1u
@@ -214,7 +214,36 @@ xm1 a b c d sg13_lv_nmos w=1u l=0.13u
 xdut vdd vctrl kowlane
 xlane0 ph0 vdd vss lane_load
 """
-    assert loop.own_instances(deck) == {"xdut", "xdut.xlpf"}
+    assert loop.instance_paths(deck) == ({"xdut", "xdut.xlpf"}, {"xdut.xlpf.xc1", "xdut.xlpf.xr", "xdut.xm1", "xlane0"})
+
+
+class PausedRun:
+    """Answers node_state's commands as ngspice does for a listing of nodes, each at 0.5 V."""
+
+    def __init__(self, names):
+        self.names = names
+
+    def command(self, text):
+        if text == "display":
+            return "".join(f"    {name}: voltage, real, 10 long\n" for name in self.names)
+        if text.startswith("print time"):
+            return "time[last] = 1.000000000000e-07\n"
+        if text.startswith("print "):
+            return "".join(f"{vector} = 5.000000000000e-01\n" for vector in text.split()[1:])
+        return ""
+
+
+def test_node_state_keeps_dotted_names_of_own_subcircuits():
+    own = {"xdut", "xdut.xring", "xlane0"}
+    kit = {"xdut.xring.x1", "xdut.xring.x0", "xlane0.xc"}
+    names = ["ph0", "vdd", "xdut.p0", "xdut.xring.vbn", "xdut.xring.sg13_lv_nmos_np9feq_6.d",
+             "xdut.xring.a_1207_9270#", "xlane0.far", "xdut.xring.x1.1", "xdut.xring.x0.dt", "xlane0.xc.1",
+             "n.xdut.xring.x0.nsg13_lv_nmos#gp", "xdut.xring.unknown.x"]
+    time, state = loop.node_state(PausedRun(names), own, kit)
+    assert time == 1e-7
+    assert set(state) == {"ph0", "xdut.p0", "xdut.xring.vbn", "xdut.xring.sg13_lv_nmos_np9feq_6.d",
+                          "xdut.xring.a_1207_9270#", "xlane0.far", "xdut.xring.unknown.x"}
+    assert state["xdut.xring.sg13_lv_nmos_np9feq_6.d"] == 0.5
 
 
 def test_preset_runs_the_ends_again_longer_when_a_band_gives_too_few_edges(monkeypatch, tmp_path):
