@@ -4,4 +4,4 @@ Runs (b) and (c) of the loop bench start from the node voltages of a paused free
 
 In an emulation the ring's crossings moved by -4.5 ps in the first cycle at tt and by -10.9 ps after seven cycles at ss_hot, against -0.05 ps with the nodes kept. The 70 ps steps of run (b) therefore started 8 to 16% off, and run (c)'s start 0.3 to 0.5% off.
 
-kowlane/loop.py now follows a node's name down the deck's own instances and keeps the rest of the name as the node, dots included. Nodes inside the kit's subcircuits and the PSP transistors' inner nodes (under n.<instance>) are still left out. On the listing of the CI run at 7d79f1c the new test keeps the same 271 nodes as before and the 36 dotted ring nodes besides. tests/test_loop.py checks the filter on dotted names.
+kowlane/loop.py now follows a node's name down the deck's own instances and keeps the rest of the name as the node, dots included. Nodes inside the kit's subcircuits and the PSP transistors' inner nodes (under n.<instance>) are still left out. On the listing of the CI run at 7d79f1c the new filter keeps the same 271 nodes as before and the 36 dotted ring nodes besides. tests/test_loop.py checks the filter on dotted names.
