@@ -216,6 +216,17 @@ def bench(report):
             report.add("locked", f"step_{name}_run_offset_ps", run["static_phase_error"] * 1e12, 2)
             report.add("cpu", f"step_{name}_cpu_s", run["cpu"], 0)
 
+        # The two runs share their start and differ only in the step, so half
+        # their difference is the step's own response and half their sum is
+        # what the start alone does. Printed to tell the two apart, no row reads them.
+        late, early = (np.asarray(runs[name]["offsets"]) for name in ("late", "early"))
+        response = (late - early) / 2
+        common = (late + early) / 2 - settled["settled_offset"]
+        report.note("locked", "step_response_ps: " + " ".join(f"{x * 1e12:.1f}" for x in response))
+        report.note("locked", "step_common_ps: " + " ".join(f"{x * 1e12:.1f}" for x in common))
+        report.add("locked", "step_response_sign", loop.correction_sign(response, first=1), 0)
+        report.add("locked", "step_common_read_ps", common[1] * 1e12, 1)
+
         # the rows read the worse of the two runs
         report.add("locked", "step_halved", int(all(r["half_cycles"] is not None for r in runs.values())), 0)
         report.add("locked", "correction_sign", min(r["correction_sign"] for r in runs.values()), 0)

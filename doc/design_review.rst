@@ -9,7 +9,7 @@ A second reading of the plan found two more cases, C1 and C2.
 Once the first loop locked on transistors, the changed parts of the plan were read again against what the blocks and loop benches measured, which gave R15 to R19.
 The first loop's own runs left three more faults, F1 to F3, the drawn ring one more, F4, the start-up run F5, the ring's merged extraction F6, and the crossings F7.
 A review of the logic, the model and the drawn ring as built gave R20 to R25.
-A review of the rebuilt phase buffers gave R26 to R29. R26 and R27 are built below, and R28 and R29 are not built yet.
+A review of the rebuilt phase buffers gave R26 to R29. R26 and R27 are built below. R28 is fixed and has a bench of its own, and R29 is measured by a bench of its own at both temperature ends while its fix is not built yet.
 
 We rate a finding high when the loop can't lock, hangs or reports a lock it doesn't have, medium when a binding row would fail or be misread while the loop still works, and low when only a measurement errs on the safe side.
 The last column names the bench, case or test that checks the fix.
@@ -209,3 +209,13 @@ The table records coverage, not results, which are in the README.
      - High
      - The first inverter's threshold sits near the middle of amp's swing at every process, temperature and supply. The first stage's tail stays on nbias, because its fall with temperature is what holds a band over temperature, and the stages behind it now switch from the smallest swing it gives (doc/failures/phbuf-fast-hot-threshold.md).
      - The switching bench with its rows converter_switching and converter_swing (own) at -40 and 125 °C and 1.14 and 1.26 V at every corner, temperature_divider_edges (own) on the temperature bench, and `make crossings`, which runs the switching bench at the four crossings (doc/crossings.md).
+   * - R28
+     - Runs (b) and (c) start from the node voltages of a paused run, and a node was kept only when the instance before its last dot was one of the deck's own subcircuits. The merged extraction names 36 real ring nodes after a device and its terminal (sg13_lv_nmos_NP9FEQ_6.D is a band capacitor's bottom plate, and the stage tails and the replica's and kick's inner nodes are named the same way), so every restart put them back at their DC values. In an emulation the ring's crossings moved -4.5 ps in the first cycle at tt and -10.9 ps after seven cycles at ss_hot, so both 70 ps steps of run (b) started 8 to 16% off.
+     - Medium
+     - kowlane/loop.py follows a node's name down the deck's own instances and keeps the rest of the name, dots included, while nodes inside the kit's subcircuits and the transistors' inner nodes are still left out (doc/failures/restart-dotted-ring-nodes.md). On the listing of a paused loop-bench run at tt it keeps the 271 nodes that the old filter kept and the 36 dotted ring nodes besides.
+     - tests/test_loop.py on dotted, Magic-named, kit and transistor-internal names, and the restart bench (benches/restart.py) with its row restart_error (own) at tt. It pauses a whole-chip run on the merged extraction at 20 ns, restarts it from the node voltages and compares the next 10 ns of ring crossings and divider-clock edges with the run carried on. By hand at tt it read 0.059 ps with 298 nodes kept, 36 of them dotted, and 4.94 ps with the old filter's 262 nodes, against the row's 0.1 ps. It runs at 10 ps steps, because at the loop decks' 40 ps the first edges after any restart scatter by up to 0.7 ps with the step history alone.
+   * - R29
+     - vdd - vmid leaves 0.59 to 0.69 V wherever transistors and passives sit at opposite corners, and at the temperature ends of two corners. The drop reads 0.697 V at ss_cold, 0.559 V at ff_hot_low, 0.725 V at ss_rc_fast and 0.572 V at ff_rc_slow, and 0.697 V at ss_hot and -40 °C and 0.568 V at ff_cold and 125 °C. The reference's PMOS diode carries the spread (0.39 to 0.54 V of Vsg), and every current of the bias block rises at slow silicon, so no term of the present circuit moves the other way.
+     - Medium
+     - Not built yet. Resizing the present form over 77 sizings left at least 93 mV of spread over the judged points and turned the drop's temperature coefficient positive (doc/attempts/vmid_drop-1.md), so the reference needs a term that falls at slow silicon, such as a PMOS Vsg less an NMOS Vgs, checked against the temperature hold.
+     - The vmid bench, whose row vmid_drop (own) runs at -40 and 125 °C at every corner and vmid_supply_move (own) at both ends at tt, vmid_drop on signoff/pending, and the crossings in doc/crossings.md.

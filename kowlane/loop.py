@@ -788,3 +788,61 @@ class StepRun:
 
     def stop(self):
         self.run.stop()
+
+
+# the restart check
+
+def _local_name(node, own):
+    """What is left of a node's name below the deepest own instance on its path."""
+    parts = node.split(".")
+    depth = 0
+    while depth < len(parts) - 1 and ".".join(parts[:depth + 1]) in own:
+        depth += 1
+    return ".".join(parts[depth:])
+
+
+RESTART_BAND = 4
+RESTART_DROP = 0.64
+# at the loop decks' 40 ps the first edges after any restart scatter by up to
+# 0.7 ps with the step history alone, so the check runs finer to see the state
+RESTART_STEP = 10e-12
+
+
+def restart_error(env, folder, pause=20e-9, span=10e-9, band=RESTART_BAND, drop=RESTART_DROP,
+                  max_step=RESTART_STEP):
+    """A free run paused and restarted from its node voltages, against the same run carried on.
+
+    Both the ring's differential crossings (p0 against n0) and the divider
+    clock's edges are compared over span after the pause. Returns the worst
+    difference of each, the nodes the state kept and how many of them hold a
+    dot below their instance path (the merged extraction's device-named nodes).
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    osdi = os.path.expandvars(spice.MODELS) + "/osdi"
+    (folder / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=osdi))
+    vdd = env["vdd"]
+    vectors = VECTORS + ("v(xdut.p0)", "v(xdut.n0)")
+    ring = ("v(xdut.p0)", "v(xdut.n0)")
+
+    text = _deck(env, band, vdd - drop, 1.0, pause + span, max_step=max_step, saves=("all",))
+    carried, (start, state) = batch(folder, "carried", text, vectors=vectors, state_at=pause)
+    text = _deck(env, band, state["vctrl"], 1.0, pause + span - start, max_step=max_step,
+                 release=RELEASE - start, state=state, saves=ring)
+    restarted, _ = batch(folder, "restarted", text, vectors=vectors)
+
+    def compare(wave, level):
+        first = measure.crossings(carried["time"], wave(carried), level, "rise")
+        again = measure.crossings(restarted["time"], wave(restarted), level, "rise") + start
+        first = first[first > start + EDGE]
+        again = again[again > start + EDGE]
+        if first.size < 2 or first.size != again.size:
+            raise measure.MeasurementError(f"restart: {first.size} edges carried on against {again.size} restarted")
+        return float(np.max(np.abs(again - first))), int(first.size)
+
+    ring_error, ring_edges = compare(lambda d: d["v(xdut.p0)"] - d["v(xdut.n0)"], 0.0)
+    clock_error, clock_edges = compare(lambda d: d["v(xdut.divclk)"], vdd / 2)
+    own, _ = instance_paths(text)
+    dotted = [node for node in state if "." in _local_name(node, own)]
+    return dict(ring=ring_error, ring_edges=ring_edges, clock=clock_error, clock_edges=clock_edges,
+                nodes=len(state), dotted=len(dotted), start=start)

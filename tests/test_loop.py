@@ -246,6 +246,14 @@ def test_node_state_keeps_dotted_names_of_own_subcircuits():
     assert state["xdut.xring.sg13_lv_nmos_np9feq_6.d"] == 0.5
 
 
+def test_local_name_strips_only_own_instances():
+    own = {"xdut", "xdut.xring"}
+    assert loop._local_name("xdut.xring.sg13_lv_nmos_np9feq_6.d", own) == "sg13_lv_nmos_np9feq_6.d"
+    assert loop._local_name("xdut.p0", own) == "p0"
+    assert loop._local_name("ph0", own) == "ph0"
+    assert loop._local_name("xlane0.far", own) == "xlane0.far"
+
+
 def test_preset_runs_the_ends_again_longer_when_a_band_gives_too_few_edges(monkeypatch, tmp_path):
     calls = []
 

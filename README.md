@@ -74,6 +74,8 @@ Over the thirty fixed-seed mismatch samples at tt, the phases bench read 2.43 to
 
 The phase buffers were rebuilt so that the ring's frequency no longer follows vdd at fixed vdd - vctrl. Their input devices' capacitance carries about half of the ring's gain, and the old first-stage tail had its gate at vdd, so the ring followed the supply by 0.38, 0.21 and 0.26 of abs(Kvco) at tt, ss_hot and ff_cold (CI run at 501e343), and 20 mV of ripple at 1 MHz gave 2,314, 1,258 and 1,459 ps of deterministic jitter. A first rebuild mirrored the tail from the ring's bias current, which met the supply figure but rises with temperature, so the ring slowed by 22% from -40 to 125 °C in a fixed band and the temperature hold failed at every corner (CI run at fefefe9, doc/failures/phbuf-tail-temperature.md). The tail now sits on nbias, a gate voltage of about 1.75 threshold-reference drops that the bias block makes above vss, so its current does not follow vdd and falls by about half from -40 to 125 °C, as the old triode tail's did. In the CI run at b5c75c4, df/dvdd over abs(Kvco) read 0.009, 0.060 and 0.049 at tt, ss_hot and ff_cold, 20 mV of ripple gave 54, 335 and 292 ps, and the temperature hold's margins were 103.3, 79.2 and 91.1 mV (doc/attempts/temperature_hold-2.md). nbias still moves about 11 mV from 1.14 to 1.26 V, because the threshold reference's drop follows vdd a little, which is why the ripple figures are above the mirrored tail's. The ring's band units grew by 22% in the first rebuild to keep the range.
 
+The small df/dvdd is a cancellation of large terms. In hand runs at 624f76e, with one part at a time on the stepped supply and the rest on a quiet copy (schematic ring, lock band and drop of the CI run at 7d79f1c), the ring's loads, its replica-bias amplifier and the filter's return each moved the ring by 36 to 672 MHz/V but together by -103, -49 and -210 MHz/V at tt, ss_hot and ff_cold, the converters by +112, +82 and +189 MHz/V the other way, and the bias block alone by 6 to 14 MHz/V, which by itself is above the 1.5 MHz/V that 20 ps of ripple jitter allows (doc/attempts/supply_sensitivity-5.md). A regulated rail for the ring would have to carry the converters too, and at 1.14 V its dropout comes out of the 0.3 V that the pump's sink keeps at the fast end of the window.
+
 The phase buffers are now one converter for each ring stage (circuits/phbuf.spice). Phases k and k+4 come from the same ring stage with its inputs swapped, so one first stage serves both, written as three slices of the old first stage so every ring node keeps the load that the ring's band plan, gain, supply rejection and temperature hold were tuned with. Behind it each phase has its own mirror second stage and two inverters, and stage 0's converter also drives the divider's clock through two small inverters of its own from its second stage, with a dummy pair on the other side, so the divider's load stays off the phase's own inverters. The old converters stopped switching in fast silicon when hot, because the tail on nbias falls to about 143 µA there and the second stage's output then never fell below the first inverter's threshold, which had been skewed low for speed (doc/failures/phbuf-fast-hot-threshold.md). The first inverter's threshold now sits near the middle of that swing. The switching bench runs the ring with every converter and lane load in bands 0 and 7, at vmid and at both window edges, counts the edges at the divider tap and at a far sampler and reads their swing, at -40 and 125 °C and 1.14 and 1.26 V at every corner (rows converter_switching and converter_swing, own), and the temperature bench counts the divider tap's edges at both ends (temperature_divider_edges, own).
 
 ## The drawn ring

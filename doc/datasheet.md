@@ -169,4 +169,8 @@ The deterministic jitter from 20 mV of supply ripple at 1 MHz reads 48, 359 and 
 
 The static phase error reads 52.3 ps at ff_cold against the 60 ps row, where the loop locks at the highest vctrl of the three corners, and 22.3 and 20.5 ps at tt and ss_hot (CI run at 914dcde). It grows with the lock vctrl, which the pump's current mismatch (under 0.5% there) does not explain, and its cause was not traced. At ss_hot the early step came within half the step of the settled offset after 7 of the 16 cycles that step_halved allows.
 
+vdd - vmid, the calibration point, leaves its 0.59 to 0.69 V band at two temperature ends and at every crossing. The vmid bench read 0.697 V at ss_hot and -40 °C and 0.568 V at ff_cold and 125 °C (hand runs at 624f76e, schematic bias), and 0.697, 0.559, 0.725 and 0.572 V at ss_cold, ff_hot_low, ss_rc_fast and ff_rc_slow (doc/crossings.md). The reference's PMOS diode carries the process spread and every current of the bias block rises at slow silicon, so the drop needs a term of the opposite sign (doc/attempts/vmid_drop-1.md). At ss_rc_fast the calibration point then sits 115 mV from the window's edge. The band search and the temperature hold are judged at the drop the block gives, so their rows include this spread.
+
+The ring's frequency follows the supply through terms of up to 672 MHz/V that cancel to the small df/dvdd above, and the bias block alone moves it by 6 to 14 MHz/V (doc/attempts/supply_sensitivity-5.md, hand runs at 624f76e).
+
 While en is low every converter turns its tails off and holds both its phase outputs and its tap high. signoff/pending lists each open row.
