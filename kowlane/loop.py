@@ -76,7 +76,7 @@ def _deck(env, band, vctrl, ref_delay, stop, standins=(), options=OPTIONS, max_s
         vdd=vdd, supply=vdd, ref_delay=ref_delay, edge=EDGE, high=REFERENCE_PERIOD / 2 - EDGE,
         period=REFERENCE_PERIOD,
         enable=switched or vdd, cal=switched or 0, cp_en=0 if start is not None else vdd,
-        release=release, release_end=release + EDGE,
+        release_wave=f"pwl(0 0 {release} 0 {release + EDGE} {vdd})" if release > 0 else f"dc {vdd}",
         **{f"band{k}": vdd if (band >> k) & 1 else 0 for k in range(3)},
         initial=initial, options=options, stop=stop, max_step=max_step,
         saves=" ".join(saves), control=control)
@@ -667,6 +667,13 @@ def background_deck(env, band, ref_delay, stop, release, state, output="step.txt
 # The runs that follow a free run start from its state just before the
 # divider's release, so that none of them repeats the stretch before it.
 STATE_LEAD = 1e-9
+# Run (b)'s trimmed start sits up to 30 ps from the transistor loop's own lock,
+# which run (a)'s fitted ring does not see, so the chip runs locked this many
+# cycles before the step, and the steps are read from where it then holds.
+LEAD_CYCLES = 6
+# the lead-in pauses this long before its next reference edge, with the
+# detector's pulses long over and the reference low
+LEAD_GAP = 3e-9
 
 
 def trimmed_steps(env, folder, band, vctrl, c1, kvco, settled, step=70e-12, cycles=16):
@@ -675,10 +682,12 @@ def trimmed_steps(env, folder, band, vctrl, c1, kvco, settled, step=70e-12, cycl
     The trim run finds how far the transistor ring is from 500 MHz at the
     settled vctrl. vctrl and the C1 node move together by that error over
     Kvco, and the first feedback edge is moved by the phase the ring no longer
-    gains or loses on the way there. Two runs of the trimmed deck then go side
-    by side from the trim run's state just before the divider's release, with
-    vctrl and the C1 node moved, and with the first reference edge placed so
-    that fb starts step later and step earlier than the settled offset.
+    gains or loses on the way there. From the trim run's state just before the
+    divider's release, with vctrl and the C1 node moved, the chip then runs
+    locked for LEAD_CYCLES reference cycles from the settled offset, and the
+    offset it holds at the last of them is where the steps are read from. Two
+    runs go side by side from the lead-in's state, with the next reference
+    edge placed so that fb comes step later and step earlier than that offset.
     """
     folder = Path(folder)
     vdd = env["vdd"]
@@ -702,14 +711,31 @@ def trimmed_steps(env, folder, band, vctrl, c1, kvco, settled, step=70e-12, cycl
     state = dict(state, **{"vctrl": state["vctrl"] + shift, "xdut.xlpf.zero": state["xdut.xlpf.zero"] + shift})
     first_fb = free["first_fb"] - start + (free["first_fb"] - free["divider_delay"] - start) * error
 
+    # lead-in, locked from run (a)'s settled offset
+    lead_folder = folder / "lead"
+    lead_folder.mkdir(parents=True, exist_ok=True)
+    osdi = os.path.expandvars(spice.MODELS) + "/osdi"
+    (lead_folder / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=osdi))
+    lead_ref = first_fb - settled - EDGE / 2
+    next_ref = lead_ref + LEAD_CYCLES * REFERENCE_PERIOD
+    text = _deck(env, band, state["vctrl"], lead_ref, next_ref - LEAD_GAP + 0.1e-9, release=release - start,
+                 state=state, saves=("all",))
+    lead, (lead_start, state) = batch(lead_folder, "lead", text, state_at=next_ref - LEAD_GAP)
+    ref = measure.crossings(lead["time"], lead["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(lead["time"], lead["v(fb)"], vdd / 2, "rise")
+    if ref.size != LEAD_CYCLES:
+        raise measure.MeasurementError(f"run (b) lead-in: {ref.size} reference edges, expected {LEAD_CYCLES}")
+    lead_offsets = measure.phase_offsets(ref, fb)
+    held = float(lead_offsets[-1])
+
     runs = {}
     signs = dict(STEPS)
     try:
         for name, sign in STEPS:
-            ref_delay = first_fb - (settled + sign * step) - EDGE / 2
+            ref_delay = next_ref - lead_start - sign * step
             stop = ref_delay + cycles * REFERENCE_PERIOD + EDGE + 1e-9
             runs[name] = Background(folder / name, "step", background_deck(
-                env, band, ref_delay, stop, release - start, state))
+                env, band, ref_delay, stop, release - start - lead_start, state))
         waves = {name: run.collect() for name, run in runs.items()}
     finally:
         for run in runs.values():
@@ -726,18 +752,17 @@ def trimmed_steps(env, folder, band, vctrl, c1, kvco, settled, step=70e-12, cycl
         report = measure.lock_report(ref, fb, osc, period=REFERENCE_PERIOD / DIVIDE, window=cycles)
         inside = fb[(fb > ref[0] - REFERENCE_PERIOD / 2) & (fb < ref[-1])]
 
-        # The first fb edge after the divider's reset comes early, because its
-        # stages start from their reset state, so the step is read again at the
-        # second edge, and the correction is judged from there on.
+        # the step is read a cycle after it is applied, and the correction is
+        # judged from there on
         offsets = report["offsets"]
         results[name] = dict(
             locked=report["locked"],
             offsets=offsets,
             step=sign * step,
-            read=float(offsets[1] - settled),
-            correction_sign=correction_sign(offsets, first=1, settled=settled),
-            correction_share=correction_share(offsets, settled, step),
-            half_cycles=half_cycles(offsets, settled, step),
+            read=float(offsets[1] - held),
+            correction_sign=correction_sign(offsets, first=1, settled=held),
+            correction_share=correction_share(offsets, held, step),
+            half_cycles=half_cycles(offsets, held, step),
             end_offset=float(np.mean(offsets[-4:])),
             divide_count=divide_count(inside, osc),
             power=measure.mean_power(data["time"], data["i(vsupply)"], vdd, ref[0], ref[-1]),
@@ -747,6 +772,7 @@ def trimmed_steps(env, folder, band, vctrl, c1, kvco, settled, step=70e-12, cycl
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     return dict(
         trim=dict(vctrl=vctrl, frequency=free["frequency"], trimmed=vctrl + shift, start=start),
+        lead=dict(offsets=lead_offsets, held=held, start=start + lead_start),
         runs=results,
         cpu=used.ru_utime + used.ru_stime - cpu_start,
     )

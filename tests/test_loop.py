@@ -140,6 +140,18 @@ def test_start_from_rest_solves_the_disabled_chip_then_enables_in_cal():
     assert lines["vcpen"] == "vcpen cpen_src 0 0"
 
 
+def test_divider_released_in_the_run_or_already_running():
+    env = dict(vdd=1.2, header="* header", netlist=NETLIST)
+    state = {"vctrl": 0.56, "xdut.p0": 1.1}
+
+    def release_line(release):
+        text = loop._deck(env, 5, 0.56, 1.0, 100e-9, release=release, state=state)
+        return next(line for line in text.splitlines() if line.startswith("vdivrstb"))
+
+    assert release_line(1e-9).startswith("vdivrstb div_rstb_src 0 pwl(0 0 1e-09 0 1.1")
+    assert release_line(-150e-9) == "vdivrstb div_rstb_src 0 dc 1.2"
+
+
 def test_first_rise_after_enable_ignores_a_rise_with_the_supply():
     time = np.arange(0, 100e-9, 0.1e-9)
     # up with the supply at 5 ns and held there, then oscillating from 60 ns

@@ -17,7 +17,7 @@ vcal cal_src 0 <<cal>>
 rcal cal_src cal 1k
 vcpen cpen_src 0 <<cp_en>>
 rcpen cpen_src cp_en 1k
-vdivrstb div_rstb_src 0 pwl(0 0 <<release>> 0 <<release_end>> <<vdd>>)
+vdivrstb div_rstb_src 0 <<release_wave>>
 rdivrstb div_rstb_src div_rstb 1k
 vband0 band0_src 0 <<band0>>
 rband0 band0_src band0 1k

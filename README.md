@@ -117,7 +117,7 @@ A whole-chip reference cycle on transistors costs about 17 s of CPU, and the fil
 |---|---|---|
 | preset | The ring with its buffers and lane loads, two end bands and three points of the band nearest 500 MHz | band, vctrl, Kvco, the replica-bias lag |
 | (a) settling | Detector, pump, filter and bias on transistors, and the ring and divider as one phase integrator fitted to the preset (XSPICE oscillator and divider, with the measured divider delay and replica lag). From the 2 ns start until the mean offsets of two successive 16-cycle windows agree within 2 ps, at most 400 cycles | static_phase_error_ps, settled |
-| (b) locked | The whole chip on transistors from (a)'s final vctrl and C1, with the divider released at 200 ns, in a trim run that finds the ring's error from 500 MHz. Two runs then go side by side from the trim run's node voltages 1 ns before the release, with vctrl and C1 moved by the trim, and their first reference edge puts fb 70 ps later and 70 ps earlier than (a)'s settled offset, for 16 reference cycles each | locked, power_mw, divide_count, correction_sign, step_halved, each the worse of the two runs |
+| (b) locked | The whole chip on transistors from (a)'s final vctrl and C1, with the divider released at 200 ns, in a trim run that finds the ring's error from 500 MHz. From the trim run's node voltages 1 ns before the release, with vctrl and C1 moved by the trim, the chip runs locked for 6 reference cycles from (a)'s settled offset. Two runs then go side by side from that lead-in's node voltages 3 ns before its next reference edge, with that edge moved so that fb comes 70 ps later and 70 ps earlier than the offset the lead-in held, for 16 reference cycles each | locked, power_mw, divide_count, correction_sign, step_halved, each the worse of the two runs |
 | (c) agreement | The whole chip on transistors from the preset with the 2 ns start for 24 cycles, from its free run's node voltages 1 ns before the release, as an ngspice process beside (a) and (b), against the time-domain model started from the free-running frequency of the same deck with the pump idle | agreement_pct, and the same against models with twice and half the true Kvco |
 
 A 100 ns run of run (a) is made first and its cost a cycle printed (1.41 to 1.59 s of CPU in the CI run). Run (a) settled at a signed offset (settled_offset_ps) of 28.3, 40.5 and 48.9 ps at tt, ss_hot and ff_cold, and run (b)'s two step runs put fb 70 ps later and 70 ps earlier than that at their first reference edge. The divider's first edge after reset comes early, so each step is read a cycle later, as the offset less the settled offset at the second edge. In the CI run the late steps read 63.4, 70.2 and 49.1 ps and the early steps -46.6, -49.5 and -61.0 ps. Every step run came within half the step of the settled offset by the second to sixth reference cycle, and over its last 4 cycles it had taken back 73.5 to 99.2% of the applied 70 ps. Figures at ff_cold had moved between builds because Magic wrote the merged ring's capacitors in another order each time, which layout/ring_merge.tcl now sorts, and two loop-bench runs at ff_cold on two builds read the same figures (doc/failures/loop-ff-cold-repeat.md). locked is 1 when, over 16 reference cycles, every oscillator period is within 0.1% of 2 ns and every reference-to-feedback offset is within 200 ps. The static phase error is the magnitude of the mean offset over the last 16 cycles of run (a). `make loop64` keeps the first loop's run, the whole chip on transistors alone for up to 64 cycles.
