@@ -126,25 +126,29 @@ def edges(folder, name="edges.txt", vectors=VECTORS):
     return measure.read_wrdata(Path(folder) / name, ["time", *vectors])
 
 
-def batch(folder, name, text, vectors=VECTORS, state_at=None):
-    """One whole transient of a loop deck through the pipe, then its waveforms.
+def batch(folder, name, text, vectors=VECTORS, state_at=None, until=None):
+    """One transient of a loop deck through the pipe, then its waveforms.
 
     With state_at, the run pauses at the first point past it to read every
     node voltage there, and the state comes back with the waveforms (else None).
+    With until, an ngspice stop condition (v(fb) > 1.08, say), the run ends at
+    the first point that meets it, or at the deck's stop if none does.
     """
     (folder / f"{name}.sp").write_text(text)
     pipe = Pipe(folder)
     state = None
     try:
         pipe.command(f"source {name}.sp")
+        command = "run"
         if state_at is not None:
             pipe.command(f"stop when time > {state_at:.6e}")
-            pipe.command("run")
+            pipe.command(command)
+            command = "resume"
             state = node_state(pipe, *instance_paths(text))
             pipe.command("delete all")
-            pipe.command("resume")
-        else:
-            pipe.command("run")
+        if until is not None:
+            pipe.command(f"stop when {until}")
+        pipe.command(command)
         pipe.command("set wr_singlescale")
         pipe.command("set wr_vecnames")
         pipe.command(f"wrdata {name}.txt " + " ".join(vectors))
@@ -545,9 +549,14 @@ def free_run(env, folder, name, band, vctrl, c1=None, margin=6e-9, release=RELEA
     (folder / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=osdi))
     vdd = env["vdd"]
     stop = release + margin
-    saves = () if state_at is None else ("all",)
+    saves = ("all",) if state_at is not None else ("v(div_rstb)",)
     text = _deck(env, band, vctrl, 1.0, stop, c1=c1, release=release, saves=saves)
-    data, state = batch(folder, name, text, state_at=state_at)
+
+    # Nothing is read past fb's rise through 90% of vdd after the release. A
+    # stop on time would add a breakpoint to the run, so the release is told
+    # by div_rstb instead.
+    until = f"v(div_rstb) > {vdd / 2:.6g} when v(fb) > {0.9 * vdd:.6g}"
+    data, state = batch(folder, name, text, state_at=state_at, until=until)
     fb = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
     fb = fb[fb > release]
     if fb.size == 0:
@@ -658,10 +667,13 @@ class Background:
             self.process.wait()
 
 
-def background_deck(env, band, ref_delay, stop, release, state, output="step.txt"):
-    """The loop deck from a free run's state, with the control block that runs it in batch mode."""
+def background_deck(env, band, ref_delay, stop, release, state, output="step.txt", run=("run",)):
+    """The loop deck from a free run's state, with the control block that runs it in batch mode.
+
+    run holds the control lines that run the transient.
+    """
     return _deck(env, band, state["vctrl"], ref_delay, stop, release=release, state=state,
-                 control=decks.fill("loop_batch", output=output))
+                 control=decks.fill("loop_batch", output=output, run=list(run)))
 
 
 # The runs that follow a free run start from its state just before the
@@ -769,7 +781,14 @@ class StepRun:
         start, state = self.free["state"]
         self.ref_delay = self.free["first_fb"] - step - EDGE / 2 - start
         stop = self.ref_delay + cycles * REFERENCE_PERIOD + 10e-9
-        text = background_deck(env, band, self.ref_delay, stop, RELEASE - start, state, output="agree.txt")
+
+        # The run ends at the first point with fb high from 1 ns after the last
+        # reference edge on, because only the fb edge nearest that edge is read
+        # after it. The stop puts a breakpoint at that time, which moves only
+        # the points after it. Should fb not rise, the run goes on to stop.
+        end = self.ref_delay + cycles * REFERENCE_PERIOD + 1e-9
+        run = [f"stop when time > {end:.6e} when v(fb) > {env['vdd'] / 2:.6g}", "run"]
+        text = background_deck(env, band, self.ref_delay, stop, RELEASE - start, state, output="agree.txt", run=run)
         self.run = Background(self.folder, "agree", text)
 
     def collect(self):

@@ -262,3 +262,60 @@ def test_preset_runs_the_ends_again_longer_when_a_band_gives_too_few_edges(monke
     assert calls[0] == ("ends", 30e-9)
     assert calls[1][0] == "ends_long" and calls[1][1] == pytest.approx(45e-9)
     assert result["ends"] == [630e6, 420e6]
+
+
+class ScriptedPipe(PausedRun):
+    """Records the commands of a run through the pipe and writes its edges file at wrdata."""
+
+    def __init__(self, folder, log="loop.log"):
+        super().__init__(["xdut.p0"])
+        self.folder = Path(folder)
+        self.commands = []
+        ScriptedPipe.last = self
+
+    def command(self, text):
+        self.commands.append(text)
+        if text.startswith("wrdata "):
+            name, *vectors = text.split()[1:]
+            (self.folder / name).write_text("time " + " ".join(vectors) + "\n"
+                                            + "0 " + " ".join("0" for _ in vectors) + "\n")
+            return ""
+        return super().command(text)
+
+    def close(self):
+        pass
+
+
+DECK = "title\n.subckt kowlane vdd\n.ends kowlane\nxdut vdd kowlane\n.end\n"
+
+
+def test_batch_ends_at_the_condition_after_the_state(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "Pipe", ScriptedPipe)
+    _, state = loop.batch(tmp_path, "free", DECK, state_at=39e-9, until="v(div_rstb) > 0.6 when v(fb) > 1.08")
+    commands = ScriptedPipe.last.commands
+    stops = [(k, c) for k, c in enumerate(commands) if c.startswith(("stop", "run", "resume"))]
+    assert [c for _, c in stops] == ["stop when time > 3.900000e-08", "run",
+                                     "stop when v(div_rstb) > 0.6 when v(fb) > 1.08", "resume"]
+    assert stops[1][0] < commands.index("display") < stops[2][0]
+    assert state == (1e-7, {"xdut.p0": 0.5})
+
+
+def test_batch_without_a_condition_runs_to_the_stop(monkeypatch, tmp_path):
+    monkeypatch.setattr(loop, "Pipe", ScriptedPipe)
+    _, state = loop.batch(tmp_path, "trim0", DECK)
+    assert [c for c in ScriptedPipe.last.commands if c.startswith(("stop", "run", "resume"))] == ["run"]
+    assert state is None
+    loop.batch(tmp_path, "trim1", DECK, state_at=39e-9)
+    assert [c for c in ScriptedPipe.last.commands if c.startswith(("stop", "run", "resume"))] == [
+        "stop when time > 3.900000e-08", "run", "resume"]
+
+
+def test_batch_control_runs_the_given_lines_before_writing_the_edges():
+    from kowlane import decks
+
+    plain = decks.fill("loop_batch", output="step.txt", run=["run"])
+    ended = decks.fill("loop_batch", output="agree.txt", run=["stop when time > 7.7e-07 when v(fb) > 0.6", "run"])
+    lines = [line.strip() for line in ended.splitlines()]
+    assert lines.index("stop when time > 7.7e-07 when v(fb) > 0.6") < lines.index("run") < lines.index(
+        "wrdata agree.txt v(ref) v(fb) v(xdut.divclk) i(vsupply)")
+    assert "stop when" not in plain and "\nrun\n" in plain
