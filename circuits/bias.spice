@@ -1,4 +1,4 @@
-* Beta multiplier and threshold reference, 7 uA sink for the pump, 10 uA for the ring, vmid buffer 0.65 V below vdd,
+* Beta multiplier and threshold reference, 7 uA sink for the pump, 10 uA for the ring, vmid buffer 0.66 V below vdd,
 * and the phase buffers' tail gate at about 1.75 threshold-reference drops above vss
 .subckt bias vdd vss en ibias_cp ibias_ring vmid nbias
 
@@ -61,23 +61,30 @@ xtrt nbias vss vss rppd w=0.5u l=42u b=0  $ about 22 kohm, 0.65 V at tt
 xnboff pn en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ shutdown, minimum
 xncoff nc enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ shutdown, minimum, parks the node between the two off devices
 
-* vmid reference, a PMOS diode and a resistor below vdd
-* The drop carries one beta multiplier unit and one threshold unit, 6.2 uA
-* at tt. The diode's Vsg falls with temperature and the resistor's share
-* rises with the beta multiplier, so the drop moves about 40 mV from -40 to
-* 125 C, and the two process extremes sit either side of tt.
-xvp vp vp vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 0.48 V of the 0.65 V, in moderate inversion
-xvr vp vref vss rppd w=0.5u l=56u b=0  $ 27 kohm, sets the drop at tt
-xva vc vgn vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 2.2 uA, same unit as xocp
-xvb vc ta vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 4 uA, copy of xtn1
-xvc vref tb vc vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ cascode, keeps the sinks' Vds off vdd
+* vmid reference, a PMOS diode and an rhigh below vdd, less a lift in rsil
+* vref sits a lift above vx, the foot of the diode and rhigh. The lift is two
+* threshold units in rsil, so it rises at slow silicon as the diode's Vsg does
+* and takes most of that spread back. The beta units in rhigh rise with
+* temperature as rhigh falls, so that share holds. The drop moves +12 to +32 mV
+* from -40 to 125 C. The diode current is the sink at vx less the lift, so
+* the sinks sit under a cascode, and the cascode's bias is set low because vx
+* falls to 0.34 V at ss_hot.
+xvp vp vp vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 0.49 to 0.61 V of the drop at about 6 uA
+xvr vp vx vss rhigh w=0.5u l=10.1u b=0  $ 33 kohm, its share rises with the beta units as rhigh falls with temperature
+xvl vref vx vss rsil w=0.5u l=841u b=0  $ 12 kohm, lifts vref about 0.1 V above vx
+xvs vref tc vdd vdd sg13_lv_pmos w=8u l=2u m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ two threshold units into the lift, copies of xtp2
+xvc vx vcb vy vss sg13_lv_nmos w=20u l=0.5u ad=6.8p as=6.8p pd=40.68u ps=40.68u  $ cascode, wide so that it fits under vx at 1.14 V
+xva vy vgn vss vss sg13_lv_nmos w=4u l=2u m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ two beta units, same unit as xocp
+xvb vy ta vss vss sg13_lv_nmos w=2u l=2u m=3 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ three copies of xtn1, two of them return the lift
+xvbp vcb tc vdd vdd sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ one threshold unit for the cascode bias
+xvbn vcb vcb vss vss sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ long diode, vcb 0.45 to 0.62 V, vy 0.22 to 0.31 V
 
 * reference off state
-* vref and vmid are parked at vdd, and vc at vss, so the disabled block has
+* vref and vmid are parked at vdd, and vy at vss, so the disabled block has
 * an operating point. At power-up the 4 pF capacitor carries vmid to vdd
 * anyway, so the start from rest is the same as with vmid left floating.
 xvoff vref en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ shutdown, minimum
-xcoff vc enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ shutdown, minimum
+xcoff vy enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ shutdown, minimum
 xmoff vmid en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ shutdown, minimum
 
 * vmid buffer, symmetrical OTA, 58 uA quiescent and 116 uA peak
