@@ -9,7 +9,7 @@ A second reading of the plan found two more cases, C1 and C2.
 Once the first loop locked on transistors, the changed parts of the plan were read again against what the blocks and loop benches measured, which gave R15 to R19.
 The first loop's own runs left three more faults, F1 to F3, the drawn ring one more, F4, the start-up run F5, the ring's merged extraction F6, and the crossings F7.
 A review of the logic, the model and the drawn ring as built gave R20 to R25.
-A review of the rebuilt phase buffers gave R26 to R29. R26 and R27 are built below. R28 is fixed and has a bench of its own, and R29 is measured by a bench of its own at both temperature ends while its fix is not built yet.
+A review of the rebuilt phase buffers gave R26 to R29. R26 and R27 are built below. R28 and R29 are fixed, and each has a bench of its own.
 
 We rate a finding high when the loop can't lock, hangs or reports a lock it doesn't have, medium when a binding row would fail or be misread while the loop still works, and low when only a measurement errs on the safe side.
 The last column names the bench, case or test that checks the fix.
@@ -217,5 +217,5 @@ The table records coverage, not results, which are in the README.
    * - R29
      - vdd - vmid leaves 0.59 to 0.69 V wherever transistors and passives sit at opposite corners, and at the temperature ends of two corners. The drop reads 0.697 V at ss_cold, 0.559 V at ff_hot_low, 0.725 V at ss_rc_fast and 0.572 V at ff_rc_slow, and 0.697 V at ss_hot and -40 °C and 0.568 V at ff_cold and 125 °C. The reference's PMOS diode carries the spread (0.39 to 0.54 V of Vsg), and every current of the bias block rises at slow silicon, so no term of the present circuit moves the other way.
      - Medium
-     - Not built yet. Resizing the present form over 77 sizings left at least 93 mV of spread over the judged points and turned the drop's temperature coefficient positive (doc/attempts/vmid_drop-1.md), so the reference needs a term that falls at slow silicon, such as a PMOS Vsg less an NMOS Vgs, checked against the temperature hold.
-     - The vmid bench, whose row vmid_drop (own) runs at -40 and 125 °C at every corner and vmid_supply_move (own) at both ends at tt, vmid_drop on signoff/pending, and the crossings in doc/crossings.md.
+     - The reference is now a PMOS diode and an rhigh below vdd less a lift of two threshold units in rsil, which rises at slow silicon as the diode does (doc/attempts/vmid_drop-3.md, after the resizing of attempt 1 and the uncascoded lift of attempt 2). The drop reads 0.606 to 0.677 V over the judged points, and 19.2 mV of supply move at tt and -40 °C.
+     - The vmid bench, whose row vmid_drop (own) runs at -40 and 125 °C at every corner and vmid_supply_move (own) at both ends at tt, and the vmid bench at the crossings in doc/crossings.md.

@@ -17,7 +17,7 @@ Kowlane is the receive clock of a four-lane serial link on IHP SG13G2 at 1.2 V, 
  bias: beta multiplier and threshold reference, vmid buffer 0.65 V below vdd
 ```
 
-The ring slows as vctrl rises, because vctrl sits on part of each cell's PMOS load, so its gain is negative and the pump's up current sinks charge from vctrl. The filter and the control window (vdd - vctrl from 0.44 to 0.84 V) are referenced to vdd. vmid is buffered from a reference that sits a PMOS diode and a resistor below vdd and sinks one beta-multiplier unit and one threshold unit, so vdd - vmid is a drop of about 0.65 V that the supply hardly moves, where the old divider gave 8/15 of vdd. Every bench that calibrates (lock band, Kvco, preset, temperature hold, the filter's and pump's operating point) reads that drop from an operating point of its own bias instance and prints it as vmid_drop_v. The pump's current follows the band code as (14 + band) units, in step with the ring's node capacitance, so the loop gain moves little when the band search picks a different band at another corner. Its bias adds a beta-multiplier unit to a threshold reference, whose sum hardly moves with temperature, which holds the open-loop crossover between 0.78 and 1.31 MHz over the corners. The ring is drawn in Magic and every bench simulates its extracted netlist, while the other analog blocks are still schematics.
+The ring slows as vctrl rises, because vctrl sits on part of each cell's PMOS load, so its gain is negative and the pump's up current sinks charge from vctrl. The filter and the control window (vdd - vctrl from 0.44 to 0.84 V) are referenced to vdd. vmid is buffered from a reference that sits a PMOS diode and an rhigh resistor below vdd, less a lift of two threshold units in rsil, so vdd - vmid is a drop of about 0.66 V that holds 0.59 to 0.69 V over process, temperature and the passives' corners, where the old divider gave 8/15 of vdd. Every bench that calibrates (lock band, Kvco, preset, temperature hold, the filter's and pump's operating point) reads that drop from an operating point of its own bias instance and prints it as vmid_drop_v. The pump's current follows the band code as (14 + band) units, in step with the ring's node capacitance, so the loop gain moves little when the band search picks a different band at another corner. Its bias adds a beta-multiplier unit to a threshold reference, whose sum hardly moves with temperature, which holds the open-loop crossover between 0.78 and 1.31 MHz over the corners. The ring is drawn in Magic and every bench simulates its extracted netlist, while the other analog blocks are still schematics.
 
 ## Results
 

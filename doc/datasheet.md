@@ -69,7 +69,7 @@ sw/bringup.c (header sw/bringup.h) needs two register callbacks, a delay and an 
 
 | Block | What it does |
 |---|---|
-| bias | Beta multiplier on rppd with a start-up kick, feeding the ring's replica amplifier with 10 µA. The pump's bias adds one beta-multiplier unit to a threshold reference (Vgs over rppd), so it moves only from 6.4 to 7.3 µA from -40 to 125 °C. vdd - vmid is set by one beta-multiplier unit and one threshold unit (6.2 µA at tt) sunk through a cascode from a PMOS diode and a 27 kΩ rppd below vdd. The diode's share falls with temperature and the resistor's rises, so at the tt process the drop read 0.652 V at -40 °C and 0.614 V at 125 °C from 1.14 V, and about 10 mV more from 1.26 V (temperature bench, `signoff sim signoff/kowlane.toml temperature --corner tt` at 8fa8b67, schematic bias). A follower drives vmid from it with about 120 µA of source and 150 µA of sink. While en is low the reference and vmid are parked at vdd The phase buffers' tail gate nbias is about 1.75 times the threshold reference's Vgs: two copies of its NMOS under a cascode, mirrored into 33 µA through a 22 kΩ rppd, so the resistor's process spread cancels against the reference's own. It is parked at vss while en is low |
+| bias | Beta multiplier on rppd with a start-up kick, feeding the ring's replica amplifier with 10 µA. The pump's bias adds one beta-multiplier unit to a threshold reference (Vgs over rppd), so it moves only from 6.4 to 7.3 µA from -40 to 125 °C. vdd - vmid is a PMOS diode (2 µm / 0.5 µm) and a 33 kΩ rhigh below vdd, less a lift of two threshold units through a 12 kΩ rsil. The lift rises at slow silicon as the diode's Vsg does, so it takes most of the process spread back, and the beta-multiplier units in rhigh rise with temperature as rhigh falls. The branch draws about 20 µA at tt. The vmid bench read 0.638 and 0.659 V at tt at -40 and 125 °C, 0.645 and 0.677 V at ss_hot, and 0.609 and 0.620 V at ff_cold, and moves of 19.2 and 17.8 mV from 1.14 to 1.26 V at tt (`signoff sim signoff/kowlane.toml vmid --corner tt,ss_hot,ff_cold --at temp=-40,125` at da1ae26, schematic bias). A follower drives vmid from it with about 120 µA of source and 150 µA of sink. While en is low the reference and vmid are parked at vdd. The phase buffers' tail gate nbias is about 1.75 times the threshold reference's Vgs: two copies of its NMOS under a cascode, mirrored into 33 µA through a 22 kΩ rppd, so the resistor's process spread cancels against the reference's own. It is parked at vss while en is low |
 | pfd | Matched input buffers, two TSPC flops with weak keepers, a NAND with a delay in the reset path (minimum up and dn pulse of 250 to 500 ps over the corners) and the two lock samplers for phase_ok |
 | cp | Replica-matched charge pump. Current steering into vctrl or a dummy node held at vctrl by a follower, a replica branch whose error amplifier sets the source equal to the sink at the present vctrl, and legs scaled by the band code as (14 + band) units. up sinks charge from vctrl |
 | lpf | R (rppd, 12.4 kΩ at tt) in series with C1 (70 pF of cap_cmim), and C2 (2 pF), all returned to vdd, with transmission gates for cal |
@@ -169,7 +169,7 @@ The deterministic jitter from 20 mV of supply ripple at 1 MHz reads 48, 359 and 
 
 The static phase error reads 52.3 ps at ff_cold against the 60 ps row, where the loop locks at the highest vctrl of the three corners, and 22.3 and 20.5 ps at tt and ss_hot (CI run at 914dcde). It grows with the lock vctrl, which the pump's current mismatch (under 0.5% there) does not explain, and its cause was not traced. At ss_hot the early step came within half the step of the settled offset after 7 of the 16 cycles that step_halved allows.
 
-vdd - vmid, the calibration point, leaves its 0.59 to 0.69 V band at two temperature ends and at every crossing. The vmid bench read 0.697 V at ss_hot and -40 °C and 0.568 V at ff_cold and 125 °C (hand runs at 624f76e, schematic bias), and 0.697, 0.559, 0.725 and 0.572 V at ss_cold, ff_hot_low, ss_rc_fast and ff_rc_slow (doc/crossings.md). The reference's PMOS diode carries the process spread and every current of the bias block rises at slow silicon, so the drop needs a term of the opposite sign (doc/attempts/vmid_drop-1.md). At ss_rc_fast the calibration point then sits 115 mV from the window's edge. The band search and the temperature hold are judged at the drop the block gives, so their rows include this spread.
+vdd - vmid, the calibration point, rises by 12 to 32 mV from -40 to 125 °C with the lifted reference, where the old one fell by about 40 mV, and its move with the supply at tt is 19.2 mV at -40 °C against the 20 mV row. At ss_hot and ss_rc_fast it moves 24.7 and 21.2 mV, where the row only prints it (doc/attempts/vmid_drop-3.md).
 
 The ring's frequency follows the supply through terms of up to 672 MHz/V that cancel to the small df/dvdd above, and the bias block alone moves it by 6 to 14 MHz/V (doc/attempts/supply_sensitivity-5.md, hand runs at 624f76e).
 
