@@ -161,6 +161,7 @@ The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 (t
 | `make test` | The tests of the measurement code, the model, the registers and the logic's build (pytest) |
 | `make blocks`, `make startup`, `make phases`, `make detector`, `make disabled`, `make temperature`, `make switching` | The other analog benches at one corner, on the schematics |
 | `make vmid` | vdd - vmid of the bias block with its loads at the corner's supply and at 1.14 and 1.26 V, about a second of CPU, the bench of the vmid_drop and vmid_supply_move rows at -40 and 125 °C |
+| `make restart` | A whole-chip run on the extracted ring paused at 20 ns and restarted from its node voltages, against the same run carried on, about a minute of CPU, the bench of the restart_error row at tt |
 | `make layout` | Draws the ring in Magic from layout/ring.tcl into build/layout/ring.mag, and extracts it flat with its fingers merged into build/ring-merged/ring.spice (layout/ring_merge.tcl), the netlist that the benches simulate |
 | `make ring-plot` | Extracts the drawn ring with signoff and redraws doc/ring_layout.png |
 | `make logic` | The logic bench: cocotb cases around the model, the C bring-up and the reset test |
@@ -187,7 +188,7 @@ Every deck that a bench runs is a plain ngspice file in benches/decks/ (or bench
 | rtl/, rdl/ | The control logic in SystemVerilog and its registers in SystemRDL |
 | sw/ | The C bring-up code and the generated register header |
 | model/ | The loop model |
-| benches/ | The command benches that signoff runs (blocks, margin, startup, disabled, vmid, loop, phases, detector, temperature, switching, logic, flow), their plain ngspice decks in benches/decks/, the drawn ring's deck tuning.sp, the stepwise loop and its behavioural stand-ins |
+| benches/ | The command benches that signoff runs (blocks, margin, startup, disabled, vmid, loop, restart, phases, detector, temperature, switching, logic, flow), their plain ngspice decks in benches/decks/, the drawn ring's deck tuning.sp, the stepwise loop and its behavioural stand-ins |
 | kowlane/ | Filling in the decks, ngspice runs, the measurement code shared by the benches and the flow report reader |
 | cosim/ | The cocotb harness that closes the loop around the model with the RTL in Icarus, its cases and runner |
 | tests/ | pytest tests, test inputs in tests/cases/ and the planted faults in tests/faults/ |

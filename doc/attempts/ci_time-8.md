@@ -90,3 +90,22 @@ The rest of the time is where attempt 7 found it. In the CI run at 7d79f1c the l
 ## Not run
 
 Neither a whole CI run nor `taskset -c 0,1 bash .ci/run` was run, and the loop bench did not run whole, for the reason above. Nothing was run at ss_hot or ff_cold. The temperature bench's tails were measured at tt and not cut, and the switching bench, which shares its ring runs, was not run.
+
+## The two-core run
+
+After this attempt, `taskset -c 0,1 bash .ci/run` was run once in a clean clone of commit b93cd59 (before the change above was merged) with an empty HOME, on the 8-core AMD EPYC that the work is done on, while other runs used the remaining six cores. It was green (SIGNOFF OPEN for kowlane.toml with the rows of signoff/pending, SIGNOFF PASS for ring.toml) and took 4,947 s of wall time and 10,420 s of CPU. Its blocks bench took 375 s of CPU at tt against 771 s in the CI run at 7d79f1c on the Intel Xeon, so the bound on this machine is 100 minutes times 375/771, 48.6 minutes, and the run took 82.5.
+
+| Bench | CPU in the two-core run (s) |
+|---|---|
+| loop, three corners | 4,466 |
+| phases, thirty samples | 1,964 |
+| blocks, three corners | 1,221 |
+| temperature | 581 |
+| startup | 416 |
+| switching, twelve points | 374 |
+| planted faults | 341 |
+| flow | 334 |
+| margin | 181 |
+| detector, restart, logic, disabled and vmid | 174 |
+
+The loop bench's whole-chip runs and the phases samples hold two thirds of it. The bound needs the run about 41% shorter, which cutting only what no figure reads cannot give.
