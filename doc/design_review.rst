@@ -10,6 +10,7 @@ Once the first loop locked on transistors, the changed parts of the plan were re
 The first loop's own runs left three more faults, F1 to F3, the drawn ring one more, F4, the start-up run F5, the ring's merged extraction F6, and the crossings F7.
 A review of the logic, the model and the drawn ring as built gave R20 to R25.
 A review of the rebuilt phase buffers gave R26 to R29. R26 and R27 are built below. R28 and R29 are fixed, and each has a bench of its own.
+The plan for a regulated ring rail (doc/ring_rail_plan.md) was reviewed before any design by three reviewers who had no part in it, each hunting one kind of failure (ordinary operation, limits and mode changes, budgets), which gave S1 to S8 in a table of their own below. Where two or three reviewers found the same fault, it is one row.
 
 We rate a finding high when the loop can't lock, hangs or reports a lock it doesn't have, medium when a binding row would fail or be misread while the loop still works, and low when only a measurement errs on the safe side.
 The last column names the bench, case or test that checks the fix.
@@ -219,3 +220,56 @@ The table records coverage, not results, which are in the README.
      - Medium
      - The reference is now a PMOS diode and an rhigh below vdd less a lift of two threshold units in rsil, which rises at slow silicon as the diode does (doc/attempts/vmid_drop-3.md, after the resizing of attempt 1 and the uncascoded lift of attempt 2). The drop reads 0.606 to 0.677 V over the judged points, and 19.2 mV of supply move at tt and -40 °C.
      - The vmid bench, whose row vmid_drop (own) runs at -40 and 125 °C at every corner and vmid_supply_move (own) at both ends at tt, and the vmid bench at the crossings in doc/crossings.md.
+
+Ring rail plan
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 42 8 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Covered by
+   * - S1
+     - The plan filtered vring_ref, nbias and ibias_ring at 30 kHz, a time constant of 5.3 µs, and said the rail was up 300 ns after en. From rest, vring_ref reaches 0.26 V and nbias 0.16 V at the end of START and 61% of their values at the end of SEARCH, so the converters give the divider no clock, every search step counts nothing, the search keeps band 0, which runs at about 515 to 645 MHz at tt and cannot reach 500 MHz, CHECK sets cal_fail and lock comes after a restart at 25 µs or later, up to about 80 µs against the 40 µs row. The model has no rail start and would go on printing 13.4 µs (all three reviewers, from the sequencer's step times and the filter's time constant).
+     - High
+     - The filter's resistor is bypassed for the first microsecond after en, so vring_ref is final within 100 ns. nbias and ibias_ring are not filtered, because the bias block moves onto the rail. The sequencer waits in START for rail_ok, a rail that does not come up within 4 µs sets cal_fail and rail_fail, and the ring's kick is timed from rail_ok. The model starts the rail with its measured delay.
+     - Planned: the startup bench from rest through SEARCH and CHECK with the rail, a row on rail_ok within 1 µs, the lock-time row with the rail in the model, and a logic-bench case with a rail that never comes up.
+   * - S2
+     - The plan took vring_ref from a threshold-reference drop scaled to 1.02 V and gave it ±20 mV. Operating points of the bias block scaled the same way read 1.192 V at ss_cold and 1.202 V at ss_rc_fast, above the 1.12 V trough, so the pass device is fully on and ripple passes, 0.782 V at ff_hot_low, where the window's fast end puts vctrl at 0.08 V, and 1.078 V at tt and -40 °C with 42 mV of dropout. The plan's rows at tt, ss_hot and ff_cold read 0.97 to 1.03 V and would not see it (two reviewers, each with a short operating-point run).
+     - Medium
+     - vring_ref is vdd less a fixed drop of 150 mV (a beta-multiplier unit in rppd), low-passed, so the dropout is the same at every process, temperature and crossing and only the resistor's ±20% moves it.
+     - Planned: the dropout row at tt, ss_hot and ff_cold and by hand at the four crossings, at both temperature ends.
+   * - S3
+     - The plan asked for 30 dB of rejection from 26 dB of loop gain with a 150 pF output capacitor as the dominant pole and the pass device in saturation at 80 mV. At 125 °C, 80 mV is below what saturation needs, so gds is 22 mS or more against the ring's 12 mS load, the output pole sits at 13 to 60 MHz, a 20 MHz unity gain gives about 5 dB of loop gain at 1 MHz and an output impedance of about 45 Ω, which puts 35% of every vctrl move onto vring and pulls the crossover from 0.72 to 0.48 MHz at ss_hot. Rejection comes out at 8 to 27 dB, 21 to 57 ps of ripple jitter (three reviewers, by hand and from a DC sweep of the pass device at ss and 125 °C).
+     - Medium
+     - A replica-compensated regulator sets the pass gate to follow vdd, with 1 nF of decoupling for about 2 Ω at 1 MHz and at least 100 mV across the pass device at the trough, sized for the rail's full 8.5 mA including the converters' first stages. The budget asks 34 dB at 1 MHz, and the tuning runs measure Kvco with the ring on the rail.
+     - Planned: the rejection row at 1 MHz at tt, ss_hot and ff_cold, the loop_gain row with Kvco measured on the rail, and the transistor check with ripple on vdd.
+   * - S4
+     - The plan narrowed the window to 0.44 to 0.70 V below the rail to keep the pump's sink at 0.3 V. The temperature bench's drops say a kept band travels up to 0.10 V over temperature, so the margins of 103.6, 79.3 and 90.6 mV fall to about 34, 9 and 21 mV at tt, ss_hot and ff_cold, and at ss_rc_fast band 6 needs 0.824 V at 125 °C and the loop loses lock as the die warms. A window that holds vmid's spread, the travel both ways and 60 mV at each edge needs about 0.42 V (three reviewers, from the temperature bench's per-direction drops at b93cd59 and doc/crossings.md).
+     - High
+     - The window stays 0.44 to 0.84 V below the rail, and vmid stays 0.59 to 0.69 V below it. The pump moves onto the rail and its sink is rebuilt to work down to 0.12 V, with a PMOS input pair in its replica amplifier, and the vmid buffer gets a PMOS input pair for vmid at 0.27 to 0.43 V.
+     - Planned: the temperature hold at 60 mV or more, the pump's mismatch row over the whole window at tt, ss_hot and ff_cold, and the crossings by hand.
+   * - S5
+     - The plan narrowed the fast end of the window, and band 0 at ss_hot then reaches about 538 to 546 MHz on a 1.00 to 1.04 V rail, short of the 550 MHz range row, while its fallback (smaller band units) cannot move band 0, which has every band capacitor switched out (one reviewer, scaled from the temperature bench's band 2 at ss and the tuning figures).
+     - Medium
+     - The window keeps its fast end (S4), so band 0 keeps the range it has today, less the few megahertz that the lower rail costs the ring's tails, which the tuning runs on the rail measure.
+     - The range and overlap rows of the blocks bench on the rail at tt, ss_hot and ff_cold.
+   * - S6
+     - The plan left the converters' second stages and inverters on vdd and said its row saw every path from vdd. One converter with its first stage on a fixed rail and its lane loads moved its delay by -303 to -391 ps/V at tt and -613 to -652 ps/V at ss_hot, 12 to 26 ps peak to peak at the lanes for 20 mV of ripple, which neither ripple_dj_ps nor a frequency figure reads (one reviewer, a short converter run at tt and ss_hot).
+     - Medium
+     - The converters move onto the rail up to their first inverter, and only the lane driver stays on vdd, budgeted at 3 ps peak to peak. The ripple row reads the phase at a far sampler, and the model gains the lane drivers' delay as a direct term.
+     - Planned: the ripple row at a far sampler and the transistor check, which reads the far sampler's phase.
+   * - S7
+     - With the filter on the rail, the capacitance on vctrl that still follows vdd is a new path. An AC run of the pump on vdd and the filter on a quiet rail read vctrl/vdd of 0.42 to 0.50% at 1 MHz, 2.0 to 2.3 MHz/V through Kvco and 24 to 28 ps on its own, from about 35 to 60 fF of wells and gate-drain overlap in the pump (two reviewers, one AC run and one estimate).
+     - Medium
+     - The pump moves onto the rail, so its wells and overlaps follow vring, and only the detector's up and dn drives reach vctrl from vdd, budgeted at 0.1 MHz/V (under 5 fF).
+     - Planned: an AC run of the pump and filter with only the drives on vdd, and the supply_rejection row, which includes every path into vctrl.
+   * - S8
+     - The budget table slipped. The bias term through a 30 kHz pole is 14.4 × 0.03 = 0.43 MHz/V at ff_cold, not 0.2, 1.5 MHz/V at 13.7 ps per MHz/V is 20.6 ps, not 20, and the rail's current left out the converters' first stages, 3.6 mA, so the rail carries about 8 mA, not 7 (two reviewers, by hand).
+     - Low
+     - The budget now adds the magnitudes of every term: 8.9 ps from the ring through 34 dB, 4.0 ps from the bias block through the regulator, 1.4 ps from the detector's drives and 3 ps from the lane drivers, 17.3 ps at ss_hot against 20 ps, and the pass device is sized for 8.5 mA.
+     - The ripple row (own) at every corner once built.
