@@ -169,7 +169,7 @@ The deterministic jitter from 20 mV of supply ripple at 1 MHz reads 48, 359 and 
 
 The static phase error reads 52.3 ps at ff_cold against the 60 ps row, where the loop locks at the highest vctrl of the three corners, and 22.3 and 20.5 ps at tt and ss_hot (CI run at 914dcde). It grows with the lock vctrl, which the pump's current mismatch (under 0.5% there) does not explain, and its cause was not traced. At ss_hot the early step came within half the step of the settled offset after 7 of the 16 cycles that step_halved allows.
 
-vdd - vmid, the calibration point, rises by 12 to 32 mV from -40 to 125 °C with the lifted reference, where the old one fell by about 40 mV, and its move with the supply at tt is 19.2 mV at -40 °C against the 20 mV row. At ss_hot and ss_rc_fast it moves 24.7 and 21.2 mV, where the row only prints it (doc/attempts/vmid_drop-3.md).
+vdd - vmid, the calibration point, rises by 12 to 32 mV from -40 to 125 °C with the lifted reference, where the old one fell by about 40 mV, and its move with the supply at tt is 19.2 mV at -40 °C against the 20 mV row. At ss_hot and ss_rc_fast it moves 24.7 and 21.2 mV, where the row only prints it (doc/attempts/vmid_drop-3.md). The diode's current is the difference of mirrored units, so mismatch moves the drop about twice as far as before: over the thirty fixed-seed samples of the phases bench at tt it read 0.617 to 0.700 V (`signoff sim signoff/kowlane.toml phases --corner tt --samples 30` at da1ae26), against 0.628 to 0.673 V with the old reference (two-core CI run at b93cd59). No row holds the drop under mismatch.
 
 The ring's frequency follows the supply through terms of up to 672 MHz/V that cancel to the small df/dvdd above, and the bias block alone moves it by 6 to 14 MHz/V (doc/attempts/supply_sensitivity-5.md, hand runs at 624f76e).
 
