@@ -50,7 +50,7 @@ Limits are the specification's, except those marked (own), which are rows of our
 | Bias start-up from enable (ns) | 80 | 143 | 97 | 84 | 200 (plan) | blocks, schematic |
 | CPU of the blocks, startup, temperature and switching benches (s) | 769, 270, 360, 47 | 684, 204, 448, 45 | 756, 259, 404, 44 | 733, 263, 358, 46 | | each bench |
 
-Every row of the specification holds at all four crossings. Of our own rows, every one held except vmid_drop, whose band (0.59 to 0.69 V) the old reference's drop left at each crossing, because the beta-multiplier unit in a resistor goes as 1/(µR) and separates where transistors and passives sit at opposite corners. The lifted reference holds it at all four (vmid bench below). That drop is also what leaves the temperature hold only 15.9 mV at ss_rc_fast. There the band kept at -40 °C is band 6, picked at that high drop, and at 125 °C it needs 0.824 V for 500 MHz from 1.14 V. The converter of commit 0ac28bb gave the same there, a margin of 15.4 mV with 0.825 V (temperature bench at ss_rc_fast by hand, merged extraction), so the stage converters did not cause it.
+Every row of the specification holds at all four crossings. Of our own rows, every one held except vmid_drop, whose band (0.59 to 0.69 V) the old reference's drop left at each crossing, because the beta-multiplier unit in a resistor goes as 1/(µR) and separates where transistors and passives sit at opposite corners. The lifted reference holds it at all four (vmid bench below). That drop is also what left the temperature hold only 15.9 mV at ss_rc_fast, and with the lifted reference the hold there reads 94.0 mV (below). There the band kept at -40 °C is band 6, picked at that high drop, and at 125 °C it needs 0.824 V for 500 MHz from 1.14 V. The converter of commit 0ac28bb gave the same there, a margin of 15.4 mV with 0.825 V (temperature bench at ss_rc_fast by hand, merged extraction), so the stage converters did not cause it.
 
 The converters switch at every crossing, in bands 0 and 7 at vmid and at both window edges, which the converter of commit 0ac28bb did not do at ff_hot_low (doc/failures/phbuf-fast-hot-threshold.md). The ring's phase noise at ss_cold (-100.1 dBc/Hz) misses the plan's -101 dBc/Hz, and the ring's share of the jitter is largest there, but the jitter row holds with 3.1 ps to spare. The converter of commit 0ac28bb read -99.6 dBc/Hz and 12.00 ps there (blocks bench at ss_cold by hand, merged extraction), so this too predates the stage converters.
 
@@ -58,7 +58,7 @@ The converters switch at every crossing, in bands 0 and 7 at vmid and at both wi
 
 The vmid bench was run by hand at the four crossings on the schematic bias block and filter. With the reference of commit 624f76e, which is the one of the table above, its drop at the crossing's own supply and the move from 1.14 to 1.26 V read 0.697 V and 11.2 mV at ss_cold, 0.559 V and 8.5 mV at ff_hot_low, 0.725 V and 14.1 mV at ss_rc_fast, and 0.572 V and 7.3 mV at ff_rc_slow, so the drop left its band at every crossing (doc/attempts/vmid_drop-1.md).
 
-The reference was then rebuilt as a PMOS diode and an rhigh resistor less a lift of two threshold units in rsil (doc/attempts/vmid_drop-3.md). With it, at commit 2d8b6be, the drop reads 0.645 V at ss_cold, 0.606 V at ff_hot_low, 0.675 V at ss_rc_fast and 0.637 V at ff_rc_slow, each inside 0.59 to 0.69 V, and it moves 24.7, 14.1, 21.2 and 16.3 mV from 1.14 to 1.26 V there. The supply move is held at tt only. The blocks, startup, temperature and switching benches of the table above were not run again at the crossings with the new reference, so their figures are those of the old one.
+The reference was then rebuilt as a PMOS diode and an rhigh resistor less a lift of two threshold units in rsil (doc/attempts/vmid_drop-3.md). With it, at commit 2d8b6be, the drop reads 0.645 V at ss_cold, 0.606 V at ff_hot_low, 0.675 V at ss_rc_fast and 0.637 V at ff_rc_slow, each inside 0.59 to 0.69 V, and it moves 24.7, 14.1, 21.2 and 16.3 mV from 1.14 to 1.26 V there. The supply move is held at tt only. With the new reference the temperature bench was run again at two crossings (by hand at 4672907, merged extraction, one core each). At ss_rc_fast the band kept at -40 °C from 1.14 V is band 5, picked at a drop of 0.638 V, and the hold's margin is 94.0 mV against 15.9 mV with the old reference. At ff_hot_low it is 134.4 mV against 90.6 mV. The divider tap missed no edge in either. The blocks, startup and switching benches, and the temperature bench at ss_cold and ff_rc_slow, were not run again with the new reference, so the other figures of the table above are those of the old one.
 
 ## Temperature hold
 
