@@ -21,56 +21,58 @@ The ring slows as vctrl rises, because vctrl sits on part of each cell's PMOS lo
 
 ## Results
 
-Every figure below comes from the CI run at commit 914dcde (`bash .ci/run` in a clean clone with an empty HOME), unless its row names another run. That run took 3,438 s of wall time and 21,044 s of CPU on an 8-core Intel Xeon at 2.0 GHz, and its `signoff run signoff/kowlane.toml` ended SIGNOFF FAIL for one reason only: every one of its 43 other spec items passed, adjacent_phase_error among them, so the pending row that still named that row had nothing under it, which signoff fails. The five planted faults were caught. The row was removed from signoff/pending after that run, and the CI run at 7d79f1c, on the same circuits, passed (exit status 0, 3,135 s of wall time and 19,870 s of CPU on the same kind of machine), with SIGNOFF PASS for both configurations: 43 of 43 spec items and 5 of 5 planted faults in kowlane.toml. Its figures are the same as 914dcde's, and the CPU rows below come from it, because the machine also ran hand runs during the first part of the run at 914dcde. Its `signoff run signoff/ring.toml` ended SIGNOFF PASS with the planted layout fault caught. The ring in the kowlane.toml runs is the netlist that layout/ring_merge.tcl extracts from the drawn ring with its parallel fingers merged (capacitance only), in ring.toml it is signoff's own extraction, and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
+Every figure below comes from the CI run at commit 4672907 (`bash .ci/run` in a clean clone with an empty HOME, pinned with taskset to six of the eight cores of an AMD EPYC), unless its row names another run. That run took 2,185 s of wall time and 11,505 s of CPU and exited 0. Its `signoff run signoff/kowlane.toml` ended SIGNOFF OPEN: 43 of its 44 spec items passed and 5 of 5 planted faults were caught, and the one item left, adjacent_phase_error, is on signoff/pending. Its `signoff run signoff/ring.toml` ended SIGNOFF PASS with the planted layout fault caught. The earlier runs that rows name ran on an 8-core Intel Xeon at 2.0 GHz, whose CPU figures read about twice this machine's for the same bench (the blocks bench at tt took 771 s there in the CI run at 7d79f1c and 384 s here). The ring in the kowlane.toml runs is the netlist that layout/ring_merge.tcl extracts from the drawn ring with its parallel fingers merged (capacitance only), in ring.toml it is signoff's own extraction, and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench and source |
 |---|---|---|---|---|---|
 | Locked on transistors, run (b), the worse of its two step runs | 1 | 1 | 1 | 1 | loop, extracted ring |
-| Static phase error, run (a) settled (ps) | 22.3 | 20.5 | 52.3 | 60 | loop, extracted ring |
-| Cycle at which run (a) settled | 152 | 168 | 128 | 400 (bound) | loop, extracted ring |
-| Power with lane loads, run (b), the larger of its two step runs (mW) | 14.9 | 10.9 | 18.8 | 25 at tt | loop, extracted ring |
+| Static phase error, run (a) settled (ps) | 22.1 | 21.9 | 51.7 | 60 | loop, extracted ring |
+| Cycle at which run (a) settled | 152 | 160 | 136 | 400 (bound) | loop, extracted ring |
+| Power with lane loads, run (b), the larger of its two step runs (mW) | 14.9 | 10.9 | 18.9 | 25 at tt | loop, extracted ring |
 | Divide count, and sign of the correction of the 70 ps steps, run (b), the worse of the two | 16, right | 16, right | 16, right | 16, right (own) | loop, extracted ring |
-| Step read a cycle after it is applied, late and early (ps) | 67.4, -49.6 | 57.1, -64.6 | 84.0, -31.4 | | loop, extracted ring |
-| Cycles until the offset is within half the step of the settled offset, late and early | 4, 4 | 3, 7 | 4, 1 | 16 (own) | loop, extracted ring |
-| Model against transistors after the 2 ns start, run (c) (%) | 3.09 | 9.37 | 7.11 | 20 | loop, model and extracted ring |
-| The same with twice and half the true Kvco (%) | 35.0, 28.9 | 39.4, 26.3 | 30.7, 36.0 | 20 or more (own) | loop, model and extracted ring |
-| Reference spur (dBc) | -64.7 | -66.5 | -56.3 | -35 | blocks, extracted ring |
-| Range covered by the bands (MHz) | 346 to 754 | 291 to 613 | 395 to 885 | 450 to 550 | blocks, extracted ring |
-| Least overlap of adjacent bands (MHz) | 145 | 89 | 206 | 5 | blocks, extracted ring |
-| Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 4, -478 | 1, -415 | 6, -593 | | blocks, extracted ring |
-| Icp (µA), R (kΩ), C1 (pF), C2 (pF) | 16.8, 12.4, 70.3, 2.04 | 13.2, 13.8, 77.4, 2.24 | 20.8, 11.0, 63.3, 1.84 | | blocks, schematic |
-| Load on vctrl beside C2 (pF) | 0.400 | 0.371 | 0.434 | | blocks, extracted ring and pump schematic |
-| Open-loop crossover (MHz) | 0.96 | 0.72 | 1.28 | 0.6 to 1.8 (own) | blocks, model |
-| Phase margin (°) | 63.6 | 65.0 | 61.4 | 55 | blocks, model |
+| Step read a cycle after it is applied, late and early (ps) | 54.5, -69.8 | 48.7, -73.1 | 31.1, -76.2 | | loop, extracted ring |
+| Cycles until the offset is within half the step of the settled offset, late and early | 3, 6 | 4, 5 | 1, 5 | 16 (own) | loop, extracted ring |
+| Model against transistors after the 2 ns start, run (c) (%) | 2.74 | 8.84 | 7.42 | 20 | loop, model and extracted ring |
+| The same with twice and half the true Kvco (%) | 35.1, 28.9 | 40.5, 28.8 | 30.7, 36.3 | 20 or more (own) | loop, model and extracted ring |
+| Reference spur (dBc) | -65.5 | -67.1 | -56.1 | -35 | blocks, extracted ring |
+| Range covered by the bands (MHz) | 345 to 754 | 296 to 613 | 394 to 886 | 450 to 550 | blocks, extracted ring |
+| Least overlap of adjacent bands (MHz) | 145 | 90 | 206 | 5 | blocks, extracted ring |
+| Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 4, -480 | 1, -418 | 5, -590 | | blocks, extracted ring |
+| Icp (µA), R (kΩ), C1 (pF), C2 (pF) | 16.8, 12.4, 70.3, 2.04 | 13.2, 13.8, 77.4, 2.24 | 19.7, 11.0, 63.3, 1.84 | | blocks, schematic |
+| Load on vctrl beside C2 (pF) | 0.400 | 0.371 | 0.436 | | blocks, extracted ring and pump schematic |
+| Open-loop crossover (MHz) | 0.96 | 0.71 | 1.25 | 0.6 to 1.8 (own) | blocks, model |
+| Phase margin (°) | 63.6 | 65.0 | 61.6 | 55 | blocks, model |
 | The same from the filter, pump and lock band alone (°) | 65.2 | 66.4 | 63.6 | 55 (own) | margin, model |
-| Closed-loop bandwidth (MHz) | 1.53 | 1.10 | 2.17 | | blocks, model |
-| Lock from reset, band search included (µs) | 13.4 | 13.4 | 13.4 | 40 | blocks, model with the RTL |
-| Jitter, 10 kHz to 15 MHz (ps rms) | 6.55 | 7.55 | 7.00 | 15 | blocks, model |
-| Shares: ring, pump, resistor, bias, reference (ps rms) | 2.81, 3.32, 2.96, 3.89, 0.37 | 4.07, 3.59, 3.45, 3.94, 0.33 | 4.15, 2.97, 2.61, 4.00, 0.42 | | blocks, model |
-| Ring phase noise at 1 MHz, free running (dBc/Hz) | -107.6 | -105.4 | -103.5 | -101 (plan) | blocks, model from the extracted ring's sensitivity and noise |
-| df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.008 | 0.064 | 0.051 | 0.1 (own) | blocks, extracted ring |
-| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 48 | 359 | 289 | printed only | blocks, model |
-| Worst adjacent phase error, 30 mismatch samples (ps) | 7.87 | | | 8 | phases, extracted ring (tt only) |
+| Closed-loop bandwidth (MHz) | 1.54 | 1.09 | 2.09 | | blocks, model |
+| Lock from reset, band search included (µs) | 13.4 | 14.6 | 13.4 | 40 | blocks, model with the RTL |
+| Jitter, 10 kHz to 15 MHz (ps rms) | 6.57 | 7.38 | 6.87 | 15 | blocks, model |
+| Shares: ring, pump, resistor, bias, reference (ps rms) | 2.94, 3.33, 2.96, 3.82, 0.37 | 3.77, 3.58, 3.44, 3.93, 0.33 | 3.13, 2.93, 2.69, 4.64, 0.42 | | blocks, model |
+| Ring phase noise at 1 MHz, free running (dBc/Hz) | -107.7 | -106.3 | -107.0 | -101 (plan) | blocks, model from the extracted ring's sensitivity and noise |
+| df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.005 | 0.082 | 0.052 | 0.1 (own) | blocks, extracted ring |
+| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 31 | 458 | 324 | printed only | blocks, model |
+| Worst adjacent phase error, 30 mismatch samples (ps) | 9.24, not met | | | 8 | phases, extracted ring (tt only) |
 | Pump source and sink mismatch, worst over bands and window (%) | 1.28 | 1.29 | 1.28 | ±3 (own) | blocks, schematic |
-| Replica-bias pole over the crossover | 563 | 267 | 612 | 30 or more (plan) | blocks, extracted ring and model |
-| Ring, and stage 0's converter with the lane loads of phases 0 and 4 (mA) | 4.38, 1.79 | 3.93, 1.32 | 5.09, 2.41 | | blocks, extracted ring |
-| vdd - vmid at the bias block's operating point (V), and its move from 1.14 to 1.26 V (mV) | 0.649, 8.4 | 0.662, 10.1 | 0.611, 7.2 | 0.59 to 0.69, and 20 at tt (own) | blocks, schematic |
-| Bias start-up from enable (ns) | 83 | 150 | 52 | 200 (plan) | blocks, schematic |
-| Whole chip enabled in cal from its disabled operating point: divide ratio, first oscillation after enable (ns) | 16.000, 165 | 16.000, 236 | 16.000, 131 | 15.9 to 16.1 (own) | startup, extracted ring |
-| Supply current with en low (µA), and vctrl and vmid settled after enable (ns) | 0.20, 709 | 2.39, 856 | 0.09, 592 | 50 (own), START 1,536 ns | disabled, extracted ring |
-| Temperature hold, margin to the window's edge, worst of both supply ends (mV) | 103.6 | 79.3 | 90.6 | 0 or more (own) | temperature, extracted ring |
+| Replica-bias pole over the crossover | 570 | 269 | 581 | 30 or more (plan) | blocks, extracted ring and model |
+| Ring, and stage 0's converter with the lane loads of phases 0 and 4 (mA) | 4.43, 1.81 | 3.91, 1.32 | 5.12, 2.45 | | blocks, extracted ring |
+| vdd - vmid at the bias block's operating point at -40 and 125 °C (V) | 0.638, 0.659 | 0.645, 0.677 | 0.609, 0.620 | 0.59 to 0.69 (own) | vmid, schematic |
+| Move of vdd - vmid from 1.14 to 1.26 V at -40 and 125 °C (mV) | 19.2, 17.8 | 24.7, 24.6 | 15.3, 14.1 | 20 at tt (own) | vmid, schematic |
+| Restart of a whole-chip run from its node voltages, worst shift of the next ring and divider-clock edges (ps) | 0.058 | | | 0.1 at tt (own) | restart, extracted ring |
+| Bias start-up from enable (ns) | 186 | 274 | 139 | 200 (plan) | blocks, schematic |
+| Whole chip enabled in cal from its disabled operating point: divide ratio, first oscillation after enable (ns) | 16.000, 259 | 16.000, 352 | 16.000, 209 | 15.9 to 16.1 (own) | startup, extracted ring |
+| Supply current with en low (µA), and vctrl and vmid settled after enable (ns) | 0.23, 677 | 2.78, 770 | 0.10, 579 | 50 (own), START 1,536 ns | disabled, extracted ring |
+| Temperature hold, margin to the window's edge, worst of both supply ends (mV) | 173.9 | 119.5 | 134.4 | 0 or more (own) | temperature, extracted ring |
 | Divider tap edges missed in the temperature runs, both ends and both supplies | 0 | 0 | 0 | 0 (own) | temperature, extracted ring |
 | Edges missed at the divider tap and a far sampler, bands 0 and 7 at vmid and both window edges, worst of -40 and 125 °C and 1.14 and 1.26 V | 0 | 0 | 0 | 0 (own) | switching, extracted ring |
-| Least swing of those outputs over vdd, and the slowest 20 to 80% rise at the far sampler (ps), worst of the same four | 1.007, 125.2 | 1.015, 137.2 | 1.001, 122.8 | 0.9 (own) | switching, extracted ring |
+| Least swing of those outputs over vdd, and the slowest 20 to 80% rise at the far sampler (ps), worst of the same four | 1.007, 124.8 | 1.014, 137.4 | 1.001, 122.9 | 0.9 (own) | switching, extracted ring |
 | phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | blocks, schematic |
-| CPU of the blocks, margin, startup, loop, temperature and disabled benches (s), CI run at 7d79f1c | 771, 127, 263, 2617, 470, 10 | 741, 121, 347, 2550, 431, 13 | 850, 147, 312, 2604, 518, 9 | | each bench |
-| CPU of the switching bench at -40 °C and 1.14 V, -40 °C and 1.26 V, 125 °C and 1.14 V, 125 °C and 1.26 V (s), CI run at 7d79f1c | 83.6, 89.6, 65.3, 67.0 | 82.0, 85.3, 61.6, 67.9 | 73.4, 72.8, 54.9, 64.9 | | switching |
+| CPU of the blocks, margin, startup, loop, temperature and disabled benches (s) | 384, 66, 194, 1671, 228, 7 | 372, 61, 170, 1640, 211, 6 | 436, 79, 147, 1716, 220, 6 | | each bench |
+| CPU of the switching bench at -40 °C and 1.14 V, -40 °C and 1.26 V, 125 °C and 1.14 V, 125 °C and 1.26 V (s) | 37.1, 29.4, 27.2, 30.9 | 33.8, 31.9, 28.4, 28.7 | 36.9, 44.2, 36.1, 34.5 | | switching |
 
-The figure of merit at tt, 10·log10((jitter / 1 s)² · power / 1 mW) with the blocks bench's 6.55 ps and the loop bench's 14.92 mW of that CI run, is -211.9 dB, as in the CI run at b5c75c4, against -209.7 dB with 7.34 ps and 19.9 mW in the CI run at 501e343.
+The figure of merit at tt, 10·log10((jitter / 1 s)² · power / 1 mW) with the blocks bench's 6.57 ps and the loop bench's 14.94 mW of that CI run, is -211.9 dB, against -209.7 dB with 7.34 ps and 19.9 mW in the CI run at 501e343.
 
 The control logic's rows are met. The logic bench ran 17 cases with no failures and no unknown outputs after reset, and the flow routed the logic with no violation and positive setup and hold slack at the slow and fast corners (below).
 
-Over the thirty fixed-seed mismatch samples at tt, the phases bench read 2.43 to 7.87 ps at the band and vctrl that give 500 MHz, mean 5.21 ps, so every sample meets the specification's 8 ps (worst sample 3, CI run at 914dcde). In the CI run at b5c75c4, 12 of 30 samples were over 8 ps and the worst read 12.15 ps. The margin is small, 0.13 ps at the worst sample, and the spread it comes from is about 2.75 ps rms a spacing, so a change anywhere on the timed path must be run on the thirty samples before it lands. Sample numbers draw other devices whenever the netlist's instances change, so no sample is the same sample as in earlier runs. `make contributions` splits the spacing's variance by block over mismatch samples and by device at one sigma of the kit's threshold and length draws (tools/contributions.py). On the old converters it put 88% of the variance in the converters and 12% in the ring, with the converter's input pair and its timed path behind the first stage about equal (doc/attempts/adjacent_phase_error-7.md). The stage converters (below) share one first stage between phases k and k+4 in three slices, which averages the input pair's draws three times at the same load on the ring, and build the timed path from separate devices, which averages the kit's one length draw a device. On the kept design the table reads 6.06 ps² in the converter and 1.85 ps² in the ring (doc/attempts/adjacent_phase_error-9.md). The samples took 106 to 165 s of CPU each in the CI run at 7d79f1c, against 84 to 121 s at b5c75c4, because the four converters hold 300 devices against 228.
+Over the thirty fixed-seed mismatch samples at tt, the phases bench read 1.23 to 9.24 ps at the band and vctrl that give 500 MHz, mean 5.24 ps, and three samples (19, 4 and 16, at 9.24, 9.10 and 9.04 ps) are over the specification's 8 ps, so adjacent_phase_error is on signoff/pending. In the CI run at 914dcde, with the vmid reference before the lift, the same seeds read 2.43 to 7.87 ps, mean 5.21 ps, with every sample under 8 ps. The lifted reference added instances to the bias block, which comes first in the netlist, so every sample draws other devices, while nothing on the timed path changed. In the CI run at b5c75c4, 12 of 30 samples were over 8 ps and the worst read 12.15 ps. The spread the row comes from is about 2.75 ps rms a spacing, which puts the worst of thirty samples at 8.1 ps on a median draw and between 7.1 and 9.6 ps on eight draws of ten (doc/attempts/adjacent_phase_error-9.md), so the row sits at its limit on any draw. Sample numbers draw other devices whenever the netlist's instances change, so no sample is the same sample as in earlier runs. `make contributions` splits the spacing's variance by block over mismatch samples and by device at one sigma of the kit's threshold and length draws (tools/contributions.py). On the old converters it put 88% of the variance in the converters and 12% in the ring, with the converter's input pair and its timed path behind the first stage about equal (doc/attempts/adjacent_phase_error-7.md). The stage converters (below) share one first stage between phases k and k+4 in three slices, which averages the input pair's draws three times at the same load on the ring, and build the timed path from separate devices, which averages the kit's one length draw a device. On the kept design the table reads 6.06 ps² in the converter and 1.85 ps² in the ring (doc/attempts/adjacent_phase_error-9.md). The samples took 61 to 90 s of CPU each in that run on this machine, and 106 to 165 s in the CI run at 7d79f1c on the Xeon, against 84 to 121 s at b5c75c4, because the four converters hold 300 devices against 228.
 
 The phase buffers were rebuilt so that the ring's frequency no longer follows vdd at fixed vdd - vctrl. Their input devices' capacitance carries about half of the ring's gain, and the old first-stage tail had its gate at vdd, so the ring followed the supply by 0.38, 0.21 and 0.26 of abs(Kvco) at tt, ss_hot and ff_cold (CI run at 501e343), and 20 mV of ripple at 1 MHz gave 2,314, 1,258 and 1,459 ps of deterministic jitter. A first rebuild mirrored the tail from the ring's bias current, which met the supply figure but rises with temperature, so the ring slowed by 22% from -40 to 125 °C in a fixed band and the temperature hold failed at every corner (CI run at fefefe9, doc/failures/phbuf-tail-temperature.md). The tail now sits on nbias, a gate voltage of about 1.75 threshold-reference drops that the bias block makes above vss, so its current does not follow vdd and falls by about half from -40 to 125 °C, as the old triode tail's did. In the CI run at b5c75c4, df/dvdd over abs(Kvco) read 0.009, 0.060 and 0.049 at tt, ss_hot and ff_cold, 20 mV of ripple gave 54, 335 and 292 ps, and the temperature hold's margins were 103.3, 79.2 and 91.1 mV (doc/attempts/temperature_hold-2.md). nbias still moves about 11 mV from 1.14 to 1.26 V, because the threshold reference's drop follows vdd a little, which is why the ripple figures are above the mirrored tail's. The ring's band units grew by 22% in the first rebuild to keep the range.
 
@@ -107,7 +109,7 @@ The startup bench enables the whole chip from the disabled chip's operating poin
 
 signoff extracts the ring with one MOS instance a finger, 305 against 68 in the schematic, and a whole-chip run on that netlist costs about twice one on the schematic. layout/ring_merge.tcl therefore flattens the drawn ring and extracts it with Magic's parallel devices merged, which gives 68 instances and keeps every capacitor (1,234 fF of wiring against signoff's 1,229 fF), and the ring's `extracted` key in signoff/kowlane.toml makes every bench simulate it. signoff matches it against the schematic before it is used. On the blocks bench at tt, 208 of its 211 figures agreed within 1% or 0.5 ps with signoff's own extraction, and the three that did not come from the impulse-sensitivity kicks, which move by several percent with the bench's 40 ps step limit on either netlist (doc/attempts/ci_time-2.md). In the CI run at 6f3347f the loop bench took 876 to 1020 s of wall time a corner on the merged netlist, against 2498 to 2764 s on signoff's in the CI run at 72ef78c. The CI run's own time is tracked as ci_time in signoff/pending.
 
-tools/plots.py draws the tuning, lock and noise plots from the printed output of the benches of the CI run at 6f3347f and the blocks bench's loop_params.json at tt (`make plots-signoff` in the CI run's clone), and tools/ring_layout.py the floorplan (`make ring-plot`). Note that `make blocks`, `make loop` and the other bench targets simulate the ring's schematic, and `PATH=build/venv/bin:$PATH signoff sim signoff/kowlane.toml BENCH --corner tt` runs a bench on the extracted ring as CI does.
+tools/plots.py draws the tuning, lock and noise plots from the printed output of the benches of the CI run at 4672907 and the blocks bench's loop_params.json at tt (`make plots-signoff` in the CI run's clone), and tools/ring_layout.py the floorplan (`make ring-plot`). Note that `make blocks`, `make loop` and the other bench targets simulate the ring's schematic, and `PATH=build/venv/bin:$PATH signoff sim signoff/kowlane.toml BENCH --corner tt` runs a bench on the extracted ring as CI does.
 
 ## The loop bench
 
@@ -120,7 +122,7 @@ A whole-chip reference cycle on transistors costs about 17 s of CPU, and the fil
 | (b) locked | The whole chip on transistors from (a)'s final vctrl and C1, with the divider released at 200 ns, in a trim run that finds the ring's error from 500 MHz. From the trim run's node voltages 1 ns before the release, with vctrl and C1 moved by the trim, the chip runs locked for 6 reference cycles from (a)'s settled offset. Two runs then go side by side from that lead-in's node voltages 3 ns before its next reference edge, with that edge moved so that fb comes 70 ps later and 70 ps earlier than the offset the lead-in held, for 16 reference cycles each | locked, power_mw, divide_count, correction_sign, step_halved, each the worse of the two runs |
 | (c) agreement | The whole chip on transistors from the preset with the 2 ns start for 24 cycles, from its free run's node voltages 1 ns before the release, as an ngspice process beside (a) and (b), against the time-domain model started from the free-running frequency of the same deck with the pump idle | agreement_pct, and the same against models with twice and half the true Kvco |
 
-A 100 ns run of run (a) is made first and its cost a cycle printed (1.41 to 1.59 s of CPU in the CI run). Run (a) settled at a signed offset (settled_offset_ps) of 28.3, 40.5 and 48.9 ps at tt, ss_hot and ff_cold, and run (b)'s two step runs put fb 70 ps later and 70 ps earlier than that at their first reference edge. The divider's first edge after reset comes early, so each step is read a cycle later, as the offset less the settled offset at the second edge. In the CI run the late steps read 63.4, 70.2 and 49.1 ps and the early steps -46.6, -49.5 and -61.0 ps. Every step run came within half the step of the settled offset by the second to sixth reference cycle, and over its last 4 cycles it had taken back 73.5 to 99.2% of the applied 70 ps. Figures at ff_cold had moved between builds because Magic wrote the merged ring's capacitors in another order each time, which layout/ring_merge.tcl now sorts, and two loop-bench runs at ff_cold on two builds read the same figures (doc/failures/loop-ff-cold-repeat.md). locked is 1 when, over 16 reference cycles, every oscillator period is within 0.1% of 2 ns and every reference-to-feedback offset is within 200 ps. The static phase error is the magnitude of the mean offset over the last 16 cycles of run (a). `make loop64` keeps the first loop's run, the whole chip on transistors alone for up to 64 cycles.
+A 100 ns run of run (a) is made first and its cost a cycle printed (1.20 to 1.74 s of CPU in the CI run at 4672907). Run (a) settled at a signed offset (settled_offset_ps) of 22.1, 21.9 and 51.7 ps at tt, ss_hot and ff_cold. In run (b) the trimmed chip then ran locked on transistors for six reference cycles from that offset and held 18.3, -8.6 and 57.1 ps at its last edge (lead_held_offset_ps), and both steps are read from there. At ss_hot the transistor loop holds its lock about 30 ps earlier than run (a) says, which the fitted ring does not see, and at ff_cold the lead-in was still falling by about 7 ps a cycle at its last edge. The two step runs start from the lead-in's node voltages 3 ns before its next reference edge, with that edge moved 70 ps either way, and each step is read a cycle after it is applied. In the CI run the late steps read 54.5, 48.7 and 31.1 ps and the early steps -69.8, -73.1 and -76.2 ps. Every step run came within half the step by the first to sixth reference cycle, and over its last 4 cycles it had taken back 50 to 100% of the applied 70 ps. Half the difference of the two runs is the step's own response and half their sum what the start does alone, and the bench prints both (step_response_ps, step_common_ps), which no row reads. Before the lead-in, run (b) started from run (a)'s offset, and once restarts kept every node of the merged ring its early step at ss_hot stalled for four cycles against the start's own drift and read a correction sign of -1 (CI run at 92354f9, doc/failures/loop-step-sign-ss-hot.md). With the restarts of 7d79f1c, which put 36 ring nodes back at their DC values, the late and early steps had read 67.4 and -49.6, 57.1 and -64.6, and 84.0 and -31.4 ps at the three corners. Runs (b) and (c) start from the node voltages of a paused run, and the restart bench pauses a whole-chip run on the merged extraction at 20 ns, restarts it from its 300 node voltages and reads 0.058 ps between the next ring and divider-clock edges of the two runs at tt (restart_error, own, 0.1 ps). Figures at ff_cold had moved between builds because Magic wrote the merged ring's capacitors in another order each time, which layout/ring_merge.tcl now sorts (doc/failures/loop-ff-cold-repeat.md). locked is 1 when, over 16 reference cycles, every oscillator period is within 0.1% of 2 ns and every reference-to-feedback offset is within 200 ps. The static phase error is the magnitude of the mean offset over the last 16 cycles of run (a). `make loop64` keeps the first loop's run, the whole chip on transistors alone for up to 64 cycles.
 
 ## Bringing up the control logic
 

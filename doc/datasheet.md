@@ -87,42 +87,44 @@ Every figure below comes from the CI run at commit 914dcde named in the README (
 |---|---|---|---|---|---|
 | Output frequency, eight phases 250 ps apart | 500 MHz | 500 MHz | 500 MHz | | |
 | Locked on transistors, run (b), the worse of its two step runs | 1 | 1 | 1 | 1 | loop, extracted ring |
-| Static phase error, run (a) settled (ps) | 22.3 | 20.5 | 52.3 | 60 | loop, extracted ring |
-| Cycle at which run (a) settled | 152 | 168 | 128 | 400 (bound) | loop, extracted ring |
-| Power with lane loads, run (b), the larger of its two step runs (mW) | 14.9 | 10.9 | 18.8 | 25 at tt | loop, extracted ring |
+| Static phase error, run (a) settled (ps) | 22.1 | 21.9 | 51.7 | 60 | loop, extracted ring |
+| Cycle at which run (a) settled | 152 | 160 | 136 | 400 (bound) | loop, extracted ring |
+| Power with lane loads, run (b), the larger of its two step runs (mW) | 14.9 | 10.9 | 18.9 | 25 at tt | loop, extracted ring |
 | Divide count, and sign of the correction of the 70 ps steps, run (b), the worse of the two | 16, right | 16, right | 16, right | 16, right (own) | loop, extracted ring |
-| Step read a cycle after it is applied, late and early (ps) | 67.4, -49.6 | 57.1, -64.6 | 84.0, -31.4 | | loop, extracted ring |
-| Cycles until the offset is within half the step of the settled offset, late and early | 4, 4 | 3, 7 | 4, 1 | 16 (own) | loop, extracted ring |
-| Model against transistors after the 2 ns start, run (c) (%) | 3.09 | 9.37 | 7.11 | 20 | loop, model and extracted ring |
-| The same with twice and half the true Kvco (%) | 35.0, 28.9 | 39.4, 26.3 | 30.7, 36.0 | 20 or more (own) | loop, model and extracted ring |
-| Reference spur (dBc) | -64.7 | -66.5 | -56.3 | -35 | blocks, extracted ring |
-| Range covered by the bands (MHz) | 346 to 754 | 291 to 613 | 395 to 885 | 450 to 550 | blocks, extracted ring |
-| Least overlap of adjacent bands (MHz) | 145 | 89 | 206 | 5 | blocks, extracted ring |
-| Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 4, -478 | 1, -415 | 6, -593 | | blocks, extracted ring |
-| Icp (µA), R (kΩ), C1 (pF), C2 (pF) | 16.8, 12.4, 70.3, 2.04 | 13.2, 13.8, 77.4, 2.24 | 20.8, 11.0, 63.3, 1.84 | | blocks, schematic |
-| Load on vctrl beside C2 (pF) | 0.400 | 0.371 | 0.434 | | blocks, extracted ring and pump schematic |
-| Open-loop crossover (MHz) | 0.96 | 0.72 | 1.28 | 0.6 to 1.8 (own) | blocks, model |
-| Phase margin (°) | 63.6 | 65.0 | 61.4 | 55 | blocks, model |
+| Step read a cycle after it is applied, late and early (ps) | 54.5, -69.8 | 48.7, -73.1 | 31.1, -76.2 | | loop, extracted ring |
+| Cycles until the offset is within half the step of the settled offset, late and early | 3, 6 | 4, 5 | 1, 5 | 16 (own) | loop, extracted ring |
+| Model against transistors after the 2 ns start, run (c) (%) | 2.74 | 8.84 | 7.42 | 20 | loop, model and extracted ring |
+| The same with twice and half the true Kvco (%) | 35.1, 28.9 | 40.5, 28.8 | 30.7, 36.3 | 20 or more (own) | loop, model and extracted ring |
+| Reference spur (dBc) | -65.5 | -67.1 | -56.1 | -35 | blocks, extracted ring |
+| Range covered by the bands (MHz) | 345 to 754 | 296 to 613 | 394 to 886 | 450 to 550 | blocks, extracted ring |
+| Least overlap of adjacent bands (MHz) | 145 | 90 | 206 | 5 | blocks, extracted ring |
+| Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 4, -480 | 1, -418 | 5, -590 | | blocks, extracted ring |
+| Icp (µA), R (kΩ), C1 (pF), C2 (pF) | 16.8, 12.4, 70.3, 2.04 | 13.2, 13.8, 77.4, 2.24 | 19.7, 11.0, 63.3, 1.84 | | blocks, schematic |
+| Load on vctrl beside C2 (pF) | 0.400 | 0.371 | 0.436 | | blocks, extracted ring and pump schematic |
+| Open-loop crossover (MHz) | 0.96 | 0.71 | 1.25 | 0.6 to 1.8 (own) | blocks, model |
+| Phase margin (°) | 63.6 | 65.0 | 61.6 | 55 | blocks, model |
 | The same from the filter, pump and lock band alone (°) | 65.2 | 66.4 | 63.6 | 55 (own) | margin, model |
-| Closed-loop bandwidth (MHz) | 1.53 | 1.10 | 2.17 | | blocks, model |
-| Lock from reset, band search included (µs) | 13.4 | 13.4 | 13.4 | 40 | blocks, model with the RTL |
-| Jitter, 10 kHz to 15 MHz (ps rms) | 6.55 | 7.55 | 7.00 | 15 | blocks, model |
-| Shares: ring, pump, resistor, bias, reference (ps rms) | 2.81, 3.32, 2.96, 3.89, 0.37 | 4.07, 3.59, 3.45, 3.94, 0.33 | 4.15, 2.97, 2.61, 4.00, 0.42 | | blocks, model |
-| Ring phase noise at 1 MHz, free running (dBc/Hz) | -107.6 | -105.4 | -103.5 | -101 (plan) | blocks, model from the extracted ring's sensitivity and noise |
-| df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.008 | 0.064 | 0.051 | 0.1 (own) | blocks, extracted ring |
-| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 48 | 359 | 289 | printed only | blocks, model |
-| Worst adjacent phase error, 30 mismatch samples (ps) | 7.87 | | | 8 | phases, extracted ring (tt only) |
+| Closed-loop bandwidth (MHz) | 1.54 | 1.09 | 2.09 | | blocks, model |
+| Lock from reset, band search included (µs) | 13.4 | 14.6 | 13.4 | 40 | blocks, model with the RTL |
+| Jitter, 10 kHz to 15 MHz (ps rms) | 6.57 | 7.38 | 6.87 | 15 | blocks, model |
+| Shares: ring, pump, resistor, bias, reference (ps rms) | 2.94, 3.33, 2.96, 3.82, 0.37 | 3.77, 3.58, 3.44, 3.93, 0.33 | 3.13, 2.93, 2.69, 4.64, 0.42 | | blocks, model |
+| Ring phase noise at 1 MHz, free running (dBc/Hz) | -107.7 | -106.3 | -107.0 | -101 (plan) | blocks, model from the extracted ring's sensitivity and noise |
+| df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.005 | 0.082 | 0.052 | 0.1 (own) | blocks, extracted ring |
+| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 31 | 458 | 324 | printed only | blocks, model |
+| Worst adjacent phase error, 30 mismatch samples (ps) | 9.24, not met | | | 8 | phases, extracted ring (tt only) |
 | Pump source and sink mismatch, worst over bands and window (%) | 1.28 | 1.29 | 1.28 | ±3 (own) | blocks, schematic |
-| Replica-bias pole over the crossover | 563 | 267 | 612 | 30 or more (plan) | blocks, extracted ring and model |
-| Ring, and stage 0's converter with the lane loads of phases 0 and 4 (mA) | 4.38, 1.79 | 3.93, 1.32 | 5.09, 2.41 | | blocks, extracted ring |
-| vdd - vmid at the bias block's operating point (V), and its move from 1.14 to 1.26 V (mV) | 0.649, 8.4 | 0.662, 10.1 | 0.611, 7.2 | 0.59 to 0.69, and 20 at tt (own) | blocks, schematic |
-| Bias start-up from enable (ns) | 83 | 150 | 52 | 200 (plan) | blocks, schematic |
-| Whole chip enabled in cal from its disabled operating point: divide ratio, first oscillation after enable (ns) | 16.000, 165 | 16.000, 236 | 16.000, 131 | 15.9 to 16.1 (own) | startup, extracted ring |
-| Supply current with en low (µA), and vctrl and vmid settled after enable (ns) | 0.20, 709 | 2.39, 856 | 0.09, 592 | 50 (own), START 1,536 ns | disabled, extracted ring |
-| Temperature hold, margin to the window's edge, worst of both supply ends (mV) | 103.6 | 79.3 | 90.6 | 0 or more (own) | temperature, extracted ring |
+| Replica-bias pole over the crossover | 570 | 269 | 581 | 30 or more (plan) | blocks, extracted ring and model |
+| Ring, and stage 0's converter with the lane loads of phases 0 and 4 (mA) | 4.43, 1.81 | 3.91, 1.32 | 5.12, 2.45 | | blocks, extracted ring |
+| vdd - vmid at the bias block's operating point at -40 and 125 °C (V) | 0.638, 0.659 | 0.645, 0.677 | 0.609, 0.620 | 0.59 to 0.69 (own) | vmid, schematic |
+| Move of vdd - vmid from 1.14 to 1.26 V at -40 and 125 °C (mV) | 19.2, 17.8 | 24.7, 24.6 | 15.3, 14.1 | 20 at tt (own) | vmid, schematic |
+| Restart of a whole-chip run from its node voltages, worst shift of the next ring and divider-clock edges (ps) | 0.058 | | | 0.1 at tt (own) | restart, extracted ring |
+| Bias start-up from enable (ns) | 186 | 274 | 139 | 200 (plan) | blocks, schematic |
+| Whole chip enabled in cal from its disabled operating point: divide ratio, first oscillation after enable (ns) | 16.000, 259 | 16.000, 352 | 16.000, 209 | 15.9 to 16.1 (own) | startup, extracted ring |
+| Supply current with en low (µA), and vctrl and vmid settled after enable (ns) | 0.23, 677 | 2.78, 770 | 0.10, 579 | 50 (own), START 1,536 ns | disabled, extracted ring |
+| Temperature hold, margin to the window's edge, worst of both supply ends (mV) | 173.9 | 119.5 | 134.4 | 0 or more (own) | temperature, extracted ring |
 | Divider tap edges missed in the temperature runs, both ends and both supplies | 0 | 0 | 0 | 0 (own) | temperature, extracted ring |
 | Edges missed at the divider tap and a far sampler, bands 0 and 7 at vmid and both window edges, worst of -40 and 125 °C and 1.14 and 1.26 V | 0 | 0 | 0 | 0 (own) | switching, extracted ring |
-| Least swing of those outputs over vdd, and the slowest 20 to 80% rise at the far sampler (ps), worst of the same four | 1.007, 125.2 | 1.015, 137.2 | 1.001, 122.8 | 0.9 (own) | switching, extracted ring |
+| Least swing of those outputs over vdd, and the slowest 20 to 80% rise at the far sampler (ps), worst of the same four | 1.007, 124.8 | 1.014, 137.4 | 1.001, 122.9 | 0.9 (own) | switching, extracted ring |
 | phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | blocks, schematic |
 
 The control logic's rows hold at one corner each, because the logic bench is a digital simulation around the model and the flow times the slow and fast libraries itself.
@@ -163,14 +165,16 @@ The band is chosen once at start-up. The temperature bench keeps the band neares
 
 ## Known limits
 
-The spacing between adjacent phases meets its 8 ps row with little to spare. In the CI run at 914dcde the 30 fixed-seed mismatch samples at tt read 2.43 to 7.87 ps on the merged extraction of the ring, worst sample 3. The spread is about 2.75 ps rms a spacing (doc/attempts/adjacent_phase_error-9.md), and by a Monte Carlo of eight independent edges the worst of 30 samples sits near 8.1 ps, so another draw of the same circuit can miss by a few tenths of a picosecond. `make contributions` gives the share of every device, and the converter's input pair and the ring's own pairs carry the largest.
+The spacing between adjacent phases does not meet its 8 ps row. In the CI run at 4672907 the 30 fixed-seed mismatch samples at tt read 1.23 to 9.24 ps on the merged extraction of the ring, with three samples over 8 ps (worst sample 19), so adjacent_phase_error is on signoff/pending. The same seeds read 2.43 to 7.87 ps in the CI run at 914dcde, before the vmid reference added instances to the bias block and so redrew every sample, with nothing on the timed path changed. The spread is about 2.75 ps rms a spacing (doc/attempts/adjacent_phase_error-9.md), and by a Monte Carlo of eight independent edges the worst of 30 samples sits near 8.1 ps on a median draw, so the row sits at its limit whichever devices a seed draws.
 
-The deterministic jitter from 20 mV of supply ripple at 1 MHz reads 48, 359 and 289 ps peak to peak at tt, ss_hot and ff_cold (blocks, model, CI run at 914dcde), against 10, 270 and 136 ps with the mirrored tail (CI run at fefefe9). The tail's gate is referenced to vss, but nbias still moves about 11 mV from 1.14 to 1.26 V, because the threshold reference's drop follows vdd a little (doc/attempts/temperature_hold-2.md). No row limits it.
+The deterministic jitter from 20 mV of supply ripple at 1 MHz reads 31, 458 and 324 ps peak to peak at tt, ss_hot and ff_cold (blocks, model, CI run at 4672907), against 48, 359 and 289 ps with the vmid reference before the lift (CI run at 914dcde), whose lower drop put ss_hot's lock point where df/dvdd was 0.064 of abs(Kvco) against 0.082 now. doc/ring_rail_plan.md plans a regulated rail for the ring to bring it to 20 ps. The tail's gate is referenced to vss, but nbias still moves about 11 mV from 1.14 to 1.26 V, because the threshold reference's drop follows vdd a little (doc/attempts/temperature_hold-2.md). No row limits it.
 
-The static phase error reads 52.3 ps at ff_cold against the 60 ps row, where the loop locks at the highest vctrl of the three corners, and 22.3 and 20.5 ps at tt and ss_hot (CI run at 914dcde). It grows with the lock vctrl, which the pump's current mismatch (under 0.5% there) does not explain, and its cause was not traced. At ss_hot the early step came within half the step of the settled offset after 7 of the 16 cycles that step_halved allows.
+The static phase error reads 51.7 ps at ff_cold against the 60 ps row, where the loop locks at the highest vctrl of the three corners, and 22.1 and 21.9 ps at tt and ss_hot (run (a), CI run at 4672907). It grows with the lock vctrl, which the pump's current mismatch (under 0.5% there) does not explain, and its cause was not traced. Run (b)'s lead-in on transistors held 18.3, -8.6 and 57.1 ps after six cycles, so at ss_hot the transistor loop holds its lock about 30 ps earlier than run (a), and at ff_cold the lead-in was still falling by about 7 ps a cycle and its step runs ended near 22 to 32 ps. Why the fitted ring of run (a) and the transistors differ there has not been traced.
 
 vdd - vmid, the calibration point, rises by 12 to 32 mV from -40 to 125 °C with the lifted reference, where the old one fell by about 40 mV, and its move with the supply at tt is 19.2 mV at -40 °C against the 20 mV row. At ss_hot and ss_rc_fast it moves 24.7 and 21.2 mV, where the row only prints it (doc/attempts/vmid_drop-3.md). The diode's current is the difference of mirrored units, so mismatch moves the drop about twice as far as before: over the thirty fixed-seed samples of the phases bench at tt it read 0.617 to 0.700 V (`signoff sim signoff/kowlane.toml phases --corner tt --samples 30` at da1ae26), against 0.628 to 0.673 V with the old reference (two-core CI run at b93cd59). No row holds the drop under mismatch.
 
 The ring's frequency follows the supply through terms of up to 672 MHz/V that cancel to the small df/dvdd above, and the bias block alone moves it by 6 to 14 MHz/V (doc/attempts/supply_sensitivity-5.md, hand runs at 624f76e).
+
+The bias block's start from enable grew from 83, 150 and 52 ns to 186, 274 and 139 ns at tt, ss_hot and ff_cold with the lifted vmid reference, whose two PMOS copies load the threshold reference's gate node tc, so ss_hot misses the plan's 200 ns (doc/failures/bias-start-tc-load.md). The whole chip from rest still divides by 16 after enable, and vctrl and vmid settle within 770 ns, inside START.
 
 While en is low every converter turns its tails off and holds both its phase outputs and its tap high. signoff/pending lists each open row.
