@@ -189,7 +189,7 @@ def bench(report):
         # run (b)
         mark = children_cpu()
         report.note("locked", "run_b: the whole chip on transistors from run a's state, vctrl trimmed, "
-                    f"locked for {loop.LEAD_CYCLES} cycles, then {LOCKED_STEP * 1e12:.0f} ps either side of "
+                    f"locked for {loop.RUN_IN_CYCLES} cycles, then {LOCKED_STEP * 1e12:.0f} ps either side of "
                     "the offset it holds, as two runs")
         held = loop.trimmed_steps(env, folder / "step", band, settled["vctrl"], settled["c1"],
                                   preset["kvco"], settled["settled_offset"], LOCKED_STEP)
@@ -198,10 +198,10 @@ def bench(report):
         report.add("trim", "trim0_f_mhz", trim["frequency"] / 1e6, 3)
         report.add("trim", "trim1_vctrl_v", trim["trimmed"], 5)
         report.add("trim", "step_start_ns", trim["start"] * 1e9, 3)
-        lead = held["lead"]
-        report.note("locked", "lead_offsets_ps: " + " ".join(f"{x * 1e12:.1f}" for x in lead["offsets"]))
-        report.add("locked", "lead_held_offset_ps", lead["held"] * 1e12, 2)
-        report.add("locked", "lead_from_settled_ps", (lead["held"] - settled["settled_offset"]) * 1e12, 2)
+        run_in = held["run_in"]
+        report.note("locked", "run_in_offsets_ps: " + " ".join(f"{x * 1e12:.1f}" for x in run_in["offsets"]))
+        report.add("locked", "run_in_held_offset_ps", run_in["held"] * 1e12, 2)
+        report.add("locked", "run_in_from_settled_ps", (run_in["held"] - settled["settled_offset"]) * 1e12, 2)
         runs = held["runs"]
         for name, run in runs.items():
             report.note("locked", f"step_{name}_offsets_ps: " + " ".join(f"{x * 1e12:.1f}" for x in run["offsets"]))
@@ -225,7 +225,7 @@ def bench(report):
         # what the start alone does. Printed to tell the two apart, no row reads them.
         late, early = (np.asarray(runs[name]["offsets"]) for name in ("late", "early"))
         response = (late - early) / 2
-        common = (late + early) / 2 - lead["held"]
+        common = (late + early) / 2 - run_in["held"]
         report.note("locked", "step_response_ps: " + " ".join(f"{x * 1e12:.1f}" for x in response))
         report.note("locked", "step_common_ps: " + " ".join(f"{x * 1e12:.1f}" for x in common))
         report.add("locked", "step_response_sign", loop.correction_sign(response, first=1), 0)

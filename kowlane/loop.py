@@ -82,6 +82,12 @@ def _deck(env, band, vctrl, ref_delay, stop, standins=(), options=OPTIONS, max_s
         saves=" ".join(saves), control=control)
 
 
+def write_spiceinit(folder):
+    """The .spiceinit that every ngspice run in folder reads: one thread and the kit's OSDI models."""
+    osdi = os.path.expandvars(spice.MODELS) + "/osdi"
+    (Path(folder) / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=osdi))
+
+
 class Pipe:
     """ngspice in pipe mode, one command at a time."""
 
@@ -260,8 +266,7 @@ def run(env, folder, band, vctrl, kvco, step_error=2e-9, max_cycles=64, chunk=8,
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    osdi = os.path.expandvars(spice.MODELS) + "/osdi"
-    (folder / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=osdi))
+    write_spiceinit(folder)
     vdd = env["vdd"]
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_start = used.ru_utime + used.ru_stime
@@ -380,8 +385,7 @@ def startup(env, folder, band, start=10e-9, stop=600e-9, span=256e-9, longest=No
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    osdi = os.path.expandvars(spice.MODELS) + "/osdi"
-    (folder / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=osdi))
+    write_spiceinit(folder)
     vdd = env["vdd"]
     ends = run_ends(stop, span, longest)
     vectors = ("v(fb)", "v(vctrl)", "v(vmid)", "v(xdut.divclk)")
@@ -545,8 +549,7 @@ def free_run(env, folder, name, band, vctrl, c1=None, margin=6e-9, release=RELEA
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    osdi = os.path.expandvars(spice.MODELS) + "/osdi"
-    (folder / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=osdi))
+    write_spiceinit(folder)
     vdd = env["vdd"]
     stop = release + margin
     saves = ("all",) if state_at is not None else ("v(div_rstb)",)
@@ -644,8 +647,7 @@ class Background:
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.name = name
-        osdi = os.path.expandvars(spice.MODELS) + "/osdi"
-        (self.folder / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=osdi))
+        write_spiceinit(self.folder)
         (self.folder / f"{name}.sp").write_text(text)
         self.log = open(self.folder / f"{name}.log", "w")
         self.process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=self.folder,
@@ -682,10 +684,10 @@ STATE_LEAD = 1e-9
 # Run (b)'s trimmed start sits up to 30 ps from the transistor loop's own lock,
 # which run (a)'s fitted ring does not see, so the chip runs locked this many
 # cycles before the step, and the steps are read from where it then holds.
-LEAD_CYCLES = 6
-# the lead-in pauses this long before its next reference edge, with the
+RUN_IN_CYCLES = 6
+# the run-in pauses this long before its next reference edge, with the
 # detector's pulses long over and the reference low
-LEAD_GAP = 3e-9
+RUN_IN_GAP = 3e-9
 
 
 def trimmed_steps(env, folder, band, vctrl, c1, kvco, settled, step=70e-12, cycles=16):
@@ -696,9 +698,9 @@ def trimmed_steps(env, folder, band, vctrl, c1, kvco, settled, step=70e-12, cycl
     Kvco, and the first feedback edge is moved by the phase the ring no longer
     gains or loses on the way there. From the trim run's state just before the
     divider's release, with vctrl and the C1 node moved, the chip then runs
-    locked for LEAD_CYCLES reference cycles from the settled offset, and the
+    locked for RUN_IN_CYCLES reference cycles from the settled offset, and the
     offset it holds at the last of them is where the steps are read from. Two
-    runs go side by side from the lead-in's state, with the next reference
+    runs go side by side from the run-in's state, with the next reference
     edge placed so that fb comes step later and step earlier than that offset.
     """
     folder = Path(folder)
@@ -723,31 +725,30 @@ def trimmed_steps(env, folder, band, vctrl, c1, kvco, settled, step=70e-12, cycl
     state = dict(state, **{"vctrl": state["vctrl"] + shift, "xdut.xlpf.zero": state["xdut.xlpf.zero"] + shift})
     first_fb = free["first_fb"] - start + (free["first_fb"] - free["divider_delay"] - start) * error
 
-    # lead-in, locked from run (a)'s settled offset
-    lead_folder = folder / "lead"
-    lead_folder.mkdir(parents=True, exist_ok=True)
-    osdi = os.path.expandvars(spice.MODELS) + "/osdi"
-    (lead_folder / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=osdi))
-    lead_ref = first_fb - settled - EDGE / 2
-    next_ref = lead_ref + LEAD_CYCLES * REFERENCE_PERIOD
-    text = _deck(env, band, state["vctrl"], lead_ref, next_ref - LEAD_GAP + 0.1e-9, release=release - start,
+    # run-in, locked from run (a)'s settled offset
+    run_in_folder = folder / "run_in"
+    run_in_folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(run_in_folder)
+    run_in_ref = first_fb - settled - EDGE / 2
+    next_ref = run_in_ref + RUN_IN_CYCLES * REFERENCE_PERIOD
+    text = _deck(env, band, state["vctrl"], run_in_ref, next_ref - RUN_IN_GAP + 0.1e-9, release=release - start,
                  state=state, saves=("all",))
-    lead, (lead_start, state) = batch(lead_folder, "lead", text, state_at=next_ref - LEAD_GAP)
-    ref = measure.crossings(lead["time"], lead["v(ref)"], vdd / 2, "rise")
-    fb = measure.crossings(lead["time"], lead["v(fb)"], vdd / 2, "rise")
-    if ref.size != LEAD_CYCLES:
-        raise measure.MeasurementError(f"run (b) lead-in: {ref.size} reference edges, expected {LEAD_CYCLES}")
-    lead_offsets = measure.phase_offsets(ref, fb)
-    held = float(lead_offsets[-1])
+    run_in, (run_in_start, state) = batch(run_in_folder, "run_in", text, state_at=next_ref - RUN_IN_GAP)
+    ref = measure.crossings(run_in["time"], run_in["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(run_in["time"], run_in["v(fb)"], vdd / 2, "rise")
+    if ref.size != RUN_IN_CYCLES:
+        raise measure.MeasurementError(f"run (b) run-in: {ref.size} reference edges, expected {RUN_IN_CYCLES}")
+    run_in_offsets = measure.phase_offsets(ref, fb)
+    held = float(run_in_offsets[-1])
 
     runs = {}
     signs = dict(STEPS)
     try:
         for name, sign in STEPS:
-            ref_delay = next_ref - lead_start - sign * step
+            ref_delay = next_ref - run_in_start - sign * step
             stop = ref_delay + cycles * REFERENCE_PERIOD + EDGE + 1e-9
             runs[name] = Background(folder / name, "step", background_deck(
-                env, band, ref_delay, stop, release - start - lead_start, state))
+                env, band, ref_delay, stop, release - start - run_in_start, state))
         waves = {name: run.collect() for name, run in runs.items()}
     finally:
         for run in runs.values():
@@ -784,7 +785,7 @@ def trimmed_steps(env, folder, band, vctrl, c1, kvco, settled, step=70e-12, cycl
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     return dict(
         trim=dict(vctrl=vctrl, frequency=free["frequency"], trimmed=vctrl + shift, start=start),
-        lead=dict(offsets=lead_offsets, held=held, start=start + lead_start),
+        run_in=dict(offsets=run_in_offsets, held=held, start=start + run_in_start),
         runs=results,
         cpu=used.ru_utime + used.ru_stime - cpu_start,
     )
@@ -864,8 +865,7 @@ def restart_error(env, folder, pause=20e-9, span=10e-9, band=RESTART_BAND, drop=
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    osdi = os.path.expandvars(spice.MODELS) + "/osdi"
-    (folder / ".spiceinit").write_text(spice.SPICEINIT.format(osdi=osdi))
+    write_spiceinit(folder)
     vdd = env["vdd"]
     vectors = VECTORS + ("v(xdut.p0)", "v(xdut.n0)")
     ring = ("v(xdut.p0)", "v(xdut.n0)")

@@ -119,10 +119,10 @@ A whole-chip reference cycle on transistors costs about 17 s of CPU, and the fil
 |---|---|---|
 | preset | The ring with its buffers and lane loads, two end bands and three points of the band nearest 500 MHz | band, vctrl, Kvco, the replica-bias lag |
 | (a) settling | Detector, pump, filter and bias on transistors, and the ring and divider as one phase integrator fitted to the preset (XSPICE oscillator and divider, with the measured divider delay and replica lag). From the 2 ns start until the mean offsets of two successive 16-cycle windows agree within 2 ps, at most 400 cycles | static_phase_error_ps, settled |
-| (b) locked | The whole chip on transistors from (a)'s final vctrl and C1, with the divider released at 200 ns, in a trim run that finds the ring's error from 500 MHz. From the trim run's node voltages 1 ns before the release, with vctrl and C1 moved by the trim, the chip runs locked for 6 reference cycles from (a)'s settled offset. Two runs then go side by side from that lead-in's node voltages 3 ns before its next reference edge, with that edge moved so that fb comes 70 ps later and 70 ps earlier than the offset the lead-in held, for 16 reference cycles each | locked, power_mw, divide_count, correction_sign, step_halved, each the worse of the two runs |
+| (b) locked | The whole chip on transistors from (a)'s final vctrl and C1, with the divider released at 200 ns, in a trim run that finds the ring's error from 500 MHz. From the trim run's node voltages 1 ns before the release, with vctrl and C1 moved by the trim, the chip runs locked for 6 reference cycles from (a)'s settled offset. Two runs then go side by side from that run-in's node voltages 3 ns before its next reference edge, with that edge moved so that fb comes 70 ps later and 70 ps earlier than the offset the run-in held, for 16 reference cycles each | locked, power_mw, divide_count, correction_sign, step_halved, each the worse of the two runs |
 | (c) agreement | The whole chip on transistors from the preset with the 2 ns start for 24 cycles, from its free run's node voltages 1 ns before the release, as an ngspice process beside (a) and (b), against the time-domain model started from the free-running frequency of the same deck with the pump idle | agreement_pct, and the same against models with twice and half the true Kvco |
 
-A 100 ns run of run (a) is made first and its cost a cycle printed (1.20 to 1.74 s of CPU in the CI run at 4672907). Run (a) settled at a signed offset (settled_offset_ps) of 22.1, 21.9 and 51.7 ps at tt, ss_hot and ff_cold. In run (b) the trimmed chip then ran locked on transistors for six reference cycles from that offset and held 18.3, -8.6 and 57.1 ps at its last edge (lead_held_offset_ps), and both steps are read from there. At ss_hot the transistor loop holds its lock about 30 ps earlier than run (a) says, which the fitted ring does not see, and at ff_cold the lead-in was still falling by about 7 ps a cycle at its last edge. The two step runs start from the lead-in's node voltages 3 ns before its next reference edge, with that edge moved 70 ps either way, and each step is read a cycle after it is applied. In the CI run the late steps read 54.5, 48.7 and 31.1 ps and the early steps -69.8, -73.1 and -76.2 ps. Every step run came within half the step by the first to sixth reference cycle, and over its last 4 cycles it had taken back 50 to 100% of the applied 70 ps. Half the difference of the two runs is the step's own response and half their sum what the start does alone, and the bench prints both (step_response_ps, step_common_ps), which no row reads. Before the lead-in, run (b) started from run (a)'s offset, and once restarts kept every node of the merged ring its early step at ss_hot stalled for four cycles against the start's own drift and read a correction sign of -1 (CI run at 92354f9, doc/failures/loop-step-sign-ss-hot.md). With the restarts of 7d79f1c, which put 36 ring nodes back at their DC values, the late and early steps had read 67.4 and -49.6, 57.1 and -64.6, and 84.0 and -31.4 ps at the three corners. Runs (b) and (c) start from the node voltages of a paused run, and the restart bench pauses a whole-chip run on the merged extraction at 20 ns, restarts it from its 300 node voltages and reads 0.058 ps between the next ring and divider-clock edges of the two runs at tt (restart_error, own, 0.1 ps). Figures at ff_cold had moved between builds because Magic wrote the merged ring's capacitors in another order each time, which layout/ring_merge.tcl now sorts (doc/failures/loop-ff-cold-repeat.md). locked is 1 when, over 16 reference cycles, every oscillator period is within 0.1% of 2 ns and every reference-to-feedback offset is within 200 ps. The static phase error is the magnitude of the mean offset over the last 16 cycles of run (a). `make loop64` keeps the first loop's run, the whole chip on transistors alone for up to 64 cycles.
+A 100 ns run of run (a) is made first and its cost a cycle printed (1.20 to 1.74 s of CPU in the CI run at 4672907). Run (a) settled at a signed offset (settled_offset_ps) of 22.1, 21.9 and 51.7 ps at tt, ss_hot and ff_cold. In run (b) the trimmed chip then ran locked on transistors for six reference cycles from that offset and held 18.3, -8.6 and 57.1 ps at its last edge (run_in_held_offset_ps), and both steps are read from there. At ss_hot the transistor loop holds its lock about 30 ps earlier than run (a) says, which the fitted ring does not see, and at ff_cold the run-in was still falling by about 7 ps a cycle at its last edge. The two step runs start from the run-in's node voltages 3 ns before its next reference edge, with that edge moved 70 ps either way, and each step is read a cycle after it is applied. In the CI run the late steps read 54.5, 48.7 and 31.1 ps and the early steps -69.8, -73.1 and -76.2 ps. Every step run came within half the step by the first to sixth reference cycle, and over its last 4 cycles it had taken back 50 to 100% of the applied 70 ps. Half the difference of the two runs is the step's own response and half their sum what the start does alone, and the bench prints both (step_response_ps, step_common_ps), which no row reads. Before the run-in, run (b) started from run (a)'s offset, and once restarts kept every node of the merged ring its early step at ss_hot stalled for four cycles against the start's own drift and read a correction sign of -1 (CI run at 92354f9, doc/failures/loop-step-sign-ss-hot.md). With the restarts of 7d79f1c, which put 36 ring nodes back at their DC values, the late and early steps had read 67.4 and -49.6, 57.1 and -64.6, and 84.0 and -31.4 ps at the three corners. Runs (b) and (c) start from the node voltages of a paused run, and the restart bench pauses a whole-chip run on the merged extraction at 20 ns, restarts it from its 300 node voltages and reads 0.058 ps between the next ring and divider-clock edges of the two runs at tt (restart_error, own, 0.1 ps). Figures at ff_cold had moved between builds because Magic wrote the merged ring's capacitors in another order each time, which layout/ring_merge.tcl now sorts (doc/failures/loop-ff-cold-repeat.md). locked is 1 when, over 16 reference cycles, every oscillator period is within 0.1% of 2 ns and every reference-to-feedback offset is within 200 ps. The static phase error is the magnitude of the mean offset over the last 16 cycles of run (a). `make loop64` keeps the first loop's run, the whole chip on transistors alone for up to 64 cycles.
 
 ## Bringing up the control logic
 

@@ -169,7 +169,7 @@ The spacing between adjacent phases does not meet its 8 ps row. In the CI run at
 
 The deterministic jitter from 20 mV of supply ripple at 1 MHz reads 31, 458 and 324 ps peak to peak at tt, ss_hot and ff_cold (blocks, model, CI run at 4672907), against 48, 359 and 289 ps with the vmid reference before the lift (CI run at 914dcde), whose lower drop put ss_hot's lock point where df/dvdd was 0.064 of abs(Kvco) against 0.082 now. doc/ring_rail_plan.md plans a regulated rail for the ring to bring it to 20 ps. The tail's gate is referenced to vss, but nbias still moves about 11 mV from 1.14 to 1.26 V, because the threshold reference's drop follows vdd a little (doc/attempts/temperature_hold-2.md). No row limits it.
 
-The static phase error reads 51.7 ps at ff_cold against the 60 ps row, where the loop locks at the highest vctrl of the three corners, and 22.1 and 21.9 ps at tt and ss_hot (run (a), CI run at 4672907). It grows with the lock vctrl, which the pump's current mismatch (under 0.5% there) does not explain, and its cause was not traced. Run (b)'s lead-in on transistors held 18.3, -8.6 and 57.1 ps after six cycles, so at ss_hot the transistor loop holds its lock about 30 ps earlier than run (a), and at ff_cold the lead-in was still falling by about 7 ps a cycle and its step runs ended near 22 to 32 ps. Why the fitted ring of run (a) and the transistors differ there has not been traced.
+The static phase error reads 51.7 ps at ff_cold against the 60 ps row, where the loop locks at the highest vctrl of the three corners, and 22.1 and 21.9 ps at tt and ss_hot (run (a), CI run at 4672907). It grows with the lock vctrl, which the pump's current mismatch (under 0.5% there) does not explain, and its cause was not traced. Run (b)'s run-in on transistors held 18.3, -8.6 and 57.1 ps after six cycles, so at ss_hot the transistor loop holds its lock about 30 ps earlier than run (a), and at ff_cold the run-in was still falling by about 7 ps a cycle and its step runs ended near 22 to 32 ps. Why the fitted ring of run (a) and the transistors differ there has not been traced.
 
 vdd - vmid, the calibration point, rises by 12 to 32 mV from -40 to 125 °C with the lifted reference, where the old one fell by about 40 mV, and its move with the supply at tt is 19.2 mV at -40 °C against the 20 mV row. At ss_hot and ss_rc_fast it moves 24.7 and 21.2 mV, where the row only prints it (doc/attempts/vmid_drop-3.md). The diode's current is the difference of mirrored units, so mismatch moves the drop about twice as far as before: over the thirty fixed-seed samples of the phases bench at tt it read 0.617 to 0.700 V (`signoff sim signoff/kowlane.toml phases --corner tt --samples 30` at da1ae26), against 0.628 to 0.673 V with the old reference (two-core CI run at b93cd59). No row holds the drop under mismatch.
 
