@@ -1,0 +1,136 @@
+* Ring rail: vring held a fixed drop below a low-passed vdd, rail_ok once it is within 20 mV
+.subckt ldo vdd vss en vring rail_ok
+
+* enable complement
+xenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ minimum inverter
+xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum inverter
+
+* start pulse
+* start is high for about 0.7 us after en rises, while kdel charges through xkr.
+* It bypasses the filters, so the reference settles as fast as its string and
+* the core allow, and rail_ok waits for its end, so that it never reads a vref
+* that is still moving.
+xkr en kdel vss rhigh w=0.5u l=200u b=0  $ about 0.65 Mohm, with xkc sets the pulse
+xkc kdel vss cap_cmim w=30u l=30u  $ about 1.4 pF
+xkd kdel enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ empties kdel while disabled
+xkip kdelb kdel vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ minimum inverter
+xkin kdelb kdel vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum inverter
+xsp1 startb en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ nand
+xsp2 startb kdelb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ nand
+xsn1 startb en sn vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ nand
+xsn2 sn kdelb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ nand
+xstp start startb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ drives the bypass switch
+xstn start startb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ drives the bypass switch
+
+* beta multiplier, 10 uA a branch
+xcn1 vgn vgn vss vss sg13_lv_nmos w=4u l=2u m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ two units, long against DIBL
+xcn2 vgp vgn cs vss sg13_lv_nmos w=4u l=2u m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ K = 4 against xcn1
+xcr cs vss vss rppd w=1u l=43u b=0  $ 11 kohm, the drop's own resistor kind
+xcp1 vgn vgp vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ long for output resistance
+xcp2 vgp vgp vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ diode, matches xcp1
+
+* start-up and shutdown of the core
+xsu1 kick enb vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak pull-up
+xsu2 kick vgn vss vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ overpowers xsu1 once the core runs
+xsu3 vgp kick vgn vss sg13_lv_nmos w=4u l=0.5u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ injects from the PMOS diode into vgn
+xsu4 kick enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ disables the kick
+xoffn vgn enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ shutdown
+xoffp vgp en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ shutdown
+
+* sink bias, 50 uA into its own diode
+xbp nb vgp vdd vdd sg13_lv_pmos w=8u l=1u m=5 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ five core units
+xbn nb nb vss vss sg13_lv_nmos w=4u l=2u m=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ diode, 5 uA a unit
+xboff nb enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ shutdown
+
+* bias detector
+* alive_b stays high until the sinks' bias runs, and holds the reference at vss
+* meanwhile. Without it the string, with no sink current yet, carried vref to
+* vdd and vring overshot by about 100 mV at enable.
+xdp alive_b vss vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak pull-up, under 0.3 uA
+xdn alive_b nb vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ one sink unit, overpowers xdp once nb runs
+
+* quiet sink bias
+* The string sinks turn any ripple on their gate into a ripple across the
+* shift resistors, which the amplifier cannot tell from the rail's own, so
+* their gate is filtered and bypassed in start like the reference.
+xnf nb nbf vss rhigh w=0.5u l=300u b=0  $ about 1 Mohm
+xnc nbf vss cap_cmim w=60u l=60u  $ about 5.4 pF, 30 kHz
+xnfs nb start nbf vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ bypass in start
+xnfoff nbf enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ shutdown
+
+* reference string
+* vdd less the drop, shifted down by the same string as the sense below, so the
+* amplifier's NMOS pair sits about 0.3 V lower than vring.
+xrd vdd rtop vss rppd w=2u l=11.6u b=0  $ drop, 1.5 kohm at 100 uA
+xrs rtop rcas vss rppd w=2u l=12u b=0  $ shift less the cascode tap
+xrc rcas rshift vss rppd w=2u l=15u b=0  $ cascode tap, 0.2 V above rshift
+xrk rshift nb vss vss sg13_lv_nmos w=4u l=2u m=24 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 100 uA, so that the string charges the filter within the start pulse. On nb, so that its drain's ripple stays off nbf
+
+* reference filter, two sections at about 30 kHz
+* One section leaves 30 dB of the ripple at 1 MHz, more than the whole rail may
+* pass, so a second section follows.
+xrf1 rshift vmidf vss rhigh w=0.5u l=330u b=0  $ about 1 Mohm
+xcf1 vmidf vss cap_cmim w=60u l=60u  $ about 5.4 pF
+xrf2 vmidf vref vss rhigh w=0.5u l=330u b=0  $ about 1 Mohm
+xcf2 vref vss cap_cmim w=60u l=60u  $ about 5.4 pF
+xpk1 rshift alive_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ parks the string at vss, so vring rises from below at enable
+xpk2 vmidf alive_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ parks the filter at vss
+xpk3 vref alive_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ parks the filter at vss
+xtgn1 rshift start vmidf vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ bypass in start
+xtgp1 rshift startb vmidf vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ bypass in start
+xtgn2 vmidf start vref vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ bypass in start
+xtgp2 vmidf startb vref vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ bypass in start
+
+* sense string, 20 mV tap for rail_ok
+xsa vring vok vss rppd w=2u l=25.5u b=0  $ the shift less the tap
+xsb vok vsense vss rppd w=2u l=1.5u b=0  $ tap, 20 mV at 100 uA
+xsk vsense nbf vss vss sg13_lv_nmos w=4u l=2u m=24 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 100 uA, matches xrk
+
+* cascode bias, 0.2 V above the reference, filtered like it
+xcsr rcas vcas vss rhigh w=0.5u l=330u b=0  $ about 1 Mohm
+xcsc vcas vss cap_cmim w=40u l=40u  $ about 2.4 pF
+xcss rcas start vcas vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ bypass in start
+xcsp rcas startb vcas vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ bypass in start
+xcsk vcas alive_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ parks the cascodes off
+
+* error amplifier
+xat atail nbf vss vss sg13_lv_nmos w=4u l=2u m=110 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 450 uA tail
+xa1 ca vsense atail vss sg13_lv_nmos w=10u l=1u m=24 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ weak inversion, long for gain
+xa2 cb vref atail vss sg13_lv_nmos w=10u l=1u m=24 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ matches xa1
+xc1 amir vcas ca vss sg13_lv_nmos w=10u l=0.5u m=24 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ cascode, keeps the pair's drains and tail off the ripple
+xc2 gate vcas cb vss sg13_lv_nmos w=10u l=0.5u m=24 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ cascode, also keeps the gate's ripple off vref
+xm1 amir amir vdd vdd sg13_lv_pmos w=10u l=1u m=10 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ diode on vdd
+xm2 gate amir vdd vdd sg13_lv_pmos w=10u l=1u m=10 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ output referenced to vdd, so the gate follows it
+xmoff amir en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ shutdown
+
+* pass device
+xpass vring gate vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=250 ad=3.8p as=6.8p pd=20.76u ps=41.36u  $ 5 mm, 13 mA at ss_hot with Vsg near 0.55 V
+xgoff gate en vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ holds the pass gate at vdd while disabled
+xdis vring enb vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ empties the rail while disabled
+
+* decoupling
+xresr vring vdec vss rppd w=80u l=3u b=0  $ about 10 ohm, the loop's zero near 17 MHz
+xdec1 vss vdec vss vss sg13_lv_nmos w=10u l=10u ng=1 m=950 rfmode=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ 0.95 nF
+xdec2 vss vring vss vss sg13_lv_nmos w=10u l=10u ng=1 m=50 rfmode=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ 50 pF straight on the rail for the ring's current
+
+* rail_ok comparator
+xqt qtail nb vss vss sg13_lv_nmos w=4u l=2u m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 10 uA
+xq1 qmir vok qtail vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ tap side
+xq2 qout vref qtail vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ matches xq1
+xq3 qmir qmir vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ diode
+xq4 qout qmir vdd vdd sg13_lv_pmos w=2u l=0.5u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ rises once the tap is above vref
+xq5 qout vss vss rhigh w=0.5u l=300u b=0  $ about 1 Mohm, holds qout low until the tail runs, so rail_ok does not pulse at enable
+xop1 okb qout vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ nand
+xop2 okb en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ nand
+xon1 okb qout on vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ nand
+xon2 on en on2 vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ nand
+xon3 on2 startb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ nand
+xop3 okb startb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ nand
+xokp rail_ok okb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ output inverter
+xokn rail_ok okb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ output inverter
+
+* wire loads
+xwg gate vss cparasitic c=100f  $ wire estimate, pass array
+xwr vref vss cparasitic c=20f  $ wire estimate
+xwo rail_ok vss cparasitic c=20f  $ wire estimate
+.ends ldo
