@@ -6,28 +6,43 @@ xenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68
 xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum inverter
 
 * start pulse
-* start is high for about 0.7 us after en rises, while kdel charges through xkr.
-* It bypasses the filters, so the reference settles as fast as its string and
-* the core allow, and rail_ok waits for its end, so that it never reads a vref
-* that is still moving.
-xkr en kdel vss rhigh w=0.5u l=200u b=0  $ about 0.65 Mohm, with xkc sets the pulse
+* start is high from en until about 0.6 us after the core's bias runs, while
+* kdel charges through xkr. It bypasses the filters, so the reference settles as
+* fast as its string allows, and rail_ok waits for its end, so that it never
+* reads a vref that is still moving. The pulse is timed from alive, not en,
+* because the core's own start moves with the corner.
+xkr alive kdel vss rhigh w=0.5u l=200u b=0  $ about 0.65 Mohm, with xkc sets the pulse
 xkc kdel vss cap_cmim w=30u l=30u  $ about 1.4 pF
-xkd kdel enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ empties kdel while disabled
+xkd kdel alive_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ empties kdel until the bias runs
 xkip kdelb kdel vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ minimum inverter
 xkin kdelb kdel vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum inverter
 xsp1 startb en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ nand
 xsp2 startb kdelb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ nand
 xsn1 startb en sn vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ nand
 xsn2 sn kdelb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ nand
-xstp start startb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ drives the bypass switch
-xstn start startb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ drives the bypass switch
+xstp start startb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ drives the bypass switches
+xstn start startb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ drives the bypass switches
 
 * beta multiplier, 10 uA a branch
 xcn1 vgn vgn vss vss sg13_lv_nmos w=4u l=2u m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ two units, long against DIBL
-xcn2 vgp vgn cs vss sg13_lv_nmos w=4u l=2u m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ K = 4 against xcn1
+xcn2 kd vgn cs vss sg13_lv_nmos w=4u l=2u m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ K = 4 against xcn1
+xcnc vgp kc kd vss sg13_lv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ cascode, holds xcn2's drain off vdd
 xcr cs vss vss rppd w=1u l=43u b=0  $ 11 kohm, the drop's own resistor kind
 xcp1 vgn vgp vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ long for output resistance
 xcp2 vgp vgp vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ diode, matches xcp1
+
+* core cascode bias
+* Without the cascode, xcn2's drain follows vdd and its DIBL moved the core's
+* current by 6% between 1.12 and 1.26 V, and the drop with it.
+xkcs kcen enb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ off while disabled
+xkcr kcen kc vss rhigh w=0.5u l=60u b=0  $ about 200 kohm
+xkd1 kc kc kc2 vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ two diodes, kc near 0.8 V at any supply
+xkd2 kc2 kc2 vss vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ second diode
+* kc carries a fifth of vdd's ripple, which is harmless in the core and the
+* reference string, whose ripple is filtered later, but not on the sense sink
+xkfr kc kcf vss rhigh w=0.5u l=300u b=0  $ about 1 Mohm
+xkfc kcf vss cap_cmim w=40u l=40u  $ about 2.4 pF
+xkfs kc startb kcf vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ bypass in start
 
 * start-up and shutdown of the core
 xsu1 kick enb vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak pull-up
@@ -43,11 +58,20 @@ xbn nb nb vss vss sg13_lv_nmos w=4u l=2u m=10 ad=1.36p as=1.36p pd=8.68u ps=8.68
 xboff nb enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ shutdown
 
 * bias detector
-* alive_b stays high until the sinks' bias runs, and holds the reference at vss
-* meanwhile. Without it the string, with no sink current yet, carried vref to
+* alive_b stays high until the sinks' bias runs, and park holds the reference at
+* vss from en until then. park is low while disabled, so the string then draws
+* nothing and rests at vdd. Without it the string, with no sink current yet, carried vref to
 * vdd and vring overshot by about 100 mV at enable.
 xdp alive_b vss vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak pull-up, under 0.3 uA
 xdn alive_b nb vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ one sink unit, overpowers xdp once nb runs
+xpp1 parkb en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ nand
+xpp2 parkb alive_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ nand
+xpn1 parkb en pn vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ nand
+xpn2 pn alive_b vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ nand
+xaip alive alive_b vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ minimum inverter
+xain alive alive_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum inverter
+xpip park parkb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ minimum inverter
+xpin park parkb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum inverter
 
 * quiet sink bias
 * The string sinks turn any ripple on their gate into a ripple across the
@@ -61,10 +85,11 @@ xnfoff nbf enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps
 * reference string
 * vdd less the drop, shifted down by the same string as the sense below, so the
 * amplifier's NMOS pair sits about 0.3 V lower than vring.
-xrd vdd rtop vss rppd w=2u l=11.6u b=0  $ drop, 1.5 kohm at 100 uA
+xrd vdd rtop vss rppd w=2u l=15u b=0  $ drop, 1.9 kohm at 80 uA
 xrs rtop rcas vss rppd w=2u l=12u b=0  $ shift less the cascode tap
 xrc rcas rshift vss rppd w=2u l=15u b=0  $ cascode tap, 0.2 V above rshift
-xrk rshift nb vss vss sg13_lv_nmos w=4u l=2u m=24 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 100 uA, so that the string charges the filter within the start pulse. On nb, so that its drain's ripple stays off nbf
+xrkc rshift kc rks vss sg13_lv_nmos w=8u l=0.5u m=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ cascode, so the drop's current does not follow vdd
+xrk rks nb vss vss sg13_lv_nmos w=4u l=2u m=24 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 100 uA, so that the string charges the filter within the start pulse. On nb, so that its drain's ripple stays off nbf
 
 * reference filter, two sections at about 30 kHz
 * One section leaves 30 dB of the ripple at 1 MHz, more than the whole rail may
@@ -73,9 +98,9 @@ xrf1 rshift vmidf vss rhigh w=0.5u l=330u b=0  $ about 1 Mohm
 xcf1 vmidf vss cap_cmim w=60u l=60u  $ about 5.4 pF
 xrf2 vmidf vref vss rhigh w=0.5u l=330u b=0  $ about 1 Mohm
 xcf2 vref vss cap_cmim w=60u l=60u  $ about 5.4 pF
-xpk1 rshift alive_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ parks the string at vss, so vring rises from below at enable
-xpk2 vmidf alive_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ parks the filter at vss
-xpk3 vref alive_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ parks the filter at vss
+xpk1 rshift park vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ parks the string at vss, so vring rises from below at enable
+xpk2 vmidf park vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ parks the filter at vss
+xpk3 vref park vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ parks the filter at vss
 xtgn1 rshift start vmidf vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ bypass in start
 xtgp1 rshift startb vmidf vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ bypass in start
 xtgn2 vmidf start vref vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ bypass in start
@@ -84,14 +109,16 @@ xtgp2 vmidf startb vref vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u
 * sense string, 20 mV tap for rail_ok
 xsa vring vok vss rppd w=2u l=25.5u b=0  $ the shift less the tap
 xsb vok vsense vss rppd w=2u l=1.5u b=0  $ tap, 20 mV at 100 uA
-xsk vsense nbf vss vss sg13_lv_nmos w=4u l=2u m=24 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 100 uA, matches xrk
+xsff vring vsense cap_cmim w=80u l=80u  $ about 10 pF across the string, five times the pair's input, so the string adds no pole near the loop's crossover
+xskc vsense kcf sks vss sg13_lv_nmos w=8u l=0.5u m=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ matches xrkc
+xsk sks nbf vss vss sg13_lv_nmos w=4u l=2u m=24 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 100 uA, matches xrk
 
 * cascode bias, 0.2 V above the reference, filtered like it
 xcsr rcas vcas vss rhigh w=0.5u l=330u b=0  $ about 1 Mohm
-xcsc vcas vss cap_cmim w=40u l=40u  $ about 2.4 pF
+xcsc vcas vss cap_cmim w=60u l=60u  $ about 5.4 pF, against the cascodes' overlap with the ripple on their drains
 xcss rcas start vcas vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ bypass in start
 xcsp rcas startb vcas vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ bypass in start
-xcsk vcas alive_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ parks the cascodes off
+xcsk vcas park vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ parks the cascodes off
 
 * error amplifier
 xat atail nbf vss vss sg13_lv_nmos w=4u l=2u m=110 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 450 uA tail
