@@ -6,12 +6,12 @@ xenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68
 xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum inverter
 
 * start pulse
-* start is high from en until about 0.6 us after the core's bias runs, while
+* start is high from en until about 0.5 us after the core's bias runs, while
 * kdel charges through xkr. It bypasses the filters, so the reference settles as
 * fast as its string allows, and rail_ok waits for its end, so that it never
 * reads a vref that is still moving. The pulse is timed from alive, not en,
 * because the core's own start moves with the corner.
-xkr alive kdel vss rhigh w=0.5u l=200u b=0  $ about 0.65 Mohm, with xkc sets the pulse
+xkr alive kdel vss rhigh w=0.5u l=150u b=0  $ about 0.5 Mohm, with xkc sets the pulse
 xkc kdel vss cap_cmim w=30u l=30u  $ about 1.4 pF
 xkd kdel alive_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ empties kdel until the bias runs
 xkip kdelb kdel vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ minimum inverter
@@ -52,9 +52,27 @@ xsu4 kick enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=
 xoffn vgn enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ shutdown
 xoffp vgp en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ shutdown
 
-* sink bias, 50 uA into its own diode
-xbp nb vgp vdd vdd sg13_lv_pmos w=8u l=1u m=5 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ five core units
-xbn nb nb vss vss sg13_lv_nmos w=4u l=2u m=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ diode, 5 uA a unit
+* threshold reference, 4.3 uA at tt
+* Its current is Vgs(xtn1) / R and falls with temperature while the beta
+* multiplier's rises, and the sinks take 75% of the one and 25% of the other,
+* so the drop holds within a few percent from -40 to 125 C.
+xtn1 tb ta vss vss sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ moderate inversion, Vgs 0.37 V at tt
+xtn2 tc tb ta vss sg13_lv_nmos w=4u l=1u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ follower onto xtr
+xtr ta vss vss rppd w=0.5u l=175u b=0  $ about 90 kohm
+xtp1 tc tc vdd vdd sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ diode
+xtp2 tb tc vdd vdd sg13_lv_pmos w=8u l=2u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 1:1 into xtn1
+xtcc tb vss cap_cmim w=10u l=10u  $ 0.15 pF, dominant pole of the loop
+xts1 tkick enb vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak pull-up
+xts2 tkick tb vss vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ overpowers xts1 once running
+xts3 tc tkick tb vss sg13_lv_nmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ injects from the PMOS diode into tb, wide for a fast start
+xts4 tkick enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ disables the kick
+xtoffn tb enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ shutdown
+xtoffp tc en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ shutdown
+
+* sink bias, about 35 uA into its own diode
+xbp nb vgp vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ one beta unit, about 25% at 27 C
+xbt nb tc vdd vdd sg13_lv_pmos w=8u l=2u m=6 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ six threshold units, about 75% at 27 C
+xbn nb nb vss vss sg13_lv_nmos w=4u l=2u m=10 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ diode
 xboff nb enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ shutdown
 
 * bias detector
@@ -84,9 +102,10 @@ xnfoff nbf enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps
 
 * reference string
 * vdd less the drop, shifted down by the same string as the sense below, so the
-* amplifier's NMOS pair sits about 0.3 V lower than vring.
-xrd vdd rtop vss rppd w=2u l=15u b=0  $ drop, 1.9 kohm at 80 uA
-xrs rtop rcas vss rppd w=2u l=12u b=0  $ shift less the cascode tap
+* amplifier's NMOS pair sits about 0.45 V lower than vring, which leaves its
+* cascodes in saturation at ss_hot and 1.12 V.
+xrd vdd rtop vss rppd w=2u l=14.3u b=0  $ drop, 150 mV at tt
+xrs rtop rcas vss rppd w=2u l=19.6u b=0  $ shift less the cascode tap, 0.25 V
 xrc rcas rshift vss rppd w=2u l=15u b=0  $ cascode tap, 0.2 V above rshift
 xrkc rshift kc rks vss sg13_lv_nmos w=8u l=0.5u m=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ cascode, so the drop's current does not follow vdd
 xrk rks nb vss vss sg13_lv_nmos w=4u l=2u m=24 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 100 uA, so that the string charges the filter within the start pulse. On nb, so that its drain's ripple stays off nbf
@@ -107,7 +126,7 @@ xtgn2 vmidf start vref vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u 
 xtgp2 vmidf startb vref vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ bypass in start
 
 * sense string, 20 mV tap for rail_ok
-xsa vring vok vss rppd w=2u l=25.5u b=0  $ the shift less the tap
+xsa vring vok vss rppd w=2u l=33.1u b=0  $ the shift less the tap
 xsb vok vsense vss rppd w=2u l=1.5u b=0  $ tap, 20 mV at 100 uA
 xsff vring vsense cap_cmim w=80u l=80u  $ about 10 pF across the string, five times the pair's input, so the string adds no pole near the loop's crossover
 xskc vsense kcf sks vss sg13_lv_nmos w=8u l=0.5u m=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ matches xrkc
@@ -126,8 +145,8 @@ xa1 ca vsense atail vss sg13_lv_nmos w=10u l=1u m=24 ad=3.4p as=3.4p pd=20.68u p
 xa2 cb vref atail vss sg13_lv_nmos w=10u l=1u m=24 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ matches xa1
 xc1 amir vcas ca vss sg13_lv_nmos w=10u l=0.5u m=24 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ cascode, keeps the pair's drains and tail off the ripple
 xc2 gate vcas cb vss sg13_lv_nmos w=10u l=0.5u m=24 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ cascode, also keeps the gate's ripple off vref
-xm1 amir amir vdd vdd sg13_lv_pmos w=10u l=1u m=10 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ diode on vdd
-xm2 gate amir vdd vdd sg13_lv_pmos w=10u l=1u m=10 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ output referenced to vdd, so the gate follows it
+xm1 amir amir vdd vdd sg13_lv_pmos w=10u l=1u m=20 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ diode on vdd
+xm2 gate amir vdd vdd sg13_lv_pmos w=10u l=1u m=20 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ output referenced to vdd, so the gate follows it
 xmoff amir en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ shutdown
 
 * pass device

@@ -17,6 +17,11 @@ xtail tr en vss vss sg13_lv_nmos w=3u l=0.5u ng=2 m=3 ad=0.68p as=0.68p pd=4.68u
 xsupply vring vss cap_cmim w=115u l=115u
 .ends rail_load
 
+* The operating point met a singular matrix at some corners (inside a resistor
+* of the reference string, or at the start logic) before gmin stepping solved
+* it. A shunt of 10 Tohm at every node, 0.1 pA at 1 V, avoids it.
+.option rshunt=1e13
+
 vsup vdd 0 <<supply>>
 ven en <<enable>>
 vbias biassup 0 <<load>>
