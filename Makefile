@@ -5,7 +5,7 @@ CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: layout venv test loop loop64 blocks startup phases temperature switching detector disabled restart vmid stepwise signoff plots plot-noise crossings
+.PHONY: layout venv test loop loop64 blocks startup phases temperature switching detector disabled restart vmid stepwise signoff plots plot-noise crossings rail
 
 # the project's Python, made from requirements.txt on first use
 venv: $(VENV)/.installed
@@ -73,6 +73,10 @@ detector: venv
 
 disabled: venv
 	KOWLANE_CORNER=$(CORNER) $(PYTHON) benches/disabled.py
+
+# the ring's rail regulator on its bench load, about half a minute
+rail: venv
+	KOWLANE_CORNER=$(CORNER) $(PYTHON) benches/rail.py
 
 # a whole-chip run paused and restarted against the same run carried on, about a minute
 restart: venv build/ring-merged/ring.spice

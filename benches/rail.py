@@ -18,7 +18,7 @@ CELLS = ["ldo"]
 def main():
     env = spice.environment(CELLS)
     folder = Path(env["folder"]) / "rail"
-    print(f"rail_netlist = {spice.netlist_source(env['netlist'])}")
+    print(f"rail netlist: {spice.netlist_source(env['netlist'])}")
 
     # load
     bias = rail.load_bias(env, folder / "load")

@@ -6,12 +6,12 @@ xenp enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68
 xenn enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum inverter
 
 * start pulse
-* start is high from en until about 0.5 us after the core's bias runs, while
+* start is high from en until about 0.35 us after the core's bias runs, while
 * kdel charges through xkr. It bypasses the filters, so the reference settles as
 * fast as its string allows, and rail_ok waits for its end, so that it never
 * reads a vref that is still moving. The pulse is timed from alive, not en,
 * because the core's own start moves with the corner.
-xkr alive kdel vss rhigh w=0.5u l=150u b=0  $ about 0.5 Mohm, with xkc sets the pulse
+xkr alive kdel vss rppd w=0.5u l=650u b=0  $ about 0.35 Mohm, with xkc sets the pulse. rppd, so that it tracks the string's resistors
 xkc kdel vss cap_cmim w=30u l=30u  $ about 1.4 pF
 xkd kdel alive_b vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ empties kdel until the bias runs
 xkip kdelb kdel vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ minimum inverter
@@ -35,7 +35,7 @@ xcp2 vgp vgp vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68
 * Without the cascode, xcn2's drain follows vdd and its DIBL moved the core's
 * current by 6% between 1.12 and 1.26 V, and the drop with it.
 xkcs kcen enb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ off while disabled
-xkcr kcen kc vss rhigh w=0.5u l=60u b=0  $ about 200 kohm
+xkcr kcen kc vss rhigh w=0.5u l=18u b=0  $ about 60 kohm, so that kc and kcf are up within the start pulse
 xkd1 kc kc kc2 vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ two diodes, kc near 0.8 V at any supply
 xkd2 kc2 kc2 vss vss sg13_lv_nmos w=1u l=1u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ second diode
 * kc carries a fifth of vdd's ripple, which is harmless in the core and the
@@ -104,11 +104,11 @@ xnfoff nbf enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps
 * vdd less the drop, shifted down by the same string as the sense below, so the
 * amplifier's NMOS pair sits about 0.45 V lower than vring, which leaves its
 * cascodes in saturation at ss_hot and 1.12 V.
-xrd vdd rtop vss rppd w=2u l=14.3u b=0  $ drop, 150 mV at tt
-xrs rtop rcas vss rppd w=2u l=19.6u b=0  $ shift less the cascode tap, 0.25 V
-xrc rcas rshift vss rppd w=2u l=15u b=0  $ cascode tap, 0.2 V above rshift
-xrkc rshift kc rks vss sg13_lv_nmos w=8u l=0.5u m=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ cascode, so the drop's current does not follow vdd
-xrk rks nb vss vss sg13_lv_nmos w=4u l=2u m=24 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 100 uA, so that the string charges the filter within the start pulse. On nb, so that its drain's ripple stays off nbf
+xrd vdd rtop vss rppd w=2u l=8.83u b=0  $ drop, 150 mV at tt
+xrs rtop rcas vss rppd w=2u l=13.07u b=0  $ shift less the cascode tap, 0.25 V
+xrc rcas rshift vss rppd w=2u l=10u b=0  $ cascode tap, 0.2 V above rshift
+xrkc rshift kc rks vss sg13_lv_nmos w=8u l=0.5u m=6 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ cascode, so the drop's current does not follow vdd
+xrk rks nb vss vss sg13_lv_nmos w=4u l=2u m=36 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 150 uA, so that the string charges the filters within the start pulse. On nb, so that its drain's ripple stays off nbf
 
 * reference filter, two sections at about 30 kHz
 * One section leaves 30 dB of the ripple at 1 MHz, more than the whole rail may
@@ -126,11 +126,11 @@ xtgn2 vmidf start vref vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u 
 xtgp2 vmidf startb vref vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ bypass in start
 
 * sense string, 20 mV tap for rail_ok
-xsa vring vok vss rppd w=2u l=33.1u b=0  $ the shift less the tap
-xsb vok vsense vss rppd w=2u l=1.5u b=0  $ tap, 20 mV at 100 uA
+xsa vring vok vss rppd w=2u l=22.07u b=0  $ the shift less the tap
+xsb vok vsense vss rppd w=2u l=1.0u b=0  $ tap, 20 mV at 150 uA
 xsff vring vsense cap_cmim w=80u l=80u  $ about 10 pF across the string, five times the pair's input, so the string adds no pole near the loop's crossover
-xskc vsense kcf sks vss sg13_lv_nmos w=8u l=0.5u m=4 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ matches xrkc
-xsk sks nbf vss vss sg13_lv_nmos w=4u l=2u m=24 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 100 uA, matches xrk
+xskc vsense kcf sks vss sg13_lv_nmos w=8u l=0.5u m=6 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ matches xrkc
+xsk sks nbf vss vss sg13_lv_nmos w=4u l=2u m=36 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 150 uA, matches xrk
 
 * cascode bias, 0.2 V above the reference, filtered like it
 xcsr rcas vcas vss rhigh w=0.5u l=330u b=0  $ about 1 Mohm
