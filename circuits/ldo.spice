@@ -23,11 +23,11 @@ xsn2 sn kdelb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.
 xstp start startb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ drives the bypass switches
 xstn start startb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ drives the bypass switches
 
-* beta multiplier, 10 uA a branch
+* beta multiplier, 6 to 8 uA a branch
 xcn1 vgn vgn vss vss sg13_lv_nmos w=4u l=2u m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ two units, long against DIBL
 xcn2 kd vgn cs vss sg13_lv_nmos w=4u l=2u m=8 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ K = 4 against xcn1
 xcnc vgp kc kd vss sg13_lv_nmos w=8u l=0.5u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ cascode, holds xcn2's drain off vdd
-xcr cs vss vss rppd w=1u l=43u b=0  $ 11 kohm, the drop's own resistor kind
+xcr cs vss vss rppd w=1u l=43u b=0  $ 11 kohm, of the drop's own kind
 xcp1 vgn vgp vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ long for output resistance
 xcp2 vgp vgp vdd vdd sg13_lv_pmos w=8u l=1u ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ diode, matches xcp1
 
@@ -77,9 +77,9 @@ xboff nb enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.6
 
 * bias detector
 * alive_b stays high until the sinks' bias runs, and park holds the reference at
-* vss from en until then. park is low while disabled, so the string then draws
-* nothing and rests at vdd. Without it the string, with no sink current yet, carried vref to
-* vdd and vring overshot by about 100 mV at enable.
+* vss from en until then, so that vring rises from below. Without it the string,
+* with no sink current yet, carried vref to vdd and vring overshot by about
+* 100 mV at enable. park is low while disabled, so the string draws nothing.
 xdp alive_b vss vdd vdd sg13_lv_pmos w=0.15u l=10u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ weak pull-up, under 0.3 uA
 xdn alive_b nb vss vss sg13_lv_nmos w=4u l=2u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ one sink unit, overpowers xdp once nb runs
 xpp1 parkb en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ nand
@@ -92,9 +92,9 @@ xpip park parkb vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=
 xpin park parkb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ minimum inverter
 
 * quiet sink bias
-* The string sinks turn any ripple on their gate into a ripple across the
-* shift resistors, which the amplifier cannot tell from the rail's own, so
-* their gate is filtered and bypassed in start like the reference.
+* The sense sink turns any ripple on its gate into a ripple across the sense
+* string, which the amplifier cannot tell from the rail's own, so its gate and
+* the amplifier's tail are filtered, and bypassed in start like the reference.
 xnf nb nbf vss rhigh w=0.5u l=300u b=0  $ about 1 Mohm
 xnc nbf vss cap_cmim w=60u l=60u  $ about 5.4 pF, 30 kHz
 xnfs nb start nbf vss sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ bypass in start
@@ -108,7 +108,7 @@ xrd vdd rtop vss rppd w=2u l=8.83u b=0  $ drop, 150 mV at tt
 xrs rtop rcas vss rppd w=2u l=13.07u b=0  $ shift less the cascode tap, 0.25 V
 xrc rcas rshift vss rppd w=2u l=10u b=0  $ cascode tap, 0.2 V above rshift
 xrkc rshift kc rks vss sg13_lv_nmos w=8u l=0.5u m=6 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ cascode, so the drop's current does not follow vdd
-xrk rks nb vss vss sg13_lv_nmos w=4u l=2u m=36 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 150 uA, so that the string charges the filters within the start pulse. On nb, so that its drain's ripple stays off nbf
+xrk rks nb vss vss sg13_lv_nmos w=4u l=2u m=36 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ about 125 uA, so that the string charges the filters within the start pulse. On nb, so that its drain's ripple stays off nbf
 
 * reference filter, two sections at about 30 kHz
 * One section leaves 30 dB of the ripple at 1 MHz, more than the whole rail may
@@ -127,10 +127,10 @@ xtgp2 vmidf startb vref vdd sg13_lv_pmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u
 
 * sense string, 20 mV tap for rail_ok
 xsa vring vok vss rppd w=2u l=22.07u b=0  $ the shift less the tap
-xsb vok vsense vss rppd w=2u l=1.0u b=0  $ tap, 20 mV at 150 uA
+xsb vok vsense vss rppd w=2u l=1.0u b=0  $ tap, 20 mV
 xsff vring vsense cap_cmim w=80u l=80u  $ about 10 pF across the string, five times the pair's input, so the string adds no pole near the loop's crossover
 xskc vsense kcf sks vss sg13_lv_nmos w=8u l=0.5u m=6 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ matches xrkc
-xsk sks nbf vss vss sg13_lv_nmos w=4u l=2u m=36 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 150 uA, matches xrk
+xsk sks nbf vss vss sg13_lv_nmos w=4u l=2u m=36 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ matches xrk
 
 * cascode bias, 0.2 V above the reference, filtered like it
 xcsr rcas vcas vss rhigh w=0.5u l=330u b=0  $ about 1 Mohm
@@ -140,7 +140,7 @@ xcsp rcas startb vcas vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u p
 xcsk vcas park vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ parks the cascodes off
 
 * error amplifier
-xat atail nbf vss vss sg13_lv_nmos w=4u l=2u m=110 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 450 uA tail
+xat atail nbf vss vss sg13_lv_nmos w=4u l=2u m=110 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ about 350 uA tail, for a gain-bandwidth of about 25 MHz on the pass gate
 xa1 ca vsense atail vss sg13_lv_nmos w=10u l=1u m=24 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ weak inversion, long for gain
 xa2 cb vref atail vss sg13_lv_nmos w=10u l=1u m=24 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ matches xa1
 xc1 amir vcas ca vss sg13_lv_nmos w=10u l=0.5u m=24 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ cascode, keeps the pair's drains and tail off the ripple
@@ -150,14 +150,14 @@ xm2 gate amir vdd vdd sg13_lv_pmos w=10u l=1u m=20 ad=3.4p as=3.4p pd=20.68u ps=
 xmoff amir en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ shutdown
 
 * pass device
-xpass vring gate vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=250 ad=3.8p as=6.8p pd=20.76u ps=41.36u  $ 5 mm, 13 mA at ss_hot with Vsg near 0.55 V
+xpass vring gate vdd vdd sg13_lv_pmos w=20u l=0.13u ng=2 m=250 ad=3.8p as=6.8p pd=20.76u ps=41.36u  $ 5 mm, 13 mA at ss_hot with Vsg near 0.5 V, where gm/gds is about 7 at 150 mV
 xgoff gate en vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ holds the pass gate at vdd while disabled
 xdis vring enb vss vss sg13_lv_nmos w=4u l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ empties the rail while disabled
 
 * decoupling
 xresr vring vdec vss rppd w=80u l=3u b=0  $ about 10 ohm, the loop's zero near 17 MHz
-xdec1 vss vdec vss vss sg13_lv_nmos w=10u l=10u ng=1 m=950 rfmode=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ 0.95 nF
-xdec2 vss vring vss vss sg13_lv_nmos w=10u l=10u ng=1 m=50 rfmode=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ 50 pF straight on the rail for the ring's current
+xdec1 vss vdec vss vss sg13_lv_nmos w=10u l=10u ng=1 m=950 rfmode=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ about 1.2 nF at 1 V
+xdec2 vss vring vss vss sg13_lv_nmos w=10u l=10u ng=1 m=50 rfmode=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u  $ about 65 pF straight on the rail for the ring's current
 
 * rail_ok comparator
 xqt qtail nb vss vss sg13_lv_nmos w=4u l=2u m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ 10 uA
