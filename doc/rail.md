@@ -68,7 +68,7 @@ The rejection is lowest near the loop's crossover, where it falls to 2.1 to 3.3 
 
 The block has no layout. From its devices it takes about 0.11 mm²: 0.100 mm² of MOS decoupling, about 0.023 mm² of MIM capacitors (the two filters, the cascode and sink-bias filters, the start pulse and the sense string's bypass), which can sit above the MOS array, and under 0.01 mm² for the pass device and the rest.
 
-## For the integrator
+## Placing it in the chip
 
 - vring runs 0.958 to 0.986 V at vdd of 1.12 V and 0.977 to 1.006 V at 1.14 V over the corners and crossings above, a little below the plan's 0.96 to 1.02 V at the crossing of ss transistors against fast passives.
 - The MOS decoupling leaks 7 to 30 µA of gate current at 1 V (the bench counts it in the block's own current).
