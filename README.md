@@ -80,6 +80,14 @@ The small df/dvdd is a cancellation of large terms. In hand runs at 624f76e, wit
 
 The phase buffers are now one converter for each ring stage (circuits/phbuf.spice). Phases k and k+4 come from the same ring stage with its inputs swapped, so one first stage serves both, written as three slices of the old first stage so every ring node keeps the load that the ring's band plan, gain, supply rejection and temperature hold were tuned with. Behind it each phase has its own mirror second stage and two inverters, and stage 0's converter also drives the divider's clock through two small inverters of its own from its second stage, with a dummy pair on the other side, so the divider's load stays off the phase's own inverters. The old converters stopped switching in fast silicon when hot, because the tail on nbias falls to about 143 µA there and the second stage's output then never fell below the first inverter's threshold, which had been skewed low for speed (doc/failures/phbuf-fast-hot-threshold.md). The first inverter's threshold now sits near the middle of that swing. The switching bench runs the ring with every converter and lane load in bands 0 and 7, at vmid and at both window edges, counts the edges at the divider tap and at a far sampler and reads their swing, at -40 and 125 °C and 1.14 and 1.26 V at every corner (rows converter_switching and converter_swing, own), and the temperature bench counts the divider tap's edges at both ends (temperature_divider_edges, own).
 
+## The ring's rail
+
+20 mV of ripple at 1 MHz on vdd still moves the lanes' clock by 31 to 458 ps peak to peak, because the ring, its bias and the converters' first stages all run from vdd and their large supply terms cancel only in part. The plan in doc/ring_rail_plan.md moves everything that sets the ring's frequency onto vring, a rail regulated a fixed 150 mV below a low-passed copy of vdd. It was reviewed before any design (S1 to S8 in doc/design_review.rst).
+
+The regulator is built and measured on its own (circuits/ldo.spice, doc/rail.md, `make rail`). A 5 mm PMOS pass device is driven by an error amplifier whose output mirror sits on vdd, so its gate follows the ripple, and the loop's gain of about 40 dB at 1 MHz divides what the device's gds lets through. The drop comes from a resistor string whose current mixes a beta-multiplier unit and threshold-reference units, which holds it at 143 to 158 mV over the corners and temperature. Its bench loads it with kit sinks shaped like the ring's and converters' tails, and its rows (rail_rejection, rail_dropout and rail_start, own) are met at tt, ss_hot and ff_cold and at the four crossings by hand. It is not placed in the chip yet, so none of the chip's figures above include it.
+
+The rest of the plan (the regulator placed, the pump, bias block and converters rebuilt for a 0.96 V rail, the logic waiting for rail_ok with a rail_fail status bit, and the model's rail terms) is built on the branch `integrate` and not merged. There the blocks bench, run by hand at ddfc342 on the extracted ring, reads 6.1, 28.3 and 9.1 ps of ripple jitter at tt, ss_hot and ff_cold (model), but the loop's crossover at ss_hot falls to 0.554 MHz under the loop_gain row, the jitter at ff_cold rises to 16.0 ps over the specification's 15 ps, and a transistor run of the whole chip at tt with ripple on vdd (benches/ripple.py at ddfc342, schematic blocks and extracted ring) shows vctrl following vdd by about 5%, which no model term holds (doc/attempts/supply_sensitivity-6.md, doc/failures/rail-integration-*.md). The own row of 20 ps at a far sampler is on signoff/pending with those figures.
+
 ## The drawn ring
 
 layout/ring.tcl draws the ring in Magic from the kit's device generators, and `make layout` writes build/layout/ring.mag (the GDS is built, never committed). The bias section sits at the left with the replica half cell beside stage 0, and the four stages follow in a row. Each stage mirrors its p half onto its n half about the shared tail, so both halves see the same wiring. A node's band capacitors stack in a column over its loads with the load resistor on top, and its band switches sit in a row of their own under the vss rail. Every ring node runs on its own metal3 track over the full width of the four stages, between two vss shields, so the eight nodes carry the same wire and none couples straight to another.
@@ -163,6 +171,7 @@ The project needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, Python 3.11 (t
 | `make test` | The tests of the measurement code, the model, the registers and the logic's build (pytest) |
 | `make blocks`, `make startup`, `make phases`, `make detector`, `make disabled`, `make temperature`, `make switching` | The other analog benches at one corner, on the schematics |
 | `make vmid` | vdd - vmid of the bias block with its loads at the corner's supply and at 1.14 and 1.26 V, about a second of CPU, the bench of the vmid_drop and vmid_supply_move rows at -40 and 125 °C |
+| `make rail` | The ring rail's regulator alone on a load of kit sinks: rejection at 1 MHz, dropout, start from en, loop margin, output impedance and noise, about 30 s of CPU, the bench of the rail_rejection, rail_dropout and rail_start rows |
 | `make restart` | A whole-chip run on the extracted ring paused at 20 ns and restarted from its node voltages, against the same run carried on, about a minute of CPU, the bench of the restart_error row at tt |
 | `make layout` | Draws the ring in Magic from layout/ring.tcl into build/layout/ring.mag, and extracts it flat with its fingers merged into build/ring-merged/ring.spice (layout/ring_merge.tcl), the netlist that the benches simulate |
 | `make ring-plot` | Extracts the drawn ring with signoff and redraws doc/ring_layout.png |

@@ -76,6 +76,7 @@ sw/bringup.c (header sw/bringup.h) needs two register callbacks, a delay and an 
 | ring | Four differential cells with symmetric PMOS loads, part of each load at vctrl and a fixed rppd part, 32 µm / 0.52 µm input pairs, NMOS tails from a replica-bias amplifier, and 37, 73 and 146 fF of switched cap_cmim on every node. Drawn in Magic (layout/ring.tcl), 24,577 µm² since the larger band capacitors of 1fc8d1d (241 µm by 98 µm before) |
 | div16 | Four TSPC divide-by-two stages with a static reset |
 | phbuf | One differential-to-CMOS converter for each ring stage, giving phase k, phase k+4 and, from stage 0, the divider's clock. Its first stage has 3.1 kΩ rppd loads and an 18 µm / 0.34 µm input pair in three equal slices, so each ring node carries the load of three of the old one-phase converters while the slices' draws average. The first stage's tail, 300 µA a slice at tt, sits on nbias from the bias block, which is referenced to vss and not to vdd, so the current does not follow the supply. It falls by about half from -40 to 125 °C, and the ring's load falls with it, which holds a band over the temperature range. Each phase then has a mirror second stage, 24 µm / 0.5 µm pair and 18 µm / 0.4 µm mirror, and two inverters. The first inverter's threshold sits near the middle of the second stage's swing, so it switches at every process, temperature and supply, and the timed path is built from separate devices so their length draws average. The divider's clock comes from the second stage through two small inverters of its own, with a dummy pair on the phase k+4 side. en low pulls nbias to vss, turns the second stages off and holds both phase outputs and the tap high |
+| ldo | The ring's regulated rail, built and measured on its own and not yet placed in the top level. `ldo vdd vss en vring rail_ok`: vring is held a drop of 143 to 158 mV below a twice-filtered copy of vdd by a 5 mm PMOS pass device and an error amplifier whose output mirror sits on vdd. rail_ok (a logic level on vdd) rises once a start pulse has ended and vring is within 20 mV of its target. With en low the pass gate is held at vdd and vring is pulled to vss. On a 13 mA load of kit sinks it rejects ripple at 1 MHz by 40.4 to 44.0 dB, moves its drop by at most 6.6 mV from 1.26 to 1.12 V and raises rail_ok 561 to 723 ns after en at tt, ss_hot and ff_cold (rail bench at f1df0db, schematic). 1,000 MOS capacitors of 10 by 10 µm (about 1.3 nF) decouple the rail, about 0.11 mm² in all |
 | control logic | Sequencer, band search, lock and loss-of-lock detection, the fb-domain watchdog and the APB registers in SystemVerilog (rtl/), clocked by the reference. Placed and routed by the kit's stock OpenROAD flow (flow/), 1,321 cells |
 | lane_load | Bench-side model of one phase's load, 400 µm of 0.5 µm Metal3 as four π sections with a sampler's clock gates at the end of each |
 
@@ -167,7 +168,7 @@ The band is chosen once at start-up. The temperature bench keeps the band neares
 
 The spacing between adjacent phases does not meet its 8 ps row. In the CI run at 4672907 the 30 fixed-seed mismatch samples at tt read 1.23 to 9.24 ps on the merged extraction of the ring, with three samples over 8 ps (worst sample 19), so adjacent_phase_error is on signoff/pending. The same seeds read 2.43 to 7.87 ps in the CI run at 914dcde, before the vmid reference added instances to the bias block and so redrew every sample, with nothing on the timed path changed. The spread is about 2.75 ps rms a spacing (doc/attempts/adjacent_phase_error-9.md), and by a Monte Carlo of eight independent edges the worst of 30 samples sits near 8.1 ps on a median draw, so the row sits at its limit whichever devices a seed draws.
 
-The deterministic jitter from 20 mV of supply ripple at 1 MHz reads 31, 458 and 324 ps peak to peak at tt, ss_hot and ff_cold (blocks, model, CI run at 4672907), against 48, 359 and 289 ps with the vmid reference before the lift (CI run at 914dcde), whose lower drop put ss_hot's lock point where df/dvdd was 0.064 of abs(Kvco) against 0.082 now. doc/ring_rail_plan.md plans a regulated rail for the ring to bring it to 20 ps. The tail's gate is referenced to vss, but nbias still moves about 11 mV from 1.14 to 1.26 V, because the threshold reference's drop follows vdd a little (doc/attempts/temperature_hold-2.md). No row limits it.
+The deterministic jitter from 20 mV of supply ripple at 1 MHz reads 31, 458 and 324 ps peak to peak at tt, ss_hot and ff_cold (blocks, model, CI run at 4672907), against 48, 359 and 289 ps with the vmid reference before the lift (CI run at 914dcde), whose lower drop put ss_hot's lock point where df/dvdd was 0.064 of abs(Kvco) against 0.082 now. doc/ring_rail_plan.md plans a regulated rail for the ring to bring it to 20 ps. The regulator (ldo above) meets its own rows, but it is not placed: with it placed and the pump, bias block and converters rebuilt for the rail, hand runs on the branch integrate at ddfc342 read 6.1, 28.3 and 9.1 ps (blocks, model), and they lost the loop gain at ss_hot and the jitter row at ff_cold, so that branch is not merged (doc/attempts/supply_sensitivity-6.md). The tail's gate is referenced to vss, but nbias still moves about 11 mV from 1.14 to 1.26 V, because the threshold reference's drop follows vdd a little (doc/attempts/temperature_hold-2.md). No row limits it.
 
 The static phase error reads 51.7 ps at ff_cold against the 60 ps row, where the loop locks at the highest vctrl of the three corners, and 22.1 and 21.9 ps at tt and ss_hot (run (a), CI run at 4672907). It grows with the lock vctrl, which the pump's current mismatch (under 0.5% there) does not explain, and its cause was not traced. Run (b)'s run-in on transistors held 18.3, -8.6 and 57.1 ps after six cycles, so at ss_hot the transistor loop holds its lock about 30 ps earlier than run (a), and at ff_cold the run-in was still falling by about 7 ps a cycle and its step runs ended near 22 to 32 ps. Why the fitted ring of run (a) and the transistors differ there has not been traced.
 
