@@ -20,16 +20,6 @@ CORNERS = {
 }
 
 
-# The ring's rail sits this far below vdd, and the blocks on it are
-# characterised with their supply pin at that value
-RAIL_DROP = 0.15
-
-
-def rail(vdd):
-    """vring for a chip supply of vdd."""
-    return vdd - RAIL_DROP
-
-
 # Leaf blocks, as listed to signoff; the top level and the lane load are bench-side
 CELLS = ["bias", "pfd", "cp", "lpf", "ring", "div16", "phbuf"]
 
