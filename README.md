@@ -21,7 +21,7 @@ The ring slows as vctrl rises, because vctrl sits on part of each cell's PMOS lo
 
 ## Results
 
-Every figure below comes from the CI run at commit 4672907 (`bash .ci/run` in a clean clone with an empty HOME, pinned with taskset to six of the eight cores of an AMD EPYC), unless its row names another run. That run took 2,185 s of wall time and 11,505 s of CPU and exited 0. Its `signoff run signoff/kowlane.toml` ended SIGNOFF OPEN: 43 of its 44 spec items passed and 5 of 5 planted faults were caught, and the one item left, adjacent_phase_error, is on signoff/pending. Its `signoff run signoff/ring.toml` ended SIGNOFF PASS with the planted layout fault caught. The CI run at 28d1a00, which adds only documents to 4672907, read the same figures and verdicts on all eight cores in 1,502 s of wall time and 9,772 s of CPU. The CI run at 3aa1e28, which adds the ring rail's regulator and its bench (circuits/ldo.spice, not yet placed in the chip), ran in a clean clone with a copy of the locked limits beside it on all eight cores, shared with one other simulation, in 2,021 s of wall time and 10,708 s of CPU. It ended SIGNOFF OPEN with 46 of its 47 spec items passed and 5 of 5 planted faults caught. Every figure of the rows below that a row gates read as in 4672907, and the three rail rows come from it. The earlier runs that rows name ran on an 8-core Intel Xeon at 2.0 GHz, whose CPU figures read about twice this machine's for the same bench (the blocks bench at tt took 771 s there in the CI run at 7d79f1c and 384 s here). The ring in the kowlane.toml runs is the netlist that layout/ring_merge.tcl extracts from the drawn ring with its parallel fingers merged (capacitance only), in ring.toml it is signoff's own extraction, and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
+Every figure below comes from the CI run at commit 4672907 (`bash .ci/run` in a clean clone with an empty HOME, pinned with taskset to six of the eight cores of an AMD EPYC), unless its row names another run. That run took 2,185 s of wall time and 11,505 s of CPU and exited 0. Its `signoff run signoff/kowlane.toml` ended SIGNOFF OPEN: 43 of its 44 spec items passed and 5 of 5 planted faults were caught, and the one item left, adjacent_phase_error, is on signoff/pending. Its `signoff run signoff/ring.toml` ended SIGNOFF PASS with the planted layout fault caught. The CI run at 28d1a00, which adds only documents to 4672907, read the same figures and verdicts on all eight cores in 1,502 s of wall time and 9,772 s of CPU. The CI run at 3aa1e28, which adds the ring rail's regulator and its bench (circuits/ldo.spice, not yet placed in the chip), ran in a clean clone with a copy of the locked limits beside it on all eight cores, shared with one other simulation, in 2,021 s of wall time and 10,708 s of CPU. It ended SIGNOFF OPEN with 46 of its 47 spec items passed and 5 of 5 planted faults caught. The figures of it that were compared with the table below (spur, phase margin, lock time, jitter, power, crossover, supply rejection, pump mismatch, temperature hold, vmid drop, the startup, disabled and restart rows and the thirty phase samples) read as in 4672907, and the three rail rows come from it. The earlier runs that rows name ran on an 8-core Intel Xeon at 2.0 GHz, whose CPU figures read about twice this machine's for the same bench (the blocks bench at tt took 771 s there in the CI run at 7d79f1c and 384 s here). The ring in the kowlane.toml runs is the netlist that layout/ring_merge.tcl extracts from the drawn ring with its parallel fingers merged (capacitance only), in ring.toml it is signoff's own extraction, and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench and source |
 |---|---|---|---|---|---|
