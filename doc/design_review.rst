@@ -247,7 +247,7 @@ Ring rail plan
      - The plan asked for 30 dB of rejection from 26 dB of loop gain with a 150 pF output capacitor as the dominant pole and the pass device in saturation at 80 mV. At 125 °C, 80 mV is below what saturation needs, so gds is 22 mS or more against the ring's 12 mS load, the output pole sits at 13 to 60 MHz, a 20 MHz unity gain gives about 5 dB of loop gain at 1 MHz and an output impedance of about 45 Ω, which puts 35% of every vctrl move onto vring and pulls the crossover from 0.72 to 0.48 MHz at ss_hot. Rejection comes out at 8 to 27 dB, 21 to 57 ps of ripple jitter (three reviewers, by hand and from a DC sweep of the pass device at ss and 125 °C).
      - Medium
      - A replica-compensated regulator sets the pass gate to follow vdd, with 1 nF of decoupling for about 2 Ω at 1 MHz and at least 100 mV across the pass device at the trough, sized for the rail's full 8.5 mA including the converters' first stages. The budget asks 34 dB at 1 MHz, and the tuning runs measure Kvco with the ring on the rail.
-     - rail_rejection (own, rail bench), 40.4 to 44.0 dB at tt, ss_hot and ff_cold and 41.5 to 45.5 dB at the crossings, with 49 to 55 degrees of loop margin (doc/rail.md). Still planned: the loop_gain row and the transistor check with the regulator placed, which on the branch integrate at ddfc342 read 0.554 MHz at ss_hot and 99% over the model (doc/attempts/supply_sensitivity-6.md).
+     - rail_rejection (own, rail bench), 40.4 to 44.0 dB at tt, ss_hot and ff_cold and 41.5 to 45.5 dB at the crossings, with 49 to 55 degrees of loop margin (doc/rail.md). Still planned: the loop_gain row and the transistor check with the regulator placed, which on the branch integrate at ddfc342 read 0.554 MHz at ss_hot and 68% over the model once the start's drift is taken out (doc/attempts/supply_sensitivity-6.md).
    * - S4
      - The plan narrowed the window to 0.44 to 0.70 V below the rail to keep the pump's sink at 0.3 V. The temperature bench's drops say a kept band travels up to 0.10 V over temperature, so the margins of 103.6, 79.3 and 90.6 mV fall to about 34, 9 and 21 mV at tt, ss_hot and ff_cold, and at ss_rc_fast band 6 needs 0.824 V at 125 °C and the loop loses lock as the die warms. A window that holds vmid's spread, the travel both ways and 60 mV at each edge needs about 0.42 V (three reviewers, from the temperature bench's per-direction drops at b93cd59 and doc/crossings.md).
      - High

@@ -89,7 +89,7 @@ The phase buffers are now one converter for each ring stage (circuits/phbuf.spic
 
 The regulator is built and measured on its own (circuits/ldo.spice, doc/rail.md, `make rail`). A 5 mm PMOS pass device is driven by an error amplifier whose output mirror sits on vdd, so its gate follows the ripple, and the loop's gain of about 40 dB at 1 MHz divides what the device's gds lets through. The drop comes from a resistor string whose current mixes a beta-multiplier unit and threshold-reference units, which holds it at 143 to 158 mV over the corners and temperature. Its bench loads it with kit sinks shaped like the ring's and converters' tails, and its rows (rail_rejection, rail_dropout and rail_start, own) are met at tt, ss_hot and ff_cold and at the four crossings by hand. It is not placed in the chip yet, so none of the chip's figures above include it.
 
-The rest of the plan (the regulator placed, the pump, bias block and converters rebuilt for a 0.96 V rail, the logic waiting for rail_ok with a rail_fail status bit, and the model's rail terms) is built on the branch `integrate` and not merged. There the blocks bench, run by hand at ddfc342 on the extracted ring, reads 6.1, 28.3 and 9.1 ps of ripple jitter at tt, ss_hot and ff_cold (model), but the loop's crossover at ss_hot falls to 0.554 MHz under the loop_gain row, the jitter at ff_cold rises to 16.0 ps over the specification's 15 ps, and a transistor run of the whole chip at tt with ripple on vdd (benches/ripple.py at ddfc342, schematic blocks and extracted ring) shows vctrl following vdd by about 5%, which no model term holds (doc/attempts/supply_sensitivity-6.md, doc/failures/rail-integration-*.md). The own row of 20 ps at a far sampler is on signoff/pending with those figures.
+The rest of the plan (the regulator placed, the pump, bias block and converters rebuilt for a 0.96 V rail, the logic waiting for rail_ok with a rail_fail status bit, and the model's rail terms) is built on the branch `integrate` and not merged. There the blocks bench, run by hand at ddfc342 on the extracted ring, reads 6.1, 28.3 and 9.1 ps of ripple jitter at tt, ss_hot and ff_cold (model), but the loop's crossover at ss_hot falls to 0.554 MHz under the loop_gain row, the jitter at ff_cold rises to 16.0 ps over the specification's 15 ps, a transistor run of the whole chip at tt with ripple on vdd (benches/ripple.py at ddfc342, schematic blocks and extracted ring) shows the band bits reaching the ring's switches from vdd around the rail at 4.3 MHz/V, and the whole chip on the rail loses lock in the loop bench's run (b) at tt (doc/attempts/supply_sensitivity-6.md, doc/failures/rail-integration-*.md). The own row of 20 ps at a far sampler is on signoff/pending with those figures.
 
 ## The drawn ring
 

@@ -30,15 +30,27 @@ The blocks bench ran whole at each corner on the branch at ddfc342 (by hand, ext
 | Jitter, 10 kHz to 15 MHz (ps rms, model) | 7.66 | 8.41 | **16.03** | 15 |
 | Ring phase noise at 1 MHz (dBc/Hz, model) | -104.3 | | -94.2 | |
 
-The ripple check at tt read 18.2 ps peak to peak at the ring and 12.1 ps at the far sampler, against the model's 1.05 and 6.1 ps, so it missed the 20% agreement by 99%. vring moved 0.58 mV peak to peak for 40 mV on vdd, about -37 dB, while vctrl moved 1.98 mV, so vctrl follows vdd by about 5% through a path that no model term holds.
+The ripple check at tt read 18.2 ps peak to peak at the ring and 12.1 ps at the far sampler, against the model's 1.05 and 6.1 ps, so it missed the 20% agreement by 99%. Most of the ring's reading was the start's drift, which the fit leaves partly in its 1 MHz terms. Read as the difference from the same run without the tone, the ring moved by 4.4 ps and the far sampler by 10.2 ps, still 68% over the model, and vring then carried 44.2 dB less ripple than vdd. Split by part, with each part moved onto a quiet copy of vdd (hand runs on the same branch, 0.55 µs each):
+
+| Path from vdd | Ring (MHz/V) |
+|---|---|
+| Band bits on the ring's band switches, when driven from vdd as the logic does | 4.33 |
+| Detector's drives on the pump's switches and dummies | 0.58 |
+| rail_ok as the blocks' enable | 0.45 |
+| vring's own ripple through the regulator | 0.14 |
+| Converters' vdd part, lane loads, divider, en | 0.03 or less each |
+
+Two inverters on vring between the band bits and the ring brought their term to 0.37 MHz/V in a scratch copy. The far sampler's excess over the ring is the lane drivers' delay read at a fixed 0.6 V threshold (-188 ps/V) against the blocks bench's threshold at half of its own vdd (-126 ps/V).
+
+The loop bench at tt on the same branch (by hand, 1,720 s of CPU) settled run (a) with a static phase error of 13.5 ps, but run (b) lost lock (its run-in drifted to -176 ps within four cycles), and run (c) missed the model's agreement at 29.1% against 20%. The whole chip ran 0.9% faster than the preset's ring at the same vctrl, and the rail's output moves with the ring's current, neither of which run (a)'s fitted ring holds.
 
 ## Why it is not met
 
 - At ss_hot the ring on a 0.99 V rail moves by +58 MHz/V at a fixed drop on its own and by 145 MHz/V with the converters' loads, so even 40 dB of rejection leaves 1.4 MHz/V, about 18 ps, before the lane drivers add 8.2 ps.
 - The lane drivers' delay over vdd is 82 to 205 ps/V, above the plan's 75 ps/V. The timed edge is the driver's PMOS turning on at vdd - |Vtp|, so this term belongs to any driver on vdd.
-- vctrl follows vdd by about 5% in the free-running chip, which the rail does not remove.
+- The band bits, the detector's drives and rail_ok reach the ring from vdd around the rail, 4.3, 0.58 and 0.45 MHz/V at tt, and none of them is in the model's ripple term.
 - The lower supply cost Kvco at ss_hot (-320 against -407 MHz/V), which pulls the crossover under the loop_gain row, and the ring's phase noise at ff_cold rose by about 6 dB, which puts the jitter row over 15 ps. Both rows are met on the chip without the rail, so the branch is not merged.
 
 ## Next
 
-Find the path that moves vctrl with vdd (a part at a time on a quiet copy of vdd in the ripple deck), restore the loop gain at ss_hot with the pump's unit current or the filter's resistor, find the ring's noise at ff_cold on the rail, and split the ring's df/dvring at ss_hot by device before any ring change. The whole-chip benches (loop, startup, temperature, restart, phases) have not been run on the branch.
+Buffer the band bits and rail_ok on vring and give the pump's switches drives that follow vring, read the ripple check as a difference from a run without the tone, restore the loop gain at ss_hot with the pump's unit current or the filter's resistor, find the ring's noise at ff_cold on the rail, and split the ring's df/dvring at ss_hot by device before any ring change. Find why the whole chip on the rail loses lock in run (b) at tt. The startup, temperature, restart and phases benches have not been run on the branch, nor anything at ss_hot or ff_cold beyond the blocks bench.
