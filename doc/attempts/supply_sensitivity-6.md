@@ -44,6 +44,8 @@ Two inverters on vring between the band bits and the ring brought their term to 
 
 The loop bench at tt on the same branch (by hand, 1,720 s of CPU) settled run (a) with a static phase error of 13.5 ps, but run (b) lost lock (its run-in drifted to -176 ps within four cycles), and run (c) missed the model's agreement at 29.1% against 20%. The whole chip ran 0.9% faster than the preset's ring at the same vctrl, and the rail's output moves with the ring's current, neither of which run (a)'s fitted ring holds.
 
+The startup bench at tt on the same branch divided by 16.000, with the first oscillation 818 ns after enable, about 150 ns after rail_ok (259 ns without the rail, CI run at 4672907).
+
 ## Why it is not met
 
 - At ss_hot the ring on a 0.99 V rail moves by +58 MHz/V at a fixed drop on its own and by 145 MHz/V with the converters' loads, so even 40 dB of rejection leaves 1.4 MHz/V, about 18 ps, before the lane drivers add 8.2 ps.
@@ -53,4 +55,4 @@ The loop bench at tt on the same branch (by hand, 1,720 s of CPU) settled run (a
 
 ## Next
 
-Buffer the band bits and rail_ok on vring and give the pump's switches drives that follow vring, read the ripple check as a difference from a run without the tone, restore the loop gain at ss_hot with the pump's unit current or the filter's resistor, find the ring's noise at ff_cold on the rail, and split the ring's df/dvring at ss_hot by device before any ring change. Find why the whole chip on the rail loses lock in run (b) at tt. The startup, temperature, restart and phases benches have not been run on the branch, nor anything at ss_hot or ff_cold beyond the blocks bench.
+Buffer the band bits and rail_ok on vring and give the pump's switches drives that follow vring, read the ripple check as a difference from a run without the tone, restore the loop gain at ss_hot with the pump's unit current or the filter's resistor, find the ring's noise at ff_cold on the rail, and split the ring's df/dvring at ss_hot by device before any ring change. Find why the whole chip on the rail loses lock in run (b) at tt. The temperature, restart and phases benches have not been run on the branch, nor anything at ss_hot or ff_cold beyond the blocks bench.
