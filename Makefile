@@ -5,7 +5,7 @@ CORNER ?= tt
 export PYTHONPATH := $(CURDIR)
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: layout venv test loop loop64 blocks startup phases temperature switching detector disabled restart vmid stepwise signoff plots plot-noise crossings rail
+.PHONY: layout venv test loop loop64 balance blocks startup phases temperature switching detector disabled restart vmid stepwise signoff plots plot-noise crossings rail
 
 # the project's Python, made from requirements.txt on first use
 venv: $(VENV)/.installed
@@ -24,6 +24,10 @@ loop: venv
 # the whole chip on transistors alone for up to 64 cycles, about 20 minutes
 loop64: venv
 	KOWLANE_CORNER=$(CORNER) $(PYTHON) benches/loop.py --long
+
+# the offset where the loop stores no charge, real divider and fitted oscillator, about three minutes
+balance: venv
+	KOWLANE_CORNER=$(CORNER) $(PYTHON) benches/balance.py
 
 # the ring drawn by its Magic script; the GDS is built, never committed
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -146,33 +146,41 @@ def first_edge(points, divider_delay, vdd, vctrl, folder, lag=0.0, edge=FB_EDGE,
     return measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
 
 
-def top(kowlane_text):
-    """The chip's top level with the ring, phase buffers and divider taken out.
+def top(kowlane_text, divider=False):
+    """The chip's top level with the ring and phase buffers taken out, and the divider unless divider is set.
 
-    Wire loads and the remaining instances stay as the chip has them, and the
-    phase integrator takes the place of the ring and divider.
+    Wire loads and the remaining instances stay as the chip has them. The
+    phase integrator takes the place of the ring and divider, or with the
+    divider kept, a fitted oscillator drives divclk.
     """
-    removed = {"ring", "phbuf", "div16"}
+    removed = {"ring", "phbuf"} | (set() if divider else {"div16"})
+    if divider:
+        ports = "ref en cal cp_en div_rstb band0 band1 band2 fb phase_ok vctrl vmid"
+        name, model = "kowlane_divider", "xosc vdd vss ibias_ring vctrl divclk fitted_oscillator"
+    else:
+        ports = "ref en cal cp_en band0 band1 band2 fb phase_ok vctrl vmid"
+        name, model = "kowlane_settling", "xosc vdd vss ibias_ring vctrl fb phase_integrator"
     lines = []
     for line in kowlane_text.splitlines():
         fields = line.split("$")[0].split(";")[0].split()
         if fields and fields[0].lower().startswith(".subckt"):
-            lines.append(".subckt kowlane_settling vdd vss ref en cal cp_en band0 band1 band2 fb phase_ok vctrl vmid")
+            lines.append(f".subckt {name} vdd vss {ports}")
             continue
         if fields and fields[0].startswith("+"):
             continue
         if fields and fields[0].lower().startswith("x") and fields[-1].lower() in removed:
             continue
-        if "divclk" in fields:
+        if "divclk" in fields and not divider:
             continue
         if fields and fields[0].lower().startswith(".ends"):
-            lines.append("xosc vdd vss ibias_ring vctrl fb phase_integrator")
-            lines.append(".ends kowlane_settling")
+            lines.append(model)
+            lines.append(f".ends {name}")
             continue
         lines.append(line)
     text = "\n".join(lines) + "\n"
-    if "xpfd" not in text or "xcp" not in text or "xlpf" not in text:
-        raise measure.MeasurementError("the top level lost its detector, pump or filter")
+    needed = ("xpfd", "xcp", "xlpf") + (("xdiv",) if divider else ())
+    if not all(instance in text for instance in needed):
+        raise measure.MeasurementError("the top level lost its detector, pump, filter or divider")
     return text
 
 

@@ -15,6 +15,7 @@ CORNERS = {
     "ff_cold": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
     "ss_cold": dict(process="ss", vdd=1.14, temp=-40, res="wcs", cap="wcs", hbt="wcs"),
     "ff_hot_low": dict(process="ff", vdd=1.14, temp=125, res="bcs", cap="bcs", hbt="bcs"),
+    "ff_hot_high": dict(process="ff", vdd=1.26, temp=125, res="bcs", cap="bcs", hbt="bcs"),
     "ss_rc_fast": dict(process="ss", vdd=1.2, temp=27, res="bcs", cap="bcs", hbt="typ"),
     "ff_rc_slow": dict(process="ff", vdd=1.2, temp=27, res="wcs", cap="wcs", hbt="typ"),
 }
