@@ -26,8 +26,8 @@ loop64: venv
 	KOWLANE_CORNER=$(CORNER) $(PYTHON) benches/loop.py --long
 
 # the offset where the loop stores no charge, real divider and fitted oscillator, about three minutes
-balance: venv
-	KOWLANE_CORNER=$(CORNER) $(PYTHON) benches/balance.py
+balance: venv build/ring-merged/ring.spice
+	KOWLANE_CORNER=$(CORNER) KOWLANE_RING=$(CURDIR)/build/ring-merged/ring.spice $(PYTHON) benches/balance.py
 
 # the ring drawn by its Magic script; the GDS is built, never committed
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -19,7 +19,7 @@ xbnd vbn vbn vss vss sg13_lv_nmos w=2u l=4u m=8 ad=0.68p as=0.68p pd=4.68u ps=4.
 xboff vbn enb vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ holds every sink off when disabled
 xpoff vbp en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ holds every source off when disabled
 xeoff ebal en vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ twin of xpoff, so the pair's drains stay matched and ebal is held
-xloff bload en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ holds xbl2 off while disabled, a bload leaking low drives dummy and vctrl, minimum
+xloff bload en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ holds the mirror off while disabled, a bload leaking low drives dummy and vctrl, minimum
 xdtn dummy enb vctrl vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ ties dummy to vctrl while disabled, minimum
 xdtp dummy en vctrl vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ partner of xdtn
 xrtn replica enb vctrl vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u  $ ties replica to vctrl while disabled, minimum
@@ -71,12 +71,20 @@ xea2 vbp vctrl etail vss sg13_lv_nmos w=60u l=0.5u ad=20.4p as=20.4p pd=120.68u 
 xead vbp vbp vdd vdd sg13_lv_pmos w=8u l=1u m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ two source units, 1.7 uA at balance
 xeab ebal ebal vdd vdd sg13_lv_pmos w=8u l=1u m=2 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ twin of xead, equal drain voltages cancel the pair's DIBL offset
 
-* dummy-node buffer, unity-gain follower of vctrl
-xbft btail vbn vss vss sg13_lv_nmos w=2u l=4u m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 7 uA tail, the most it can supply to dummy
-xbf1 bload vctrl btail vss sg13_lv_nmos w=20u l=4u ad=6.8p as=6.8p pd=40.68u ps=40.68u  $ weak inversion, input range to 0.3 V
-xbf2 dummy dummy btail vss sg13_lv_nmos w=20u l=4u ad=6.8p as=6.8p pd=40.68u ps=40.68u  $ matches xbf1
-xbl1 bload bload vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ mirror load
-xbl2 dummy bload vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ mirror load
+* dummy-node buffer, two stages in unity gain
+* Both input drains sit at the mirror's level whatever vctrl is, because the
+* output device runs at the loads' current density, so the pair's drain voltages
+* match and the dummy stays within 0.4 mV of vctrl.
+xbft btail vbn vss vss sg13_lv_nmos w=2u l=4u m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 7 uA tail
+xbf1 bload dummy btail vss sg13_lv_nmos w=20u l=4u ad=6.8p as=6.8p pd=40.68u ps=40.68u  $ weak inversion, input range to 0.3 V, fed back on the diode side
+xbf2 bout vctrl btail vss sg13_lv_nmos w=20u l=4u ad=6.8p as=6.8p pd=40.68u ps=40.68u  $ matches xbf1
+xbl1 bload bload vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ mirror diode
+xbl2 bout bload vdd vdd sg13_lv_pmos w=4u l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ mirror load
+xbo dummy bout vdd vdd sg13_lv_pmos w=4u l=0.5u m=2 ad=1.36p as=1.36p pd=8.68u ps=8.68u  $ two loads at the whole tail current, so bout rests at bload
+xbos dummy vbn vss vss sg13_lv_nmos w=2u l=4u m=8 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ copy of the tail
+xbc dummy bz cap_cmim w=26u l=26u  $ 1 pF Miller capacitor
+xbz bz bout vss rppd w=0.5u l=40u b=0  $ about 20 kohm, puts the capacitor's zero in the left half-plane, 76 to 94 degrees over the corners, crossings and window
+xooff bout en vdd vdd sg13_lv_pmos w=0.15u l=0.13u ad=0.051p as=0.051p pd=0.98u ps=0.98u  $ holds xbo off while disabled, minimum
 xdc dummy vdd cap_cmim w=26u l=26u  $ 1 pF, holds dummy through short pulses
 
 * wire loads

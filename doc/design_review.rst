@@ -170,6 +170,11 @@ The table records coverage, not results, which are in the README.
      - High
      - The tails sit on nbias, a gate voltage the bias block makes from its threshold reference and referenced to vss, so their current falls by about half from -40 to 125 °C without following vdd (doc/failures/phbuf-tail-temperature.md, doc/attempts/temperature_hold-2.md).
      - The temperature bench at tt, ss_hot and ff_cold, both supply ends, with its row temperature_hold (own), and supply_rejection (own) on the blocks bench at every corner.
+   * - F9
+     - At ff, 125 °C and 1.26 V the dummy follower sat 10.5 mV above vctrl, and the loop settled 80 ps late.
+     - Medium
+     - A two-stage follower whose input drains match at any vctrl.
+     - static_phase_error_fast_hot (own), balance bench.
    * - R20
      - The search keeps a band that can't lock. The logic gives up on it after 16 windows (65.5 µs), recentres vctrl for 16 cycles and needs at least 4.1 µs more in the other band beside the boundary, so it can lock no earlier than about 70 µs. sw/bringup.c restarted the search once locked had stayed low for its ACQUIRE time-out, which was the same 65.5 µs, so every restart came first, the search kept the same band each time, and the code ended with a lock error without the other band ever being tried.
      - High

@@ -71,7 +71,7 @@ sw/bringup.c (header sw/bringup.h) needs two register callbacks, a delay and an 
 |---|---|
 | bias | Beta multiplier on rppd with a start-up kick, feeding the ring's replica amplifier with 10 µA. The pump's bias adds one beta-multiplier unit to a threshold reference (Vgs over rppd), so it moves only from 6.4 to 7.3 µA from -40 to 125 °C. vdd - vmid is a PMOS diode (2 µm / 0.5 µm) and a 33 kΩ rhigh below vdd, less a lift of two threshold units through a 12 kΩ rsil. The lift rises at slow silicon as the diode's Vsg does, so it takes most of the process spread back, and the beta-multiplier units in rhigh rise with temperature as rhigh falls. The branch draws about 20 µA at tt. The vmid bench read 0.638 and 0.659 V at tt at -40 and 125 °C, 0.645 and 0.677 V at ss_hot, and 0.609 and 0.620 V at ff_cold, and moves of 19.2 and 17.8 mV from 1.14 to 1.26 V at tt (`signoff sim signoff/kowlane.toml vmid --corner tt,ss_hot,ff_cold --at temp=-40,125` at da1ae26, schematic bias). A follower drives vmid from it with about 120 µA of source and 150 µA of sink. While en is low the reference and vmid are parked at vdd. The phase buffers' tail gate nbias is about 1.75 times the threshold reference's Vgs: two copies of its NMOS under a cascode, mirrored into 33 µA through a 22 kΩ rppd, so the resistor's process spread cancels against the reference's own. It is parked at vss while en is low |
 | pfd | Matched input buffers, two TSPC flops with weak keepers, a NAND with a delay in the reset path (minimum up and dn pulse of 250 to 500 ps over the corners) and the two lock samplers for phase_ok |
-| cp | Replica-matched charge pump. Current steering into vctrl or a dummy node held at vctrl by a follower, a replica branch whose error amplifier sets the source equal to the sink at the present vctrl, and legs scaled by the band code as (14 + band) units. up sinks charge from vctrl |
+| cp | Replica-matched charge pump. Current steering into vctrl or a dummy node held at vctrl by a two-stage follower, whose input drains sit at the same level at any vctrl, so the dummy stays within 0.4 mV of vctrl over the corners, the crossings and the control window, a replica branch whose error amplifier sets the source equal to the sink at the present vctrl, and legs scaled by the band code as (14 + band) units. up sinks charge from vctrl |
 | lpf | R (rppd, 12.4 kΩ at tt) in series with C1 (70 pF of cap_cmim), and C2 (2 pF), all returned to vdd, with transmission gates for cal |
 | ring | Four differential cells with symmetric PMOS loads, part of each load at vctrl and a fixed rppd part, 32 µm / 0.52 µm input pairs, NMOS tails from a replica-bias amplifier, and 37, 73 and 146 fF of switched cap_cmim on every node. Drawn in Magic (layout/ring.tcl), 24,577 µm² since the larger band capacitors of 1fc8d1d (241 µm by 98 µm before) |
 | div16 | Four TSPC divide-by-two stages with a static reset |
@@ -170,7 +170,7 @@ The spacing between adjacent phases does not meet its 8 ps row. In the CI run at
 
 The deterministic jitter from 20 mV of supply ripple at 1 MHz reads 31, 458 and 324 ps peak to peak at tt, ss_hot and ff_cold (blocks, model, CI run at 4672907), against 48, 359 and 289 ps with the vmid reference before the lift (CI run at 914dcde), whose lower drop put ss_hot's lock point where df/dvdd was 0.064 of abs(Kvco) against 0.082 now. doc/ring_rail_plan.md plans a regulated rail for the ring to bring it to 20 ps. The regulator (ldo above) meets its own rows, but it is not placed: with it placed and the pump, bias block and converters rebuilt for the rail, hand runs on the branch integrate at ddfc342 read 6.1, 28.3 and 9.1 ps (blocks, model), and they lost the loop gain at ss_hot and the jitter row at ff_cold, so that branch is not merged (doc/attempts/supply_sensitivity-6.md). The tail's gate is referenced to vss, but nbias still moves about 11 mV from 1.14 to 1.26 V, because the threshold reference's drop follows vdd a little (doc/attempts/temperature_hold-2.md). No row limits it.
 
-The static phase error reads 51.7 ps at ff_cold against the 60 ps row, where the loop locks at the highest vctrl of the three corners, and 22.1 and 21.9 ps at tt and ss_hot (run (a), CI run at 4672907). It grows with the lock vctrl, which the pump's current mismatch (under 0.5% there) does not explain, and its cause was not traced. Run (b)'s run-in on transistors held 18.3, -8.6 and 57.1 ps after six cycles, so at ss_hot the transistor loop holds its lock about 30 ps earlier than run (a), and at ff_cold the run-in was still falling by about 7 ps a cycle and its step runs ended near 22 to 32 ps. Why the fitted ring of run (a) and the transistors differ there has not been traced.
+The static phase error reads 0.63, 2.79 and 23.05 ps at tt, ss_hot and ff_cold (run (a)) and 26.78 ps at ff with 125 °C and 1.26 V (balance bench, own row static_phase_error_fast_hot), in hand runs at commit 59ac58a with the present pump (extracted ring). What is left does not come from the pump's dummy node, because with an ideal follower of vctrl in place of its buffer, as a diagnostic, the balance bench read 27.17 ps at that point. Run (b)'s run-in on transistors held -12.4, -34.4 and 9.4 ps after six cycles, so at ss_hot the transistor loop holds its lock about 30 ps earlier than run (a), which the fitted ring does not see. Why the two differ there has not been traced.
 
 vdd - vmid, the calibration point, rises by 12 to 32 mV from -40 to 125 °C with the lifted reference, where the old one fell by about 40 mV, and its move with the supply at tt is 19.2 mV at -40 °C against the 20 mV row. At ss_hot and ss_rc_fast it moves 24.7 and 21.2 mV, where the row only prints it (doc/attempts/vmid_drop-3.md). The diode's current is the difference of mirrored units, so mismatch moves the drop about twice as far as before: over the thirty fixed-seed samples of the phases bench at tt it read 0.617 to 0.700 V (`signoff sim signoff/kowlane.toml phases --corner tt --samples 30` at da1ae26), against 0.628 to 0.673 V with the old reference (two-core CI run at b93cd59). No row holds the drop under mismatch.
 
