@@ -1,6 +1,6 @@
 # Crossings of the specification's ranges
 
-Sign-off holds every row at tt, ss_hot and ff_cold. The specification also asks that each block's shortest bench be run once, outside CI, at the crossings that its ranges allow, before the corners count as closed. These are the four corners below (kowlane/spice.py). Passives against transistors means slow transistors with the fast resistor and capacitor corners, and the reverse, at the nominal supply and temperature.
+Sign-off holds every row at tt, ss_hot and ff_cold. The specification also asks that each block's shortest bench be run once, outside CI, at the crossings that its ranges allow, before the corners count as closed. These are the four corners below (kowlane/spice.py), and ff_hot_high for the static phase error. Passives against transistors means slow transistors with the fast resistor and capacitor corners, and the reverse, at the nominal supply and temperature.
 
 | Crossing | Transistors | vdd (V) | Temperature (°C) | Resistors and capacitors | HBT |
 |---|---|---|---|---|---|
@@ -8,12 +8,13 @@ Sign-off holds every row at tt, ss_hot and ff_cold. The specification also asks 
 | ff_hot_low | ff | 1.14 | 125 | bcs | bcs |
 | ss_rc_fast | ss | 1.2 | 27 | bcs | typ |
 | ff_rc_slow | ff | 1.2 | 27 | wcs | typ |
+| ff_hot_high | ff | 1.26 | 125 | bcs | bcs |
 
 ## How they are run
 
 `make crossings` runs the blocks, startup, temperature and switching benches at each crossing, one bench at a time. KOWLANE_RING names the ring's merged extraction that `make layout` writes (build/ring-merged/ring.spice), which then stands in for circuits/ring.spice, so the ring is the extracted netlist that CI simulates and every other block is its schematic. Logs and run folders go to build/crossings/. `make crossings CROSSINGS=ss_cold CROSSING_BENCHES=blocks` runs a single case, and the target fails if any bench failed.
 
-The runs recorded here were made with the circuits of commit 4db5670 (the stage converters), one crossing a process, four at once on an 8-core Intel Xeon at 2.0 GHz shared with other runs, so their CPU figures read high. The circuits have not changed since. The detector bench was not run on its own, because the blocks bench runs the same detector check and prints every reading of it. The loop and phases benches were not run at the crossings, because neither is a block's shortest bench and the loop bench alone takes over 2,000 s of CPU a corner on the extracted ring. Static phase error, lock on transistors, power, model agreement and adjacent phase error therefore rest on the sign-off corners only.
+The blocks and startup figures below come from `make crossings CROSSING_BENCHES="blocks startup"` on the circuits of commit 5a75ace (the two-stage dummy buffer in the pump), one crossing a process, two crossings at once on the 8-core AMD EPYC that the work is done on. The run was made before a comment in circuits/cp.spice was reworded, so the netlist is the same. The temperature and switching figures come from the runs at commit 4db5670 on an 8-core Intel Xeon at 2.0 GHz, whose CPU figures read high, and were not run again, because neither bench holds the pump and neither has run at the crossings since the lifted vmid reference, except the temperature bench at two crossings (below). The detector bench was not run on its own, because the blocks bench runs the same detector check and prints every reading of it. The loop and phases benches were not run at the crossings, because neither is a block's shortest bench and the loop bench alone takes over 1,200 s of CPU a corner. Lock on transistors, power, model agreement and adjacent phase error therefore rest on the sign-off corners only. The static phase error was read at every crossing by the balance bench (`make balance CORNER=...` at commit 5a75ace, extracted ring in the preset, fitted oscillator with the real divider in the loop, about 140 to 175 s of CPU each).
 
 ## Results
 
@@ -21,38 +22,40 @@ Limits are the specification's, except those marked (own), which are rows of our
 
 | Figure | ss_cold | ff_hot_low | ss_rc_fast | ff_rc_slow | Limit | Bench and source |
 |---|---|---|---|---|---|---|
-| Range covered by the bands (MHz) | 301.9 to 672.5 | 392.9 to 779.0 | 384.0 to 756.5 | 317.6 to 763.3 | 450 to 550 | blocks, extracted ring |
-| Least overlap of adjacent bands (MHz) | 115.0 | 143.6 | 125.5 | 164.4 | 5 | blocks, extracted ring |
-| Reference spur (dBc) | -65.4 | -55.9 | -65.0 | -60.8 | -35 | blocks, extracted ring |
-| Phase margin (°) | 64.8 | 62.8 | 62.8 | 63.6 | 55 | blocks, model |
+| Static phase error, the offset at which the loop stores no charge (ps) | 8.08 | 19.14 | 11.62 | 0.22 | 60 | balance, fitted oscillator, other blocks schematic |
+| The same, signed (fb late is positive) (ps) | 8.08 | 19.14 | 11.62 | -0.22 | | balance |
+| Range covered by the bands (MHz) | 302.0 to 672.6 | 393.4 to 779.0 | 383.6 to 756.7 | 318.3 to 763.4 | 450 to 550 | blocks, extracted ring |
+| Least overlap of adjacent bands (MHz) | 115.0 | 143.6 | 125.5 | 164.3 | 5 | blocks, extracted ring |
+| Reference spur (dBc) | -66.4 | -66.5 | -66.3 | -90.8 | -35 | blocks, extracted ring |
+| Phase margin (°) | 64.6 | 62.1 | 62.5 | 62.6 | 55 | blocks, model |
 | Lock from reset, band search included (µs) | 13.4 | 13.4 | 13.4 | 13.4 | 40 | blocks, model with the RTL |
-| Jitter, 10 kHz to 15 MHz (ps rms) | 11.92 | 6.81 | 5.64 | 7.49 | 15 | blocks, model |
-| Open-loop crossover (MHz) | 0.76 | 1.03 | 0.88 | 0.96 | 0.6 to 1.8 (own) | blocks, model |
-| Pump source and sink mismatch, worst over bands and window (%) | 1.43 | 1.17 | 1.30 | 1.20 | ±3 (own) | blocks, schematic |
+| Jitter, 10 kHz to 15 MHz (ps rms) | 14.56 | 6.30 | 6.68 | 6.74 | 15 | blocks, model |
+| Open-loop crossover (MHz) | 0.73 | 1.06 | 0.87 | 1.01 | 0.6 to 1.8 (own) | blocks, model |
+| Pump source and sink mismatch, worst over bands and window (%) | 1.43 | 1.19 | 1.30 | 1.21 | ±3 (own) | blocks, schematic |
 | phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | blocks (detector check), schematic |
-| df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.049 | 0.020 | 0.068 | 0.022 | 0.1 (own) | blocks, extracted ring |
-| vdd - vmid (V), and its move from 1.14 to 1.26 V (mV), reference before commit 2d8b6be | 0.697, 11.2 | 0.559, 8.5 | 0.725, 14.1 | 0.572, 7.3 | 0.59 to 0.69 (own) | blocks, schematic |
-| The same with the lifted reference of commit 2d8b6be | 0.645, 24.7 | 0.606, 14.1 | 0.675, 21.2 | 0.637, 16.3 | 0.59 to 0.69 (own) | vmid, schematic |
+| df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.117, not met | 0.041 | 0.030 | 0.018 | 0.1 (own) | blocks, extracted ring |
+| vdd - vmid (V) | 0.645 | 0.606 | 0.675 | 0.637 | 0.59 to 0.69 (own) | blocks, schematic |
+| vdd - vmid (V), and its move from 1.14 to 1.26 V (mV), reference before commit 2d8b6be | 0.697, 11.2 | 0.559, 8.5 | 0.725, 14.1 | 0.572, 7.3 | 0.59 to 0.69 (own) | blocks at 4db5670, schematic |
 | Whole chip enabled in cal from its disabled operating point: divide ratio | 16.000 | 16.000 | 16.000 | 16.000 | 15.9 to 16.1 (own) | startup, extracted ring |
-| The same: first oscillation after enable (ns) | 165.2 | 200.0 | 153.3 | 181.9 | | startup, extracted ring |
-| Temperature hold, margin to the window's edge, worst of both supply ends (mV) | 79.3 | 90.6 | 15.9 | 99.0 | 0 or more (own) | temperature, extracted ring |
-| Divider tap edges missed in the temperature runs | 0 | 0 | 0 | 0 | 0 (own) | temperature, extracted ring |
-| Edges missed at the divider tap and a far sampler, bands 0 and 7 at vmid and both window edges | 0 | 0 | 0 | 0 | 0 (own) | switching, extracted ring |
-| Least swing of those outputs over vdd, and the slowest 20 to 80% rise at the far sampler (ps) | 1.035, 106.5 | 1.003, 122.8 | 1.030, 99.4 | 1.012, 93.0 | 0.9 (own) | switching, extracted ring |
-| Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 2, -503 | 4, -461 | 6, -400 | 2, -547 | | blocks, extracted ring |
-| Icp (µA), R (kΩ), C1 (pF), C2 (pF) | 11.5, 13.5, 77.3, 2.24 | 19.6, 11.3, 63.3, 1.84 | 20.4, 11.1, 63.3, 1.84 | 13.8, 13.6, 77.4, 2.24 | | blocks, schematic |
-| Closed-loop bandwidth (MHz) | 1.16 | 1.64 | 1.37 | 1.57 | | blocks, model |
-| Shares: ring, pump, resistor, bias, reference (ps rms) | 9.03, 3.88, 3.13, 5.97, 0.33 | 3.70, 3.10, 3.14, 3.63, 0.38 | 2.49, 3.36, 2.40, 2.92, 0.36 | 3.36, 3.15, 3.48, 4.76, 0.37 | | blocks, model |
-| Ring phase noise at 1 MHz, free running (dBc/Hz) | -100.1 | -104.9 | -109.0 | -106.0 | -101 (plan) | blocks, model from the extracted ring's sensitivity and noise |
-| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 329 | 116 | 339 | 146 | printed only | blocks, model |
-| Replica-bias pole over the crossover | 621 | 293 | 404 | 680 | 30 or more (plan) | blocks, extracted ring and model |
-| Ring, and stage 0's converter with the lane loads of phases 0 and 4 (mA) | 4.77, 1.76 | 4.08, 1.63 | 5.64, 1.81 | 3.34, 1.88 | | blocks, extracted ring |
-| Bias start-up from enable (ns) | 80 | 143 | 97 | 84 | 200 (plan) | blocks, schematic |
-| CPU of the blocks, startup, temperature and switching benches (s) | 769, 270, 360, 47 | 684, 204, 448, 45 | 756, 259, 404, 44 | 733, 263, 358, 46 | | each bench |
+| The same: first oscillation after enable (ns) | 273.9 | 296.6 | 260.8 | 265.5 | | startup, extracted ring |
+| Temperature hold, margin to the window's edge, worst of both supply ends (mV), at 4db5670 | 79.3 | 90.6 | 15.9 | 99.0 | 0 or more (own) | temperature, extracted ring |
+| Divider tap edges missed in the temperature runs, at 4db5670 | 0 | 0 | 0 | 0 | 0 (own) | temperature, extracted ring |
+| Edges missed at the divider tap and a far sampler, bands 0 and 7 at vmid and both window edges, at 4db5670 | 0 | 0 | 0 | 0 | 0 (own) | switching, extracted ring |
+| Least swing of those outputs over vdd, and the slowest 20 to 80% rise at the far sampler (ps), at 4db5670 | 1.035, 106.5 | 1.003, 122.8 | 1.030, 99.4 | 1.012, 93.0 | 0.9 (own) | switching, extracted ring |
+| Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 1, -516 | 5, -481 | 5, -399 | 3, -548 | | blocks, extracted ring |
+| Icp (µA), R (kΩ), C1 (pF), C2 (pF) | 11.1, 13.5, 77.3, 2.24 | 20.3, 11.3, 63.3, 1.84 | 19.8, 11.1, 63.3, 1.84 | 14.3, 13.6, 77.4, 2.24 | | blocks, schematic |
+| Closed-loop bandwidth (MHz) | 1.12 | 1.74 | 1.35 | 1.67 | | blocks, model |
+| Shares: ring, pump, resistor, bias, reference (ps rms) | 10.72, 3.82, 3.21, 8.50, 0.33 | 3.27, 3.16, 3.08, 3.05, 0.39 | 3.01, 3.33, 2.47, 4.28, 0.36 | 2.78, 3.23, 3.41, 3.93, 0.37 | | blocks, model |
+| Ring phase noise at 1 MHz, free running (dBc/Hz) | -98.5 | -106.2 | -107.3 | -107.8 | -101 (plan) | blocks, model from the extracted ring's sensitivity and noise |
+| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 871 | 226 | 162 | 114 | printed only | blocks, model |
+| Replica-bias pole over the crossover | 590 | 242 | 429 | 715 | 30 or more (plan) | blocks, extracted ring and model |
+| Ring, and stage 0's converter with the lane loads of phases 0 and 4 (mA) | 3.79, 1.76 | 5.33, 1.65 | 4.55, 1.80 | 4.40, 1.91 | | blocks, extracted ring |
+| Bias start-up from enable (ns) | 241 | 251 | 197 | 180 | 200 (plan) | blocks, schematic |
+| CPU of the blocks and startup benches (s) | 377, 213 | 320, 183 | 357, 205 | 332, 208 | | each bench |
 
-Every row of the specification holds at all four crossings. Of our own rows, every one held except vmid_drop, whose band (0.59 to 0.69 V) the old reference's drop left at each crossing, because the beta-multiplier unit in a resistor goes as 1/(µR) and separates where transistors and passives sit at opposite corners. The lifted reference holds it at all four (vmid bench below). That drop is also what left the temperature hold only 15.9 mV at ss_rc_fast, and with the lifted reference the hold there reads 94.0 mV (below). There the band kept at -40 °C is band 6, picked at that high drop, and at 125 °C it needs 0.824 V for 500 MHz from 1.14 V. The converter of commit 0ac28bb gave the same there, a margin of 15.4 mV with 0.825 V (temperature bench at ss_rc_fast by hand, merged extraction), so the stage converters did not cause it.
+Every row of the specification holds at all four crossings, and so does the static phase error at ff_hot_high, where the balance bench reads 26.78 ps (the row static_phase_error_fast_hot, own, which CI runs at ff_cold's corners with 125 °C and 1.26 V). With the old single-stage dummy buffer it read 83.72 ps there, and the dummy sat 10.5 mV above vctrl at ff_hot_low too (doc/failures/cp-dummy-fast-hot.md). Of our own rows, supply_rejection misses at ss_cold, where df/dvdd over abs(Kvco) reads 0.117 against 0.1, and it is listed in signoff/pending. Its run holds the ring and bias block and no pump, and at commit 4db5670, before the lifted vmid reference, it read 0.049 there in band 2, where the search now keeps band 1. The jitter at ss_cold reads 14.56 ps against 15 ps, up from 11.92 ps at 4db5670, in the ring's and the bias block's shares, while the pump's share stays at 3.8 ps. Bias start-up misses the plan's 200 ns at ss_cold and ff_hot_low, as it does at ss_hot (doc/failures/bias-start-tc-load.md). The ring's phase noise at ss_cold (-98.5 dBc/Hz) misses the plan's -101 dBc/Hz.
 
-The converters switch at every crossing, in bands 0 and 7 at vmid and at both window edges, which the converter of commit 0ac28bb did not do at ff_hot_low (doc/failures/phbuf-fast-hot-threshold.md). The ring's phase noise at ss_cold (-100.1 dBc/Hz) misses the plan's -101 dBc/Hz, and the ring's share of the jitter is largest there, but the jitter row holds with 3.1 ps to spare. The converter of commit 0ac28bb read -99.6 dBc/Hz and 12.00 ps there (blocks bench at ss_cold by hand, merged extraction), so this too predates the stage converters.
+The converters switched at every crossing in the runs at 4db5670, in bands 0 and 7 at vmid and at both window edges, which the converter of commit 0ac28bb did not do at ff_hot_low (doc/failures/phbuf-fast-hot-threshold.md). The startup bench now enables the chip from its disabled operating point, so its first oscillation comes later than in the runs at 4db5670, which powered the chip up from 0 V.
 
 ## vmid bench
 

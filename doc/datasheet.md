@@ -138,7 +138,7 @@ The control logic's rows hold at one corner each, because the logic bench is a d
 | Hold slack at the slow and fast corners with a 5% derate (ns) | 0.313, 0.105 | 0 or more | routed logic, flow |
 | Detailed-route violations | 0 | 0 | routed logic, flow |
 
-ss_hot is ss at 1.14 V and 125 °C with the worst-case resistor and capacitor corners, and ff_cold is ff at 1.26 V and -40 °C with the best-case ones. The crossings of the ranges (slow and cold, fast and hot at low supply, and passives against transistors) are in doc/crossings.md, run on the extracted ring. Every row of the specification holds there, and so does every row of our own except the vmid drop's band, which the drop leaves at all four crossings. The converters switch at all four.
+ss_hot is ss at 1.14 V and 125 °C with the worst-case resistor and capacitor corners, and ff_cold is ff at 1.26 V and -40 °C with the best-case ones. The crossings of the ranges (slow and cold, fast and hot at low supply, and passives against transistors) are in doc/crossings.md, run on the extracted ring. Every row of the specification holds there (blocks and startup at commit 5a75ace), and so does the static phase error at ff with 125 °C and 1.26 V, 26.78 ps on the balance bench. Of our own rows, supply_rejection misses at ss_cold (0.117 against 0.1), which signoff/pending lists. The converters switched at all four in the runs at 4db5670.
 
 Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. The ring's 1/f³ corner comes out anywhere from 10 Hz to 57 kHz over the corners and netlists from the impulse sensitivity's small DC part, which moves by several percent with the kick run's 40 ps step limit, so the ring's close-in share is the least certain part of the jitter. At a 10 ps step the impulse sensitivity's rms read 13% above the bench's figure in hand runs at tt on both extractions (doc/attempts/ci_time-2.md), so the ring's share is likely about 1 dB low. Flicker noise from the bias path, which moves the ring through its tail current, is counted in the bias share with its own corner of 2 to 5 MHz.
 
