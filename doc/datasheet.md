@@ -10,7 +10,7 @@ The analog top level is circuits/kowlane.spice, and the control logic is rtl/kow
 |---|---|---|---|
 | vdd, vss | analog | supply | 1.2 V and ground |
 | ref | analog | in | 31.25 MHz reference, CMOS levels |
-| en | analog | in | Powers every block up. While en is low the bias, ring, phase buffers, detector and filter are off, the divider and pump are held off by div_rstb and cp_en, and vctrl and the filter's C1 node are held at vss. The chip then draws at most 2.4 µA (see Performance) |
+| en | analog | in | Powers every block up. While en is low the bias, ring, phase buffers, detector and filter are off, the divider and pump are held off by div_rstb and cp_en, and vctrl and the filter's C1 node are held at vss. The chip's current with en low at tt, ss_hot and ff_cold is given under Performance. In fast silicon at 125 °C it is much higher |
 | cal | analog | in | Ties vctrl and the filter's C1 node to vmid |
 | cp_en | analog | in | Enables the charge pump |
 | div_rstb | analog | in | Holds the divider in reset while low (fb low) |
@@ -18,7 +18,7 @@ The analog top level is circuits/kowlane.spice, and the control logic is rtl/kow
 | ph0 to ph7 | analog | out | Eight phases, phase k lagging phase 0 by k × 250 ps, each driving one lane load. Held at vdd while en is low. Lanes should gate their samplers on locked |
 | fb | analog | out | Divided clock, 31.25 MHz when locked |
 | phase_ok | analog | out | High when both lock samplers saw up and dn low, one after each reference edge and one after each feedback edge (1.2 to 2.0 ns later over the corners). High while en is low, because the detector then rests with up and dn low |
-| vctrl, vmid | analog | analog | Control voltage, and the level that cal ties vctrl and C1 to (set in bias, below), brought out for test. While en is low vctrl is held at vss, and vmid is not driven and sits within 35 mV of vss |
+| vctrl, vmid | analog | analog | Control voltage, and the level that cal ties vctrl and C1 to (set in bias, below), brought out for test. While en is low vctrl is held at vss, and vmid is parked at vdd |
 | ref_clk | logic | in | The reference, the logic's only clock |
 | rst_n | logic | in | Asynchronous reset, active low, released synchronously |
 | psel, penable, pwrite, paddr[3:0], pwdata[7:0] | logic | in | APB register port, no wait states |
