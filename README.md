@@ -21,57 +21,59 @@ The ring slows as vctrl rises, because vctrl sits on part of each cell's PMOS lo
 
 ## Results
 
-Every figure below comes from the CI run at commit 4672907 (`bash .ci/run` in a clean clone with an empty HOME, pinned with taskset to six of the eight cores of an AMD EPYC), unless its row names another run. That run took 2,185 s of wall time and 11,505 s of CPU and exited 0. Its `signoff run signoff/kowlane.toml` ended SIGNOFF OPEN: 43 of its 44 spec items passed and 5 of 5 planted faults were caught, and the one item left, adjacent_phase_error, is on signoff/pending. Its `signoff run signoff/ring.toml` ended SIGNOFF PASS with the planted layout fault caught. The CI run at 28d1a00, which adds only documents to 4672907, read the same figures and verdicts on all eight cores in 1,502 s of wall time and 9,772 s of CPU. The CI run at 3aa1e28, which adds the ring rail's regulator and its bench (circuits/ldo.spice, not yet placed in the chip), ran in a clean clone with a copy of the locked limits beside it on all eight cores, shared with one other simulation, in 2,021 s of wall time and 10,708 s of CPU. It ended SIGNOFF OPEN with 46 of its 47 spec items passed and 5 of 5 planted faults caught. The figures of it that were compared with the table below (spur, phase margin, lock time, jitter, power, crossover, supply rejection, pump mismatch, temperature hold, vmid drop, the startup, disabled and restart rows and the thirty phase samples) read as in 4672907, and the three rail rows come from it. The earlier runs that rows name ran on an 8-core Intel Xeon at 2.0 GHz, whose CPU figures read about twice this machine's for the same bench (the blocks bench at tt took 771 s there in the CI run at 7d79f1c and 384 s here). The ring in the kowlane.toml runs is the netlist that layout/ring_merge.tcl extracts from the drawn ring with its parallel fingers merged (capacitance only), in ring.toml it is signoff's own extraction, and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
+Every figure below comes from the CI run at commit cc2bfae, unless its row names another run. That run was `bash .ci/run` with CI=true and an empty HOME in a clean clone, with a copy of the locked limits beside it, on all eight cores of an AMD EPYC with nothing else running. It took 1,672 s of wall time and 11,063 s of CPU and exited 0. Its `signoff run signoff/kowlane.toml` ended SIGNOFF OPEN: 47 of its 48 spec items passed and 5 of 5 planted faults were caught, and the one item left, adjacent_phase_error, is on signoff/pending. Its `signoff run signoff/ring.toml` ended SIGNOFF PASS with the planted layout fault caught. The ring in the kowlane.toml runs is the netlist that layout/ring_merge.tcl extracts from the drawn ring with its parallel fingers merged (capacitance only), in ring.toml it is signoff's own extraction, and every other analog block is its schematic. A figure marked model is an estimate of the loop model, whose parameters the blocks bench measured at the same corner with the extracted ring. Limits are the specification's, except those marked (own), which are rows of our own in signoff/kowlane.toml, and (plan), which are budgets of the design that no row gates. Rows not met yet, and every part not built yet, are listed in signoff/pending, which CI prints.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Bench and source |
 |---|---|---|---|---|---|
 | Locked on transistors, run (b), the worse of its two step runs | 1 | 1 | 1 | 1 | loop, extracted ring |
-| Static phase error, run (a) settled (ps) | 22.1 | 21.9 | 51.7 | 60 | loop, extracted ring |
-| Cycle at which run (a) settled | 152 | 160 | 136 | 400 (bound) | loop, extracted ring |
+| Static phase error, run (a) settled (ps) | 0.63 | 2.79 | 23.05 | 60 | loop, extracted ring |
+| Static phase error at 125 °C and 1.26 V, the offset at which the loop stores no charge (ps) | | | 26.78 | 60 (own) | balance, oscillator fitted to the extracted ring, other blocks schematic |
+| Cycle at which run (a) settled | 168 | 200 | 128 | 400 (bound) | loop, extracted ring |
 | Power with lane loads, run (b), the larger of its two step runs (mW) | 14.9 | 10.9 | 18.9 | 25 at tt | loop, extracted ring |
 | Divide count, and sign of the correction of the 70 ps steps, run (b), the worse of the two | 16, right | 16, right | 16, right | 16, right (own) | loop, extracted ring |
-| Step read a cycle after it is applied, late and early (ps) | 54.5, -69.8 | 48.7, -73.1 | 31.1, -76.2 | | loop, extracted ring |
-| Cycles until the offset is within half the step of the settled offset, late and early | 3, 6 | 4, 5 | 1, 5 | 16 (own) | loop, extracted ring |
-| Model against transistors after the 2 ns start, run (c) (%) | 2.74 | 8.84 | 7.42 | 20 | loop, model and extracted ring |
-| The same with twice and half the true Kvco (%) | 35.1, 28.9 | 40.5, 28.8 | 30.7, 36.3 | 20 or more (own) | loop, model and extracted ring |
-| Reference spur (dBc) | -65.5 | -67.1 | -56.1 | -35 | blocks, extracted ring |
-| Range covered by the bands (MHz) | 345 to 754 | 296 to 613 | 394 to 886 | 450 to 550 | blocks, extracted ring |
+| Step read a cycle after it is applied, late and early (ps) | 65.8, -65.9 | 66.5, -60.4 | 46.3, -62.7 | | loop, extracted ring |
+| Cycles until the offset is within half the step of the settled offset, late and early | 3, 5 | 4, 6 | 2, 4 | 16 (own) | loop, extracted ring |
+| Model against transistors after the 2 ns start, run (c) (%) | 1.37 | 6.22 | 10.29 | 20 | loop, model and extracted ring |
+| The same with twice and half the true Kvco (%) | 35.0, 30.4 | 39.5, 31.3 | 30.3, 37.6 | 20 or more (own) | loop, model and extracted ring |
+| Reference spur (dBc) | -74.6 | -78.3 | -59.8 | -35 | blocks, extracted ring |
+| Range covered by the bands (MHz) | 345 to 754 | 296 to 613 | 395 to 886 | 450 to 550 | blocks, extracted ring |
 | Least overlap of adjacent bands (MHz) | 145 | 90 | 206 | 5 | blocks, extracted ring |
 | Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 4, -480 | 1, -418 | 5, -590 | | blocks, extracted ring |
 | Icp (µA), R (kΩ), C1 (pF), C2 (pF) | 16.8, 12.4, 70.3, 2.04 | 13.2, 13.8, 77.4, 2.24 | 19.7, 11.0, 63.3, 1.84 | | blocks, schematic |
-| Load on vctrl beside C2 (pF) | 0.400 | 0.371 | 0.436 | | blocks, extracted ring and pump schematic |
+| Load on vctrl beside C2 (pF) | 0.513 | 0.536 | 0.503 | | blocks, extracted ring and pump schematic |
 | Open-loop crossover (MHz) | 0.96 | 0.71 | 1.25 | 0.6 to 1.8 (own) | blocks, model |
-| Phase margin (°) | 63.6 | 65.0 | 61.6 | 55 | blocks, model |
+| Phase margin (°) | 63.2 | 64.5 | 61.3 | 55 | blocks, model |
 | The same from the filter, pump and lock band alone (°) | 65.2 | 66.4 | 63.6 | 55 (own) | margin, model |
-| Closed-loop bandwidth (MHz) | 1.54 | 1.09 | 2.09 | | blocks, model |
+| Closed-loop bandwidth (MHz) | 1.54 | 1.10 | 2.10 | | blocks, model |
 | Lock from reset, band search included (µs) | 13.4 | 14.6 | 13.4 | 40 | blocks, model with the RTL |
-| Jitter, 10 kHz to 15 MHz (ps rms) | 6.57 | 7.38 | 6.87 | 15 | blocks, model |
-| Shares: ring, pump, resistor, bias, reference (ps rms) | 2.94, 3.33, 2.96, 3.82, 0.37 | 3.77, 3.58, 3.44, 3.93, 0.33 | 3.13, 2.93, 2.69, 4.64, 0.42 | | blocks, model |
+| Jitter, 10 kHz to 15 MHz (ps rms) | 6.59 | 7.40 | 6.89 | 15 | blocks, model |
+| Shares: ring, pump, resistor, bias, reference (ps rms) | 2.95, 3.33, 2.97, 3.84, 0.37 | 3.80, 3.58, 3.44, 3.95, 0.33 | 3.14, 2.93, 2.69, 4.65, 0.42 | | blocks, model |
 | Ring phase noise at 1 MHz, free running (dBc/Hz) | -107.7 | -106.3 | -107.0 | -101 (plan) | blocks, model from the extracted ring's sensitivity and noise |
 | df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.005 | 0.082 | 0.052 | 0.1 (own) | blocks, extracted ring |
-| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 31 | 458 | 324 | printed only | blocks, model |
+| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 31 | 463 | 325 | printed only | blocks, model |
 | Worst adjacent phase error, 30 mismatch samples (ps) | 9.24, not met | | | 8 | phases, extracted ring (tt only) |
 | Pump source and sink mismatch, worst over bands and window (%) | 1.28 | 1.29 | 1.28 | ±3 (own) | blocks, schematic |
-| Replica-bias pole over the crossover | 570 | 269 | 581 | 30 or more (plan) | blocks, extracted ring and model |
+| Replica-bias pole over the crossover | 572 | 270 | 583 | 30 or more (plan) | blocks, extracted ring and model |
 | Ring, and stage 0's converter with the lane loads of phases 0 and 4 (mA) | 4.43, 1.81 | 3.91, 1.32 | 5.12, 2.45 | | blocks, extracted ring |
 | vdd - vmid at the bias block's operating point at -40 and 125 °C (V) | 0.638, 0.659 | 0.645, 0.677 | 0.609, 0.620 | 0.59 to 0.69 (own) | vmid, schematic |
 | Move of vdd - vmid from 1.14 to 1.26 V at -40 and 125 °C (mV) | 19.2, 17.8 | 24.7, 24.6 | 15.3, 14.1 | 20 at tt (own) | vmid, schematic |
 | Ring rail's rejection of vdd at 1 MHz, 13 mA load of kit sinks (dB) | 43.96 | 40.37 | 43.72 | 34 or more (own) | rail, schematic regulator alone |
 | Ring rail's dropout, change of vdd - vring from 1.26 to 1.12 V (mV) | 5.30 | 6.55 | 4.89 | 10 (own) | rail, schematic regulator alone |
 | From en to rail_ok, rail empty at the start (ns) | 664 | 723 | 561 | 1,000 (own) | rail, schematic regulator alone |
-| Restart of a whole-chip run from its node voltages, worst shift of the next ring and divider-clock edges (ps) | 0.058 | | | 0.1 at tt (own) | restart, extracted ring |
+| Restart of a whole-chip run from its node voltages, worst shift of the next ring and divider-clock edges (ps) | 0.059 | | | 0.1 at tt (own) | restart, extracted ring |
 | Bias start-up from enable (ns) | 186 | 274 | 139 | 200 (plan) | blocks, schematic |
-| Whole chip enabled in cal from its disabled operating point: divide ratio, first oscillation after enable (ns) | 16.000, 259 | 16.000, 352 | 16.000, 209 | 15.9 to 16.1 (own) | startup, extracted ring |
-| Supply current with en low (µA), and vctrl and vmid settled after enable (ns) | 0.23, 677 | 2.78, 770 | 0.10, 579 | 50 (own), START 1,536 ns | disabled, extracted ring |
+| Whole chip enabled in cal from its disabled operating point: divide ratio, first oscillation after enable (ns) | 16.000, 260 | 16.000, 353 | 16.000, 209 | 15.9 to 16.1 (own) | startup, extracted ring |
+| Supply current with en low (µA), and vctrl and vmid settled after enable (ns) | 0.22, 693 | 2.73, 792 | 0.10, 591 | 50 (own), START 1,536 ns | disabled, extracted ring |
 | Temperature hold, margin to the window's edge, worst of both supply ends (mV) | 173.9 | 119.5 | 134.4 | 0 or more (own) | temperature, extracted ring |
 | Divider tap edges missed in the temperature runs, both ends and both supplies | 0 | 0 | 0 | 0 (own) | temperature, extracted ring |
 | Edges missed at the divider tap and a far sampler, bands 0 and 7 at vmid and both window edges, worst of -40 and 125 °C and 1.14 and 1.26 V | 0 | 0 | 0 | 0 (own) | switching, extracted ring |
 | Least swing of those outputs over vdd, and the slowest 20 to 80% rise at the far sampler (ps), worst of the same four | 1.007, 124.8 | 1.014, 137.4 | 1.001, 122.9 | 0.9 (own) | switching, extracted ring |
 | phase_ok at feedback leads of 10 and 2 ns, a reference lead of 2 ns, and 0.3 ns | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 | 0, 0, 0, 1 (own) | blocks, schematic |
-| CPU of the blocks, margin, startup, loop, temperature and disabled benches (s) | 384, 66, 194, 1671, 228, 7 | 372, 61, 170, 1640, 211, 6 | 436, 79, 147, 1716, 220, 6 | | each bench |
-| CPU of the switching bench at -40 °C and 1.14 V, -40 °C and 1.26 V, 125 °C and 1.14 V, 125 °C and 1.26 V (s) | 37.1, 29.4, 27.2, 30.9 | 33.8, 31.9, 28.4, 28.7 | 36.9, 44.2, 36.1, 34.5 | | switching |
+| CPU of the blocks, margin, startup, loop, temperature and disabled benches (s) | 439, 65, 228, 1565, 210, 7 | 412, 60, 193, 1514, 193, 6 | 477, 75, 186, 1531, 226, 6 | | each bench |
+| CPU of the switching bench at -40 °C and 1.14 V, -40 °C and 1.26 V, 125 °C and 1.14 V, 125 °C and 1.26 V (s) | 33.9, 39.1, 34.8, 27.9 | 32.5, 29.8, 32.7, 27.9 | 46.4, 37.8, 34.1, 41.8 | | switching |
+| CPU of the balance bench at 125 °C and 1.26 V (s) | | | 158 | | balance |
 
-The figure of merit at tt, 10·log10((jitter / 1 s)² · power / 1 mW) with the blocks bench's 6.57 ps and the loop bench's 14.94 mW of that CI run, is -211.9 dB, against -209.7 dB with 7.34 ps and 19.9 mW in the CI run at 501e343.
+The figure of merit at tt, 10·log10((jitter / 1 s)² · power / 1 mW) with the blocks bench's 6.59 ps and the loop bench's 14.94 mW of that CI run, is -211.9 dB, against -209.7 dB with 7.34 ps and 19.9 mW in the CI run at 501e343.
 
 The control logic's rows are met. The logic bench ran 17 cases with no failures and no unknown outputs after reset, and the flow routed the logic with no violation and positive setup and hold slack at the slow and fast corners (below).
 
@@ -85,7 +87,7 @@ The phase buffers are now one converter for each ring stage (circuits/phbuf.spic
 
 ## The ring's rail
 
-20 mV of ripple at 1 MHz on vdd still moves the lanes' clock by 31 to 458 ps peak to peak, because the ring, its bias and the converters' first stages all run from vdd and their large supply terms cancel only in part. The plan in doc/ring_rail_plan.md moves everything that sets the ring's frequency onto vring, a rail regulated a fixed 150 mV below a low-passed copy of vdd. It was reviewed before any design (S1 to S8 in doc/design_review.rst).
+20 mV of ripple at 1 MHz on vdd still moves the lanes' clock by 31 to 463 ps peak to peak (CI run at cc2bfae), because the ring, its bias and the converters' first stages all run from vdd and their large supply terms cancel only in part. The plan in doc/ring_rail_plan.md moves everything that sets the ring's frequency onto vring, a rail regulated a fixed 150 mV below a low-passed copy of vdd. It was reviewed before any design (S1 to S8 in doc/design_review.rst).
 
 The regulator is built and measured on its own (circuits/ldo.spice, doc/rail.md, `make rail`). A 5 mm PMOS pass device is driven by an error amplifier whose output mirror sits on vdd, so its gate follows the ripple, and the loop's gain of about 40 dB at 1 MHz divides what the device's gds lets through. The drop comes from a resistor string whose current mixes a beta-multiplier unit and threshold-reference units, which holds it at 143 to 158 mV over the corners and temperature. Its bench loads it with kit sinks shaped like the ring's and converters' tails, and its rows (rail_rejection, rail_dropout and rail_start, own) are met at tt, ss_hot and ff_cold and at the four crossings by hand. It is not placed in the chip yet, so none of the chip's figures above include it.
 
@@ -120,7 +122,7 @@ The startup bench enables the whole chip from the disabled chip's operating poin
 
 signoff extracts the ring with one MOS instance a finger, 305 against 68 in the schematic, and a whole-chip run on that netlist costs about twice one on the schematic. layout/ring_merge.tcl therefore flattens the drawn ring and extracts it with Magic's parallel devices merged, which gives 68 instances and keeps every capacitor (1,234 fF of wiring against signoff's 1,229 fF), and the ring's `extracted` key in signoff/kowlane.toml makes every bench simulate it. signoff matches it against the schematic before it is used. On the blocks bench at tt, 208 of its 211 figures agreed within 1% or 0.5 ps with signoff's own extraction, and the three that did not come from the impulse-sensitivity kicks, which move by several percent with the bench's 40 ps step limit on either netlist (doc/attempts/ci_time-2.md). In the CI run at 6f3347f the loop bench took 876 to 1020 s of wall time a corner on the merged netlist, against 2498 to 2764 s on signoff's in the CI run at 72ef78c. The CI run's own time is tracked as ci_time in signoff/pending.
 
-tools/plots.py draws the tuning, lock and noise plots from the printed output of the benches of the CI run at 4672907 and the blocks bench's loop_params.json at tt (`make plots-signoff` in the CI run's clone), and tools/ring_layout.py the floorplan (`make ring-plot`). Note that `make blocks`, `make loop` and the other bench targets simulate the ring's schematic, and `PATH=build/venv/bin:$PATH signoff sim signoff/kowlane.toml BENCH --corner tt` runs a bench on the extracted ring as CI does.
+tools/plots.py draws the tuning, lock and noise plots from the printed output of the benches of the CI run at cc2bfae and the blocks bench's loop_params.json at tt (`make plots-signoff` in the CI run's clone), and tools/ring_layout.py the floorplan (`make ring-plot`). Note that `make blocks`, `make loop` and the other bench targets simulate the ring's schematic, and `PATH=build/venv/bin:$PATH signoff sim signoff/kowlane.toml BENCH --corner tt` runs a bench on the extracted ring as CI does.
 
 ## The loop bench
 
@@ -133,15 +135,15 @@ A whole-chip reference cycle on transistors costs about 17 s of CPU, and the fil
 | (b) locked | The whole chip on transistors from (a)'s final vctrl and C1, with the divider released at 200 ns, in a trim run that finds the ring's error from 500 MHz. From the trim run's node voltages 1 ns before the release, with vctrl and C1 moved by the trim, the chip runs locked for 6 reference cycles from (a)'s settled offset. Two runs then go side by side from that run-in's node voltages 3 ns before its next reference edge, with that edge moved so that fb comes 70 ps later and 70 ps earlier than the offset the run-in held, for 16 reference cycles each | locked, power_mw, divide_count, correction_sign, step_halved, each the worse of the two runs |
 | (c) agreement | The whole chip on transistors from the preset with the 2 ns start for 24 cycles, from its free run's node voltages 1 ns before the release, as an ngspice process beside (a) and (b), against the time-domain model started from the free-running frequency of the same deck with the pump idle | agreement_pct, and the same against models with twice and half the true Kvco |
 
-A 100 ns run of run (a) is made first and its cost a cycle printed (1.20 to 1.74 s of CPU in the CI run at 4672907). Run (a) settled at a signed offset (settled_offset_ps) of 22.1, 21.9 and 51.7 ps at tt, ss_hot and ff_cold. In run (b) the trimmed chip then ran locked on transistors for six reference cycles from that offset and held 18.3, -8.6 and 57.1 ps at its last edge (run_in_held_offset_ps), and both steps are read from there. At ss_hot the transistor loop holds its lock about 30 ps earlier than run (a) says, which the fitted ring does not see, and at ff_cold the run-in was still falling by about 7 ps a cycle at its last edge. The two step runs start from the run-in's node voltages 3 ns before its next reference edge, with that edge moved 70 ps either way, and each step is read a cycle after it is applied. In the CI run the late steps read 54.5, 48.7 and 31.1 ps and the early steps -69.8, -73.1 and -76.2 ps. Every step run came within half the step by the first to sixth reference cycle, and over its last 4 cycles it had taken back 50 to 100% of the applied 70 ps. Half the difference of the two runs is the step's own response and half their sum what the start does alone, and the bench prints both (step_response_ps, step_common_ps), which no row reads. Before the run-in, run (b) started from run (a)'s offset, and once restarts kept every node of the merged ring its early step at ss_hot stalled for four cycles against the start's own drift and read a correction sign of -1 (CI run at 92354f9, doc/failures/loop-step-sign-ss-hot.md). With the restarts of 7d79f1c, which put 36 ring nodes back at their DC values, the late and early steps had read 67.4 and -49.6, 57.1 and -64.6, and 84.0 and -31.4 ps at the three corners. Runs (b) and (c) start from the node voltages of a paused run, and the restart bench pauses a whole-chip run on the merged extraction at 20 ns, restarts it from its 300 node voltages and reads 0.058 ps between the next ring and divider-clock edges of the two runs at tt (restart_error, own, 0.1 ps). Figures at ff_cold had moved between builds because Magic wrote the merged ring's capacitors in another order each time, which layout/ring_merge.tcl now sorts (doc/failures/loop-ff-cold-repeat.md). locked is 1 when, over 16 reference cycles, every oscillator period is within 0.1% of 2 ns and every reference-to-feedback offset is within 200 ps. The static phase error is the magnitude of the mean offset over the last 16 cycles of run (a). `make loop64` keeps the first loop's run, the whole chip on transistors alone for up to 64 cycles.
+A 100 ns run of run (a) is made first and its cost a cycle printed (1.09 to 1.96 s of CPU in the CI run at cc2bfae). Run (a) settled at a signed offset (settled_offset_ps) of -0.63, -2.79 and 23.05 ps at tt, ss_hot and ff_cold. In run (b) the trimmed chip then ran locked on transistors for six reference cycles from that offset and held -12.4, -34.4 and 9.4 ps at its last edge (run_in_held_offset_ps), and both steps are read from there. At ss_hot the transistor loop holds its lock about 30 ps earlier than run (a) says, which the fitted ring does not see, and at tt and ff_cold the run-in was still moving by about 18 and 8 ps a cycle at its last edge. The two step runs start from the run-in's node voltages 3 ns before its next reference edge, with that edge moved 70 ps either way, and each step is read a cycle after it is applied. In the CI run the late steps read 65.8, 66.5 and 46.3 ps and the early steps -65.9, -60.4 and -62.7 ps. Every step run came within half the step by the second to sixth reference cycle, and over its last 4 cycles it had taken back 83 to 99% of the applied 70 ps. Half the difference of the two runs is the step's own response and half their sum what the start does alone, and the bench prints both (step_response_ps, step_common_ps), which no row reads. Before the run-in, run (b) started from run (a)'s offset, and once restarts kept every node of the merged ring its early step at ss_hot stalled for four cycles against the start's own drift and read a correction sign of -1 (CI run at 92354f9, doc/failures/loop-step-sign-ss-hot.md). With the restarts of 7d79f1c, which put 36 ring nodes back at their DC values, the late and early steps had read 67.4 and -49.6, 57.1 and -64.6, and 84.0 and -31.4 ps at the three corners. Runs (b) and (c) start from the node voltages of a paused run, and the restart bench pauses a whole-chip run on the merged extraction at 20 ns, restarts it from its node voltages and reads 0.059 ps between the next ring and divider-clock edges of the two runs at tt (restart_error, own, 0.1 ps). Figures at ff_cold had moved between builds because Magic wrote the merged ring's capacitors in another order each time, which layout/ring_merge.tcl now sorts (doc/failures/loop-ff-cold-repeat.md). locked is 1 when, over 16 reference cycles, every oscillator period is within 0.1% of 2 ns and every reference-to-feedback offset is within 200 ps. The static phase error is the magnitude of the mean offset over the last 16 cycles of run (a). `make loop64` keeps the first loop's run, the whole chip on transistors alone for up to 64 cycles.
 
-CI's fast corner is cold, and the pump's idle nodes sat furthest from vctrl in fast silicon when hot, so the balance bench (benches/balance.py, `make balance CORNER=ff_hot_high`) reads the static phase error at ff with 125 °C and 1.26 V and the passives at bcs, where the row static_phase_error_fast_hot (own) holds it to the specification's 60 ps. It closes the loop on the detector, pump, filter, bias block and the top level's divider, all on transistors, around an XSPICE oscillator fitted to the extracted ring's tuning at that point, which clocks the divider through a kit buffer (sg13g2_buf_2). The reference comes through 200 Ω with 100 ps edges, as in run (a). With the real divider a cycle costs about 6 s of CPU, so the bench does not wait for the R·C1 tail. It runs 16 cycles from fb 250 ps late and reads the offset at which the charge stored on C1 and C2 over a cycle is zero, from a straight line through (offset, stored charge) whose slope is about the pump current, and it fails when that zero lies outside the offsets of the run. On the old pump the bench read 83.72 ps there and the same loop run by hand to run (a)'s settling criterion settled at 79.7 ps after 136 cycles. On the present pump the bench reads 26.78 ps and the settled loop 26.57 ps after 128 cycles (hand runs at commit 59ac58a with the present circuits/cp.spice, extracted ring in the preset). By hand it read -7.79, -13.54 and 23.00 ps at tt, ss_hot and ff_cold, where run (a) settles at -0.63, -2.79 and 23.05 ps, so the two loops differ by up to about 11 ps. They differ in the divider (real here, fitted in run (a)), in the replica-bias lag (left out here) and in how the offset is read, and which of these makes the difference was not traced.
+CI's fast corner is cold, and the pump's idle nodes sat furthest from vctrl in fast silicon when hot, so the balance bench (benches/balance.py, `make balance CORNER=ff_hot_high`) reads the static phase error at ff with 125 °C and 1.26 V and the passives at bcs, where the row static_phase_error_fast_hot (own) holds it to the specification's 60 ps. It closes the loop on the detector, pump, filter, bias block and the top level's divider, all on transistors, around an XSPICE oscillator fitted to the extracted ring's tuning at that point, which clocks the divider through a kit buffer (sg13g2_buf_2). The reference comes through 200 Ω with 100 ps edges, as in run (a). With the real divider a cycle costs about 6 s of CPU, so the bench does not wait for the R·C1 tail. It runs 16 cycles from fb 250 ps late and reads the offset at which the charge stored on C1 and C2 over a cycle is zero, from a straight line through (offset, stored charge) whose slope is about the pump current, and it fails when that zero lies outside the offsets of the run. On the old single-stage dummy buffer the bench read 83.72 ps there, and the same loop run by hand to run (a)'s settling criterion settled at 79.7 ps after 136 cycles. With the present pump the CI run at cc2bfae reads 26.78 ps for 158 s of CPU, and the settled loop by hand 26.57 ps after 128 cycles (circuits of 5a75ace, extracted ring in the preset). By hand on the same circuits the bench read -7.79, -13.54 and 23.00 ps at tt, ss_hot and ff_cold, where run (a) of the CI run settles at -0.63, -2.79 and 23.05 ps, so the two loops differ by up to about 11 ps. They differ in the divider (real here, fitted in run (a)), in the replica-bias lag (left out here) and in how the offset is read, and which of these makes the difference was not traced.
 
 ## Bringing up the control logic
 
 The logic in rtl/ runs on the reference clock. After enable it holds the bias and ring on with cal high for 48 cycles (1.5 µs), so vctrl and the filter's C1 node come up to vmid from vss, where the disabled chip holds them, then runs a three-step binary search over the band code. Each step waits 4 cycles and counts fb over 32 reference cycles, and the band kept is whichever of the two measured bands beside the boundary counted nearer 32. CHECK counts the kept band over 128 cycles and must read 128 within CHECKWIN (12 counts after reset). ACQUIRE then closes the loop, and locked is set after 64 successive phase_ok cycles together with a 128-cycle count of 128 ± 1. In LOCKED, four successive cycles without phase_ok or a running count error beyond ±2 cycles set lost_lock and send the logic back to ACQUIRE in the same band. After 16 windows without lock the other neighbouring band is tried once, and then cal_fail is set.
 
-A small counter clocked by fb passes its value to the reference domain as Gray code through two flops. A watchdog in the fb domain watches a Gray count of reference cycles, and when it stops for three fb cycles it drops cp_en and locked at once. Until then the detector sees fb edges and no reference, so dn stays high and the pump raises vctrl, and the ring holds a frequency a few percent slow on C1 while the reference is away. In the logic bench's reference_loss case at tt (model, on tests/cases/model_tt.json from the extracted ring), cp_en fell 192 ns after the reference stopped, vctrl had risen by 40 mV, and the ring held 4.25% below 500 MHz (held_frequency_error_tt_pct, CI run named under Results) until the reference returned. The register map is described once in rdl/kowlane.rdl, and `make regs` generates the C header sw/kowlane_regs.h and the table doc/registers.md from it with PeakRDL. The register block itself, rtl/kowlane_regs.sv, is written by hand, because PeakRDL's own SystemVerilog does not compile in Icarus 13, and tests/test_registers.py checks it against the SystemRDL as systemrdl-compiler elaborates it (addresses, reset values, access types, write-1-to-clear).
+A small counter clocked by fb passes its value to the reference domain as Gray code through two flops. A watchdog in the fb domain watches a Gray count of reference cycles, and when it stops for three fb cycles it drops cp_en and locked at once. Until then the detector sees fb edges and no reference, so dn stays high and the pump raises vctrl, and the ring holds a frequency a few percent slow on C1 while the reference is away. In the logic bench's reference_loss case at tt (model, on tests/cases/model_tt.json from the extracted ring), the ring held 3.77% below 500 MHz (held_frequency_error_tt_pct, CI run named under Results) until the reference returned. The register map is described once in rdl/kowlane.rdl, and `make regs` generates the C header sw/kowlane_regs.h and the table doc/registers.md from it with PeakRDL. The register block itself, rtl/kowlane_regs.sv, is written by hand, because PeakRDL's own SystemVerilog does not compile in Icarus 13, and tests/test_registers.py checks it against the SystemRDL as systemrdl-compiler elaborates it (addresses, reset values, access types, write-1-to-clear).
 
 sw/bringup.c is the sequence a chip's firmware runs: enable, wait for cal_done or cal_fail, read band, status and count, then clear and log the sticky bits. It restarts the search only on cal_fail, or when locked stays low past the ACQUIRE time-out, because the logic relocks in the same band within a few microseconds and a restart would hold the lanes' clock off for another 12 to 16 µs. The time-out covers both of the logic's attempts of 16 windows of 128 cycles, the 16-cycle recentring between them and one window more (135.7 µs in all, sw/bringup.h), so the code never restarts the search while the logic is still trying the other band. The logic bench's case bringup_other_band runs the code where only that other band can lock. Register access goes through read and write callbacks, so the same code runs on a chip and in the logic bench, where cocotb's bridge and resume let the C call, made through ctypes, drive APB transactions on the RTL.
 

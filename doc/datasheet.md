@@ -59,7 +59,7 @@ Note that BAND follows the search result while band_override is clear, so firmwa
 | ACQUIRE | cal low, cp_en high. 64 successive phase_ok cycles and a 128-cycle count of 128 ± 1 set locked | 4.1 µs at least |
 | LOCKED | Four missed phase_ok cycles, or a running count error beyond ±2, set lost_lock and return to ACQUIRE in the same band | |
 
-In the logic bench the loop locks 13.4, 14.6 and 13.4 µs after enable at tt, ss_hot and ff_cold (model, on the parameters that `make model-cases` wrote through signoff from the blocks bench on the extracted ring, tests/cases/model_{tt,ss_hot,ff_cold}.json at commit 739ad2d). The lock time is set by the logic's own counts, because the loop settles within the first 128-cycle window of ACQUIRE. At ss_hot the search measures one band more, because band 1 counts exactly 32. ACQUIRE gives up after 16 windows (65.5 µs), tries the other band beside the boundary once, and then sets cal_fail with the loop still closed. If the reference stops, the fb-domain watchdog drops cp_en and locked within about 0.2 µs. Until then the detector holds dn high and the pump raises vctrl, so the ring holds a frequency a few percent slow on C1 while the reference is away (4.25% at tt in the logic bench's reference_loss case on the model, held_frequency_error_tt_pct). The loop relocks in the same band about 4.4 µs after the reference returns.
+In the logic bench the loop locks 13.4, 14.6 and 13.4 µs after enable at tt, ss_hot and ff_cold (model, on the parameters that `make model-cases` wrote through signoff from the blocks bench on the extracted ring, tests/cases/model_{tt,ss_hot,ff_cold}.json for the circuits of commit 5a75ace). The lock time is set by the logic's own counts, because the loop settles within the first 128-cycle window of ACQUIRE. At ss_hot the search measures one band more, because band 1 counts exactly 32. ACQUIRE gives up after 16 windows (65.5 µs), tries the other band beside the boundary once, and then sets cal_fail with the loop still closed. If the reference stops, the fb-domain watchdog drops cp_en and locked within about 0.2 µs. Until then the detector holds dn high and the pump raises vctrl, so the ring holds a frequency a few percent slow on C1 while the reference is away (3.77% at tt in the logic bench's reference_loss case on the model, held_frequency_error_tt_pct). The loop relocks in the same band about 4.4 µs after the reference returns.
 
 ## Bring-up code
 
@@ -82,46 +82,47 @@ sw/bringup.c (header sw/bringup.h) needs two register callbacks, a delay and an 
 
 ## Performance
 
-Every figure below comes from the CI run at commit 914dcde named in the README (`signoff run signoff/kowlane.toml` and `signoff run signoff/ring.toml`), in which every spec row passed. That run's verdict was SIGNOFF FAIL only because signoff/pending still named the adjacent phase error, which it met. The row was removed, and the CI run at 7d79f1c, on the same circuits and with the same figures, ended SIGNOFF PASS for both configurations (43 of 43 spec items, 5 of 5 planted faults, exit status 0), as the README says. The ring in those runs is its drawn layout, extracted with capacitance only and its parallel fingers merged, and every other block is its schematic.
+Every figure below comes from the CI run at commit cc2bfae named in the README (`signoff run signoff/kowlane.toml` and `signoff run signoff/ring.toml`), in which every spec row passed except the adjacent phase error, which signoff/pending lists, so kowlane.toml ended SIGNOFF OPEN and ring.toml SIGNOFF PASS. The ring in those runs is its drawn layout, extracted with capacitance only and its parallel fingers merged, and every other block is its schematic. The balance bench's oscillator is fitted to that extraction's tuning.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source and bench |
 |---|---|---|---|---|---|
 | Output frequency, eight phases 250 ps apart | 500 MHz | 500 MHz | 500 MHz | | |
 | Locked on transistors, run (b), the worse of its two step runs | 1 | 1 | 1 | 1 | loop, extracted ring |
-| Static phase error, run (a) settled (ps) | 22.1 | 21.9 | 51.7 | 60 | loop, extracted ring |
-| Cycle at which run (a) settled | 152 | 160 | 136 | 400 (bound) | loop, extracted ring |
+| Static phase error, run (a) settled (ps) | 0.63 | 2.79 | 23.05 | 60 | loop, extracted ring |
+| Static phase error at 125 °C and 1.26 V, the offset at which the loop stores no charge (ps) | | | 26.78 | 60 (own) | balance, oscillator fitted to the extracted ring, other blocks schematic |
+| Cycle at which run (a) settled | 168 | 200 | 128 | 400 (bound) | loop, extracted ring |
 | Power with lane loads, run (b), the larger of its two step runs (mW) | 14.9 | 10.9 | 18.9 | 25 at tt | loop, extracted ring |
 | Divide count, and sign of the correction of the 70 ps steps, run (b), the worse of the two | 16, right | 16, right | 16, right | 16, right (own) | loop, extracted ring |
-| Step read a cycle after it is applied, late and early (ps) | 54.5, -69.8 | 48.7, -73.1 | 31.1, -76.2 | | loop, extracted ring |
-| Cycles until the offset is within half the step of the settled offset, late and early | 3, 6 | 4, 5 | 1, 5 | 16 (own) | loop, extracted ring |
-| Model against transistors after the 2 ns start, run (c) (%) | 2.74 | 8.84 | 7.42 | 20 | loop, model and extracted ring |
-| The same with twice and half the true Kvco (%) | 35.1, 28.9 | 40.5, 28.8 | 30.7, 36.3 | 20 or more (own) | loop, model and extracted ring |
-| Reference spur (dBc) | -65.5 | -67.1 | -56.1 | -35 | blocks, extracted ring |
-| Range covered by the bands (MHz) | 345 to 754 | 296 to 613 | 394 to 886 | 450 to 550 | blocks, extracted ring |
+| Step read a cycle after it is applied, late and early (ps) | 65.8, -65.9 | 66.5, -60.4 | 46.3, -62.7 | | loop, extracted ring |
+| Cycles until the offset is within half the step of the settled offset, late and early | 3, 5 | 4, 6 | 2, 4 | 16 (own) | loop, extracted ring |
+| Model against transistors after the 2 ns start, run (c) (%) | 1.37 | 6.22 | 10.29 | 20 | loop, model and extracted ring |
+| The same with twice and half the true Kvco (%) | 35.0, 30.4 | 39.5, 31.3 | 30.3, 37.6 | 20 or more (own) | loop, model and extracted ring |
+| Reference spur (dBc) | -74.6 | -78.3 | -59.8 | -35 | blocks, extracted ring |
+| Range covered by the bands (MHz) | 345 to 754 | 296 to 613 | 395 to 886 | 450 to 550 | blocks, extracted ring |
 | Least overlap of adjacent bands (MHz) | 145 | 90 | 206 | 5 | blocks, extracted ring |
 | Band nearest 500 MHz at vmid, and Kvco at the lock point (MHz/V) | 4, -480 | 1, -418 | 5, -590 | | blocks, extracted ring |
 | Icp (µA), R (kΩ), C1 (pF), C2 (pF) | 16.8, 12.4, 70.3, 2.04 | 13.2, 13.8, 77.4, 2.24 | 19.7, 11.0, 63.3, 1.84 | | blocks, schematic |
-| Load on vctrl beside C2 (pF) | 0.400 | 0.371 | 0.436 | | blocks, extracted ring and pump schematic |
+| Load on vctrl beside C2 (pF) | 0.513 | 0.536 | 0.503 | | blocks, extracted ring and pump schematic |
 | Open-loop crossover (MHz) | 0.96 | 0.71 | 1.25 | 0.6 to 1.8 (own) | blocks, model |
-| Phase margin (°) | 63.6 | 65.0 | 61.6 | 55 | blocks, model |
+| Phase margin (°) | 63.2 | 64.5 | 61.3 | 55 | blocks, model |
 | The same from the filter, pump and lock band alone (°) | 65.2 | 66.4 | 63.6 | 55 (own) | margin, model |
-| Closed-loop bandwidth (MHz) | 1.54 | 1.09 | 2.09 | | blocks, model |
+| Closed-loop bandwidth (MHz) | 1.54 | 1.10 | 2.10 | | blocks, model |
 | Lock from reset, band search included (µs) | 13.4 | 14.6 | 13.4 | 40 | blocks, model with the RTL |
-| Jitter, 10 kHz to 15 MHz (ps rms) | 6.57 | 7.38 | 6.87 | 15 | blocks, model |
-| Shares: ring, pump, resistor, bias, reference (ps rms) | 2.94, 3.33, 2.96, 3.82, 0.37 | 3.77, 3.58, 3.44, 3.93, 0.33 | 3.13, 2.93, 2.69, 4.64, 0.42 | | blocks, model |
+| Jitter, 10 kHz to 15 MHz (ps rms) | 6.59 | 7.40 | 6.89 | 15 | blocks, model |
+| Shares: ring, pump, resistor, bias, reference (ps rms) | 2.95, 3.33, 2.97, 3.84, 0.37 | 3.80, 3.58, 3.44, 3.95, 0.33 | 3.14, 2.93, 2.69, 4.65, 0.42 | | blocks, model |
 | Ring phase noise at 1 MHz, free running (dBc/Hz) | -107.7 | -106.3 | -107.0 | -101 (plan) | blocks, model from the extracted ring's sensitivity and noise |
 | df/dvdd at fixed vdd - vctrl, over abs(Kvco) | 0.005 | 0.082 | 0.052 | 0.1 (own) | blocks, extracted ring |
-| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 31 | 458 | 324 | printed only | blocks, model |
+| Deterministic jitter, 20 mV at 1 MHz on vdd (ps peak to peak) | 31 | 463 | 325 | printed only | blocks, model |
 | Worst adjacent phase error, 30 mismatch samples (ps) | 9.24, not met | | | 8 | phases, extracted ring (tt only) |
 | Pump source and sink mismatch, worst over bands and window (%) | 1.28 | 1.29 | 1.28 | ±3 (own) | blocks, schematic |
-| Replica-bias pole over the crossover | 570 | 269 | 581 | 30 or more (plan) | blocks, extracted ring and model |
+| Replica-bias pole over the crossover | 572 | 270 | 583 | 30 or more (plan) | blocks, extracted ring and model |
 | Ring, and stage 0's converter with the lane loads of phases 0 and 4 (mA) | 4.43, 1.81 | 3.91, 1.32 | 5.12, 2.45 | | blocks, extracted ring |
 | vdd - vmid at the bias block's operating point at -40 and 125 °C (V) | 0.638, 0.659 | 0.645, 0.677 | 0.609, 0.620 | 0.59 to 0.69 (own) | vmid, schematic |
 | Move of vdd - vmid from 1.14 to 1.26 V at -40 and 125 °C (mV) | 19.2, 17.8 | 24.7, 24.6 | 15.3, 14.1 | 20 at tt (own) | vmid, schematic |
-| Restart of a whole-chip run from its node voltages, worst shift of the next ring and divider-clock edges (ps) | 0.058 | | | 0.1 at tt (own) | restart, extracted ring |
+| Restart of a whole-chip run from its node voltages, worst shift of the next ring and divider-clock edges (ps) | 0.059 | | | 0.1 at tt (own) | restart, extracted ring |
 | Bias start-up from enable (ns) | 186 | 274 | 139 | 200 (plan) | blocks, schematic |
-| Whole chip enabled in cal from its disabled operating point: divide ratio, first oscillation after enable (ns) | 16.000, 259 | 16.000, 352 | 16.000, 209 | 15.9 to 16.1 (own) | startup, extracted ring |
-| Supply current with en low (µA), and vctrl and vmid settled after enable (ns) | 0.23, 677 | 2.78, 770 | 0.10, 579 | 50 (own), START 1,536 ns | disabled, extracted ring |
+| Whole chip enabled in cal from its disabled operating point: divide ratio, first oscillation after enable (ns) | 16.000, 260 | 16.000, 353 | 16.000, 209 | 15.9 to 16.1 (own) | startup, extracted ring |
+| Supply current with en low (µA), and vctrl and vmid settled after enable (ns) | 0.22, 693 | 2.73, 792 | 0.10, 591 | 50 (own), START 1,536 ns | disabled, extracted ring |
 | Temperature hold, margin to the window's edge, worst of both supply ends (mV) | 173.9 | 119.5 | 134.4 | 0 or more (own) | temperature, extracted ring |
 | Divider tap edges missed in the temperature runs, both ends and both supplies | 0 | 0 | 0 | 0 (own) | temperature, extracted ring |
 | Edges missed at the divider tap and a far sampler, bands 0 and 7 at vmid and both window edges, worst of -40 and 125 °C and 1.14 and 1.26 V | 0 | 0 | 0 | 0 (own) | switching, extracted ring |
@@ -153,12 +154,12 @@ Random jitter and phase noise are estimates from simulated sensitivities and dev
 
 | Supply current at vdd (mA) | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|
-| Whole chip with the lane loads, run (b) | 12.43 | 9.53 | 14.95 | extracted ring, loop |
-| Ring | 4.38 | 3.93 | 5.09 | extracted ring, blocks |
-| Stage 0's converter with the lane loads of phases 0 and 4, and its divider tap (four converters are fitted) | 1.79 | 1.32 | 2.41 | extracted ring, blocks |
+| Whole chip with the lane loads, run (b) | 12.45 | 9.55 | 14.97 | extracted ring, loop |
+| Ring | 4.43 | 3.91 | 5.12 | extracted ring, blocks |
+| Stage 0's converter with the lane loads of phases 0 and 4, and its divider tap (four converters are fitted) | 1.81 | 1.32 | 2.45 | extracted ring, blocks |
 | Detector, divider | 0.015, 0.014 | 0.014, 0.014 | 0.015, 0.016 | schematic, blocks, CI run at b5c75c4 |
 
-The whole-chip currents are the loop bench's power over vdd. The phase buffers take most of it, because each ring stage's converter carries three first-stage slices so that every ring node sees the load that the band plan was tuned with.
+The first three rows come from the CI run at cc2bfae, and the whole-chip currents are the loop bench's power over vdd. The phase buffers take most of it, because each ring stage's converter carries three first-stage slices so that every ring node sees the load that the band plan was tuned with.
 
 ## Temperature
 
@@ -166,11 +167,11 @@ The band is chosen once at start-up. The temperature bench keeps the band neares
 
 ## Known limits
 
-The spacing between adjacent phases does not meet its 8 ps row. In the CI run at 4672907 the 30 fixed-seed mismatch samples at tt read 1.23 to 9.24 ps on the merged extraction of the ring, with three samples over 8 ps (worst sample 19), so adjacent_phase_error is on signoff/pending. The same seeds read 2.43 to 7.87 ps in the CI run at 914dcde, before the vmid reference added instances to the bias block and so redrew every sample, with nothing on the timed path changed. The spread is about 2.75 ps rms a spacing (doc/attempts/adjacent_phase_error-9.md), and by a Monte Carlo of eight independent edges the worst of 30 samples sits near 8.1 ps on a median draw, so the row sits at its limit whichever devices a seed draws.
+The spacing between adjacent phases does not meet its 8 ps row. In the CI runs at 4672907 and cc2bfae the 30 fixed-seed mismatch samples at tt read 1.23 to 9.24 ps on the merged extraction of the ring, with three samples over 8 ps (worst sample 19), so adjacent_phase_error is on signoff/pending. The same seeds read 2.43 to 7.87 ps in the CI run at 914dcde, before the vmid reference added instances to the bias block and so redrew every sample, with nothing on the timed path changed. The spread is about 2.75 ps rms a spacing (doc/attempts/adjacent_phase_error-9.md), and by a Monte Carlo of eight independent edges the worst of 30 samples sits near 8.1 ps on a median draw, so the row sits at its limit whichever devices a seed draws.
 
-The deterministic jitter from 20 mV of supply ripple at 1 MHz reads 31, 458 and 324 ps peak to peak at tt, ss_hot and ff_cold (blocks, model, CI run at 4672907), against 48, 359 and 289 ps with the vmid reference before the lift (CI run at 914dcde), whose lower drop put ss_hot's lock point where df/dvdd was 0.064 of abs(Kvco) against 0.082 now. doc/ring_rail_plan.md plans a regulated rail for the ring to bring it to 20 ps. The regulator (ldo above) meets its own rows, but it is not placed: with it placed and the pump, bias block and converters rebuilt for the rail, hand runs on the branch integrate at ddfc342 read 6.1, 28.3 and 9.1 ps (blocks, model), and they lost the loop gain at ss_hot and the jitter row at ff_cold, so that branch is not merged (doc/attempts/supply_sensitivity-6.md). The tail's gate is referenced to vss, but nbias still moves about 11 mV from 1.14 to 1.26 V, because the threshold reference's drop follows vdd a little (doc/attempts/temperature_hold-2.md). No row limits it.
+The deterministic jitter from 20 mV of supply ripple at 1 MHz reads 31, 463 and 325 ps peak to peak at tt, ss_hot and ff_cold (blocks, model, CI run at cc2bfae), against 48, 359 and 289 ps with the vmid reference before the lift (CI run at 914dcde), whose lower drop put ss_hot's lock point where df/dvdd was 0.064 of abs(Kvco) against 0.082 now. doc/ring_rail_plan.md plans a regulated rail for the ring to bring it to 20 ps. The regulator (ldo above) meets its own rows, but it is not placed: with it placed and the pump, bias block and converters rebuilt for the rail, hand runs on the branch integrate at ddfc342 read 6.1, 28.3 and 9.1 ps (blocks, model), and they lost the loop gain at ss_hot and the jitter row at ff_cold, so that branch is not merged (doc/attempts/supply_sensitivity-6.md). The tail's gate is referenced to vss, but nbias still moves about 11 mV from 1.14 to 1.26 V, because the threshold reference's drop follows vdd a little (doc/attempts/temperature_hold-2.md). No row limits it.
 
-The static phase error reads 0.63, 2.79 and 23.05 ps at tt, ss_hot and ff_cold (run (a)) and 26.78 ps at ff with 125 °C and 1.26 V (balance bench, own row static_phase_error_fast_hot), in hand runs at commit 59ac58a with the present pump (extracted ring). What is left does not come from the pump's dummy node, because with an ideal follower of vctrl in place of its buffer, as a diagnostic, the balance bench read 27.17 ps at that point. Run (b)'s run-in on transistors held -12.4, -34.4 and 9.4 ps after six cycles, so at ss_hot the transistor loop holds its lock about 30 ps earlier than run (a), which the fitted ring does not see. Why the two differ there has not been traced.
+The static phase error reads 0.63, 2.79 and 23.05 ps at tt, ss_hot and ff_cold (run (a)) and 26.78 ps at ff with 125 °C and 1.26 V (balance bench, own row static_phase_error_fast_hot), in the CI run at cc2bfae. What is left does not come from the pump's dummy node, because with an ideal follower of vctrl in place of its buffer, as a diagnostic, the balance bench read 27.17 ps at that point (by hand on the circuits of 6000c77). Run (b)'s run-in on transistors held -12.4, -34.4 and 9.4 ps after six cycles, so at ss_hot the transistor loop holds its lock about 30 ps earlier than run (a), which the fitted ring does not see. Why the two differ there has not been traced.
 
 vdd - vmid, the calibration point, rises by 12 to 32 mV from -40 to 125 °C with the lifted reference, where the old one fell by about 40 mV, and its move with the supply at tt is 19.2 mV at -40 °C against the 20 mV row. At ss_hot and ss_rc_fast it moves 24.7 and 21.2 mV, where the row only prints it (doc/attempts/vmid_drop-3.md). The diode's current is the difference of mirrored units, so mismatch moves the drop about twice as far as before: over the thirty fixed-seed samples of the phases bench at tt it read 0.617 to 0.700 V (`signoff sim signoff/kowlane.toml phases --corner tt --samples 30` at da1ae26), against 0.628 to 0.673 V with the old reference (two-core CI run at b93cd59). No row holds the drop under mismatch.
 
