@@ -53,7 +53,7 @@ Limits are the specification's, except those marked (own), which are rows of our
 | Bias start-up from enable (ns) | 241 | 251 | 197 | 180 | 200 (plan) | blocks, schematic |
 | CPU of the blocks and startup benches (s) | 377, 213 | 320, 183 | 357, 205 | 332, 208 | | each bench |
 
-Every row of the specification holds at all four crossings, and so does the static phase error at ff_hot_high, where the balance bench reads 26.78 ps (the row static_phase_error_fast_hot, own, which CI runs at ff_cold's corners with 125 °C and 1.26 V). With the old single-stage dummy buffer it read 83.72 ps there, and the dummy sat 10.5 mV above vctrl at ff_hot_low too (doc/failures/cp-dummy-fast-hot.md). Of our own rows, supply_rejection misses at ss_cold, where df/dvdd over abs(Kvco) reads 0.117 against 0.1, and it is listed in signoff/pending. Its run holds the ring and bias block and no pump, and at commit 4db5670, before the lifted vmid reference, it read 0.049 there in band 2, where the search now keeps band 1. The jitter at ss_cold reads 14.56 ps against 15 ps, up from 11.92 ps at 4db5670, in the ring's and the bias block's shares, while the pump's share stays at 3.8 ps. Bias start-up misses the plan's 200 ns at ss_cold and ff_hot_low, as it does at ss_hot (doc/failures/bias-start-tc-load.md). The ring's phase noise at ss_cold (-98.5 dBc/Hz) misses the plan's -101 dBc/Hz.
+Every row of the specification holds at all four crossings, and so does the static phase error at ff_hot_high, where the balance bench reads 26.78 ps (the row static_phase_error_fast_hot, own, which CI runs at ff_cold's corners with 125 °C and 1.26 V). Of our own rows, supply_rejection misses at ss_cold, where df/dvdd over abs(Kvco) reads 0.117 against 0.1, and it is listed in signoff/pending. Its run holds the ring and bias block and no pump, and at commit 4db5670, before the lifted vmid reference, it read 0.049 there in band 2, where the search now keeps band 1. The jitter at ss_cold reads 14.56 ps against 15 ps, up from 11.92 ps at 4db5670, in the ring's and the bias block's shares, while the pump's share stays at 3.8 ps. Bias start-up misses the plan's 200 ns at ss_cold and ff_hot_low, as it does at ss_hot (doc/failures/bias-start-tc-load.md). The ring's phase noise at ss_cold (-98.5 dBc/Hz) misses the plan's -101 dBc/Hz.
 
 The converters switched at every crossing in the runs at 4db5670, in bands 0 and 7 at vmid and at both window edges, which the converter of commit 0ac28bb did not do at ff_hot_low (doc/failures/phbuf-fast-hot-threshold.md). The startup bench now enables the chip from its disabled operating point, so its first oscillation comes later than in the runs at 4db5670, which powered the chip up from 0 V.
 
