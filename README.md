@@ -137,7 +137,7 @@ A whole-chip reference cycle on transistors costs about 17 s of CPU, and the fil
 
 A 100 ns run of run (a) is made first and its cost a cycle printed (1.09 to 1.96 s of CPU in the CI run at cc2bfae). Run (a) settled at a signed offset (settled_offset_ps) of -0.63, -2.79 and 23.05 ps at tt, ss_hot and ff_cold. In run (b) the trimmed chip then ran locked on transistors for six reference cycles from that offset and held -12.4, -34.4 and 9.4 ps at its last edge (run_in_held_offset_ps), and both steps are read from there. At ss_hot the transistor loop holds its lock about 30 ps earlier than run (a) says, which the fitted ring does not see, and at tt and ff_cold the run-in was still moving by about 18 and 8 ps a cycle at its last edge. The two step runs start from the run-in's node voltages 3 ns before its next reference edge, with that edge moved 70 ps either way, and each step is read a cycle after it is applied. In the CI run the late steps read 65.8, 66.5 and 46.3 ps and the early steps -65.9, -60.4 and -62.7 ps. Every step run came within half the step by the second to sixth reference cycle, and over its last 4 cycles it had taken back 83 to 99% of the applied 70 ps. Half the difference of the two runs is the step's own response and half their sum what the start does alone, and the bench prints both (step_response_ps, step_common_ps), which no row reads. Before the run-in, run (b) started from run (a)'s offset, and once restarts kept every node of the merged ring its early step at ss_hot stalled for four cycles against the start's own drift and read a correction sign of -1 (CI run at 92354f9, doc/failures/loop-step-sign-ss-hot.md). With the restarts of 7d79f1c, which put 36 ring nodes back at their DC values, the late and early steps had read 67.4 and -49.6, 57.1 and -64.6, and 84.0 and -31.4 ps at the three corners. Runs (b) and (c) start from the node voltages of a paused run, and the restart bench pauses a whole-chip run on the merged extraction at 20 ns, restarts it from its node voltages and reads 0.059 ps between the next ring and divider-clock edges of the two runs at tt (restart_error, own, 0.1 ps). Figures at ff_cold had moved between builds because Magic wrote the merged ring's capacitors in another order each time, which layout/ring_merge.tcl now sorts (doc/failures/loop-ff-cold-repeat.md). locked is 1 when, over 16 reference cycles, every oscillator period is within 0.1% of 2 ns and every reference-to-feedback offset is within 200 ps. The static phase error is the magnitude of the mean offset over the last 16 cycles of run (a). `make loop64` keeps the first loop's run, the whole chip on transistors alone for up to 64 cycles.
 
-CI's fast corner is cold, and the pump's idle nodes sat furthest from vctrl in fast silicon when hot, so the balance bench (benches/balance.py, `make balance CORNER=ff_hot_high`) reads the static phase error at ff with 125 °C and 1.26 V and the passives at bcs, where the row static_phase_error_fast_hot (own) holds it to the specification's 60 ps. It closes the loop on the detector, pump, filter, bias block and the top level's divider, all on transistors, around an XSPICE oscillator fitted to the extracted ring's tuning at that point, which clocks the divider through a kit buffer (sg13g2_buf_2). The reference comes through 200 Ω with 100 ps edges, as in run (a). With the real divider a cycle costs about 6 s of CPU, so the bench does not wait for the R·C1 tail. It runs 16 cycles from fb 250 ps late and reads the offset at which the charge stored on C1 and C2 over a cycle is zero, from a straight line through (offset, stored charge) whose slope is about the pump current, and it fails when that zero lies outside the offsets of the run. The CI run at cc2bfae reads 26.78 ps for 158 s of CPU, and the settled loop by hand 26.57 ps after 128 cycles (circuits of 5a75ace, extracted ring in the preset). By hand on the same circuits the bench read -7.79, -13.54 and 23.00 ps at tt, ss_hot and ff_cold, where run (a) of the CI run settles at -0.63, -2.79 and 23.05 ps, so the two loops differ by up to about 11 ps. They differ in the divider (real here, fitted in run (a)), in the replica-bias lag (left out here) and in how the offset is read, and which of these makes the difference was not traced.
+CI's fast corner is cold, so the balance bench (benches/balance.py, `make balance CORNER=ff_hot_high`) reads the static phase error at ff with 125 °C and 1.26 V and the passives at bcs, where the row static_phase_error_fast_hot (own) holds it to the specification's 60 ps. It closes the loop on the detector, pump, filter, bias block and the top level's divider, all on transistors, around an XSPICE oscillator fitted to the extracted ring's tuning at that point, which clocks the divider through a kit buffer (sg13g2_buf_2). The reference comes through 200 Ω with 100 ps edges, as in run (a). With the real divider a cycle costs about 6 s of CPU, so the bench does not wait for the R·C1 tail. It runs 16 cycles from fb 250 ps late and reads the offset at which the charge stored on C1 and C2 over a cycle is zero, from a straight line through (offset, stored charge) whose slope is about the pump current, and it fails when that zero lies outside the offsets of the run. The CI run at cc2bfae reads 26.78 ps for 158 s of CPU, and the settled loop by hand 26.57 ps after 128 cycles (circuits of 5a75ace, extracted ring in the preset). By hand on the same circuits the bench read -7.79, -13.54 and 23.00 ps at tt, ss_hot and ff_cold, where run (a) of the CI run settles at -0.63, -2.79 and 23.05 ps, so the two loops differ by up to about 11 ps. They differ in the divider (real here, fitted in run (a)), in the replica-bias lag (left out here) and in how the offset is read, and which of these makes the difference was not traced.
 
 ## Bringing up the control logic
 
