@@ -78,17 +78,14 @@ def oscillator(points, vdd, bias_load, edge=CLOCK_EDGE):
 
 def deck(env, band, vctrl, points, ref_delay, stop, output, options=OPTIONS, max_step=MAX_STEP):
     vdd = env["vdd"]
-    text = decks.fill(
+    return decks.fill(
         "balance", header=env["header"], stdcells=os.path.expandvars(STDCELLS), netlist=env["netlist"],
         top=settle.top((spice.ROOT / "circuits" / "kowlane.spice").read_text(), divider=True),
         oscillator=oscillator(points, vdd, settle.ring_bias_load(env["netlist"])),
         vdd=vdd, ref_delay=ref_delay, edge=EDGE, high=REFERENCE_PERIOD / 2 - EDGE, period=REFERENCE_PERIOD,
         release=RELEASE, release_end=RELEASE + 1e-9,
         **{f"band{k}": vdd * ((band >> k) & 1) for k in range(3)},
-        vctrl=vctrl, options=options, stop=stop, max_step=max_step)
-    control = (".control\nrun\nset wr_singlescale\nset wr_vecnames\n"
-               f"wrdata {output} v(ref) v(fb) v(vctrl) v(xdut.xlpf.zero)\n.endc\n")
-    return text.replace("\n.end\n", "\n" + control + ".end\n")
+        vctrl=vctrl, options=options, stop=stop, max_step=max_step, output=output)
 
 
 VECTORS = ["v(ref)", "v(fb)", "v(vctrl)", "v(xdut.xlpf.zero)"]
@@ -125,5 +122,4 @@ def run(env, folder, band, vctrl, points, c1, c2, cycles=CYCLES, start_offset=ST
     charges = stored_charge(data["time"], data["v(xdut.xlpf.zero)"], data["v(vctrl)"], vdd, c1, c2,
                             ref - SAMPLE_LEAD)
     fit = charge_zero(offsets, charges)
-    return dict(offsets=offsets, stored=np.diff(charges), first_fb=float(fb[0]),
-                vctrl=float(data["v(vctrl)"][-1]), **fit)
+    return dict(offsets=offsets, stored=np.diff(charges), vctrl=float(data["v(vctrl)"][-1]), **fit)

@@ -33,4 +33,11 @@ xdut vdd vss ref en cal cp_en div_rstb band0 band1 band2 fb phase_ok vctrl vmid 
 .option <<options>>
 .tran 1n <<stop:.6e>> 0 <<max_step:.3e>>
 .save time v(ref) v(fb) v(vctrl) v(xdut.xlpf.zero)
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata <<output>> v(ref) v(fb) v(vctrl) v(xdut.xlpf.zero)
+.endc
 .end

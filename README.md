@@ -1,6 +1,6 @@
 # Kowlane
 
-Kowlane is the receive clock of a four-lane serial link on IHP SG13G2 at 1.2 V, built from sg13_lv devices. An integer-N charge-pump PLL multiplies a 31.25 MHz reference by 16 and hands eight phases of 500 MHz, 250 ps apart, to the samplers of four lanes. What sets it apart is its charge pump: a replica branch and an error amplifier keep the up and down currents equal at whatever voltage the loop settles to, and a two-stage unity-gain buffer holds the idle current sources within 0.4 mV of vctrl at every corner, crossing and point of the control window, so switching them onto vctrl brings almost no charge with it and the reference spur stays small.
+Kowlane is the receive clock of a four-lane serial link on IHP SG13G2 at 1.2 V, built from sg13_lv devices. An integer-N charge-pump PLL multiplies a 31.25 MHz reference by 16 and hands eight phases of 500 MHz, 250 ps apart, to the samplers of four lanes. What sets it apart is its charge pump: a replica branch and an error amplifier keep the up and down currents equal at whatever voltage the loop settles to, and a two-stage unity-gain buffer holds the idle current sources within 0.4 mV of vctrl at every process, both ends of temperature and supply and across the control window (DC operating points of the schematic pump and bias block by hand at ad6020d), so switching them onto vctrl brings almost no charge with it and the reference spur stays small.
 
 ```
  ref ──>┌──────┐ up/dn ┌────────────────────┐ vctrl ┌──────────────────────┐ p0..n3 ┌─────────┐ ph0..ph7

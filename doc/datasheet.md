@@ -71,7 +71,7 @@ sw/bringup.c (header sw/bringup.h) needs two register callbacks, a delay and an 
 |---|---|
 | bias | Beta multiplier on rppd with a start-up kick, feeding the ring's replica amplifier with 10 µA. The pump's bias adds one beta-multiplier unit to a threshold reference (Vgs over rppd), so it moves only from 6.4 to 7.3 µA from -40 to 125 °C. vdd - vmid is a PMOS diode (2 µm / 0.5 µm) and a 33 kΩ rhigh below vdd, less a lift of two threshold units through a 12 kΩ rsil. The lift rises at slow silicon as the diode's Vsg does, so it takes most of the process spread back, and the beta-multiplier units in rhigh rise with temperature as rhigh falls. The branch draws about 20 µA at tt. The vmid bench read 0.638 and 0.659 V at tt at -40 and 125 °C, 0.645 and 0.677 V at ss_hot, and 0.609 and 0.620 V at ff_cold, and moves of 19.2 and 17.8 mV from 1.14 to 1.26 V at tt (`signoff sim signoff/kowlane.toml vmid --corner tt,ss_hot,ff_cold --at temp=-40,125` at da1ae26, schematic bias). A follower drives vmid from it with about 120 µA of source and 150 µA of sink. While en is low the reference and vmid are parked at vdd. The phase buffers' tail gate nbias is about 1.75 times the threshold reference's Vgs: two copies of its NMOS under a cascode, mirrored into 33 µA through a 22 kΩ rppd, so the resistor's process spread cancels against the reference's own. It is parked at vss while en is low |
 | pfd | Matched input buffers, two TSPC flops with weak keepers, a NAND with a delay in the reset path (minimum up and dn pulse of 250 to 500 ps over the corners) and the two lock samplers for phase_ok |
-| cp | Replica-matched charge pump. Current steering into vctrl or a dummy node held at vctrl by a two-stage follower, whose input drains sit at the same level at any vctrl, so the dummy stays within 0.4 mV of vctrl over the corners, the crossings and the control window, a replica branch whose error amplifier sets the source equal to the sink at the present vctrl, and legs scaled by the band code as (14 + band) units. up sinks charge from vctrl |
+| cp | Replica-matched charge pump. Current steering into vctrl or a dummy node held at vctrl by a two-stage follower, whose input drains sit at the same level at any vctrl, so the dummy stays within 0.4 mV of vctrl at every process, both ends of temperature and supply and across the control window (DC operating points of the schematic by hand at ad6020d), a replica branch whose error amplifier sets the source equal to the sink at the present vctrl, and legs scaled by the band code as (14 + band) units. up sinks charge from vctrl |
 | lpf | R (rppd, 12.4 kΩ at tt) in series with C1 (70 pF of cap_cmim), and C2 (2 pF), all returned to vdd, with transmission gates for cal |
 | ring | Four differential cells with symmetric PMOS loads, part of each load at vctrl and a fixed rppd part, 32 µm / 0.52 µm input pairs, NMOS tails from a replica-bias amplifier, and 37, 73 and 146 fF of switched cap_cmim on every node. Drawn in Magic (layout/ring.tcl), 24,577 µm² since the larger band capacitors of 1fc8d1d (241 µm by 98 µm before) |
 | div16 | Four TSPC divide-by-two stages with a static reset |
